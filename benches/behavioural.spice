@@ -26,6 +26,7 @@ aout [upd upbd dnd dnbd] [up upb dn dnb] beh_dac
 .subckt beh_cp up upb dn dnb c0 c1 c2 c3 iref en vctrl vdd vss
 Bcp vss vctrl i = 3u*(4 + (v(c0)>0.6) + 2*(v(c1)>0.6) + 4*(v(c2)>0.6) + 8*(v(c3)>0.6))
 + * (v(en)>0.6) * (v(up) - v(dn)) / 1.2
+Riref iref vdd 50k
 .ends beh_cp
 
 * loop filter: R1 + C1 in parallel with C2, both nodes switched to vpre while pre is high
@@ -45,6 +46,7 @@ Bth vss th i = (time > 0) * (v(en)>0.6) * {fb4} * pow(1.17, (v(b0)>0.6) + 2*(v(b
 + * (1 + 0.6*(max(min(v(vctrl), 1.2), 0) - 0.6))
 Cth th vss 1
 Rth th vss 1e12
+Rivco ivco vdd 50k
 Bck ck vss v = 0.6 + 0.6*tanh(8*sin(2*pi*v(th)))
 .ends beh_ring
 
@@ -74,7 +76,7 @@ Bo clk_out vss v = 0.6 - 0.6*tanh(20*(v(ck) - 0.6))
 * discriminator front end: /2 toggle on ck (while ten), sampled on ref, then a synchroniser flop
 .subckt beh_sdfd ck ref ten q vdd vss
 abr [ck ref ten] [ckd refd tend] beh_adc
-atog tq ckd null tnrst tq tqn beh_dff
+atog tqn ckd null tnrst tq tqn beh_dff
 anot tend tnrst beh_inv
 ar1 tq refd null null q1 q1n beh_dff
 ar2 q1 refd null null qd qdn beh_dff

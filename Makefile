@@ -1,0 +1,36 @@
+# javspecpll: benches, sign-off and plots. Every target runs from the project's root.
+CONFIG  := signoff/javspecpll.toml
+CORNER  ?= tt
+SIMDIR  := build/signoff/javspecpll.sim
+
+.PHONY: all loop osc blocks-benches behavioural signoff test plots clean
+
+# Main job: the whole transistor loop at the typical corner and its figures.
+all: loop
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# One bench at one corner while designing: make bench BENCH=osc CORNER=ss_hot
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+osc:
+	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+# The loop on behavioural blocks (no kit): the first closed loop, kept as a bench.
+behavioural:
+	ngspice -b benches/loop_behavioural.sp
+
+# The test command: behavioural loop, then the whole sign-off, then the pending list.
+test:
+	bash tests/run.sh
+
+signoff:
+	signoff run $(CONFIG)
+
+# Plots from the last runs (osc at tt from `make osc`, loop at tt from `make loop`).
+plots:
+	python3 benches/plots.py $(SIMDIR).osc/spec/osc $(SIMDIR).loop/spec/loop/tt docs
+
+clean:
+	rm -rf build

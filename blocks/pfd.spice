@@ -1,0 +1,104 @@
+* pfd: tristate phase-frequency detector with an RC reset delay
+*
+* Measured: (filled in from benches/pfd.sp runs, see the report)
+*
+* Each side is a static set-on-edge flop with D tied high, built from two complex-gate latches:
+*   arm = NOT(r OR (clk AND armb))          armed while clk is low, cleared by reset
+*   qb  = NOT(rb AND ((clk AND arm) OR q))  set on the rising clk edge while armed, cleared by reset
+* A reset clears arm too, so a clk still high after reset cannot set the flop again.
+* up = q of the ref flop, dn = q of the fb flop. x = NAND(qu, qd) drives an rppd/cmim RC whose
+* threshold crossing sets most of the reset delay; the RC tracks only the passives (+-10 % each),
+* not the transistors, so the overlap stays inside 150-250 ps at every corner. rst (preset, band
+* search) forces the reset. Both sides are the same netlist, so ref->up and fb->dn match.
+* Outputs: up/upb and dn/dnb are made by one inverting stage each, after a transmission gate (true
+* side) or a small inverter (complement side) of equal delay, and a weak cross-coupled pair aligns
+* the crossings; each output drives about 10 fF (pump switch gates plus wire).
+*
+.subckt pfd ref fb rst up upb dn dnb vdd vss
+
+* ---------------- ref side flop ----------------
+* arm latch: arm = NOT(r OR (ref AND armbu))
+XNA1u armu r vss vss sg13_lv_nmos w=0.5u l=0.13u            ; reset clears arm; minimum, one gate load
+XNA2u armu ref nau vss sg13_lv_nmos w=0.5u l=0.13u          ; two-stack hold path, speed not critical
+XNA3u nau armbu vss vss sg13_lv_nmos w=0.5u l=0.13u         ; two-stack hold path
+XPA1u pau r vdd vdd sg13_lv_pmos w=1u l=0.13u               ; series pull-up, 2x n for mobility
+XPA2u armu ref pau vdd sg13_lv_pmos w=1u l=0.13u            ; ref low re-arms the flop
+XPA3u armu armbu pau vdd sg13_lv_pmos w=1u l=0.13u          ; keeps arm high while ref rises
+XNA4u armbu armu vss vss sg13_lv_nmos w=0.3u l=0.13u        ; feedback inverter, light load only
+XPA4u armbu armu vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; feedback inverter
+* set/reset latch: qbu = NOT(rb AND ((ref AND armu) OR qu))
+XNQ1u qbu rb nq1u vss sg13_lv_nmos w=1.2u l=0.13u           ; 3-stack set path: 1.2u keeps the ref->up edge fast
+XNQ2u nq1u ref nq2u vss sg13_lv_nmos w=1.2u l=0.13u         ; clock device of the set path
+XNQ3u nq2u armu vss vss sg13_lv_nmos w=1.2u l=0.13u         ; arm device of the set path
+XNQ4u nq1u qu vss vss sg13_lv_nmos w=0.5u l=0.13u           ; holds qb low after ref falls
+XPQ1u qbu rb vdd vdd sg13_lv_pmos w=1.5u l=0.13u            ; reset edge: pulls qb high fast
+XPQ2u pqu qu vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; keeper series device
+XPQ3u qbu ref pqu vdd sg13_lv_pmos w=0.5u l=0.13u           ; keeper, off during the set
+XPQ4u qbu armu pqu vdd sg13_lv_pmos w=0.5u l=0.13u          ; keeper, off during the set
+XNQ5u qu qbu vss vss sg13_lv_nmos w=0.5u l=0.13u            ; q for feedback and the reset NAND
+XPQ5u qu qbu vdd vdd sg13_lv_pmos w=1u l=0.13u              ; q inverter pull-up
+* outputs: upb = qbu via two inverters, up = NOT qbu via transmission gate and one inverter
+XNO1u o1u qbu vss vss sg13_lv_nmos w=0.5u l=0.13u           ; first inverter, delay matched to the gate below
+XPO1u o1u qbu vdd vdd sg13_lv_pmos w=1u l=0.13u             ; first inverter pull-up
+XNT1u qbu vdd o2u vss sg13_lv_nmos w=0.5u l=0.13u           ; always-on gate: one inverter's delay
+XPT1u qbu vss o2u vdd sg13_lv_pmos w=1u l=0.13u             ; always-on gate, p half
+XNX1u o1u o2u vss vss sg13_lv_nmos w=0.2u l=0.13u           ; weak cross-coupled pair aligns o1/o2 edges
+XPX1u o1u o2u vdd vdd sg13_lv_pmos w=0.3u l=0.13u           ; weak, loses to the drivers
+XNX2u o2u o1u vss vss sg13_lv_nmos w=0.2u l=0.13u           ; weak cross-coupled pair
+XPX2u o2u o1u vdd vdd sg13_lv_pmos w=0.3u l=0.13u           ; weak cross-coupled pair
+XNO2u upb o1u vss vss sg13_lv_nmos w=1u l=0.13u             ; drives ~10 fF in ~20 ps
+XPO2u upb o1u vdd vdd sg13_lv_pmos w=2u l=0.13u             ; drives ~10 fF
+XNO3u up o2u vss vss sg13_lv_nmos w=1u l=0.13u              ; drives ~10 fF
+XPO3u up o2u vdd vdd sg13_lv_pmos w=2u l=0.13u              ; drives ~10 fF
+
+* ---------------- fb side flop: the same netlist ----------------
+XNA1d armd r vss vss sg13_lv_nmos w=0.5u l=0.13u            ; as ref side
+XNA2d armd fb nad vss sg13_lv_nmos w=0.5u l=0.13u           ; as ref side
+XNA3d nad armbd vss vss sg13_lv_nmos w=0.5u l=0.13u         ; as ref side
+XPA1d pad r vdd vdd sg13_lv_pmos w=1u l=0.13u               ; as ref side
+XPA2d armd fb pad vdd sg13_lv_pmos w=1u l=0.13u             ; as ref side
+XPA3d armd armbd pad vdd sg13_lv_pmos w=1u l=0.13u          ; as ref side
+XNA4d armbd armd vss vss sg13_lv_nmos w=0.3u l=0.13u        ; as ref side
+XPA4d armbd armd vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; as ref side
+XNQ1d qbd rb nq1d vss sg13_lv_nmos w=1.2u l=0.13u           ; as ref side
+XNQ2d nq1d fb nq2d vss sg13_lv_nmos w=1.2u l=0.13u          ; as ref side
+XNQ3d nq2d armd vss vss sg13_lv_nmos w=1.2u l=0.13u         ; as ref side
+XNQ4d nq1d qd vss vss sg13_lv_nmos w=0.5u l=0.13u           ; as ref side
+XPQ1d qbd rb vdd vdd sg13_lv_pmos w=1.5u l=0.13u            ; as ref side
+XPQ2d pqd qd vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; as ref side
+XPQ3d qbd fb pqd vdd sg13_lv_pmos w=0.5u l=0.13u            ; as ref side
+XPQ4d qbd armd pqd vdd sg13_lv_pmos w=0.5u l=0.13u          ; as ref side
+XNQ5d qd qbd vss vss sg13_lv_nmos w=0.5u l=0.13u            ; as ref side
+XPQ5d qd qbd vdd vdd sg13_lv_pmos w=1u l=0.13u              ; as ref side
+XNO1d o1d qbd vss vss sg13_lv_nmos w=0.5u l=0.13u           ; as ref side
+XPO1d o1d qbd vdd vdd sg13_lv_pmos w=1u l=0.13u             ; as ref side
+XNT1d qbd vdd o2d vss sg13_lv_nmos w=0.5u l=0.13u           ; as ref side
+XPT1d qbd vss o2d vdd sg13_lv_pmos w=1u l=0.13u             ; as ref side
+XNX1d o1d o2d vss vss sg13_lv_nmos w=0.2u l=0.13u           ; as ref side
+XPX1d o1d o2d vdd vdd sg13_lv_pmos w=0.3u l=0.13u           ; as ref side
+XNX2d o2d o1d vss vss sg13_lv_nmos w=0.2u l=0.13u           ; as ref side
+XPX2d o2d o1d vdd vdd sg13_lv_pmos w=0.3u l=0.13u           ; as ref side
+XNO2d dnb o1d vss vss sg13_lv_nmos w=1u l=0.13u             ; as ref side
+XPO2d dnb o1d vdd vdd sg13_lv_pmos w=2u l=0.13u             ; as ref side
+XNO3d dn o2d vss vss sg13_lv_nmos w=1u l=0.13u              ; as ref side
+XPO3d dn o2d vdd vdd sg13_lv_pmos w=2u l=0.13u              ; as ref side
+
+* ---------------- reset: NAND, RC delay, OR with rst ----------------
+XNN1 x qu nn1 vss sg13_lv_nmos w=1u l=0.13u                 ; NAND stack, 2x for the series pair
+XNN2 nn1 qd vss vss sg13_lv_nmos w=1u l=0.13u               ; NAND stack
+XPN1 x qu vdd vdd sg13_lv_pmos w=1u l=0.13u                 ; NAND pull-up; both inputs equal load
+XPN2 x qd vdd vdd sg13_lv_pmos w=1u l=0.13u                 ; NAND pull-up
+XRD x y vss rppd w=0.5u l=SETL                              ; delay resistor, see RC note above
+XCD y vss cap_cmim w=SETC l=SETC                            ; delay capacitor
+XNY yb y vss vss sg13_lv_nmos w=0.5u l=0.13u                ; threshold of the RC ramp
+XPY yb y vdd vdd sg13_lv_pmos w=1u l=0.13u                  ; balanced so the trip point is near vdd/2
+XNR1 rb yb vss vss sg13_lv_nmos w=1u l=0.13u                ; NOR(yb, rst): rb low = reset
+XNR2 rb rst vss vss sg13_lv_nmos w=1u l=0.13u               ; rst holds the reset
+XPR1 nr1 rst vdd vdd sg13_lv_pmos w=3u l=0.13u              ; NOR series pull-up, 3x for the stack
+XPR2 rb yb nr1 vdd sg13_lv_pmos w=3u l=0.13u                ; NOR series pull-up
+XNR3 r rb vss vss sg13_lv_nmos w=0.8u l=0.13u               ; r for both arm latches
+XPR3 r rb vdd vdd sg13_lv_pmos w=1.6u l=0.13u               ; r driver
+Cw_rb rb vss 3f                                              ; wire: ~20 um to both flops
+Cw_r r vss 3f                                                ; wire: ~20 um to both flops
+Cw_x x vss 1f                                                ; wire: NAND to resistor
+.ends pfd
