@@ -5,9 +5,12 @@
 *   pre    high: vctrl and the C1 node are tied to vpre (design review R9: the complement is made here)
 * Topology: R1 (rppd) in series with C1 (cap_cmim) from vctrl to vss, C2 (cap_cmim) from vctrl to vss.
 * Both vctrl and the C1 node (vz) are switched to vpre, so the preset does not wait on R1*C1 (0.58 us).
-* Measured at tt 27 C, 2026-12-20, /tmp scratch deck (op and 1 MHz ac on the kit's models, lead):
-*   R1 = 10.11 kOhm (rppd w=2u l=78u), C1 = 57.2 pF (8 x 70x68 um cmim), C2 = 2.41 pF (40x40 um cmim).
-* The loop bench (benches/pll.py, bench `loop`) measures the whole filter in the locked loop.
+* Measured by bench `lfbuf` (benches/lfbuf.sp), 2026-12-20, signoff sim at each corner, schematic:
+*   corner    R1 (kOhm)  C1 (pF)  C2 (pF)  preset from 0 V to within 10 mV of ideal vpre (ns)
+*   tt          10.10     57.18    2.44     79
+*   ss_hot      11.33     62.86    2.68    128
+*   ff_cold      9.01     51.48    2.20     46
+*   Sizes: R1 rppd w=2u l=78u; C1 8 x 70x68 um cmim; C2 40x40 um cmim.
 .subckt lf vctrl vpre pre vdd vss
 * complement of pre, made here (R9); minimum inverter, it drives only two switch gates
 XMip preb pre vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; 2x nmos width balances the edges
@@ -16,8 +19,8 @@ XMin preb pre vss vss sg13_lv_nmos w=0.25u l=0.13u  ; minimum useful width, gate
 XMsn1 vctrl pre vpre vss sg13_lv_nmos w=2u l=0.13u   ; on-resistance ~1 kOhm at 0.6 V
 XMsp1 vctrl preb vpre vdd sg13_lv_pmos w=4u l=0.13u  ; pmos twice the nmos for equal conductance
 * transmission gate vz <-> vpre: presets C1 directly, wider since it carries C1's charge
-XMsn2 vz pre vpre vss sg13_lv_nmos w=4u l=0.13u      ; ~500 Ohm: 57 pF settles in ~30 ns behind the switch
-XMsp2 vz preb vpre vdd sg13_lv_pmos w=8u l=0.13u     ; pmos twice the nmos
+XMsn2 vz pre vpre vss sg13_lv_nmos w=10u l=0.13u     ; mid-rail TG is weakest at ss_hot: 10 um keeps 57 pF settling < 200 ns
+XMsp2 vz preb vpre vdd sg13_lv_pmos w=20u l=0.13u    ; pmos twice the nmos
 * R1: 10 kOhm zero resistor; 2 um wide so its rppd end and width errors stay small (38.5 squares)
 XR1 vctrl vz vss rppd w=2u l=78u
 * C1: 57 pF integrating capacitor, eight 70x68 um cmim plates (1.5 fF/um2); ~0.04 mm2 as budgeted

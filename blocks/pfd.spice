@@ -31,17 +31,21 @@ XNQ1u qbu rb nq1u vss sg13_lv_nmos w=1.2u l=0.13u           ; 3-stack set path: 
 XNQ2u nq1u ref nq2u vss sg13_lv_nmos w=1.2u l=0.13u         ; clock device of the set path
 XNQ3u nq2u armu vss vss sg13_lv_nmos w=1.2u l=0.13u         ; arm device of the set path
 XNQ4u nq1u qu vss vss sg13_lv_nmos w=0.5u l=0.13u           ; holds qb low after ref falls
-XPQ1u qbu rb vdd vdd sg13_lv_pmos w=1.5u l=0.13u            ; reset edge: pulls qb high fast
+XPQ1u qbu rb vdd vdd sg13_lv_pmos w=3u l=0.13u            ; reset edge: pulls qb high fast
 XPQ2u pqu qu vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; keeper series device
 XPQ3u qbu ref pqu vdd sg13_lv_pmos w=0.5u l=0.13u           ; keeper, off during the set
 XPQ4u qbu armu pqu vdd sg13_lv_pmos w=0.5u l=0.13u          ; keeper, off during the set
-XNQ5u qu qbu vss vss sg13_lv_nmos w=0.5u l=0.13u            ; q for feedback and the reset NAND
-XPQ5u qu qbu vdd vdd sg13_lv_pmos w=1u l=0.13u              ; q inverter pull-up
+XNQ5u qu qbu vss vss sg13_lv_nmos w=0.3u l=0.13u            ; q for the keeper
+XPQ5u qu qbu vdd vdd sg13_lv_pmos w=0.6u l=0.13u              ; q feeds only the keeper: small
 * outputs: upb = qbu via two inverters, up = NOT qbu via transmission gate and one inverter
-XNO1u o1u qbu vss vss sg13_lv_nmos w=0.5u l=0.13u           ; first inverter, delay matched to the gate below
-XPO1u o1u qbu vdd vdd sg13_lv_pmos w=1u l=0.13u             ; first inverter pull-up
-XNT1u qbu vdd o2u vss sg13_lv_nmos w=0.5u l=0.13u           ; always-on gate: one inverter's delay
-XPT1u qbu vss o2u vdd sg13_lv_pmos w=1u l=0.13u             ; always-on gate, p half
+XNS1u sau qbu vss vss sg13_lv_nmos w=0.6u l=0.13u          ; skew stage: fast fall ends the pulse
+XPS1u sau qbu vdd vdd sg13_lv_pmos w=0.3u l=0.13u          ; skew stage: weak rise delays the set edge
+XNS2u sbu sau vss vss sg13_lv_nmos w=0.3u l=0.13u          ; skew stage: weak fall delays the set edge
+XPS2u sbu sau vdd vdd sg13_lv_pmos w=1.2u l=0.13u          ; skew stage: fast rise ends the pulse
+XNO1u o1u sbu vss vss sg13_lv_nmos w=0.5u l=0.13u           ; first inverter, delay matched to the gate below
+XPO1u o1u sbu vdd vdd sg13_lv_pmos w=1u l=0.13u             ; first inverter pull-up
+XNT1u sbu vdd o2u vss sg13_lv_nmos w=0.5u l=0.13u           ; always-on gate: one inverter's delay
+XPT1u sbu vss o2u vdd sg13_lv_pmos w=1u l=0.13u             ; always-on gate, p half
 XNX1u o1u o2u vss vss sg13_lv_nmos w=0.2u l=0.13u           ; weak cross-coupled pair aligns o1/o2 edges
 XPX1u o1u o2u vdd vdd sg13_lv_pmos w=0.3u l=0.13u           ; weak, loses to the drivers
 XNX2u o2u o1u vss vss sg13_lv_nmos w=0.2u l=0.13u           ; weak cross-coupled pair
@@ -64,16 +68,20 @@ XNQ1d qbd rb nq1d vss sg13_lv_nmos w=1.2u l=0.13u           ; as ref side
 XNQ2d nq1d fb nq2d vss sg13_lv_nmos w=1.2u l=0.13u          ; as ref side
 XNQ3d nq2d armd vss vss sg13_lv_nmos w=1.2u l=0.13u         ; as ref side
 XNQ4d nq1d qd vss vss sg13_lv_nmos w=0.5u l=0.13u           ; as ref side
-XPQ1d qbd rb vdd vdd sg13_lv_pmos w=1.5u l=0.13u            ; as ref side
+XPQ1d qbd rb vdd vdd sg13_lv_pmos w=3u l=0.13u            ; as ref side
 XPQ2d pqd qd vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; as ref side
 XPQ3d qbd fb pqd vdd sg13_lv_pmos w=0.5u l=0.13u            ; as ref side
 XPQ4d qbd armd pqd vdd sg13_lv_pmos w=0.5u l=0.13u          ; as ref side
-XNQ5d qd qbd vss vss sg13_lv_nmos w=0.5u l=0.13u            ; as ref side
-XPQ5d qd qbd vdd vdd sg13_lv_pmos w=1u l=0.13u              ; as ref side
-XNO1d o1d qbd vss vss sg13_lv_nmos w=0.5u l=0.13u           ; as ref side
-XPO1d o1d qbd vdd vdd sg13_lv_pmos w=1u l=0.13u             ; as ref side
-XNT1d qbd vdd o2d vss sg13_lv_nmos w=0.5u l=0.13u           ; as ref side
-XPT1d qbd vss o2d vdd sg13_lv_pmos w=1u l=0.13u             ; as ref side
+XNQ5d qd qbd vss vss sg13_lv_nmos w=0.3u l=0.13u            ; as ref side
+XPQ5d qd qbd vdd vdd sg13_lv_pmos w=0.6u l=0.13u              ; as ref side
+XNS1d sad qbd vss vss sg13_lv_nmos w=0.6u l=0.13u          ; as ref side
+XPS1d sad qbd vdd vdd sg13_lv_pmos w=0.3u l=0.13u          ; as ref side
+XNS2d sbd sad vss vss sg13_lv_nmos w=0.3u l=0.13u          ; as ref side
+XPS2d sbd sad vdd vdd sg13_lv_pmos w=1.2u l=0.13u          ; as ref side
+XNO1d o1d sbd vss vss sg13_lv_nmos w=0.5u l=0.13u           ; as ref side
+XPO1d o1d sbd vdd vdd sg13_lv_pmos w=1u l=0.13u             ; as ref side
+XNT1d sbd vdd o2d vss sg13_lv_nmos w=0.5u l=0.13u           ; as ref side
+XPT1d sbd vss o2d vdd sg13_lv_pmos w=1u l=0.13u             ; as ref side
 XNX1d o1d o2d vss vss sg13_lv_nmos w=0.2u l=0.13u           ; as ref side
 XPX1d o1d o2d vdd vdd sg13_lv_pmos w=0.3u l=0.13u           ; as ref side
 XNX2d o2d o1d vss vss sg13_lv_nmos w=0.2u l=0.13u           ; as ref side
@@ -83,22 +91,20 @@ XPO2d dnb o1d vdd vdd sg13_lv_pmos w=2u l=0.13u             ; as ref side
 XNO3d dn o2d vss vss sg13_lv_nmos w=1u l=0.13u              ; as ref side
 XPO3d dn o2d vdd vdd sg13_lv_pmos w=2u l=0.13u              ; as ref side
 
-* ---------------- reset: NAND, RC delay, OR with rst ----------------
-XNN1 x qu nn1 vss sg13_lv_nmos w=1u l=0.13u                 ; NAND stack, 2x for the series pair
-XNN2 nn1 qd vss vss sg13_lv_nmos w=1u l=0.13u               ; NAND stack
-XPN1 x qu vdd vdd sg13_lv_pmos w=1u l=0.13u                 ; NAND pull-up; both inputs equal load
-XPN2 x qd vdd vdd sg13_lv_pmos w=1u l=0.13u                 ; NAND pull-up
-XRD x y vss rppd w=0.5u l=SETL                              ; delay resistor, see RC note above
-XCD y vss cap_cmim w=SETC l=SETC                            ; delay capacitor
-XNY yb y vss vss sg13_lv_nmos w=0.5u l=0.13u                ; threshold of the RC ramp
-XPY yb y vdd vdd sg13_lv_pmos w=1u l=0.13u                  ; balanced so the trip point is near vdd/2
-XNR1 rb yb vss vss sg13_lv_nmos w=1u l=0.13u                ; NOR(yb, rst): rb low = reset
-XNR2 rb rst vss vss sg13_lv_nmos w=1u l=0.13u               ; rst holds the reset
-XPR1 nr1 rst vdd vdd sg13_lv_pmos w=3u l=0.13u              ; NOR series pull-up, 3x for the stack
-XPR2 rb yb nr1 vdd sg13_lv_pmos w=3u l=0.13u                ; NOR series pull-up
-XNR3 r rb vss vss sg13_lv_nmos w=0.8u l=0.13u               ; r for both arm latches
-XPR3 r rb vdd vdd sg13_lv_pmos w=1.6u l=0.13u               ; r driver
+* ---------------- reset: NOR of the active-low flop outputs, RC delay, NOR with rst ----------------
+XPN1 xp qbu vdd vdd sg13_lv_pmos w=2u l=0.13u               ; x = NOR(qbu, qbd) = up AND dn; series pair, 2u each
+XPN2 x qbd xp vdd sg13_lv_pmos w=2u l=0.13u                 ; so its on-resistance is small beside XRD
+XNN1 x qbu vss vss sg13_lv_nmos w=0.5u l=0.13u              ; ends the reset only: small
+XNN2 x qbd vss vss sg13_lv_nmos w=0.5u l=0.13u              ; ends the reset only: small
+XRD x y vss rppd w=0.5u l=RDL                               ; delay resistor, ~RDK kOhm
+XCD vss y vss vss sg13_lv_nmos w=CDW l=CDL                  ; delay capacitor: gate oxide (thinner at ff, thicker at ss)
+XNR1 rb y vss vss sg13_lv_nmos w=2u l=0.13u                 ; rb = NOR(y, rst): y's ramp trips it near 0.45 V
+XNR2 rb rst vss vss sg13_lv_nmos w=0.5u l=0.13u             ; rst holds the reset, timing free
+XPR1 nr1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u              ; NOR series pull-up, ends the reset only
+XPR2 rb y nr1 vdd sg13_lv_pmos w=1u l=0.13u                 ; NOR series pull-up
+XNR3 r rb vss vss sg13_lv_nmos w=0.5u l=0.13u               ; r for both arm latches (not timing-critical)
+XPR3 r rb vdd vdd sg13_lv_pmos w=1u l=0.13u                 ; r driver
 Cw_rb rb vss 3f                                              ; wire: ~20 um to both flops
 Cw_r r vss 3f                                                ; wire: ~20 um to both flops
-Cw_x x vss 1f                                                ; wire: NAND to resistor
+Cw_x x vss 1f                                                ; wire: NOR to resistor
 .ends pfd

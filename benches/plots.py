@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Plots for the README from the last runs (make plots).
+
+usage: plots.py OSC_RUNS LOOP_RUN OUTDIR
+  OSC_RUNS  the folder of the osc bench's runs (one sub-folder a corner and temperature, each with
+            run.log holding lines f03_bK_ghz, f06_bK_ghz, f09_bK_ghz)
+  LOOP_RUN  the loop bench's run folder (loop.dat written by benches/pll.py)
+Writes OUTDIR/tuning.png (every band at 0.3, 0.6, 0.9 V, each corner and temperature end found) and
+OUTDIR/lock.png (vctrl and the per-cycle phase error fb - ref after the preset's release).
+Each plot's title names the runs it was made from; a missing run is an error.
+"""
+import os
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+
+def tuning(osc_dir, out):
+    runs = sorted(d for d in os.listdir(osc_dir) if os.path.isfile(os.path.join(osc_dir, d, "run.log")))
+    if not runs:
+        sys.exit(f"plots.py: no osc runs under {osc_dir}")
+    fig, axes = plt.subplots(1, len(runs), figsize=(3.2 * len(runs), 3.4), sharey=True, squeeze=False)
+    for ax, run in zip(axes[0], runs):
+        log = open(os.path.join(osc_dir, run, "run.log")).read()
+        got = {(int(b), v): float(f) for v, b, f in
+               re.findall(r"^f(03|06|09)_b(\d)_ghz\s*=\s*([-+0-9.eE]+)", log, re.M)}
+        if len(got) != 24:
+            sys.exit(f"plots.py: {run}: expected 24 band frequencies, found {len(got)}")
+        for b in range(8):
+            ax.plot([0.3, 0.6, 0.9], [got[(b, "03")], got[(b, "06")], got[(b, "09")]], "o-", ms=3,
+                    label=f"b{b}")
+        ax.axhline(0.5, color="k", ls=":", lw=0.8)
+        ax.axhline(1.0, color="k", ls=":", lw=0.8)
+        ax.set_title(run.replace("_temp_", " "), fontsize=8)
+        ax.set_xlabel("vctrl (V)")
+        ax.grid(alpha=0.3)
+    axes[0][0].set_ylabel("f (GHz)")
+    axes[0][-1].legend(fontsize=6, ncol=2)
+    fig.suptitle(f"Ring tuning by band (bench osc, {osc_dir})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "tuning.png"), dpi=80)
+
+
+def crossings(t, v, level):
+    a, b = v[:-1] - level, v[1:] - level
+    i = np.nonzero((a < 0) & (b >= 0))[0]
+    return t[i] - a[i] * (t[i + 1] - t[i]) / (b[i] - a[i])
+
+
+def lock(loop_dir, out):
+    path = os.path.join(loop_dir, "loop.dat")
+    data = np.loadtxt(path, skiprows=1)
+    t, vref, vfb, vctrl = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    half = 0.5 * (vref.max() + vref.min())
+    tr, tf = crossings(t, vref, half), crossings(t, vfb, half)
+    idx = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
+    near = np.where(np.abs(tf[idx] - tr) < np.abs(tf[idx - 1] - tr), tf[idx], tf[idx - 1])
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    a1.plot(t * 1e6, vctrl, lw=0.6)
+    a1.set_ylabel("vctrl (V)")
+    a1.grid(alpha=0.3)
+    a2.plot(tr * 1e6, (near - tr) * 1e12, ".", ms=2)
+    a2.set_ylabel("t_fb - t_ref (ps)")
+    a2.set_xlabel("time (us)")
+    a2.set_ylim(-1000, 1000)
+    a2.grid(alpha=0.3)
+    fig.suptitle(f"Lock from preset codes, N = 19 (bench loop, {loop_dir})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "lock.png"), dpi=80)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit(__doc__)
+    tuning(sys.argv[1], sys.argv[3])
+    lock(sys.argv[2], sys.argv[3])
