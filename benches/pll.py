@@ -35,13 +35,13 @@ FREF = 50e6
 N_DIV = 19
 BLOCKS = ["pfd", "cp", "lf", "ring", "mmd", "bias", "obuf", "sdfd"]
 
-T_REL = 150e-9        # preset released
-T_LOCK = 3.6e-6       # start of the locked window
-T_TEN_OFF = 4.8e-6    # discriminator front end stopped (self-test idle)
-T_STOP = 6.0e-6       # end of the run
+T_REL = 150e-9        # preset released (bias started, vctrl at vpre)
+T_LOCK = 1.6e-6       # start of the locked window
+T_TEN_OFF = 2.3e-6    # discriminator front end stopped (self-test idle)
+T_STOP = 2.7e-6       # end of the run
 LOCK_PS = 150.0       # every |t_fb - t_ref| in the window must be below this for lock
 VSETTLE_MV = 10.0     # vctrl's mean over the first and last fifth of the window may differ this much
-TSTEP = 20e-12        # 50 steps a cycle at 1 GHz
+TSTEP = 40e-12        # largest step: 25 a cycle at 1 GHz; the step control refines edges
 
 
 def die(msg):
@@ -94,6 +94,8 @@ def pick_band(header, netlist, vdd, workdir, beh):
     bias = "beh_bias" if "bias" in beh else "bias"
     cp = "beh_cp" if "cp" in beh else "cp"
     inc = f".include {os.path.join(ROOT, 'benches', 'behavioural.spice')}\n" if beh else ""
+    # the transistor ring is started out of its balance point, as in the osc bench
+    kick = "" if "ring" in beh else f".ic v(xring.r1)=0 v(xring.r2)={vdd}\n"
     deck = f"""* loop bench: band choice at vctrl = vpre
 .include {header}
 .include {netlist}
@@ -110,7 +112,7 @@ xcp lo hi lo hi hi hi lo lo icp en vpre vdd 0 {cp}
 voff vc vpre 0
 xring vc b0 b1 b2 ivco en ck vdd 0 {ring}
 cload ck 0 30f
-.options method=trap
+{kick}.options method=trap
 .control
 set wr_singlescale
 let k = 0
@@ -193,6 +195,7 @@ def loop_deck(header, netlist, vdd, band, code, workdir, beh):
     src += [f"vc{k} c{k} 0 {lvl(c[k])}" for k in range(4)]
     sources = "\n".join(src)
     half = 0.5 / FREF
+    ring_ic = "" if "ring" in beh else f" v(xcore.xring.r1)=0 v(xcore.xring.r2)={vdd}"
     return f"""* loop bench: whole core, N = {N_DIV}, band {band}, pump code {code}
 .include {header}
 .include {netlist}
@@ -204,9 +207,11 @@ vten ten 0 pwl(0 {vdd} {T_TEN_OFF} {vdd} {T_TEN_OFF + 1e-9} 0)
 vpre pre 0 pwl(0 {vdd} {T_REL} {vdd} {T_REL + 1e-9} 0)
 xcore ref p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 pre en ten clk_out fb q vctrl vdd 0 pll_core
 cout clk_out 0 200f
+* start from zero (bias start-up runs) with the filter at about vpre and the ring kicked
+.ic v(vctrl)={vdd / 2} v(xcore.xlf.vz)={vdd / 2}{ring_ic}
 .options method=trap
 .save v(ref) v(fb) v(vctrl) v(q) v(clk_out) i(vdd)
-.tran {TSTEP} {T_STOP} 0 {TSTEP}
+.tran {TSTEP} {T_STOP} 0 {TSTEP} uic
 .control
 run
 set wr_singlescale

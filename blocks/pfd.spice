@@ -1,18 +1,33 @@
 * pfd: tristate phase-frequency detector with an RC reset delay
 *
-* Measured: (filled in from benches/pfd.sp runs, see the report)
+* Measured 2026-12-20, benches/pfd.sp (pfd driving cp at code 6, vctrl held at 0.6 V) through
+* `signoff sim signoff/javspecpll.toml pfd --corner C`:
+*   corner   reset_ps  skew_ps  ref->up_ps  power_uw  deadzone_ps  deadzone_rel_ps  offset_ps  slope_ua
+*   tt       207.5     2.9      324         17.8      5            5                -3.3       42.1
+*   ss_hot   228.6     3.6      461         15.6      5            5                +7.2       52.7
+*   ff_cold  169.9     2.6      240         20.4      20           5                -8.6       38.8
+* (deadzone_ps on the raw charge; deadzone_rel_ps with the zero-offset charge, offset_ps = q(0)/Icp,
+* removed: the pump's switch charge injection, not the detector.)
+* Net charge per period is monotonic in the offset at every corner. Its slope exceeds Icp (30 uA):
+* the up/dn width difference is 1.2-1.5x the offset (wdiff_*_ps in the bench); docs/failures.md.
+* rst high (scratch run at ss_hot): up and dn stay below 10 uV; released with ref high, no pulse
+* until the next rising edge.
 *
 * Each side is a static set-on-edge flop with D tied high, built from two complex-gate latches:
 *   arm = NOT(r OR (clk AND armb))          armed while clk is low, cleared by reset
 *   qb  = NOT(rb AND ((clk AND arm) OR q))  set on the rising clk edge while armed, cleared by reset
 * A reset clears arm too, so a clk still high after reset cannot set the flop again.
-* up = q of the ref flop, dn = q of the fb flop. x = NAND(qu, qd) drives an rppd/cmim RC whose
-* threshold crossing sets most of the reset delay; the RC tracks only the passives (+-10 % each),
-* not the transistors, so the overlap stays inside 150-250 ps at every corner. rst (preset, band
-* search) forces the reset. Both sides are the same netlist, so ref->up and fb->dn match.
-* Outputs: up/upb and dn/dnb are made by one inverting stage each, after a transmission gate (true
-* side) or a small inverter (complement side) of equal delay, and a weak cross-coupled pair aligns
-* the crossings; each output drives about 10 fF (pump switch gates plus wire).
+* up = q of the ref flop, dn = q of the fb flop. x = NOR(qbu, qbd) (= up AND dn) charges y through an
+* 18.7 kOhm rppd; rb = NOR(y, rst) fires the reset, so rst (preset, band search) holds both flops
+* cleared. The resistor's delay tracks only the passive (+-10 %), not the transistors.
+* Corner spread: the gates in the reset loop are ~2x slower at ss_hot than at ff_cold, the rppd delay
+* ~1.3x. Two skewed inverters after each flop (weak set edge, strong reset edge) make each output's
+* set edge ~100 ps later than its reset edge; that share scales like the gates and is subtracted
+* from the overlap, so the up/dn overlap stays inside 150-250 ps at every corner.
+* Both sides are the same netlist, so ref->up and fb->dn match; the pump's UP switches (p) load up/upb
+* a little more than its DN switches (n) load dn/dnb, which is the few ps of skew measured.
+* Outputs: upb = sb via two inverters, up = NOT sb via a transmission gate and one inverter; a weak
+* cross-coupled pair aligns the crossings. Each output drives about 10 fF (pump switch plus wire).
 *
 .subckt pfd ref fb rst up upb dn dnb vdd vss
 
@@ -37,10 +52,13 @@ XPQ3u qbu ref pqu vdd sg13_lv_pmos w=0.5u l=0.13u           ; keeper, off during
 XPQ4u qbu armu pqu vdd sg13_lv_pmos w=0.5u l=0.13u          ; keeper, off during the set
 XNQ5u qu qbu vss vss sg13_lv_nmos w=0.3u l=0.13u            ; q for the keeper
 XPQ5u qu qbu vdd vdd sg13_lv_pmos w=0.6u l=0.13u              ; q feeds only the keeper: small
-* outputs: upb = qbu via two inverters, up = NOT qbu via transmission gate and one inverter
+* outputs: two skewed inverters (weak set edge, strong reset edge) take ~100 ps more on the set edge
+* than on the reset edge; that share of the overlap scales like the gates and cancels part of the
+* reset loop's gate delay over corners. Then upb = sb via two inverters, up = NOT sb via a
+* transmission gate and one inverter.
 XNS1u sau qbu vss vss sg13_lv_nmos w=0.6u l=0.13u          ; skew stage: fast fall ends the pulse
-XPS1u sau qbu vdd vdd sg13_lv_pmos w=0.3u l=0.13u          ; skew stage: weak rise delays the set edge
-XNS2u sbu sau vss vss sg13_lv_nmos w=0.3u l=0.13u          ; skew stage: weak fall delays the set edge
+XPS1u sau qbu vdd vdd sg13_lv_pmos w=0.4u l=0.13u          ; skew stage: weak (0.4u) rise delays the set edge
+XNS2u sbu sau vss vss sg13_lv_nmos w=0.4u l=0.13u          ; skew stage: weak (0.4u) fall delays the set edge
 XPS2u sbu sau vdd vdd sg13_lv_pmos w=1.2u l=0.13u          ; skew stage: fast rise ends the pulse
 XNO1u o1u sbu vss vss sg13_lv_nmos w=0.5u l=0.13u           ; first inverter, delay matched to the gate below
 XPO1u o1u sbu vdd vdd sg13_lv_pmos w=1u l=0.13u             ; first inverter pull-up
@@ -75,8 +93,8 @@ XPQ4d qbd armd pqd vdd sg13_lv_pmos w=0.5u l=0.13u          ; as ref side
 XNQ5d qd qbd vss vss sg13_lv_nmos w=0.3u l=0.13u            ; as ref side
 XPQ5d qd qbd vdd vdd sg13_lv_pmos w=0.6u l=0.13u              ; as ref side
 XNS1d sad qbd vss vss sg13_lv_nmos w=0.6u l=0.13u          ; as ref side
-XPS1d sad qbd vdd vdd sg13_lv_pmos w=0.3u l=0.13u          ; as ref side
-XNS2d sbd sad vss vss sg13_lv_nmos w=0.3u l=0.13u          ; as ref side
+XPS1d sad qbd vdd vdd sg13_lv_pmos w=0.4u l=0.13u          ; as ref side
+XNS2d sbd sad vss vss sg13_lv_nmos w=0.4u l=0.13u          ; as ref side
 XPS2d sbd sad vdd vdd sg13_lv_pmos w=1.2u l=0.13u          ; as ref side
 XNO1d o1d sbd vss vss sg13_lv_nmos w=0.5u l=0.13u           ; as ref side
 XPO1d o1d sbd vdd vdd sg13_lv_pmos w=1u l=0.13u             ; as ref side
@@ -96,8 +114,7 @@ XPN1 xp qbu vdd vdd sg13_lv_pmos w=2u l=0.13u               ; x = NOR(qbu, qbd) 
 XPN2 x qbd xp vdd sg13_lv_pmos w=2u l=0.13u                 ; so its on-resistance is small beside XRD
 XNN1 x qbu vss vss sg13_lv_nmos w=0.5u l=0.13u              ; ends the reset only: small
 XNN2 x qbd vss vss sg13_lv_nmos w=0.5u l=0.13u              ; ends the reset only: small
-XRD x y vss rppd w=0.5u l=RDL                               ; delay resistor, ~RDK kOhm
-XCD vss y vss vss sg13_lv_nmos w=CDW l=CDL                  ; delay capacitor: gate oxide (thinner at ff, thicker at ss)
+XRD x y vss rppd w=0.5u l=36u                               ; delay: 72 sq = 18.7 kOhm into its own ~5 fF and XNR1/XPR2; centres the overlap at ~200 ps
 XNR1 rb y vss vss sg13_lv_nmos w=2u l=0.13u                 ; rb = NOR(y, rst): y's ramp trips it near 0.45 V
 XNR2 rb rst vss vss sg13_lv_nmos w=0.5u l=0.13u             ; rst holds the reset, timing free
 XPR1 nr1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u              ; NOR series pull-up, ends the reset only
