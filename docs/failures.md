@@ -1,0 +1,79 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix (or "not fixed", with what stands).
+Grouped by block; the loop's own failures are last. All from 2026-12-20 (issue 2).
+
+## ring and bias
+- **Wide single-finger devices.** A single 192 um PMOS finger carried about 1.3 % of the current of
+  24 x 8 um in these models, and the first ring swung only 0-0.7 V. Fix: every wide device uses `ng`
+  with fingers of 8 um or less.
+- **`alter` lost on `reset` in ngspice.** vctrl stayed fixed in the first tuning sweeps. Fix: the osc
+  bench sets its values with `alterparam`, then `reset`.
+- **Missed ck edges at a fixed 20 ps step.** A scratch deck read 1.26 GHz on ck while the ring node ran
+  at 2.27 GHz, and the fast bands were sized on it. Fix: the osc bench's step follows the previous
+  point's frequency (at least 50 steps a cycle), cross-checked on the ring node's period.
+- **Band spans collapse when hot with a constant-gm fixed current.** Spans fell to 16-27 % at 125 C and
+  f at 0.3 V rose 1.3x from cold to hot. Fix: the fixed current is Vgs/R from the bias block, which
+  falls with temperature.
+- **Gain too high when cold.** With 0.75 x constant-gm + Vgs/R, Kvco/f was 1.1-1.4 /V at tt -40 C. Fix:
+  Vgs/R only and the V-to-I degeneration raised from 3.1 to 3.6 kOhm (0.85-1.08 /V at tt -40 C).
+- **V-to-I out of saturation at ss.** An 8 um sum diode left the sum node at 0.39 V. Fix: 16 um diode;
+  the node stays at 0.45 V or above.
+- **vpre too slow at ss_hot** (0.51 us with a 12u/2u inverter). Fix: 24u/4u, 0.41 us.
+- **Numerical error in the bias bench.** Trap with a 2 ns largest step left a slow 1.5 % error on icp.
+  Fix: 0.1 ns largest step (agrees with gear and with the operating point).
+- **Slow ring start from `en`** (about 15 ns a transient). Fix: benches start with `en` high and kick
+  the ring out of balance with `.ic` on two ring nodes.
+- **Not met: band step and gain against the plan.** Steps are 1.19-1.21 (plan 1.17) and Kvco/f is
+  0.58-1.25 /V (plan 0.6 /V): the corner spread needs the wider bank for the 0.42-1.2 GHz target. The
+  pump trim must absorb the gain (the bandwidth rows are not built yet). Transistors carry about 70 fF
+  of the 105 fF of a ring node in the fastest band, so design review R8's aim (bank dominates) is not
+  met in the fast bands; it is measured again once the ring is drawn.
+
+## pfd and cp
+- **Reset overlap 580 ps (first cut).** Five loaded gates in the reset loop. Fix: the flops' active-low
+  outputs feed a NOR, rst is folded into the detector NOR, stronger reset device.
+- **An RC delay alone cannot hold 150-250 ps at every corner** (gates ~2x slower at ss_hot than at
+  ff_cold, the rppd delay ~1.3x). Fix: skewed output stages make each set edge ~100 ps later than the
+  reset edge; that share scales like the gates (170-229 ps now).
+- **Pulses vanished** with 0.2-0.3 um weak devices in the skewed stages. Fix: 0.4 um devices and a
+  longer rppd.
+- **PFD width gain above 1: not fixed.** The up/dn width difference is 1.2-1.5x the phase offset, so the
+  charge slope is 39-53 uA against 30 uA (bench pfd). The loop model must use the measured charge curve.
+- **Fixed charge per cycle at zero offset: not fixed.** q(0) is -3.3 / +7.2 / -8.6 ps equivalent at
+  tt / ss_hot / ff_cold, from unequal PMOS and NMOS switch charge injection; it makes the raw
+  `deadzone_ps` read 20 ps at ff_cold.
+- **Idn 88 uA instead of 30 in the DC bench.** The replica resistor went to the dump node, which the
+  2 uA buffer cannot hold with dn on. Fix: the resistor goes to a separate copy of vctrl.
+- **9 uA flowing with en low.** Pulling the matching amplifier's output to vdd drove its PMOS input pair
+  backwards. Fix: a series enable switch on the second-stage PMOS.
+- **Mismatch 37.6 % at ss_hot, vctrl 0.9 V.** A complementary-input amplifier had no output level that
+  works at both 0.3 and 0.9 V on 1.14 V. Fix: NMOS pair only, output held near 0.75 V by a wide PMOS.
+- **Mismatch 4 % at code 15.** Narrow steering switches dropped too much voltage. Fix: 4 um PMOS and
+  3 um NMOS switches, replica scaled to match.
+- **PFD bench over 15 min a corner.** Fix: the first period after rst only, 10 ps largest step.
+
+## mmd and sdfd
+- **Range extension by an OR on cell 2's modulus input gave a period of 8 on 16 -> 15.** Dropping p4
+  made cell 2 see its modulus input high mid-period. Fix: the extension moved into cell 3, whose
+  modulus output rises only at its end-of-cycle edge.
+- **Forcing cell 3's state at once gave a period of 18 on 26 -> 10.** The force skipped a swallow under
+  way. Fix: the force waits for a pending swallow; the swallow flop is disabled while p4 is low.
+- **Latching p on fb's rising edge races cell 0's read of p0** at the same ck edge (one flop delay of
+  margin). Fix: p is latched on fb's falling edge, 2-3 ck later.
+- **Register aperture: not fixed.** A change 0.10 ns before fb's fall split the word once at tt (period
+  16 on 19 -> 20). The bench tests 0.3 ns either side of the falling edge; the logic's launch on ref's
+  fall keeps p at least ~1 ns from fb's fall.
+- **Bench errors.** In ngspice `.control`, `>` and `<` are redirects (use `gt`, `lt`); `meas ... avg
+  par(...)` fails in control mode and a stale value then printed as a figure: the ck-load figure now
+  comes from a charge integral; a -33 uV reading of q at ff_cold tripped a sentinel (now `< -0.5`).
+- **Not met: R1 latency.** A word launched at ref's fall takes effect from the second period after,
+  not the next: cells 3 and 2 read p 7 and 3 ck edges before the fb edge that starts a period. The
+  model must copy this latency.
+
+## loop
+- **The whole-loop operating point does not converge** (gmin and source stepping fail, then a slow
+  transient operating point). Fix: the loop deck starts with `uic` from zero, bias start-up simulated,
+  vctrl and the C1 node set to about vpre and the ring kicked by `.ic`.
+- **C1 preset too slow at ss_hot** (over 200 ns with 4/8 um switches). Fix: 10/20 um switches on the C1
+  node (128 ns at ss_hot, bench lfbuf).
