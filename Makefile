@@ -28,9 +28,9 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-# Plots from the last runs (osc at tt from `make osc`, loop at tt from `make loop`).
+# Plots from the last whole sign-off run (make test): osc at every corner and temperature end, loop at tt.
 plots:
-	python3 benches/plots.py $(SIMDIR).osc/spec/osc $(SIMDIR).loop/spec/loop/tt docs
+	python3 benches/plots.py build/signoff/javspecpll/spec/osc build/signoff/javspecpll/spec/loop/tt docs
 
 clean:
 	rm -rf build

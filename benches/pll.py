@@ -132,10 +132,10 @@ while k < 8
   else
     alter vb2 dc = 0
   end
-  tran 10p 50n 0 10p
-  meas tran ta when v(ck)={vdd / 2} rise=4
-  meas tran tb when v(ck)={vdd / 2} rise=16
-  let fk = 12/(tb - ta)
+  tran 10p 35n 0 10p
+  meas tran ta when v(ck)={vdd / 2} rise=3
+  meas tran tb when v(ck)={vdd / 2} rise=9
+  let fk = 6/(tb - ta)
   echo "fband_$&k = $&fk"
   destroy all
   let k = k + 1
@@ -159,17 +159,17 @@ alter vb0 dc = {vdd * (band & 1)}
 alter vb1 dc = {vdd * ((band >> 1) & 1)}
 alter vb2 dc = {vdd * ((band >> 2) & 1)}
 alter voff dc = -0.1
-tran 10p 50n 0 10p
-meas tran ta when v(ck)={vdd / 2} rise=4
-meas tran tb when v(ck)={vdd / 2} rise=16
-let flo = 12/(tb - ta)
+tran 10p 35n 0 10p
+meas tran ta when v(ck)={vdd / 2} rise=3
+meas tran tb when v(ck)={vdd / 2} rise=9
+let flo = 6/(tb - ta)
 echo "flo = $&flo"
 destroy all
 alter voff dc = 0.1
-tran 10p 50n 0 10p
-meas tran ta when v(ck)={vdd / 2} rise=4
-meas tran tb when v(ck)={vdd / 2} rise=16
-let fhi = 12/(tb - ta)
+tran 10p 35n 0 10p
+meas tran ta when v(ck)={vdd / 2} rise=3
+meas tran tb when v(ck)={vdd / 2} rise=9
+let fhi = 6/(tb - ta)
 echo "fhi = $&fhi"
 .endc
 .end

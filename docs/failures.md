@@ -38,11 +38,22 @@ Grouped by block; the loop's own failures are last. All from 2026-12-20 (issue 2
   reset edge; that share scales like the gates (170-229 ps now).
 - **Pulses vanished** with 0.2-0.3 um weak devices in the skewed stages. Fix: 0.4 um devices and a
   longer rppd.
-- **PFD width gain above 1: not fixed.** The up/dn width difference is 1.2-1.5x the phase offset, so the
-  charge slope is 39-53 uA against 30 uA (bench pfd). The loop model must use the measured charge curve.
-- **Fixed charge per cycle at zero offset: not fixed.** q(0) is -3.3 / +7.2 / -8.6 ps equivalent at
-  tt / ss_hot / ff_cold, from unequal PMOS and NMOS switch charge injection; it makes the raw
-  `deadzone_ps` read 20 ps at ff_cold.
+- **PFD width gain above 1 (first PFD, 78 transistors).** The up/dn width difference was 1.2-1.5x the
+  phase offset (charge slope 39-53 uA against 30 uA). Cause: the flop that fires second saw the reset
+  gate's output swing through its gate (Miller) and was slowed. Fix (second PFD, 40 transistors): a tap
+  inverter per side feeds an AND-OR-invert reset gate with rst folded in; width gain now 0.99-1.01.
+- **Reset overlap 289 / 372 ps (tt / ss_hot) in the second PFD's first cut**, the AND taken from up/dn
+  (six gate delays in the loop). Fix: AND ahead of the outputs, set edges slower than reset edges.
+- **Zero-offset charge +27 / +62 ps** with upb lagging up by 38 ps (both UP switches off at turn-on).
+  Fix: an always-on transmission gate on the up path aligns up and upb.
+- **Not fixed: charge slope 8 / 19 / 23 % above Icp** at tt / ss_hot / ff_cold (32.4 / 35.6 /
+  36.9 uA, bench pfd). The pump alone driven by ideal aligned edges gives 32-33 uA and more with slower
+  edges: the pump's response to its drive edges. A fast-edge PFD gave 33-35 uA but only 146 ps of
+  overlap at ff_cold, so it was not taken.
+- **Not fixed: zero-offset charge** +3.2 / +13.2 / -11.0 ps equivalent at tt / ss_hot / ff_cold, from
+  the pump's switch charge injection (the pump alone with ideal edges: -10.9 / -8.3 / -11.9 ps).
+  It makes the raw `deadzone_ps` read 10-20 ps; the offset-corrected dead zone is 5 ps at every corner.
+- **Marginal: reset overlap 152 ps at ff_cold** against the 150 ps floor (row pfd_reset).
 - **Idn 88 uA instead of 30 in the DC bench.** The replica resistor went to the dump node, which the
   2 uA buffer cannot hold with dn on. Fix: the resistor goes to a separate copy of vctrl.
 - **9 uA flowing with en low.** Pulling the matching amplifier's output to vdd drove its PMOS input pair
@@ -72,6 +83,18 @@ Grouped by block; the loop's own failures are last. All from 2026-12-20 (issue 2
   model must copy this latency.
 
 ## loop
+- **Whole loop too slow with the first blocks.** 623 transistors cost ~12 us of CPU each per Newton
+  iteration (PSP), about 1 s of CPU per simulated ns: a 6 us loop run would take ~2.5 h a corner.
+  Fix: leaner blocks with every bench check kept (pfd 78 -> 40, mmd 238 -> 176, sdfd 60 -> 24), a
+  40 ps largest step (the step control still refines every edge), and a run from preset codes of
+  2.7 us: the band choice leaves the preset frequency within 1 % of 0.95 GHz at every corner.
+- **mmd: merging each swallow flop into its modulus flop** (towards ~140 transistors) moves every p
+  read one clock of that cell later, into fb's fall where the word changes. Rejected on paper; the
+  swallow flops stay (176 transistors, aim was 140: not met).
+- **mmd scratch check read N = 12 for N = 8 and 19 for N = 15.** The window held the first period
+  after start-up, a /16. Fix: periods 5 to 7 are measured.
+- **Scratch decks copied from a signoff run.sp ran at 1.14 V at tt.** signoff repeats `.param vdd=` at
+  the end of run.sp. Fix: every figure reported comes from `signoff sim` itself.
 - **The whole-loop operating point does not converge** (gmin and source stepping fail, then a slow
   transient operating point). Fix: the loop deck starts with `uic` from zero, bias start-up simulated,
   vctrl and the C1 node set to about vpre and the ring kicked by `.ic`.
