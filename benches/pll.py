@@ -35,10 +35,10 @@ FREF = 50e6
 N_DIV = 19
 BLOCKS = ["pfd", "cp", "lf", "ring", "mmd", "bias", "obuf", "sdfd"]
 
-T_REL = 150e-9        # preset released (bias started, vctrl at vpre)
-T_LOCK = 1.6e-6       # start of the locked window
-T_TEN_OFF = 2.3e-6    # discriminator front end stopped (self-test idle)
-T_STOP = 2.7e-6       # end of the run
+T_REL = 300e-9        # preset released (bias started, vpre and the filter settled)
+T_LOCK = 2.1e-6       # start of the locked window (the zero's slow phase tail, 1/(2 pi fz) ~ 0.6 us, has decayed)
+T_TEN_OFF = 2.7e-6    # discriminator front end stopped (self-test idle)
+T_STOP = 3.0e-6       # end of the run
 LOCK_PS = 150.0       # every |t_fb - t_ref| in the window must be below this for lock
 VSETTLE_MV = 10.0     # vctrl's mean over the first and last fifth of the window may differ this much
 TSTEP = 40e-12        # largest step: 25 a cycle at 1 GHz; the step control refines edges
@@ -207,8 +207,8 @@ vten ten 0 pwl(0 {vdd} {T_TEN_OFF} {vdd} {T_TEN_OFF + 1e-9} 0)
 vpre pre 0 pwl(0 {vdd} {T_REL} {vdd} {T_REL + 1e-9} 0)
 xcore ref p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 pre en ten clk_out fb q vctrl vdd 0 pll_core
 cout clk_out 0 200f
-* start from zero (bias start-up runs) with the filter at about vpre and the ring kicked
-.ic v(vctrl)={vdd / 2} v(xcore.xlf.vz)={vdd / 2}{ring_ic}
+* start from zero (bias start-up runs) with vpre and the filter at about vdd/2 and the ring kicked
+.ic v(xcore.vpre)={vdd / 2} v(vctrl)={vdd / 2} v(xcore.xlf.vz)={vdd / 2}{ring_ic}
 .options method=trap
 .save v(ref) v(fb) v(vctrl) v(q) v(clk_out) i(vdd)
 .tran {TSTEP} {T_STOP} 0 {TSTEP} uic

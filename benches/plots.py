@@ -40,7 +40,7 @@ def tuning(osc_dir, out):
         ax.grid(alpha=0.3)
     axes[0][0].set_ylabel("f (GHz)")
     axes[0][-1].legend(fontsize=6, ncol=2)
-    fig.suptitle(f"Ring tuning by band (bench osc, {osc_dir})", fontsize=8)
+    fig.suptitle(f"Ring tuning by band (bench osc, {os.path.relpath(osc_dir)})", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "tuning.png"), dpi=80)
 
@@ -68,7 +68,7 @@ def lock(loop_dir, out):
     a2.set_xlabel("time (us)")
     a2.set_ylim(-1000, 1000)
     a2.grid(alpha=0.3)
-    fig.suptitle(f"Lock from preset codes, N = 19 (bench loop, {loop_dir})", fontsize=8)
+    fig.suptitle(f"Lock from preset codes, N = 19 (bench loop, {os.path.relpath(loop_dir)})", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "lock.png"), dpi=80)
 
