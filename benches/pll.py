@@ -36,9 +36,9 @@ N_DIV = 19
 BLOCKS = ["pfd", "cp", "lf", "ring", "mmd", "bias", "obuf", "sdfd"]
 
 T_REL = 300e-9        # preset released (bias started, vpre and the filter settled)
-T_LOCK = 2.1e-6       # start of the locked window (the zero's slow phase tail, 1/(2 pi fz) ~ 0.6 us, has decayed)
-T_TEN_OFF = 2.7e-6    # discriminator front end stopped (self-test idle)
-T_STOP = 3.0e-6       # end of the run
+T_LOCK = 1.3e-6       # start of the locked window (1 us after the phase-aligned release)
+T_TEN_OFF = 1.9e-6    # discriminator front end stopped (self-test idle)
+T_STOP = 2.2e-6       # end of the run
 LOCK_PS = 150.0       # every |t_fb - t_ref| in the window must be below this for lock
 VSETTLE_MV = 10.0     # vctrl's mean over the first and last fifth of the window may differ this much
 TSTEP = 40e-12        # largest step: 25 a cycle at 1 GHz; the step control refines edges
@@ -185,7 +185,7 @@ echo "fhi = $&fhi"
     return band, f, kvco
 
 
-def loop_deck(header, netlist, vdd, band, code, workdir, beh):
+def loop_deck(header, netlist, vdd, band, code, workdir, beh, ref_delay=2e-9, t_stop=None, out='loop.dat'):
     p = bits(N_DIV, 5)
     b = bits(band, 3)
     c = bits(code, 4)
@@ -195,12 +195,13 @@ def loop_deck(header, netlist, vdd, band, code, workdir, beh):
     src += [f"vc{k} c{k} 0 {lvl(c[k])}" for k in range(4)]
     sources = "\n".join(src)
     half = 0.5 / FREF
+    ref_delay = max(ref_delay, 1e-9)
     ring_ic = "" if "ring" in beh else f" v(xcore.xring.r1)=0 v(xcore.xring.r2)={vdd}"
     return f"""* loop bench: whole core, N = {N_DIV}, band {band}, pump code {code}
 .include {header}
 .include {netlist}
 {core_netlist(beh, workdir)}vdd vdd 0 {vdd}
-vref ref 0 pulse(0 {vdd} 2n 50p 50p {half - 50e-12} {1 / FREF})
+vref ref 0 pulse(0 {vdd} {ref_delay} 50p 50p {half - 50e-12} {1 / FREF})
 {sources}
 ven en 0 {vdd}
 vten ten 0 pwl(0 {vdd} {T_TEN_OFF} {vdd} {T_TEN_OFF + 1e-9} 0)
@@ -211,15 +212,34 @@ cout clk_out 0 200f
 .ic v(xcore.vpre)={vdd / 2} v(vctrl)={vdd / 2} v(xcore.xlf.vz)={vdd / 2}{ring_ic}
 .options method=trap
 .save v(ref) v(fb) v(vctrl) v(q) v(clk_out) i(vdd)
-.tran {TSTEP} {T_STOP} 0 {TSTEP} uic
+.tran {TSTEP} {t_stop or T_STOP} 0 {TSTEP} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {os.path.join(workdir, 'loop.dat')} v(ref) v(fb) v(vctrl) v(q) v(clk_out) i(vdd)
+wrdata {os.path.join(workdir, out)} v(ref) v(fb) v(vctrl) v(q) v(clk_out) i(vdd)
 .endc
 .end
 """
+
+
+def aligned_ref_delay(header, netlist, vdd, band, code, workdir, beh):
+    """Phase-aligned release: the preset alone (PFD held reset, pump idle) up to T_REL, then the
+    reference's phase is chosen so that a reference edge meets the divider's first edge after T_REL.
+    Until the release the reference reaches only the held PFD and the discriminator, so the divider's
+    run is the same in the loop deck."""
+    deck = loop_deck(header, netlist, vdd, band, code, workdir, beh, t_stop=T_REL, out="pre.dat")
+    path = os.path.join(workdir, "pre.sp")
+    open(path, "w").write(deck)
+    run_ngspice(path, os.path.join(workdir, "pre.log"))
+    data = np.loadtxt(os.path.join(workdir, "pre.dat"), skiprows=1)
+    tf = crossings(data[:, 0], data[:, 2], vdd / 2)
+    tf = tf[tf > T_REL / 2]
+    if len(tf) < 3:
+        die("aligned release: too few divider edges before the release; see pre.dat")
+    period = float(np.mean(np.diff(tf[-3:])))
+    t_next = tf[-1] + period * np.ceil((T_REL + 2e-9 - tf[-1]) / period)
+    return float(t_next % (1 / FREF)), float(t_next), period
 
 
 def crossings(t, v, level, rising=True):
@@ -272,8 +292,10 @@ def analyse(workdir, vdd, kvco):
     prev_all = tf[np.clip(np.searchsorted(tf, tr_all) - 1, 0, len(tf) - 1)]
     e_all = np.minimum(np.abs(near_all - tr_all), np.abs(prev_all - tr_all))
     bad = np.nonzero(e_all >= LOCK_PS * 1e-12)[0]
-    t_in = tr_all[bad[-1] + 1] if len(bad) and bad[-1] + 1 < len(tr_all) else tr_all[0]
-    fig["lock_time_us"] = float((t_in - T_REL) * 1e6)
+    if not len(bad):
+        fig["lock_time_us"] = float((tr_all[0] - T_REL) * 1e6)
+    elif bad[-1] + 1 < len(tr_all):
+        fig["lock_time_us"] = float((tr_all[bad[-1] + 1] - T_REL) * 1e6)
     # clk_out edges and frequency over the window
     to = crossings(t, vout, half)
     to_w = to[(to > T_LOCK) & (to < T_STOP)]
@@ -321,7 +343,8 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     t_start = time.time()
     band, fbands, kvco = pick_band(header, netlist, vdd, workdir, beh)
-    deck = loop_deck(header, netlist, vdd, band, a.code, workdir, beh)
+    ref_delay, t_first, fb_period = aligned_ref_delay(header, netlist, vdd, band, a.code, workdir, beh)
+    deck = loop_deck(header, netlist, vdd, band, a.code, workdir, beh, ref_delay=ref_delay)
     path = os.path.join(workdir, "loop.sp")
     open(path, "w").write(deck)
     t_loop = time.time()
@@ -331,6 +354,8 @@ def main():
     for b in sorted(fbands):
         print(f"fpre_b{b}_ghz = {fbands[b] / 1e9:.4f}")
     print(f"band = {band}")
+    print(f"ref_delay_ns = {ref_delay * 1e9:.3f}")
+    print(f"fb_preset_period_ns = {fb_period * 1e9:.4f}")
     print(f"kvco_band_mhz_v = {kvco / 1e6:.1f}")
     for key, val in fig.items():
         print(f"{key} = {val:.4g}" if isinstance(val, float) else f"{key} = {val}")
