@@ -22,11 +22,11 @@ XMsp1 vctrl preb vpre vdd sg13_lv_pmos w=4u l=0.13u  ; pmos twice the nmos for e
 XMsn2 vz pre vpre vss sg13_lv_nmos w=10u l=0.13u     ; mid-rail TG is weakest at ss_hot: 10 um keeps 57 pF settling < 200 ns
 XMsp2 vz preb vpre vdd sg13_lv_pmos w=20u l=0.13u    ; pmos twice the nmos
 * R1: 10 kOhm zero resistor; 2 um wide so its rppd end and width errors stay small (38.5 squares)
-XR1 vctrl vz vss rppd w=2u l=78u
+XR1 vctrl vz vss rppd w=2u l=78u          ; 10.1 kOhm measured (bench lfbuf)
 * C1: 57 pF integrating capacitor, eight 70x68 um cmim plates (1.5 fF/um2); ~0.04 mm2 as budgeted
-XC1 vz vss cap_cmim w=70u l=68u m=8
+XC1 vz vss cap_cmim w=70u l=68u m=8      ; 57.2 pF measured (bench lfbuf)
 * C2: 2.4 pF ripple pole capacitor (fp ~ 6.9 MHz with R1 and C1)
-XC2 vctrl vss cap_cmim w=40u l=40u
+XC2 vctrl vss cap_cmim w=40u l=40u       ; 2.44 pF measured (bench lfbuf)
 * wire loads: vctrl runs ~200 um from pump to ring (0.1 fF/um); vz is local to the C1 array
 Cw_vctrl vctrl vss 20f
 Cw_vz vz vss 10f

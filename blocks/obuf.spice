@@ -15,9 +15,9 @@
 XMn1 n1 ck vss vss sg13_lv_nmos w=1u l=0.13u        ; first stage: ~4.5 fF on ck with its pmos
 XMp1 n1 ck vdd vdd sg13_lv_pmos w=2u l=0.13u        ; pmos 2x nmos for about equal edges
 XMn2 n2 n1 vss vss sg13_lv_nmos w=3.4u l=0.13u      ; taper x3.4
-XMp2 n2 n1 vdd vdd sg13_lv_pmos w=6.8u l=0.13u
+XMp2 n2 n1 vdd vdd sg13_lv_pmos w=6.8u l=0.13u      ; pmos 2x nmos, as stage 1
 XMn3 clk_out n2 vss vss sg13_lv_nmos w=11.6u l=0.13u ; taper x3.4; ~50 fF input against 200 fF load
-XMp3 clk_out n2 vdd vdd sg13_lv_pmos w=23.2u l=0.13u
+XMp3 clk_out n2 vdd vdd sg13_lv_pmos w=23.2u l=0.13u ; pmos 2x nmos, as stage 1
 * wire loads: short local wires between stages (~20 um each, 0.1 fF/um)
 Cw_n1 n1 vss 2f
 Cw_n2 n2 vss 2f

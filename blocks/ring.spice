@@ -120,49 +120,49 @@ Xhold3 r3 enb vss vss sg13_lv_nmos w=0.3u l=0.13u      ; en low parks r3 low
 
 * --- band decoder, static CMOS: t_k = (b <= 7-k); b = 7 switches nothing in (fastest)
 Xd4p   t4 b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; t4 = !b2; static nodes, minimum-ish
-Xd4n   t4 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xd4n   t4 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
 Xd2pa  t2 b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; t2 = !(b2 b1), NAND2
-Xd2pb  t2 b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xd2na  t2 b2 d2x vss sg13_lv_nmos w=0.6u l=0.13u
-Xd2nb  d2x b1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+Xd2pb  t2 b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd2na  t2 b2 d2x vss sg13_lv_nmos w=0.6u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd2nb  d2x b1 vss vss sg13_lv_nmos w=0.6u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
 Xd1pa  t1 b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; t1 = !(b2 b1 b0), NAND3
-Xd1pb  t1 b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xd1pc  t1 b0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xd1na  t1 b2 d1x vss sg13_lv_nmos w=0.9u l=0.13u
-Xd1nb  d1x b1 d1y vss sg13_lv_nmos w=0.9u l=0.13u
-Xd1nc  d1y b0 vss vss sg13_lv_nmos w=0.9u l=0.13u
+Xd1pb  t1 b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd1pc  t1 b0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd1na  t1 b2 d1x vss sg13_lv_nmos w=0.9u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd1nb  d1x b1 d1y vss sg13_lv_nmos w=0.9u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd1nc  d1y b0 vss vss sg13_lv_nmos w=0.9u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
 Xd6pa  d6x b2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u        ; t6 = !(b2 + b1), NOR2
-Xd6pb  t6 b1 d6x vdd sg13_lv_pmos w=1.2u l=0.13u
-Xd6na  t6 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xd6nb  t6 b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xd6pb  t6 b1 d6x vdd sg13_lv_pmos w=1.2u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd6na  t6 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd6nb  t6 b1 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
 Xd7pa  d7x b2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u        ; t7 = !(b2 + b1 + b0), NOR3
-Xd7pb  d7y b1 d7x vdd sg13_lv_pmos w=1.8u l=0.13u
-Xd7pc  t7 b0 d7y vdd sg13_lv_pmos w=1.8u l=0.13u
-Xd7na  t7 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xd7nb  t7 b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xd7nc  t7 b0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xd7pb  d7y b1 d7x vdd sg13_lv_pmos w=1.8u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd7pc  t7 b0 d7y vdd sg13_lv_pmos w=1.8u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd7na  t7 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd7nb  t7 b1 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd7nc  t7 b0 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
 Xd3pa  d3x b1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u        ; t3 = !((b1 + b0) b2), OAI21
-Xd3pb  t3 b0 d3x vdd sg13_lv_pmos w=1.2u l=0.13u
-Xd3pc  t3 b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-Xd3na  t3 b2 d3y vss sg13_lv_nmos w=0.6u l=0.13u
-Xd3nb  d3y b1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-Xd3nc  d3y b0 vss vss sg13_lv_nmos w=0.6u l=0.13u
+Xd3pb  t3 b0 d3x vdd sg13_lv_pmos w=1.2u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd3pc  t3 b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd3na  t3 b2 d3y vss sg13_lv_nmos w=0.6u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd3nb  d3y b1 vss vss sg13_lv_nmos w=0.6u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd3nc  d3y b0 vss vss sg13_lv_nmos w=0.6u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
 Xd5pa  d5x b1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u        ; t5 = !(b1 b0 + b2), AOI21
-Xd5pb  d5x b0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-Xd5pc  t5 b2 d5x vdd sg13_lv_pmos w=1.2u l=0.13u
-Xd5na  t5 b1 d5y vss sg13_lv_nmos w=0.6u l=0.13u
-Xd5nb  d5y b0 vss vss sg13_lv_nmos w=0.6u l=0.13u
-Xd5nc  t5 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xd5pb  d5x b0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd5pc  t5 b2 d5x vdd sg13_lv_pmos w=1.2u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd5na  t5 b1 d5y vss sg13_lv_nmos w=0.6u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd5nb  d5y b0 vss vss sg13_lv_nmos w=0.6u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
+Xd5nc  t5 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; same gate as the line with its comment above: static node, stack widened for equal drive
 
 * --- tap buffer on r1 restores ck to rail (ck load ~30 fF: mmd first cell, sdfd toggle, obuf input)
 Xt1p   k1 r1 vdd vdd sg13_lv_pmos w=2u l=0.13u          ; first stage: small, ~6 fF on the ring node
 Xt1n   k1 r1 vss vss sg13_lv_nmos w=0.8u l=0.13u        ; PMOS/NMOS 2.5: trip near vdd/2, duty near 50 %
 Xt2p   ck k1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2     ; output stage: fan-out ~4 into 30 fF + wire
-Xt2n   ck k1 vss vss sg13_lv_nmos w=3.2u l=0.13u
+Xt2n   ck k1 vss vss sg13_lv_nmos w=3.2u l=0.13u  ; nmos of the same inverter as the pmos above (pmos/nmos ratio sets its trip point)
 Cw_k1  k1 vss 2f                                        ; wire between the tap stages, ~10 um
 Cw_ck  ck vss 5f                                        ; wire: ck out of the cell to its pin, ~30 um
 Xu2p   u2 r2 vdd vdd sg13_lv_pmos w=2u l=0.13u          ; dummy tap input on r2: equal node loads
-Xu2n   u2 r2 vss vss sg13_lv_nmos w=0.8u l=0.13u
+Xu2n   u2 r2 vss vss sg13_lv_nmos w=0.8u l=0.13u  ; nmos of the same inverter as the pmos above (pmos/nmos ratio sets its trip point)
 Xu3p   u3 r3 vdd vdd sg13_lv_pmos w=2u l=0.13u          ; dummy tap input on r3
-Xu3n   u3 r3 vss vss sg13_lv_nmos w=0.8u l=0.13u
+Xu3n   u3 r3 vss vss sg13_lv_nmos w=0.8u l=0.13u  ; nmos of the same inverter as the pmos above (pmos/nmos ratio sets its trip point)
 .ends ring

@@ -95,6 +95,14 @@ Grouped by block; the loop's own failures are last. All from 2026-12-20 (issue 2
   after start-up, a /16. Fix: periods 5 to 7 are measured.
 - **Scratch decks copied from a signoff run.sp ran at 1.14 V at tt.** signoff repeats `.param vdd=` at
   the end of run.sp. Fix: every figure reported comes from `signoff sim` itself.
+- **Release before vpre had settled, then a slow phase tail.** The first whole-loop runs released the
+  preset at 150 ns while C1 was still charging from vpre (vctrl 0.47 V against 0.54 V at ss_hot), and
+  the released loop started from an arbitrary reference-divider phase (up to 10 ns): after the pull-in
+  a phase error of 2-3 ns decayed with the filter zero's time constant (0.43 us at tt, 0.57 us at
+  ss_hot), still 80-250 ps at 2.6 us, so no window of the 2.7 us run held every error under 150 ps.
+  Fix: vpre and the filter start at vdd/2 (`.ic`), the release is at 0.3 us, and a preset-only run
+  finds the divider's phase at the release so the reference starts in step with it (phase-aligned
+  release); the locked window is 1.0-1.9 us after the release.
 - **The whole-loop operating point does not converge** (gmin and source stepping fail, then a slow
   transient operating point). Fix: the loop deck starts with `uic` from zero, bias start-up simulated,
   vctrl and the C1 node set to about vpre and the ring kicked by `.ic`.
