@@ -88,6 +88,14 @@ def core_netlist(beh, workdir):
             f".include {path}\n")
 
 
+def freq_lines(name, vdd):
+    """ngspice control lines: a 35 ns transient and the ring's frequency over 6 periods into `name`."""
+    return (f"tran 10p 35n 0 10p\n"
+            f"meas tran ta when v(ck)={vdd / 2} rise=3\n"
+            f"meas tran tb when v(ck)={vdd / 2} rise=9\n"
+            f"let {name} = 6/(tb - ta)\n")
+
+
 def pick_band(header, netlist, vdd, workdir, beh):
     """Every band at vctrl = vpre; returns (band, f at vpre per band, gain of the chosen band in Hz/V)."""
     ring = "beh_ring" if "ring" in beh else "ring"
@@ -132,11 +140,7 @@ while k < 8
   else
     alter vb2 dc = 0
   end
-  tran 10p 35n 0 10p
-  meas tran ta when v(ck)={vdd / 2} rise=3
-  meas tran tb when v(ck)={vdd / 2} rise=9
-  let fk = 6/(tb - ta)
-  echo "fband_$&k = $&fk"
+{freq_lines("fk", vdd)}  echo "fband_$&k = $&fk"
   destroy all
   let k = k + 1
 end
@@ -159,18 +163,10 @@ alter vb0 dc = {vdd * (band & 1)}
 alter vb1 dc = {vdd * ((band >> 1) & 1)}
 alter vb2 dc = {vdd * ((band >> 2) & 1)}
 alter voff dc = -0.1
-tran 10p 35n 0 10p
-meas tran ta when v(ck)={vdd / 2} rise=3
-meas tran tb when v(ck)={vdd / 2} rise=9
-let flo = 6/(tb - ta)
-echo "flo = $&flo"
+{freq_lines("flo", vdd)}echo "flo = $&flo"
 destroy all
 alter voff dc = 0.1
-tran 10p 35n 0 10p
-meas tran ta when v(ck)={vdd / 2} rise=3
-meas tran tb when v(ck)={vdd / 2} rise=9
-let fhi = 6/(tb - ta)
-echo "fhi = $&fhi"
+{freq_lines("fhi", vdd)}echo "fhi = $&fhi"
 .endc
 .end
 """
