@@ -108,3 +108,11 @@ Grouped by block; the loop's own failures are last. All from 2026-12-20 (issue 2
   vctrl and the C1 node set to about vpre and the ring kicked by `.ic`.
 - **C1 preset too slow at ss_hot** (over 200 ns with 4/8 um switches). Fix: 10/20 um switches on the C1
   node (128 ns at ss_hot, bench lfbuf).
+- **Discriminator bits stuck at 0 in integer lock at tt** (loop bench, CI run of 6958179: 0 ones
+  in 30 periods; 15 at ss_hot, 11 at ff_cold). In lock the reference edge falls about 90 ps after a ck
+  rising edge (fb comes 125 ps after ck and leads ref by 32 ps), inside the divide-by-2's transition,
+  and the sampling flop resolves to 0 every period. Not fixed: in integer lock the discriminator
+  carries no information (architecture, Self-test); in test mode the sampling phase walks. To be
+  checked when the self-test is built.
+- **Whole-loop run over 25 min a corner** (30 / 24 / 33 min at tt / ss_hot / ff_cold). Not fixed;
+  `signoff/pending` (loop_runtime).
