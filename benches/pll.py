@@ -7,12 +7,14 @@ temperature, vdd), SIGNOFF_NETLIST (the eight blocks) and works in SIGNOFF_DIR.
 1. Band choice by its own short ring run (benches share no results): bias and ring with vctrl tied to
    the bias block's vpre, every band for a few periods; the band whose preset frequency is nearest
    19 x 50 MHz is kept (design review R2). The same run gives that band's gain from vctrl = vpre +- 0.1 V.
-2. The loop deck: pll_core at N = 19, the chosen band, pump code 6; pre high (vctrl = vpre, PFD held
-   reset) until T_REL, then released; ten high (discriminator front end running) until T_TEN_OFF, then
-   low (self-test idle) to the end.
+2. The loop deck: pll_core at N = 19, the chosen band, pump code 6, started with `uic` (vpre and the
+   filter at vdd/2, the ring kicked); pre high (vctrl = vpre, PFD held reset) until T_REL, then
+   released; ten high (discriminator front end running) until T_TEN_OFF, then low (self-test idle) to
+   the end. Phase-aligned release: a preset-only run to T_REL finds the divider's edges, and the
+   reference is started so that one of its edges meets the divider's first edge after the release.
 3. From the written waveforms: lock (every |t_fb - t_ref| of the window within LOCK_PS, vctrl settled),
    spe_ps = |mean(t_fb - t_ref)| at the PFD inputs over every locked reference cycle, power_mw = supply
-   power over the window with ten low (power_ten_mw: the window with ten high, an upper bound),
+   power from T_TEN_OFF + 100 ns to the end, ten low (power_ten_mw: the ten-high part of the window),
    spur_dbc from the period sequence of clk_out (the residual edge-time error's component at fref,
    narrowband FM: spur = 20 log10(theta/2)), spur_vctrl_dbc from vctrl's fref ripple times the measured
    gain, q_bits / q_ones: the discriminator's bits sampled on ref's falling edges in the ten-high window.
