@@ -1,7 +1,6 @@
 # javspecpll: benches, sign-off and plots. Every target runs from the project's root.
 CONFIG  := signoff/javspecpll.toml
 CORNER  ?= tt
-SIMDIR  := build/signoff/javspecpll.sim
 
 .PHONY: all loop osc blocks-benches behavioural signoff test plots clean
 

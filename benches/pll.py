@@ -7,8 +7,9 @@ temperature, vdd), SIGNOFF_NETLIST (the eight blocks) and works in SIGNOFF_DIR.
 1. Band choice by its own short ring run (benches share no results): bias and ring with vctrl tied to
    the bias block's vpre, every band for a few periods; the band whose preset frequency is nearest
    19 x 50 MHz is kept (design review R2). The same run gives that band's gain from vctrl = vpre +- 0.1 V.
-2. The loop deck: pll_core at N = 19, the chosen band, pump code 6, started with `uic` (vpre and the
-   filter at vdd/2, the ring kicked); pre high (vctrl = vpre, PFD held reset) until T_REL, then
+2. The loop deck: pll_core at N = 19, the chosen band, pump code 6, started with `uic` (the ring
+   kicked; the .ic of vpre and the filter at vdd/2 does not hold: with pre high from t = 0 they follow
+   the bias block's vpre from about 0 V, settled well before T_REL); pre high (vctrl = vpre, PFD held reset) until T_REL, then
    released; ten high (discriminator front end running) until T_TEN_OFF, then low (self-test idle) to
    the end. Phase-aligned release: a preset-only run to T_REL finds the divider's edges, and the
    reference is started so that one of its edges meets the divider's first edge after the release.
@@ -206,7 +207,7 @@ vten ten 0 pwl(0 {vdd} {T_TEN_OFF} {vdd} {T_TEN_OFF + 1e-9} 0)
 vpre pre 0 pwl(0 {vdd} {T_REL} {vdd} {T_REL + 1e-9} 0)
 xcore ref p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 pre en ten clk_out fb q vctrl vdd 0 pll_core
 cout clk_out 0 200f
-* start from zero (bias start-up runs) with vpre and the filter at about vdd/2 and the ring kicked
+* start from zero (bias start-up runs), the ring kicked; the filter's .ic gives way to the preset switches
 .ic v(xcore.vpre)={vdd / 2} v(vctrl)={vdd / 2} v(xcore.xlf.vz)={vdd / 2}{ring_ic}
 .options method=trap
 .save v(ref) v(fb) v(vctrl) v(q) v(clk_out) i(vdd)
@@ -237,7 +238,7 @@ def aligned_ref_delay(header, netlist, vdd, band, code, workdir, beh):
         die("aligned release: too few divider edges before the release; see pre.dat")
     period = float(np.mean(np.diff(tf[-3:])))
     t_next = tf[-1] + period * np.ceil((T_REL + 2e-9 - tf[-1]) / period)
-    return float(t_next % (1 / FREF)), float(t_next), period
+    return float(t_next % (1 / FREF)), period
 
 
 def crossings(t, v, level, rising=True):
@@ -245,6 +246,12 @@ def crossings(t, v, level, rising=True):
     a, b = v[:-1] - level, v[1:] - level
     idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
     return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def nearest_edges(tf, tr):
+    """For each reference edge time in tr, the nearest divider edge time in tf."""
+    i = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
+    return np.where(np.abs(tf[i] - tr) < np.abs(tf[i - 1] - tr), tf[i], tf[i - 1])
 
 
 def window_mean(t, y, t0, t1):
@@ -271,10 +278,7 @@ def analyse(workdir, vdd, kvco):
     tr_w = tr[(tr > T_LOCK) & (tr < T_STOP - 5e-9)]
     if len(tr_w) < 10 or len(tf) < 10:
         die("too few reference or divider edges in the window; see loop.dat")
-    near = tf[np.clip(np.searchsorted(tf, tr_w), 1, len(tf) - 1)]
-    prev = tf[np.clip(np.searchsorted(tf, tr_w) - 1, 0, len(tf) - 1)]
-    tfb = np.where(np.abs(near - tr_w) < np.abs(prev - tr_w), near, prev)
-    err = tfb - tr_w
+    err = nearest_edges(tf, tr_w) - tr_w
     span = T_STOP - T_LOCK
     v_a = window_mean(t, vctrl, T_LOCK, T_LOCK + span / 5)
     v_b = window_mean(t, vctrl, T_STOP - span / 5, T_STOP)
@@ -286,9 +290,7 @@ def analyse(workdir, vdd, kvco):
     fig["vctrl_drift_mv"] = float((v_b - v_a) * 1e3)
     # lock time: first reference edge after release from which every |error| stays under LOCK_PS
     tr_all = tr[(tr > T_REL) & (tr < T_STOP - 5e-9)]
-    near_all = tf[np.clip(np.searchsorted(tf, tr_all), 1, len(tf) - 1)]
-    prev_all = tf[np.clip(np.searchsorted(tf, tr_all) - 1, 0, len(tf) - 1)]
-    e_all = np.minimum(np.abs(near_all - tr_all), np.abs(prev_all - tr_all))
+    e_all = np.abs(nearest_edges(tf, tr_all) - tr_all)
     bad = np.nonzero(e_all >= LOCK_PS * 1e-12)[0]
     if not len(bad):
         fig["lock_time_us"] = float((tr_all[0] - T_REL) * 1e6)
@@ -341,7 +343,7 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     t_start = time.time()
     band, fbands, kvco = pick_band(header, netlist, vdd, workdir, beh)
-    ref_delay, t_first, fb_period = aligned_ref_delay(header, netlist, vdd, band, a.code, workdir, beh)
+    ref_delay, fb_period = aligned_ref_delay(header, netlist, vdd, band, a.code, workdir, beh)
     deck = loop_deck(header, netlist, vdd, band, a.code, workdir, beh, ref_delay=ref_delay)
     path = os.path.join(workdir, "loop.sp")
     open(path, "w").write(deck)

@@ -18,6 +18,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from pll import crossings, nearest_edges
+
 
 def tuning(osc_dir, out):
     runs = sorted(d for d in os.listdir(osc_dir) if os.path.isfile(os.path.join(osc_dir, d, "run.log")))
@@ -45,20 +47,13 @@ def tuning(osc_dir, out):
     fig.savefig(os.path.join(out, "tuning.png"), dpi=80)
 
 
-def crossings(t, v, level):
-    a, b = v[:-1] - level, v[1:] - level
-    i = np.nonzero((a < 0) & (b >= 0))[0]
-    return t[i] - a[i] * (t[i + 1] - t[i]) / (b[i] - a[i])
-
-
 def lock(loop_dir, out):
     path = os.path.join(loop_dir, "loop.dat")
     data = np.loadtxt(path, skiprows=1)
     t, vref, vfb, vctrl = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     half = 0.5 * (vref.max() + vref.min())
     tr, tf = crossings(t, vref, half), crossings(t, vfb, half)
-    idx = np.clip(np.searchsorted(tf, tr), 1, len(tf) - 1)
-    near = np.where(np.abs(tf[idx] - tr) < np.abs(tf[idx - 1] - tr), tf[idx], tf[idx - 1])
+    near = nearest_edges(tf, tr)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     a1.plot(t * 1e6, vctrl, lw=0.6)
     a1.set_ylabel("vctrl (V)")

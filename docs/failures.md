@@ -100,7 +100,8 @@ Grouped by block; the loop's own failures are last. All from 2026-12-20 (issue 2
   the released loop started from an arbitrary reference-divider phase (up to 10 ns): after the pull-in
   a phase error of 2-3 ns decayed with the filter zero's time constant (0.43 us at tt, 0.57 us at
   ss_hot), still 80-250 ps at 2.6 us, so no window of the 2.7 us run held every error under 150 ps.
-  Fix: vpre and the filter start at vdd/2 (`.ic`), the release is at 0.3 us, and a preset-only run
+  Fix: the release is at 0.3 us (vpre and the filter settled; their `.ic` at vdd/2 does not hold,
+  the preset switches pull them to vpre from t = 0, docs/lock.png), and a preset-only run
   finds the divider's phase at the release so the reference starts in step with it (phase-aligned
   release); the locked window is 1.0-1.9 us after the release.
 - **The whole-loop operating point does not converge** (gmin and source stepping fail, then a slow
