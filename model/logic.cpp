@@ -1,0 +1,98 @@
+#include "logic.hpp"
+
+#include "Vpll_logic.h"
+#include "verilated.h"
+
+LogicDriver::LogicDriver(int cycles)
+    : context(new VerilatedContext), top(new Vpll_logic(context.get())), reset_cycles(cycles)
+{
+    top->ref_clk = 0;
+    top->rst_n = 0;
+    top->fb = 0;
+    top->q = 0;
+    top->addr = STATUS;
+    top->wdata = 0;
+    top->we = 0;
+    top->eval();
+}
+
+LogicDriver::~LogicDriver()
+{
+    top->final();
+}
+
+void LogicDriver::settle()
+{
+    top->eval();
+    if (locked_at < 0 && top->lock)
+        locked_at = context->time() * 1e-15;
+}
+
+// Inputs are set and settled before the clock moves, so the logic samples the values that were
+// stable before the edge, as a flop would.
+void LogicDriver::ref_edge(double t, bool rising, bool q)
+{
+    context->time(uint64_t(t * 1e15));
+    bool writing = rising && !writes.empty() && released_at >= 0;
+    top->q = q;
+    if (writing) {
+        top->addr = writes.front().first;
+        top->wdata = writes.front().second;
+        top->we = 1;
+        writes.pop_front();
+    }
+    top->eval();
+
+    top->ref_clk = rising;
+    settle();
+
+    if (writing) {
+        top->we = 0;
+        top->addr = STATUS;
+        settle();
+    }
+
+    if (rising)
+        ++rising_edges;
+    if (!rising && released_at < 0 && rising_edges >= reset_cycles) {
+        top->rst_n = 1;
+        released_at = t;
+        settle();
+    }
+}
+
+void LogicDriver::fb_edge(double t, bool rising)
+{
+    context->time(uint64_t(t * 1e15));
+    top->fb = rising;
+    settle();
+}
+
+Controls LogicDriver::controls() const
+{
+    Controls c;
+    c.en = top->en;
+    c.pre = top->pre;
+    c.ten = top->ten;
+    c.band = top->band;
+    c.code = top->code;
+    c.word = top->p;
+    return c;
+}
+
+int LogicDriver::read(int address)
+{
+    top->addr = address;
+    top->eval();
+    int value = top->rdata;
+    top->addr = STATUS;
+    top->eval();
+    return value;
+}
+
+bool LogicDriver::lock() const { return top->lock; }
+bool LogicDriver::lock_fail() const { return top->lock_fail; }
+bool LogicDriver::trim_sat() const { return top->trim_sat; }
+bool LogicDriver::meas_bad() const { return top->meas_bad; }
+bool LogicDriver::busy() { return (read(STATUS) >> 4) & 1; }
+int LogicDriver::restarts() { return (read(STATUS) >> 12) & 3; }

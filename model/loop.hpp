@@ -1,0 +1,97 @@
+#pragma once
+
+#include "params.hpp"
+#include "tuning.hpp"
+
+#include <cstdint>
+#include <deque>
+#include <functional>
+#include <limits>
+#include <vector>
+
+// Faults the logic bench injects into the loop, never into the logic.
+struct Knobs {
+    enum class Discriminator { ring, random, stuck0, stuck1, stream };
+
+    double icp_scale = 1;    // pump current multiplier
+    double ring_scale = 1;   // ring frequency multiplier
+    double hold_ratio = 0;   // ring frequency ratio held from hold() on, deaf to vctrl
+    Discriminator discriminator = Discriminator::ring;
+    std::vector<int> stream; // q bits for Discriminator::stream, repeated
+    uint32_t seed = 1;
+};
+
+struct Controls {
+    bool en = false, pre = true, ten = false;
+    int band = 0, code = 6, word = 19;
+};
+
+// Whatever drives the loop's controls: the Verilated logic, or fixed settings.
+class Driver {
+public:
+    virtual ~Driver() = default;
+    virtual void ref_edge(double t, bool rising, bool q) = 0;
+    virtual void fb_edge(double t, bool rising) = 0;
+    virtual Controls controls() const = 0;
+};
+
+class Loop {
+public:
+    Loop(const Params &p, const Knobs &k, Driver &d);
+
+    void run_until(double t_end, const std::function<bool()> &stop = nullptr);
+    void hold();
+    void refresh_controls();
+    void start_ring_at(double t_first_fb);
+    void set_reference_start(double t_first_rise) { ref_start = t_first_rise; }
+    void bias_settled() { t_enable = -1; }
+
+    double time() const { return t; }
+    double vctrl() const { return v; }
+    double frequency() const;
+    const Controls &applied() const { return now; }
+
+    std::function<void(double t)> on_ref_rise;
+    std::function<void(double t)> on_fb_rise;
+
+private:
+    // EVENTS
+    struct FbEvent { double t; bool rising; };
+    struct Word { int value; double launched; int edges; };
+
+    void advance(double t_next);
+    double phase_gain(double dt, double *f_end = nullptr) const;
+    double crossing(double cycles, double dt_max) const;
+    double pump_current() const;
+    void ref_event(bool rising);
+    void fb_event(const FbEvent &e);
+    void pfd_edge(bool is_ref);
+    bool discriminator_bit();
+
+    const Params &p;
+    Knobs knobs;
+    Driver &driver;
+    std::vector<TuningCurve> bands;
+    double tau, vdd;
+
+    // STATE
+    double t = 0;
+    double v, vz;
+    int64_t cycle_base = 0;
+    double cycle_frac = 0;
+    Controls now;
+    double t_enable = 0;
+    double ref_start = 0;
+    int64_t next_rise = 0, next_fall = 0;
+    bool up = false, dn = false;
+    double reset_end = std::numeric_limits<double>::infinity();
+    bool ring_on = false;
+    int64_t period_start = 0, target_rise = -1, target_fall = -1;
+    int active_word = 19;
+    std::deque<Word> words;
+    std::deque<FbEvent> fb_events;
+    double held_frequency = 0;
+    int q_seen = 0, q_next = 0;
+    size_t stream_index = 0;
+    uint32_t random_state;
+};

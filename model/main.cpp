@@ -1,0 +1,113 @@
+#include "options.hpp"
+#include "params.hpp"
+#include "release.hpp"
+#include "session.hpp"
+#include "transfer.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <vector>
+
+namespace {
+
+int usage()
+{
+    std::cerr << "usage: pllmodel PARAMS bw --n N\n"
+                 "       pllmodel PARAMS release --n N --band B --code C --start-error-ns E --cycles K [--out FILE]\n"
+                 "       pllmodel PARAMS stim --n N --cycles K\n"
+                 "       pllmodel PARAMS hs --n N --code C --band B\n";
+    return 2;
+}
+
+void check_range(int value, int low, int high, const char *name)
+{
+    if (value < low || value > high)
+        throw InputError(std::string(name) + " must be " + std::to_string(low) + ".." + std::to_string(high));
+}
+
+int command_hs(const Params &p, const Options &o)
+{
+    int n = o.integer("n"), code = o.integer("code"), band = o.integer("band");
+    check_range(n, 8, 31, "--n");
+    check_range(code, 0, 15, "--code");
+    check_range(band, 0, 7, "--band");
+    double vctrl;
+    LoopShape shape = loop_shape(p, band, code, n, &vctrl);
+    Response r = response(shape);
+    std::printf("f3_mhz = %.4f\npeak_db = %.3f\nkvco_hz_v = %.5g\nvctrl_v = %.4f\n", r.f3_hz * 1e-6, r.peak_db,
+                shape.kvco, vctrl);
+    return 0;
+}
+
+int command_release(const Params &p, const Options &o)
+{
+    int n = o.integer("n"), code = o.integer("code"), band = o.integer("band");
+    int cycles = o.integer("cycles");
+    check_range(n, 8, 31, "--n");
+    check_range(code, 0, 15, "--code");
+    check_range(band, 0, 7, "--band");
+    check_range(cycles, 1, 10000000, "--cycles");
+    auto errors = release_response(p, n, band, code, o.number("start-error-ns") * 1e-9, cycles);
+
+    std::ofstream file;
+    std::string out = o.text("out", "");
+    if (!out.empty()) {
+        file.open(out);
+        if (!file)
+            throw InputError(out + ": cannot write");
+    }
+    std::ostream &stream = out.empty() ? std::cout : file;
+    char line[96];
+    for (size_t k = 0; k < errors.size(); ++k) {
+        std::snprintf(line, sizeof line, "%zu %.15e %.6e\n", k, errors[k].t_ref, errors[k].error);
+        stream << line;
+    }
+    return stream ? 0 : 1;
+}
+
+int command_bw(const Params &p, const Options &o)
+{
+    int n = o.integer("n");
+    check_range(n, 10, 19, "--n");
+    BandwidthRun run = bandwidth_run(p, n, Knobs{});
+    print_bandwidth(run);
+    return run.complete ? 0 : 1;
+}
+
+int command_stim(const Params &p, const Options &o)
+{
+    int n = o.integer("n"), cycles = o.integer("cycles");
+    check_range(n, 10, 19, "--n");
+    check_range(cycles, 1, 10000000, "--cycles");
+    for (int word : stimulus_words(p, n, cycles))
+        std::printf("%d\n", word);
+    return 0;
+}
+
+}
+
+int main(int argc, char **argv)
+{
+    if (argc < 3)
+        return usage();
+    std::string command = argv[2];
+    std::vector<std::string> args(argv + 3, argv + argc);
+    try {
+        Params p = read_params(argv[1]);
+        if (command == "hs")
+            return command_hs(p, Options(args, {"n", "code", "band"}));
+        if (command == "release")
+            return command_release(p, Options(args, {"n", "band", "code", "start-error-ns", "cycles", "out"}));
+        if (command == "bw")
+            return command_bw(p, Options(args, {"n"}));
+        if (command == "stim")
+            return command_stim(p, Options(args, {"n", "cycles"}));
+        std::cerr << "pllmodel: unknown subcommand '" << command << "'\n";
+        return usage();
+    } catch (const std::exception &e) {
+        std::cerr << "pllmodel: error: " << e.what() << "\n";
+        return 1;
+    }
+}
