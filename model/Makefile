@@ -7,10 +7,11 @@ RTL       := $(addprefix $(ROOT)/,$(shell cat $(ROOT)/rtl/files.f))
 CXX       ?= g++
 CXXFLAGS  := -std=c++17 -O2 -Wall -Wextra -I. -I$(BUILD)/obj_pll_logic -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 LDLIBS    := -pthread -latomic
+PARAMS    ?= $(ROOT)/tests/cases/params_tt.txt
 
-CORE      := params options tuning transfer loop release
+CORE      := params options stream tuning transfer loop release
 LOGIC     := logic session
-TESTS     := test_params test_transfer test_discriminator test_resonator test_loop
+TESTS     := test_params test_transfer test_discriminator test_loop test_resonator
 
 LOGIC_LIB := $(BUILD)/obj_pll_logic/Vpll_logic__ALL.a $(BUILD)/obj_pll_logic/libverilated.a
 CHAIN_LIB := $(BUILD)/obj_chain/Vchain__ALL.a $(BUILD)/obj_chain/libverilated.a
@@ -36,7 +37,11 @@ $(BUILD)/%.o: %.cpp $(wildcard *.hpp) | $(LOGIC_LIB)
 	@mkdir -p $(BUILD)
 	$(CXX) $(CXXFLAGS) -c $< -o $@
 
-$(BUILD)/tests/%.o: tests/%.cpp $(wildcard *.hpp) tests/check.hpp | $(LOGIC_LIB) $(CHAIN_LIB)
+$(BUILD)/tests/%.o: tests/%.cpp $(wildcard *.hpp) tests/check.hpp | $(LOGIC_LIB)
+	@mkdir -p $(BUILD)/tests
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(BUILD)/tests/test_resonator.o $(BUILD)/tests/test_discriminator.o: $(BUILD)/tests/%.o: tests/%.cpp tests/check.hpp $(CHAIN_LIB)
 	@mkdir -p $(BUILD)/tests
 	$(CXX) $(CXXFLAGS) -I$(BUILD)/obj_chain -c $< -o $@
 
@@ -47,7 +52,8 @@ $(BUILD)/pllmodel: $(BUILD)/main.o $(logic_objects) $(core_objects) $(LOGIC_LIB)
 $(BUILD)/logicbench: $(BUILD)/logicbench.o $(logic_objects) $(core_objects) $(LOGIC_LIB)
 	$(CXX) $^ $(LDLIBS) -o $@
 
-$(BUILD)/tests/test_resonator: $(BUILD)/tests/test_resonator.o $(core_objects) $(CHAIN_LIB)
+$(BUILD)/tests/test_resonator $(BUILD)/tests/test_discriminator: $(BUILD)/tests/%: $(BUILD)/tests/%.o \
+  $(core_objects) $(CHAIN_LIB)
 	$(CXX) $^ $(LDLIBS) -o $@
 
 $(BUILD)/tests/test_%: $(BUILD)/tests/test_%.o $(logic_objects) $(core_objects) $(LOGIC_LIB)
@@ -55,7 +61,7 @@ $(BUILD)/tests/test_%: $(BUILD)/tests/test_%.o $(logic_objects) $(core_objects) 
 
 # TESTS
 test: $(addprefix $(BUILD)/tests/,$(TESTS))
-	@failed=0; for t in $^; do (cd $(ROOT) && $$t) || failed=1; done; \
+	@failed=0; for t in $^; do (cd $(ROOT) && $$t $(PARAMS)) || failed=1; done; \
 	if [ $$failed -ne 0 ]; then echo "model tests: FAIL"; exit 1; fi; echo "model tests: PASS"
 
 clean:

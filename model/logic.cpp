@@ -7,12 +7,24 @@ LogicDriver::LogicDriver(int cycles)
     : context(new VerilatedContext), top(new Vpll_logic(context.get())), reset_cycles(cycles)
 {
     top->ref_clk = 0;
-    top->rst_n = 0;
+    top->rst_n = 1;
     top->fb = 0;
     top->q = 0;
     top->addr = STATUS;
     top->wdata = 0;
     top->we = 0;
+    top->eval();
+
+    // Verilator starts every flop at zero, and a reset flop already at zero sees no falling edge.
+    // Two clocks with rst_n high raise the reset synchroniser first, so the reset that follows
+    // reaches every flop behind it.
+    for (int i = 0; i < 2; ++i) {
+        top->ref_clk = 1;
+        top->eval();
+        top->ref_clk = 0;
+        top->eval();
+    }
+    top->rst_n = 0;
     top->eval();
 }
 
@@ -33,7 +45,8 @@ void LogicDriver::settle()
 void LogicDriver::ref_edge(double t, bool rising, bool q)
 {
     context->time(uint64_t(t * 1e15));
-    bool writing = rising && !writes.empty() && released_at >= 0;
+    // The register block leaves reset two rising edges after rst_n, through its synchroniser.
+    bool writing = rising && !writes.empty() && released_at >= 0 && rising_edges >= reset_cycles + 3;
     top->q = q;
     if (writing) {
         top->addr = writes.front().first;

@@ -1,0 +1,221 @@
+#include "params.hpp"
+#include "session.hpp"
+#include "transfer.hpp"
+#include "tuning.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <string>
+#include <vector>
+
+namespace {
+
+struct Check {
+    std::string name;
+    bool ok;
+    std::string detail;
+};
+
+std::vector<Check> checks;
+
+void check(const std::string &name, bool ok, const std::string &detail)
+{
+    checks.push_back({name, ok, detail});
+    std::printf("%s %s: %s\n", ok ? "pass" : "FAIL", name.c_str(), detail.c_str());
+    std::fflush(stdout);
+}
+
+std::string format(const char *pattern, double a = 0, double b = 0, double c = 0)
+{
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c);
+    return text;
+}
+
+// Every scenario runs even when an earlier one throws, so the count of failures is whole.
+template <typename Scenario>
+void scenario(const std::string &name, Scenario body)
+{
+    try {
+        body();
+    } catch (const std::exception &e) {
+        check(name, false, std::string("could not run: ") + e.what());
+    }
+}
+
+Params scaled_pump(Params p, double scale)
+{
+    for (int c = 0; c < 16; ++c) {
+        p.icp_up_a[c] *= scale;
+        p.icp_dn_a[c] *= scale;
+    }
+    return p;
+}
+
+// The search counts 64 reference cycles, so a band within one count of the nearest is as good.
+bool band_ok(const Params &p, int band, int n)
+{
+    auto bands = tuning_curves(p);
+    double target = n * p.fref;
+    int nearest = nearest_band(bands, p.vpre, target);
+    double one_count = target / 64;
+    return std::fabs(bands[band].frequency(p.vpre) - target) <=
+           std::fabs(bands[nearest].frequency(p.vpre) - target) + one_count;
+}
+
+std::string band_text(const Params &p, int band, int n)
+{
+    return format("band %.0f, nearest at vpre %.0f", band, nearest_band(tuning_curves(p), p.vpre, n * p.fref));
+}
+
+// TRIM AT N = 10 AND 19
+
+void trim(const Params &p, int n)
+{
+    std::string name = "trim_n" + std::to_string(n);
+    BandwidthRun r = bandwidth_run(p, n, Knobs{});
+    if (!r.complete) {
+        check(name, false, r.error);
+        return;
+    }
+    check(name + "_band", band_ok(p, r.band, n), band_text(p, r.band, n));
+    check(name + "_flags", !r.meas_bad && !r.trim_sat, format("meas_bad %.0f, trim_sat %.0f", r.meas_bad, r.trim_sat));
+    check(name + "_reading", r.selftest_err_pct <= 15,
+          format("self-test %.3f MHz, model f3 %.3f MHz at the final code, error %.1f %%", r.selftest_mhz,
+                 r.trim.f3_hz * 1e-6, r.selftest_err_pct));
+    std::printf("  %s: code %d -> %d, f3 %.3f -> %.3f MHz, lock %.2f us\n", name.c_str(), r.code_preset,
+                r.code_trim, r.preset.f3_hz * 1e-6, r.trim.f3_hz * 1e-6, r.lock_us);
+}
+
+// TRIM OUT OF CODES
+
+void out_of_codes(const Params &p, int n)
+{
+    int band = nearest_band(tuning_curves(p), p.vpre, n * p.fref);
+    double scale = 1;
+    while (response(loop_shape(scaled_pump(p, scale), band, 0, n)).f3_hz < 2.6e6 && scale < 100)
+        scale *= 1.25;
+
+    Knobs knobs;
+    knobs.icp_scale = scale;
+    BandwidthRun r = bandwidth_run(p, n, knobs);
+    if (!r.complete) {
+        check("trim_out_of_codes", false, r.error);
+        return;
+    }
+    check("trim_out_of_codes", r.trim_sat && r.code_trim == 0 && !r.meas_bad,
+          format("pump x%.2f: trim_sat %.0f, code %.0f", scale, r.trim_sat, r.code_trim));
+}
+
+// BAD DISCRIMINATOR STREAMS
+
+void bad_stream(const Params &p, Knobs::Discriminator kind, const std::string &name)
+{
+    Knobs knobs;
+    knobs.discriminator = kind;
+    knobs.seed = 12345;
+    BandwidthRun r = bandwidth_run(p, 19, knobs);
+    if (!r.complete) {
+        check(name, false, r.error);
+        return;
+    }
+    check(name, r.meas_bad && r.code_trim == 6 && !r.trim_sat,
+          format("meas_bad %.0f, code %.0f, trim_sat %.0f", r.meas_bad, r.code_trim, r.trim_sat));
+}
+
+// RING THAT NEVER LOCKS
+
+void never_locks(const Params &p)
+{
+    Knobs knobs;
+    knobs.ring_scale = 0.3;
+    Session s(p, knobs, 19, false);
+    s.loop.run_until(2e-3, [&] { return s.logic.lock_fail(); });
+    bool held = s.loop.applied().pre;
+    s.run_for(20e-6);
+    check("lock_fail", s.logic.lock_fail() && !s.logic.lock() && s.logic.restarts() == 3 && held &&
+                           s.loop.applied().pre,
+          format("lock_fail %.0f after %.1f us, restarts %.0f", s.logic.lock_fail(), s.loop.time() * 1e6,
+                 s.logic.restarts()));
+}
+
+// N STEPPED FROM LOCK
+
+void n_steps(const Params &p)
+{
+    Session s(p, Knobs{}, 19, false);
+    if (!s.run_to_lock(200e-6)) {
+        check("n_step", false, "no first lock at N = 19");
+        return;
+    }
+    s.run_for(10e-6);
+    for (int n : {10, 19}) {
+        std::string name = "n_step_to_" + std::to_string(n);
+        s.set_n(n);
+        s.loop.run_until(s.loop.time() + 1e-6, [&] { return !s.logic.writes_pending() && !s.logic.lock(); });
+        bool cleared = !s.logic.lock();
+        bool relocked = s.run_to_lock(200e-6);
+        s.run_for(10e-6);
+        double v = s.loop.vctrl();
+        int band = s.loop.applied().band;
+        check(name, cleared && relocked && s.logic.lock() && band_ok(p, band, n) && v >= 0.3 && v <= 0.9,
+              format("lock cleared %.0f, relocked %.0f, vctrl %.3f V, ", cleared, relocked, v) +
+                  band_text(p, band, n));
+    }
+}
+
+// OUTPUT OFF FREQUENCY AFTER LOCK
+
+void off_frequency(const Params &p)
+{
+    Knobs knobs;
+    knobs.hold_ratio = 1.01;
+    Session s(p, knobs, 19, false);
+    if (!s.run_to_lock(200e-6)) {
+        check("loss_of_lock", false, "no first lock at N = 19");
+        return;
+    }
+    s.run_for(10e-6);
+    double t_hold = s.loop.time();
+    s.loop.hold();
+    s.loop.run_until(t_hold + 100e-6, [&] { return !s.logic.lock(); });
+    check("loss_of_lock", !s.logic.lock(),
+          format("ring held 1 %% fast: lock cleared after %.2f us", (s.loop.time() - t_hold) * 1e6));
+}
+
+}
+
+int main(int argc, char **argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: logicbench PARAMS\n");
+        return 2;
+    }
+    Params p;
+    try {
+        p = read_params(argv[1]);
+    } catch (const std::exception &e) {
+        std::fprintf(stderr, "logicbench: error: %s\n", e.what());
+        return 2;
+    }
+
+    scenario("trim_n10", [&] { trim(p, 10); });
+    scenario("trim_n19", [&] { trim(p, 19); });
+    scenario("trim_out_of_codes", [&] { out_of_codes(p, 19); });
+    scenario("stream_garbled", [&] { bad_stream(p, Knobs::Discriminator::random, "stream_garbled"); });
+    scenario("stream_stuck0", [&] { bad_stream(p, Knobs::Discriminator::stuck0, "stream_stuck0"); });
+    scenario("stream_stuck1", [&] { bad_stream(p, Knobs::Discriminator::stuck1, "stream_stuck1"); });
+    scenario("lock_fail", [&] { never_locks(p); });
+    scenario("n_step", [&] { n_steps(p); });
+    scenario("loss_of_lock", [&] { off_frequency(p); });
+
+    int failures = 0;
+    for (const auto &c : checks)
+        if (!c.ok) {
+            std::printf("failed: %s\n", c.name.c_str());
+            ++failures;
+        }
+    std::printf("failures = %d\n", failures);
+    return 0;
+}
