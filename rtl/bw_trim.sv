@@ -94,7 +94,7 @@ module bw_trim #(
             // The step that crosses the target ends the walk on the nearer code.
             end else if (have_previous && reading_high != previous_high) begin
               if (error_previous < error_now) begin
-                code        <= reading_high ? code + 4'd1 : code - 4'd1;
+                code        <= reading_high ? code - 4'd1 : code + 4'd1;
                 f3_khz      <= previous_f3;
                 f3_test_khz <= previous_f3_test;
                 h1          <= previous_h1;

@@ -7,6 +7,7 @@ rtl/sdfd_dec.sv
 rtl/cic2.sv
 rtl/bpf.sv
 rtl/env.sv
+rtl/divider.sv
 rtl/bw_meas.sv
 rtl/bw_trim.sv
 rtl/pll_logic.sv

@@ -80,12 +80,13 @@ module pll_logic #(
 
   bw_meas u_bw_meas (
     .clk(ref_clk), .rst_n(rst_sync_n),
-    .start(meas_start), .abort(trim_abort), .n, .q,
-    .ten, .s, .done(meas_done), .bad(reading_bad),
+    .run(busy), .start(meas_start), .abort(trim_abort), .n, .q,
+    .s, .done(meas_done), .bad(reading_bad),
     .f3_khz(reading_f3), .f3_test_khz(reading_f3_test), .h1(reading_h1)
   );
 
   // OUTPUTS
+  assign ten  = busy;
   assign band = band_ovr ? band_value : band_searched;
   assign code = code_ovr ? code_value : code_trimmed;
 

@@ -1,20 +1,65 @@
-// Two-tone sigma-delta stimulus for the divider in test mode.
-module stim (
+// Two-tone sigma-delta stimulus for the divider word in test mode.
+module stim #(
+  parameter logic signed [14:0] F1_AMPLITUDE = 15'sd3277,  // 0.10 of full scale
+  parameter logic signed [14:0] F2_AMPLITUDE = 15'sd7864,  // 0.24 of full scale
+  parameter logic [8:0]         F1_COEF      = 9'd416      // 101.0 kHz with a 2^-15 scale
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       run,
-  input  logic       restart,
-  input  logic [8:0] f2_coef,
+  input  logic       restart,        // f2 resonator back to its start state
+  input  logic [8:0] f2_coef,        // 2^-10 scale
   output logic       s
 );
 
-  logic unused;
-  assign unused = restart ^ (^f2_coef);
+  logic signed [14:0] sine1, cosine1, sine2, cosine2;
+  logic signed [14:0] sine1_next, cosine1_next, sine2_next, cosine2_next;
+  logic [14:0] accumulator;
+  logic [15:0] accumulator_next;
+  logic [14:0] level;
+
+  function automatic logic signed [14:0] scale(input logic [8:0] coef, input logic signed [14:0] state,
+                                               input int shift);
+    logic signed [24:0] product;
+    product = $signed({16'd0, coef}) * 25'(state);
+    return 15'(product >>> shift);
+  endfunction
+
+  // RESONATORS
+  always_comb begin
+    sine1_next   = sine1 + scale(F1_COEF, cosine1, 15);
+    cosine1_next = cosine1 - scale(F1_COEF, sine1_next, 15);
+    sine2_next   = sine2 + scale(f2_coef, cosine2, 10);
+    cosine2_next = cosine2 - scale(f2_coef, sine2_next, 10);
+  end
+
+  // SIGMA-DELTA
+  assign level            = 15'(16'sd16384 + 16'(sine1) + 16'(sine2));
+  assign accumulator_next = {1'b0, accumulator} + {1'b0, level};
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)    s <= 1'b0;
-    else if (run)  s <= ~s;
-    else           s <= 1'b0;
+    if (!rst_n) begin
+      sine1       <= 15'sd0;
+      cosine1     <= F1_AMPLITUDE;
+      sine2       <= 15'sd0;
+      cosine2     <= F2_AMPLITUDE;
+      accumulator <= 15'd0;
+      s           <= 1'b0;
+    end else if (!run) begin
+      sine1       <= 15'sd0;
+      cosine1     <= F1_AMPLITUDE;
+      sine2       <= 15'sd0;
+      cosine2     <= F2_AMPLITUDE;
+      accumulator <= 15'd0;
+      s           <= 1'b0;
+    end else begin
+      sine1       <= sine1_next;
+      cosine1     <= cosine1_next;
+      sine2       <= restart ? 15'sd0 : sine2_next;
+      cosine2     <= restart ? F2_AMPLITUDE : cosine2_next;
+      accumulator <= accumulator_next[14:0];
+      s           <= accumulator_next[15];
+    end
   end
 
 endmodule
