@@ -1,9 +1,5 @@
-* Behavioural stand-ins for the javspecpll blocks, one subcircuit each, ports as in blocks/ (prefixed
-* beh_). Used by benches/loop_behavioural.sp and by benches/pll.py --beh while transistor blocks were
-* swapped in one at a time. Ideal sources and XSPICE only: these never go in blocks/.
-* Parameters: the loop's nominal plan (architecture.md, Loop): Kvco/f = 0.6 /V, 8 bands at a ratio of
-* 1.17, band 4 at 0.9 GHz at vctrl = 0.6 V; Icp = (code + 4) * 3 uA; reset delay 200 ps; N fixed by
-* the parameter nd (the p pins are not decoded).
+* Behavioural stand-ins of the javspecpll blocks, ports as in blocks/ and names prefixed beh_
+* Ideal sources and XSPICE only, so they must never be placed in blocks/
 
 * tristate PFD: two D flip-flops (D = 1) reset by AND(up, dn) through 200 ps, or by rst
 .subckt beh_pfd ref fb rst up upb dn dnb vdd vss

@@ -1,8 +1,4 @@
 * loop_behavioural: the javspecpll loop closed on behavioural blocks (benches/behavioural.spice)
-* N = 19, band 4, pump code 6, vctrl preset to vpre for 100 ns and released; 6 us.
-* Prints spe_ps (|mean of fb - ref rising-edge times| over 40 locked reference cycles), vctrl_v and
-* fvco_ghz at the end, and lock_ok (1 if the last 40 fb - ref differences all lie within 50 ps).
-* Run: ngspice -b benches/loop_behavioural.sp (no kit needed).
 .include behavioural.spice
 .param vdd=1.2
 vdd vdd 0 {vdd}

@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Plots for the README from the last runs (make plots).
-
-usage: plots.py OSC_RUNS LOOP_RUN OUTDIR
-  OSC_RUNS  the folder of the osc bench's runs (one sub-folder a corner and temperature, each with
-            run.log holding lines f03_bK_ghz, f06_bK_ghz, f09_bK_ghz)
-  LOOP_RUN  the loop bench's run folder (loop.dat written by benches/pll.py)
-Writes OUTDIR/tuning.png (every band at 0.3, 0.6, 0.9 V, each corner and temperature end found) and
-OUTDIR/lock.png (vctrl and the per-cycle phase error fb - ref after the preset's release).
-Each plot's title names the runs it was made from; a missing run is an error.
-"""
 import os
 import re
 import sys
@@ -19,6 +9,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from pll import crossings, nearest_edges
+
+USAGE = "usage: plots.py OSC_RUNS LOOP_RUN OUTDIR (osc runs folder, loop run folder, where the PNGs go)"
 
 
 def tuning(osc_dir, out):
@@ -48,28 +40,42 @@ def tuning(osc_dir, out):
 
 
 def lock(loop_dir, out):
-    path = os.path.join(loop_dir, "loop.dat")
-    data = np.loadtxt(path, skiprows=1)
+    log = os.path.join(loop_dir, "command.log")
+    got = re.search(r"^release_us = ([-+0-9.eE]+)", open(log).read(), re.M) if os.path.isfile(log) else None
+    if not got:
+        sys.exit(f"plots.py: no release_us in {log}")
+    t_rel = float(got.group(1)) * 1e-6
+    data = np.loadtxt(os.path.join(loop_dir, "loop.dat"), skiprows=1)
     t, vref, vfb, vctrl = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     half = 0.5 * (vref.max() + vref.min())
     tr, tf = crossings(t, vref, half), crossings(t, vfb, half)
-    near = nearest_edges(tf, tr)
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    tr = tr[tr > t_rel]
+    err = nearest_edges(tf, tr) - tr
+
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
     a1.plot(t * 1e6, vctrl, lw=0.6)
+    a1.axvline(t_rel * 1e6, color="k", ls=":", lw=0.8)
     a1.set_ylabel("vctrl (V)")
     a1.grid(alpha=0.3)
-    a2.plot(tr * 1e6, (near - tr) * 1e12, ".", ms=2)
-    a2.set_ylabel("t_fb - t_ref (ps)")
+    a2.plot(tr * 1e6, err * 1e9, ".", ms=2.5, label="transistors")
+
+    # the model's release, cycle k against the k-th reference edge after the release
+    model_path = os.path.join(loop_dir, "model.txt")
+    if os.path.isfile(model_path):
+        rows = np.loadtxt(model_path, ndmin=2)
+        n = min(len(rows), len(tr))
+        a2.plot(tr[:n] * 1e6, rows[:n, 2] * 1e9, "-", lw=0.9, label="model")
+        a2.legend(fontsize=7)
+    a2.set_ylabel("t_fb - t_ref (ns)")
     a2.set_xlabel("time (us)")
-    a2.set_ylim(-1000, 1000)
     a2.grid(alpha=0.3)
-    fig.suptitle(f"Lock from preset codes, N = 19 (bench loop, {os.path.relpath(loop_dir)})", fontsize=8)
+    fig.suptitle(f"Release with a phase error, N = 19 (bench loop, {os.path.relpath(loop_dir)})", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "lock.png"), dpi=80)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     tuning(sys.argv[1], sys.argv[3])
     lock(sys.argv[2], sys.argv[3])
