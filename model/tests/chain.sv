@@ -6,6 +6,9 @@ module chain (
   input  logic               from_q,
   input  logic               bit_in,
   input  logic               n0,
+  input  logic               direct,
+  input  logic signed [5:0]  x_in,
+  input  logic               x_in_valid,
   input  logic [8:0]         coef,
   output logic               excess,
   output logic signed [5:0]  decimated,
@@ -18,6 +21,7 @@ module chain (
 
   cic2 u_cic (.clk, .rst_n, .clear, .in(from_q ? excess : bit_in), .out(decimated), .valid(decimated_valid));
 
-  bpf u_bpf (.clk, .rst_n, .clear, .x(decimated), .x_valid(decimated_valid), .coef, .y, .y_valid);
+  bpf u_bpf (.clk, .rst_n, .clear, .x(direct ? x_in : decimated), .x_valid(direct ? x_in_valid : decimated_valid),
+             .coef, .y, .y_valid);
 
 endmodule

@@ -5,6 +5,7 @@
 #include "tuning.hpp"
 
 #include <cmath>
+#include <cstdio>
 #include <string>
 #include <vector>
 
@@ -12,7 +13,9 @@ namespace {
 
 std::string text(double a, double b)
 {
-    return std::to_string(a) + " against " + std::to_string(b);
+    char line[64];
+    std::snprintf(line, sizeof line, "%.6g against %.6g", a, b);
+    return line;
 }
 
 }
