@@ -52,13 +52,16 @@ module band_search #(
 
   logic [TIMER_WIDTH-1:0] timer;
   logic [7:0] fb_start, edges;
-  logic [2:0] kept;                  // bits decided so far
+  logic [2:0] kept, next_kept;       // bits decided so far
+  logic       slow;
   logic [1:0] bit_index;
   logic       fourth;                // counting band 0 after the binary steps
   logic       below_valid;
   logic [7:0] below_count, above_count;
 
-  assign edges = fb_count - fb_start;
+  assign edges     = fb_count - fb_start;
+  assign slow      = edges < TARGET;
+  assign next_kept = slow ? band : kept;
 
   function automatic logic [2:0] nearer(input logic [2:0] low_band, input logic [7:0] low_count,
                                         input logic [7:0] high_count);
@@ -88,7 +91,7 @@ module band_search #(
           bit_index   <= 2'd2;
           fourth      <= 1'b0;
           below_valid <= 1'b0;
-              band        <= 3'b100;
+          band        <= 3'b100;
           timer       <= TIMER_WIDTH'(GAP_CYCLES - 1);
           state       <= GAP;
         end
@@ -106,22 +109,16 @@ module band_search #(
             band  <= nearer(3'd0, edges, above_count);
             done  <= 1'b1;
             state <= IDLE;
-          end else begin : step
-            logic [2:0] next_kept;
-            next_kept = kept;
-            if (edges < TARGET) begin
-              next_kept   = band;
-              below_valid <= 1'b1;
-              below_count <= edges;
-            end else begin
-              above_count <= edges;
-            end
+          end else begin
             kept <= next_kept;
+            if (slow) below_count <= edges;
+            else      above_count <= edges;
+            below_valid <= below_valid | slow;
 
             if (bit_index != 0) begin
               bit_index <= bit_index - 1'b1;
               band      <= next_kept | (3'b001 << (bit_index - 1'b1));
-            end else if (next_kept == 3'd0 && !(edges < TARGET) && !below_valid) begin
+            end else if (!slow && !below_valid) begin
               // Band 0 has not been counted yet, so it gets the fourth count.
               fourth <= 1'b1;
               band   <= 3'd0;
@@ -130,8 +127,7 @@ module band_search #(
               done  <= 1'b1;
               state <= IDLE;
             end else begin
-              band  <= nearer(next_kept, edges < TARGET ? edges : below_count,
-                              edges < TARGET ? above_count : edges);
+              band  <= nearer(next_kept, slow ? edges : below_count, slow ? above_count : edges);
               done  <= 1'b1;
               state <= IDLE;
             end

@@ -32,10 +32,20 @@ module seq #(
   logic [15:0] timer;
   logic        cal_pending;
 
-  assign pre     = state == BIAS || state == PRESET || state == SEARCH || state == FAIL;
   assign acquire = state == ACQUIRE || state == LOCKED || state == TEST;
-  assign lock    = state == LOCKED || state == TEST;
-  assign busy    = state == TEST;
+
+  // Outputs to the analog blocks are registered to keep them free of decode glitches.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pre  <= 1'b1;
+      lock <= 1'b0;
+      busy <= 1'b0;
+    end else begin
+      pre  <= state == BIAS || state == PRESET || state == SEARCH || state == FAIL;
+      lock <= state == LOCKED || state == TEST;
+      busy <= state == TEST;
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
