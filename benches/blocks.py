@@ -1,0 +1,547 @@
+#!/usr/bin/env python3
+"""Bench `blocks`: the loop model's parameters from short block decks at one corner, then the model.
+
+Run as the signoff command bench `blocks`. The decks go through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+into $SIGNOFF_DIR and run side by side (SIGNOFF_BLOCKS_JOBS processes, 4 unless set). The parameter
+file is written as params.txt in the same folder, and benches/pll.py imports measure() for its own.
+"""
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "build", "model", "pllmodel")
+FREF = 50e6
+TUNE_V = [round(0.2 + 0.1 * k, 2) for k in range(9)]
+PFD_OFFSETS_NS = [-2.0, -1.0, -0.5, -0.2, -0.1, 0.0, 0.1, 0.2, 0.5, 1.0, 2.0]
+PFD_CODE = 6
+DIV_N = 19
+DIV_FCK = DIV_N * FREF
+EDGE = 100e-12          # clock and control edges from the sources
+SOURCE_OHM = 300        # source impedance of ref, fb and the divider word
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"interrupted due to error|Timestep too small|no such command|"
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|"
+                   r"failed!|measure .* failed", re.M)
+VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def run_deck(workdir, name, body, header, netlist):
+    """Write NAME.sp, run it and return its log; any error or failed measure raises."""
+    deck = os.path.join(workdir, name + ".sp")
+    log = os.path.join(workdir, name + ".log")
+    with open(deck, "w") as f:
+        f.write(f"* blocks: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT, cwd=workdir)
+    text = open(log).read()
+    bad = ERROR.search(text)
+    if done.returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
+        raise BenchError(f"deck {deck} failed ({reason}); see {log}")
+    return text
+
+
+def values(text, deck, names):
+    """The echoed `name = number` lines of a log; every name asked for must be there and finite."""
+    found = {m.group(1): m.group(2) for m in VALUE.finditer(text)}
+    out = {}
+    for name in names:
+        if name not in found:
+            raise BenchError(f"deck {deck}: no value for {name}")
+        try:
+            out[name] = float(found[name])
+        except ValueError:
+            raise BenchError(f"deck {deck}: {name} = {found[name]} is not a number") from None
+        if not np.isfinite(out[name]):
+            raise BenchError(f"deck {deck}: {name} = {found[name]}")
+    return out
+
+
+def code_sources(code, vdd, prefix="c"):
+    return "\n".join(f"v{prefix}{k} {prefix}{k} 0 {vdd * b}" for k, b in enumerate(bits(code, 4)))
+
+
+# ---------------- TUNING CURVES ----------------
+
+def tune_deck(band, vdd):
+    """Bias and ring, vctrl from a source stepped down the grid, one transient a point."""
+    b = bits(band, 3)
+    n = len(TUNE_V)
+    grid = " ".join(str(v) for v in TUNE_V)
+    return f"""vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vb0 b0 0 {vdd * b[0]}
+vb1 b1 0 {vdd * b[1]}
+vb2 b2 0 {vdd * b[2]}
+vvc vctrl 0 {TUNE_V[-1]}
+xbias en icp ivco vpre vdd 0 bias
+* the pump's iref input, a PMOS diode
+xiref icp icp vdd vdd sg13_lv_pmos w=20u l=2u
+xring vctrl b0 b1 b2 ivco en ck vdd 0 ring
+* 30 fF stands for the mmd, sdfd and obuf inputs. The tap buffer shields the ring nodes, so the real
+* blocks in its place move the frequency by a few ppm and cost five times the run time.
+cck ck 0 30f
+.ic v(xring.r1)=0 v(xring.r2)={vdd}
+.options method=trap
+.control
+compose grid values {grid}
+let freq = vector({n})*0
+let fstep = 2e9
+let flong = 0.4e9
+let k = {n - 1}
+while k >= 0
+  let vv = grid[k]
+  alter vvc dc = $&vv
+  let tstep = 1/(50*fstep)
+  let tstop = 1e-9 + 10/flong
+  tran $&tstep $&tstop 0 $&tstep
+  meas tran ta when v(ck)={vdd / 2} rise=3
+  meas tran tb when v(ck)={vdd / 2} rise=9
+  let fk = 6/(tb - ta)
+  let freq[k] = fk
+  echo "f_$&k = $&fk"
+  let fstep = fk*1.1
+  let flong = fk/1.3
+  let k = k - 1
+end
+.endc"""
+
+
+def measure_tune(band, ctx):
+    name = f"tune_b{band}"
+    text = run_deck(ctx["dir"], name, tune_deck(band, ctx["vdd"]), ctx["header"], ctx["netlist"])
+    got = values(text, name, [f"f_{k}" for k in range(len(TUNE_V))])
+    freq = [got[f"f_{k}"] for k in range(len(TUNE_V))]
+    if min(freq) <= 0:
+        raise BenchError(f"deck {name}: a frequency is not positive")
+    return {f"tune_b{band}_hz": freq}
+
+
+# ---------------- BIAS START-UP ----------------
+
+def bias_deck(vdd):
+    """en rises at 20 ns; icp runs into the real pump's iref, ivco into the ring's sum diode."""
+    return f"""vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 20n 0 {20e-9 + EDGE} {vdd})
+vlo lo 0 0
+vhi hi 0 {vdd}
+vpre pre 0 {vdd}
+xbias en icpb ivco vpre vdd 0 bias
+vicp icpb icp 0
+xcp lo hi lo hi lo hi hi lo icp en vctrl vdd 0 cp
+xlf vctrl vpre pre vdd 0 lf
+* the ring's sum diode alone, so the run needs no ring-rate steps
+xsum ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+.options method=trap
+.control
+tran 1n 600n 0 0.1n uic
+meas tran ifinal avg i(vicp) from=500n to=600n
+let ierr = abs(i(vicp)/ifinal - 1)
+meas tran tlast when ierr=0.01 cross=last
+meas tran ten when v(en)={vdd / 2} rise=1
+let bias_start_s = tlast - ten
+let icp_final_a = -ifinal
+echo "bias_start_s = $&bias_start_s"
+echo "icp_final_a = $&icp_final_a"
+.endc"""
+
+
+def measure_bias(ctx):
+    text = run_deck(ctx["dir"], "bias", bias_deck(ctx["vdd"]), ctx["header"], ctx["netlist"])
+    got = values(text, "bias", ["bias_start_s", "icp_final_a"])
+    return {"bias_start_s": got["bias_start_s"], "bias_icp_a": abs(got["icp_final_a"])}
+
+
+# ---------------- PUMP CURRENT PER CODE ----------------
+
+def icp_deck(vdd):
+    """DC points: vpre first, then vctrl held at it, each code with UP and then DN on."""
+    lines = []
+    for code in range(16):
+        for k, b in enumerate(bits(code, 4)):
+            lines.append(f"alter vc{k} dc = {vdd * b}")
+        lines += [f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
+                  "op", f"let iup = i(vvc)", f'echo "iup_{code} = $&iup"',
+                  "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
+                  "op", f"let idn = -i(vvc)", f'echo "idn_{code} = $&idn"']
+    steps = "\n".join(lines)
+    return f"""vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vlo lo 0 0
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+{code_sources(0, vdd)}
+vvc vctrl 0 {vdd / 2}
+xbias en icp ivco vpre vdd 0 bias
+xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
+xlf vctrl vpre lo vdd 0 lf
+xring vctrl lo lo lo ivco en ck vdd 0 ring
+.control
+op
+let vp = v(vpre)
+echo "vpre = $&vp"
+alter vvc dc = $&vp
+{steps}
+.endc"""
+
+
+def measure_icp(ctx):
+    text = run_deck(ctx["dir"], "icp", icp_deck(ctx["vdd"]), ctx["header"], ctx["netlist"])
+    names = ["vpre"] + [f"iup_{c}" for c in range(16)] + [f"idn_{c}" for c in range(16)]
+    got = values(text, "icp", names)
+    up = [got[f"iup_{c}"] for c in range(16)]
+    dn = [got[f"idn_{c}"] for c in range(16)]
+    if min(up + dn) <= 0:
+        raise BenchError("deck icp: a pump current has the wrong sign")
+    return {"vpre": got["vpre"], "icp_up_a": up, "icp_dn_a": dn}
+
+
+# ---------------- PFD AND PUMP CHARGE ----------------
+
+def pfd_deck(offset, vdd):
+    """ref and fb through the source impedance, pump at the preset code into vctrl held at vpre.
+    Reference edges at 5, 25 and 45 ns; the third period is measured."""
+    period = 1 / FREF
+    high = period / 2 - EDGE
+    delay_fb = 5e-9 + offset
+    return f"""vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vlo lo 0 0
+vrst rst 0 pwl(0 {vdd} 2n {vdd} {2e-9 + EDGE} 0)
+vrefs refs 0 pulse(0 {vdd} 5n {EDGE} {EDGE} {high} {period})
+vfbs fbs 0 pulse(0 {vdd} {delay_fb} {EDGE} {EDGE} {high} {period})
+rref refs ref {SOURCE_OHM}
+rfb fbs fb {SOURCE_OHM}
+{code_sources(PFD_CODE, vdd)}
+vvc vctrl 0 {vdd / 2}
+xbias en icp ivco vpre vdd 0 bias
+xsum ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xpfd ref fb rst up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
+* the discriminator's ref input, idle
+xsdfd lo ref lo q vdd 0 sdfd
+.options method=trap
+.control
+op
+let vp = v(vpre)
+alter vvc dc = $&vp
+tran 10p 65n 0 20p
+meas tran charge integ i(vvc) from=40n to=60n
+meas tran upr when v(up)={vdd / 2} rise=1 td=42n
+meas tran upf when v(up)={vdd / 2} fall=1 td=42n
+meas tran dnr when v(dn)={vdd / 2} rise=1 td=42n
+meas tran dnf when v(dn)={vdd / 2} fall=1 td=42n
+let overlap = min(upf, dnf) - max(upr, dnr)
+echo "charge = $&charge"
+echo "overlap = $&overlap"
+.endc"""
+
+
+def measure_pfd(offset_ns, ctx):
+    name = f"pfd_{'m' if offset_ns < 0 else 'p'}{abs(offset_ns) * 1000:.0f}ps"
+    text = run_deck(ctx["dir"], name, pfd_deck(offset_ns * 1e-9, ctx["vdd"]), ctx["header"], ctx["netlist"])
+    got = values(text, name, ["charge", "overlap"])
+    return {("pfd", offset_ns): (got["charge"], got["overlap"])}
+
+
+# ---------------- DIVIDER DELAY AND LATENCY ----------------
+
+def div_deck(vdd, words, tstop):
+    """mmd on a 0.95 GHz ck through the source impedance, with the sdfd and obuf on ck and the pfd on fb.
+    words: (time, N) pairs; each change of the word has real edges."""
+    period = 1 / DIV_FCK
+    sources = []
+    for k in range(5):
+        level = vdd * bits(words[0][1], 5)[k]
+        points = [f"0 {level}"]
+        for t, n in words[1:]:
+            new = vdd * bits(n, 5)[k]
+            points.append(f"{t} {level} {t + EDGE} {new}")
+            level = new
+        sources.append(f"vps{k} ps{k} 0 pwl({' '.join(points)})\nrp{k} ps{k} p{k} {SOURCE_OHM}")
+    sources = "\n".join(sources)
+    return f"""vdd vdd 0 {vdd}
+vlo lo 0 0
+vhi hi 0 {vdd}
+vcks cks 0 pulse(0 {vdd} 0.1n {EDGE / 2} {EDGE / 2} {period / 2 - EDGE / 2} {period})
+rck cks ck 200
+{sources}
+xmmd ck p0 p1 p2 p3 p4 fb vdd 0 mmd
+xobuf ck clk_out vdd 0 obuf
+cout clk_out 0 200f
+xsdfd ck lo lo q vdd 0 sdfd
+xpfd lo fb hi up upb dn dnb vdd 0 pfd
+.options method=trap
+.control
+tran 20p {tstop} 0 50p uic
+set wr_singlescale
+wrdata {{dir}}/{{name}}.dat v(ck) v(fb)
+.endc"""
+
+
+def crossings(t, v, level):
+    a, b = v[:-1] - level, v[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0))[0]
+    return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def div_edges(ctx, name, words, tstop):
+    body = div_deck(ctx["vdd"], words, tstop).replace("{dir}", ctx["dir"]).replace("{name}", name)
+    run_deck(ctx["dir"], name, body, ctx["header"], ctx["netlist"])
+    data = np.loadtxt(os.path.join(ctx["dir"], name + ".dat"))
+    t, ck, fb = data[:, 0], data[:, 1], data[:, 2]
+    return crossings(t, ck, ctx["vdd"] / 2), crossings(t, fb, ctx["vdd"] / 2)
+
+
+def measure_div(ctx):
+    """Pass 1 finds the fb edges at N = 19 and the ck-to-fb delay. Pass 2 repeats it and launches
+    N = 18 half a reference period after an fb edge, where ref falls in lock."""
+    tck, tfb = div_edges(ctx, "div_find", [(0, DIV_N)], 65e-9)
+    if len(tfb) < 3:
+        raise BenchError("deck div_find: fewer than three fb edges")
+    delays = [tf - tck[tck < tf][-1] for tf in tfb[1:]]
+    launch = tfb[1] + 0.5 / FREF
+    tck2, tfb2 = div_edges(ctx, "div_step", [(0, DIV_N), (launch, DIV_N - 1)], launch + 5 * DIV_N / DIV_FCK)
+    after = tfb2[tfb2 > launch]
+    lengths = np.round(np.diff(after) * DIV_FCK).astype(int)
+    before = np.round(np.diff(tfb2[tfb2 < launch]) * DIV_FCK).astype(int)
+    if len(before) < 1 or np.any(before[1:] != DIV_N) or len(lengths) < 3:
+        raise BenchError("deck div_step: the divider did not run at N = 19 before the change")
+    new = np.nonzero(lengths == DIV_N - 1)[0]
+    if not len(new) or np.any(lengths[new[0]:] != DIV_N - 1) or np.any(lengths[:new[0]] != DIV_N):
+        raise BenchError(f"deck div_step: periods after the change {list(lengths)} do not settle at 18")
+    return {"div_delay_s": float(np.mean(delays)), "div_latency_periods": int(new[0]) + 1}
+
+
+# ---------------- LOOP FILTER ----------------
+
+def lf_deck(vdd):
+    """Admittance at vctrl with pre low, vpre from the bias block."""
+    return f"""vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vlo lo 0 0
+xbias en icp ivco vpre vdd 0 bias
+xsum ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xiref icp icp vdd vdd sg13_lv_pmos w=20u l=2u
+vac vctrl 0 dc {vdd / 2} ac 1
+xlf vctrl vpre lo vdd 0 lf
+.control
+ac lin 1 300k 300k
+let yre = real(-i(vac))
+let yim = imag(-i(vac))
+echo "ymid_re = $&yre"
+echo "ymid_im = $&yim"
+ac lin 1 100meg 100meg
+let yre = real(-i(vac))
+let yim = imag(-i(vac))
+echo "yhigh_re = $&yre"
+echo "yhigh_im = $&yim"
+.endc"""
+
+
+def measure_lf(ctx):
+    """Y = jwC2 + 1/(R1 + 1/(jwC1)): C2 from 100 MHz, R1 and C1 from 300 kHz, refined twice."""
+    text = run_deck(ctx["dir"], "lf", lf_deck(ctx["vdd"]), ctx["header"], ctx["netlist"])
+    got = values(text, "lf", ["ymid_re", "ymid_im", "yhigh_re", "yhigh_im"])
+    w_mid, w_high = 2 * np.pi * 300e3, 2 * np.pi * 100e6
+    y_mid = complex(got["ymid_re"], got["ymid_im"])
+    y_high = complex(got["yhigh_re"], got["yhigh_im"])
+    c2, r1, c1 = 0.0, None, None
+    for _ in range(3):
+        z1 = 1 / (y_mid - 1j * w_mid * c2)
+        r1, c1 = z1.real, -1 / (w_mid * z1.imag)
+        c2 = (y_high - 1 / (r1 + 1 / (1j * w_high * c1))).imag / w_high
+    if not (r1 > 0 and c1 > 0 and c2 > 0):
+        raise BenchError("deck lf: the admittance does not fit R1, C1, C2")
+    return {"r1_ohm": r1, "c1_f": c1, "c2_f": c2}
+
+
+# ---------------- ALL MEASUREMENTS ----------------
+
+def measure(header, netlist, vdd, workdir, corner=None, temp=None, jobs=4):
+    """Every block parameter at one corner; writes workdir/params.txt and returns the parameters.
+    The corner's name and temperature come from signoff's environment unless given."""
+    corner = corner or env("SIGNOFF_CORNER")
+    temp = float(env("SIGNOFF_TEMP")) if temp is None else temp
+    ctx = {"header": header, "netlist": netlist, "vdd": vdd, "dir": workdir}
+    tasks = [(measure_div, ())] + [(measure_tune, (b,)) for b in range(8)]
+    tasks += [(measure_pfd, (d,)) for d in PFD_OFFSETS_NS]
+    tasks += [(measure_icp, ()), (measure_bias, ()), (measure_lf, ())]
+    found = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(task, *args, ctx) for task, args in tasks]
+        for future in concurrent.futures.as_completed(futures):
+            found.update(future.result())
+
+    # PFD charge law from the offsets, in units of Icp at the same code
+    icp = (found["icp_up_a"][PFD_CODE] + found["icp_dn_a"][PFD_CODE]) / 2
+    offsets = np.array(PFD_OFFSETS_NS) * 1e-9
+    reset = found[("pfd", 0.0)][1]
+    charge = np.array([found.pop(("pfd", d))[0] for d in PFD_OFFSETS_NS])
+    slope = np.polyfit(offsets, charge, 1)[0]
+    params = {
+        "corner": corner, "vdd": vdd, "temp": temp, "fref": FREF,
+        "vpre": found["vpre"], "bias_start_s": found["bias_start_s"],
+        "r1_ohm": found["r1_ohm"], "c1_f": found["c1_f"], "c2_f": found["c2_f"],
+        "tune_v": TUNE_V,
+    }
+    for b in range(8):
+        params[f"tune_b{b}_hz"] = found[f"tune_b{b}_hz"]
+    params.update({
+        "icp_up_a": found["icp_up_a"], "icp_dn_a": found["icp_dn_a"],
+        "pfd_charge_slope": slope / icp,
+        "pfd_charge_offset_s": charge[PFD_OFFSETS_NS.index(0.0)] / icp,
+        "pfd_reset_s": reset,
+        "div_delay_s": found["div_delay_s"], "div_latency_periods": found["div_latency_periods"],
+    })
+    if reset <= 0:
+        raise BenchError(f"pfd_p0ps: up and dn do not overlap at zero offset ({reset:.3g} s)")
+    params["_pfd_charge_c"] = dict(zip(PFD_OFFSETS_NS, charge))
+    params["_bias_icp_a"] = found["bias_icp_a"]
+    write_params(params, os.path.join(workdir, "params.txt"))
+    return params
+
+
+def number(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.6g}"
+
+
+def write_params(params, path):
+    with open(path, "w") as f:
+        for key, value in params.items():
+            if key.startswith("_"):
+                continue
+            if isinstance(value, str):
+                text = value
+            elif isinstance(value, (list, tuple)):
+                text = " ".join(number(v) for v in value)
+            else:
+                text = number(value)
+            f.write(f"{key} {text}\n")
+
+
+# ---------------- MODEL ----------------
+
+MODEL_KEYS = ["band", "vctrl_v", "code_preset", "f3_preset_mhz", "peak_preset_db", "code_trim", "f3_trim_mhz",
+              "peak_trim_db", "selftest_mhz", "selftest_err_pct", "trim_sat", "meas_bad", "lock_us",
+              "vctrl_test_min_v", "vctrl_test_max_v", "cpu_s_per_ms"]
+
+
+def run_model(params_path, n):
+    if not os.access(MODEL, os.X_OK):
+        raise BenchError(f"{MODEL} is missing: build it with `make -C model`")
+    done = subprocess.run([MODEL, params_path, "bw", "--n", str(n)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"pllmodel bw --n {n} exited with {done.returncode}: {done.stderr.strip()[:300]}")
+    found = {m.group(1): m.group(2) for m in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)\s*$", done.stdout, re.M)}
+    out = {}
+    for key in MODEL_KEYS:
+        if key not in found:
+            raise BenchError(f"pllmodel bw --n {n} printed no {key}")
+        try:
+            out[key] = float(found[key])
+        except ValueError:
+            raise BenchError(f"pllmodel bw --n {n}: {key} = {found[key]} is not a number") from None
+    return out
+
+
+# ---------------- REPORT ----------------
+
+def figure_name(key, n):
+    """f3_trim_mhz at N = 10 becomes f3_trim_n10_mhz: the unit stays last."""
+    for unit in ("_mhz", "_v", "_s_per_ms"):
+        if key.endswith(unit):
+            return f"{key[:-len(unit)]}_n{n}{unit}"
+    return f"{key}_n{n}"
+
+
+def print_value(name, value):
+    print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def print_params(params, chosen_bands):
+    print_value("vpre_v", params["vpre"])
+    print_value("bias_start_us", params["bias_start_s"] * 1e6)
+    print_value("bias_icp_ua", params["_bias_icp_a"] * 1e6)
+    print_value("r1_kohm", params["r1_ohm"] / 1e3)
+    print_value("c1_pf", params["c1_f"] * 1e12)
+    print_value("c2_pf", params["c2_f"] * 1e12)
+    for c in range(16):
+        print_value(f"icp_up_c{c}_ua", params["icp_up_a"][c] * 1e6)
+        print_value(f"icp_dn_c{c}_ua", params["icp_dn_a"][c] * 1e6)
+    print_value("pfd_charge_slope", params["pfd_charge_slope"])
+    print_value("pfd_charge_offset_ps", params["pfd_charge_offset_s"] * 1e12)
+    print_value("pfd_reset_ps", params["pfd_reset_s"] * 1e12)
+    print_value("div_delay_ps", params["div_delay_s"] * 1e12)
+    print_value("div_latency_periods", params["div_latency_periods"])
+    v = np.array(params["tune_v"])
+    for b in range(8):
+        f = np.array(params[f"tune_b{b}_hz"])
+        print_value(f"f_b{b}_v03_ghz", float(np.interp(0.3, v, f)) / 1e9)
+        print_value(f"f_b{b}_v09_ghz", float(np.interp(0.9, v, f)) / 1e9)
+    for b in sorted(set(chosen_bands)):
+        f = np.array(params[f"tune_b{b}_hz"])
+        i = int(np.argmin(np.abs(v - params["vpre"])))
+        lo, hi = max(i - 1, 0), min(i + 1, len(v) - 1)
+        print_value(f"kvco_b{b}_mhz_v", float((f[hi] - f[lo]) / (v[hi] - v[lo])) / 1e6)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this as the signoff command bench `blocks`")
+    return value
+
+
+def main():
+    start = time.time()
+    header, netlist, workdir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    jobs = int(os.environ.get("SIGNOFF_BLOCKS_JOBS", "4"))
+    params = measure(header, netlist, vdd, workdir, corner=env("SIGNOFF_CORNER"),
+                     temp=float(env("SIGNOFF_TEMP")), jobs=jobs)
+    wall_measure = time.time() - start
+    path = os.path.join(workdir, "params.txt")
+
+    results = {n: run_model(path, n) for n in (10, 19)}
+    for n, r in results.items():
+        print_value(f"bw_n{n}_mhz", r["f3_trim_mhz"])
+        print_value(f"peak_n{n}_db", r["peak_trim_db"])
+        print_value(f"selftest_err_n{n}_pct", abs(r["selftest_err_pct"]))
+    print_value("lock_us", max(r["lock_us"] for r in results.values()))
+    for n, r in results.items():
+        for key in ["band", "code_preset", "code_trim", "trim_sat", "meas_bad"]:
+            print_value(f"{key}_n{n}", int(r[key]))
+        for key in ["f3_preset_mhz", "f3_trim_mhz", "selftest_mhz", "vctrl_test_min_v", "vctrl_test_max_v",
+                    "cpu_s_per_ms"]:
+            print_value(figure_name(key, n), r[key])
+    print_params(params, [int(r["band"]) for r in results.values()])
+    print_value("wall_measure_s", round(wall_measure))
+    print_value("wall_s", round(time.time() - start))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"blocks.py: {error}", file=sys.stderr)
+        sys.exit(1)
