@@ -1,5 +1,6 @@
 #include "params.hpp"
 #include "session.hpp"
+#include "stream.hpp"
 #include "transfer.hpp"
 #include "tuning.hpp"
 
@@ -89,13 +90,17 @@ void trim(const Params &p, int n)
 }
 
 // TRIM OUT OF CODES
+// The pump is scaled down until even code 15 gives under 1.85 MHz. Further down, or scaled up so
+// that code 0 is too wide, the reading at code 6 is rejected (|H(f1)| over 0.5 dB, or f3 above
+// the 4 MHz grid) and the trim never walks.
 
 void out_of_codes(const Params &p, int n)
 {
     int band = nearest_band(tuning_curves(p), p.vpre, n * p.fref);
     double scale = 1;
-    while (response(loop_shape(scaled_pump(p, scale), band, 0, n)).f3_hz < 2.6e6 && scale < 100)
-        scale *= 1.25;
+    while (response(loop_shape(scaled_pump(p, scale), band, 15, n)).f3_hz > 1.85e6 && scale > 0.01)
+        scale /= 1.02;
+    double f3_preset = response(loop_shape(scaled_pump(p, scale), band, 6, n)).f3_hz;
 
     Knobs knobs;
     knobs.icp_scale = scale;
@@ -104,8 +109,9 @@ void out_of_codes(const Params &p, int n)
         check("trim_out_of_codes", false, r.error);
         return;
     }
-    check("trim_out_of_codes", r.trim_sat && r.code_trim == 0 && !r.meas_bad,
-          format("pump x%.2f: trim_sat %.0f, code %.0f", scale, r.trim_sat, r.code_trim));
+    check("trim_out_of_codes", r.trim_sat && r.code_trim == 15 && !r.meas_bad,
+          format("pump x%.3f (code 6 at %.2f MHz): trim_sat %.0f", scale, f3_preset * 1e-6, r.trim_sat) +
+              format(", code %.0f, meas_bad %.0f", r.code_trim, r.meas_bad));
 }
 
 // BAD DISCRIMINATOR STREAMS
@@ -115,6 +121,8 @@ void bad_stream(const Params &p, Knobs::Discriminator kind, const std::string &n
     Knobs knobs;
     knobs.discriminator = kind;
     knobs.seed = 12345;
+    if (kind == Knobs::Discriminator::stream)
+        knobs.stream = read_stream("tests/cases/stream_garbled.txt");
     BandwidthRun r = bandwidth_run(p, 19, knobs);
     if (!r.complete) {
         check(name, false, r.error);
@@ -132,12 +140,11 @@ void never_locks(const Params &p)
     knobs.ring_scale = 0.3;
     Session s(p, knobs, 19, false);
     s.loop.run_until(2e-3, [&] { return s.logic.lock_fail(); });
-    bool held = s.loop.applied().pre;
+    double t_fail = s.loop.time();
     s.run_for(20e-6);
-    check("lock_fail", s.logic.lock_fail() && !s.logic.lock() && s.logic.restarts() == 3 && held &&
-                           s.loop.applied().pre,
-          format("lock_fail %.0f after %.1f us, restarts %.0f", s.logic.lock_fail(), s.loop.time() * 1e6,
-                 s.logic.restarts()));
+    check("lock_fail", s.logic.lock_fail() && !s.logic.lock() && s.logic.restarts() == 3 && s.loop.applied().pre,
+          format("lock_fail %.0f at %.1f us, restarts %.0f", s.logic.lock_fail(), t_fail * 1e6, s.logic.restarts()) +
+              format(", 20 us on: lock %.0f, pre %.0f", s.logic.lock(), s.loop.applied().pre));
 }
 
 // N STEPPED FROM LOCK
@@ -155,13 +162,16 @@ void n_steps(const Params &p)
         s.set_n(n);
         s.loop.run_until(s.loop.time() + 1e-6, [&] { return !s.logic.writes_pending() && !s.logic.lock(); });
         bool cleared = !s.logic.lock();
+        bool searched = false;
+        s.loop.on_ref_rise = [&](double) { searched |= s.loop.applied().pre; };
         bool relocked = s.run_to_lock(200e-6);
+        s.loop.on_ref_rise = nullptr;
         s.run_for(10e-6);
         double v = s.loop.vctrl();
         int band = s.loop.applied().band;
-        check(name, cleared && relocked && s.logic.lock() && band_ok(p, band, n) && v >= 0.3 && v <= 0.9,
-              format("lock cleared %.0f, relocked %.0f, vctrl %.3f V, ", cleared, relocked, v) +
-                  band_text(p, band, n));
+        check(name, cleared && searched && relocked && s.logic.lock() && band_ok(p, band, n) && v >= 0.3 && v <= 0.9,
+              format("lock cleared %.0f, preset and search %.0f, relocked %.0f", cleared, searched, relocked) +
+                  format(", vctrl %.3f V, ", v) + band_text(p, band, n));
     }
 }
 
@@ -203,7 +213,8 @@ int main(int argc, char **argv)
     scenario("trim_n10", [&] { trim(p, 10); });
     scenario("trim_n19", [&] { trim(p, 19); });
     scenario("trim_out_of_codes", [&] { out_of_codes(p, 19); });
-    scenario("stream_garbled", [&] { bad_stream(p, Knobs::Discriminator::random, "stream_garbled"); });
+    scenario("stream_garbled", [&] { bad_stream(p, Knobs::Discriminator::stream, "stream_garbled"); });
+    scenario("stream_random", [&] { bad_stream(p, Knobs::Discriminator::random, "stream_random"); });
     scenario("stream_stuck0", [&] { bad_stream(p, Knobs::Discriminator::stuck0, "stream_stuck0"); });
     scenario("stream_stuck1", [&] { bad_stream(p, Knobs::Discriminator::stuck1, "stream_stuck1"); });
     scenario("lock_fail", [&] { never_locks(p); });

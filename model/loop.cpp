@@ -4,8 +4,9 @@
 #include <cmath>
 
 namespace {
-const double max_step = 2e-9;
 const double infinity = std::numeric_limits<double>::infinity();
+const double max_vctrl_step = 2e-3;
+const double min_step = 0.2e-9, max_step = 50e-9;
 }
 
 Loop::Loop(const Params &params, const Knobs &k, Driver &d)
@@ -83,6 +84,14 @@ double Loop::crossing(double cycles, double dt_max) const
         dt = (next > low && next < high) ? next : 0.5 * (low + high);
     }
     return dt;
+}
+
+// The ring's gain is taken at the step's start, so a step is kept short enough that vctrl moves
+// at most 2 mV in it.
+double Loop::step_limit() const
+{
+    double slope = std::fabs(pump_current() - (v - vz) / p.r1_ohm) / p.c2_f;
+    return std::clamp(max_vctrl_step / std::max(slope, 1e-30), min_step, max_step);
 }
 
 void Loop::advance(double t_next)
@@ -262,7 +271,7 @@ void Loop::run_until(double t_end, const std::function<bool()> &stop)
         double t_rise = ref_start + double(next_rise) * period;
         double t_fall = ref_start + (double(next_fall) + 0.5) * period;
         double t_fb = fb_events.empty() ? infinity : fb_events.front().t;
-        double t_next = std::min({t_rise, t_fall, t_fb, reset_end, t + max_step, t_end});
+        double t_next = std::min({t_rise, t_fall, t_fb, reset_end, t + step_limit(), t_end});
 
         // divider count reached inside this step
         if (ring_on) {

@@ -60,6 +60,7 @@ private:
     struct Word { int value; double launched; int edges; };
 
     void advance(double t_next);
+    double step_limit() const;
     double phase_gain(double dt, double *f_end = nullptr) const;
     double crossing(double cycles, double dt_max) const;
     double pump_current() const;
