@@ -71,8 +71,16 @@ BandwidthRun bandwidth_run(const Params &p, int n, const Knobs &k)
     }
     s.run_for(10e-6);
 
+    // vctrl averaged over 1 us at the reference edges, clear of the pump's ripple
+    double sum = 0;
+    int count = 0;
+    s.loop.on_ref_rise = [&](double) {
+        sum += s.loop.vctrl();
+        ++count;
+    };
+    s.run_for(1e-6);
     r.code_trim = s.loop.applied().code;
-    r.vctrl_v = s.loop.vctrl();
+    r.vctrl_v = sum / count;
     r.selftest_mhz = s.logic.read(F3) * 1e-3;
     r.trim_sat = s.logic.trim_sat();
     r.meas_bad = s.logic.meas_bad();
