@@ -28,7 +28,7 @@ module band_search #(
     end
   end
 
-  // The Gray word is sampled on the falling edge because fb edges sit near the rising edge in lock.
+  // The Gray word is sampled on the falling edge because fb edges arrive near the rising edge in lock.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) gray_sampled <= 8'd0;
     else        gray_sampled <= fb_gray;
@@ -85,16 +85,18 @@ module band_search #(
       done        <= 1'b0;
     end else begin
       done <= 1'b0;
-      case (state)
-        IDLE: if (start) begin
-          kept        <= 3'd0;
-          bit_index   <= 2'd2;
-          fourth      <= 1'b0;
-          below_valid <= 1'b0;
-          band        <= 3'b100;
-          timer       <= TIMER_WIDTH'(GAP_CYCLES - 1);
-          state       <= GAP;
-        end
+
+      // A start in the middle of a search begins a new one.
+      if (start) begin
+        kept        <= 3'd0;
+        bit_index   <= 2'd2;
+        fourth      <= 1'b0;
+        below_valid <= 1'b0;
+        band        <= 3'b100;
+        timer       <= TIMER_WIDTH'(GAP_CYCLES - 1);
+        state       <= GAP;
+      end else case (state)
+        IDLE: ;
 
         GAP: if (timer == 0) begin
           fb_start <= fb_count;

@@ -96,7 +96,7 @@ module bw_meas #(
   logic               filtered_valid;
   logic [15:0] level, stim_level;
 
-  assign clear      = state == CLEAR;
+  assign clear      = state == CLEAR || state == IDLE;
   assign accumulate = state == AVERAGE;
   assign restart    = state == CLEAR && !source;
   assign chain_in   = source ? d : s;

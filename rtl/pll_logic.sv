@@ -90,7 +90,8 @@ module pll_logic #(
   assign band = band_ovr ? band_value : band_searched;
   assign code = code_ovr ? code_value : code_trimmed;
 
-  // The divider latches p on fb, which sits near the rising edge in lock, so p moves on the fall.
+  // p moves on the falling edge because the divider latches it on fb, which arrives near the rising
+  // edge in lock.
   always_ff @(negedge ref_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) p <= 5'd19;
     else             p <= n + {4'd0, ten & s};

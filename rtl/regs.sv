@@ -45,7 +45,7 @@ module regs (
   assign unused_wdata = ^wdata[15:9];
   assign n_field      = wdata[4:0];
 
-  // Values outside 10..19 are clamped so the divider and the band search never see them.
+  // A value of n outside 10..19 is clamped to the nearer end of the range.
   always_comb begin
     if (n_field < N_MIN)      n_written = N_MIN;
     else if (n_field > N_MAX) n_written = N_MAX;

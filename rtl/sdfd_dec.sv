@@ -9,7 +9,8 @@ module sdfd_dec (
 
   logic q_now, q_last;
 
-  // The divide-by-two toggle makes q the parity of the cycle count, so a change of q marks an odd count.
+  // q is the parity of the oscillator cycle count at each reference edge, and a change of q
+  // between two edges marks an odd count in that period.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       q_now  <= 1'b0;

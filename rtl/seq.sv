@@ -96,7 +96,8 @@ module seq #(
             search_start <= 1'b1;
           end
 
-          SEARCH: if (search_done) begin
+          // A done in the cycle of the start belongs to a search cut short by a new n.
+          SEARCH: if (search_done && !search_start) begin
             state <= SETTLE;
             timer <= 16'(SETTLE_CYCLES - 1);
           end
