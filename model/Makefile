@@ -24,11 +24,13 @@ all: $(BUILD)/pllmodel $(BUILD)/logicbench
 
 # VERILATED LOGIC
 $(LOGIC_LIB) &: $(RTL)
+	@mkdir -p $(BUILD)
 	cd $(ROOT) && $(VERILATOR) --cc --build -j 2 -Wno-fatal -f rtl/files.f --top-module pll_logic \
 	  --Mdir $(BUILD)/obj_pll_logic
 
 # The self-test chain alone (sdfd_dec, cic2, bpf, env) for the resonator test.
 $(CHAIN_LIB) &: $(RTL) tests/chain.sv
+	@mkdir -p $(BUILD)
 	cd $(ROOT) && $(VERILATOR) --cc --build -j 2 -Wno-fatal -f rtl/files.f model/tests/chain.sv \
 	  --top-module chain --prefix Vchain --Mdir $(BUILD)/obj_chain
 
