@@ -19,6 +19,7 @@ struct Check {
 };
 
 std::vector<Check> checks;
+bool incomplete = false;
 
 void check(const std::string &name, bool ok, const std::string &detail)
 {
@@ -34,7 +35,8 @@ std::string format(const char *pattern, double a = 0, double b = 0, double c = 0
     return text;
 }
 
-// Every scenario runs even when an earlier one throws, so the count of failures is whole.
+// Every scenario runs even when an earlier one throws, so the count of failures is whole, and the
+// exit status still says that something could not run.
 template <typename Scenario>
 void scenario(const std::string &name, Scenario body)
 {
@@ -42,6 +44,7 @@ void scenario(const std::string &name, Scenario body)
         body();
     } catch (const std::exception &e) {
         check(name, false, std::string("could not run: ") + e.what());
+        incomplete = true;
     }
 }
 
@@ -228,5 +231,5 @@ int main(int argc, char **argv)
             ++failures;
         }
     std::printf("failures = %d\n", failures);
-    return 0;
+    return incomplete ? 1 : 0;
 }
