@@ -107,5 +107,6 @@ bool LogicDriver::lock() const { return top->lock; }
 bool LogicDriver::lock_fail() const { return top->lock_fail; }
 bool LogicDriver::trim_sat() const { return top->trim_sat; }
 bool LogicDriver::meas_bad() const { return top->meas_bad; }
-bool LogicDriver::busy() { return (read(STATUS) >> 4) & 1; }
-int LogicDriver::restarts() { return (read(STATUS) >> 12) & 3; }
+// The address rests on STATUS between accesses, so rdata already holds it.
+bool LogicDriver::busy() const { return (top->rdata >> 4) & 1; }
+int LogicDriver::restarts() const { return (top->rdata >> 12) & 3; }

@@ -29,8 +29,8 @@ public:
     bool lock_fail() const;
     bool trim_sat() const;
     bool meas_bad() const;
-    bool busy();
-    int restarts();
+    bool busy() const;
+    int restarts() const;
 
     double released_at = -1;   // s, rst_n released
     double locked_at = -1;     // s, first lock after the last clear_lock_time()

@@ -19,13 +19,24 @@ Loop::Loop(const Params &params, const Knobs &k, Driver &d)
 
 // RING AND PUMP
 
+void Loop::tuning_point() const
+{
+    if (v != cached_v || now.band != cached_band) {
+        cached_v = v;
+        cached_band = now.band;
+        cached_f = knobs.ring_scale * bands[now.band].frequency(v);
+        cached_k = knobs.ring_scale * bands[now.band].gain(v);
+    }
+}
+
 double Loop::frequency() const
 {
     if (!ring_on)
         return 0;
     if (held_frequency > 0)
         return held_frequency;
-    return std::max(1e3, knobs.ring_scale * bands[now.band].frequency(v));
+    tuning_point();
+    return std::max(1e3, cached_f);
 }
 
 void Loop::hold()
@@ -38,8 +49,8 @@ double Loop::pump_current() const
     if (!now.en || now.pre || !(up || dn))
         return 0;
     double scale = knobs.icp_scale;
-    if (p.bias_start_s > 0)
-        scale *= 1 - std::exp(-(t - t_enable) * std::log(100.0) / p.bias_start_s);
+    if (t - t_enable < 20 * p.bias_start_s)
+        scale *= -std::expm1(-(t - t_enable) * std::log(100.0) / p.bias_start_s);
     double up_a = p.icp_up_a[now.code], dn_a = p.icp_dn_a[now.code];
     if (up && dn)
         return p.pfd_reset_s > 0 ? scale * p.icp(now.code) * p.pfd_charge_offset_s / p.pfd_reset_s : 0;
@@ -64,7 +75,8 @@ double Loop::phase_gain(double dt, double *f_end) const
     double d0 = v - vz, d_inf = current * p.r1_ohm * p.c1_f / csum;
     double decay = -std::expm1(-dt / tau);
     double area = (current * dt * dt / 2 + p.c1_f * (d_inf - d0) * (dt - tau * decay)) / csum;
-    double k = knobs.ring_scale * bands[now.band].gain(v);
+    tuning_point();
+    double k = cached_k;
     if (f_end)
         *f_end = std::max(1e3, f0 + k * (current * dt + p.c1_f * (d_inf - d0) * decay) / csum);
     return std::max(0.0, f0 * dt + k * area);

@@ -61,6 +61,7 @@ private:
 
     void advance(double t_next);
     double step_limit() const;
+    void tuning_point() const;
     double phase_gain(double dt, double *f_end = nullptr) const;
     double crossing(double cycles, double dt_max) const;
     double pump_current() const;
@@ -95,4 +96,8 @@ private:
     int q_seen = 0, q_next = 0;
     size_t stream_index = 0;
     uint32_t random_state;
+
+    // TUNING AT THE PRESENT VCTRL
+    mutable double cached_v = -1, cached_f = 0, cached_k = 0;
+    mutable int cached_band = -1;
 };

@@ -6,7 +6,7 @@
 #include <stdexcept>
 
 namespace {
-const int cal_auto_bit = 1 << 5, cal_go_bit = 1 << 6;
+const int cal_auto_bit = 1 << 5;
 }
 
 Session::Session(const Params &p, const Knobs &k, int n, bool cal_auto)
