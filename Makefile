@@ -1,35 +1,51 @@
-# javspecpll: benches, sign-off and plots. Every target runs from the project's root.
 CONFIG  := signoff/javspecpll.toml
 CORNER  ?= tt
+OUT      = build/run/$(BENCH)-$(CORNER)
 
-.PHONY: all loop osc blocks-benches behavioural signoff test plots clean
+.PHONY: all loop blocks logic osc bench model model-test behavioural test signoff plots clean
 
-# Main job: the whole transistor loop at the typical corner and its figures.
+# MAIN JOB
+# The whole transistor loop at the typical corner, its block parameters and the model beside it.
 all: loop
-loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+loop: model
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/run/loop-$(CORNER)
 
-# One bench at one corner while designing: make bench BENCH=osc CORNER=ss_hot
-bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+# ONE BENCH AT ONE CORNER
+# make bench BENCH=osc CORNER=ss_hot
+bench: model
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT)
+
+blocks: model
+	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/run/blocks-$(CORNER)
+
+logic: model
+	signoff sim $(CONFIG) logic --out build/run/logic
 
 osc:
-	signoff sim $(CONFIG) osc --corner $(CORNER)
+	signoff sim $(CONFIG) osc --corner $(CORNER) --out build/run/osc-$(CORNER)
 
-# The loop on behavioural blocks (no kit): the first closed loop, kept as a bench.
+# MODEL
+model:
+	$(MAKE) -C model all
+
+model-test:
+	$(MAKE) -C model test
+
+# The first closed loop, on behavioural blocks (no kit), kept as a bench.
 behavioural:
 	ngspice -b benches/loop_behavioural.sp
 
-# The test command: behavioural loop, then the whole sign-off, then the pending list.
+# TESTS
+# Behavioural loop, model tests, then the whole sign-off and the pending list.
 test:
 	bash tests/run.sh
 
-signoff:
+signoff: model
 	signoff run $(CONFIG)
 
-# Plots from the last whole sign-off run (make test): osc at every corner and temperature end, loop at tt.
+# Plots from the last whole sign-off run (make test).
 plots:
-	python3 benches/plots.py build/signoff/javspecpll/spec/osc build/signoff/javspecpll/spec/loop/tt docs
+	python3 benches/plots.py build/signoff/javspecpll/spec/osc build/signoff/javspecpll/spec/loop/tt doc
 
 clean:
 	rm -rf build

@@ -33,6 +33,8 @@ signoff_run() {
   esac
 }
 check behavioural_lock behavioural_lock
+check model_build make -s model
+check model_tests make -s model-test
 check signoff_run signoff_run
 echo "tests: $pass passed, $fail failed"
 [ "$fail" -eq 0 ]
