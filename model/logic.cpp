@@ -16,7 +16,7 @@ LogicDriver::LogicDriver(int cycles)
     top->eval();
 
     // Verilator starts every flop at zero, and a reset flop already at zero sees no falling edge.
-    // Two clocks with rst_n high raise the reset synchroniser first, so the reset that follows
+    // Two clocks with rst_n high raise the reset synchroniser first. The reset that follows then
     // reaches every flop behind it.
     for (int i = 0; i < 2; ++i) {
         top->ref_clk = 1;

@@ -57,7 +57,8 @@ Params scaled_pump(Params p, double scale)
     return p;
 }
 
-// The search counts 64 reference cycles, so a band within one count of the nearest is as good.
+// The search counts 64 reference cycles. A band within one count of the nearest is taken as
+// good as the nearest.
 bool band_ok(const Params &p, int band, int n)
 {
     auto bands = tuning_curves(p);

@@ -98,8 +98,8 @@ double Loop::crossing(double cycles, double dt_max) const
     return dt;
 }
 
-// The ring's gain is taken at the step's start, so a step is kept short enough that vctrl moves
-// at most 2 mV in it.
+// The ring's gain is taken at the step's start. A step is therefore kept short enough that
+// vctrl moves at most 2 mV in it.
 double Loop::step_limit() const
 {
     double slope = std::fabs(pump_current() - (v - vz) / p.r1_ohm) / p.c2_f;

@@ -3,8 +3,8 @@
 #include <cmath>
 #include <stdexcept>
 
-// The ring runs at its preset frequency from t = 0 with pre high, so the first divider edge
-// after the release lands exactly where it is placed, and the reference is placed against it.
+// The ring runs at its preset frequency from t = 0 with pre high. The first divider edge after
+// the release lands where it is placed, and the reference is placed against it.
 std::vector<CycleError> release_response(const Params &p, int n, int band, int code,
                                          double start_error_s, int cycles)
 {
