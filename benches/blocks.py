@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Bench `blocks`: the loop model's parameters from short block decks at one corner, then the model.
-
-Run as the signoff command bench `blocks`. The decks go through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-into $SIGNOFF_DIR and run side by side (SIGNOFF_BLOCKS_JOBS processes, 4 unless set). The parameter
-file is written as params.txt in the same folder, and benches/pll.py imports measure() for its own.
-"""
 import concurrent.futures
 import os
 import re
@@ -24,6 +18,11 @@ DIV_N = 19
 DIV_FCK = DIV_N * FREF
 EDGE = 100e-12          # clock and control edges from the sources
 SOURCE_OHM = 300        # source impedance of ref, fb and the divider word
+
+PARAM_KEYS = ["corner", "vdd", "temp", "fref", "vpre", "bias_start_s", "r1_ohm", "c1_f", "c2_f", "tune_v"]
+PARAM_KEYS += [f"tune_b{b}_hz" for b in range(8)]
+PARAM_KEYS += ["icp_up_a", "icp_dn_a", "pfd_charge_slope", "pfd_charge_offset_s", "pfd_reset_s",
+               "div_delay_s", "div_latency_periods"]
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|no such command|"
@@ -76,7 +75,7 @@ def code_sources(code, vdd, prefix="c"):
     return "\n".join(f"v{prefix}{k} {prefix}{k} 0 {vdd * b}" for k, b in enumerate(bits(code, 4)))
 
 
-# ---------------- TUNING CURVES ----------------
+# TUNING CURVES
 
 def tune_deck(band, vdd):
     """Bias and ring, vctrl from a source stepped down the grid, one transient a point."""
@@ -93,8 +92,8 @@ xbias en icp ivco vpre vdd 0 bias
 * the pump's iref input, a PMOS diode
 xiref icp icp vdd vdd sg13_lv_pmos w=20u l=2u
 xring vctrl b0 b1 b2 ivco en ck vdd 0 ring
-* 30 fF stands for the mmd, sdfd and obuf inputs. The tap buffer shields the ring nodes, so the real
-* blocks in its place move the frequency by a few ppm and cost five times the run time.
+* 30 fF stands for the mmd, sdfd and obuf inputs. The tap buffer shields the ring nodes: the real
+* blocks there moved the frequency by a few ppm and took seven times as long to simulate.
 cck ck 0 30f
 .ic v(xring.r1)=0 v(xring.r2)={vdd}
 .options method=trap
@@ -167,7 +166,7 @@ def measure_bias(ctx):
     return {"bias_start_s": got["bias_start_s"], "bias_icp_a": abs(got["icp_final_a"])}
 
 
-# ---------------- PUMP CURRENT PER CODE ----------------
+# PUMP CURRENT PER CODE
 
 def icp_deck(vdd):
     """DC points: vpre first, then vctrl held at it, each code with UP and then DN on."""
@@ -176,9 +175,9 @@ def icp_deck(vdd):
         for k, b in enumerate(bits(code, 4)):
             lines.append(f"alter vc{k} dc = {vdd * b}")
         lines += [f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
-                  "op", f"let iup = i(vvc)", f'echo "iup_{code} = $&iup"',
+                  "op", "let iup = i(vvc)", f'echo "iup_{code} = $&iup"',
                   "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
-                  "op", f"let idn = -i(vvc)", f'echo "idn_{code} = $&idn"']
+                  "op", "let idn = -i(vvc)", f'echo "idn_{code} = $&idn"']
     steps = "\n".join(lines)
     return f"""vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -213,7 +212,7 @@ def measure_icp(ctx):
     return {"vpre": got["vpre"], "icp_up_a": up, "icp_dn_a": dn}
 
 
-# ---------------- PFD AND PUMP CHARGE ----------------
+# PFD AND PUMP CHARGE
 
 def pfd_deck(offset, vdd):
     """ref and fb through the source impedance, pump at the preset code into vctrl held at vpre.
@@ -261,11 +260,11 @@ def measure_pfd(offset_ns, ctx):
     return {("pfd", offset_ns): (got["charge"], got["overlap"])}
 
 
-# ---------------- DIVIDER DELAY AND LATENCY ----------------
+# DIVIDER DELAY AND LATENCY
 
-def div_deck(vdd, words, tstop):
-    """mmd on a 0.95 GHz ck through the source impedance, with the sdfd and obuf on ck and the pfd on fb.
-    words: (time, N) pairs; each change of the word has real edges."""
+def div_deck(vdd, words, tstop, out):
+    """mmd on a 0.95 GHz ck with the sdfd and obuf on ck and the pfd on fb; words holds (time, N)
+    pairs, the first at time 0."""
     period = 1 / DIV_FCK
     sources = []
     for k in range(5):
@@ -292,7 +291,7 @@ xpfd lo fb hi up upb dn dnb vdd 0 pfd
 .control
 tran 20p {tstop} 0 50p uic
 set wr_singlescale
-wrdata {{dir}}/{{name}}.dat v(ck) v(fb)
+wrdata {out} v(ck) v(fb)
 .endc"""
 
 
@@ -303,9 +302,9 @@ def crossings(t, v, level):
 
 
 def div_edges(ctx, name, words, tstop):
-    body = div_deck(ctx["vdd"], words, tstop).replace("{dir}", ctx["dir"]).replace("{name}", name)
-    run_deck(ctx["dir"], name, body, ctx["header"], ctx["netlist"])
-    data = np.loadtxt(os.path.join(ctx["dir"], name + ".dat"))
+    out = os.path.join(ctx["dir"], name + ".dat")
+    run_deck(ctx["dir"], name, div_deck(ctx["vdd"], words, tstop, out), ctx["header"], ctx["netlist"])
+    data = np.loadtxt(out)
     t, ck, fb = data[:, 0], data[:, 1], data[:, 2]
     return crossings(t, ck, ctx["vdd"] / 2), crossings(t, fb, ctx["vdd"] / 2)
 
@@ -313,24 +312,23 @@ def div_edges(ctx, name, words, tstop):
 def measure_div(ctx):
     """Pass 1 finds the fb edges at N = 19 and the ck-to-fb delay. Pass 2 repeats it and launches
     N = 18 half a reference period after an fb edge, where ref falls in lock."""
-    tck, tfb = div_edges(ctx, "div_find", [(0, DIV_N)], 65e-9)
-    if len(tfb) < 3:
-        raise BenchError("deck div_find: fewer than three fb edges")
+    tck, tfb = div_edges(ctx, "div_find", [(0, DIV_N)], 75e-9)
+    if len(tfb) < 3 or round((tfb[2] - tfb[1]) * DIV_FCK) != DIV_N:
+        raise BenchError("deck div_find: the divider does not run at N = 19")
     delays = [tf - tck[tck < tf][-1] for tf in tfb[1:]]
     launch = tfb[1] + 0.5 / FREF
-    tck2, tfb2 = div_edges(ctx, "div_step", [(0, DIV_N), (launch, DIV_N - 1)], launch + 5 * DIV_N / DIV_FCK)
+    _, tfb2 = div_edges(ctx, "div_step", [(0, DIV_N), (launch, DIV_N - 1)], launch + 5 * DIV_N / DIV_FCK)
     after = tfb2[tfb2 > launch]
     lengths = np.round(np.diff(after) * DIV_FCK).astype(int)
-    before = np.round(np.diff(tfb2[tfb2 < launch]) * DIV_FCK).astype(int)
-    if len(before) < 1 or np.any(before[1:] != DIV_N) or len(lengths) < 3:
-        raise BenchError("deck div_step: the divider did not run at N = 19 before the change")
+    if len(lengths) < 3:
+        raise BenchError("deck div_step: too few fb edges after the change")
     new = np.nonzero(lengths == DIV_N - 1)[0]
     if not len(new) or np.any(lengths[new[0]:] != DIV_N - 1) or np.any(lengths[:new[0]] != DIV_N):
         raise BenchError(f"deck div_step: periods after the change {list(lengths)} do not settle at 18")
     return {"div_delay_s": float(np.mean(delays)), "div_latency_periods": int(new[0]) + 1}
 
 
-# ---------------- LOOP FILTER ----------------
+# LOOP FILTER
 
 def lf_deck(vdd):
     """Admittance at vctrl with pre low, vpre from the bias block."""
@@ -373,7 +371,7 @@ def measure_lf(ctx):
     return {"r1_ohm": r1, "c1_f": c1, "c2_f": c2}
 
 
-# ---------------- ALL MEASUREMENTS ----------------
+# ALL MEASUREMENTS
 
 def measure(header, netlist, vdd, workdir, corner=None, temp=None, jobs=4):
     """Every block parameter at one corner; writes workdir/params.txt and returns the parameters.
@@ -386,11 +384,19 @@ def measure(header, netlist, vdd, workdir, corner=None, temp=None, jobs=4):
     tasks += [(measure_icp, ()), (measure_bias, ()), (measure_lf, ())]
     found = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(task, *args, ctx) for task, args in tasks]
+        futures = {pool.submit(task, *args, ctx): (task.__name__, args) for task, args in tasks}
         for future in concurrent.futures.as_completed(futures):
-            found.update(future.result())
+            try:
+                found.update(future.result())
+            except BenchError:
+                pool.shutdown(cancel_futures=True)
+                raise
+            except Exception as error:
+                pool.shutdown(cancel_futures=True)
+                task, args = futures[future]
+                raise BenchError(f"{task}{args or ''} stopped: {error!r}") from error
 
-    # PFD charge law from the offsets, in units of Icp at the same code
+    # PFD charge law in units of Icp at the same code
     icp = (found["icp_up_a"][PFD_CODE] + found["icp_dn_a"][PFD_CODE]) / 2
     offsets = np.array(PFD_OFFSETS_NS) * 1e-9
     reset = found[("pfd", 0.0)][1]
@@ -413,8 +419,8 @@ def measure(header, netlist, vdd, workdir, corner=None, temp=None, jobs=4):
     })
     if reset <= 0:
         raise BenchError(f"pfd_p0ps: up and dn do not overlap at zero offset ({reset:.3g} s)")
-    params["_pfd_charge_c"] = dict(zip(PFD_OFFSETS_NS, charge))
-    params["_bias_icp_a"] = found["bias_icp_a"]
+    params["pfd_charge_c"] = dict(zip(PFD_OFFSETS_NS, charge))
+    params["bias_icp_a"] = found["bias_icp_a"]
     write_params(params, os.path.join(workdir, "params.txt"))
     return params
 
@@ -427,9 +433,8 @@ def number(value):
 
 def write_params(params, path):
     with open(path, "w") as f:
-        for key, value in params.items():
-            if key.startswith("_"):
-                continue
+        for key in PARAM_KEYS:
+            value = params[key]
             if isinstance(value, str):
                 text = value
             elif isinstance(value, (list, tuple)):
@@ -439,7 +444,7 @@ def write_params(params, path):
             f.write(f"{key} {text}\n")
 
 
-# ---------------- MODEL ----------------
+# MODEL
 
 MODEL_KEYS = ["band", "vctrl_v", "code_preset", "f3_preset_mhz", "peak_preset_db", "code_trim", "f3_trim_mhz",
               "peak_trim_db", "selftest_mhz", "selftest_err_pct", "trim_sat", "meas_bad", "lock_us",
@@ -464,7 +469,7 @@ def run_model(params_path, n):
     return out
 
 
-# ---------------- REPORT ----------------
+# REPORT
 
 def figure_name(key, n):
     """f3_trim_mhz at N = 10 becomes f3_trim_n10_mhz: the unit stays last."""
@@ -478,16 +483,18 @@ def print_value(name, value):
     print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def print_params(params, chosen_bands):
+def print_params(params):
     print_value("vpre_v", params["vpre"])
     print_value("bias_start_us", params["bias_start_s"] * 1e6)
-    print_value("bias_icp_ua", params["_bias_icp_a"] * 1e6)
+    print_value("bias_icp_ua", params["bias_icp_a"] * 1e6)
     print_value("r1_kohm", params["r1_ohm"] / 1e3)
     print_value("c1_pf", params["c1_f"] * 1e12)
     print_value("c2_pf", params["c2_f"] * 1e12)
     for c in range(16):
         print_value(f"icp_up_c{c}_ua", params["icp_up_a"][c] * 1e6)
         print_value(f"icp_dn_c{c}_ua", params["icp_dn_a"][c] * 1e6)
+    for offset, charge in params["pfd_charge_c"].items():
+        print_value(f"pfd_q_{'m' if offset < 0 else 'p'}{abs(offset) * 1000:.0f}ps_fc", charge * 1e15)
     print_value("pfd_charge_slope", params["pfd_charge_slope"])
     print_value("pfd_charge_offset_ps", params["pfd_charge_offset_s"] * 1e12)
     print_value("pfd_reset_ps", params["pfd_reset_s"] * 1e12)
@@ -498,7 +505,12 @@ def print_params(params, chosen_bands):
         f = np.array(params[f"tune_b{b}_hz"])
         print_value(f"f_b{b}_v03_ghz", float(np.interp(0.3, v, f)) / 1e9)
         print_value(f"f_b{b}_v09_ghz", float(np.interp(0.9, v, f)) / 1e9)
-    for b in sorted(set(chosen_bands)):
+
+
+def print_gain(params, bands):
+    """Ring gain at vpre of the bands the model chose, over the grid points either side."""
+    v = np.array(params["tune_v"])
+    for b in sorted(set(bands)):
         f = np.array(params[f"tune_b{b}_hz"])
         i = int(np.argmin(np.abs(v - params["vpre"])))
         lo, hi = max(i - 1, 0), min(i + 1, len(v) - 1)
@@ -520,8 +532,9 @@ def main():
     params = measure(header, netlist, vdd, workdir, corner=env("SIGNOFF_CORNER"),
                      temp=float(env("SIGNOFF_TEMP")), jobs=jobs)
     wall_measure = time.time() - start
-    path = os.path.join(workdir, "params.txt")
+    print_params(params)
 
+    path = os.path.join(workdir, "params.txt")
     results = {n: run_model(path, n) for n in (10, 19)}
     for n, r in results.items():
         print_value(f"bw_n{n}_mhz", r["f3_trim_mhz"])
@@ -534,7 +547,7 @@ def main():
         for key in ["f3_preset_mhz", "f3_trim_mhz", "selftest_mhz", "vctrl_test_min_v", "vctrl_test_max_v",
                     "cpu_s_per_ms"]:
             print_value(figure_name(key, n), r[key])
-    print_params(params, [int(r["band"]) for r in results.values()])
+    print_gain(params, [int(r["band"]) for r in results.values()])
     print_value("wall_measure_s", round(wall_measure))
     print_value("wall_s", round(time.time() - start))
 
