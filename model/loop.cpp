@@ -241,6 +241,8 @@ void Loop::ref_event(bool rising)
     } else {
         driver.ref_edge(t, false, q_seen);
         refresh_controls();
+        if (on_ref_fall)
+            on_ref_fall(t);
         ++next_fall;
     }
 }

@@ -52,6 +52,7 @@ public:
     const Controls &applied() const { return now; }
 
     std::function<void(double t)> on_ref_rise;
+    std::function<void(double t)> on_ref_fall;
     std::function<void(double t)> on_fb_rise;
 
 private:

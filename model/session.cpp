@@ -134,7 +134,7 @@ std::vector<int> stimulus_words(const Params &p, int n, int cycles)
         throw std::runtime_error("no lock within 200 us of simulated time");
 
     std::vector<int> words;
-    s.loop.on_ref_rise = [&](double) {
+    s.loop.on_ref_fall = [&](double) {
         if (s.loop.applied().ten)
             words.push_back(s.loop.applied().word);
     };
