@@ -6,6 +6,7 @@
 #include "stream.hpp"
 #include "tuning.hpp"
 
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -40,6 +41,52 @@ public:
     double switched_at = -1;
 };
 
+// The continuous-time loop from the same parameters, integrated by RK4 from the first reference
+// edge: the pump's average current follows the error, the ring follows its tuning curve.
+std::vector<double> linear_release(const Params &p, const TuningCurve &ring, int n, int code, double pump_scale,
+                                   const std::vector<CycleError> &model)
+{
+    double gain = p.icp(code) * p.pfd_charge_slope * p.fref * pump_scale;
+    double offset = p.icp(code) * p.pfd_charge_offset_s * p.fref * pump_scale;
+    auto derivative = [&](const std::array<double, 3> &x) {
+        double current = gain * x[2] + offset;
+        return std::array<double, 3>{(current - (x[0] - x[1]) / p.r1_ohm) / p.c2_f, (x[0] - x[1]) / p.r1_ohm / p.c1_f,
+                                     -(ring.frequency(x[0]) - n * p.fref) / (n * p.fref)};
+    };
+    std::array<double, 3> x{p.vpre, p.vpre, model[0].error};
+    double t = model[0].t_ref;
+    std::vector<double> errors;
+    for (const auto &cycle : model) {
+        while (t < cycle.t_ref - 1e-15) {
+            double h = std::min(0.05e-9, cycle.t_ref - t);
+            auto k1 = derivative(x);
+            std::array<double, 3> y;
+            for (int i = 0; i < 3; ++i)
+                y[i] = x[i] + h / 2 * k1[i];
+            auto k2 = derivative(y);
+            for (int i = 0; i < 3; ++i)
+                y[i] = x[i] + h / 2 * k2[i];
+            auto k3 = derivative(y);
+            for (int i = 0; i < 3; ++i)
+                y[i] = x[i] + h * k3[i];
+            auto k4 = derivative(y);
+            for (int i = 0; i < 3; ++i)
+                x[i] += h / 6 * (k1[i] + 2 * k2[i] + 2 * k3[i] + k4[i]);
+            t += h;
+        }
+        errors.push_back(x[2]);
+    }
+    return errors;
+}
+
+double largest_difference(const std::vector<CycleError> &model, const std::vector<double> &linear)
+{
+    double largest = 0;
+    for (size_t k = 0; k < model.size(); ++k)
+        largest = std::max(largest, std::fabs(model[k].error - linear[k]));
+    return largest;
+}
+
 Controls open_loop(int band, int n)
 {
     Controls c;
@@ -71,6 +118,18 @@ int main(int argc, char **argv)
     double side = p.pfd_charge_offset_s > 0 ? p.icp_dn_a[code] : p.icp_up_a[code];
     double expected = -p.icp(code) * p.pfd_charge_offset_s / (p.pfd_charge_slope * side);
     check("release_static_offset", std::fabs(mean - expected) < 0.3e-12, text(mean, expected));
+
+    // PHASE STEP AGAINST THE CONTINUOUS-TIME LOOP
+    // At fc / fref near 1/35 the sampled loop stays within a few percent of the step. A reference
+    // with the pump doubled must fall outside the tolerance, or the check proves nothing.
+    {
+        double step = 1.5e-9;
+        auto model = release_response(p, n, band, code, step, 200);
+        double same = largest_difference(model, linear_release(p, bands[band], n, code, 1, model)) / step;
+        double doubled = largest_difference(model, linear_release(p, bands[band], n, code, 2, model)) / step;
+        check("release_matches_linear_loop", same < 0.12, text(same, 0.12));
+        check("release_linear_doubled_pump_differs", doubled > 0.12, text(doubled, 0.12));
+    }
 
     // PUMP CHARGE PER CYCLE
     // The ring is held at exactly N fref, so every cycle keeps the start error and the filter's
