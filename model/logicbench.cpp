@@ -86,6 +86,8 @@ void trim(const Params &p, int n)
     }
     check(name + "_band", band_ok(p, r.band, n), band_text(p, r.band, n));
     check(name + "_flags", !r.meas_bad && !r.trim_sat, format("meas_bad %.0f, trim_sat %.0f", r.meas_bad, r.trim_sat));
+    check(name + "_p_on_fall", r.word_changes_off_fall == 0,
+          format("%.0f changes of p away from a falling edge of ref_clk", r.word_changes_off_fall));
     check(name + "_reading", r.selftest_err_pct <= 15,
           format("self-test %.3f MHz, model f3 %.3f MHz at the final code, error %.1f %%", r.selftest_mhz,
                  r.trim.f3_hz * 1e-6, r.selftest_err_pct));

@@ -165,6 +165,8 @@ void Loop::refresh_controls()
     if (c.pre) {
         v = vz = p.vpre;
     }
+    if (c.word != now.word && !in_ref_fall && now.en)
+        ++stray_word_changes;
     if (c.word != now.word && ring_on) {
         words.push_back({c.word, t, 0});
         if (p.div_latency_periods == 0) {
@@ -240,7 +242,9 @@ void Loop::ref_event(bool rising)
         ++next_rise;
     } else {
         driver.ref_edge(t, false, q_seen);
+        in_ref_fall = true;
         refresh_controls();
+        in_ref_fall = false;
         if (on_ref_fall)
             on_ref_fall(t);
         ++next_fall;

@@ -50,6 +50,7 @@ public:
     double vctrl() const { return v; }
     double frequency() const;
     const Controls &applied() const { return now; }
+    int word_changes_off_fall() const { return stray_word_changes; }
 
     std::function<void(double t)> on_ref_rise;
     std::function<void(double t)> on_ref_fall;
@@ -94,6 +95,8 @@ private:
     std::deque<Word> words;
     std::deque<FbEvent> fb_events;
     double held_frequency = 0;
+    bool in_ref_fall = false;
+    int stray_word_changes = 0;
     int q_seen = 0, q_next = 0;
     size_t stream_index = 0;
     uint32_t random_state;

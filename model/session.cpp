@@ -81,6 +81,7 @@ BandwidthRun bandwidth_run(const Params &p, int n, const Knobs &k)
     s.run_for(1e-6);
     r.code_trim = s.loop.applied().code;
     r.vctrl_v = sum / count;
+    r.word_changes_off_fall = s.loop.word_changes_off_fall();
     r.selftest_mhz = s.logic.read(F3) * 1e-3;
     r.trim_sat = s.logic.trim_sat();
     r.meas_bad = s.logic.meas_bad();

@@ -35,6 +35,7 @@ struct BandwidthRun {
     bool trim_sat = false, meas_bad = false;
     double lock_us = 0, vtest_min = 0, vtest_max = 0;
     double cpu_s_per_ms = 0;
+    int word_changes_off_fall = 0;
 };
 
 BandwidthRun bandwidth_run(const Params &p, int n, const Knobs &k);
