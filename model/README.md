@@ -1,0 +1,87 @@
+# Loop model
+
+The model is an event-driven simulation of the loop with the Verilated `pll_logic` in it. Its
+events are the reference edges, the divider edges and the end of each PFD reset. Between two events
+the pump current is constant, so the filter (R1 in series with C1, C2 in parallel) is integrated
+exactly in closed form. The ring's phase is integrated with the band's tuning curve linearised at
+the present vctrl, and a step between events is kept short enough that vctrl moves at most 2 mV in
+it. Times are absolute doubles and the ring's cycle count is kept as a whole number plus a fraction.
+Phase errors then stay exact to well under 1 fs over 50 ms.
+
+Every figure comes from the parameter file that bench `blocks` writes at the corner (`params.txt`).
+We take from it:
+
+- the tuning curve of each band, interpolated by a monotone cubic with a continuous local gain
+- Icp per code from `icp_up_a` and `icp_dn_a`, scaled by the PFD and pump's charge slope, with the
+  zero-offset charge delivered during the reset overlap
+- the divider's delay, and its latency in divider periods for a word launched on ref's fall
+- the bias start-up as a ramp of the pump current, and the preset (vctrl and the C1 node at vpre,
+  PFD held reset while `pre` is high)
+
+The discriminator bit is the parity of the ring's cycle count at ref's rising edge. The logic
+samples it one reference cycle later, as it samples the retimed `q` of the front end.
+
+## Commands
+
+`make -C model` builds `build/model/pllmodel` and `build/model/logicbench`.
+
+| Command | Result |
+|---|---|
+| `pllmodel PARAMS bw --n N` | cold start, lock, self-test and trim by the logic, then the figures below |
+| `pllmodel PARAMS release --n N --band B --code C --start-error-ns E --cycles K [--out FILE]` | one line a reference cycle after a release from preset: `k t_ref_s err_s`, with err = t_fb - t_ref |
+| `pllmodel PARAMS stim --n N --cycles K` | the divider words that the logic launches in test mode |
+| `pllmodel PARAMS hs --n N --code C --band B` | `f3_mhz`, `peak_db`, `kvco_hz_v`, `vctrl_v` of the analytic H(s) |
+| `logicbench PARAMS` | the logic's scenarios around the model, then `failures = K` |
+
+The analytic loop is the open loop Icp_eff Kvco Z(s) / (N s), with Kvco the local gain at the
+locked vctrl of the band. `bw` prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| `band`, `vctrl_v` | band chosen by the search, vctrl after the trim (mean over 1 us) |
+| `code_preset`, `f3_preset_mhz`, `peak_preset_db` | pump code at lock and its closed loop from H(s) |
+| `code_trim`, `f3_trim_mhz`, `peak_trim_db` | the same after the trim |
+| `selftest_mhz`, `selftest_err_pct` | register F3 and its error against `f3_trim_mhz` |
+| `trim_sat`, `meas_bad` | the logic's flags after the trim |
+| `lock_us` | rst_n released to `lock` |
+| `vctrl_test_min_v`, `vctrl_test_max_v` | vctrl range at the reference edges in test mode |
+| `cpu_s_per_ms` | CPU time per simulated millisecond of the whole run |
+
+## Logic bench
+
+`benches/logic.sh` (bench `logic`) runs the Icarus reset test and `logicbench` with
+`tests/cases/params_tt.txt`. Each fault is a knob of the model, and the logic is never changed:
+
+| Scenario | Knob | Pass when |
+|---|---|---|
+| trim at N = 10 and 19 | none | band within one count of the nearest at vpre, no flag, p moves only on ref's fall, reading within 15 % of H(s) at the final code |
+| trim out of codes | pump scaled until code 15 gives under 1.85 MHz | `trim_sat`, code 15 |
+| garbled, random, stuck-at-0, stuck-at-1 streams | discriminator source | `meas_bad`, code 6 kept |
+| ring that never locks | ring frequency times 0.3 | `lock_fail` with 3 restarts, `pre` held |
+| N stepped 19 to 10 and back | none | lock cleared, preset and search rerun, relock, vctrl in 0.3-0.9 V |
+| output 1 % off frequency | ring held at 1.01 of its locked frequency | `lock` cleared |
+
+Scaling the pump up until code 0 is too wide puts code 6 above the 4 MHz grid, and scaling it down
+past about 1.85 MHz at code 15 gives |H(f1)| above 0.5 dB at code 6. In both cases the first
+reading is rejected and the trim never walks. We therefore run the case at code 15.
+
+## Tests
+
+`make -C model test` runs the C++ tests against `tests/cases/params_tt.txt`. Each check prints
+PASS or FAIL, and any failure makes the target fail.
+
+- `test_params`: every key missing in turn, bad numbers, an unknown key, a short list, a key given
+  twice, bad options and a stream file with a stray symbol must all fail naming the fault.
+- `test_transfer`: f3 and peaking against the second-order closed form, local gain, and the
+  nearest band with the bands in both orders.
+- `test_loop`: sign of the start error, static offset against the PFD's zero-offset charge, pump
+  charge per cycle, divider latency, the discriminator's count excess, and a phase step against the
+  continuous-time loop (within 12 % of the step, while a doubled pump must fall outside).
+- `test_discriminator`: hand-made streams whose count excess rises or falls must read so through
+  the RTL's decoder and decimator.
+- `test_resonator`: tones into the RTL's bandpass and through the whole chain must catch a centre
+  60 kHz off on either side and a factor of 2 in amplitude.
+
+A lone small tone through the first-order sigma-delta reads low at 3-4 MHz, because the modulator's
+idle pattern is not dithered. The chain test therefore sends the stimulus' own form with the 100 kHz
+tone present. The bandpass centre is taken with its damping, which raises it by 25 kHz at 4 MHz.
