@@ -8,6 +8,7 @@
 
 #include <array>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <string>
 #include <vector>
@@ -211,6 +212,20 @@ int main(int argc, char **argv)
             density += double(x) / excess.size();
         check("discriminator_excess", std::fabs(density - fraction) < 0.005,
               "band " + std::to_string(best) + ", N " + std::to_string(word) + ": " + text(density, fraction));
+
+        // The ring starts at t = 0 with a whole cycle count, and the logic must see at edge k the
+        // parity sampled at edge k - 1.
+        double f = bands[best].frequency(p.vpre);
+        int wrong = 0, compared = 0;
+        for (size_t k = 1; k < driver.bits.size(); ++k) {
+            double cycles = f * double(k - 1) / p.fref;
+            if (std::fabs(cycles - std::round(cycles)) < 1e-6)
+                continue;
+            ++compared;
+            wrong += driver.bits[k] != (int64_t(std::floor(cycles)) & 1);
+        }
+        check("discriminator_latency", wrong == 0 && compared > 3900,
+              std::to_string(wrong) + " of " + std::to_string(compared) + " bits differ from the previous edge's parity");
     }
     return finish();
 }
