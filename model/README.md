@@ -75,8 +75,9 @@ PASS or FAIL, and any failure makes the target fail.
 - `test_transfer`: f3 and peaking against the second-order closed form, local gain, and the
   nearest band with the bands in both orders.
 - `test_loop`: sign of the start error, static offset against the PFD's zero-offset charge, pump
-  charge per cycle, divider latency, the discriminator's count excess, and a phase step against the
-  continuous-time loop (within 12 % of the step, while a doubled pump must fall outside).
+  charge per cycle, divider latency, the discriminator's count excess and its one-cycle latency,
+  and a phase step against the continuous-time loop (within 12 % of the step, while a doubled pump
+  must fall outside).
 - `test_discriminator`: hand-made streams whose count excess rises or falls must read so through
   the RTL's decoder and decimator.
 - `test_resonator`: tones into the RTL's bandpass and through the whole chain must catch a centre
