@@ -79,6 +79,10 @@ BandwidthRun bandwidth_run(const Params &p, int n, const Knobs &k)
         ++count;
     };
     s.run_for(1e-6);
+    if (!s.logic.lock()) {
+        r.error = "lock lost after the self-test and trim";
+        return r;
+    }
     r.code_trim = s.loop.applied().code;
     r.vctrl_v = sum / count;
     r.word_changes_off_fall = s.loop.word_changes_off_fall();
