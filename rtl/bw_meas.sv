@@ -82,7 +82,7 @@ module bw_meas #(
 
   // CHAIN
   typedef enum logic [3:0] {
-    IDLE, CLEAR, SETTLE, AVERAGE, RATIO, EVALUATE, INTERPOLATE, NEXT, REFER_START, REFER
+    IDLE, CLEAR, SETTLE, AVERAGE, RATIO, EVALUATE, MULTIPLY, INTERPOLATE, NEXT, REFER_START, REFER
   } state_t;
   state_t state;
 
@@ -135,7 +135,8 @@ module bw_meas #(
   logic [COUNT_WIDTH-1:0] samples;
   logic [15:0] ratio, previous_ratio, first_ratio, last_ratio;
   logic        crossed;
-  logic [11:0] step_khz;
+  logic [11:0] step_khz, multiplier;
+  logic [27:0] multiplicand;
 
   assign ratio    = |quotient[31:16] ? 16'hffff : quotient[15:0];
   assign step_khz = frequency_khz(point) - frequency_khz(point - 4'd1);
@@ -153,6 +154,8 @@ module bw_meas #(
       crossed        <= 1'b0;
       divide_start   <= 1'b0;
       numerator      <= 32'd0;
+      multiplier     <= 12'd0;
+      multiplicand   <= 28'd0;
       denominator    <= 16'd0;
       done           <= 1'b0;
       bad            <= 1'b0;
@@ -216,12 +219,23 @@ module bw_meas #(
               if (point == 4'd1) begin
                 f3_test_khz <= {4'd0, frequency_khz(point)};
               end else begin
-                numerator    <= 32'(step_khz) * 32'(previous_ratio - HALF_POWER);
+                numerator    <= 32'd0;
+                multiplier   <= step_khz;
+                multiplicand <= 28'(previous_ratio - HALF_POWER);
                 denominator  <= previous_ratio - ratio;
-                divide_start <= 1'b1;
-                state        <= INTERPOLATE;
+                state        <= MULTIPLY;
               end
             end
+          end
+
+          // Shift and add, one bit of the grid step a cycle.
+          MULTIPLY: if (multiplier == 12'd0) begin
+            divide_start <= 1'b1;
+            state        <= INTERPOLATE;
+          end else begin
+            if (multiplier[0]) numerator <= numerator + 32'(multiplicand);
+            multiplier   <= multiplier >> 1;
+            multiplicand <= multiplicand << 1;
           end
 
           INTERPOLATE: if (divide_done) begin
@@ -238,16 +252,17 @@ module bw_meas #(
             state  <= CLEAR;
           end
 
-          // Test mode runs the loop at n + 1/2, so the reading is referred by (2n + 1) / 2n.
+          // Test mode runs the loop at n + 1/2, and the reading is referred to normal mode by
+          // (2n + 1) / 2n, that is by adding f3_test / 2n.
           REFER_START: begin
-            numerator    <= 32'(f3_test_khz) * 32'({n, 1'b1}) + 32'(n);
+            numerator    <= 32'(f3_test_khz) + 32'(n);
             denominator  <= 16'({n, 1'b0});
             divide_start <= 1'b1;
             state        <= REFER;
           end
 
           REFER: if (divide_done) begin
-            f3_khz <= quotient[15:0];
+            f3_khz <= f3_test_khz + quotient[15:0];
             bad    <= h1 < H1_LOW || h1 > H1_HIGH
                       || 18'(last_ratio) * 18'd4 >= 18'(first_ratio) * 18'd3;
             done   <= 1'b1;
