@@ -76,13 +76,13 @@ std::string band_text(const Params &p, int band, int n)
 
 // TRIM AT N = 10 AND 19
 
-void trim(const Params &p, int n)
+BandwidthRun trim(const Params &p, int n)
 {
     std::string name = "trim_n" + std::to_string(n);
     BandwidthRun r = bandwidth_run(p, n, Knobs{});
     if (!r.complete) {
         check(name, false, r.error);
-        return;
+        return r;
     }
     check(name + "_band", band_ok(p, r.band, n), band_text(p, r.band, n));
     check(name + "_flags", !r.meas_bad && !r.trim_sat, format("meas_bad %.0f, trim_sat %.0f", r.meas_bad, r.trim_sat));
@@ -93,6 +93,30 @@ void trim(const Params &p, int n)
                  r.trim.f3_hz * 1e-6, r.selftest_err_pct));
     std::printf("  %s: code %d -> %d, f3 %.3f -> %.3f MHz, lock %.2f us\n", name.c_str(), r.code_preset,
                 r.code_trim, r.preset.f3_hz * 1e-6, r.trim.f3_hz * 1e-6, r.lock_us);
+    return r;
+}
+
+// DISCRIMINATOR BLIND WINDOW
+// A reference edge 95-135 ps after a ck rise reads q = 0 for either parity, as the front end did at
+// tt. Each such sample is still one of the two counts, so the reading must hold.
+
+void blind_window(const Params &p, int n, const BandwidthRun &clean)
+{
+    std::string name = "blind_window_n" + std::to_string(n);
+    Knobs knobs;
+    knobs.blind_from_s = 95e-12;
+    knobs.blind_to_s = 135e-12;
+    BandwidthRun r = bandwidth_run(p, n, knobs);
+    if (!r.complete || !clean.complete) {
+        check(name, false, r.complete ? "no clean run to compare" : r.error);
+        return;
+    }
+    double shift = 100 * (r.selftest_mhz - clean.selftest_mhz) / clean.selftest_mhz;
+    bool same_code = r.code_trim == clean.code_trim;
+    check(name, !r.meas_bad && !r.trim_sat && r.selftest_err_pct <= 15 && (!same_code || std::fabs(shift) < 3),
+          format("self-test %.3f MHz, error %.1f %%, shift from the clean run %.2f %%", r.selftest_mhz,
+                 r.selftest_err_pct, shift) +
+              format(", code %.0f (clean %.0f)", r.code_trim, clean.code_trim));
 }
 
 // TRIM OUT OF CODES
@@ -216,8 +240,11 @@ int main(int argc, char **argv)
         return 2;
     }
 
-    scenario("trim_n10", [&] { trim(p, 10); });
-    scenario("trim_n19", [&] { trim(p, 19); });
+    BandwidthRun clean10, clean19;
+    scenario("trim_n10", [&] { clean10 = trim(p, 10); });
+    scenario("trim_n19", [&] { clean19 = trim(p, 19); });
+    scenario("blind_window_n10", [&] { blind_window(p, 10, clean10); });
+    scenario("blind_window_n19", [&] { blind_window(p, 19, clean19); });
     scenario("trim_out_of_codes", [&] { out_of_codes(p, 19); });
     scenario("stream_garbled", [&] { bad_stream(p, Knobs::Discriminator::stream, "stream_garbled"); });
     scenario("stream_random", [&] { bad_stream(p, Knobs::Discriminator::random, "stream_random"); });

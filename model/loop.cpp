@@ -212,8 +212,12 @@ bool Loop::discriminator_bit()
     if (!now.ten)
         return false;
     switch (knobs.discriminator) {
-    case Knobs::Discriminator::ring:
+    case Knobs::Discriminator::ring: {
+        double since_rise = (cycle_frac - std::floor(cycle_frac)) / frequency();
+        if (since_rise >= knobs.blind_from_s && since_rise < knobs.blind_to_s)
+            return false;
         return ((cycle_base + int64_t(std::floor(cycle_frac))) & 1) != 0;
+    }
     case Knobs::Discriminator::random:
         random_state = random_state * 1664525u + 1013904223u;
         return (random_state >> 31) != 0;

@@ -19,6 +19,7 @@ struct Knobs {
     Discriminator discriminator = Discriminator::ring;
     std::vector<int> stream; // q bits for Discriminator::stream, repeated
     uint32_t seed = 1;
+    double blind_from_s = 0, blind_to_s = 0; // ref edge this long after a ck rise reads q = 0
 };
 
 struct Controls {

@@ -55,6 +55,7 @@ locked vctrl of the band. `bw` prints these figures:
 | Scenario | Knob | Pass when |
 |---|---|---|
 | trim at N = 10 and 19 | none | band within one count of the nearest at vpre, no flag, p moves only on ref's fall, reading within 15 % of H(s) at the final code |
+| discriminator blind window | q reads 0 when ref comes 95-135 ps after a ck rise | no flag, reading within 15 % of H(s) and within 3 % of the clean run at the same code |
 | trim out of codes | pump scaled until code 15 gives under 1.85 MHz | `trim_sat`, code 15 |
 | garbled, random, stuck-at-0, stuck-at-1 streams | discriminator source | `meas_bad`, code 6 kept |
 | ring that never locks | ring frequency times 0.3 | `lock_fail` with 3 restarts, `pre` held |
