@@ -205,6 +205,23 @@ void n_steps(const Params &p)
     }
 }
 
+// LOCK AT EVERY N
+
+void lock_every_n(const Params &p)
+{
+    for (int n = 10; n <= 19; ++n) {
+        Session s(p, Knobs{}, n, false);
+        bool locked = s.run_to_lock(200e-6);
+        s.run_for(10e-6);
+        double v = s.loop.vctrl();
+        int band = s.loop.applied().band;
+        check("lock_n" + std::to_string(n), locked && s.logic.lock() && band_ok(p, band, n) && v >= 0.3 && v <= 0.9,
+              format("lock %.0f after %.2f us, vctrl %.3f V, ", locked, (s.logic.locked_at - s.logic.released_at) * 1e6,
+                     v) +
+                  band_text(p, band, n));
+    }
+}
+
 // OUTPUT OFF FREQUENCY AFTER LOCK
 
 void off_frequency(const Params &p)
@@ -251,6 +268,7 @@ int main(int argc, char **argv)
     scenario("stream_stuck0", [&] { bad_stream(p, Knobs::Discriminator::stuck0, "stream_stuck0"); });
     scenario("stream_stuck1", [&] { bad_stream(p, Knobs::Discriminator::stuck1, "stream_stuck1"); });
     scenario("lock_fail", [&] { never_locks(p); });
+    scenario("lock_every_n", [&] { lock_every_n(p); });
     scenario("n_step", [&] { n_steps(p); });
     scenario("loss_of_lock", [&] { off_frequency(p); });
 

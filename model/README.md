@@ -59,6 +59,7 @@ locked vctrl of the band. `bw` prints these figures:
 | trim out of codes | pump scaled until code 15 gives under 1.85 MHz | `trim_sat`, code 15 |
 | garbled, random, stuck-at-0, stuck-at-1 streams | discriminator source | `meas_bad`, code 6 kept |
 | ring that never locks | ring frequency times 0.3 | `lock_fail` with 3 restarts, `pre` held |
+| lock at every N from 10 to 19 | none | band within one count of the nearest, vctrl in 0.3-0.9 V |
 | N stepped 19 to 10 and back | none | lock cleared, preset and search rerun, relock, vctrl in 0.3-0.9 V |
 | output 1 % off frequency | ring held at 1.01 of its locked frequency | `lock` cleared |
 
