@@ -1,7 +1,7 @@
 # Design failures
 
 Each failure met while designing, with its cause and its fix (or "not fixed", with what stands).
-Grouped by block; the loop's own failures are last. All from 2026-12-20 (issue 2).
+Grouped by block; the loop's own failures are last.
 
 ## ring and bias
 - **Wide single-finger devices.** A single 192 um PMOS finger carried about 1.3 % of the current of
@@ -101,7 +101,7 @@ Grouped by block; the loop's own failures are last. All from 2026-12-20 (issue 2
   a phase error of 2-3 ns decayed with the filter zero's time constant (0.43 us at tt, 0.57 us at
   ss_hot), still 80-250 ps at 2.6 us, so no window of the 2.7 us run held every error under 150 ps.
   Fix: the release is at 0.3 us (vpre and the filter settled; their `.ic` at vdd/2 does not hold,
-  the preset switches pull them to vpre from t = 0, docs/lock.png), and a preset-only run
+  the preset switches pull them to vpre from t = 0, doc/lock.png), and a preset-only run
   finds the divider's phase at the release so the reference starts in step with it (phase-aligned
   release); the locked window is 1.0-1.9 us after the release.
 - **The whole-loop operating point does not converge** (gmin and source stepping fail, then a slow
@@ -117,3 +117,34 @@ Grouped by block; the loop's own failures are last. All from 2026-12-20 (issue 2
   checked when the self-test is built.
 - **Whole-loop run over 25 min a corner** (30 / 24 / 33 min at tt / ss_hot / ff_cold). Not fixed;
   `signoff/pending` (loop_runtime).
+
+## logic
+- **The trim walked away from the nearer code.** On crossing the target it stepped one code further
+  instead of back (it ended on code 3 instead of 5 in a scratch loop). Fix: the step back goes against
+  the direction of the last step.
+- **pre, lock and busy decoded from the state register.** This risked glitches and left lock and
+  lock_fail high together for one cycle. Fix: decoded from the next state and registered.
+- **An N write during a band search** let the old search's done end the new one. Fix: every start
+  restarts the search, and the sequencer ignores a done that arrives in the cycle of its own start.
+- **A local variable in an asynchronously reset always_ff** made yosys warn of a missing load value.
+  Fix: a continuous assignment.
+- **Interpolation and referral multipliers cost 1600 cells.** Fix: shift-and-add interpolation and the
+  referral as f3_test + f3_test / 2n (about 1000 cells fewer).
+
+## model
+- **Verilator flops start at 0,** so an asynchronous reset of a flop already at 0 never fired and p
+  stayed 0. Fix: the driver clocks twice with rst_n high before asserting reset.
+- **Register writes lost after reset.** Writes in the first edges after the release were dropped while
+  the reset synchroniser still held `regs`. Fix: writes wait three rising edges.
+- **Small lone tones read low.** A single small tone through the first-order sigma-delta, cic2 and bpf
+  reads nonlinearly (3 MHz at amplitude 0.075 read about a third of linear) because the modulator's idle
+  pattern is not dithered. The product always sends the 100 kHz tone with it, which dithers the
+  modulator, so the chain test uses the two-tone form.
+- **Not fixed: the bandpass peak sits above its nominal centre.** With the damping the centre is 25 kHz
+  above 2 asin(k/2) at 4 MHz, more than the bandwidth. The ratio of the two streams cancels it, but the
+  tone is read off the peak.
+- **Not fixed: the trim's reach.** A corner whose code-6 f3 lies outside about 1 to 4 MHz gives
+  `meas_bad` on the first reading (above the 4 MHz grid, or abs(H(f1)) more than 0.5 dB from 1), and the
+  trim never walks. The pump's code law keeps code 6 near 2 MHz at every corner to stay inside it.
+- **Larger reading error at N = 10.** In test mode vctrl rises to about 0.71 V, where band 0's gain is
+  lower, and the (N + 1/2)/N referral does not include that change (4.3 % at tt against 2.6 % at N = 19).
