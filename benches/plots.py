@@ -45,7 +45,7 @@ def lock(loop_dir, out):
     if not got:
         sys.exit(f"plots.py: no release_us in {log}")
     t_rel = float(got.group(1)) * 1e-6
-    data = np.loadtxt(os.path.join(loop_dir, "loop.dat"), skiprows=1)
+    data = np.loadtxt(os.path.join(loop_dir, "whole.dat"), skiprows=1)
     t, vref, vfb, vctrl = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     half = 0.5 * (vref.max() + vref.min())
     tr, tf = crossings(t, vref, half), crossings(t, vfb, half)
