@@ -1,63 +1,94 @@
-* sdfd: discriminator front end for javspecpll's self-test
-*
-* Ports: ck ref ten q vdd vss
-*   ck   rail-to-rail ring clock (0.5-1.0 GHz), the same net as the mmd's ck; four gates (~2.3 um)
-*   ref  50 MHz reference, rising edges sample
-*   ten  test enable, 0/1.2 V: high runs the block; low holds both flops' first stage low, so no node
-*        of the block moves (ck and ref still swing their own gates) and q sits low
-*   q    toggle state sampled on ref's rising edge k, valid from one flop delay after that edge until the next
-*        rising edge; q[k] xor q[k-1] is the parity of the ck count in one ref period, and with N[0]
-*        the count's excess over N (first-order sigma-delta of fvco/fref - N)
-*
-* Structure: a TSPC toggle on ck (q1b next = not(q1b or tenb)) and a TSPC retiming flop on ref
-* (q next = not(q1b or tenb)); tenb is the only static gate. No synchroniser: a sample taken on a toggle
-* edge is a valid sample of either count, and q is read by the logic half a ref period or more after
-* it is taken. A late toggle edge can leave the retiming flop's y between rails for that period (no
-* regeneration in a TSPC stage); the logic's own flop on q resolves it.
-*
-* Measured, benches/sdfd.sp through `signoff sim signoff/javspecpll.toml sdfd --corner C`, 2026-12-20
-* (ref 50 MHz, ck 975 MHz = 19.5 fref, 40 reference periods decoded, q loaded with 5 fF):
-*   corner    ones_density  power_uw (ten high)  power_off_uw (ten low, ck and ref running)
-*   tt        0.500         12.6                 0.042
-*   ss_hot    0.500         11.3                 0.041
-*   ff_cold   0.500         14.0                 0.050
-*   Budget 800 uW at 0.95 GHz, tt: met. q samples at ss_hot 0,0,1,1,... (the same deck in a scratch
-*   copy that prints them; the count alternates 19, 20); the mean, which the self-test reads, is 0.5
-*   at every corner.
-*   24 transistors (the first cut had 60: ck and ref gates, a hold device, two static master-slave
-*   flops and two buffers).
-*
+* sdfd: discriminator front end, toggle on ck sampled by a sense-amplifier flop and a synchroniser on ref
 .subckt sdfd ck ref ten q vdd vss
-* --- enable complement: tenb high forces both flops' first stage low, so a low ten stops every node ---
-XMP001 tenb ten vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 ; ten complement, static; pull-up 0.4u, twice the n: drives four small gates
-XMN002 tenb ten vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 ; ten complement, static; pull-down 0.2u
-* --- toggle: positive-edge TSPC flop on ck, q1b next = not(q1b or tenb) ---
-* ten high: q1b toggles on every ck rise (the divide-by-2 that counts ck). ten low: x is held low, so y
-* stays precharged and q1b stays low; ck still reaches four gates but no node of the block moves.
-XMN003 tgx q1b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 ; stage 1 pull-down on q1b, parallel pair: one alone discharges x within half a ck (1.0 GHz at ss_hot)
-XMN004 tgx tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; stage 1 pull-down on tenb, holds x low while ten is low; static, 0.3u
-XMP005 tgu0 q1b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 ; stage 1 pull-up on q1b, three in series with tenb and the clock switch: 0.8u so x rises within half a ck
-XMP006 tgu1 tenb tgu0 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 ; stage 1 pull-up on tenb, in the series chain, 0.8u as the others
-XMP007 tgx ck tgu1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 ; stage 1 clock switch, 0.8u as the series pull-ups; x follows the inputs only while ck is low
-XMP008 tgy ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; stage 2 precharge of y while ck is low, 0.6u: recharges y within half a ck (1.0 GHz at ss_hot)
-XMN009 tgy tgx tgm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; stage 2 evaluate, 0.5u: two in series pull y down right after the edge; sets clock-to-out
-XMN010 tgm ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; stage 2 clock foot, 0.5u as the evaluate device
-XMP011 q1b tgy vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1 ; stage 3 pull-up, 0.7u: drives its own first stage and the retiming flop (~4 fF with wire)
-XMN012 q1b ck tgo vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 ; stage 3 clock switch, 0.4u: out moves only while ck is high
-XMN013 tgo tgy vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 ; stage 3 pull-down when y stays high, 0.4u: kept below stage 2 so y wins the edge race
-Cw_q1b q1b vss 2f ; wire load: 5 um from the toggle to the retiming flop
-* --- retiming: positive-edge TSPC flop on ref, q next = not(q1b or tenb) ---
-* Samples the toggle on ref's rise; q holds the sample until the next rise (stage 3 floats, held by its
-* ~5 fF load, while ref is low). ten low: q is pulled low at every ref high and y never moves.
-XMN014 rtx q1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; stage 1 pull-down on q1b, 0.3u: x must follow a 1 GHz toggle, a few fF
-XMN015 rtx tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; stage 1 pull-down on tenb, holds x low while ten is low; static, 0.3u
-XMP016 rtu0 q1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; stage 1 pull-up on q1b, three in series: 0.6u so x follows the toggle within half a ck
-XMP017 rtu1 tenb rtu0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; stage 1 pull-up on tenb, in the series chain, 0.6u as the others
-XMP018 rtx ref rtu1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; stage 1 clock switch, 0.6u as the series pull-ups; x follows the toggle only while ref is low
-XMP019 rty ref vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 ; stage 2 precharge of y while ref is low, 0.4u: 10 ns to do it
-XMN020 rty rtx rtm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; stage 2 evaluate, 0.5u: a fast fall of y narrows the window in which a late toggle edge leaves y between rails
-XMN021 rtm ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; stage 2 clock foot, 0.5u as the evaluate device
-XMP022 q rty vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; stage 3 pull-up, 0.6u: drives q into the logic (~5 fF)
-XMN023 q ref rto vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 ; stage 3 clock switch, 0.4u: q moves only while ref is high
-XMN024 rto rty vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 ; stage 3 pull-down when y stays high, 0.4u: kept below stage 2 so y wins the edge race
+
+* ENABLE AND SAMPLING CLOCK
+* rg = ref and ten, rgb its complement. With ten low rg rests low, so the sampler and the
+* synchroniser stay precharged and hold, and the toggle is held at q1b = 0.
+XMP01 tenb ten vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMN02 tenb ten vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMP03 rgb ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMP04 rgb ten vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMN05 rgb ref rgn vss sg13_lv_nmos w=0.6u l=0.13u
+XMN06 rgn ten vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMP07 rg rgb vdd vdd sg13_lv_pmos w=1.6u l=0.13u          ; drives the sampler's five clocked gates
+XMN08 rg rgb vss vss sg13_lv_nmos w=0.8u l=0.13u
+
+* TOGGLE ON CK
+* Positive-edge TSPC flop, q1b next = not(q1b or tenb).
+XMN09 tgx q1b vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMN10 tgx tenb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMP11 tgu0 q1b vdd vdd sg13_lv_pmos w=0.8u l=0.13u        ; three in series with the clock switch
+XMP12 tgu1 tenb tgu0 vdd sg13_lv_pmos w=0.8u l=0.13u
+XMP13 tgx ck tgu1 vdd sg13_lv_pmos w=0.8u l=0.13u
+XMP14 tgy ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMN15 tgy tgx tgm vss sg13_lv_nmos w=0.5u l=0.13u
+XMN16 tgm ck vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMP17 q1b tgy vdd vdd sg13_lv_pmos w=0.7u l=0.13u
+XMN18 q1b ck tgo vss sg13_lv_nmos w=0.4u l=0.13u
+XMN19 tgo tgy vss vss sg13_lv_nmos w=0.4u l=0.13u
+
+* SAMPLER INPUTS
+* q1b floats while ck is low, so it is buffered once and the sampler's kickback cannot move the
+* count. d comes through an inverter and db through an always-on transmission gate of about the same
+* delay, so the pair crosses near one instant.
+XMP20 qb1 q1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMN21 qb1 q1b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMP22 d qb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMN23 d qb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMN24 qb1 vdd db vss sg13_lv_nmos w=0.3u l=0.13u
+XMP25 qb1 vss db vdd sg13_lv_pmos w=0.45u l=0.13u
+Cw_q1b q1b vss 1f
+
+* SENSE-AMPLIFIER FLOP ON REF
+* Regenerates on rg's rise, so a toggle edge at the sampling instant still gives a rail value.
+XMN26 st rg vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMN27 sa d st vss sg13_lv_nmos w=1u l=0.13u
+XMN28 sb db st vss sg13_lv_nmos w=1u l=0.13u
+XMN29 sa vdd sb vss sg13_lv_nmos w=0.15u l=0.26u         ; weak short, holds sa and sb after the decision while d and db keep toggling
+XMN30 sp sn sa vss sg13_lv_nmos w=0.6u l=0.13u
+XMN31 sn sp sb vss sg13_lv_nmos w=0.6u l=0.13u
+XMP32 sp sn vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMP33 sn sp vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMP34 sp rg vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMP35 sn rg vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMP36 sa rg vdd vdd sg13_lv_pmos w=0.2u l=0.13u
+XMP37 sb rg vdd vdd sg13_lv_pmos w=0.2u l=0.13u
+
+* SET-RESET LATCH
+* sr = not(sp and srb), srb = not(sn and sr and ten): sr takes d at the decision, holds through
+* the precharge, and is cleared while ten is low.
+XMP38 sr sp vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMP39 sr srb vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMN40 sr sp srn vss sg13_lv_nmos w=0.4u l=0.13u
+XMN41 srn srb vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMP42 srb sn vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMP43 srb sr vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMP44 srb ten vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMN45 srb sn srm0 vss sg13_lv_nmos w=0.5u l=0.13u
+XMN46 srm0 sr srm1 vss sg13_lv_nmos w=0.5u l=0.13u
+XMN47 srm1 ten vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* SYNCHRONISER ON REF FALL
+* Static master-slave flop: the master follows sr while rg is high, the slave passes it on rg's
+* fall, so q moves half a reference period away from the logic's sampling edge.
+XMP48 mu0 sr vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMP49 mx rgb mu0 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMN50 mx rg md0 vss sg13_lv_nmos w=0.2u l=0.13u
+XMN51 md0 sr vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMP52 mxb mx vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMN53 mxb mx vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMP54 mu1 mxb vdd vdd sg13_lv_pmos w=0.2u l=0.13u
+XMP55 mx rg mu1 vdd sg13_lv_pmos w=0.2u l=0.13u
+XMN56 mx rgb md1 vss sg13_lv_nmos w=0.15u l=0.13u
+XMN57 md1 mxb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMP58 su0 mxb vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMP59 sx rg su0 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMN60 sx rgb sd0 vss sg13_lv_nmos w=0.2u l=0.13u
+XMN61 sd0 mxb vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMP62 q sx vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMN63 q sx vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMP64 su1 q vdd vdd sg13_lv_pmos w=0.2u l=0.13u
+XMP65 sx rgb su1 vdd sg13_lv_pmos w=0.2u l=0.13u
+XMN66 sx rg sd1 vss sg13_lv_nmos w=0.15u l=0.13u
+XMN67 sd1 q vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends sdfd
