@@ -1,5 +1,6 @@
-# Made on 2026-12-20 between 13:59 and 14:06 UTC from commit c0a7574 with the working copies of
+# Made on 2026-12-20 between 14:22 and 14:29 UTC from commit 497ad60 with the working copies of
 # blocks/bias.spice, blocks/cp.spice and blocks/sdfd.spice, which were being changed and were not yet
-# committed (pump code law at 1.44 uA a step, code 6 gives 14.4 uA).
-SIGNOFF_BLOCKS_JOBS=2 signoff sim signoff/javspecpll.toml blocks --corner tt --out build/blocks/tt1
-cp build/blocks/tt1/spec/blocks/tt/params.txt tests/cases/params_tt.txt
+# committed (the pump gave 4.11 uA UP at code 0 and 16.4 uA at code 6). The first run, at 13:59 from
+# commit c0a7574, had an earlier pump.
+SIGNOFF_BLOCKS_JOBS=2 signoff sim signoff/javspecpll.toml blocks --corner tt --out build/blocks/tt2
+cp build/blocks/tt2/spec/blocks/tt/params.txt tests/cases/params_tt.txt
