@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# The project's test command (README): each check prints PASS or FAIL, a miss listed in
-# tests/known_misses stays printed without failing the run, and the last line counts them.
 set -u
 cd "$(dirname "$0")/.."
 pass=0; fail=0; failed=()
