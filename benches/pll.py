@@ -601,13 +601,16 @@ def main():
     whole = env("SIGNOFF_CORNER") == "tt"
     t_start = time.time()
 
-    # block parameters beside the band choice, or before it with LOOP_JOBS=1
+    # block parameters beside the band choice and the preset run, or before them with LOOP_JOBS=1
     blocks = {}
     worker = threading.Thread(target=blocks_measure, args=(header, netlist, vdd, workdir, blocks))
     worker.start()
     if os.environ.get("LOOP_JOBS") == "1":
         worker.join()
     band, fbands, kvco = pick_band(header, netlist, vdd, workdir, beh)
+    run = dict(header=header, netlist=netlist, vdd=vdd, band=band, code=a.code, beh=beh)
+    if whole:
+        ref_delay, t_rel, fb_period = release_timing("whole", T_REL, START_ERROR, workdir, **run)
     worker.join()
     if "error" in blocks:
         die(blocks["error"])
@@ -618,11 +621,10 @@ def main():
         print(f"fpre_b{b}_ghz = {fbands[b] / 1e9:.4f}")
     print(f"band = {band}")
     print(f"kvco_band_mhz_v = {kvco / 1e6:.1f}")
-    run = dict(header=header, netlist=netlist, vdd=vdd, band=band, code=a.code, beh=beh, params=params)
+    run["params"] = params
 
     if whole:
         # every block on transistors from preset to the settled window, then test mode
-        ref_delay, t_rel, fb_period = release_timing("whole", T_REL, START_ERROR, workdir, **run)
         stim = stimulus(params_path, TEST_CYCLES)
         latency = int(params["div_latency_periods"][0])
         t_dither = t_rel + T_STOP + 2 / FREF
