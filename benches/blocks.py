@@ -16,8 +16,8 @@ PFD_OFFSETS_NS = [-2.0, -1.0, -0.5, -0.2, -0.1, 0.0, 0.1, 0.2, 0.5, 1.0, 2.0]
 PFD_CODE = 6
 DIV_N = 19
 DIV_FCK = DIV_N * FREF
-EDGE = 100e-12          # clock and control edges from the sources
-SOURCE_OHM = 300        # source impedance of ref, fb and the divider word
+EDGE = 200e-12          # edges of ref, fb, the controls and the ring node
+SOURCE_OHM = 200        # source impedance of ref, fb and the controls
 
 PARAM_KEYS = ["corner", "vdd", "temp", "fref", "vpre", "bias_start_s", "r1_ohm", "c1_f", "c2_f", "tune_v"]
 PARAM_KEYS += [f"tune_b{b}_hz" for b in range(8)]
@@ -136,7 +136,8 @@ def measure_tune(band, ctx):
 def bias_deck(vdd):
     """en rises at 20 ns; icp runs into the real pump's iref, ivco into the ring's sum diode."""
     return f"""vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 20n 0 {20e-9 + EDGE} {vdd})
+vens ens 0 pwl(0 0 20n 0 {20e-9 + EDGE} {vdd})
+ren ens en {SOURCE_OHM}
 vlo lo 0 0
 vhi hi 0 {vdd}
 vpre pre 0 {vdd}
@@ -223,7 +224,8 @@ def pfd_deck(offset, vdd):
     return f"""vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vlo lo 0 0
-vrst rst 0 pwl(0 {vdd} 2n {vdd} {2e-9 + EDGE} 0)
+vrsts rsts 0 pwl(0 {vdd} 2n {vdd} {2e-9 + EDGE} 0)
+rrst rsts rst {SOURCE_OHM}
 vrefs refs 0 pulse(0 {vdd} 5n {EDGE} {EDGE} {high} {period})
 vfbs fbs 0 pulse(0 {vdd} {delay_fb} {EDGE} {EDGE} {high} {period})
 rref refs ref {SOURCE_OHM}
@@ -279,8 +281,12 @@ def div_deck(vdd, words, tstop, out):
     return f"""vdd vdd 0 {vdd}
 vlo lo 0 0
 vhi hi 0 {vdd}
-vcks cks 0 pulse(0 {vdd} 0.1n {EDGE / 2} {EDGE / 2} {period / 2 - EDGE / 2} {period})
-rck cks ck 200
+* ck from two inverters of the ring's tap-buffer sizes, driven by a ramp like the ring node
+vring ring 0 pulse(0 {vdd} 0.1n {EDGE} {EDGE} {period / 2 - EDGE} {period})
+xtap1p tap ring vdd vdd sg13_lv_pmos w=2u l=0.13u
+xtap1n tap ring 0 0 sg13_lv_nmos w=0.8u l=0.13u
+xtap2p ck tap vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xtap2n ck tap 0 0 sg13_lv_nmos w=3.2u l=0.13u
 {sources}
 xmmd ck p0 p1 p2 p3 p4 fb vdd 0 mmd
 xobuf ck clk_out vdd 0 obuf
