@@ -9,7 +9,7 @@ vdds vdds 0 {vdd}
 vten ten 0 {vdd*ten_v}
 
 * CK FROM A TAP BUFFER
-* The ring node is modelled by a 200 ps ramp; the two inverters have the ring's tap-buffer sizes.
+* A 200 ps ramp stands for the ring node. The two inverters have the ring's tap-buffer sizes.
 vckin ckin 0 pulse(0 {vdd} 0.1n 200p 200p {0.5/fck-200p} {1/fck})
 xtap1p k1 ckin vdd vdd sg13_lv_pmos w=2u l=0.13u
 xtap1n k1 ckin 0 0 sg13_lv_nmos w=0.8u l=0.13u
