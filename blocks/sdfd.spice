@@ -1,4 +1,3 @@
-* sdfd: discriminator front end, toggle on ck sampled by a sense-amplifier flop and a synchroniser on ref
 .subckt sdfd ck ref ten q vdd vss
 
 * ENABLE AND SAMPLING CLOCK
@@ -10,7 +9,7 @@ XMP03 rgb ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMP04 rgb ten vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMN05 rgb ref rgn vss sg13_lv_nmos w=0.6u l=0.13u
 XMN06 rgn ten vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMP07 rg rgb vdd vdd sg13_lv_pmos w=1.6u l=0.13u          ; drives the sampler's five clocked gates
+XMP07 rg rgb vdd vdd sg13_lv_pmos w=1.6u l=0.13u          ; about ten clocked gates in the sampler and the synchroniser
 XMN08 rg rgb vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 * TOGGLE ON CK
@@ -69,8 +68,8 @@ XMN46 srm0 sr srm1 vss sg13_lv_nmos w=0.5u l=0.13u
 XMN47 srm1 ten vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * SYNCHRONISER ON REF FALL
-* Static master-slave flop: the master follows sr while rg is high, the slave passes it on rg's
-* fall, so q moves half a reference period away from the logic's sampling edge.
+* A static master-slave flop. The master follows sr while rg is high and the slave passes it on
+* rg's fall, so q moves half a reference period away from the logic's sampling edge.
 XMP48 mu0 sr vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 XMP49 mx rgb mu0 vdd sg13_lv_pmos w=0.4u l=0.13u
 XMN50 mx rg md0 vss sg13_lv_nmos w=0.2u l=0.13u
