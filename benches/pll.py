@@ -27,6 +27,10 @@ TEST_CYCLES = 20        # dithered reference cycles in test mode, tt only
 TEST_TAIL = 4           # cycles after the dither, for the divider and discriminator latency
 TSTEP = 40e-12          # largest step: 25 a cycle at 1 GHz; the step control refines edges
 
+# SETTLING RUN WITH THE FITTED OSCILLATOR (it costs a tenth as much, so the window comes later)
+SETTLE_LOCK = 2.2e-6
+SETTLE_STOP = 3.4e-6
+
 # SHORT TRANSISTOR RUN STARTED IN LOCK
 T_BIAS = 200e-9         # PFD held in reset while the bias starts
 LOCKED_ERROR = 0.3e-9   # divider edge this much after the reference at the PFD's release
@@ -409,11 +413,12 @@ def spur_from_edges(edges, f_vco):
     return float(20 * np.log10(max(np.pi * amp_t * f_vco, 1e-12)))
 
 
-def settling(wave, vdd, kvco, t_rel):
-    """Start error, lock, static phase error and spur of a run released at t_rel with a phase step."""
+def settling(wave, vdd, kvco, t_rel, window):
+    """Start error, lock, static phase error and spur of a run released at t_rel with a phase step,
+    judged over the window (from the release)."""
     t, vctrl = wave["time"], wave["v(vctrl)"]
     half = vdd / 2
-    t_lock, t_stop = t_rel + T_LOCK, t_rel + T_STOP
+    t_lock, t_stop = t_rel + window[0], t_rel + window[1]
     fig = {}
 
     # start error and lock time
@@ -633,7 +638,7 @@ def main():
                                         stim=stim, t_dither=t_dither, **run)
         print(f"release_us = {t_rel * 1e6:.4f}")
         print(f"fb_preset_period_ns = {fb_period * 1e9:.4f}")
-        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel)
+        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, (T_LOCK, T_STOP))
         fig.update(power(wave, vdd, t_rel))
         fig.update(test_mode(wave, vdd, stim, t_launch, latency))
         show(fig)
@@ -643,9 +648,10 @@ def main():
     else:
         # settling with the oscillator and divider fitted, then ten cycles on transistors from lock
         ref_delay, t_rel, fb_period = release_timing("settle", T_REL, START_ERROR, workdir, **run)
-        wave, _, wall = run_deck("settle", workdir, t_rel + T_STOP, ref_delay=ref_delay, t_rel=t_rel, **run)
+        wave, _, wall = run_deck("settle", workdir, t_rel + SETTLE_STOP, ref_delay=ref_delay, t_rel=t_rel,
+                                 **run)
         print(f"release_us = {t_rel * 1e6:.4f}")
-        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel)
+        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, (SETTLE_LOCK, SETTLE_STOP))
         settled = fig.pop("lock_ok")
         show(fig)
         print(f"lock_settle_ok = {settled}")
@@ -667,7 +673,7 @@ def main():
         print(f"wall_locked_s = {wall:.0f}")
 
     # model comparison over the settling
-    settle = tr_all < t_rel + T_STOP - 5e-9
+    settle = tr_all < t_rel + (T_STOP if whole else SETTLE_STOP) - 5e-9
     err_pct = model_compare(params_path, band, a.code, fig["start_error_ns"], e_all[settle], workdir)
     print(f"model_err_pct = {err_pct:.4g}")
     print(f"run: {'whole' if whole else 'settle'} gave model_err_pct")
