@@ -17,7 +17,7 @@ N_DIV = 19
 BLOCKS = ["pfd", "cp", "lf", "ring", "mmd", "bias", "obuf", "sdfd"]
 
 # TIMELINE
-T_REL = 300e-9          # preset run ends (bias started, vpre and the filter settled)
+T_REL = 700e-9          # preset run ends: bias start-up, then the filter's preset of up to 0.5 us
 START_ERROR = 1.5e-9    # divider edge this much after the first reference edge after the release
 T_LEAD = 10e-9          # preset released this long before that reference edge
 T_LOCK = 1.4e-6         # settled window, from the release
