@@ -30,6 +30,8 @@ let pdd = -v(vdd)*i(vdd)
 let idd = -i(vdd)
 meas tran p_fin avg pdd from=1.3u to=1.45u
 meas tran idd_off avg idd from=0.1u to=0.19u
+* icp settling is searched before the preset, because charging the filter pulls vpre and kicks icp
+* by more than 1 % for a moment.
 let icp_err = abs(i(vmi)/icp_fin - 1)
 meas tran t_icp when icp_err=0.01 cross=last from=0.2u to=1.45u
 let vz_err = abs(v(xlf.vz) - vpre_fin)

@@ -11,7 +11,7 @@ Xni    cn cb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * FOLLOWER
 * Complementary-input unity-gain stage. The n pair covers vctrl above about 0.5 V and the p pair
-* below about 0.6 V. Tail cells carry 1 uA each.
+* below about 0.6 V. A tail cell carries about 1 uA.
 .subckt cp_follower in out vbp vbt vdd vss tail=2 wn=2u wp=4u wln=2u wlp=1u lpair=1u
 Xn1    e1 in tn vss sg13_lv_nmos w={wn} l={lpair}
 Xn2    out out tn vss sg13_lv_nmos w={wn} l={lpair}
@@ -26,8 +26,8 @@ Xtp    tp vbp vdd vdd sg13_lv_pmos w=2u l=2u m={tail}
 .ends cp_follower
 
 * CURRENT LEG
-* Every leg is built from the replica's own 1 uA cell (PMOS 2u/2u, NMOS 1u/2u) with one switch
-* finger per cell, so the servo's match holds at every code.
+* Every leg is built from the replica's own cell (PMOS 2u/2u, NMOS 1u/2u, about 1 uA) with one
+* switch finger per cell, so the servo's match holds at every code.
 .subckt cp_leg sp sn iref vbn cb cn vdd vss cells=1
 Xmu    pu iref vdd vdd sg13_lv_pmos w=2u l=2u m={cells}
 Xku    sp cb pu vdd sg13_lv_pmos w=0.5u l=0.13u m={cells}
@@ -46,7 +46,7 @@ Xb2    c2 en cb2 cn2 vdd vss cp_bit
 Xb3    c3 en cb3 cn3 vdd vss cp_bit
 
 * REFERENCE
-XMP0   iref iref vdd vdd sg13_lv_pmos w=1.9u l=2u m=10            ; 5 % narrower than a cell, which centres the 2 MHz code within codes 2 to 13
+XMP0   iref iref vdd vdd sg13_lv_pmos w=1.9u l=2u m=10          ; 5 % narrower than a cell, which centres the 2 MHz code in 2..13
 XMPE0  iref en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XCI    iref vdd cap_cmim w=18u l=18u                       ; 0.5 pF holds the gate line against switching kicks
 
@@ -72,7 +72,7 @@ XSD2   dump dnb sn vss sg13_lv_nmos w=2u l=0.13u
 * inversion, because at 1.14 V and vctrl near 0.55 V both tails otherwise lose their headroom.
 * The n tails have their own gate line (vbd) to keep A1's swing off the servo's tail.
 XA1    vctrl dump iref vbd vdd vss cp_follower tail=60 wn=16u wp=32u wln=4u wlp=8u lpair=0.5u
-XCDU   dump vss cap_cmim w=26u l=26u
+XCDU   dump vss cap_cmim w=26u l=26u                        ; 1 pF is A1's dominant pole
 Cw_dump dump vss 3f
 
 * REPLICA
@@ -87,7 +87,7 @@ Cw_rep rep vss 1f
 
 * VCTRL COPY
 XA3    vctrl vr iref vbt vdd vss cp_follower tail=1
-XCVR   vr vss cap_cmim w=8u l=8u
+XCVR   vr vss cap_cmim w=8u l=8u                            ; 0.1 pF keeps A3 a one-pole stage
 
 * SERVO
 * A2 compares rep with vr rather than with vctrl. A3 lags a fast vctrl step, and against vctrl that
@@ -99,10 +99,10 @@ XA2b   o1 rep tn2 vss sg13_lv_nmos w=2u l=1u
 XA2c   d1 d1 vdd vdd sg13_lv_pmos w=2u l=1u
 XA2d   o1 d1 vdd vdd sg13_lv_pmos w=2u l=1u
 XA2t   tn2 vbt vss vss sg13_lv_nmos w=1u l=2u m=2
-XCC    o1 vdd cap_cmim w=26u l=26u
+XCC    o1 vdd cap_cmim w=26u l=26u                          ; 1 pF puts the servo's crossing below the vbn pole
 XKP2   p2s enb vdd vdd sg13_lv_pmos w=2u l=0.13u               ; en low opens MP2 rather than pulling o1 up
 XMP2   vbn o1 p2s vdd sg13_lv_pmos w=8u l=2u m=8
-XMND   vbn vbn vss vss sg13_lv_nmos w=1u l=2u m=20
+XMND   vbn vbn vss vss sg13_lv_nmos w=1u l=2u m=20            ; low impedance, vbn pole near 40 MHz
 XMNE0  vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * TAIL BIAS
@@ -112,6 +112,6 @@ XMNE1  vbt enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMPD   vbd iref vdd vdd sg13_lv_pmos w=2u l=2u m=2
 XMND2  vbd vbd vss vss sg13_lv_nmos w=1u l=2u m=2
 XMNE2  vbd enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XCBD   vbd vss cap_cmim w=18u l=18u                       ; 0.5 pF holds A1's tail line while A1 slews
+XCBD   vbd vss cap_cmim w=18u l=18u                         ; 0.5 pF holds A1's tail line while A1 slews
 
 .ends cp
