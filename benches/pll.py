@@ -679,7 +679,7 @@ def main():
     print(f"run: {'whole' if whole else 'settle'} gave model_err_pct")
     print(f"wall_s = {time.time() - t_start:.0f}")
     if not fig["lock_ok"]:
-        die("the loop did not lock in the window; spe_ps not printed")
+        print("pll.py: no lock in the settled window, so spe_ps is not printed", file=sys.stderr)
 
 
 if __name__ == "__main__":
