@@ -32,7 +32,7 @@ SETTLE_LOCK = 2.2e-6
 SETTLE_STOP = 3.4e-6
 
 # SHORT TRANSISTOR RUN STARTED IN LOCK
-T_BIAS = 200e-9         # PFD held in reset while the bias starts
+T_BIAS = 500e-9         # PFD held in reset while the bias starts and the filter is preset to the lock voltage
 LOCKED_ERROR = 0.3e-9   # divider edge this much after the reference at the PFD's release
 LOCKED_CYCLES = 10
 LOCKED_FLOOR_PS = 50.0  # periods with a smaller phase error are not judged for the sign
@@ -238,7 +238,7 @@ def deck(kind, header, netlist, vdd, band, code, workdir, beh, ref_delay, t_rel,
          stim=(), t_dither=0.0, params=None, v_lock=None):
     """kind: whole (every block on transistors, pll_core), settle (PFD, pump, filter and bias on
     transistors, oscillator and divider fitted) or locked (every block on transistors, the filter
-    started at v_lock and never preset)."""
+    preset to v_lock)."""
     b = bits(band, 3)
     c = bits(code, 4)
     lvl = lambda x: vdd if x else 0
@@ -269,11 +269,11 @@ xbias en icp ivco vpre vdd 0 bias
         save = "v(ref) v(fb) v(vctrl) v(th) i(vdd)"
     else:
         core = f"""{driven("pre", "pre", pre)}
-{driven("hold", "hold", 0)}
+{driven("lock", "vlock", v_lock)}
 {driven("ten", "ten", vdd)}
 xpfd ref fb pre up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
-xlf vctrl vpre hold vdd 0 lf
+xlf vctrl vlock pre vdd 0 lf
 xring vctrl b0 b1 b2 ivco en ck vdd 0 ring
 xmmd ck p0 p1 p2 p3 p4 fb vdd 0 mmd
 xbias en icp ivco vpre vdd 0 bias
@@ -281,7 +281,8 @@ xobuf ck clk_out vdd 0 obuf
 xsdfd ck ref ten q vdd 0 sdfd
 cout clk_out 0 200f
 cq q 0 5f
-* the filter starts where the settling run locked; the PFD stays reset while the bias starts
+* The filter's own preset switches take it to the settling run's lock voltage, because a .ic on
+* the filter nodes does not hold under uic. The bias block's vpre is left unloaded.
 .ic v(vctrl)={v_lock} v(xlf.vz)={v_lock} v(xring.r1)=0 v(xring.r2)={vdd}"""
         save = "v(ref) v(fb) v(vctrl) v(xlf.vz) v(clk_out) i(vdd)"
     text = f"""* loop bench: {kind} run, N = {N_DIV}, band {band}, pump code {code}
