@@ -1,6 +1,8 @@
 pfd bench: reset overlap, path skew, net pump charge against phase offset, power
 
-.option method=trap
+* The net charge is a small difference of large pump charges. At the default reltol it moved by
+* about 0.3 fC and looked non-monotonic at ff_cold.
+.option method=trap reltol=1e-4
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -121,28 +123,36 @@ end
 print slope_ua offset_ps zero_charge_ps
 
 * DEAD ZONE
-* For each sign, the smallest offset whose charge has the right sign and at least half of the
-* slope times the offset; 5 ps is the smallest tried. deadzone_rel_ps first removes the charge at
-* zero offset.
+* For each sign, the smallest offset from which every larger one gives a charge of the right sign
+* and at least half of the slope times the offset; 5 ps is the smallest tried. deadzone_rel_ps
+* first removes the charge at zero offset.
 let dzp = 999
 let dzm = 999
 let rzp = 999
 let rzm = 999
+let okdp = 1
+let okdm = 1
+let okrp = 1
+let okrm = 1
 let k = 8
 while k ge 5
   let d = dps[k]
-  if qfc[k] ge 0.5 * slope * d
+  let okdp = okdp & (qfc[k] ge 0.5 * slope * d)
+  let okrp = okrp & (qfc[k] - qfc[4] ge 0.5 * slope * d)
+  if okdp
     let dzp = d
   end
-  if qfc[k] - qfc[4] ge 0.5 * slope * d
+  if okrp
     let rzp = d
   end
   let m = 8 - k
   let d = -dps[m]
-  if qfc[m] le -0.5 * slope * d
+  let okdm = okdm & (qfc[m] le -0.5 * slope * d)
+  let okrm = okrm & (qfc[m] - qfc[4] le -0.5 * slope * d)
+  if okdm
     let dzm = d
   end
-  if qfc[m] - qfc[4] le -0.5 * slope * d
+  if okrm
     let rzm = d
   end
   let k = k - 1
