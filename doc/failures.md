@@ -31,6 +31,34 @@ Grouped by block; the loop's own failures are last.
   met in the fast bands; it is measured again once the ring is drawn.
 
 ## pfd and cp
+- **Loop gain twice the plan's, the trim at its bottom codes.** With Icp = (code + 4) x 3 uA the 2 MHz
+  code sat at 0 to 3. Fix: Icp = (code + 2) x 2.1 uA, and the bias's icp flattened over temperature; the
+  2 MHz code now lies at 3.0 to 12.1 at every corner, N and crossing (continuous-time loop on the
+  measured blocks), with about one code to spare at each end of 2 to 13.
+- **Bias icp spread 6.1 to 16.4 uA** (ss -40 C to ff 125 C) from the constant-gm core alone. Fix: icp is
+  0.36 of the constant-gm current plus a Vgs/R current whose temperature slopes cancel (8.9 to 11.0 uA).
+- **Scaled legs mismatched UP and DN by up to 4.7 %.** Legs of cells 1.5x wider than the replica's cell
+  are not matched by the servo, which matches only the replica's cell. Fix: every leg is made of the
+  replica's own cell (nominal mismatch 1.3 to 2.1 %).
+- **Dump node at a rail after two periods of acquisition.** A1's 2 uA tails slewed 2 mV/ns. Fix: A1 is
+  a complementary follower with 60-cell tails; the dump node stays within 58 to 101 mV of vctrl during
+  10 ns pulses at code 15.
+- **A1 starved at 1.14 V** with vctrl near 0.55 V, even with 40 uA tails. Fix: wide, short pairs in weak
+  inversion.
+- **The servo read A3's lag as mismatch.** A2 compared the replica node with vctrl, so a fast vctrl step
+  pulled the DN legs down. Fix: A2 compares with vr, A3's copy (ss_hot q10 error 5.7 to 4.0 %).
+- **`ln` as a subcircuit parameter** breaks ngspice expressions (its log function). Renamed `lpair`.
+- **The preset kicks icp by more than 1 %,** which the bias bench read as late settling. Fix: settling is
+  searched before the preset.
+- **Not met: charge of a 10 ns pulse 5.9 / 4.0 / 6.4 % short** of Icp x width at tt / ss_hot / ff_cold
+  at code 15 (row cp_q10, 5 %). C2 takes each pulse directly, vctrl moves 100 to 170 mV within it, and
+  the leg nodes that follow it return their charge into the cells and the dump side. Three attempts are
+  recorded above and below (A1 tails and pairs, the servo against vr, a separate gate line for A1's
+  p tail, which cut ff_cold from 6.4 to 5.5 % but stopped the tt transient with "timestep too small",
+  so it was reverted). Next: cascodes between the cells and the steering switches.
+- **Not met: sampled mismatch up to 6.84 %** over 10 samples at tt (code 0, where only the 4-cell fixed
+  leg is on). It implies 10 to 17 ps of static phase error at a 150 to 250 ps reset overlap, inside
+  the 20 ps budget. Next: a larger fixed leg.
 - **Reset overlap 580 ps (first cut).** Five loaded gates in the reset loop. Fix: the flops' active-low
   outputs feed a NOR, rst is folded into the detector NOR, stronger reset device.
 - **An RC delay alone cannot hold 150-250 ps at every corner** (gates ~2x slower at ss_hot than at
