@@ -24,7 +24,7 @@ T_LOCK = 1.4e-6         # settled window, from the release
 T_TEN_ON = 1.9e-6       # discriminator front end off from T_LOCK to here (self-test idle)
 T_STOP = 2.4e-6         # end of the settled window
 TEST_CYCLES = 20        # dithered reference cycles in test mode, tt only
-TEST_TAIL = 4           # cycles after the dither, for the divider and discriminator latency
+TEST_TAIL = 16          # the count runs on after the dither until the 4 ns phase swing has returned
 TSTEP = 40e-12          # largest step: 25 a cycle at 1 GHz; the step control refines edges
 
 # SETTLING RUN WITH THE FITTED OSCILLATOR (it costs a tenth as much, so the window comes later)
