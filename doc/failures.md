@@ -31,6 +31,13 @@ Grouped by block; the loop's own failures are last.
   met in the fast bands; it is measured again once the ring is drawn.
 
 ## pfd and cp
+- **pfd bench dead zone read 50 ps.** ngspice's `compose values -50 -20 ...` read the list as
+  subtractions. Fix: parentheses. At the default reltol the net charge also looked non-monotonic at
+  ff_cold, which the old dead-zone rule hid. Fix: reltol = 1e-4 and an offset counts only if every
+  larger one passes too.
+- **The zero-offset charge depends on the input edges:** -4.7 ps at tt with 100 ps edges through
+  300 ohm, -17.5 to -20.6 ps with 200 ps edges through 200 ohm (bench blocks). The static phase error
+  takes it.
 - **Loop gain twice the plan's, the trim at its bottom codes.** With Icp = (code + 4) x 3 uA the 2 MHz
   code sat at 0 to 3. Fix: Icp = (code + 2) x 2.1 uA, and the bias's icp flattened over temperature; the
   2 MHz code now lies at 3.0 to 12.1 at every corner, N and crossing (continuous-time loop on the
@@ -93,6 +100,14 @@ Grouped by block; the loop's own failures are last.
 - **PFD bench over 15 min a corner.** Fix: the first period after rst only, 10 ps largest step.
 
 ## mmd and sdfd
+- **Discriminator blind window.** The TSPC retiming flop did not regenerate, so a toggle edge inside its
+  evaluation window left its output between the rails or at 0 for both parities (5 blind samples, 2 not
+  at a rail, of 64 at tt). Fix: a sense-amplifier flop on ref, a set-reset latch and a static
+  synchroniser that passes the sample on ref's fall (67 transistors; 0 blind samples at every corner).
+- **First sense-amplifier try always decided one way** (its always-on short had its gate on sb) and drew
+  57 uW with ten low; the bench read ones_density = 1. Fix: the short's gate goes to vdd.
+- **Sampler inputs through two inverters.** One inverter of skew between them made both parities read
+  the same value at one phase. Fix: the second input comes through a matched transmission gate.
 - **Range extension by an OR on cell 2's modulus input gave a period of 8 on 16 -> 15.** Dropping p4
   made cell 2 see its modulus input high mid-period. Fix: the extension moved into cell 3, whose
   modulus output rises only at its end-of-cycle edge.
@@ -111,6 +126,18 @@ Grouped by block; the loop's own failures are last.
   model must copy this latency.
 
 ## loop
+- **lfbuf thresholds lost at `reset`.** Values made with `let` after a `tran` are dropped by `reset`.
+  Fix: they are defined before the first analysis.
+- **Filter preset slower with the real vpre:** 269 / 378 / 185 ns at tt / ss_hot / ff_cold with the
+  bias block's vpre (about 1 kohm out), against 79 / 128 / 46 ns from an ideal source; under the 500 ns
+  row. The loop bench presets 0.7 us before its release.
+- **Block measurements with every ck load took 58 s a point** against 7.7 s for the ring alone, for a
+  5 ppm change (the tap buffer shields the ring nodes). Fix: a 30 fF equivalent on ck in the tuning
+  decks of bench blocks.
+- **The divider deck at a forced 10 ps step took 78 s for 80 ns.** Fix: a 50 ps largest step, with step
+  control refining the edges (47 s).
+- **The pump changed under bench blocks:** the first parameter file had 14.4 uA at code 6. Fix: made
+  again from the committed pump (`tests/cases/params_tt.cmd`).
 - **Whole loop too slow with the first blocks.** 623 transistors cost ~12 us of CPU each per Newton
   iteration (PSP), about 1 s of CPU per simulated ns: a 6 us loop run would take ~2.5 h a corner.
   Fix: leaner blocks with every bench check kept (pfd 78 -> 40, mmd 238 -> 176, sdfd 60 -> 24), a
