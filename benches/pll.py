@@ -526,7 +526,7 @@ def locked_cycles(wave, vdd, t_rel, c1, c2):
 
 # BLOCKS AND MODEL
 
-def blocks_measure(header, netlist, vdd, workdir, result):
+def blocks_measure(header, netlist, vdd, workdir, jobs, result):
     """This corner's block parameters by bench `blocks`' own measurement; it writes params.txt."""
     try:
         path = os.path.join(ROOT, "benches", "blocks.py")
@@ -535,7 +535,7 @@ def blocks_measure(header, netlist, vdd, workdir, result):
         spec = importlib.util.spec_from_file_location("blocks", path)
         blocks = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(blocks)
-        blocks.measure(header, netlist, vdd, workdir, jobs=1)
+        blocks.measure(header, netlist, vdd, workdir, jobs=jobs)
         if not os.path.isfile(os.path.join(workdir, "params.txt")):
             raise RuntimeError("the block measurement wrote no params.txt")
     except SystemExit as e:
@@ -608,8 +608,10 @@ def main():
     t_start = time.time()
 
     # block parameters beside the band choice and the preset run, or before them with LOOP_JOBS=1
+    # the whole run at tt waits on the parameters, so their decks run four side by side there
     blocks = {}
-    worker = threading.Thread(target=blocks_measure, args=(header, netlist, vdd, workdir, blocks))
+    jobs = 4 if whole else 1
+    worker = threading.Thread(target=blocks_measure, args=(header, netlist, vdd, workdir, jobs, blocks))
     worker.start()
     if os.environ.get("LOOP_JOBS") == "1":
         worker.join()
