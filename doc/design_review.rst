@@ -27,7 +27,7 @@ hides a fault, *low* costs test time or clarity.
        measured latency (a word is used from the second divider period after its launch).
      - Bench ``mmd`` rows ``mmd_r1_near_fb`` and ``mmd_r1_at_ref_fall``; the logic bench checks that p
        moves only on ref's falling edge; the model test of the divider latency.
-     - STATE_R1
+     - met (benches mmd and logic, model test)
    * - R2
      - Three binary counts at vpre bracket the target only between two bands' preset frequencies, so a
        chosen band may need vctrl near 1.0 V; loss of lock repeats the same search for ever.
@@ -35,14 +35,14 @@ hides a fault, *low* costs test time or clarity.
      - A fourth count keeps the nearer of the two bracketing bands; three restarts, then ``lock_fail``.
      - Logic bench: lock at every N = 10 to 19 with vctrl inside 0.3 to 0.9 V, a ring that never locks
        sets ``lock_fail``.
-     - STATE_R2
+     - met (logic bench)
    * - R3
      - A binary bank makes the top band step 1.29 and the bottom 1.10; an overlap taken over the code
        index passes a gap.
      - high
      - Thermometer bank of seven geometric cmim elements; overlap of bands ranked by frequency.
      - Bench ``osc`` (rows osc_fmin, osc_fmax, band_overlap at both temperature ends); tuning plot.
-     - STATE_R3
+     - met (bench osc)
    * - R4
      - Test mode runs at (N + 1/2) fref, up to 9 % above the band chosen for N fref, and vctrl passes
        0.9 V in about a third of cases.
@@ -50,7 +50,7 @@ hides a fault, *low* costs test time or clarity.
      - Each band spans at least 40 % over 0.3 to 0.9 V; test mode keeps the band of normal lock.
      - Bench ``osc`` prints each band's span; bench ``blocks`` prints the vctrl range in test mode at
        N = 10 and 19.
-     - STATE_R4
+     - met on the schematic (benches osc and blocks)
    * - R5
      - Bandpass centring, CIC droop and the test mode's lower loop gain add to a reading about 17 %
        low.
@@ -58,7 +58,7 @@ hides a fault, *low* costs test time or clarity.
      - Each grid point is read twice through the same chain (stimulus and discriminator streams) and
        the ratio is taken; the test-mode f3 is referred by (N + 1/2)/N.
      - C++ resonator and chain tests; rows selftest_n10 and selftest_n19.
-     - STATE_R5
+     - met (C++ tests; selftest rows at tt and ss_hot)
    * - R6
      - A dead or garbled discriminator gives a flat ratio, and the trim walks to a rail setting only
        ``trim_sat``.
@@ -66,7 +66,7 @@ hides a fault, *low* costs test time or clarity.
      - ``meas_bad`` unless abs(H(f1)) is within 0.5 dB of 1 and abs(H) falls across the grid; the trim
        keeps the preset code.
      - Logic bench: garbled, stuck-at-0 and stuck-at-1 streams; C++ garbled-input tests.
-     - STATE_R6
+     - met (logic bench, C++ tests)
    * - R7
      - The ring's extremes need not fall at ss_hot and ff_cold, and a loop locked cold and then heated
        leaves its window.
@@ -74,14 +74,14 @@ hides a fault, *low* costs test time or clarity.
      - Oscillator rows at both temperature ends of every corner; the datasheet states the temperature
        swing a locked loop holds.
      - Bench ``osc`` at -40 and 125 C; the temperature swing is not run yet.
-     - STATE_R7
+     - osc rows met; temperature swing open
    * - R8
      - A ring extracted at 0.45 of its schematic loses the top of the range at ss_hot.
      - high
      - Bank and fixed cmim carry most of each node, range target 0.42 to 1.2 GHz, and the bank is
        re-centred on the measured extracted ratio.
      - Bench ``osc`` on the schematic; the extracted ring is not drawn yet.
-     - STATE_R8
+     - open until the ring is drawn
    * - R9
      - One enable ran the discriminator too, nothing drove the filter's complement, and the pump
        pushed into the clamped node during preset.
@@ -90,14 +90,14 @@ hides a fault, *low* costs test time or clarity.
        own complement.
      - Bench ``loop`` runs preset and release and measures power with ``ten`` low and high; bench
        ``lfbuf`` row lf_preset.
-     - STATE_R9
+     - met (benches loop and lfbuf)
    * - Case 1
      - At N = 15 dithered with 16 the range extension leaves the fourth cell in an arbitrary state, so
        the first /16 period can be eight cycles off.
      - high
      - While p4 = 0 the fourth cell waits in the state that starts a full /16.
      - Bench ``mmd`` alternates 15 and 16 every period (row ``mmd_alt1516``).
-     - STATE_C1
+     - met (bench mmd)
    * - Case 2
      - With fresh 64-cycle windows a loop 1 % off frequency counts 63 or 64 every window and keeps
        ``lock``.
@@ -105,7 +105,7 @@ hides a fault, *low* costs test time or clarity.
      - ``lock_det`` keeps a running fb-ref edge difference from lock; a drift beyond one edge is loss
        of lock.
      - Logic bench: the output 1 % off frequency after lock reports loss of lock.
-     - STATE_C2
+     - met (logic bench)
    * - Case 3
      - One bias device's noise, mirrored into the ring through ivco, can integrate to about 17 ps rms
        at 125 C, and the planned noise bench did not include it.
@@ -113,64 +113,70 @@ hides a fault, *low* costs test time or clarity.
      - The bias block's noise through ivco is a source of the jitter figure; the ivco mirror gate is
        filtered with a start-up bypass.
      - Bench ``noise``: not built yet.
-     - STATE_C3
+     - open (noise bench not built)
    * - Case 4
      - A change of N while locked keeps the old band, possibly with vctrl past 0.9 V.
      - medium
      - A write that changes N clears ``lock`` and the restart count and reruns preset and band search.
      - Logic bench: N stepped up and down from lock, relock with vctrl inside 0.3 to 0.9 V.
-     - STATE_C4
+     - met (logic bench)
    * - L1
      - Loop gain twice the plan's: code 6 gives f3 = 3.9 / 3.4 / 5.2 MHz at tt / ss_hot / ff_cold and
        no code meets the bandwidth rows at ff_cold, N = 10.
      - high
-     - FIX_L1
+     - Icp = (code + 2) x 2.1 uA on the replica's unit cell, and the bias's icp flattened over
+       temperature (0.36 of the constant-gm current plus a Vgs/R current, 8.9 to 11.0 uA); the 2 MHz
+       code lies at 3.0 to 12.1 at every corner, N and crossing, and code 6 gives 2.0 / 1.9 MHz at tt.
      - Bench ``blocks`` prints the chosen code and f3 at each corner and N; rows bw_n10, bw_n19.
-     - STATE_L1
+     - met (bench blocks at every corner; crossings in ``doc/results/crossings.md``)
    * - L2
      - The ring's current front end alone integrates to 11.9 ps rms at ss_hot.
      - high
      - Lower mirror ratio, longer devices, and the fixed current through its own filtered mirror.
      - Bench ``noise``: not built yet.
-     - STATE_L2
+     - open (noise bench not built)
    * - L3
      - The loop bench started in step with the divider, so it never showed the settling from a phase
        error.
      - high
      - Release with a stated reference phase error of at least 1 ns and run until settled.
      - Bench ``loop``: rows lock_start_error, lock_tt, lock_every_corner, model_agreement.
-     - STATE_L3
+     - STATE_L3_FILL
    * - L4
      - The pump's dump-node buffer slews 2 mV/ns against 30 mV/ns during an acquisition pulse, so each
        switching event shares charge.
      - medium
-     - FIX_L4
+     - A1 is a complementary follower with 60-cell tails, so the dump node stays within 58 to 101 mV of
+       vctrl during a 10 ns pulse at code 15. The pulse still delivers up to 6.4 % less charge than
+       Icp x width (C2 moves vctrl within the pulse), over the 5 % the test asks.
      - Bench ``cp``: 10 ns pulses at codes 0, 6 and 15, and the charge slope and offset from 0.1 to
        2 ns pulses.
-     - STATE_L4
+     - open: row cp_q10 missed at tt and ff_cold
    * - L5
      - At tt a reference edge 95 to 135 ps after a ck rise reads 0 for both parities, and lock puts
        it there.
      - medium
-     - FIX_L5
+     - A sense-amplifier retiming flop on ref, a set-reset latch and a static synchroniser that passes
+       the sample on ref's fall; the logic bench also shows the old window would move the reading
+       by under 1 %.
      - Bench ``sdfd`` sweeps the reference phase over one ck period at every corner.
-     - STATE_L5
+     - met (bench sdfd, row sdfd_blind)
    * - L6
      - Benches fed ref and ck from ideal 30 to 50 ps sources, and the pump took an ideal 10 uA.
      - medium
      - Real source impedance and edges, next-stage loads, iref from the bias block.
      - The block benches and bench ``loop`` themselves.
-     - STATE_L6
+     - met in the benches; bench blocks drives ck into a 30 fF equivalent of its loads
    * - L7
      - The period-sequence and vctrl-ripple spur estimates differ by 13 dB.
      - low
      - The row takes the larger of the two.
      - Bench ``loop`` at ss_hot (row ref_spur).
-     - STATE_L7
+     - STATE_L7_FILL
    * - L8
      - The discriminator ran on transistors only in integer lock, where it carries no information.
      - high
      - After lock the transistor loop at tt runs at least 20 reference cycles in test mode, p dithered
        by the logic's own stimulus.
      - Bench ``loop`` at tt: the count of ones against the dither's.
-     - STATE_L8
+     - STATE_L8_FILL

@@ -170,8 +170,27 @@ Grouped by block; the loop's own failures are last.
   and the sampling flop resolves to 0 every period. Not fixed: in integer lock the discriminator
   carries no information (architecture, Self-test); in test mode the sampling phase walks. To be
   checked when the self-test is built.
-- **Whole-loop run over 25 min a corner** (30 / 24 / 33 min at tt / ss_hot / ff_cold). Not fixed;
-  `signoff/pending` (loop_runtime).
+- **Preset too short for a release with a phase error.** At 0.3 us the filter was still 4 mV (tt) and
+  22 mV (ss_hot) below vpre, so the release carried a frequency error as large as the step (2 ns of
+  phase at 0.5 us at ss_hot). Fix: the preset lasts 0.7 us.
+- **`.ic` ignored under `uic`.** The run started in lock began at 0 V with the ring at 0.7 GHz. Fix: the
+  filter's own preset switches take it to the lock voltage from a bench source.
+- **Not fixed: the ring runs faster in the whole loop than in the tuning decks,** by 0.9 % (tt) to 1.5 %
+  (ff_cold) at the same vctrl (divider period at preset 19.981 ns at tt against 0.9427 GHz from the
+  tuning deck). The tuning decks feed both the band choice and the model's parameters, so the model
+  drifts the other way after the release (77 % of the step at tt, run tt1). The ck load is not the
+  cause (the real loads moved the frequency by about 5 ppm), nor is the loop's 40 ps largest step (a
+  scratch ring deck at tt, band 4, vctrl = vpre read 0.3 % slower at 40 ps than at 10 ps, the opposite
+  sign); the cause is not found.
+- **The sign of the step matters.** With the reference late the step's tail and the preset's frequency
+  offset add (the model leaves 194 ps 1.2 us after the release at tt); with the divider late they
+  partly cancel (46 ps). The bench releases with the divider late.
+- **The test-mode count ended too early.** It stopped 4 cycles after the dither while the phase was still
+  4 ns off (10 ones against 12). Fix: the count runs 16 cycles past the dither.
+- **Whole-loop run over 25 min a corner.** Not fixed. With the release from a phase error, the settled
+  window and the test-mode window the whole transistor run at tt takes about 55 min (0.9 s of CPU per
+  simulated ns). ss_hot and ff_cold use the specification's two runs (a settling run on an oscillator
+  and divider fitted to the corner's tuning decks, then ten cycles on transistors started in lock).
 
 ## logic
 - **The trim walked away from the nearer code.** On crossing the target it stepped one code further
