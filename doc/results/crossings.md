@@ -58,10 +58,10 @@ Bench figures at each crossing. The figures in a cell follow the order of its co
 |---|---|---|---|---|---|---|---|---|
 | ss_cold_low | 0.266 / 1.44 GHz, 31 % (met) | 260 / 5 / 5.5 ps (missed pfd_reset) | 2.0 / 4.2 %, 159 uW (met) | 10.000, 19.000, 20.000 / 1, 1 / 0 / 2 (met) | 0.500 / 0 / 16 uW (met) | 0.13 us / 9.21 uA (met) | 395 ns (met) | 6, 6 / 2.14, 2.02 MHz / 1.04, 1.08 dB (met) |
 | ff_hot_low | 0.379 / 2.17 GHz, 21 % (met) | 152 / 5 / 5.2 ps (met) | 4.2 / 5.6 %, 260 uW (missed cp_q10) | 10.000, 19.000, 20.000 / 1, 1 / 0 / 2 (met) | 0.500 / 0 / 18 uW (met) | 0.11 us / 10.53 uA (met) | 239 ns (met) | 4, 7 / 1.97, 1.95 MHz / 1.41, 1.43 dB (met) |
-| ss_bcs | 0.340 / 1.45 GHz, 14 % (met) | 221 / 5 / 6.1 ps (met) | 4.4 / 4.3 %, 245 uW (met) | 10.000, 19.000, 20.000 / 1, 1 / 0 / 2 (met) | nan / nan / nan uW (missed sdfd_density (not printed), sdfd_blind (not printed), sdfd_power (not printed)) | 0.13 us / 11.60 uA (met) | 336 ns (met) | 10, 12 / 2.20, 2.09 MHz / 1.31, 1.36 dB (met) |
-| ff_wcs | 0.279 / 2.41 GHz, 62 % (met) | 167 / 5 / 3.4 ps (met) | 1.4 / 7.0 %, 216 uW (missed cp_q10) | 10.000, 19.000, 20.000 / 1, 1 / 0 / 2 (met) | nan / nan / nan uW (missed sdfd_density (not printed), sdfd_blind (not printed), sdfd_power (not printed)) | 0.11 us / 8.45 uA (met) | 214 ns (met) | 4, 5 / 2.02, 1.94 MHz / 1.08, 1.11 dB (met) |
-| sf | 0.327 / 1.91 GHz, 33 % (met) | 182 / 5 / 4.9 ps (met) | 1.7 / 5.2 %, 220 uW (missed cp_q10) | 10.000, 19.000, 20.000 / 1, 1 / 0 / 2 (met) | not run | 0.11 us / 10.16 uA (met) | 289 ns (met) | 6, 7 / 2.06, 2.18 MHz / 1.20, 1.16 dB (met) |
-| fs | 0.306 / 1.92 GHz, 44 % (met) | 203 / 5 / 4.1 ps (met) | 1.4 / 6.5 %, 221 uW (missed cp_q10) | 10.000, 19.000, 20.000 / 1, 1 / 0 / 2 (met) | not run | 0.13 us / 9.28 uA (met) | 250 ns (met) | 4, 7 / 1.89, 2.12 MHz / 1.27, 1.18 dB (met) |
+| ss_bcs | 0.340 / 1.45 GHz, 14 % (met) | 221 / 5 / 6.1 ps (met) | 4.4 / 4.3 %, 245 uW (met) | 10.000, 19.000, 20.000 / 1, 1 / 0 / 2 (met) | 0.500 / 0 / 17 uW (met) | 0.13 us / 11.60 uA (met) | 336 ns (met) | 10, 12 / 2.20, 2.09 MHz / 1.31, 1.36 dB (met) |
+| ff_wcs | 0.279 / 2.41 GHz, 62 % (met) | 167 / 5 / 3.4 ps (met) | 1.4 / 7.0 %, 216 uW (missed cp_q10) | 10.000, 19.000, 20.000 / 1, 1 / 0 / 2 (met) | 0.500 / 0 / 21 uW (met) | 0.11 us / 8.45 uA (met) | 214 ns (met) | 4, 5 / 2.02, 1.94 MHz / 1.08, 1.11 dB (met) |
+| sf | 0.327 / 1.91 GHz, 33 % (met) | 182 / 5 / 4.9 ps (met) | 1.7 / 5.2 %, 220 uW (missed cp_q10) | 10.000, 19.000, 20.000 / 1, 1 / 0 / 2 (met) | 0.500 / 0 / 19 uW (met) | 0.11 us / 10.16 uA (met) | 289 ns (met) | 6, 7 / 2.06, 2.18 MHz / 1.20, 1.16 dB (met) |
+| fs | 0.306 / 1.92 GHz, 44 % (met) | 203 / 5 / 4.1 ps (met) | 1.4 / 6.5 %, 221 uW (missed cp_q10) | 10.000, 19.000, 20.000 / 1, 1 / 0 / 2 (met) | 0.500 / 0 / 19 uW (met) | 0.13 us / 9.28 uA (met) | 250 ns (met) | 4, 7 / 1.89, 2.12 MHz / 1.27, 1.18 dB (met) |
 
 Bench blocks in more detail. The trim code is the code whose f3 lies nearest 2 MHz.
 
@@ -78,18 +78,18 @@ Bench blocks in more detail. The trim code is the code whose f3 lies nearest 2 M
 
 - **pfd_reset at ss_cold_low.** The reset overlap is 260 ps against at most 250 ps, and 265 ps on the
   pfd bench of 1b42cdb (`signoff sim benches/crossings.toml pfd --corner ss_cold_low --out
-  build/crossings/pfd-ss_cold_low`). Dead zone and skew are met. The likely cause is that both parts of
-  the overlap are longest here: the rppd delay (XRD) is at wcs, and at 1.14 V the ss devices of the
-  reset loop are slower cold than hot. At ss_bcs (125 C, bcs) the overlap is 221 ps. Over the six
-  crossings it spans 152 to 260 ps, more than the 100 ps window, so shortening XRD alone would push
-  ff_hot_low (152 ps) below 150 ps.
+  build/crossings/pfd-ss_cold_low`). Dead zone and skew are met. The likely cause is that the rppd delay (XRD) is at wcs
+  while the gates of the reset loop run slow at ss, 1.14 V and -40 C. At ss_bcs (the same supply,
+  125 C and bcs) the overlap is 221 ps. Over the six crossings it spans 152 to 260 ps, more than the
+  100 ps window, so shortening XRD alone would push ff_hot_low (152 ps) below 150 ps.
 - **cp_q10 at ff_hot_low, ff_wcs, sf and fs.** The charge of a 10 ns pulse misses Icp times the width
   by 5.6, 7.0, 5.2 and 6.5 % against at most 5 % (`signoff sim benches/crossings.toml cp --corner ff_wcs
   --out build/crossings/cp-ff_wcs`). The worst case is always DN at code 15, while UP stays within
-  4.3 %. The DN shortfall grows with the code (about 3 % at code 0) and with NMOS speed (ss 4.2 %, sf
-  5.2 %, fs 6.5 %, ff up to 7.0 %). The likely cause is the DN legs' charge lost at the switch-over, which
-  grows with the switch's gate overdrive and with the dump node's excursion at the top code (50 to
-  104 mV at code 15). We did not run anything to separate the two. Bench blocks measures the pump
+  4.3 %. The DN shortfall grows with the code (about 3 % at code 0) and with NMOS speed (ss 4.2 to
+  4.3 %, sf 5.2 %, fs 6.5 %, ff up to 7.0 %). The likely cause is charge lost by the DN switches at
+  the switch-over, which grows with the NMOS gate overdrive. The dump node's excursion at code 15 is
+  not the cause alone, because it is largest at ss_bcs (142 mV), which meets the row. We did not run
+  anything to confirm it. Bench blocks measures the pump
   through the PFD's short pulses and meets every row at the same crossings.
 
 Nothing else missed. The smallest margins are listed below.
