@@ -79,8 +79,8 @@ Bench blocks in more detail. The trim code is the code whose f3 lies nearest 2 M
 - **pfd_reset at ss_cold_low.** The reset overlap is 260 ps against at most 250 ps, and 265 ps on the
   pfd bench of 1b42cdb (`signoff sim benches/crossings.toml pfd --corner ss_cold_low --out
   build/crossings/pfd-ss_cold_low`). Dead zone and skew are met. The likely cause is that the rppd
-  delay (XRD) is at wcs while the gates of the reset loop run slow at ss, 1.14 V and -40 C. At ss_bcs (the same supply,
-  125 C and bcs) the overlap is 221 ps. Over the six crossings it spans 152 to 260 ps, more than the
+  delay (XRD) is at wcs while the gates of the reset loop run slow at ss, 1.14 V and -40 C. At
+  ss_bcs (the same supply, 125 C and bcs) the overlap is 221 ps. Over the six crossings it spans 152 to 260 ps, more than the
   100 ps window, so shortening XRD alone would push ff_hot_low (152 ps) below 150 ps.
 - **cp_q10 at ff_hot_low, ff_wcs, sf and fs.** The charge of a 10 ns pulse misses Icp times the width
   by 5.6, 7.0, 5.2 and 6.5 % against at most 5 % (`signoff sim benches/crossings.toml cp --corner ff_wcs
