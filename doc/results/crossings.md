@@ -79,14 +79,15 @@ Bench blocks in more detail. The trim code is the code whose f3 lies nearest 2 M
 - **pfd_reset at ss_cold_low.** The reset overlap is 260 ps against at most 250 ps, and 265 ps on the
   pfd bench of 1b42cdb (`signoff sim benches/crossings.toml pfd --corner ss_cold_low --out
   build/crossings/pfd-ss_cold_low`). Dead zone and skew are met. The likely cause is that the rppd
-  delay (XRD) is at wcs while the gates of the reset loop run slow at ss, 1.14 V and -40 C. At
-  ss_bcs (the same supply, 125 C and bcs) the overlap is 221 ps. Over the six crossings it spans 152 to 260 ps, more than the
-  100 ps window, so shortening XRD alone would push ff_hot_low (152 ps) below 150 ps.
+  delay (XRD) is at wcs while the gates of the reset loop run slow at ss, 1.14 V and -40 C. At ss_bcs
+  (the same supply, 125 C and bcs) the overlap is 221 ps. Over the six crossings it spans 152 to 260
+  ps, more than the 100 ps window, so shortening XRD alone would push ff_hot_low (152 ps) below 150
+  ps.
 - **cp_q10 at ff_hot_low, ff_wcs, sf and fs.** The charge of a 10 ns pulse misses Icp times the width
-  by 5.6, 7.0, 5.2 and 6.5 % against at most 5 % (`signoff sim benches/crossings.toml cp --corner ff_wcs
-  --out build/crossings/cp-ff_wcs`). The worst case is always DN at code 15, while UP stays within
-  4.3 %. The DN shortfall grows with the code (about 3 % at code 0) and with NMOS speed (ss 4.2 to
-  4.3 %, sf 5.2 %, fs 6.5 %, ff up to 7.0 %). The likely cause is charge lost by the DN switches at
+  by 5.6, 7.0, 5.2 and 6.5 % against at most 5 % (`signoff sim benches/crossings.toml cp --corner
+  ff_wcs --out build/crossings/cp-ff_wcs`). The worst case is always DN at code 15, while UP stays
+  within 4.3 %. The DN shortfall grows with the code (about 3 % at code 0) and with NMOS speed (ss 4.2
+  to 4.3 %, sf 5.2 %, fs 6.5 %, ff up to 7.0 %). The likely cause is charge lost by the DN switches at
   the switch-over, which grows with the NMOS gate overdrive. The dump node's excursion at code 15 is
   not the cause alone, because it is largest at ss_bcs (142 mV), which meets the row. We did not run
   anything to confirm it. Bench blocks measures the pump through the PFD's short pulses and meets
@@ -94,8 +95,9 @@ Bench blocks in more detail. The trim code is the code whose f3 lies nearest 2 M
 
 Nothing else missed. The smallest margins are listed below.
 
-- At ss_bcs the 2 MHz code is 12 at N = 19, one code inside the limit of 13, and the preset code
-  gives only 1.25 MHz there.
+- At ss_bcs the 2 MHz code is 12 at N = 19, one code inside the limit of 13, and the preset code gives
+  only 1.25 MHz there.
 - The bias gives icp = 8.45 uA at ff_wcs (row 8 to 12 uA).
 - The band overlap is least at ss_bcs, 14 % (row at least 5 %).
 - The self-test error is largest at ss_bcs N = 10, 8.8 %, within 15 % but above the 8 % stretch goal.
+
