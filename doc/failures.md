@@ -66,6 +66,10 @@ Grouped by block; the loop's own failures are last.
 - **Not met: sampled mismatch up to 6.84 %** over 10 samples at tt (code 0, where only the 4-cell fixed
   leg is on). It implies 10 to 17 ps of static phase error at a 150 to 250 ps reset overlap, inside
   the 20 ps budget. Next: a larger fixed leg.
+- **Not met at a crossing: PFD reset overlap 260 ps** at ss, 1.14 V, -40 C with wcs passives (row
+  pfd_reset, 150-250 ps). The rppd delay is at wcs while the reset loop's gates run slow. Over the six
+  crossings the overlap spans 152 to 260 ps, wider than the window, so shortening the rppd alone would
+  push ff at 125 C and 1.14 V below 150 ps.
 - **Reset overlap 580 ps (first cut).** Five loaded gates in the reset loop. Fix: the flops' active-low
   outputs feed a NOR, rst is folded into the detector NOR, stronger reset device.
 - **An RC delay alone cannot hold 150-250 ps at every corner** (gates ~2x slower at ss_hot than at
