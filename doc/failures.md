@@ -179,13 +179,20 @@ Grouped by block; the loop's own failures are last.
   phase at 0.5 us at ss_hot). Fix: the preset lasts 0.7 us.
 - **`.ic` ignored under `uic`.** The run started in lock began at 0 V with the ring at 0.7 GHz. Fix: the
   filter's own preset switches take it to the lock voltage from a bench source.
-- **Not fixed: the ring runs faster in the whole loop than in the tuning decks,** by 0.9 % (tt) to 1.5 %
-  (ff_cold) at the same vctrl (divider period at preset 19.981 ns at tt against 0.9427 GHz from the
-  tuning deck). The tuning decks feed both the band choice and the model's parameters, so the model
-  drifts the other way after the release (77 % of the step at tt, run tt1). The ck load is not the
-  cause (the real loads moved the frequency by about 5 ppm), nor is the loop's 40 ps largest step (a
-  scratch ring deck at tt, band 4, vctrl = vpre read 0.3 % slower at 40 ps than at 10 ps, the opposite
-  sign); the cause is not found.
+- **Not fixed: the tuning decks read the ring 1 to 2 % slow,** so the ring in the whole loop runs 0.9 %
+  (tt) to 1.5 % (ff_cold) faster at the same vctrl than the curves that feed the band choice, the
+  model and the fitted oscillator. Cause, found in a scratch deck at tt (band 4, vctrl = vpre): the
+  decks start from an operating point with the ring held still and measure rises 3 to 9 (the first
+  10 ns), while the ring's bias node (the sum diode and about 3 pF of header gates) settles to the
+  oscillating current with a time constant of about 7 ns. The frequency reads 0.9407 GHz at rise 3,
+  0.9502 at rise 9 and settles at 0.9597 GHz after 40 ns. Neither the ck load (about 5 ppm) nor the
+  loop's 40 ps step (0.3 % the other way) explains it. Effects: the model's release drifts the other
+  way after the step (model_agreement 77 % at tt, run tt1), and at ss_hot the ten cycles on
+  transistors started at the settling run's lock voltage count 192 ck edges instead of 190 (lock_ok 0
+  there). Next: measure each band in one transient that steps vctrl and reads each point after 35 ns
+  of settling, in benches blocks, loop and osc alike; it costs about 2.5 times the tuning decks' time.
+  Bench osc reads the same early window, so its fmin and fmax read about 1.5 % low; the osc rows keep
+  their margins (worst fmin 0.396 GHz against 0.5, worst fmax 1.33 GHz against 1.0).
 - **The sign of the step matters.** With the reference late the step's tail and the preset's frequency
   offset add (the model leaves 194 ps 1.2 us after the release at tt); with the divider late they
   partly cancel (46 ps). The bench releases with the divider late.
