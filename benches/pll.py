@@ -608,9 +608,9 @@ def main():
     t_start = time.time()
 
     # block parameters beside the band choice and the preset run, or before them with LOOP_JOBS=1
-    # the whole run at tt waits on the parameters, so their decks run four side by side there
+    # the whole run at tt waits on the parameters, so their decks run eight side by side there
     blocks = {}
-    jobs = 4 if whole else 1
+    jobs = 8 if whole else 1
     worker = threading.Thread(target=blocks_measure, args=(header, netlist, vdd, workdir, jobs, blocks))
     worker.start()
     if os.environ.get("LOOP_JOBS") == "1":
