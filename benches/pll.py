@@ -453,6 +453,15 @@ def settling(wave, vdd, kvco, t_rel, window):
         fig["spe_ps"] = float(abs(np.mean(err[calm])) * 1e12)
         fig["spe_signed_ps"] = float(np.mean(err[calm]) * 1e12)
 
+    # A tail still above the bound at the window's end (tt decays with 0.47 us) is taken out by its fit:
+    # the static phase error is then the window's mean less the fitted tail.
+    elif locked:
+        rest = err - b * np.exp(-(tr_w - tr_w[0]) / tau)
+        fig["spe_ps"] = float(abs(np.mean(rest)) * 1e12)
+        fig["spe_signed_ps"] = float(np.mean(rest) * 1e12)
+        print("spe: the window's mean less its fitted tail, because fewer than 8 cycles had a tail under "
+              f"{RESIDUAL_PS:.0f} ps")
+
     # ck edges over the window: clk_out on transistors, the phase integrator's whole cycles when fitted
     if "v(clk_out)" in wave:
         ck = crossings(t, wave["v(clk_out)"], half)
