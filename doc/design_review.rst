@@ -141,7 +141,7 @@ hides a fault, *low* costs test time or clarity.
      - high
      - Release with a stated reference phase error of at least 1 ns and run until settled.
      - Bench ``loop``: rows lock_start_error, lock_tt, lock_every_corner, model_agreement.
-     - STATE_L3_FILL
+     - start error 1.49-1.50 ns and lock met; lock at ss_hot and model agreement at tt open
    * - L4
      - The pump's dump-node buffer slews 2 mV/ns against 30 mV/ns during an acquisition pulse, so each
        switching event shares charge.
@@ -172,11 +172,11 @@ hides a fault, *low* costs test time or clarity.
      - low
      - The row takes the larger of the two.
      - Bench ``loop`` at ss_hot (row ref_spur).
-     - STATE_L7_FILL
+     - met (the larger estimate is taken); no fine-step run
    * - L8
      - The discriminator ran on transistors only in integer lock, where it carries no information.
      - high
      - After lock the transistor loop at tt runs at least 20 reference cycles in test mode, p dithered
        by the logic's own stimulus.
      - Bench ``loop`` at tt: the count of ones against the dither's.
-     - STATE_L8_FILL
+     - met at tt (13 ones against 12, row loop_testmode)
