@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit (R1 to R9), again before the logic (cases 1 to 4), and once
+The architecture was reviewed before any circuit (R1 to R9), again before the logic (cases 1 to 4), and once
 more on the first transistor loop (L1 to L8). Each row gives the failing case that was shown, how
 severe it is, what we did about it and the test or run that covers it. "Open" rows stand in
 ``signoff/pending`` with their reason.
@@ -108,7 +108,7 @@ hides a fault, *low* costs test time or clarity.
      - met (logic bench)
    * - Case 3
      - One bias device's noise, mirrored into the ring through ivco, can integrate to about 17 ps rms
-       at 125 C, and the planned noise bench did not include it.
+       at 125 C, and the noise bench as first laid out did not include it.
      - high
      - The bias block's noise through ivco is a source of the jitter figure; the ivco mirror gate is
        filtered with a start-up bypass.
@@ -121,7 +121,7 @@ hides a fault, *low* costs test time or clarity.
      - Logic bench: N stepped up and down from lock, relock with vctrl inside 0.3 to 0.9 V.
      - met (logic bench)
    * - L1
-     - Loop gain twice the plan's: code 6 gives f3 = 3.9 / 3.4 / 5.2 MHz at tt / ss_hot / ff_cold and
+     - Loop gain twice the budgeted gain: code 6 gives f3 = 3.9 / 3.4 / 5.2 MHz at tt / ss_hot / ff_cold and
        no code meets the bandwidth rows at ff_cold, N = 10.
      - high
      - Icp = (code + 2) x 2.1 uA on the replica's unit cell, and the bias's icp flattened over

@@ -24,8 +24,8 @@ Grouped by block; the loop's own failures are last.
   Fix: 0.1 ns largest step (agrees with gear and with the operating point).
 - **Slow ring start from `en`** (about 15 ns a transient). Fix: benches start with `en` high and kick
   the ring out of balance with `.ic` on two ring nodes.
-- **Not met: band step and gain against the plan.** Steps are 1.19-1.21 (plan 1.17) and Kvco/f is
-  0.58-1.25 /V (plan 0.6 /V): the corner spread needs the wider bank for the 0.42-1.2 GHz target. The
+- **Not met: band step and gain against their targets.** Steps are 1.19-1.21 (target 1.17) and Kvco/f is
+  0.58-1.25 /V (target 0.6 /V): the corner spread needs the wider bank for the 0.42-1.2 GHz target. The
   pump trim must absorb the gain (the bandwidth rows are not built yet). Transistors carry about 70 fF
   of the 105 fF of a ring node in the fastest band, so design review R8's aim (bank dominates) is not
   met in the fast bands; it is measured again once the ring is drawn.
@@ -38,7 +38,7 @@ Grouped by block; the loop's own failures are last.
 - **The zero-offset charge depends on the input edges:** -4.7 ps at tt with 100 ps edges through
   300 ohm, -17.5 to -20.6 ps with 200 ps edges through 200 ohm (bench blocks). The static phase error
   takes it.
-- **Loop gain twice the plan's, the trim at its bottom codes.** With Icp = (code + 4) x 3 uA the 2 MHz
+- **Loop gain twice the budgeted gain, the trim at its bottom codes.** With Icp = (code + 4) x 3 uA the 2 MHz
   code sat at 0 to 3. Fix: Icp = (code + 2) x 2.1 uA, and the bias's icp flattened over temperature; the
   2 MHz code now lies at 3.0 to 12.1 at every corner, N and crossing (continuous-time loop on the
   measured blocks), with about one code to spare at each end of 2 to 13.
