@@ -15,14 +15,11 @@ loop: model
 bench: model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT)
 
-blocks: model
-	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/run/blocks-$(CORNER)
+blocks osc:
+	$(MAKE) bench BENCH=$@
 
 logic: model
 	signoff sim $(CONFIG) logic --out build/run/logic
-
-osc:
-	signoff sim $(CONFIG) osc --corner $(CORNER) --out build/run/osc-$(CORNER)
 
 # MODEL
 model:
