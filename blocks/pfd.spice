@@ -1,62 +1,76 @@
+* INVERTER
+.subckt pfd_inv in out vdd vss wn=0.5u wp=1u
+XN out in vss vss sg13_lv_nmos w={wn} l=0.13u
+XP out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends pfd_inv
+
+* ONE SIDE
+* a is precharged while clk and y are low, and qb = not(clk and a) falls on clk's rise while armed.
+* y pulls a low to reset. qb and a are dynamic for at most half a reference period.
+.subckt pfd_side clk y out outb tap vdd vss
+XPA1 pa y vdd vdd sg13_lv_pmos w=1u l=0.13u
+XPA2 a clk pa vdd sg13_lv_pmos w=1u l=0.13u
+XNA1 a y vss vss sg13_lv_nmos w=3u l=0.13u                ; in the reset loop
+XNQ1 qb clk nq vss sg13_lv_nmos w=2u l=0.13u
+XNQ2 nq a vss vss sg13_lv_nmos w=2u l=0.13u
+XPQ1 qb a vdd vdd sg13_lv_pmos w=4u l=0.13u              ; reset edge of qb, in the reset loop
+Xtap qb tap vdd vss pfd_inv wn=0.5u wp=3u                ; starts the reset into the 3u AND stack
+
+* SET DELAY
+* s = NOR(qb, qd) rises only after qb's fall has passed the tap and five more inverters, but falls as
+* soon as qb rises. The overlap is then the reset loop less a chain of gates like its own, so most
+* of the gates' spread over corners cancels. The chain is sized up for the skew under mismatch.
+Xd1 tap d1 vdd vss pfd_inv wn=1.5u wp=3u
+Xd2 d1 d2 vdd vss pfd_inv wn=1.5u wp=3u
+Xd3 d2 d3 vdd vss pfd_inv wn=1.5u wp=3u
+Xd4 d3 d4 vdd vss pfd_inv wn=1.5u wp=3u
+Xd5 d4 qd vdd vss pfd_inv wn=1.5u wp=3u
+XNS1 s qb vss vss sg13_lv_nmos w=2u l=0.13u
+XNS2 s qd vss vss sg13_lv_nmos w=2u l=0.13u
+XPS1 ps qd vdd vdd sg13_lv_pmos w=6u l=0.13u
+XPS2 s qb ps vdd sg13_lv_pmos w=6u l=0.13u
+
+* OUTPUTS
+* q = not s takes the place of qb. outb is q through two inverters and out is q through an always-on
+* transmission gate and one inverter, so both paths have about the same delay. The set edges are
+* slower than the reset edges, because balanced outputs left the pump a net DN charge at zero offset
+* several times larger.
+Xq s q vdd vss pfd_inv wn=1.5u wp=3u
+XNB1 o q vss vss sg13_lv_nmos w=1.5u l=0.13u
+XPB1 o q vdd vdd sg13_lv_pmos w=1u l=0.13u               ; slow set edge
+XNB2 outb o vss vss sg13_lv_nmos w=1.5u l=0.13u          ; slow set edge
+XPB2 outb o vdd vdd sg13_lv_pmos w=3u l=0.13u
+XNT q vdd t vss sg13_lv_nmos w=1u l=0.13u
+XPT q vss t vdd sg13_lv_pmos w=1.5u l=0.13u
+XNO out t vss vss sg13_lv_nmos w=2u l=0.13u
+XPO out t vdd vdd sg13_lv_pmos w=1u l=0.13u               ; slow set edge
+.ends pfd_side
+
 .subckt pfd ref fb rst up upb dn dnb vdd vss
 
-* REF FLOP
-* a is precharged while ref and y are low, and qb = not(ref and a) falls on ref's rise while armed.
-* y pulls a low to reset. qb and a are dynamic for at most half a reference period.
-XPA1u pau y vdd vdd sg13_lv_pmos w=1u l=0.13u
-XPA2u au ref pau vdd sg13_lv_pmos w=1u l=0.13u
-XNA1u au y vss vss sg13_lv_nmos w=3u l=0.13u               ; in the reset loop
-XNQ1u qbu ref nqu vss sg13_lv_nmos w=1u l=0.13u
-XNQ2u nqu au vss vss sg13_lv_nmos w=1u l=0.13u
-XPQ1u qbu au vdd vdd sg13_lv_pmos w=4u l=0.13u             ; reset edge of qb, in the reset loop
-XNP1u tpu qbu vss vss sg13_lv_nmos w=0.5u l=0.13u
-XPP1u tpu qbu vdd vdd sg13_lv_pmos w=3u l=0.13u            ; starts the reset into the 3u AND stack
-
-* REF OUTPUTS
-* upb = qb through two inverters, up = qb through an always-on transmission gate and one inverter,
-* so both paths have about the same delay. The set edges are made slower than the reset edges, which
-* cancels part of the reset loop's spread over corners and keeps the overlap in 150-250 ps with one
-* resistor.
-XNB1u ou qbu vss vss sg13_lv_nmos w=1.5u l=0.13u
-XPB1u ou qbu vdd vdd sg13_lv_pmos w=1u l=0.13u             ; slow set edge
-XNT1u qbu vdd tu vss sg13_lv_nmos w=1u l=0.13u
-XPT1u qbu vss tu vdd sg13_lv_pmos w=1.5u l=0.13u
-XNO1u up tu vss vss sg13_lv_nmos w=2u l=0.13u
-XPO1u up tu vdd vdd sg13_lv_pmos w=1u l=0.13u              ; slow set edge
-XNB2u upb ou vss vss sg13_lv_nmos w=1u l=0.13u             ; slow set edge
-XPB2u upb ou vdd vdd sg13_lv_pmos w=3u l=0.13u
-
-* FB FLOP AND OUTPUTS
-XPA1d pad y vdd vdd sg13_lv_pmos w=1u l=0.13u
-XPA2d ad fb pad vdd sg13_lv_pmos w=1u l=0.13u
-XNA1d ad y vss vss sg13_lv_nmos w=3u l=0.13u
-XNQ1d qbd fb nqd vss sg13_lv_nmos w=1u l=0.13u
-XNQ2d nqd ad vss vss sg13_lv_nmos w=1u l=0.13u
-XPQ1d qbd ad vdd vdd sg13_lv_pmos w=4u l=0.13u
-XNP1d tpd qbd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XPP1d tpd qbd vdd vdd sg13_lv_pmos w=3u l=0.13u
-XNB1d od qbd vss vss sg13_lv_nmos w=1.5u l=0.13u
-XPB1d od qbd vdd vdd sg13_lv_pmos w=1u l=0.13u
-XNT1d qbd vdd td vss sg13_lv_nmos w=1u l=0.13u
-XPT1d qbd vss td vdd sg13_lv_pmos w=1.5u l=0.13u
-XNO1d dn td vss vss sg13_lv_nmos w=2u l=0.13u
-XPO1d dn td vdd vdd sg13_lv_pmos w=1u l=0.13u
-XNB2d dnb od vss vss sg13_lv_nmos w=1u l=0.13u
-XPB2d dnb od vdd vdd sg13_lv_pmos w=3u l=0.13u
+* FLOPS
+Xup ref y up upb tapu vdd vss pfd_side
+Xdn fb y dn dnb tapd vdd vss pfd_side
 
 * RESET
-* xb = not(tpu and tpd or rst), delayed by an rppd into yb, and y = not yb clears both flops, so rst
-* holds both cleared. The AND gate hangs on the tap inverters rather than on qb, because its Miller
-* kick on qb slowed the flop that fires second.
-XNX1 xb tpu nx vss sg13_lv_nmos w=3u l=0.13u
-XNX2 nx tpd vss vss sg13_lv_nmos w=3u l=0.13u
+* xb = not(tapu and tapd or rst), so rst holds both sides cleared. The AND hangs on the tap
+* inverters rather than on qb, because its Miller kick on qb slowed the side that fires second.
+XNX1 xb tapu nx vss sg13_lv_nmos w=3u l=0.13u
+XNX2 nx tapd vss vss sg13_lv_nmos w=3u l=0.13u
 XNX3 xb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
-XPX1 xb tpu px vdd sg13_lv_pmos w=1u l=0.13u
-XPX2 xb tpd px vdd sg13_lv_pmos w=1u l=0.13u
+XPX1 xb tapu px vdd sg13_lv_pmos w=1u l=0.13u
+XPX2 xb tapd px vdd sg13_lv_pmos w=1u l=0.13u
 XPX3 px rst vdd vdd sg13_lv_pmos w=2u l=0.13u
-XRD xb yb vss rppd w=0.5u l=21u                            ; 10.9 kohm into about 6 fF sets the overlap
-XPY y yb vdd vdd sg13_lv_pmos w=4u l=0.13u                 ; strong pull-up trips early on yb's ramp
-XNY y yb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* RESET DELAY
+* xb falls into an rppd, and yb is sensed by a ratioed stage whose pull-up is gated by xb rather
+* than by yb. sense rises once yb has fallen to a little above the NMOS threshold, which is reached
+* sooner at slow and cold corners, so the delay runs against the gates' own spread.
+XRD xb yb vss rppd w=0.5u l=60u                           ; 31 kohm into the sense gate and its own capacitance
+XNS sense yb vss vss sg13_lv_nmos w=2u l=0.13u
+XPS sense xb vdd vdd sg13_lv_pmos w=0.6u l=0.13u          ; weak against XNS, sets the sensed level
+Xsb sense senseb vdd vss pfd_inv wn=1u wp=2u
+Xy senseb y vdd vss pfd_inv wn=1.5u wp=6u
 Cw_x xb vss 1f
 Cw_y y vss 1f
 .ends pfd
