@@ -11,6 +11,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "model", "pllmodel")
 FREF = 50e6
+SETTLE = 35e-9
 TUNE_V = [round(0.2 + 0.1 * k, 2) for k in range(9)]
 PFD_OFFSETS_NS = [-2.0, -1.0, -0.5, -0.2, -0.1, 0.0, 0.1, 0.2, 0.5, 1.0, 2.0]
 PFD_CODE = 6
@@ -78,7 +79,8 @@ def code_sources(code, vdd, prefix="c"):
 # TUNING CURVES
 
 def tune_deck(band, vdd):
-    """Bias and ring, vctrl from a source stepped down the grid, one transient a point."""
+    """Bias and ring, vctrl from a source stepped down the grid, one transient a point. The ring's bias
+    settles with about 7 ns after the kick, so each period is read from SETTLE on."""
     b = bits(band, 3)
     n = len(TUNE_V)
     grid = " ".join(str(v) for v in TUNE_V)
@@ -107,10 +109,10 @@ while k >= 0
   let vv = grid[k]
   alter vvc dc = $&vv
   let tstep = 1/(50*fstep)
-  let tstop = 1e-9 + 10/flong
+  let tstop = {SETTLE} + 10/flong
   tran $&tstep $&tstop 0 $&tstep
-  meas tran ta when v(ck)={vdd / 2} rise=3
-  meas tran tb when v(ck)={vdd / 2} rise=9
+  meas tran ta when v(ck)={vdd / 2} rise=1 td={SETTLE}
+  meas tran tb when v(ck)={vdd / 2} rise=7 td={SETTLE}
   let fk = 6/(tb - ta)
   let freq[k] = fk
   echo "f_$&k = $&fk"

@@ -1,13 +1,4 @@
 * osc: ring tuning curves per band with the bias block, bands ranked by frequency (javspecpll)
-* bias and ring together, en high; ck loaded with 30 fF (mmd first cell, sdfd toggle, obuf input).
-* For every band b = 7..0 and vctrl = 0.3, 0.6, 0.9 V: one transient, >= 50 steps a cycle (step from
-* the previous point's frequency with margin, length >= 12 cycles), the ring
-* kicked out of its balance point by .ic; the first 3 cycles skipped, frequency averaged over 6 periods
-* of ck. Bands are then ranked by their 0.6 V frequency and adjacent pairs give the overlap.
-* Printed: fmin_ghz (lowest band at 0.3 V), fmax_ghz (highest band at 0.9 V), overlap_pct (least of
-* (f09(lower) - f03(upper)) / f03(upper) over bands adjacent in frequency), step_max (largest ratio of
-* 0.6 V frequencies of adjacent bands), and for each band f03/f06/f09 (GHz), kvco (MHz/V, from 0.3 and
-* 0.9 V), span (%, f09/f03 - 1); power_mw: ring supply power at 0.6 V in the band nearest 0.95 GHz.
 .param vctl=0.3 bx0=1 bx1=1 bx2=1
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
@@ -22,7 +13,8 @@ xpi icp icp vdd vdd sg13_lv_pmos w=2u l=1u
 * ring on its own supply (vddr) for the power figure
 xr vctrl b0 b1 b2 ivco en ck vddr 0 ring
 cl ck 0 30f
-* kick: start each transient from an unbalanced ring
+* kick: start each transient from an unbalanced ring. The ring's bias settles with a time constant of
+* about 7 ns after the kick, so every period is read from 35 ns on.
 .ic v(xr.r1)=0 v(xr.r2)=1.1
 .options method=trap
 .control
@@ -50,11 +42,11 @@ while b >= 0
     alterparam vctl=$&vv
     reset
     let tst = 1/(70*fg)
-    let tsp = 2e-9 + 14/fl
+    let tsp = 35e-9 + 10/fl
     tran $&tst $&tsp 0 $&tst
     let vh = v(vdd)[0]/2
-    meas tran ta when v(ck)=$&vh rise=3
-    meas tran tb when v(ck)=$&vh rise=9
+    meas tran ta when v(ck)=$&vh rise=1 td=35n
+    meas tran tb when v(ck)=$&vh rise=7 td=35n
     let fr = 6/(tb - ta)
     let pr = -v(vdd)*i(vddr)
     meas tran pav avg pr from=$&ta to=$&tb

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import os
 import re
 import subprocess
@@ -10,21 +9,20 @@ import time
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from blocks import BenchError, bits, crossings, env, measure  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.environ.get("PLLMODEL", os.path.join(ROOT, "build", "model", "pllmodel"))
 FREF = 50e6
 N_DIV = 19
-BLOCKS = ["pfd", "cp", "lf", "ring", "mmd", "bias", "obuf", "sdfd"]
 
 # TIMELINE
-T_REL = 700e-9          # preset run ends: bias start-up, then the filter's preset of up to 0.5 us
+T_REL = 250e-9          # preset ends: the filter starts at vpre, the bias starts up in about 0.14 us
 START_ERROR = 1.5e-9    # divider edge this much after the first reference edge after the release
 T_LEAD = 10e-9          # preset released this long before that reference edge
 T_LOCK = 1.4e-6         # settled window, from the release
-T_TEN_ON = 1.9e-6       # discriminator front end off from T_LOCK to here (self-test idle)
-T_STOP = 2.4e-6         # end of the settled window
-TEST_CYCLES = 20        # dithered reference cycles in test mode, tt only
-TEST_TAIL = 16          # the count runs on after the dither until the 4 ns phase swing has returned
+T_STOP = 1.9e-6         # end of the settled window
 TSTEP = 40e-12          # largest step: 25 a cycle at 1 GHz; the step control refines edges
 
 # SETTLING RUN WITH THE FITTED OSCILLATOR (it costs a tenth as much, so the window comes later)
@@ -32,10 +30,13 @@ SETTLE_LOCK = 2.2e-6
 SETTLE_STOP = 3.4e-6
 
 # SHORT TRANSISTOR RUN STARTED IN LOCK
-T_BIAS = 500e-9         # PFD held in reset while the bias starts and the filter is preset to the lock voltage
+T_BIAS = 250e-9         # PFD held in reset while the bias starts, the filter preset to the start voltage
 LOCKED_ERROR = 0.3e-9   # divider edge this much after the reference at the PFD's release
 LOCKED_CYCLES = 10
 LOCKED_FLOOR_PS = 50.0  # periods with a smaller phase error are not judged for the sign
+TEST_LEAD = 4           # reference cycles from the release to the first dithered word (tt)
+TEST_CYCLES = 20        # dithered reference cycles in test mode
+TEST_TAIL = 16          # the count runs on after the dither until the 4 ns phase swing has returned
 
 # LIMITS OF THE WINDOW
 LOCK_PS = 150.0         # a tenth of the step, and the 100 ps static phase error plus the step's tail
@@ -52,25 +53,15 @@ def die(msg):
     sys.exit(1)
 
 
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        die(f"{name} is not set: run this as the signoff command bench `loop`")
-    return v
-
-
 def run_ngspice(deck_path, log_path):
     with open(log_path, "w") as log:
         r = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
                            cwd=os.path.dirname(deck_path))
     text = open(log_path).read()
-    if r.returncode != 0 or re.search(r"^\s*(Error|error)\b|Simulation interrupted|doAnalyses: ", text, re.M):
+    if r.returncode != 0 or re.search(r"^\s*(Error|error)\b|Simulation interrupted|doAnalyses: |"
+                                      r"Transient op started", text, re.M):
         die(f"ngspice failed on {deck_path}; see {log_path}")
     return text
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
 
 
 def driven(name, node, spec):
@@ -78,118 +69,23 @@ def driven(name, node, spec):
     return f"v{name} {node}_drv 0 {spec}\nr{name} {node}_drv {node} {R_SOURCE}"
 
 
-def core_netlist(beh, workdir):
-    """The core to simulate: blocks/pll_core.spice, with the listed blocks behavioural."""
-    src = open(os.path.join(ROOT, "blocks", "pll_core.spice")).read()
-    if not beh:
-        return f".include {os.path.join(ROOT, 'blocks', 'pll_core.spice')}\n"
-    out = []
-    for line in src.splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] in beh:
-            words[-1] = "beh_" + words[-1]
-            line = " ".join(words)
-        out.append(line)
-    path = os.path.join(workdir, "pll_core_mixed.spice")
-    open(path, "w").write("\n".join(out) + "\n")
-    return (f".include {os.path.join(ROOT, 'benches', 'behavioural.spice')}\n"
-            f".include {path}\n")
+def band_choice(params):
+    """The band nearest N x fref at vpre on this run's tuning curves, with its gain around vpre."""
+    volts = params["tune_v"]
+    vpre = params["vpre"][0]
+    f = {b: float(np.interp(vpre, volts, params[f"tune_b{b}_hz"])) for b in range(8)}
+    band = min(f, key=lambda b: abs(f[b] - N_DIV * FREF))
+    hertz = params[f"tune_b{band}_hz"]
+    kvco = (np.interp(vpre + 0.1, volts, hertz) - np.interp(vpre - 0.1, volts, hertz)) / 0.2
+    return band, f, float(kvco)
 
 
-# BAND CHOICE
-
-def freq_lines(name, vdd):
-    """ngspice control lines: a 35 ns transient and the ring's frequency over 6 periods into `name`."""
-    return (f"tran 10p 35n 0 10p\n"
-            f"meas tran ta when v(ck)={vdd / 2} rise=3\n"
-            f"meas tran tb when v(ck)={vdd / 2} rise=9\n"
-            f"let {name} = 6/(tb - ta)\n")
-
-
-def pick_band(header, netlist, vdd, workdir, beh):
-    """Every band at vctrl = vpre; returns (band, f at vpre per band, gain of the chosen band in Hz/V)."""
-    ring = "beh_ring" if "ring" in beh else "ring"
-    bias = "beh_bias" if "bias" in beh else "bias"
-    cp = "beh_cp" if "cp" in beh else "cp"
-    inc = f".include {os.path.join(ROOT, 'benches', 'behavioural.spice')}\n" if beh else ""
-    # the transistor ring is started out of its balance point, as in the osc bench
-    kick = "" if "ring" in beh else f".ic v(xring.r1)=0 v(xring.r2)={vdd}\n"
-    deck = f"""* loop bench: band choice at vctrl = vpre
-.include {header}
-.include {netlist}
-{inc}vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vlo lo 0 0
-vhi hi 0 {vdd}
-xbias en icp ivco vpre vdd 0 {bias}
-xcp lo hi lo hi hi hi lo lo icp en vpre vdd 0 {cp}
-* vctrl follows vpre plus an offset (0 for the choice, +-0.1 V for the gain)
-voff vc vpre 0
-xring vc b0 b1 b2 ivco en ck vdd 0 {ring}
-cload ck 0 30f
-{kick}.options method=trap
-.control
-set wr_singlescale
-let k = 0
-while k < 8
-  if k % 2 = 1
-    alter vb0 dc = {vdd}
-  else
-    alter vb0 dc = 0
-  end
-  if floor(k/2) % 2 = 1
-    alter vb1 dc = {vdd}
-  else
-    alter vb1 dc = 0
-  end
-  if k >= 4
-    alter vb2 dc = {vdd}
-  else
-    alter vb2 dc = 0
-  end
-{freq_lines("fk", vdd)}  echo "fband_$&k = $&fk"
-  destroy all
-  let k = k + 1
-end
-.endc
-.end
-"""
-    path = os.path.join(workdir, "band.sp")
-    open(path, "w").write(deck)
-    log = run_ngspice(path, os.path.join(workdir, "band.log"))
-    f = {}
-    for m in re.finditer(r"^fband_(\d) = ([-+0-9.eE]+)", log, re.M):
-        f[int(m.group(1))] = float(m.group(2))
-    if len(f) != 8:
-        die("band choice: not every band gave a frequency; see band.log")
-    target = N_DIV * FREF
-    band = min(f, key=lambda b: abs(f[b] - target))
-
-    # gain of the chosen band
-    deck2 = deck.split(".control")[0] + f""".control
-alter vb0 dc = {vdd * (band & 1)}
-alter vb1 dc = {vdd * ((band >> 1) & 1)}
-alter vb2 dc = {vdd * ((band >> 2) & 1)}
-alter voff dc = -0.1
-{freq_lines("flo", vdd)}echo "flo = $&flo"
-destroy all
-alter voff dc = 0.1
-{freq_lines("fhi", vdd)}echo "fhi = $&fhi"
-.endc
-.end
-"""
-    path2 = os.path.join(workdir, "gain.sp")
-    open(path2, "w").write(deck2)
-    log2 = run_ngspice(path2, os.path.join(workdir, "gain.log"))
-    lo = re.search(r"^flo = ([-+0-9.eE]+)", log2, re.M)
-    hi = re.search(r"^fhi = ([-+0-9.eE]+)", log2, re.M)
-    if not (lo and hi):
-        die("band gain: no frequency; see gain.log")
-    kvco = (float(hi.group(1)) - float(lo.group(1))) / 0.2
-    return band, f, kvco
+def lock_voltage(params, band):
+    """vctrl where the band's tuning curve crosses N x fref."""
+    volts, hertz = params["tune_v"], params[f"tune_b{band}_hz"]
+    if not (hertz[0] < N_DIV * FREF < hertz[-1]):
+        die(f"band {band} does not reach {N_DIV * FREF / 1e9:.2f} GHz on its tuning curve")
+    return float(np.interp(N_DIV * FREF, hertz, volts))
 
 
 # LOOP DECKS
@@ -234,11 +130,58 @@ xivco ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u
 """
 
 
-def deck(kind, header, netlist, vdd, band, code, workdir, beh, ref_delay, t_rel, t_stop, out,
-         stim=(), t_dither=0.0, params=None, v_lock=None):
+def preset_point(kind, header, netlist, vdd, band, code, workdir, v_start):
+    """Operating point of the analog blocks with the preset applied (PFD held, filter switched to its
+    preset source), as .ic entries for the loop deck. ngspice finds no operating point of the whole
+    loop by itself, and a start from 0 V (uic) leaves the pump's servo about 0.8 us (ss_hot) without
+    its DN current. With these nodes held, the loop deck's own operating point converges by source
+    stepping, and the divider, discriminator and tap buffer settle in it too."""
+    b, c = bits(band, 3), bits(code, 4)
+    src = [f"v{n}{k} {n}{k} 0 {vdd * x}" for n, xs in (("b", b), ("c", c)) for k, x in enumerate(xs)]
+    filter_input = "vlock" if kind == "locked" else "vpre"
+    ring = ("xivco ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u" if kind == "settle" else
+            "xring vctrl b0 b1 b2 ivco en ck vdd 0 ring\ncck ck 0 30f\n"
+            f".ic v(xring.r1)=0 v(xring.r2)={vdd}")
+    text = f"""* loop bench: {kind} run's preset point
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vpre pre 0 {vdd}
+vlo lo 0 0
+vlock vlock 0 {v_start}
+{chr(10).join(src)}
+xpfd lo lo pre up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
+xlf vctrl {filter_input} pre vdd 0 lf
+xbias en icp ivco vpre vdd 0 bias
+{ring}
+.control
+op
+print all
+.endc
+.end
+"""
+    path = os.path.join(workdir, f"{kind}_point.sp")
+    open(path, "w").write(text)
+    log = run_ngspice(path, os.path.join(workdir, f"{kind}_point.log"))
+
+    # subcircuit nodes and the nets between the blocks; the ring nodes take the kick instead
+    nets = {"up", "upb", "dn", "dnb", "icp", "ivco", "vpre", "vctrl"}
+    point = {}
+    for name, value in re.findall(r"^([a-z][\w.]*) = ([-+0-9.eE]+)$", log, re.M):
+        if ("." in name and not re.match(r"xring\.r[123]$", name)) or name in nets:
+            point[name] = float(value)
+    if "vctrl" not in point or len(point) < 20:
+        die(f"no operating point of the preset; see {kind}_point.log")
+    return point
+
+
+def deck(kind, header, netlist, vdd, band, code, workdir, ref_delay, t_rel, t_stop, out, v_start,
+         stim=(), t_dither=0.0, params=None):
     """kind: whole (every block on transistors, pll_core), settle (PFD, pump, filter and bias on
     transistors, oscillator and divider fitted) or locked (every block on transistors, the filter
-    preset to v_lock)."""
+    preset to v_start, the discriminator on)."""
     b = bits(band, 3)
     c = bits(code, 4)
     lvl = lambda x: vdd if x else 0
@@ -247,29 +190,28 @@ def deck(kind, header, netlist, vdd, band, code, workdir, beh, ref_delay, t_rel,
     src += [driven(f"c{k}", f"c{k}", lvl(c[k])) for k in range(4)]
     half = 0.5 / FREF
     pre = f"pwl(0 {vdd} {t_rel} {vdd} {t_rel + T_EDGE} 0)"
-    ring_ic = "" if "ring" in beh else f" v(xcore.xring.r1)=0 v(xcore.xring.r2)={vdd}"
     if kind == "whole":
-        t_lock, t_on = t_rel + T_LOCK, t_rel + T_TEN_ON
-        ten = f"pwl(0 {vdd} {t_lock} {vdd} {t_lock + T_EDGE} 0 {t_on} 0 {t_on + T_EDGE} {vdd})"
-        core = f"""{core_netlist(beh, workdir)}{driven("pre", "pre", pre)}
-{driven("ten", "ten", ten)}
+        ring = "xcore.xring"
+        core = f"""{driven("pre", "pre", pre)}
+{driven("ten", "ten", 0)}
+.include {os.path.join(ROOT, "blocks", "pll_core.spice")}
 xcore ref p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 pre en ten clk_out fb q vctrl vdd 0 pll_core
 cout clk_out 0 200f
-cq q 0 5f
-* start from zero (bias start-up runs), the ring kicked; the filter's .ic gives way to the preset switches
-.ic v(xcore.vpre)={vdd / 2} v(vctrl)={vdd / 2} v(xcore.xlf.vz)={vdd / 2}{ring_ic}"""
-        save = "v(ref) v(fb) v(vctrl) v(q) v(clk_out) i(vdd)"
+cq q 0 5f"""
+        save = "v(ref) v(fb) v(vctrl) v(clk_out) i(vdd)"
     elif kind == "settle":
+        ring = None
         core = f"""{driven("pre", "pre", pre)}
 xpfd ref fb pre up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
 xlf vctrl vpre pre vdd 0 lf
 xbias en icp ivco vpre vdd 0 bias
-{fitted_oscillator(params, band, vdd)}.ic v(vpre)={vdd / 2} v(vctrl)={vdd / 2} v(xlf.vz)={vdd / 2} v(th)=0"""
+{fitted_oscillator(params, band, vdd)}"""
         save = "v(ref) v(fb) v(vctrl) v(th) i(vdd)"
     else:
+        ring = "xring"
         core = f"""{driven("pre", "pre", pre)}
-{driven("lock", "vlock", v_lock)}
+{driven("lock", "vlock", v_start)}
 {driven("ten", "ten", vdd)}
 xpfd ref fb pre up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
@@ -280,11 +222,15 @@ xbias en icp ivco vpre vdd 0 bias
 xobuf ck clk_out vdd 0 obuf
 xsdfd ck ref ten q vdd 0 sdfd
 cout clk_out 0 200f
-cq q 0 5f
-* The filter's own preset switches take it to the settling run's lock voltage, because a .ic on
-* the filter nodes does not hold under uic. The bias block's vpre is left unloaded.
-.ic v(vctrl)={v_lock} v(xlf.vz)={v_lock} v(xring.r1)=0 v(xring.r2)={vdd}"""
-        save = "v(ref) v(fb) v(vctrl) v(xlf.vz) v(clk_out) i(vdd)"
+cq q 0 5f"""
+        save = "v(ref) v(fb) v(vctrl) v(xlf.vz) v(q) v(clk_out) i(vdd)"
+
+    # the analog blocks start at their preset point, the ring kicked
+    point = preset_point(kind, header, netlist, vdd, band, code, workdir, v_start)
+    inside = "xcore." if kind == "whole" else ""
+    ic = [f"v({name if name == 'vctrl' else inside + name})={value:.6g}" for name, value in sorted(point.items())]
+    ic += [f"v({ring}.r1)=0", f"v({ring}.r2)={vdd}"] if ring else ["v(th)=0"]
+    ic_lines = "\n".join(".ic " + " ".join(ic[k:k + 6]) for k in range(0, len(ic), 6))
     text = f"""* loop bench: {kind} run, N = {N_DIV}, band {band}, pump code {code}
 .include {header}
 .include {netlist}
@@ -295,9 +241,10 @@ vdd vdd 0 {vdd}
 {core}
 * logic input on fb (edge counter)
 cfb fb 0 10f
+{ic_lines}
 .options method=trap
 .save {save}
-.tran {TSTEP} {t_stop} 0 {TSTEP} uic
+.tran {TSTEP} {t_stop} 0 {TSTEP}
 .control
 run
 set wr_singlescale
@@ -351,13 +298,6 @@ def read_waves(path):
     if data.ndim != 2 or data.shape[1] != len(names):
         die(f"{path}: {len(names)} names over {data.shape[-1]} columns")
     return {name: data[:, k] for k, name in enumerate(names)}
-
-
-def crossings(t, v, level, rising=True):
-    """Interpolated times where v crosses level (rising or falling)."""
-    a, b = v[:-1] - level, v[1:] - level
-    idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
-    return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
 
 
 def nearest_edges(tf, tr):
@@ -480,11 +420,8 @@ def settling(wave, vdd, kvco, t_rel, window):
     return fig, tr_all, e_all
 
 
-def power(wave, vdd, t_rel):
-    p = -wave["i(vdd)"] * vdd
-    t = wave["time"]
-    return {"power_mw": float(window_mean(t, p, t_rel + T_LOCK + 50e-9, t_rel + T_TEN_ON) * 1e3),
-            "power_ten_mw": float(window_mean(t, p, t_rel + T_TEN_ON + 50e-9, t_rel + T_STOP) * 1e3)}
+def power(wave, vdd, t0, t1):
+    return float(window_mean(wave["time"], -wave["i(vdd)"] * vdd, t0, t1) * 1e3)
 
 
 def test_mode(wave, vdd, stim, t_launch, latency):
@@ -535,22 +472,30 @@ def locked_cycles(wave, vdd, t_rel, c1, c2):
 
 # BLOCKS AND MODEL
 
-def blocks_measure(header, netlist, vdd, workdir, jobs, result):
+def blocks_measure(header, netlist, vdd, workdir, jobs):
     """This corner's block parameters by bench `blocks`' own measurement; it writes params.txt."""
-    try:
-        path = os.path.join(ROOT, "benches", "blocks.py")
-        if not os.path.isfile(path):
-            raise RuntimeError("benches/blocks.py is missing: no block parameters for the model")
-        spec = importlib.util.spec_from_file_location("blocks", path)
-        blocks = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(blocks)
-        blocks.measure(header, netlist, vdd, workdir, jobs=jobs)
-        if not os.path.isfile(os.path.join(workdir, "params.txt")):
-            raise RuntimeError("the block measurement wrote no params.txt")
-    except SystemExit as e:
-        result["error"] = f"block measurement stopped ({e.code})"
-    except Exception as e:
-        result["error"] = f"block measurement: {e}"
+    measure(header, netlist, vdd, workdir, jobs=jobs)
+    if not os.path.isfile(os.path.join(workdir, "params.txt")):
+        die("the block measurement wrote no params.txt")
+
+
+def side_by_side(tasks):
+    """Runs each task in its own thread (each starts its own ngspice); a task that stops stops the bench."""
+    stops = []
+
+    def guarded(task):
+        try:
+            task()
+        except BaseException as e:
+            stops.append(e)
+
+    threads = [threading.Thread(target=guarded, args=(t,)) for t in tasks]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    if stops:
+        raise stops[0]
 
 
 def read_params(path):
@@ -604,64 +549,71 @@ def show(fig):
 
 def main():
     ap = argparse.ArgumentParser(description="Bench loop: the core at N = 19, released with a phase step.")
-    ap.add_argument("--beh", default="", help="comma-separated blocks to run behavioural (whole run)")
     ap.add_argument("--code", type=int, default=6, help="pump code (preset: 6)")
     a = ap.parse_args()
-    beh = [x for x in a.beh.split(",") if x]
-    for x in beh:
-        if x not in BLOCKS:
-            die(f"--beh: unknown block {x}")
     header, netlist, workdir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     whole = env("SIGNOFF_CORNER") == "tt"
     t_start = time.time()
 
-    # block parameters beside the band choice and the preset run, or before them with LOOP_JOBS=1
-    # the whole run at tt waits on the parameters, so their decks run eight side by side there
-    blocks = {}
-    jobs = 8 if whole else 1
-    worker = threading.Thread(target=blocks_measure, args=(header, netlist, vdd, workdir, jobs, blocks))
-    worker.start()
-    if os.environ.get("LOOP_JOBS") == "1":
-        worker.join()
-    band, fbands, kvco = pick_band(header, netlist, vdd, workdir, beh)
-    run = dict(header=header, netlist=netlist, vdd=vdd, band=band, code=a.code, beh=beh)
-    if whole:
-        ref_delay, t_rel, fb_period = release_timing("whole", T_REL, START_ERROR, workdir, **run)
-    worker.join()
-    if "error" in blocks:
-        die(blocks["error"])
+    # block parameters: the tuning curves give the band, its gain and the start voltages
+    blocks_measure(header, netlist, vdd, workdir, 8 if whole else 4)
     params_path = os.path.join(workdir, "params.txt")
     params = read_params(params_path)
+    band, fbands, kvco = band_choice(params)
+    v_pre, v_lock = params["vpre"][0], lock_voltage(params, band)
     print(f"wall_blocks_s = {time.time() - t_start:.0f}")
     for b in sorted(fbands):
         print(f"fpre_b{b}_ghz = {fbands[b] / 1e9:.4f}")
     print(f"band = {band}")
     print(f"kvco_band_mhz_v = {kvco / 1e6:.1f}")
-    run["params"] = params
+    print(f"vctrl_tuned_v = {v_lock:.4f}")
+    run = dict(header=header, netlist=netlist, vdd=vdd, band=band, code=a.code, params=params)
+    latency = int(params["div_latency_periods"][0])
 
     if whole:
-        # every block on transistors from preset to the settled window, then test mode
+        # every block on transistors from preset to the settled window, and beside it a run started
+        # in lock at the tuning curve's voltage that dithers p in test mode
         stim = stimulus(params_path, TEST_CYCLES)
-        latency = int(params["div_latency_periods"][0])
-        t_dither = t_rel + T_STOP + 2 / FREF
-        t_stop = t_dither + (TEST_CYCLES + latency + TEST_TAIL + 2) / FREF
-        wave, t_launch, wall = run_deck("whole", workdir, t_stop, ref_delay=ref_delay, t_rel=t_rel,
-                                        stim=stim, t_dither=t_dither, **run)
+        runs = {}
+
+        def released():
+            delay, t_rel, period = release_timing("whole", T_REL, START_ERROR, workdir, v_start=v_pre, **run)
+            wave, _, wall = run_deck("whole", workdir, t_rel + T_STOP, ref_delay=delay, t_rel=t_rel,
+                                     v_start=v_pre, **run)
+            runs["whole"] = (wave, t_rel, period, wall)
+
+        def test():
+            delay, t_rel, _ = release_timing("locked", T_BIAS, LOCKED_ERROR, workdir, v_start=v_lock, **run)
+            t_dither = t_rel + TEST_LEAD / FREF
+            t_stop = t_dither + (TEST_CYCLES + latency + TEST_TAIL + 2) / FREF
+            wave, t_launch, wall = run_deck("locked", workdir, t_stop, ref_delay=delay, t_rel=t_rel,
+                                            v_start=v_lock, stim=stim, t_dither=t_dither, **run)
+            runs["locked"] = (wave, t_launch, t_dither, t_stop, wall)
+
+        side_by_side([released, test])
+        wave, t_rel, fb_period, wall = runs["whole"]
         print(f"release_us = {t_rel * 1e6:.4f}")
         print(f"fb_preset_period_ns = {fb_period * 1e9:.4f}")
         fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, (T_LOCK, T_STOP))
-        fig.update(power(wave, vdd, t_rel))
-        fig.update(test_mode(wave, vdd, stim, t_launch, latency))
+        fig["power_mw"] = power(wave, vdd, t_rel + T_LOCK + 50e-9, t_rel + T_STOP)
         show(fig)
-        print("run: whole (every block on transistors" + (f", except {', '.join(beh)}" if beh else "")
-              + ") gave every figure above")
+        print("run: whole (every block on transistors, the discriminator off) gave every figure above")
         print(f"wall_whole_s = {wall:.0f}")
+
+        wave, t_launch, t_dither, t_stop, wall = runs["locked"]
+        test_fig = test_mode(wave, vdd, stim, t_launch, latency)
+        test_fig["power_ten_mw"] = power(wave, vdd, t_dither, t_stop)
+        show(test_fig)
+        print("run: locked (every block on transistors, started at vctrl_tuned_v, the discriminator on, "
+              "p dithered) gave the testmode_ figures and power_ten_mw")
+        print(f"wall_locked_s = {wall:.0f}")
     else:
         # settling with the oscillator and divider fitted, then ten cycles on transistors from lock
-        ref_delay, t_rel, fb_period = release_timing("settle", T_REL, START_ERROR, workdir, **run)
+        ref_delay, t_rel, fb_period = release_timing("settle", T_REL, START_ERROR, workdir, v_start=v_pre,
+                                                     **run)
         wave, _, wall = run_deck("settle", workdir, t_rel + SETTLE_STOP, ref_delay=ref_delay, t_rel=t_rel,
-                                 **run)
+                                 v_start=v_pre, **run)
         print(f"release_us = {t_rel * 1e6:.4f}")
         fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, (SETTLE_LOCK, SETTLE_STOP))
         settled = fig.pop("lock_ok")
@@ -671,11 +623,11 @@ def main():
               "this run's tuning of the band) gave every figure above")
         print(f"wall_settle_s = {wall:.0f}")
 
-        v_lock = fig["vctrl_lock_v"]
-        locked_delay, t_locked, _ = release_timing("locked", T_BIAS, LOCKED_ERROR, workdir, v_lock=v_lock,
+        v_settled = fig["vctrl_lock_v"]
+        locked_delay, t_locked, _ = release_timing("locked", T_BIAS, LOCKED_ERROR, workdir, v_start=v_settled,
                                                    **run)
         wave, _, wall = run_deck("locked", workdir, t_locked + (LOCKED_CYCLES + 1.5) / FREF,
-                                 ref_delay=locked_delay, t_rel=t_locked, v_lock=v_lock, **run)
+                                 ref_delay=locked_delay, t_rel=t_locked, v_start=v_settled, **run)
         locked = locked_cycles(wave, vdd, t_locked, params["c1_f"][0], params["c2_f"][0])
         show(locked)
         print("run: locked (every block on transistors, ten reference cycles from vctrl_lock_v) gave the "
@@ -695,4 +647,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except BenchError as error:
+        die(str(error))
