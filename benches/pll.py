@@ -242,7 +242,8 @@ vdd vdd 0 {vdd}
 * logic input on fb (edge counter)
 cfb fb 0 10f
 {ic_lines}
-.options method=trap
+* gmin stepping fails on this deck after minutes; source stepping alone finds the point in seconds
+.options method=trap gminsteps=0
 .save {save}
 .tran {TSTEP} {t_stop} 0 {TSTEP}
 .control

@@ -66,10 +66,23 @@ Grouped by block; the loop's own failures are last.
 - **Not met: sampled mismatch up to 6.84 %** over 10 samples at tt (code 0, where only the 4-cell fixed
   leg is on). It implies 10 to 17 ps of static phase error at a 150 to 250 ps reset overlap, inside
   the 20 ps budget. Next: a larger fixed leg.
-- **Not met at a crossing: PFD reset overlap 260 ps** at ss, 1.14 V, -40 C with wcs passives (row
-  pfd_reset, 150-250 ps). The rppd delay is at wcs while the reset loop's gates run slow. Over the six
-  crossings the overlap spans 152 to 260 ps, wider than the window, so shortening the rppd alone would
-  push ff at 125 C and 1.14 V below 150 ps.
+- **PFD reset overlap 260 ps at a crossing** (ss, 1.14 V, -40 C, wcs passives; row pfd_reset,
+  150-250 ps), 152 ps at ff_cold. The rppd delay followed the resistor corner while the reset loop's
+  gates followed the transistors, so over the six crossings the overlap spanned 152 to 260 ps. Fix: the
+  set edge waits on a chain of gates like the reset loop's own, and a ratioed stage that trips near the
+  NMOS threshold senses the rppd delay, which moves against the gates' spread (177-218 ps over the
+  three corners and six crossings).
+- **No output pulse.** A set chain longer than the reset loop let the reset fire before the set edge.
+  Fix: the reset rppd lengthened with the chain.
+- **An inverter sensing the RC kept the spread.** Near mid-rail on a slow ramp it took 57 ps (ff, 125 C,
+  1.14 V) to 173 ps (ss, -40 C, 1.14 V), so the overlap spread stayed about 1.5:1 for any resistor.
+  Fix: the ratioed sense stage.
+- **Skew under mismatch near the limit.** The first chain (0.5u/1u inverters, 1u NQ stack) gave a
+  worst sample of 19.2 ps against 20 ps. Fix: 1.5u/3u chain, 2u/6u NOR and a 2u NQ stack.
+- **Balanced output stages left a net DN charge** (offset -29 ps at tt, -49 ps at ss_hot). Fix: the
+  earlier skewed output stages behind an inverter from the set node (about -11 ps). Not fixed: the
+  net charge at zero offset is still -10 to -17 ps equivalent (-1 to -2 ps before), which shifts the
+  static phase error by about 10 ps, and the PFD draws 36-48 uW instead of about 17.
 - **Reset overlap 580 ps (first cut).** Five loaded gates in the reset loop. Fix: the flops' active-low
   outputs feed a NOR, rst is folded into the detector NOR, stronger reset device.
 - **An RC delay alone cannot hold 150-250 ps at every corner** (gates ~2x slower at ss_hot than at
@@ -92,7 +105,6 @@ Grouped by block; the loop's own failures are last.
 - **Not fixed: zero-offset charge** +3.2 / +13.2 / -11.0 ps equivalent at tt / ss_hot / ff_cold, from
   the pump's switch charge injection (the pump alone with ideal edges: -10.9 / -8.3 / -11.9 ps).
   It makes the raw `deadzone_ps` read 10-20 ps; the offset-corrected dead zone is 5 ps at every corner.
-- **Marginal: reset overlap 152 ps at ff_cold** against the 150 ps floor (row pfd_reset).
 - **Idn 88 uA instead of 30 in the DC bench.** The replica resistor went to the dump node, which the
   2 uA buffer cannot hold with dn on. Fix: the resistor goes to a separate copy of vctrl.
 - **9 uA flowing with en low.** Pulling the matching amplifier's output to vdd drove its PMOS input pair
@@ -177,22 +189,28 @@ Grouped by block; the loop's own failures are last.
 - **Preset too short for a release with a phase error.** At 0.3 us the filter was still 4 mV (tt) and
   22 mV (ss_hot) below vpre, so the release carried a frequency error as large as the step (2 ns of
   phase at 0.5 us at ss_hot). Fix: the preset lasts 0.7 us.
-- **`.ic` ignored under `uic`.** The run started in lock began at 0 V with the ring at 0.7 GHz. Fix: the
-  filter's own preset switches take it to the lock voltage from a bench source.
-- **Not fixed: the tuning decks read the ring 1 to 2 % slow,** so the ring in the whole loop runs 0.9 %
-  (tt) to 1.5 % (ff_cold) faster at the same vctrl than the curves that feed the band choice, the
-  model and the fitted oscillator. Cause, found in a scratch deck at tt (band 4, vctrl = vpre): the
-  decks start from an operating point with the ring held still and measure rises 3 to 9 (the first
-  10 ns), while the ring's bias node (the sum diode and about 3 pF of header gates) settles to the
-  oscillating current with a time constant of about 7 ns. The frequency reads 0.9407 GHz at rise 3,
-  0.9502 at rise 9 and settles at 0.9597 GHz after 40 ns. Neither the ck load (about 5 ppm) nor the
-  loop's 40 ps step (0.3 % the other way) explains it. Effects: the model's release drifts the other
-  way after the step (model_agreement 77 % at tt, run tt1), and at ss_hot the ten cycles on
-  transistors started at the settling run's lock voltage count 192 ck edges instead of 190 (lock_ok 0
-  there). Next: measure each band in one transient that steps vctrl and reads each point after 35 ns
-  of settling, in benches blocks, loop and osc alike; it costs about 2.5 times the tuning decks' time.
-  Bench osc reads the same early window, so its fmin and fmax read about 1.5 % low; the osc rows keep
-  their margins (worst fmin 0.396 GHz against 0.5, worst fmax 1.33 GHz against 1.0).
+- **`.ic` ignored under `uic`.** The run started in lock began at 0 V with the ring at 0.7 GHz, because
+  the kit's cmim keeps its plate on an inner node behind 55 mohm that the .ic did not name. Fix: the
+  filter's own preset switches take it to the lock voltage from a bench source, and the decks now start
+  from the preset operating point (below).
+- **The tuning decks read the ring 1 to 2 % slow.** The ring in the whole loop ran 0.9 % (tt) to 1.5 %
+  (ff_cold) faster at the same vctrl than the curves that feed the band choice, the model and the fitted
+  oscillator, so the model's release drifted the other way after the step (model_agreement 104.5 % at
+  tt in CI), and at ss_hot the ten cycles on transistors started at the settling run's lock voltage
+  counted 192 ck edges instead of 190. The decks started from an operating point with the ring held
+  still and measured rises 3 to 9 (the first 10 ns), while the ring's bias node (the sum diode and about
+  3 pF of header gates) settles to the oscillating current with a time constant of about 7 ns (band 4
+  at tt: 0.9661 GHz from the start, 0.9823 GHz from 35 ns, 0.9826 GHz from 100 ns). Fix: benches osc,
+  blocks and loop read every period from 35 ns on. The band's curve now gives the whole loop's lock
+  voltage within 0.6 mV at tt (0.5688 against 0.5694 V in a bench loop run).
+- **The pump's servo starts 0.8 us late from 0 V.** With the loop decks started from 0 V (uic) the
+  servo's vctrl copy runs to 1.05 V and vbn stays near 0.1 V until about 0.8 us at ss_hot, so every DN
+  pulse carries about a fifth of Icp. A 0.25 us preset then released the loop with weak DN legs, and
+  the settling run's phase ran to -3.6 ns where the model gave -1.9 ns (model_agreement 116 %). The
+  earlier 0.7 us preset had hidden most of it. Fix: the loop decks force the analog blocks' preset
+  operating point (a separate op of bias, pump, filter, PFD and ring with pre high) as .ic, drop uic,
+  and let ngspice find the rest by source stepping; a deck whose operating point needs ngspice's
+  transient op stops the bench. In the product the logic's 1 us bias wait and 0.5 us preset cover it.
 - **The sign of the step matters.** With the reference late the step's tail and the preset's frequency
   offset add (the model leaves 194 ps 1.2 us after the release at tt); with the divider late they
   partly cancel (46 ps). The bench releases with the divider late.

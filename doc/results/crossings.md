@@ -77,7 +77,7 @@ Bench blocks in more detail. The trim code is the code whose f3 lies nearest 2 M
 
 ## What missed
 
-- **pfd_reset at ss_cold_low.** The reset overlap is 260 ps against at most 250 ps, and 265 ps on the
+- **pfd_reset at ss_cold_low (mended in 0bb34be, last section).** The reset overlap was 260 ps against at most 250 ps, and 265 ps on the
   pfd bench of 1b42cdb (`signoff sim benches/crossings.toml pfd --corner ss_cold_low --out
   build/crossings/pfd-ss_cold_low`). Dead zone and skew are met. The likely cause is that the rppd
   delay (XRD) is at wcs while the gates of the reset loop run slow at ss, 1.14 V and -40 C. At ss_bcs
@@ -102,3 +102,20 @@ Nothing else missed. The smallest margins are listed below.
 - The band overlap is least at ss_bcs, 14 % (row at least 5 %).
 - The self-test error is largest at ss_bcs N = 10, 8.8 %, within 15 % but above the 8 % stretch goal.
 
+
+## The PFD after 0bb34be
+
+The PFD was redrawn in 0bb34be (a set edge delayed by a chain of gates, and a ratioed stage sensing
+the reset's rppd delay), and its bench ran again at the six crossings with `signoff sim
+benches/crossings.toml pfd --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs,sf,fs -j 2 --out
+build/pfdhelper/X2`. That run was made in the shared tree, not in a clean clone. The table above
+still shows the earlier PFD.
+
+| Crossing | reset_ps (150-250) | deadzone_rel_ps (<= 10) | skew_ps (<= 20) | State |
+|---|---|---|---|---|
+| ss_cold_low | 191.7 | 5 | 5.6 | met |
+| ff_hot_low | 196.0 | 10 | 4.1 | met, dead zone at its limit |
+| ss_bcs | 184.7 | 5 | 5.6 | met |
+| ff_wcs | 213.1 | 5 | 2.7 | met |
+| sf | 178.5 | 5 | 4.1 | met |
+| fs | 215.5 | 5 | 4.0 | met |
