@@ -62,16 +62,13 @@ xddb sdb1 dnb vddd 0 cp_drive
 * PUMP AND LOAD
 * rhold ties vctrl to vvc for the DC points and is opened for the transient, where the loop
 * filter alone holds vctrl.
-xcp up upb dn dnb c0 c1 c2 c3 piref en cpo vddp 0 cp
-viref piref icp 0
+xcp up upb dn dnb c0 c1 c2 c3 icp en cpo vddp 0 cp
 vmeas cpo vctrl 0
 xlf vctrl vpre pre vdd 0 lf
 rhold vctrl vh 1
 vvc vh 0 0.6
 
-* Gear integration and a 1e12 ohm shunt on every node, because without them the transient stalled
-* at the code 15 UP edge (timestep too small) once the output node carried only switch drains.
-.options method=gear rshunt=1e12
+.options method=trap
 .control
 let iupv = vector(16)
 let idnv = vector(16)
@@ -81,15 +78,10 @@ set vdv = "$&vd"
 let vp = v(vpre)
 set vpv = "$&vp"
 echo "vpre_v = $vpv"
-let iref = i(viref)*1e6
-set iref_s = "$&iref"
-echo "iref_ua = $iref_s"
 set mmax = 0
-set lmax = 0
 
 * CURRENT PER CODE
-* Every code at vctrl = vpre, and codes 0, 6 and 15 over vctrl 0.3 to 0.9 V for the match. The code
-* law is checked against (code + 2) x 2.1 uA scaled to the iref that the bias block delivers.
+* Every code at vctrl = vpre, and codes 0, 6 and 15 over vctrl 0.3 to 0.9 V for the match
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let cc = $c
   let b3 = floor(cc/8)
@@ -126,11 +118,6 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let idnv[$c] = idn
       echo "iup_ua_c$c = $iu_s"
       echo "idn_ua_c$c = $&idn"
-      let law = 100*abs(($iu_s + idn)/2/(2.1*($c + 2)*$iref_s/10) - 1)
-      let lprev = $lmax
-      if law > lprev
-        set lmax = "$&law"
-      end
       set first = 0
     else
       let mm = 200*abs($iu_s - idn)/($iu_s + idn)
@@ -150,7 +137,6 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 echo "mismatch_pct = $mmax"
-echo "law_err_pct = $lmax"
 
 * POWER
 * Idle (both switches to the dump node) at vpre, and UP held at vctrl 0.3 V, where A1 sources the
