@@ -322,9 +322,11 @@ def tone_amplitude(t, y, f, t0, t1):
 
 
 def tail_fit(t, err):
-    """Least-squares err = a + b exp(-(t - t[0]) / tau) over a grid of tau; returns (a, b, tau)."""
+    """Least-squares err = a + b exp(-(t - t[0]) / tau) over a grid of tau; returns (a, b, tau). The
+    grid ends at the window's length, because a longer time constant cannot be told from a drift there
+    and its fit puts a and b far apart (tt: +165 and -232 ps on errors of -66 to -15 ps)."""
     best = None
-    for tau in np.geomspace(50e-9, 2e-6, 120):
+    for tau in np.geomspace(50e-9, t[-1] - t[0], 120):
         x = np.exp(-(t - t[0]) / tau)
         m = np.vstack([np.ones_like(t), x]).T
         coef, *_ = np.linalg.lstsq(m, err, rcond=None)

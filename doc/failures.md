@@ -58,14 +58,25 @@ Grouped by block; the loop's own failures are last.
 - **The preset kicks icp by more than 1 %,** which the bias bench read as late settling. Fix: settling is
   searched before the preset.
 - **Not met: charge of a 10 ns pulse 5.9 / 4.0 / 6.4 % short** of Icp x width at tt / ss_hot / ff_cold
-  at code 15 (row cp_q10, 5 %). C2 takes each pulse directly, vctrl moves 100 to 170 mV within it, and
-  the leg nodes that follow it return their charge into the cells and the dump side. Three attempts are
-  recorded above and below (A1 tails and pairs, the servo against vr, a separate gate line for A1's
-  p tail, which cut ff_cold from 6.4 to 5.5 % but stopped the tt transient with "timestep too small",
-  so it was reverted). Next: cascodes between the cells and the steering switches.
-- **Not met: sampled mismatch up to 6.84 %** over 10 samples at tt (code 0, where only the 4-cell fixed
-  leg is on). It implies 10 to 17 ps of static phase error at a 150 to 250 ps reset overlap, inside
-  the 20 ps budget. Next: a larger fixed leg.
+  at code 15 (row cp_q10, 5 %). Three attempts are recorded above and below (A1 tails and pairs, the
+  servo against vr, a separate gate line for A1's p tail). A fourth found the cause: A1's wide
+  weak-inversion input pairs put about 120 fF on vctrl, 5 % of C2, and cascodes alone moved code 6 only
+  from -2.6 to -2.1 %. That pump (66a3595: A1 follows vr, leg switches doubling as cascodes, A1's p
+  tail on its own gate line, 2u/4u NMOS cells, a larger servo pair with 3 pF) read 0.80 % at tt and
+  1.60 % at ff_cold, but its cp bench stopped at ss_hot with "timestep too small" at 1.06 us (node
+  viref#branch, with gear and a 1e12 ohm node shunt), and one of its ten mismatch samples lost its
+  operating point (200 %). It was reverted before it had run in the loop. Next: that pump with a bench
+  that runs at every corner.
+- **iref kicked by A1's p tail** (found with the fourth attempt). Its 60 tail cells sit on iref, so
+  A1's swing moves iref by about 2 mV (UP +1.7 %, DN -2.8 % at code 15, tt) and the servo reads it as
+  a DN drift. The fix (A1's p tail on its own gate line) went with the reverted pump.
+- **Sampled mismatch comes from the servo, not the fixed leg** (found with the fourth attempt). In one
+  sample DN was 5-6 % low at codes 0, 6 and 15 alike, which is A2's offset across XRR (1 mV is
+  0.4 %). With a 4u/2u A2 and 2u/4u NMOS cells nine of ten samples read 4.24 % or less; the larger
+  cells cut the servo's phase margin to 38 degrees at ff_cold until the compensation went to 3 pF.
+  Reverted with that pump.
+- **Not met: sampled mismatch up to 6.84 %** over 10 samples at tt (code 0). It implies 10 to 17 ps of
+  static phase error at a 150 to 250 ps reset overlap, inside the 20 ps budget.
 - **PFD reset overlap 260 ps at a crossing** (ss, 1.14 V, -40 C, wcs passives; row pfd_reset,
   150-250 ps), 152 ps at ff_cold. The rppd delay followed the resistor corner while the reset loop's
   gates followed the transistors, so over the six crossings the overlap spanned 152 to 260 ps. Fix: the
