@@ -18,7 +18,7 @@ FREF = 50e6
 N_DIV = 19
 
 # TIMELINE
-T_REL = 250e-9          # preset ends: the filter starts at vpre, the bias starts up in about 0.14 us
+T_REL = 250e-9          # preset ends: the blocks start at their preset point, so only the ring and divider settle
 START_ERROR = 1.5e-9    # divider edge this much after the first reference edge after the release
 T_LEAD = 10e-9          # preset released this long before that reference edge
 T_LOCK = 1.4e-6         # settled window, from the release
@@ -30,7 +30,7 @@ SETTLE_LOCK = 2.2e-6
 SETTLE_STOP = 3.4e-6
 
 # SHORT TRANSISTOR RUN STARTED IN LOCK
-T_BIAS = 250e-9         # PFD held in reset while the bias starts, the filter preset to the start voltage
+T_BIAS = 250e-9         # PFD held in reset while the ring and divider settle, the filter at the start voltage
 LOCKED_ERROR = 0.3e-9   # divider edge this much after the reference at the PFD's release
 LOCKED_CYCLES = 10
 LOCKED_FLOOR_PS = 50.0  # periods with a smaller phase error are not judged for the sign

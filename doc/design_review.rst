@@ -139,16 +139,21 @@ hides a fault, *low* costs test time or clarity.
      - The loop bench started in step with the divider, so it never showed the settling from a phase
        error.
      - high
-     - Release with a stated reference phase error of at least 1 ns and run until settled.
+     - Release with a stated reference phase error of at least 1 ns and run until settled. The decks
+       start at the analog blocks' preset operating point, because from 0 V the pump's servo left the
+       DN legs weak for 0.8 us.
      - Bench ``loop``: rows lock_start_error, lock_tt, lock_every_corner, model_agreement.
-     - start error 1.49-1.50 ns and lock met; lock at ss_hot and model agreement at tt open
+     - start error about 1.5 ns and lock met at every corner; model agreement met at ss_hot and
+       ff_cold, open at tt (21.6 %)
    * - L4
      - The pump's dump-node buffer slews 2 mV/ns against 30 mV/ns during an acquisition pulse, so each
        switching event shares charge.
      - medium
      - A1 is a complementary follower with 60-cell tails, so the dump node stays within 58 to 101 mV of
        vctrl during a 10 ns pulse at code 15. The pulse still delivers up to 6.4 % less charge than
-       Icp x width (C2 moves vctrl within the pulse), over the 5 % the test asks.
+       Icp x width, over the 5 % the test asks, because A1's input pairs load vctrl with about 120 fF.
+       A pump with A1 following vr met it at tt and ff_cold but its bench did not run at ss_hot, so
+       it was reverted.
      - Bench ``cp``: 10 ns pulses at codes 0, 6 and 15, and the charge slope and offset from 0.1 to
        2 ns pulses.
      - open: row cp_q10 missed at tt and ff_cold
@@ -177,6 +182,7 @@ hides a fault, *low* costs test time or clarity.
      - The discriminator ran on transistors only in integer lock, where it carries no information.
      - high
      - After lock the transistor loop at tt runs at least 20 reference cycles in test mode, p dithered
-       by the logic's own stimulus.
+       by the logic's own stimulus. The run starts in lock at the tuning curve's voltage beside the
+       whole run, so the two fit the loop bench's time.
      - Bench ``loop`` at tt: the count of ones against the dither's.
-     - met at tt (13 ones against 12, row loop_testmode)
+     - met at tt (row loop_testmode)

@@ -37,7 +37,7 @@ is an event-driven C++ simulation around the Verilated logic, with parameters me
 ## Results
 
 Every figure in this section comes from one whole sign-off run, `bash .ci/run` on a clean clone of
-commit 764da61 (2026-12-20, 8 cores, `signoff run signoff/javspecpll.toml`), unless a row names
+commit ff26721 (2026-12-20, 8 cores, `signoff run signoff/javspecpll.toml`), unless a row names
 another run. Blocks are schematics with estimated wire loads; no block is drawn yet. Each figure says
 where it comes from: the schematic (transistor benches), the model (bench `blocks`, C++ model with
 block parameters measured in the same bench at that corner) or a fitted run (bench `loop` at ss_hot
@@ -47,52 +47,57 @@ and ff_cold, where the oscillator and divider are behavioural, fitted to that ru
 
 | Row (limit) | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|
-| osc_fmin, GHz (<= 0.5), at -40 / 125 C | 0.324 / 0.303 | 0.266 / 0.246 | 0.396 / 0.360 | schematic, bench osc | met |
-| osc_fmax, GHz (>= 1.0), at -40 / 125 C | 1.978 / 1.847 | 1.442 / 1.332 | 2.684 / 2.505 | schematic, bench osc | met |
-| band_overlap, % (>= 5), at -40 / 125 C | 46.6 / 26.2 | 31.4 / 21.2 | 52.7 / 23.8 | schematic, bench osc | met |
-| static_phase_error, ps (<= 100) | 47.7 (see below) | 39.1 | 19.0 | tt whole loop; ss_hot, ff_cold fitted run | met |
-| lock_start_error, ns (>= 1) | 1.503 | 1.494 | 1.491 | as above | met |
+| osc_fmin, GHz (<= 0.5), at -40 / 125 C | 0.332 / 0.313 | 0.269 / 0.250 | 0.414 / 0.378 | schematic, bench osc | met |
+| osc_fmax, GHz (>= 1.0), at -40 / 125 C | 2.025 / 1.875 | 1.465 / 1.349 | 2.761 / 2.537 | schematic, bench osc | met |
+| band_overlap, % (>= 5), at -40 / 125 C | 41.6 / 26.6 | 28.4 / 20.4 | 49.4 / 28.8 | schematic, bench osc | met |
+| static_phase_error, ps (<= 100) | 15.4 | 1.6 | 6.6 | tt whole loop; ss_hot, ff_cold fitted run | met |
+| lock_start_error, ns (>= 1) | 1.498 | 1.497 | 1.493 | as above | met |
 | lock_tt (= 1) | 1 | | | whole transistor loop | met |
-| lock_every_corner (= 1) | 1 | 0 | 1 | tt whole loop; fitted settling run and ten cycles on transistors | missed at ss_hot (pending) |
-| ref_spur, dBc (<= -33) | -61.7 | -81.7 | | tt whole loop; ss_hot fitted run (pump and filter on transistors) | met at ss_hot (the row's corner); extracted ring not drawn |
-| power, mW (<= 14) | 1.93 (1.95 with ten high) | | | whole transistor loop, ten low | met |
-| model_agreement, % (<= 20) | 104.5 | 9.3 | 4.1 | model against the tt whole loop, or the fitted run | missed at tt (pending) |
-| bw_n10 / bw_n19, MHz (1.5-2.5) | 2.016 / 2.161 | 2.363 / 2.139 | 2.021 / 2.034 | model | met |
-| peaking_n10 / peaking_n19, dB (<= 2) | 1.218 / 1.162 | 0.954 / 1.017 | 1.418 / 1.412 | model | met |
-| selftest_n10 / selftest_n19, % (<= 15) | 6.11 / 2.93 | 12.65 / 4.21 | | model with the Verilated logic | met |
-| selftest stretch, % (<= 8) | 6.11 / 2.93 | 12.65 / 4.21 | | as above | N = 10 at ss_hot missed (stretch) |
+| lock_every_corner (= 1) | 1 | 1 | 1 | tt whole loop; fitted settling run and ten cycles on transistors | met |
+| ref_spur, dBc (<= -33) | -57.4 | -68.2 | | tt whole loop; ss_hot fitted run (pump and filter on transistors) | met at ss_hot (the row's corner); extracted ring not drawn |
+| power, mW (<= 14) | 1.96 (2.01 with the discriminator running) | | | whole transistor loop, ten low; test-mode run | met |
+| model_agreement, % (<= 20) | 21.5 | 5.1 | 4.2 | model against the tt whole loop, or the fitted run | missed at tt (pending) |
+| bw_n10 / bw_n19, MHz (1.5-2.5) | 2.058 / 1.999 | 2.219 / 2.009 | 1.998 / 2.099 | model | met |
+| peaking_n10 / peaking_n19, dB (<= 2) | 1.201 / 1.225 | 0.993 / 1.060 | 1.430 / 1.380 | model | met |
+| selftest_n10 / selftest_n19, % (<= 15) | 5.45 / 4.06 | 12.88 / 1.59 | | model with the Verilated logic | met |
+| selftest stretch, % (<= 8) | 5.45 / 4.06 | 12.88 / 1.59 | | as above | N = 10 at ss_hot missed (stretch) |
 | lock_time, us (<= 20) | 14.91 | 13.47 | 14.91 | model with the Verilated logic | met |
 | logic_bench, failures (0) | 0 | | | bench logic | met |
 | logic_reset, unknown outputs (0) | 0 | | | bench logic (Icarus) | met |
 | jitter, flow rows | | | | | not built (pending) |
 
-Bench `loop` at tt runs every block on transistors: the preset (0.7 us, vctrl held at vpre, PFD held
-in reset), a release with the divider 1.503 ns after the reference, a settled window 1.4-2.4 us after
-the release (ten low, then high), and 20 reference cycles of test mode with p dithered between 19 and
-20 by the logic's own stimulus (`pllmodel stim`), launched on ref's fall. Lock came 1.17 us after the
-release, the largest error in the window was 79.6 ps and vctrl settled at 0.5695 V. The step's tail
-still decays with 0.47 us there, so the static phase error is the window's mean less the fitted tail;
-the 47.7 ps comes from the bench's analysis at commit 6aa159b re-run on that CI run's tt waveform
-(the CI run itself printed no spe_ps at tt and missed the row). At ss_hot and ff_cold a whole run
-would take over 30 min, so the specification's two runs serve there: a settling run with the PFD,
-pump, filter and bias on transistors and the oscillator and divider fitted to the run's own tuning
-decks, then ten reference cycles on transistors started at the settling run's lock voltage (ss_hot:
-192 ck edges instead of 190, phase walking to -1.9 ns, lock_ok 0; ff_cold: 191 edges, nine of nine
-corrections of the right sign, lock_ok 1). The spur row takes the larger of the period-sequence and
-vctrl-ripple estimates (tt: -71.4 and -61.7 dBc; ss_hot, fitted run: -81.8 and -81.7 dBc). The
-model's misses and the ten-cycle count at ss_hot share one cause, found after the run: the tuning
-decks read the ring 1-2 % slow (`doc/failures.md`).
+Bench `loop` at tt runs two transistor decks side by side. Both start at the analog blocks' preset
+operating point (bias, pump, filter, PFD and ring solved with pre high and given to the loop deck as
+initial conditions, the ring kicked), because from 0 V the pump's servo leaves the DN legs weak for
+0.8 us. The whole run holds the preset for 0.26 us, releases the PFD with the divider 1.498 ns after
+the reference and judges the window 1.4-1.9 us after the release with the discriminator off. Lock came
+1.13 us after the release, the largest error in the window was 62.2 ps, and vctrl settled at 0.5702 V
+(the tuning curve puts 0.95 GHz at 0.5688 V). The static phase error is the window's mean less its
+fitted tail (time constant 0.48 us). The test-mode run starts in lock at 0.5688 V with the PFD
+released 0.3 ns off, and from the fourth reference cycle p is dithered between 19 and 20 for 20 cycles
+by the logic's own stimulus (`pllmodel stim`), launched on ref's fall. The discriminator counted 14
+ones against the dither's 12 (row limit 2). The whole run took 48 min and the test-mode run 27 min.
+
+At ss_hot and ff_cold a whole run would take over 30 min, so the specification's two runs serve
+there: a settling run with the PFD, pump, filter and bias on transistors and the oscillator and
+divider fitted to the run's own tuning decks, then ten reference cycles with every block on
+transistors started at the settling run's lock voltage (190 ck edges and ten of ten corrections of the
+right sign at both corners). The spur row takes the larger of the period-sequence and vctrl-ripple
+estimates (tt: -60.5 and -57.4 dBc; ss_hot, fitted run: -68.2 and -69.7 dBc). The model misses its
+agreement at tt by 1.5 points. The whole run's 40 ps largest step runs the ring 0.36 % slower than the
+tuning decks that feed the model, and with band 4 measured at that step the model agrees within 5.7 %
+(a scratch re-analysis of a bench loop run, `doc/failures.md`).
 
 ### Self-test and trim by corner and N (bench blocks, model)
 
 | Corner, N | Band | Code 6: f3 (MHz) | Trimmed code | f3 after trim (MHz) | Peaking (dB) | Self-test reading (MHz) | Error (%) | Lock, worse N (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 10 | 0 | 2.02 | 6 | 2.02 | 1.22 | 1.893 | 6.1 | 14.91 |
-| tt, 19 | 4 | 1.92 | 7 | 2.16 | 1.16 | 2.098 | 2.9 | 14.91 |
-| ss_hot, 10 | 2 | 1.44 | 11 | 2.36 | 0.95 | 2.064 | 12.7 | 13.47 |
-| ss_hot, 19 | 6 | 1.42 | 10 | 2.14 | 1.02 | 2.049 | 4.2 | 13.47 |
-| ff_cold, 10 | 0 | 3.25 | 3 | 2.02 | 1.42 | 2.198 | 8.8 | 14.91 |
-| ff_cold, 19 | 2 | 2.32 | 5 | 2.03 | 1.41 | 2.060 | 1.3 | 14.91 |
+| tt, 10 | 0 | 2.06 | 6 | 2.06 | 1.20 | 1.946 | 5.5 | 14.91 |
+| tt, 19 | 4 | 2.00 | 6 | 2.00 | 1.23 | 1.918 | 4.1 | 14.91 |
+| ss_hot, 10 | 2 | 1.47 | 10 | 2.22 | 0.99 | 1.933 | 12.9 | 13.47 |
+| ss_hot, 19 | 6 | 1.45 | 9 | 2.01 | 1.06 | 1.977 | 1.6 | 13.47 |
+| ff_cold, 10 | 0 | 3.21 | 3 | 2.00 | 1.43 | 2.193 | 9.7 | 14.91 |
+| ff_cold, 19 | 2 | 2.40 | 5 | 2.10 | 1.38 | 2.113 | 0.7 | 14.91 |
 
 The model runs a whole cold start, lock, self-test and trim (three readings) in 3-4 s of CPU, about
 0.2-0.3 s of CPU per simulated millisecond (`cpu_s_per_ms`).
@@ -101,10 +106,10 @@ The model runs a whole cold start, lock, self-test and trim (three readings) in 
 
 | Row (limit) | tt | ss_hot | ff_cold | State |
 |---|---|---|---|---|
-| pfd_reset, ps (150-250) | 196.4 | 245.8 | 153.1 | met |
+| pfd_reset, ps (150-250) | 197.5 | 218.1 | 178.3 | met |
 | pfd_deadzone, ps (<= 10, offset removed) | 5 | 5 | 5 | met |
-| pfd_skew, ps (<= 20) | 5.1 | 6.7 | 3.8 | met |
-| pfd_skew_mc, ps (within 20, 10 samples at tt) | -2.8 to 12.1 | | | met |
+| pfd_skew, ps (<= 20) | 4.0 | 5.6 | 2.7 | met |
+| pfd_skew_mc, ps (within 20, 10 samples at tt) | -7.4 to 11.8 | | | met |
 | cp_match, % (<= 5) | 1.56 | 2.09 | 1.33 | met |
 | cp_match_mc, % (<= 5, 10 samples at tt) | 6.84 worst | | | missed (pending) |
 | cp_q10, % (<= 5) | 5.93 | 3.96 | 6.43 | missed at tt and ff_cold (pending) |
@@ -118,16 +123,18 @@ The model runs a whole cold start, lock, self-test and trim (three readings) in 
 | lf_preset, ns (<= 500) | 269 | 377 | 185 | met |
 | loop_testmode, ones (within 2 of the dither) | 13 against 12 | | | met |
 
-Sampled mismatch at tt (10 fixed-seed samples): the pump's worst UP/DN mismatch is 6.84 % (code 0,
-where the fixed leg is alone) and the PFD's worst path skew 12.1 ps. At the 196 ps reset overlap of
-tt the pump's worst sample implies about 13 ps of static phase error, and the skew adds at most
-12.1 ps, inside the 20 ps budgets.
+Sampled mismatch at tt (10 fixed-seed samples): the pump's worst UP/DN mismatch is 6.84 % (code 0)
+and the PFD's worst path skew 11.8 ps. At the 197 ps reset overlap of tt the pump's worst sample
+implies about 13 ps of static phase error, and the skew adds at most 11.8 ps, inside the 20 ps
+budgets. The mismatch comes mostly from the servo amplifier's offset across its 25 kohm replica
+resistor, not from the fixed leg (`doc/failures.md`).
 
 The crossings of the ranges (ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, ss with bcs passives,
 ff with wcs passives, sf, fs) were run once outside CI (`doc/results/crossings.md`). Every bench
-meets its rows there except the PFD's reset overlap at ss, -40 C (260 ps) and the pump's 10 ns pulse
-charge at four crossings (5.2-7.0 %); both are listed in `signoff/pending`. The 2 MHz code lies at
-codes 4 to 12 over the crossings.
+meets its rows there except the pump's 10 ns pulse charge at four crossings (5.2-7.0 %, listed in
+`signoff/pending`). The PFD missed its reset overlap at ss, -40 C (260 ps) until 0bb34be; its bench
+at the six crossings after that gives 178-216 ps. The 2 MHz code lay at codes 4 to 12 over the
+crossings, measured before the tuning decks read the settled ring.
 
 ![tuning curves](doc/tuning.png)
 ![lock transient](doc/lock.png)
@@ -187,16 +194,13 @@ Tools used: ngspice-45, the IHP SG13G2 0.3.0 PDK under `$PDK_ROOT`, Verilator 5.
 
 ## CI
 
-`bash .ci/run` on a clean clone of 764da61 (2026-12-20, 8 cores, empty HOME) took 95 min 37 s of wall
-time and 386 min of CPU. The tests before the sign-off passed (behavioural loop, model build, 71 C++
-checks); the sign-off ended `SIGNOFF FAIL` on two rows that were then mended without a new simulation:
-static_phase_error at tt (the bench printed no spe_ps while the step's tail was above 10 ps; the
-analysis now removes the fitted tail, 47.7 ps on that run's waveform) and lock_every_corner at ss_hot
-(now in `signoff/pending` with its cause). The faults check passed (both faults caught, 317 s). CI was
-not run again on the commits after 764da61 (pending, the analysis above, eight decks side by side for
-the loop's block measurement at tt, and documents). The loop bench at tt is the critical path (89 min,
-`signoff/pending`: loop_runtime), so CI is over the project's 45 min aim; on a 2-core machine the
-386 CPU-minutes would not fit the 120 min limit.
+`bash .ci/run` on a clean clone of ff26721 (2026-12-20, 8 cores, empty HOME) took 82 min of wall
+time (CPU time was not measured). The tests before the sign-off passed (behavioural loop, model build,
+71 C++ checks), and the sign-off ended `SIGNOFF OPEN`: every failing row is in `signoff/pending`. The
+faults check passed (both faults caught). The loop bench at tt is the critical path (68 min: the
+block measurement, the preset run that places the release, and the 48 min whole run), so CI is over
+the project's 45 min aim (`signoff/pending`: loop_runtime). Later commits change documents, plots,
+the pending texts and two comments in `benches/pll.py` only.
 
 ## Repository
 

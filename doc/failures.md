@@ -157,7 +157,7 @@ Grouped by block; the loop's own failures are last.
   Fix: they are defined before the first analysis.
 - **Filter preset slower with the real vpre:** 269 / 378 / 185 ns at tt / ss_hot / ff_cold with the
   bias block's vpre (about 1 kohm out), against 79 / 128 / 46 ns from an ideal source; under the 500 ns
-  row. The loop bench presets 0.7 us before its release.
+  row. The loop bench now starts at the preset point, so its 0.25 us preset does not wait on it.
 - **Block measurements with every ck load took 58 s a point** against 7.7 s for the ring alone, for a
   5 ppm change (the tap buffer shields the ring nodes). Fix: a 30 fF equivalent on ck in the tuning
   decks of bench blocks.
@@ -199,7 +199,8 @@ Grouped by block; the loop's own failures are last.
   checked when the self-test is built.
 - **Preset too short for a release with a phase error.** At 0.3 us the filter was still 4 mV (tt) and
   22 mV (ss_hot) below vpre, so the release carried a frequency error as large as the step (2 ns of
-  phase at 0.5 us at ss_hot). Fix: the preset lasts 0.7 us.
+  phase at 0.5 us at ss_hot). Fix: the preset lasted 0.7 us, until the decks started at the preset
+  point (below), where 0.25 us is enough.
 - **`.ic` ignored under `uic`.** The run started in lock began at 0 V with the ring at 0.7 GHz, because
   the kit's cmim keeps its plate on an inner node behind 55 mohm that the .ic did not name. Fix: the
   filter's own preset switches take it to the lock voltage from a bench source, and the decks now start
@@ -228,9 +229,25 @@ Grouped by block; the loop's own failures are last.
 - **The test-mode count ended too early.** It stopped 4 cycles after the dither while the phase was still
   4 ns off (10 ones against 12). Fix: the count runs 16 cycles past the dither.
 - **Whole-loop run over 25 min a corner.** Not fixed. With the release from a phase error, the settled
-  window and the test-mode window the whole transistor run at tt takes about 55 min (0.9 s of CPU per
-  simulated ns). ss_hot and ff_cold use the specification's two runs (a settling run on an oscillator
-  and divider fitted to the corner's tuning decks, then ten cycles on transistors started in lock).
+  window and the test-mode window the whole transistor run at tt took about 55 min (0.9 s of CPU per
+  simulated ns; KLU instead of Sparse saved 3 %). The decks now start at the preset point (0.25 us of
+  preset instead of 0.7), the settled window is 1.4 to 1.9 us after the release, and the test mode runs
+  in a second transistor run started in lock beside it, so the whole run simulates 2.16 us (51 min on
+  a shared machine). ss_hot and ff_cold use the specification's two runs.
+- **The model's release at tt falls away faster than the transistors** (21.6 %, limit 20 %). Not fixed
+  in CI. The tuning decks' fix took it from 104.5 to 22.2 %, and the preset point to 21.6 %, while the
+  settling runs on the fitted oscillator agree within 5.1 % (ss_hot) and 4.2 % (ff_cold). In the whole
+  loop the ring runs 0.4 % slower at vpre (0.9555 GHz at 0.5767 V from clk_out) than in the tuning deck
+  (0.9593 GHz), so the model's phase falls about 60 ps a cycle faster after the release. The ring's
+  loads are not the cause (the real pump on icp and the divider, discriminator and tap buffer on ck
+  moved a scratch deck by under 0.03 %). The loop's 40 ps largest step is: the same scratch deck reads
+  0.9563 GHz at 40 ps, 0.9593 at 20 ps and 0.9596 at 10 ps. With band 4's tuning curve measured at
+  40 ps, the model's release agrees with the whole run's waveform within 5.7 % (scratch re-analysis of
+  a bench loop run at tt). Next: the whole run at a 20 ps step (about twice its time), or the model
+  fed with tuning decks at the loop's own step.
+- **The static phase error's tail fit ran away.** With the window shortened to 0.5 us the fitted time
+  constant went to the grid's end (2 us), and the fit extrapolated +165 ps from errors of -66 to -15 ps.
+  Fix: the grid ends at the window's length.
 
 ## logic
 - **The trim walked away from the nearer code.** On crossing the target it stepped one code further
