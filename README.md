@@ -73,7 +73,7 @@ initial conditions, the ring kicked), because from 0 V the pump's servo leaves t
 the reference and judges the window 1.4-1.9 us after the release with the discriminator off. Lock came
 1.13 us after the release, the largest error in the window was 62.2 ps, and vctrl settled at 0.5702 V
 (the tuning curve puts 0.95 GHz at 0.5688 V). The static phase error is the window's mean less its
-fitted tail (time constant 0.48 us). The test-mode run starts in lock at 0.5688 V with the PFD
+fitted tail (time constant 0.48 us); the window's plain mean is -38.4 ps. The test-mode run starts in lock at 0.5688 V with the PFD
 released 0.3 ns off, and from the fourth reference cycle p is dithered between 19 and 20 for 20 cycles
 by the logic's own stimulus (`pllmodel stim`), launched on ref's fall. The discriminator counted 14
 ones against the dither's 12 (row limit 2). The whole run took 48 min and the test-mode run 27 min.
@@ -83,7 +83,9 @@ there: a settling run with the PFD, pump, filter and bias on transistors and the
 divider fitted to the run's own tuning decks, then ten reference cycles with every block on
 transistors started at the settling run's lock voltage (190 ck edges and ten of ten corrections of the
 right sign at both corners). The spur row takes the larger of the period-sequence and vctrl-ripple
-estimates (tt: -60.5 and -57.4 dBc; ss_hot, fitted run: -68.2 and -69.7 dBc). The model misses its
+estimates (tt: -60.5 and -57.4 dBc; ss_hot, fitted run: -68.2 and -69.7 dBc). At ss_hot the tail's
+fitted time constant reaches the window's length (1.18 us), so its 1.6 ps is an extrapolation; the
+window's plain mean there is -49.7 ps, within the row either way. The model misses its
 agreement at tt by 1.5 points. The whole run's 40 ps largest step runs the ring 0.36 % slower than the
 tuning decks that feed the model, and with band 4 measured at that step the model agrees within 5.7 %
 (a scratch re-analysis of a bench loop run, `doc/failures.md`).
