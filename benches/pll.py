@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import functools
 import os
 import re
 import subprocess
@@ -130,12 +131,14 @@ xivco ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u
 """
 
 
+@functools.lru_cache(maxsize=None)
 def preset_point(kind, header, netlist, vdd, band, code, workdir, v_start):
     """Operating point of the analog blocks with the preset applied (PFD held, filter switched to its
     preset source), as .ic entries for the loop deck. ngspice finds no operating point of the whole
     loop by itself, and a start from 0 V (uic) leaves the pump's servo about 0.8 us (ss_hot) without
     its DN current. With these nodes held, the loop deck's own operating point converges by source
-    stepping, and the divider, discriminator and tap buffer settle in it too."""
+    stepping, and the divider, discriminator and tap buffer settle in it too. The release-timing run
+    and the run itself share one point, so it is solved once for each kind."""
     b, c = bits(band, 3), bits(code, 4)
     src = [f"v{n}{k} {n}{k} 0 {vdd * x}" for n, xs in (("b", b), ("c", c)) for k, x in enumerate(xs)]
     filter_input = "vlock" if kind == "locked" else "vpre"
