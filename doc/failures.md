@@ -188,7 +188,9 @@ Grouped by block; the loop's own failures are last.
   release); the locked window is 1.0-1.9 us after the release.
 - **The whole-loop operating point does not converge** (gmin and source stepping fail, then a slow
   transient operating point). Fix: the loop deck starts with `uic` from zero, bias start-up simulated,
-  vctrl and the C1 node set to about vpre and the ring kicked by `.ic`.
+  vctrl and the C1 node set to about vpre and the ring kicked by `.ic`. Later replaced: with the analog
+  blocks held at their preset point by `.ic`, source stepping alone converges in seconds, while gmin
+  stepping first failed only after about 8 min of the run at tt, so the loop decks set `gminsteps=0`.
 - **C1 preset too slow at ss_hot** (over 200 ns with 4/8 um switches). Fix: 10/20 um switches on the C1
   node (128 ns at ss_hot, bench lfbuf).
 - **Discriminator bits stuck at 0 in integer lock at tt** (loop bench, CI run of 6958179: 0 ones
