@@ -202,7 +202,8 @@ time (CPU time was not measured). The tests before the sign-off passed (behaviou
 faults check passed (both faults caught). The loop bench at tt is the critical path (68 min: the
 block measurement, the preset run that places the release, and the 48 min whole run), so CI is over
 the project's 45 min aim (`signoff/pending`: loop_runtime). Later commits change documents, plots,
-the pending texts and two comments in `benches/pll.py` only.
+the pending texts and two comments in `benches/pll.py`, and solve the loop deck's preset point once
+for each kind instead of twice (the same .ic lines; not rerun through CI).
 
 ## Repository
 
