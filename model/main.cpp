@@ -17,7 +17,8 @@ int usage()
     std::cerr << "usage: pllmodel PARAMS bw --n N\n"
                  "       pllmodel PARAMS release --n N --band B --code C --start-error-ns E --cycles K [--out FILE]\n"
                  "       pllmodel PARAMS stim --n N --cycles K\n"
-                 "       pllmodel PARAMS hs --n N --code C --band B\n";
+                 "       pllmodel PARAMS hs --n N --code C --band B\n"
+                 "       pllmodel PARAMS hf --n N --code C --band B --fmin F --fmax F --points K\n";
     return 2;
 }
 
@@ -38,6 +39,22 @@ int command_hs(const Params &p, const Options &o)
     Response r = response(shape);
     std::printf("f3_mhz = %.4f\npeak_db = %.3f\nkvco_hz_v = %.5g\nvctrl_v = %.4f\n", r.f3_hz * 1e-6, r.peak_db,
                 shape.kvco, vctrl);
+    return 0;
+}
+
+int command_hf(const Params &p, const Options &o)
+{
+    int n = o.integer("n"), code = o.integer("code"), band = o.integer("band"), points = o.integer("points");
+    check_range(n, 8, 31, "--n");
+    check_range(code, 0, 15, "--code");
+    check_range(band, 0, 7, "--band");
+    check_range(points, 2, 100000, "--points");
+    double fmin = o.number("fmin"), fmax = o.number("fmax");
+    if (!(fmin > 0 && fmax > fmin))
+        throw InputError("--fmin and --fmax must satisfy 0 < fmin < fmax");
+    LoopShape shape = loop_shape(p, band, code, n);
+    for (auto [f, h] : closed_loop_sweep(shape, fmin, fmax, points))
+        std::printf("%.6e %.9e %.9e\n", f, h.real(), h.imag());
     return 0;
 }
 
@@ -98,6 +115,8 @@ int main(int argc, char **argv)
         Params p = read_params(argv[1]);
         if (command == "hs")
             return command_hs(p, Options(args, {"n", "code", "band"}));
+        if (command == "hf")
+            return command_hf(p, Options(args, {"n", "code", "band", "fmin", "fmax", "points"}));
         if (command == "release")
             return command_release(p, Options(args, {"n", "band", "code", "start-error-ns", "cycles", "out"}));
         if (command == "bw")

@@ -27,6 +27,18 @@ std::complex<double> closed_loop(const LoopShape &s, double f)
     return open / (1.0 + open);
 }
 
+// H(f) on a log grid, both ends included
+std::vector<std::pair<double, std::complex<double>>> closed_loop_sweep(const LoopShape &s, double fmin, double fmax,
+                                                                       int points)
+{
+    std::vector<std::pair<double, std::complex<double>>> out;
+    for (int i = 0; i < points; ++i) {
+        double f = fmin * std::pow(fmax / fmin, double(i) / (points - 1));
+        out.emplace_back(f, closed_loop(s, f));
+    }
+    return out;
+}
+
 Response response(const LoopShape &s)
 {
     // PEAK ON A LOG GRID

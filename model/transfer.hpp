@@ -3,6 +3,8 @@
 #include "params.hpp"
 
 #include <complex>
+#include <utility>
+#include <vector>
 
 struct LoopShape {
     double icp_eff;  // A
@@ -18,4 +20,6 @@ struct Response {
 
 LoopShape loop_shape(const Params &p, int band, int code, int n, double *vctrl = nullptr);
 std::complex<double> closed_loop(const LoopShape &s, double f);
+std::vector<std::pair<double, std::complex<double>>> closed_loop_sweep(const LoopShape &s, double fmin, double fmax,
+                                                                       int points);
 Response response(const LoopShape &s);

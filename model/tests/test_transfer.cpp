@@ -52,6 +52,17 @@ int main()
     rippled.c2 = 5e-12;
     check("c2_adds_peaking", response(rippled).peak_db > r.peak_db + 0.1);
 
+    // SWEEP FOR THE NOISE TRANSFER
+    // H passes the reference below the loop bandwidth and 1 - H passes the ring above it.
+    auto sweep = closed_loop_sweep(shape, 1e4, 1e8, 41);
+    check("sweep_ends", sweep.size() == 41 && sweep.front().first == 1e4 &&
+                            std::fabs(sweep.back().first / 1e8 - 1) < 1e-12);
+    check("sweep_log_step", std::fabs(sweep[10].first / 1e5 - 1) < 1e-9, text(sweep[10].first, 1e5));
+    check("sweep_equals_h", std::abs(sweep[20].second - closed_loop(shape, sweep[20].first)) == 0);
+    check("sweep_low_passes", std::fabs(std::abs(sweep.front().second) - 1) < 0.01);
+    check("sweep_high_rejects", std::abs(sweep.back().second) < 0.05 && std::abs(1.0 - sweep.back().second) > 0.95);
+    check("sweep_one_minus_h_low", std::abs(1.0 - sweep.front().second) < 0.05);
+
     // TUNING CURVES
     std::vector<double> volts{0.2, 0.4, 0.6, 0.8, 1.0};
     TuningCurve line(volts, {1e8, 2e8, 3e8, 4e8, 5e8});
