@@ -97,6 +97,17 @@ ports = subckts["ring"]["ports"]
 devices = {}
 flatten(subckts, "ring", {net: net for net in ports}, "", {}, devices)
 
+# PMOS devices longer than a bank are drawn as two parallel halves, one in each PMOS row, at the same x.
+SPLIT = 45.0
+for name in list(devices):
+    device = devices[name]
+    if device["model"] == "sg13_lv_pmos" and device["ng"] * (device["l"] + 0.38) > SPLIT:
+        finger = device["w"] / device["ng"]
+        first = device["ng"] // 2
+        for suffix, count in (("#a", first), ("#b", device["ng"] - first)):
+            devices[name + suffix] = dict(device, w=snap(finger * count), ng=count)
+        del devices[name]
+
 # LAYOUT
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -171,15 +182,20 @@ def mos_geometry(kind, w, l, fingers):
     return cell, strips, gates, finger
 
 
+def layout_fingers(device):
+    widest = PMOS_FINGER if device["model"] == "sg13_lv_pmos" else NMOS_FINGER
+    fingers = max(device["ng"], math.ceil(device["w"] / widest - 1e-6))
+    if fingers > device["ng"] and fingers % 2:
+        fingers += 1
+    return fingers
+
+
 def draw_mos(name, device, x0, baseline, flip):
     kind = "pmos" if device["model"] == "sg13_lv_pmos" else "nmos"
     d, g, s, _ = device["nets"]
     if d in SUPPLIES:
         d, s = s, d
-    widest = PMOS_FINGER if kind == "pmos" else NMOS_FINGER
-    fingers = max(device["ng"], math.ceil(device["w"] / widest - 1e-6))
-    if fingers > device["ng"] and fingers % 2:
-        fingers += 1
+    fingers = layout_fingers(device)
     cell, strips, gates, wf = mos_geometry(kind, device["w"], device["l"], fingers)
     frame = Frame(x0, baseline, flip)
     trans = pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0, pya.DVector(x0, baseline))
@@ -225,15 +241,15 @@ def draw_mos(name, device, x0, baseline, flip):
         if net in SUPPLIES:
             frame.rect("m2", xs[0] - 0.145, -RAIL[0] - 0.1, xs[-1] + 0.145, ys + 0.145)
         else:
-            terminals.append(Pin(net, x0 + xs[0], x0 + xs[-1], frame.y(y), frame.sign, name))
-    terminals.append(Pin(g, x0 + left + 0.145, x0 + bar[-1], frame.y(yg), frame.sign, name))
+            terminals.append(Pin(net, x0 + xs[0], x0 + xs[-1], frame.y(y), name))
+    terminals.append(Pin(g, x0 + left + 0.145, x0 + bar[-1], frame.y(yg), name))
     extent = max(reach + 0.145, active_right)
     return terminals, wf + 0.475, extent
 
 
 class Pin:
-    def __init__(self, net, x1, x2, y, towards, owner):
-        self.net, self.x1, self.x2, self.y, self.towards, self.owner = net, snap(x1), snap(x2), snap(y), towards, owner
+    def __init__(self, net, x1, x2, y, owner):
+        self.net, self.x1, self.x2, self.y, self.owner = net, snap(x1), snap(x2), snap(y), owner
 
 
 # RESISTOR
@@ -254,7 +270,7 @@ def draw_rppd(name, device, x0, baseline):
         if net in SUPPLIES:
             rect("m2", x - 0.145, baseline - RAIL[0] - 0.1, x + 0.145, y)
         else:
-            pins.append(Pin(net, x, x, y, 1, name))
+            pins.append(Pin(net, x, x, y, name))
     body = trans * cell.dbbox()
     return pins, body.height() + 0.3, body.right - x0
 
@@ -274,20 +290,19 @@ def tap(x, y, well):
 
 # PLACEMENT
 def group(names):
-    return [name for name in names if name in devices]
+    return [name + "#a" if name + "#a" in devices else name for name in names
+            if name in devices or name + "#a" in devices]
 
 
 slices = []
-rest = []
 decoder = [name for name in devices if re.match(r"xd\d|xen\.", name)]
 for k in (1, 2, 3):
-    tap_inverter = "xt1" if k == 1 else f"xu{k}"
-    extra = ["xt2.xp", "xt2.xn"] if k == 1 else []
+    taps = ["xt1", "xt2"] if k == 1 else [f"xu{k}"]
     stage = f"xst{k}."
     slices.append({
         "node": f"r{k}",
-        "p": group([stage + "xip", f"xhold{k}", tap_inverter + ".xp", extra[0] if extra else "", stage + "xh"]),
-        "n": group([stage + "xin", f"xhold{k}", tap_inverter + ".xn", extra[1] if extra else "", stage + "xf"]),
+        "p": group([stage + "xip", f"xhold{k}"] + [tap + ".xp" for tap in taps] + [stage + "xh"]),
+        "n": group([stage + "xin", f"xhold{k}"] + [tap + ".xn" for tap in taps] + [stage + "xf"]),
         "switches": [f"xld{k}.xe{e}.xs" for e in range(1, 8)],
         "load": f"xld{k}.",
     })
@@ -297,7 +312,7 @@ claimed = set(decoder)
 for part in slices:
     claimed.update(part["p"] + part["n"] + part["switches"])
     claimed.update(name for name in devices if name.startswith(part["load"]))
-front = [name for name in devices if name not in claimed]
+front = [name for name in devices if name not in claimed and not name.endswith("#b")]
 front_p = [name for name in front if devices[name]["model"] == "sg13_lv_pmos"]
 front_n = [name for name in front if devices[name]["model"] != "sg13_lv_pmos"]
 decoder_p = [name for name in decoder if devices[name]["model"] == "sg13_lv_pmos"]
@@ -308,11 +323,11 @@ for part in slices:
         fail(f"bank switches not in the schematic: {missing}")
 
 pins = []
-tallest = {"n": 0.0, "p": 0.0}
-cursor = {"n": 1.0, "p": 1.0}
+tallest = {"n": 0.0, "p": 0.0, "q": 0.0}
+cursor = {"n": 1.0, "p": 1.0, "q": 1.0}
 NBASE = 0.0
-placements = {"n": [], "p": []}
-narrow = []      # (name, x) decided first, drawn once the rows' heights are known
+placements = {"n": [], "p": [], "q": []}    # (name, x) decided first, drawn once the rows' heights are known
+narrow = []
 
 
 def draw(name, x, baseline, flip):
@@ -346,11 +361,13 @@ def queue(row, name, at=None):
     tallest[row] = max(tallest[row], height)
     placements[row].append((name, x))
     cursor[row] = snap(x + extent + DEVICE_GAP)
+    if name.endswith("#a"):
+        queue("q", name[:-1] + "b", at=max(x, cursor["q"]))
     return x
 
 
 def align():
-    cursor["n"] = cursor["p"] = max(cursor.values())
+    cursor["n"] = cursor["p"] = cursor["q"] = max(cursor.values())
 
 
 for name in front_n:
@@ -358,7 +375,6 @@ for name in front_n:
 for name in front_p:
     queue("p", name)
 align()
-front_end = cursor["n"]
 
 
 # BANK
@@ -373,8 +389,7 @@ LANDING = 3.7               # plate margin left of the first element for the fix
 def bank_columns(load):
     fixed = devices[load + "xcf"]
     elements = [devices[f"{load}xe{e}.xc"] for e in range(1, 8)]
-    x = 0.0
-    fixed_box = (x + PLATE, x + PLATE + fixed["w"])
+    fixed_box = (PLATE, PLATE + fixed["w"])
     plate_left = snap(fixed_box[1] + PLATE + 0.3)
     x = plate_left + LANDING
     columns = []
@@ -385,7 +400,6 @@ def bank_columns(load):
     return fixed, fixed_box, plate_left, columns, plate_right
 
 
-ring_start = cursor["n"]
 bank_plan = []
 for part in slices:
     start = cursor["n"]
@@ -395,9 +409,7 @@ for part in slices:
     switch_d = []
     for name, (x, cap) in zip(part["switches"], columns):
         device = devices[name]
-        fingers = max(device["ng"], math.ceil(device["w"] / NMOS_FINGER - 1e-6))
-        if fingers > device["ng"] and fingers % 2:
-            fingers += 1
+        fingers = layout_fingers(device)
         _, strips, _, _ = mos_geometry("nmos", device["w"], device["l"], fingers)
         switch_d.append(strips[1])
     offsets = [x + cap["w"] / 2 - dx for (x, cap), dx in zip(columns, switch_d)]
@@ -409,7 +421,6 @@ for part in slices:
     bank_plan.append((part, origin, fixed, fixed_box, plate_left, columns, plate_right))
     cursor["n"] = max(cursor["n"], origin + plate_right + 1.0)
     align()
-ring_end = cursor["n"]
 
 for name in decoder_n:
     queue("n", name)
@@ -433,6 +444,8 @@ drawing[0] = False
 upper = []
 for name, x in placements["p"]:
     upper.extend(draw(name, x, 0.0, True)[0])
+for name, x in placements["q"]:
+    upper.extend(draw(name, x, 0.0, False)[0])
 drawing[0] = True
 
 # RING NODES
@@ -492,10 +505,12 @@ for number, members in enumerate(tracks):
 channel_top = channel_bottom + len(tracks) * PITCH
 PBASE = snap(channel_top + 0.8 + tallest["p"])
 
-for name, x in placements["p"]:
-    found = draw(name, x, PBASE, True)[0]
-    split_inputs(found)
-    pins.extend(found)
+QBASE = snap(PBASE + RAIL[1] + RAIL[0])
+for row, base in (("p", PBASE), ("q", QBASE)):
+    for name, x in placements[row]:
+        found = draw(name, x, base, row == "p")[0]
+        split_inputs(found)
+        pins.extend(found)
 
 # BANK DRAWING
 metal3 = []                 # (net, x1, y1, x2, y2) of every M3 shape, for the stub search
@@ -580,7 +595,7 @@ for pin in order:
 for net, (x1, x2) in reach.items():
     rect("m4", x1 - 0.145, track_y[net] - 0.145, x2 + 0.145, track_y[net] + 0.145)
 
-# links on TopMetal2, all three as long as the longest
+# links on TopMetal2
 lift = 0.6
 legs = {}
 for node in nodes:
@@ -592,9 +607,9 @@ xs = sorted(x for pair in legs.values() for x, _ in pair)
 for one, two in zip(xs, xs[1:]):
     if two - one < 1.64 + 1.9:
         fail(f"TopMetal1 legs at x = {one:.2f} and {two:.2f} are too close")
-# The last node's line overlaps the other two along x, so it runs low over static tracks, far from
-# theirs. At 2 um spacing the lines' side walls coupled about 8 fF between nodes. The two short lines
-# are stretched outward by the same length, towards the long one's.
+# The last node's line overlaps the other two along x, so it runs over the NMOS row, far from theirs
+# over the PMOS row. At 2 um spacing the lines' side walls coupled about 8 fF between nodes. The two
+# short lines are stretched outward by the same length, towards the long one's.
 spans_x = {node: (min(x for x, _ in legs[node]), max(x for x, _ in legs[node])) for node in nodes}
 first, second, last = nodes
 stretch = min(spans_x[last][1] - spans_x[last][0] - (spans_x[first][1] - spans_x[first][0]),
@@ -618,12 +633,15 @@ rect("m1", 0, NBASE - RAIL[1], width, NBASE - RAIL[0])
 rect("m2", 0, PBASE + RAIL[0], width, PBASE + RAIL[1])
 rect("m1", 0, PBASE + RAIL[0], width, PBASE + RAIL[1])
 x = 0.5
-while x + 1.0 < width:
+while x + 1.5 < width:
     tap(x, NBASE - (RAIL[0] + RAIL[1]) / 2, False)
     tap(x, PBASE + (RAIL[0] + RAIL[1]) / 2, True)
     x += 10.0
-rect("nwell", 0, PBASE - tallest["p"] - 0.6, width, PBASE + RAIL[1] + 0.4)
+well_top = QBASE + tallest["q"] + 0.6 if placements["q"] else PBASE + RAIL[1] + 0.4
+rect("nwell", 0, PBASE - tallest["p"] - 0.6, width, well_top)
 rect("psd", 0.3, PBASE - tallest["p"] - 0.4, width - 0.3, PBASE + 0.3)
+if placements["q"]:
+    rect("psd", 0.3, QBASE - 0.3, width - 0.3, QBASE + tallest["q"] + 0.4)
 
 # PORTS
 for net in ports:
@@ -639,3 +657,14 @@ for net in ports:
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
 print(f"ring: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {len(devices)} devices, {len(tracks)} tracks")
+
+# PICTURE
+if PNG:
+    view = pya.LayoutView()
+    view.load_layout(OUT, False)
+    colours = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
+    if os.path.exists(colours):
+        view.load_layer_props(colours)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(PNG, 1600, 240)
