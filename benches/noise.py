@@ -151,17 +151,21 @@ def read_raw(path):
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
-def device_psd(raw, paths):
-    """Output noise PSD of each device path (V^2/Hz, summed over the device's elements)."""
+def device_psd(raw, paths, source):
+    """Output noise PSD of each device path (V^2/Hz, summed over the device's elements). The element
+    totals must add up to the whole output noise, and every device must be found."""
     names = set(raw)
     out = {p: np.zeros(len(raw["frequency"])) for p in paths}
+    matched = set()
+    whole = np.zeros(len(raw["frequency"]))
     by_length = sorted(paths, key=len, reverse=True)
     for name in names:
         if not name.startswith("onoise_") or name == "onoise_spectrum":
             continue
-        base, _, suffix = name.rpartition("_")
+        base = name.rpartition("_")[0]
         if base in names and base != "onoise":
             continue
+        whole += raw[name] ** 2
         element = name[len("onoise_"):].split(".", 1)
         if len(element) < 2:
             continue
@@ -169,6 +173,12 @@ def device_psd(raw, paths):
         path = next((p for p in by_length if owner == p or owner.startswith(p + ".")), None)
         if path is not None:
             out[path] += raw[name] ** 2
+            matched.add(path)
+    if not np.allclose(whole, raw["onoise_spectrum"] ** 2, rtol=0.01):
+        raise BenchError(f"{source}: device contributions do not add up to the output noise")
+    missing = sorted(set(paths) - matched)
+    if missing:
+        raise BenchError(f"{source}: no noise contribution from {', '.join(missing[:5])}")
     return out
 
 
@@ -455,8 +465,9 @@ def run_held(ctx, phases, levels, label, paths):
     out = {}
     for i in phases:
         for k in range(3):
-            raw = read_raw(os.path.join(ctx["dir"], f"{name}_p{i}_r{k + 1}.raw"))
-            out[(i, k)] = (raw["frequency"], device_psd(raw, paths))
+            path = os.path.join(ctx["dir"], f"{name}_p{i}_r{k + 1}.raw")
+            raw = read_raw(path)
+            out[(i, k)] = (raw["frequency"], device_psd(raw, paths, path))
     return out, {i: caps[f"c_p{i}"] for i in phases}
 
 
@@ -466,8 +477,9 @@ def run_front(ctx, nets, paths):
     matrix = np.array([[z[f"z_{m}_{j}"] for j in range(len(nets))] for m in range(len(nets))])
     spectra = []
     for j in range(len(nets)):
-        raw = read_raw(os.path.join(ctx["dir"], f"front_{j}.raw"))
-        spectra.append((raw["frequency"], device_psd(raw, paths)))
+        path = os.path.join(ctx["dir"], f"front_{j}.raw")
+        raw = read_raw(path)
+        spectra.append((raw["frequency"], device_psd(raw, paths, path)))
     return matrix, spectra
 
 
@@ -478,8 +490,9 @@ def run_pump(ctx):
 
 def run_lf(ctx, paths):
     run_deck(ctx["dir"], "lf_noise", lf_deck(ctx), ctx["header"], ctx["netlist"])
-    raw = read_raw(os.path.join(ctx["dir"], "lf_noise.raw"))
-    psd = device_psd(raw, paths)
+    path = os.path.join(ctx["dir"], "lf_noise.raw")
+    raw = read_raw(path)
+    psd = device_psd(raw, paths, path)
     return raw["frequency"], sum(psd.values())
 
 
@@ -559,8 +572,11 @@ def estimate(header, netlist, workdir, vdd, jobs):
     groups = ring_groups(ring)
     bias = flatten(subckts, "bias", "xbias", ["en", "icp", "ivco", "vpre", "vdd", "0"])
     lf = flatten(subckts, "lf", "xlf", ["vctrl", "vpre", "lo", "vdd", "0"])
+    if not groups["front"]:
+        raise BenchError("ring netlist: no front-end device feeds the stage devices' gates")
     held_paths = [d[0] for d in groups["inverters"] + groups["stage"]]
-    front_paths = [d[0] for d in groups["front"] + bias]
+    front_paths = [d[0] for d in groups["front"] + bias if d[1] != "c"]
+    lf_paths = [d[0] for d in lf if d[1] != "c"]
     nets = groups["gate_nets"]
     net_labels = [n.split(".")[-1] for n in nets]
 
@@ -571,7 +587,7 @@ def estimate(header, netlist, workdir, vdd, jobs):
         gains = [pool.submit(run_gain, ctx, net, label) for net, label in zip(nets, net_labels)]
         front = pool.submit(run_front, ctx, nets, front_paths)
         pump = pool.submit(run_pump, ctx)
-        filt = pool.submit(run_lf, ctx, [d[0] for d in lf])
+        filt = pool.submit(run_lf, ctx, lf_paths)
         ref = pool.submit(run_ref, ctx)
 
         # node levels over one settled cycle of the run without kicks
