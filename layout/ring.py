@@ -158,7 +158,7 @@ def shapes_of(cell, layer):
 
 
 class Frame:
-    """Local device coordinates, y pointing at the channel; PMOS rows are mirrored."""
+    """Local device coordinates, y pointing away from the device's rail; the lower PMOS row is mirrored."""
 
     def __init__(self, x0, y0, flip):
         self.x0, self.y0, self.sign = x0, y0, -1 if flip else 1
@@ -258,7 +258,7 @@ def draw_rppd(name, device, x0, baseline):
     cell = pcell("rppd", {"w": f"{device['w']:.3f}u", "l": f"{device['l']:.3f}u"})
     ends = shapes_of(cell, "m1")
     turned = pya.DCplxTrans(1, 90, False, pya.DVector(0, 0)) * cell.dbbox()
-    trans = pya.DCplxTrans(1, 90, False, pya.DVector(snap(x0 - turned.left), snap(baseline + 0.5 - turned.bottom)))
+    trans = pya.DCplxTrans(1, 90, False, pya.DVector(snap(x0 - turned.left), snap(baseline - turned.top)))
     if drawing[0]:
         top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     pins = []
@@ -268,7 +268,7 @@ def draw_rppd(name, device, x0, baseline):
         via(1, x, y)
         rect("m2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
         if net in SUPPLIES:
-            rect("m2", x - 0.145, baseline - RAIL[0] - 0.1, x + 0.145, y)
+            rect("m2", x - 0.145, y, x + 0.145, baseline + 0.6)
         else:
             pins.append(Pin(net, x, x, y, name))
     body = trans * cell.dbbox()
@@ -314,7 +314,8 @@ for part in slices:
     claimed.update(name for name in devices if name.startswith(part["load"]))
 front = [name for name in devices if name not in claimed and not name.endswith("#b")]
 front_p = [name for name in front if devices[name]["model"] == "sg13_lv_pmos"]
-front_n = [name for name in front if devices[name]["model"] != "sg13_lv_pmos"]
+front_n = [name for name in front if devices[name]["model"] == "sg13_lv_nmos"]
+front_r = [name for name in front if devices[name]["model"] == "rppd"]
 decoder_p = [name for name in decoder if devices[name]["model"] == "sg13_lv_pmos"]
 decoder_n = [name for name in decoder if devices[name]["model"] != "sg13_lv_pmos"]
 for part in slices:
@@ -328,6 +329,7 @@ cursor = {"n": 1.0, "p": 1.0, "q": 1.0}
 NBASE = 0.0
 placements = {"n": [], "p": [], "q": []}    # (name, x) decided first, drawn once the rows' heights are known
 narrow = []
+risers = []                 # x of the resistors' M3 risers, kept clear of NMOS pads that can't move
 
 
 def draw(name, x, baseline, flip):
@@ -337,11 +339,11 @@ def draw(name, x, baseline, flip):
     return draw_mos(name, device, x, baseline, flip)
 
 
-def crowded(found):
-    """A PMOS pad that can't move must keep a stub's width from every NMOS pad that can't either."""
+def crowded(found, fixed, widest=0.6):
+    """A pad that can't move must keep a stub's width from every pad below that can't either."""
     for pin in found:
-        if pin.x2 - pin.x1 < 0.6:
-            for x1, x2 in narrow:
+        if pin.x2 - pin.x1 < widest:
+            for x1, x2 in fixed:
                 if max(pin.x1, x1) - min(pin.x2, x2) < PITCH + 0.02:
                     return True
     return False
@@ -352,7 +354,7 @@ def queue(row, name, at=None):
     drawing[0] = False
     while True:
         found, height, extent = draw(name, x, 0.0, row == "p")
-        if row == "n" or not crowded(found):
+        if not (crowded(found, risers, 1e9) if row == "n" else crowded(found, narrow)):
             break
         x = snap(x + 0.1)
     drawing[0] = True
@@ -370,10 +372,21 @@ def align():
     cursor["n"] = cursor["p"] = cursor["q"] = max(cursor.values())
 
 
+# resistors under the NMOS rail, where the front end has no bank
+resistors = []
+x = 1.0
+for name in front_r:
+    drawing[0] = False
+    found, _, extent = draw_rppd(name, devices[name], x, NBASE - RAIL[1] - 0.6)
+    drawing[0] = True
+    risers.extend((pin.x1, pin.x2) for pin in found)
+    resistors.append((name, x))
+    x = snap(x + extent + 1.0)
 for name in front_n:
     queue("n", name)
 for name in front_p:
     queue("p", name)
+cursor["n"] = max(cursor["n"], x)
 align()
 
 
@@ -433,6 +446,8 @@ width = cursor["n"] + 0.5
 channel_bottom = snap(tallest["n"] + 0.8)
 for name, x in placements["n"]:
     pins.extend(draw(name, x, NBASE, False)[0])
+for name, x in resistors:
+    pins.extend(draw_rppd(name, devices[name], x, NBASE - RAIL[1] - 0.6)[0])
 
 switch_pins = {}
 for pin in pins:
@@ -517,17 +532,22 @@ metal3 = []                 # (net, x1, y1, x2, y2) of every M3 shape, for the s
 
 
 def clear(net, x1, y1, x2, y2):
+    """Whether an M3 box fits, and whether it overlaps a box of its own net (which then carries its via)."""
+    joined = False
     for other, a1, b1, a2, b2 in metal3:
-        if other == net and (a1, a2) == (x1, x2):
+        near = x1 < a2 + SPACE - 1e-4 and a1 < x2 + SPACE - 1e-4 and y1 < b2 + SPACE - 1e-4 and b1 < y2 + SPACE - 1e-4
+        if not near:
             continue
-        if x1 < a2 + SPACE - 1e-4 and a1 < x2 + SPACE - 1e-4 and y1 < b2 + SPACE - 1e-4 and b1 < y2 + SPACE - 1e-4:
-            return False
-    return True
+        if other == net and (x1 < a2 and a1 < x2 and y1 < b2 and b1 < y2):
+            joined = True
+        elif other != net or (a1, a2) != (x1, x2):
+            return False, False
+    return True, joined
 
 
 def riser(net, x, y1, y2):
     box = (net, x - 0.145, min(y1, y2) - 0.145, x + 0.145, max(y1, y2) + 0.145)
-    if not clear(*box):
+    if not clear(*box)[0]:
         fail(f"M3 riser of {net} at x = {x:.3f} meets another net")
     metal3.append(box)
     rect("m3", *box[1:])
@@ -582,14 +602,16 @@ for pin in order:
                         key=lambda x: abs(x - middle))
     for x in candidates:
         box = (pin.net, x - 0.145, min(pin.y, ty) - 0.145, x + 0.145, max(pin.y, ty) + 0.145)
-        if clear(*box):
+        fits, joined = clear(*box)
+        if fits:
             break
     else:
         fail(f"no free stub for {pin.net} of {pin.owner} between x = {pin.x1:.3f} and {pin.x2:.3f}")
     metal3.append(box)
     rect("m3", *box[1:])
     via(2, x, pin.y)
-    via(3, x, ty)
+    if not joined:
+        via(3, x, ty)
     reach[pin.net] = [min(reach[pin.net][0], x), max(reach[pin.net][1], x)]
 
 for net, (x1, x2) in reach.items():
