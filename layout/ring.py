@@ -441,6 +441,10 @@ for name in decoder_p:
     queue("p", name)
 align()
 width = cursor["n"] + 0.5
+placed = {name for row in placements.values() for name, _ in row} | {name for name, _ in resistors}
+placed |= {name for part in slices for name in devices if name.startswith(part["load"])}
+if set(devices) - placed:
+    fail(f"devices with no place in the layout: {sorted(set(devices) - placed)}")
 
 # ROWS AND CHANNEL
 channel_bottom = snap(tallest["n"] + 0.8)
