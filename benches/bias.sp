@@ -16,7 +16,7 @@ xb en icp ivco vpre vdd 0 bias
 vmi icpp icp 0
 xcp lo hi lo hi lo hi hi lo icpp en vctrl vddl 0 cp
 vmv ivd ivco 0
-xpr ivd ivd vddl vddl sg13_lv_pmos w=16u l=0.5u ng=4
+xpr ivd ivd vddl vddl sg13_lv_pmos w=192u l=1u ng=48
 xlf vctrl vpre pre vddl 0 lf
 .ic v(vctrl)=0 v(xlf.vz)=0
 
@@ -34,6 +34,10 @@ meas tran idd_off avg idd from=0.1u to=0.19u
 * by more than 1 % for a moment.
 let icp_err = abs(i(vmi)/icp_fin - 1)
 meas tran t_icp when icp_err=0.01 cross=last from=0.2u to=1.45u
+* ivco settles through the fixed current's filter once its start-up bypass opens
+meas tran ivco_end avg i(vmv) from=2.8u to=3u
+let ivco_err = abs(i(vmv)/ivco_end - 1)
+meas tran t_ivco when ivco_err=0.01 cross=last from=0.2u to=3u
 let vz_err = abs(v(xlf.vz) - vpre_fin)
 meas tran t_vz when vz_err=0.01 cross=last
 let vc_err = abs(v(vctrl) - vpre_fin)
@@ -42,6 +46,7 @@ let icp_ua = icp_fin*1e6
 let ivco_ua = ivco_fin*1e6
 let vpre_v = vpre_fin
 let settle_us = (t_icp - 0.2e-6)*1e6
+let ivco_settle_us = (t_ivco - 0.2e-6)*1e6
 let t_pre = t_vz
 if t_vc > t_vz
   let t_pre = t_vc
@@ -53,6 +58,7 @@ echo "icp_ua = $&icp_ua"
 echo "ivco_ua = $&ivco_ua"
 echo "vpre_v = $&vpre_v"
 echo "settle_us = $&settle_us"
+echo "ivco_settle_us = $&ivco_settle_us"
 echo "vpre_settle_us = $&vpre_settle_us"
 echo "power_uw = $&power_uw"
 echo "off_na = $&off_na"

@@ -26,14 +26,35 @@ Xoff1  x2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 Xoff2  vn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * RING FIXED CURRENT
-* M8 forces Vgs(M7) across Rg and sinks it from ivco. The current falls with temperature, which
-* keeps fmin and the band spans in range at both ends while the ring's V-to-I turns on earlier hot.
+* M8 forces Vgs(M7) across Rg. The current falls with temperature, which keeps fmin and the band
+* spans in range at both ends while the ring's V-to-I turns on earlier hot.
 Xm5    d7 x2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 Xm7    d7 g7 vss vss sg13_lv_nmos w=20u l=1u ng=10     ; wide, near weak inversion: Vgs 0.29 to 0.20 V over -40 to 125 C
-Xm8    ivco d7 g7 vss sg13_lv_nmos w=8u l=0.26u ng=4
+Xm8    f8 d7 g7 vss sg13_lv_nmos w=8u l=0.26u ng=4
 Xrg    g7 vss vss rppd w=1u l=30u                      ; ~7.8 kohm, about 31 uA at tt 27 C
 Xc7    d7 vss cap_cmim w=8u l=8u                       ; 96 fF keeps the M7-M8 loop from ringing
 Xoff7  d7 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* FILTERED MIRROR
+* The core's noise would reach the ring through ivco, so its copy is low-passed near 100 kHz
+* before the x6 output sinks it from ivco.
+Xfp1   f8 f8 vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+Xfp2   fn f8 vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+Xfn1   fn fn vss vss sg13_lv_nmos w=8u l=4u ng=2
+Xrf    fn fg vss rppd w=0.5u l=580u                    ; ~300 kohm
+Xcf    fg vss cap_cmim w=60u l=60u                     ; 5.4 pF, a MOS gate here leaks tens of nA through Rf
+Xfout  ivco fg vss vss sg13_lv_nmos w=48u l=4u ng=12
+Xofff  fn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* FILTER BYPASS
+* The filter is shorted for 0.5-2 us after en so ivco settles with the core. ct ramps on a
+* 1/32 copy of the core current, so the window also covers a slow core start.
+Xtc    ct x2 vdd vdd sg13_lv_pmos w=0.5u l=4u
+Xct    ct vss cap_cmim w=20u l=20u                     ; 0.6 pF, a MOS gate would be mostly depletion below the trip point
+Xtr    ct enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xbp    byp ct vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+Xbn    byp ct vss vss sg13_lv_nmos w=0.3u l=0.5u
+Xbyp   fn byp fg vss sg13_lv_nmos w=4u l=0.13u
 
 * PUMP REFERENCE
 * icp sums 0.36 of the constant-gm current, which rises with temperature, and Vgs(M7)/Rp, which

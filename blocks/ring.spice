@@ -1,11 +1,11 @@
 * STAGE
-* Header and footer mirror the sum current x12 at L = 0.5 um (flicker). The inverter stays at minimum
+* Header and footer mirror the sum current x2 at L = 0.5 um (flicker). The inverter stays at minimum
 * length because the kit's PMOS gives about 170 uA/um and twice the length would cost the ss_hot range.
 .subckt ring_stage out in ivco nbn vdd vss
-Xh     p ivco vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48   ; 12x the diode, lightly starved; 4 um fingers (wider single fingers lose current in this model)
+Xh     p ivco vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48   ; 2x the diode, lightly starved; 4 um fingers (wider single fingers lose current in this model)
 Xip    out in p vdd sg13_lv_pmos w=20u l=0.13u ng=5      ; 4x the NMOS (PMOS about 4.5x weaker per um), wide for 1.2 GHz at ss 125 C
 Xin    out in n vss sg13_lv_nmos w=5u l=0.13u
-Xf     n nbn vss vss sg13_lv_nmos w=24u l=0.5u ng=12     ; 12x the NMOS diode
+Xf     n nbn vss vss sg13_lv_nmos w=24u l=0.5u ng=12     ; 2x the NMOS diode
 .ends ring_stage
 
 * BANK ELEMENT
@@ -44,13 +44,13 @@ Xen    enb en vdd vss ring_inv wp=0.5u wn=0.3u
 
 * V-TO-I
 * I = (vctrl - Vgs)/R, summed at ivco with the fixed current that the bias sinks from the ivco pin.
-Xvi    nvi vctrl nsr vss sg13_lv_nmos w=4u l=1u ng=2     ; long L for flicker; nearly off at 0.3 V (< 10 uA), Vgs about 0.6 V at 0.9 V
-Xrvi   nsr vss vss rppd w=1u l=14u                       ; 3.6 kohm: 55-90 uA at 0.9 V against 24-38 uA fixed, so each band spans 40 %
-Xcas   ivco en nvi vss sg13_lv_nmos w=4u l=0.13u ng=2    ; cascode and enable switch in one
-Xpd    ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  ; sum diode, wide so ivco stays above 0.45 V at ss (V-to-I headroom)
+Xvi    nvi vctrl nsr vss sg13_lv_nmos w=24u l=1u ng=12   ; long L for flicker; nearly off at 0.3 V, Vgs about 0.6 V at 0.9 V
+Xrvi   nsr vss vss rppd w=6u l=14u                       ; 0.6 kohm: about 330-540 uA at 0.9 V against 155-235 uA fixed, so each band spans 40 %
+Xcas   ivco en nvi vss sg13_lv_nmos w=24u l=0.13u ng=12  ; cascode and enable switch in one
+Xpd    ivco ivco vdd vdd sg13_lv_pmos w=192u l=1u ng=48  ; sum diode, wide for a low noise voltage on ivco (mostly thermal near 2 MHz)
 Xpoff  ivco en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-Xpb    nbn ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-Xnb    nbn nbn vss vss sg13_lv_nmos w=2u l=0.5u
+Xpb    nbn ivco vdd vdd sg13_lv_pmos w=192u l=1u ng=48
+Xnb    nbn nbn vss vss sg13_lv_nmos w=12u l=0.5u ng=6
 Xnoff  nbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 Cw_ivco ivco vss 5f                                      ; wire to the three headers, about 30 um
 Cw_nbn  nbn vss 5f                                       ; wire to the three footers, about 30 um
