@@ -27,7 +27,6 @@ Xe4    node t4 vss ring_element side=4.76u sw=3.4u
 Xe5    node t5 vss ring_element side=5.15u sw=4u
 Xe6    node t6 vss ring_element side=5.57u sw=4.6u
 Xe7    node t7 vss ring_element side=6.03u sw=5.4u
-Cw     node vss 10f                                      ; wire to the bank row and the next stage, about 60 um
 .ends ring_node_load
 
 * INVERTER
@@ -52,8 +51,6 @@ Xpoff  ivco en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 Xpb    nbn ivco vdd vdd sg13_lv_pmos w=192u l=1u ng=48
 Xnb    nbn nbn vss vss sg13_lv_nmos w=12u l=0.5u ng=6
 Xnoff  nbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-Cw_ivco ivco vss 5f                                      ; wire to the three headers, about 30 um
-Cw_nbn  nbn vss 5f                                       ; wire to the three footers, about 30 um
 
 * RING
 Xst1   r1 r3 ivco nbn vdd vss ring_stage
@@ -108,8 +105,6 @@ Xd5nc  t5 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 * dummy first stages so the three nodes see equal loads.
 Xt1    k1 r1 vdd vss ring_inv                            ; small, about 6 fF on the ring node; ratio 2.5 puts the trip near vdd/2
 Xt2    ck k1 vdd vss ring_inv wp=8u wn=3.2u ngp=2             ; fan-out about 4 into 30 fF and wire
-Cw_k1  k1 vss 2f
-Cw_ck  ck vss 5f                                         ; wire to the pin, about 30 um
 Xu2    u2 r2 vdd vss ring_inv
 Xu3    u3 r3 vdd vss ring_inv
 .ends ring
