@@ -497,7 +497,7 @@ for pin in pins + upper:
 for net, x in list(strap_x.items()) + list(drop_x.items()):
     spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
 
-# tracks: the ring's two lines with an empty track either side, then left-edge packing
+# ring tracks between empty ones, then left-edge packing of the rest
 nodes = [part["node"] for part in slices]
 tracks = [[], nodes, [], [node + "@in" for node in nodes], []]
 for members in tracks:
@@ -635,7 +635,7 @@ for one, two in zip(xs, xs[1:]):
         fail(f"TopMetal1 legs at x = {one:.2f} and {two:.2f} are too close")
 # The last node's line overlaps the other two along x, so it runs over the NMOS row, far from theirs
 # over the PMOS row. At 2 um spacing the lines' side walls coupled about 8 fF between nodes. The two
-# short lines are stretched outward by the same length, towards the long one's.
+# short lines are stretched outward by the same length to bring their load near the long one's.
 spans_x = {node: (min(x for x, _ in legs[node]), max(x for x, _ in legs[node])) for node in nodes}
 first, second, last = nodes
 stretch = min(spans_x[last][1] - spans_x[last][0] - (spans_x[first][1] - spans_x[first][0]),
