@@ -19,6 +19,8 @@ DIV_N = 19
 DIV_FCK = DIV_N * FREF
 EDGE = 200e-12          # edges of ref, fb, the controls and the ring node
 SOURCE_OHM = 200        # source impedance of ref, fb and the controls
+# the ring's sum diode alone, for decks without the ring (same device as in blocks/ring.spice)
+IVCO_LOAD = "xsum ivco ivco vdd vdd sg13_lv_pmos w=192u l=1u ng=48"
 
 PARAM_KEYS = ["corner", "vdd", "temp", "fref", "vpre", "bias_start_s", "r1_ohm", "c1_f", "c2_f", "tune_v"]
 PARAM_KEYS += [f"tune_b{b}_hz" for b in range(8)]
@@ -148,7 +150,7 @@ vicp icpb icp 0
 xcp lo hi lo hi lo hi hi lo icp en vctrl vdd 0 cp
 xlf vctrl vpre pre vdd 0 lf
 * the ring's sum diode alone, so the run needs no ring-rate steps
-xsum ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+{IVCO_LOAD}
 .options method=trap
 .control
 tran 1n 600n 0 0.1n uic
@@ -235,7 +237,7 @@ rfb fbs fb {SOURCE_OHM}
 {code_sources(PFD_CODE, vdd)}
 vvc vctrl 0 {vdd / 2}
 xbias en icp ivco vpre vdd 0 bias
-xsum ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+{IVCO_LOAD}
 xpfd ref fb rst up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
 * the discriminator's ref input, idle
@@ -344,7 +346,7 @@ def lf_deck(vdd):
 ven en 0 {vdd}
 vlo lo 0 0
 xbias en icp ivco vpre vdd 0 bias
-xsum ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+{IVCO_LOAD}
 xiref icp icp vdd vdd sg13_lv_pmos w=20u l=2u
 vac vctrl 0 dc {vdd / 2} ac 1
 xlf vctrl vpre lo vdd 0 lf

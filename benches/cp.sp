@@ -24,7 +24,7 @@ vpc pre 0 dc 0 pwl(0 {vdd} 0.2u {vdd} '0.2u+tr' 0)
 * BIAS
 * The ring's sum diode loads ivco, and vpre feeds the loop filter's preset.
 xb en icp ivco vpre vdd 0 bias
-xpr ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xpr ivco ivco vdd vdd sg13_lv_pmos w=192u l=1u ng=48
 
 * PULSES
 * Each switch input is driven by two inverters from a 200 ohm source with 50 ps edges. Every code

@@ -14,7 +14,7 @@ vlo lo 0 0
 ven en 0 {vdd}
 xb en icp ivco vpre vddb 0 bias
 xpi icp icp vdd vdd sg13_lv_pmos w=2u l=1u
-xpd ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xpd ivco ivco vdd vdd sg13_lv_pmos w=192u l=1u ng=48
 
 * RING V-TO-I INPUT ON VCTRL
 .subckt vtoi vctrl vdd vss

@@ -11,7 +11,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from blocks import BenchError, bits, crossings, env, measure  # noqa: E402
+from blocks import IVCO_LOAD, BenchError, bits, crossings, env, measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.environ.get("PLLMODEL", os.path.join(ROOT, "build", "model", "pllmodel"))
@@ -127,7 +127,7 @@ Cth th 0 1
 Bfb fb_osc 0 v = {vdd / 2} * (1 + tanh(30 * sin(2 * pi * v(th) / {N_DIV})))
 rfb fb_osc fb {R_SOURCE}
 * stands for the ring's ivco diode
-xivco ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u
+{IVCO_LOAD}
 """
 
 
@@ -142,7 +142,7 @@ def preset_point(kind, header, netlist, vdd, band, code, workdir, v_start):
     b, c = bits(band, 3), bits(code, 4)
     src = [f"v{n}{k} {n}{k} 0 {vdd * x}" for n, xs in (("b", b), ("c", c)) for k, x in enumerate(xs)]
     filter_input = "vlock" if kind == "locked" else "vpre"
-    ring = ("xivco ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u" if kind == "settle" else
+    ring = (IVCO_LOAD if kind == "settle" else
             "xring vctrl b0 b1 b2 ivco en ck vdd 0 ring\ncck ck 0 30f\n"
             f".ic v(xring.r1)=0 v(xring.r2)={vdd}")
     text = f"""* loop bench: {kind} run's preset point
