@@ -13,7 +13,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from blocks import (EDGE, FREF, MODEL, SETTLE, SOURCE_OHM, BenchError, bits, code_sources,  # noqa: E402
+from blocks import (EDGE, FREF, IVCO_LOAD, MODEL, SETTLE, SOURCE_OHM, BenchError, bits, code_sources,  # noqa: E402
                     crossings, env, measure, run_deck, run_model, values)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -335,7 +335,7 @@ ven en 0 {vdd}
 {code_sources(ctx['code'], vdd)}
 xbias en icp ivco vpre vdd 0 bias
 * the ring's sum diode
-xsum ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+{IVCO_LOAD}
 xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
 vhold vctrl 0 dc {ctx['vctrl']} ac 1
 hs s 0 vhold 1
@@ -352,7 +352,7 @@ def lf_deck(ctx):
 ven en 0 {ctx['vdd']}
 vlo lo 0 0
 xbias en icp ivco vpre vdd 0 bias
-xsum ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+{IVCO_LOAD}
 xiref icp icp vdd vdd sg13_lv_pmos w=20u l=2u
 xlf vctrl vpre lo vdd 0 lf
 vset set 0 dc {ctx['vctrl']} ac 1
@@ -381,7 +381,7 @@ vrsts rsts 0 dc 0
 rrst rsts rst {SOURCE_OHM}
 {code_sources(ctx['code'], vdd)}
 xbias en icp ivco vpre vdd 0 bias
-xsum ivco ivco vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+{IVCO_LOAD}
 xpfd ref fb rst up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
 vvc vctrl 0 {ctx['vctrl']}
