@@ -2,7 +2,7 @@ CONFIG  := signoff/javspecpll.toml
 CORNER  ?= tt
 OUT      = build/run/$(BENCH)-$(CORNER)
 
-.PHONY: all loop blocks logic osc bench model model-test behavioural test signoff plots clean
+.PHONY: all loop blocks logic osc bench model model-test behavioural layout test signoff plots clean
 
 # MAIN JOB
 # The whole transistor loop at the typical corner, its block parameters and the model beside it.
@@ -31,6 +31,18 @@ model-test:
 # The first closed loop, on behavioural blocks (no kit), kept as a bench.
 behavioural:
 	ngspice -b benches/loop_behavioural.sp
+
+# LAYOUT
+# The ring's GDS, drawn from scratch by its script into build/ (never committed), and its extraction
+# with each device's fingers merged, which the benches simulate.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/extracted/ring_merged.spice
+build/gds/ring.gds: layout/ring.py blocks/ring.spice
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/ring.py
+build/extracted/ring_merged.spice: build/gds/ring.gds layout/merge_fingers.py
+	signoff extract signoff/ring.toml ring
+	python3 layout/merge_fingers.py build/extracted/ring.spice $@
 
 # TESTS
 # Behavioural loop, model tests, then the whole sign-off and the pending list.

@@ -1,7 +1,7 @@
 bias bench: start-up, icp into the pump, ivco into the ring's diode, vpre into the loop filter, power
 
 * SUPPLIES
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} ac 1
 vddl vddl 0 {vdd}
 ven en 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vpc pre 0 pwl(0 0 1.5u 0 1.5002u {vdd})
@@ -62,5 +62,18 @@ echo "ivco_settle_us = $&ivco_settle_us"
 echo "vpre_settle_us = $&vpre_settle_us"
 echo "power_uw = $&power_uw"
 echo "off_na = $&off_na"
+
+* IVCO FILTER
+* The supply's small signal reaches ivco through the core and the filtered mirror. Its loss from
+* 1 kHz to 1 MHz, with en held high and the bypass open, shows the filter in place.
+let vsup = v(vdd)[0]
+alter @ven[pwl] = [ 0 $&vsup 1 $&vsup ]
+alter @vpc[pwl] = [ 0 $&vsup 1 $&vsup ]
+ac dec 5 1k 10meg
+let ivco_ac = abs(i(vmv))
+meas ac ivco_1k find ivco_ac at=1k
+meas ac ivco_1m find ivco_ac at=1meg
+let ivco_filter_db = 20*log10(ivco_1k/ivco_1m)
+echo "ivco_filter_db = $&ivco_filter_db"
 .endc
 .end
