@@ -18,21 +18,29 @@ behavioural_lock() {
   local spe; spe=$(echo "$out" | sed -n 's/^spe_ps = //p')
   [ -n "$spe" ] && python3 -c "import sys; sys.exit(0 if float('$spe') < 100 else 1)"
 }
-signoff_run() {
-  local log=build/signoff-run.log
-  mkdir -p build
-  signoff run signoff/javspecpll.toml 2>&1 | tee "$log"
-  local verdict; verdict=$(tail -n 1 "$log")
-  echo "--- signoff/pending (what is not met yet):"
-  cat signoff/pending
-  case "$verdict" in
+verdict_ok() {  # verdict_ok LOG: the last line is a pass or an open verdict
+  case "$(tail -n 1 "$1")" in
     "SIGNOFF PASS"|"SIGNOFF OPEN"*) return 0 ;;
     *) return 1 ;;
   esac
 }
+signoff_run() {
+  # The drawn ring's own run (DRC, LVS, its row) takes two cores beside the whole sign-off.
+  mkdir -p build
+  signoff run -j 2 signoff/ring.toml > build/signoff-ring.log 2>&1 &
+  local ring=$!
+  signoff run signoff/javspecpll.toml 2>&1 | tee build/signoff-run.log
+  wait "$ring"
+  echo "--- signoff run signoff/ring.toml"
+  cat build/signoff-ring.log
+  echo "--- signoff/pending (what is not met yet):"
+  cat signoff/pending
+  verdict_ok build/signoff-run.log && verdict_ok build/signoff-ring.log
+}
 check behavioural_lock behavioural_lock
 check model_build make -s model
 check model_tests make -s model-test
+check ring_layout make -s layout
 check signoff_run signoff_run
 echo "tests: $pass passed, $fail failed"
 [ "$fail" -eq 0 ]

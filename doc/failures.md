@@ -29,6 +29,27 @@ Grouped by block; the loop's own failures are last.
   pump trim must absorb the gain (the bandwidth rows are not built yet). Transistors carry about 70 fF
   of the 105 fF of a ring node in the fastest band, so design review R8's aim (bank dominates) is not
   met in the fast bands; it is measured again once the ring is drawn.
+- **Front-end noise (review L2).** The noise bench on the first front end gave 15.6 ps rms at ss_hot, of
+  which the current front end 13.5 ps and the bias through ivco 6.5 ps (the footer mirror, which the
+  review had not counted, about 9.5 ps of the first). Fix: mirror ratio 12 to 2 (sum diode 192u/1u and
+  six times the V-to-I and fixed current), and the fixed current through a 64 kHz RC-filtered x6 mirror
+  in the bias block, bypassed at start-up. The bench then gives 8.4 ps (schematic). The headers and
+  footers sit in triode and their own thermal noise (about 4.5 and 3 ps) is the floor of this topology,
+  so the front end and bias stay above their 4 ps share.
+- **Long mirrors made the ring fast.** A first repair at ratio 4 with 0.75 um headers and a 2 um diode
+  shifted the L-dependent mirror ratio, and band 6 reached 0.95 GHz at vctrl 0.2 V, while the longer
+  devices barely helped because the noise near 2 MHz is thermal. Fix: the stage's own header and
+  footer kept, ratio 2.
+- **NMOS gate as the filter capacitor.** At ss_hot its gate (about 0.39 V) sat below inversion, so the
+  pole was at 1.3 MHz instead of about 100 kHz, and its gate leakage dropped 6 mV across the filter
+  resistor. Fix: a 5.4 pF cmim.
+- **NMOS gate on the bypass timer.** Mostly depletion capacitance below the trip point, so the bypass
+  closed at once and ivco took 2.7 us to settle at tt -40 C. Fix: a cmim; 0.22 pF left ivco 5 % low at
+  tt 125 C, 0.38 pF still 1.06 us at ff_cold 125 C, and 0.6 pF gives 0.19-0.42 us at every corner.
+- **Magic's flat extraction simulated 4.5 times slower than the schematic**, because each finger of a
+  multi-finger device is its own instance (414 MOS instead of 87). Fix: `layout/merge_fingers.py` merges
+  fingers with the same terminals, w and l into one instance with m and the mean diffusion geometry;
+  the benches simulate that netlist (`extracted` in both configurations).
 
 ## pfd and cp
 - **pfd bench dead zone read 50 ps.** ngspice's `compose values -50 -20 ...` read the list as
@@ -250,6 +271,18 @@ Grouped by block; the loop's own failures are last.
 - **The static phase error's tail fit ran away.** With the window shortened to 0.5 us the fitted time
   constant went to the grid's end (2 us), and the fit extrapolated +165 ps from errors of -66 to -15 ps.
   Fix: the grid ends at the window's length.
+
+## noise bench
+- **A misleading `.noise` error.** ngspice stopped with "Too many iterations without convergence" when
+  the input source had no AC value. Fix: the noise input source carries `ac 1`.
+- **No contribution per device.** The noise plot held only `onoise_spectrum` unless the sweep ends with
+  a points-per-summary value. Fix: the sweep ends with `1e9 1`, and the bench checks that the devices'
+  contributions add up to the output noise within 1 %.
+- **The wrong plot written.** After `noise` the current plot is the integrated one. Fix: `setplot` to
+  the spectrum plot before writing.
+- **Kick phase against a fitted period.** Phase shifts measured against a period fitted before the kicks
+  read a 44 ps error, because the ring's bias was still settling (1.5 % over 40 cycles). Fix: each kicked
+  run is compared edge by edge with a run whose kicks have zero amplitude and the same breakpoints.
 
 ## logic
 - **The trim walked away from the nearer code.** On crossing the target it stepped one code further
