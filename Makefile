@@ -41,7 +41,7 @@ build/gds/ring.gds: layout/ring.py blocks/ring.spice
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/ring.py
 build/extracted/ring_merged.spice: build/gds/ring.gds layout/merge_fingers.py
-	signoff extract signoff/ring.toml ring
+	signoff extract -D merged= signoff/ring.toml ring
 	python3 layout/merge_fingers.py build/extracted/ring.spice $@
 
 # TESTS
