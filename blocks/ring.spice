@@ -19,7 +19,7 @@ Xs     s t vss vss sg13_lv_nmos w={sw} l=0.13u           ; sized with its elemen
 * Element k = C0*(r-1)*r^(k-1), designed on C0 = 125 fF and r = 1.17. The real C0 is about 105 fF, so
 * the measured step is 1.19-1.21.
 .subckt ring_node_load node t1 t2 t3 t4 t5 t6 t7 vss
-Xcf    node vss cap_cmim w=4.08u l=4.08u                 ; fixed 25 fF, small because transistors add about 70 fF (fmax at ss 125 C)
+Xcf    node vss cap_cmim w=2u l=2u                       ; fixed, about 7 fF: transistors add about 70 fF and the drawn wiring about 50 fF (fmax at ss 125 C)
 Xe1    node t1 vss ring_element side=3.76u sw=2.2u
 Xe2    node t2 vss ring_element side=4.07u sw=2.4u
 Xe3    node t3 vss ring_element side=4.40u sw=3u
