@@ -80,9 +80,10 @@ def code_sources(code, vdd, prefix="c"):
 
 # TUNING CURVES
 
-def tune_deck(band, vdd):
+def tune_deck(band, vdd, max_step=None):
     """Bias and ring, vctrl from a source stepped down the grid, one transient a point. The ring's bias
-    settles with about 7 ns after the kick, so each period is read from SETTLE on."""
+    settles with about 7 ns after the kick, so each period is read from SETTLE on. The step is 50 a
+    cycle unless max_step is given."""
     b = bits(band, 3)
     n = len(TUNE_V)
     grid = " ".join(str(v) for v in TUNE_V)
@@ -110,7 +111,7 @@ let k = {n - 1}
 while k >= 0
   let vv = grid[k]
   alter vvc dc = $&vv
-  let tstep = 1/(50*fstep)
+  let tstep = {max_step if max_step else "1/(50*fstep)"}
   let tstop = {SETTLE} + 10/flong
   tran $&tstep $&tstop 0 $&tstep
   meas tran ta when v(ck)={vdd / 2} rise=1 td={SETTLE}

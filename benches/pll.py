@@ -11,7 +11,8 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from blocks import IVCO_LOAD, BenchError, bits, crossings, env, measure  # noqa: E402
+from blocks import IVCO_LOAD, TUNE_V, BenchError, bits, crossings, env, measure, tune_deck, values  # noqa: E402
+import blocks  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.environ.get("PLLMODEL", os.path.join(ROOT, "build", "model", "pllmodel"))
@@ -532,6 +533,31 @@ def stimulus(params_path, cycles):
     return words
 
 
+def tuning_at_loop_step(params_path, band, header, netlist, vdd, workdir):
+    """A copy of params.txt whose band curve is measured at the loop deck's own largest step. The whole
+    run's 40 ps step runs the ring about 0.4 % slower than the tuning decks' 50 steps a cycle, and the
+    model compared with that run must see the same ring."""
+    name = f"tune_b{band}_loop_step"
+    text = blocks.run_deck(workdir, name, tune_deck(band, vdd, max_step=TSTEP), header, netlist)
+    got = values(text, name, [f"f_{k}" for k in range(len(TUNE_V))])
+    freq = [got[f"f_{k}"] for k in range(len(TUNE_V))]
+    if min(freq) <= 0:
+        die(f"deck {name}: a frequency is not positive")
+    key = f"tune_b{band}_hz"
+    lines, found = [], False
+    for line in open(params_path):
+        if line.split()[:1] == [key]:
+            line = key + " " + " ".join(f"{f:.6g}" for f in freq) + "\n"
+            found = True
+        lines.append(line)
+    if not found:
+        die(f"{params_path} has no {key}")
+    path = os.path.join(workdir, "params_loop_step.txt")
+    with open(path, "w") as f:
+        f.writelines(lines)
+    return path, freq
+
+
 def model_compare(params_path, band, code, start_error_ns, e_all, workdir):
     """Largest difference of the per-cycle phase error against the model's release, as a share of the
     step. The model's start error counts a late reference as positive."""
@@ -597,7 +623,10 @@ def main():
                                             v_start=v_lock, stim=stim, t_dither=t_dither, **run)
             runs["locked"] = (wave, t_launch, t_dither, t_stop, wall)
 
-        side_by_side([released, test])
+        def step_tuning():
+            runs["tuning"] = tuning_at_loop_step(params_path, band, header, netlist, vdd, workdir)
+
+        side_by_side([released, test, step_tuning])
         wave, t_rel, fb_period, wall = runs["whole"]
         print(f"release_us = {t_rel * 1e6:.4f}")
         print(f"fb_preset_period_ns = {fb_period * 1e9:.4f}")
@@ -644,9 +673,21 @@ def main():
 
     # model comparison over the settling
     settle = tr_all < t_rel + (T_STOP if whole else SETTLE_STOP) - 5e-9
-    err_pct = model_compare(params_path, band, a.code, fig["start_error_ns"], e_all[settle], workdir)
+    if whole:
+        # the whole run against the model given the band's curve at that run's own step
+        step_path, step_freq = runs["tuning"]
+        f_pre = float(np.interp(v_pre, TUNE_V, params[f"tune_b{band}_hz"]))
+        f_pre_step = float(np.interp(v_pre, TUNE_V, step_freq))
+        print(f"tuning_loop_step_pct = {(f_pre_step / f_pre - 1) * 100:.4g}")
+        fine_pct = model_compare(params_path, band, a.code, fig["start_error_ns"], e_all[settle], workdir)
+        print(f"model_err_fine_tuning_pct = {fine_pct:.4g}")
+        err_pct = model_compare(step_path, band, a.code, fig["start_error_ns"], e_all[settle], workdir)
+    else:
+        err_pct = model_compare(params_path, band, a.code, fig["start_error_ns"], e_all[settle], workdir)
     print(f"model_err_pct = {err_pct:.4g}")
-    print(f"run: {'whole' if whole else 'settle'} gave model_err_pct")
+    print(f"run: {'whole' if whole else 'settle'} gave model_err_pct"
+          + (" (the model with the band's curve at the run's 40 ps step; model_err_fine_tuning_pct with the "
+             "tuning decks' 50 steps a cycle)" if whole else ""))
     print(f"wall_s = {time.time() - t_start:.0f}")
     if not fig["lock_ok"]:
         print("pll.py: no lock in the settled window, so spe_ps is not printed", file=sys.stderr)
