@@ -80,8 +80,11 @@ hides a fault, *low* costs test time or clarity.
      - high
      - Bank and fixed cmim carry most of each node, range target 0.42 to 1.2 GHz, and the bank is
        re-centred on the measured extracted ratio.
-     - Bench ``osc`` on the schematic; the extracted ring is not drawn yet.
-     - open until the ring is drawn
+     - Bench ``osc`` on the extracted ring at every corner and both temperature ends, and
+       ``signoff/ring.toml`` (row ring_fmax_extracted). The drawn ring's top band ran at 0.69 of the
+       schematic at ss_hot (1.026 GHz at 125 C), so the fixed cmim of each node went from 25 to about
+       7 fF; the extracted ring then gives 1.212 GHz there.
+     - met (benches osc on the extraction; ring.toml)
    * - R9
      - One enable ran the discriminator too, nothing drove the filter's complement, and the pump
        pushed into the clamped node during preset.
@@ -112,8 +115,9 @@ hides a fault, *low* costs test time or clarity.
      - high
      - The bias block's noise through ivco is a source of the jitter figure; the ivco mirror gate is
        filtered with a start-up bypass.
-     - Bench ``noise``: not built yet.
-     - open (noise bench not built)
+     - Bench ``noise``: the bias block's devices are walked from ivco and printed as their own share
+       (``jitter_bias_ivco_ps``); bench ``bias`` measures the filter's loss from 1 kHz to 1 MHz.
+     - met (bench noise lists the bias through ivco; bench bias, row bias_ivco_filter)
    * - Case 4
      - A change of N while locked keeps the old band, possibly with vctrl past 0.9 V.
      - medium
@@ -132,9 +136,13 @@ hides a fault, *low* costs test time or clarity.
    * - L2
      - The ring's current front end alone integrates to 11.9 ps rms at ss_hot.
      - high
-     - Lower mirror ratio, longer devices, and the fixed current through its own filtered mirror.
-     - Bench ``noise``: not built yet.
-     - open (noise bench not built)
+     - Mirror ratio 12 to 2 (sum diode 192u/1u, V-to-I and fixed current six times larger) and the
+       fixed current through a 64 kHz RC-filtered mirror in the bias block, bypassed for 0.2 to
+       0.4 us after en. The stage's header and footer stay at 0.5 um, because longer ones moved the
+       mirror ratio and ran the ring fast while the noise near 2 MHz is thermal.
+     - Bench ``noise`` at ss_hot lists each source (rows jitter and noise_front_end); bench ``bias``
+       rows bias_ivco_settle and bias_ivco_filter, and the fault ``ivco_bypass_on``.
+     - met: 5.7 ps at ss_hot, front end and bias 3.9 ps (bench noise on b565e31)
    * - L3
      - The loop bench started in step with the divider, so it never showed the settling from a phase
        error.

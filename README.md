@@ -29,77 +29,85 @@ discriminator and the analyser chain).
    self-test chain (decoder, CIC, bandpass, envelope), bandwidth trim ─► p, b, c, pre, en, ten
 ```
 
-The analog blocks are hand-written SPICE on sg13_lv devices, rppd and cap_cmim, with estimated
-wire loads until the ring is drawn. The logic is SystemVerilog (`rtl/`). The loop model (`model/`)
+The analog blocks are hand-written SPICE on sg13_lv devices, rppd and cap_cmim. The ring is drawn
+(`layout/ring.py`) and every bench simulates its extraction. The other blocks are schematics with
+estimated wire loads. The logic is SystemVerilog (`rtl/`). The loop model (`model/`)
 is an event-driven C++ simulation around the Verilated logic, with parameters measured by bench
 `blocks` from the block netlists at the same corner (`doc/model.md`).
 
 ## Results
 
-Every figure in this section comes from one whole sign-off run, `bash .ci/run` on a clean clone of
-commit ff26721 (2026-12-20, 8 cores, `signoff run signoff/javspecpll.toml`), unless a row names
-another run. Blocks are schematics with estimated wire loads; no block is drawn yet. Each figure says
-where it comes from: the schematic (transistor benches), the model (bench `blocks`, C++ model with
-block parameters measured in the same bench at that corner) or a fitted run (bench `loop` at ss_hot
-and ff_cold, where the oscillator and divider are behavioural, fitted to that run's tuning decks).
+Every figure in this section comes from one whole CI run, `bash .ci/run` on a clean clone of commit
+cac4742 (2026-12-21, 8 cores, empty HOME), unless a row names another run. That run ended `SIGNOFF
+FAIL` for two reasons. The noise bench was stopped at its 30 min time-out, so the jitter rows below
+come from the same bench run alone afterwards (its time-out is now 90 min). The whole loop at tt did
+not settle in its window on the drawn ring, and those rows now stand in `signoff/pending`. Each
+figure says where it comes from: the extracted ring with schematics of the other blocks (transistor
+benches), the model (bench `blocks`, C++ model with block parameters measured in the same bench at
+that corner), a fitted run (bench `loop` at ss_hot and ff_cold, where the oscillator and divider are
+behavioural, fitted to that run's tuning decks) or an estimate (bench `noise`).
 
 ### Rows of the specification
 
 | Row (limit) | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|
-| osc_fmin, GHz (<= 0.5), at -40 / 125 C | 0.332 / 0.313 | 0.269 / 0.250 | 0.414 / 0.378 | schematic, bench osc | met |
-| osc_fmax, GHz (>= 1.0), at -40 / 125 C | 2.025 / 1.875 | 1.465 / 1.349 | 2.761 / 2.537 | schematic, bench osc | met |
-| band_overlap, % (>= 5), at -40 / 125 C | 41.6 / 26.6 | 28.4 / 20.4 | 49.4 / 28.8 | schematic, bench osc | met |
-| static_phase_error, ps (<= 100) | 15.4 | 1.6 | 6.6 | tt whole loop; ss_hot, ff_cold fitted run | met |
-| lock_start_error, ns (>= 1) | 1.498 | 1.497 | 1.493 | as above | met |
-| lock_tt (= 1) | 1 | | | whole transistor loop | met |
-| lock_every_corner (= 1) | 1 | 1 | 1 | tt whole loop; fitted settling run and ten cycles on transistors | met |
-| ref_spur, dBc (<= -33) | -57.4 | -68.2 | | tt whole loop; ss_hot fitted run (pump and filter on transistors) | met at ss_hot (the row's corner); extracted ring not drawn |
-| power, mW (<= 14) | 1.96 (2.01 with the discriminator running) | | | whole transistor loop, ten low; test-mode run | met |
-| model_agreement, % (<= 20) | 21.5 | 5.1 | 4.2 | model against the tt whole loop, or the fitted run | missed at tt (pending) |
-| bw_n10 / bw_n19, MHz (1.5-2.5) | 2.058 / 1.999 | 2.219 / 2.009 | 1.998 / 2.099 | model | met |
-| peaking_n10 / peaking_n19, dB (<= 2) | 1.201 / 1.225 | 0.993 / 1.060 | 1.430 / 1.380 | model | met |
-| selftest_n10 / selftest_n19, % (<= 15) | 5.45 / 4.06 | 12.88 / 1.59 | | model with the Verilated logic | met |
-| selftest stretch, % (<= 8) | 5.45 / 4.06 | 12.88 / 1.59 | | as above | N = 10 at ss_hot missed (stretch) |
+| osc_fmin, GHz (<= 0.5), at -40 / 125 C | 0.306 / 0.298 | 0.241 / 0.233 | 0.391 / 0.365 | extracted ring, bench osc | met |
+| osc_fmax, GHz (>= 1.0), at -40 / 125 C | 1.789 / 1.682 | 1.292 / 1.212 | 2.443 / 2.272 | extracted ring, bench osc | met |
+| band_overlap, % (>= 5), at -40 / 125 C | 38.0 / 22.2 | 28.8 / 19.3 | 40.0 / 19.6 | extracted ring, bench osc | met |
+| static_phase_error, ps (<= 100) | no lock in the window | 18.9 | 11.3 | tt whole loop; ss_hot, ff_cold fitted run | missed at tt (pending) |
+| lock_start_error, ns (>= 1) | 1.501 | 1.497 | 1.494 | as above | met |
+| lock_tt (= 1) | 0 | | | whole transistor loop | missed (pending) |
+| lock_every_corner (= 1) | 0 | 1 | 1 | tt whole loop; fitted settling run and ten cycles on transistors | missed at tt (pending) |
+| ref_spur, dBc (<= -33) | -44.9 | -62.5 | | tt whole loop (not settled); ss_hot fitted run, pump and filter on transistors | met at ss_hot (the row's corner) |
+| power, mW (<= 14) | 3.00 (3.09 with the discriminator running) | | | whole transistor loop, ten low; test-mode run | met |
+| model_agreement, % (<= 20) | 26.2 | 1361 | 12.96 | model against the tt whole loop, or the fitted run | missed at tt and ss_hot (pending) |
+| jitter, ps rms (<= 15; stretch 10) | | 5.73 | | estimate, bench noise alone on b565e31 | met (stretch met) |
+| bw_n10 / bw_n19, MHz (1.5-2.5) | 2.057 / 2.098 | 2.014 / 2.167 | 1.924 / 1.957 | model | met |
+| peaking_n10 / peaking_n19, dB (<= 2) | 1.201 / 1.185 | 1.058 / 1.008 | 1.469 / 1.451 | model | met |
+| selftest_n10 / selftest_n19, % (<= 15) | 0.6 / 3.9 | 3.53 / 9.33 | | model with the Verilated logic | met |
+| selftest stretch, % (<= 8) | 0.6 / 3.9 | 3.53 / 9.33 | | as above | N = 19 at ss_hot missed (stretch) |
 | lock_time, us (<= 20) | 14.91 | 13.47 | 14.91 | model with the Verilated logic | met |
 | logic_bench, failures (0) | 0 | | | bench logic | met |
 | logic_reset, unknown outputs (0) | 0 | | | bench logic (Icarus) | met |
-| jitter, flow rows | | | | | not built (pending) |
+| flow rows | | | | | not built (pending) |
 
 Bench `loop` at tt runs two transistor decks side by side. Both start at the analog blocks' preset
 operating point (bias, pump, filter, PFD and ring solved with pre high and given to the loop deck as
-initial conditions, the ring kicked), because from 0 V the pump's servo leaves the DN legs weak for
-0.8 us. The whole run holds the preset for 0.26 us, releases the PFD with the divider 1.498 ns after
-the reference and judges the window 1.4-1.9 us after the release with the discriminator off. Lock came
-1.13 us after the release, the largest error in the window was 62.2 ps, and vctrl settled at 0.5702 V
-(the tuning curve puts 0.95 GHz at 0.5688 V). The static phase error is the window's mean less its
-fitted tail (time constant 0.48 us); the window's plain mean is -38.4 ps. The test-mode run starts in lock at 0.5688 V with the PFD
-released 0.3 ns off, and from the fourth reference cycle p is dithered between 19 and 20 for 20 cycles
-by the logic's own stimulus (`pllmodel stim`), launched on ref's fall. The discriminator counted 14
-ones against the dither's 12 (row limit 2). The whole run took 48 min and the test-mode run 27 min.
+initial conditions, the ring kicked). The whole run holds the preset for 0.26 us, releases the PFD
+with the divider 1.501 ns after the reference and judges the window 1.4-1.9 us after the release with
+the discriminator off. On the drawn ring it was still settling there: the largest error in the window
+was 709 ps, with a tail time constant of 0.36 us, at 0.9511 GHz and vctrl 0.6695 V. The band chosen
+at tt (band 4) puts 0.95 GHz at 0.667 V, 0.09 V above vpre, where the drawn ring's tuning curve
+flattens, so the release starts about 8 % off frequency and code 6 gives only 1.53 MHz at N = 19.
+Every corner now locks 0.06 to 0.13 V above vpre, which `doc/failures.md` and `signoff/pending`
+follow up. The test-mode run starts in lock at 0.6671 V and from the fourth reference cycle p is
+dithered between 19 and 20 for 20 cycles by the logic's own stimulus (`pllmodel stim`), launched on
+ref's fall. The discriminator counted 14 ones against the dither's 12 (row limit 2). The whole run
+took 48 min and the test-mode run 32 min. At tt the model is given the band's curve measured at the
+whole run's own 40 ps largest step (0.25 % slower than the tuning decks at 50 steps a cycle).
 
 At ss_hot and ff_cold a whole run would take over 30 min, so the specification's two runs serve
 there: a settling run with the PFD, pump, filter and bias on transistors and the oscillator and
 divider fitted to the run's own tuning decks, then ten reference cycles with every block on
 transistors started at the settling run's lock voltage (190 ck edges and ten of ten corrections of the
-right sign at both corners). The spur row takes the larger of the period-sequence and vctrl-ripple
-estimates (tt: -60.5 and -57.4 dBc; ss_hot, fitted run: -68.2 and -69.7 dBc). At ss_hot the tail's
-fitted time constant reaches the window's length (1.18 us), so its 1.6 ps is an extrapolation; the
-window's plain mean there is -49.7 ps, within the row either way. The model misses its
-agreement at tt by 1.5 points. The whole run's 40 ps largest step runs the ring 0.36 % slower than the
-tuning decks that feed the model, and with band 4 measured at that step the model agrees within 5.7 %
-(a scratch re-analysis of a bench loop run, `doc/failures.md`).
+right sign at both corners). The settling runs lock 2.19 us (ss_hot) and 1.43 us (ff_cold) after the
+release. At ss_hot the model's release slips a reference cycle that the fitted run does not, hence
+its 1361 %. The spur row takes the larger of the period-sequence and vctrl-ripple estimates (ss_hot,
+fitted run: -62.5 and -91.0 dBc).
 
 ### Self-test and trim by corner and N (bench blocks, model)
 
 | Corner, N | Band | Code 6: f3 (MHz) | Trimmed code | f3 after trim (MHz) | Peaking (dB) | Self-test reading (MHz) | Error (%) | Lock, worse N (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 10 | 0 | 2.06 | 6 | 2.06 | 1.20 | 1.946 | 5.5 | 14.91 |
-| tt, 19 | 4 | 2.00 | 6 | 2.00 | 1.23 | 1.918 | 4.1 | 14.91 |
-| ss_hot, 10 | 2 | 1.47 | 10 | 2.22 | 0.99 | 1.933 | 12.9 | 13.47 |
-| ss_hot, 19 | 6 | 1.45 | 9 | 2.01 | 1.06 | 1.977 | 1.6 | 13.47 |
-| ff_cold, 10 | 0 | 3.21 | 3 | 2.00 | 1.43 | 2.193 | 9.7 | 14.91 |
-| ff_cold, 19 | 2 | 2.40 | 5 | 2.10 | 1.38 | 2.113 | 0.7 | 14.91 |
+| tt, 10 | 1 | 2.36 | 5 | 2.06 | 1.20 | 2.045 | 0.6 | 14.91 |
+| tt, 19 | 4 | 1.53 | 9 | 2.10 | 1.19 | 2.016 | 3.9 | 14.91 |
+| ss_hot, 10 | 3 | 1.78 | 7 | 2.01 | 1.06 | 1.943 | 3.5 | 13.47 |
+| ss_hot, 19 | 6 | 1.03 | 15 (trim_sat) | 2.17 | 1.01 | 1.965 | 9.3 | 13.47 |
+| ff_cold, 10 | 0 | 3.08 | 3 | 1.92 | 1.47 | 2.031 | 5.6 | 14.91 |
+| ff_cold, 19 | 2 | 1.96 | 6 | 1.96 | 1.45 | 1.909 | 2.5 | 14.91 |
+
+At ss_hot and N = 19 the trim reaches code 15 and sets `trim_sat`, with f3 2.17 MHz inside the row.
+The drawn ring's flatter curve at the lock voltage (0.69 V) leaves no code of margin there.
 
 The model runs a whole cold start, lock, self-test and trim (three readings) in 3-4 s of CPU, about
 0.2-0.3 s of CPU per simulated millisecond (`cpu_s_per_ms`).
@@ -113,30 +121,113 @@ The model runs a whole cold start, lock, self-test and trim (three readings) in 
 | pfd_skew, ps (<= 20) | 4.0 | 5.6 | 2.7 | met |
 | pfd_skew_mc, ps (within 20, 10 samples at tt) | -7.4 to 11.8 | | | met |
 | cp_match, % (<= 5) | 1.56 | 2.09 | 1.33 | met |
-| cp_match_mc, % (<= 5, 10 samples at tt) | 6.84 worst | | | missed (pending) |
-| cp_q10, % (<= 5) | 5.93 | 3.96 | 6.43 | missed at tt and ff_cold (pending) |
-| cp_power, uW (<= 600) | 221 | 196 | 266 | met |
-| bias_icp, uA (8-12, at -40 / 125 C) | 9.82 / 9.81 | 9.21 / 8.93 | 10.68 / 11.02 | met |
+| cp_match_mc, % (<= 5, 10 samples at tt) | 6.05 worst; sample 4 stopped | | | missed (pending) |
+| cp_q10, % (<= 5) | 5.94 | 3.99 | 6.43 | missed at tt and ff_cold (pending) |
+| cp_power, uW (<= 600) | 222 | 198 | 267 | met |
+| bias_icp, uA (8-12, at -40 / 125 C) | 9.87 / 9.87 | 9.27 / 9.00 | 10.72 / 11.06 | met |
 | bias_settle, us (<= 1) | 0.12 | 0.15 | 0.09 | met |
+| bias_ivco_settle, us (<= 1, at -40 / 125 C) | 0.23 / 0.36 | 0.42 / 0.42 | 0.19 / 0.31 | met |
+| bias_ivco_filter, dB (>= 12) | 22.4 | 24.0 | 20.8 | met |
 | mmd_div10 / 19 / 20 | 10.000 / 19.000 / 20.000 | the same | the same | met |
 | mmd R1 checks, 15/16 alternation, latency (2) | 1, 1, 0, 2 | 1, 1, 0, 2 | 1, 1, 0, 2 | met |
 | sdfd_density (0.45-0.55), sdfd_blind (0) | 0.500, 0 | 0.500, 0 | 0.500, 0 | met |
 | sdfd_power, uW (<= 800) | 18.6 | 16.5 | 21.1 | met |
 | lf_preset, ns (<= 500) | 269 | 377 | 185 | met |
-| loop_testmode, ones (within 2 of the dither) | 13 against 12 | | | met |
+| noise_front_end, ps (<= 4) | | 3.88 | | met (bench noise alone on b565e31) |
+| loop_testmode, ones (within 2 of the dither) | 14 against 12 | | | met |
 
-Sampled mismatch at tt (10 fixed-seed samples): the pump's worst UP/DN mismatch is 6.84 % (code 0)
-and the PFD's worst path skew 11.8 ps. At the 197 ps reset overlap of tt the pump's worst sample
-implies about 13 ps of static phase error, and the skew adds at most 11.8 ps, inside the 20 ps
-budgets. The mismatch comes mostly from the servo amplifier's offset across its 25 kohm replica
+Sampled mismatch at tt (10 fixed-seed samples): the pump's worst UP/DN mismatch is 6.05 % (sample
+8), and sample 4 stopped with "timestep too small" on the pump's supply after printing 3.69 %. The
+PFD's worst path skew is 11.8 ps. At the 197 ps reset overlap of tt the pump's worst sample implies
+about 12 ps of static phase error, and the skew adds at most 11.8 ps, inside the 20 ps budgets. The mismatch comes mostly from the servo amplifier's offset across its 25 kohm replica
 resistor, not from the fixed leg (`doc/failures.md`).
 
 The crossings of the ranges (ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, ss with bcs passives,
-ff with wcs passives, sf, fs) were run once outside CI (`doc/results/crossings.md`). Every bench
-meets its rows there except the pump's 10 ns pulse charge at four crossings (5.2-7.0 %, listed in
-`signoff/pending`). The PFD missed its reset overlap at ss, -40 C (260 ps) until 0bb34be; its bench
-at the six crossings after that gives 178-216 ps. The 2 MHz code lay at codes 4 to 12 over the
-crossings, measured before the tuning decks read the settled ring.
+ff with wcs passives, sf, fs) were run once outside CI (`doc/results/crossings.md`) on the schematic
+ring before its noise repair and drawing. Every bench met its rows there except the pump's 10 ns
+pulse charge at four crossings (5.2-7.0 %, listed in `signoff/pending`). The PFD missed its reset
+overlap at ss, -40 C (260 ps) until 0bb34be; its bench at the six crossings after that gives
+178-216 ps. The ring and bias benches were not run again at the crossings on the drawn ring
+(`benches/crossings.toml` now simulates its extraction).
+
+### Drawn ring (`signoff/ring.toml`, bench osc)
+
+`layout/ring.py` is a KLayout script run in batch that draws the ring from IHP's PCells, reading the
+device sizes from `blocks/ring.spice`. The devices sit in an NMOS row and two PMOS rows, each stage
+with its bank right below it (the fixed cmim and seven elements on a shared Metal5 plate, each switch
+above its capacitor). Every net has its own Metal4 track in one channel between the rows, reached by
+Metal3 stubs, and each ring node has a short local track and a short input track joined on
+TopMetal2, so the three nodes see the same wiring. The placement and the tracks are written for this
+cell. The GDS is built into `build/` by `make layout` and never committed.
+
+| Figure (CI run of cac4742, `signoff run signoff/ring.toml`) | Value |
+|---|---|
+| DRC, the kit's KLayout deck | 0 violations |
+| LVS, netgen | match |
+| Area | 12358 um2 (351.5 x 35.2 um) |
+| ring_fmax_extracted, GHz (>= 1.0, worst) | 1.212 (ss_hot, 125 C) |
+| Faults | bank_via_missing caught by LVS |
+| Verdict | SIGNOFF PASS |
+
+The extraction is capacitance only. Magic writes each finger of a multi-finger device as its own
+instance, which simulated 4.5 times slower than the schematic, so `layout/merge_fingers.py` merges
+fingers with the same terminals, w and l into one instance with m and the mean diffusion geometry
+(414 MOS instances into 87; the merged and the flat netlist gave the same tuning figures to five
+digits at ss_hot). Both configurations simulate the merged netlist. Wiring adds 51 to 53 fF to each
+ring node (the layout helper's extraction before the bank was re-centred), so the bank no longer
+dominates the fast bands as review R8 assumed. The first drawing ran the top band at 0.69 of the
+schematic at ss_hot (1.026 GHz at 125 C against the row's 1.0), so the fixed cmim of each node was
+cut from 25 to about 7 fF. The ratio of extracted to schematic frequency with the re-centred bank
+(both runs of commit cac4742's ring; schematic without wire loads):
+
+| Band | tt, 0.3 / 0.9 V | ss_hot, 0.3 / 0.9 V | ff_cold, 0.3 / 0.9 V |
+|---|---|---|---|
+| b0 | 0.880 / 0.865 | 0.878 / 0.867 | 0.881 / 0.859 |
+| b1 | 0.855 / 0.843 | 0.856 / 0.847 | 0.852 / 0.835 |
+| b2 | 0.824 / 0.819 | 0.830 / 0.824 | 0.815 / 0.809 |
+| b3 | 0.788 / 0.791 | 0.799 / 0.798 | 0.765 / 0.781 |
+| b4 | 0.745 / 0.760 | 0.761 / 0.767 | 0.710 / 0.749 |
+| b5 | 0.702 / 0.725 | 0.718 / 0.732 | 0.681 / 0.717 |
+| b6 | 0.664 / 0.687 | 0.672 / 0.691 | 0.669 / 0.685 |
+| b7 | 0.633 / 0.652 | 0.628 / 0.650 | 0.656 / 0.658 |
+
+The table is at 125 C; at -40 C every ratio lies within 0.03 of it. Extracted figures are from the
+CI run's bench osc, schematic figures from `signoff sim signoff/javspecpll.toml osc --corner C
+--schematic` on the same ring.
+
+### Jitter estimate (bench noise, ss_hot)
+
+Bench `noise` estimates the integrated jitter at 0.95 GHz (N = 19) from simulated sensitivities and
+device noise, because ngspice has no periodic noise analysis. Charge kicks spread over one cycle give
+each ring node's impulse sensitivity, `.noise` at twelve bias points over the cycle gives the
+inverters' noise, and `.noise` at ivco and nbn gives the current front end and the bias block, referred
+through the ring's measured gain to each net. The pump, R1 and the reference path (its node noise at
+the PFD inputs through the edge slope) are shaped by the model's closed-loop H(f) at the trimmed code,
+and the ring's sources by 1 - H(f). The figures below are from `signoff sim signoff/javspecpll.toml noise --corner ss_hot` on commit
+b565e31 (the circuits of the CI run), run alone after the CI run's time-out. The loop sits in band 6 at
+vctrl 0.693 V with the trimmed code 15 (f3 2.17 MHz).
+
+| Source | Jitter, ps rms |
+|---|---|
+| Ring inverters | 3.72 |
+| Ring current front end (V-to-I, sum diode, mirrors, headers, footers) | 3.61 |
+| Bias block through ivco | 1.40 |
+| Front end and bias together (row noise_front_end) | 3.88 |
+| Pump | 1.46 |
+| R1 | 1.34 |
+| Reference path | 0.16 |
+| Total (row jitter) | 5.73 |
+
+The impulse sensitivity is alike on the three nodes (Gamma_rms 1.411 to 1.432, Gamma_dc -0.247), and
+the ring's gain from ivco is 0.83 MHz/uA.
+
+The front end and the bias meet the architecture's 4 ps share by a small margin. The headers and
+footers sit in triode, and their own thermal noise is the floor of this topology (`doc/failures.md`).
+Before the repair the same bench gave 15.6 ps at ss_hot on the schematic ring, of which the front end
+13.5 ps and the bias through ivco 6.5 ps.
+
+![phase noise by source](doc/phase_noise.png)
+![ring layout](doc/layout.png)
 
 ![tuning curves](doc/tuning.png)
 ![lock transient](doc/lock.png)
@@ -182,28 +273,43 @@ Quick commands:
 | `make blocks CORNER=tt` | block parameters and the model's bandwidth, self-test and lock figures |
 | `make logic` | the logic's self-checking bench around the model and its reset test |
 | `make model`, `make model-test` | the model and its C++ tests |
+| `make layout` | the ring's GDS and its merged extraction, in `build/` |
+| `make bench BENCH=noise CORNER=ss_hot` | the jitter estimate with each source's share and a phase-noise plot in the run folder |
+| `python3 benches/noise.py --copy-plot RUN` | copies a noise run's plot to `doc/phase_noise.png` |
+| `signoff run signoff/ring.toml` | the drawn ring's DRC, LVS, extraction and its row |
 | `signoff sim benches/crossings.toml BENCH --corner sf` | a block bench at a crossing of the ranges (outside CI) |
 
 `.ci/run` installs what the project uses (Debian packages by name where missing, Python packages
-pinned in `requirements.txt` into a venv) and runs `make test`. Sign-off is `signoff`, a tool the
+pinned in `requirements.txt` into a venv) and runs `make test`, which draws the ring and runs both
+configurations (`signoff/javspecpll.toml`, and `signoff/ring.toml` on two cores beside it). Sign-off is `signoff`, a tool the
 project needs on the machine (`signoff help`); only a last line `SIGNOFF PASS` is signed off. Until
 every row is built and met, `make test` ends on `SIGNOFF OPEN` and prints `signoff/pending`, the one
 list of what is not met.
 
 Tools used: ngspice-45, the IHP SG13G2 0.3.0 PDK under `$PDK_ROOT`, Verilator 5.046, Icarus Verilog
-13.0, Yosys with read_slang, g++ 12 (C++17, no `-march=native`), Python 3.11 with the packages of
-`requirements.txt`.
+13.0, Yosys with read_slang, g++ 12 (C++17, no `-march=native`), KLayout 0.30.8 (the layout, and the
+kit's DRC deck through signoff), Magic 8.3 and Netgen 1.5 (through signoff's extraction and LVS),
+Python 3.11 with the packages of `requirements.txt`.
 
 ## CI
 
-`bash .ci/run` on a clean clone of ff26721 (2026-12-20, 8 cores, empty HOME) took 82 min of wall
-time (CPU time was not measured). The tests before the sign-off passed (behavioural loop, model build,
-71 C++ checks), and the sign-off ended `SIGNOFF OPEN`: every failing row is in `signoff/pending`. The
-faults check passed (both faults caught). The loop bench at tt is the critical path (68 min: the
-block measurement, the preset run that places the release, and the 48 min whole run), so CI is over
-the project's 45 min aim (`signoff/pending`: loop_runtime). Later commits change documents, plots,
-the pending texts and two comments in `benches/pll.py`, and solve the loop deck's preset point once
-for each kind instead of twice (the same .ic lines; not rerun through CI).
+`bash .ci/run` on a clean clone of cac4742 (2026-12-21, 8 cores, empty HOME) took 85 min of wall time
+(03:08 to 04:33; CPU time was not measured). The tests before the sign-off passed (behavioural loop,
+model build, C++ checks, the ring's layout and extraction). `signoff run signoff/ring.toml` ended
+`SIGNOFF PASS`: DRC, LVS, the extraction, row ring_fmax_extracted at three corners and both
+temperature ends, and the fault bank_via_missing caught. `signoff run signoff/javspecpll.toml` ended
+`SIGNOFF FAIL`. The noise bench stopped at its 30 min time-out, so jitter and noise_front_end had no
+value, and the whole loop at tt did not lock in its window (lock_tt, lock_every_corner and
+static_phase_error at tt), with model_agreement missed at tt and ss_hot. The faults check passed (three
+of three caught, 875 s). The loop bench at tt is the critical path (69 min: the block measurement,
+the preset run that places the release, and the 48 min whole run), so CI is over the project's aim
+(`signoff/pending`: loop_runtime).
+
+After that run the noise bench's time-out went to 90 min and the blocks bench's to 45 min (b565e31).
+The bench noise run alone on b565e31 meets jitter (5.73 ps) and noise_front_end (3.88 ps), so neither
+is pending. The four loop rows that the run missed are in `signoff/pending` with its figures. These
+commits and the documents after them were not run through CI again (a whole run takes about 85 min),
+so the run on main is expected to end `SIGNOFF OPEN` but was not seen to.
 
 ## Repository
 
@@ -213,7 +319,8 @@ for each kind instead of twice (the same .ic lines; not rerun through CI).
   logic, the behavioural stand-ins and loop, `crossings.toml` and `plots.py`.
 - `rtl/`: the logic, one module a file (`files.f` lists them).
 - `model/`: the loop model, its logic bench and its C++ tests.
-- `signoff/`: the configuration, the locked limits and `pending`.
+- `layout/`: the ring's KLayout script and the finger merge of its extraction.
+- `signoff/`: the two configurations, the locked limits and `pending`.
 - `tests/`: the test command, the cases the project writes (`cases/`) and the faults' patches.
 - `doc/`: design failures (`failures.md`), the review table (`design_review.rst`), the model's note,
   results of runs made outside CI (`results/`) and plots.

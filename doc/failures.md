@@ -33,9 +33,9 @@ Grouped by block; the loop's own failures are last.
   which the current front end 13.5 ps and the bias through ivco 6.5 ps (the footer mirror, which the
   review had not counted, about 9.5 ps of the first). Fix: mirror ratio 12 to 2 (sum diode 192u/1u and
   six times the V-to-I and fixed current), and the fixed current through a 64 kHz RC-filtered x6 mirror
-  in the bias block, bypassed at start-up. The bench then gives 8.4 ps (schematic). The headers and
-  footers sit in triode and their own thermal noise (about 4.5 and 3 ps) is the floor of this topology,
-  so the front end and bias stay above their 4 ps share.
+  in the bias block, bypassed at start-up. The bench then gives 8.4 ps on the schematic, and 5.7 ps on
+  the drawn ring with the trimmed code (front end and bias 3.9 ps). The headers and footers sit in
+  triode and their own thermal noise is the floor of this topology.
 - **Long mirrors made the ring fast.** A first repair at ratio 4 with 0.75 um headers and a 2 um diode
   shifted the L-dependent mirror ratio, and band 6 reached 0.95 GHz at vctrl 0.2 V, while the longer
   devices barely helped because the noise near 2 MHz is thermal. Fix: the stage's own header and
@@ -271,6 +271,13 @@ Grouped by block; the loop's own failures are last.
 - **The static phase error's tail fit ran away.** With the window shortened to 0.5 us the fitted time
   constant went to the grid's end (2 us), and the fit extrapolated +165 ps from errors of -66 to -15 ps.
   Fix: the grid ends at the window's length.
+- **No lock at tt in the window on the drawn ring (not fixed).** In the CI run of cac4742 the whole
+  run at tt still held 709 ps of error 1.4-1.9 us after the release (tail time constant 0.36 us), and
+  at ss_hot the model's release slipped a reference cycle (model error 1361 %). With the drawn ring and
+  the repaired front end the tuning curves flatten above about 0.65 V, and every corner locks 0.06 to
+  0.13 V above vpre (tt 0.667 against 0.577 V), so the release starts 8 to 11 % off frequency and the
+  preset code's f3 at N = 19 falls to 1.53 MHz at tt and 1.03 MHz at ss_hot. Next: bands or vpre moved
+  so that the lock voltage sits near vpre, where the curve is steep.
 
 ## noise bench
 - **A misleading `.noise` error.** ngspice stopped with "Too many iterations without convergence" when
@@ -283,6 +290,8 @@ Grouped by block; the loop's own failures are last.
 - **Kick phase against a fitted period.** Phase shifts measured against a period fitted before the kicks
   read a 44 ps error, because the ring's bias was still settling (1.5 % over 40 cycles). Fix: each kicked
   run is compared edge by edge with a run whose kicks have zero amplitude and the same breakpoints.
+- **Noise bench stopped at its time-out in CI.** Beside the other benches its own block measurement
+  took 29 min (15 min for the whole bench alone), and signoff stopped it at 30 min. Fix: 90 min.
 
 ## logic
 - **The trim walked away from the nearer code.** On crossing the target it stepped one code further
