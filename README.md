@@ -147,8 +147,9 @@ ff with wcs passives, sf, fs) were run once outside CI (`doc/results/crossings.m
 ring before its noise repair and drawing. Every bench met its rows there except the pump's 10 ns
 pulse charge at four crossings (5.2-7.0 %, listed in `signoff/pending`). The PFD missed its reset
 overlap at ss, -40 C (260 ps) until 0bb34be; its bench at the six crossings after that gives
-178-216 ps. The ring and bias benches were not run again at the crossings on the drawn ring
-(`benches/crossings.toml` now simulates its extraction).
+178-216 ps. Benches osc and bias ran again at the six crossings on the drawn ring and the repaired
+bias (a clean clone of d43e056) and meet every row there: fmin 0.241-0.368 GHz, fmax 1.274-2.290 GHz,
+overlap at least 14.6 %, icp 8.48-11.70 uA. The other benches were not run again at the crossings.
 
 ### Drawn ring (`signoff/ring.toml`, bench osc)
 

@@ -119,3 +119,19 @@ still shows the earlier PFD.
 | ff_wcs | 213.1 | 5 | 2.7 | met |
 | sf | 178.5 | 5 | 4.1 | met |
 | fs | 215.5 | 5 | 4.0 | met |
+
+## Drawn ring and repaired bias
+
+The ring was drawn and its front end and the bias block's fixed current were repaired after the runs
+above, so benches osc and bias ran again at the six crossings in a clean clone of d43e056, after `make
+layout`, with `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1 --samples 0 --out
+build/crossings/BENCH-CROSSING`. The ring is its merged extraction. Every figure meets its row.
+
+| Crossing | fmin_ghz (<= 0.5) | fmax_ghz (>= 1.0) | overlap_pct (>= 5) | ring power_mw | icp_ua (8-12) | settle_us (<= 1) | ivco_settle_us (<= 1) | ivco_filter_db (>= 12) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_low | 0.241 | 1.292 | 28.8 | 1.49 | 9.27 | 0.134 | 0.416 | 23.8 |
+| ff_hot_low | 0.368 | 1.947 | 20.2 | 1.81 | 10.58 | 0.115 | 0.321 | 21.1 |
+| ss_bcs | 0.316 | 1.274 | 14.6 | 1.54 | 11.70 | 0.131 | 0.360 | 21.0 |
+| ff_wcs | 0.278 | 2.290 | 42.6 | 2.17 | 8.48 | 0.114 | 0.247 | 23.8 |
+| sf | 0.312 | 1.739 | 27.2 | 1.81 | 10.23 | 0.113 | 0.274 | 22.4 |
+| fs | 0.296 | 1.740 | 36.0 | 1.83 | 9.33 | 0.129 | 0.270 | 22.5 |
