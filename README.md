@@ -173,8 +173,8 @@ cell. The GDS is built into `build/` by `make layout` and never committed.
 The extraction is capacitance only. Magic writes each finger of a multi-finger device as its own
 instance, which simulated 4.5 times slower than the schematic, so `layout/merge_fingers.py` merges
 fingers with the same terminals, w and l into one instance with m and the mean diffusion geometry
-(414 MOS instances into 87; the merged and the flat netlist gave the same tuning figures to five
-digits at ss_hot). Both configurations simulate the merged netlist. Wiring adds 51 to 53 fF to each
+(414 MOS instances into 87; on the first drawing the merged and the flat netlist gave the same
+fmin and fmax to five digits at ss_hot). Both configurations simulate the merged netlist. Wiring adds 51 to 53 fF to each
 ring node (the layout helper's extraction before the bank was re-centred), so the bank no longer
 dominates the fast bands as review R8 assumed. The first drawing ran the top band at 0.69 of the
 schematic at ss_hot (1.026 GHz at 125 C against the row's 1.0), so the fixed cmim of each node was
@@ -204,8 +204,9 @@ each ring node's impulse sensitivity, `.noise` at twelve bias points over the cy
 inverters' noise, and `.noise` at ivco and nbn gives the current front end and the bias block, referred
 through the ring's measured gain to each net. The pump, R1 and the reference path (its node noise at
 the PFD inputs through the edge slope) are shaped by the model's closed-loop H(f) at the trimmed code,
-and the ring's sources by 1 - H(f). The figures below are from `signoff sim signoff/javspecpll.toml noise --corner ss_hot` on commit
-b565e31 (the circuits of the CI run), run alone after the CI run's time-out. The loop sits in band 6 at
+and the ring's sources by 1 - H(f). The figures below are from `signoff sim
+signoff/javspecpll.toml noise --corner ss_hot` on commit b565e31 (the circuits of the CI run), run
+alone after the CI run's time-out. The loop sits in band 6 at
 vctrl 0.693 V with the trimmed code 15 (f3 2.17 MHz).
 
 | Source | Jitter, ps rms |
