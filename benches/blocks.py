@@ -126,9 +126,9 @@ end
 .endc"""
 
 
-def measure_tune(band, ctx):
-    name = f"tune_b{band}"
-    text = run_deck(ctx["dir"], name, tune_deck(band, ctx["vdd"]), ctx["header"], ctx["netlist"])
+def measure_tune(band, ctx, max_step=None):
+    name = f"tune_b{band}" if max_step is None else f"tune_b{band}_step{max_step * 1e12:.0f}ps"
+    text = run_deck(ctx["dir"], name, tune_deck(band, ctx["vdd"], max_step), ctx["header"], ctx["netlist"])
     got = values(text, name, [f"f_{k}" for k in range(len(TUNE_V))])
     freq = [got[f"f_{k}"] for k in range(len(TUNE_V))]
     if min(freq) <= 0:
@@ -462,13 +462,20 @@ MODEL_KEYS = ["band", "vctrl_v", "code_preset", "f3_preset_mhz", "peak_preset_db
               "vctrl_test_min_v", "vctrl_test_max_v", "cpu_s_per_ms"]
 
 
-def run_model(params_path, n):
+def pllmodel(args):
+    """pllmodel's output for PARAMS COMMAND OPTIONS..."""
     if not os.access(MODEL, os.X_OK):
         raise BenchError(f"{MODEL} is missing: build it with `make -C model`")
-    done = subprocess.run([MODEL, params_path, "bw", "--n", str(n)], capture_output=True, text=True)
+    done = subprocess.run([MODEL] + [str(a) for a in args], capture_output=True, text=True)
     if done.returncode != 0:
-        raise BenchError(f"pllmodel bw --n {n} exited with {done.returncode}: {done.stderr.strip()[:300]}")
-    found = {m.group(1): m.group(2) for m in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)\s*$", done.stdout, re.M)}
+        raise BenchError(f"pllmodel {' '.join(str(a) for a in args[1:])} exited with {done.returncode}: "
+                         f"{done.stderr.strip()[:300]}")
+    return done.stdout
+
+
+def run_model(params_path, n):
+    stdout = pllmodel([params_path, "bw", "--n", n])
+    found = {m.group(1): m.group(2) for m in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)\s*$", stdout, re.M)}
     out = {}
     for key in MODEL_KEYS:
         if key not in found:

@@ -6,15 +6,14 @@ import argparse
 import concurrent.futures
 import os
 import shutil
-import subprocess
 import sys
 import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from blocks import (EDGE, FREF, IVCO_LOAD, MODEL, SETTLE, SOURCE_OHM, BenchError, bits, code_sources,  # noqa: E402
-                    crossings, env, measure, run_deck, run_model, values)
+from blocks import (EDGE, FREF, IVCO_LOAD, SETTLE, SOURCE_OHM, BenchError, bits, code_sources,  # noqa: E402
+                    crossings, env, measure, pllmodel, print_value, run_deck, run_model, values)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 N_DIV = 19
@@ -503,15 +502,8 @@ def run_ref(ctx):
 
 # MODEL
 
-def model_lines(args):
-    done = subprocess.run([MODEL] + args, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise BenchError(f"pllmodel {' '.join(args[1:])} exited with {done.returncode}: {done.stderr.strip()[:300]}")
-    return done.stdout
-
-
 def closed_loop(params_path, code, band):
-    text = model_lines([params_path, "hf", "--n", str(N_DIV), "--code", str(code), "--band", str(band),
+    text = pllmodel([params_path, "hf", "--n", str(N_DIV), "--code", str(code), "--band", str(band),
                         "--fmin", str(BAND_LOW), "--fmax", str(BAND_HIGH), "--points", str(len(GRID))])
     rows = np.array([[float(w) for w in line.split()] for line in text.strip().split("\n")])
     if rows.shape != (len(GRID), 3) or not np.allclose(rows[:, 0], GRID, rtol=1e-5):
@@ -520,7 +512,7 @@ def closed_loop(params_path, code, band):
 
 
 def loop_figures(params_path, code, band):
-    text = model_lines([params_path, "hs", "--n", str(N_DIV), "--code", str(code), "--band", str(band)])
+    text = pllmodel([params_path, "hs", "--n", str(N_DIV), "--code", str(code), "--band", str(band)])
     return values(text, "pllmodel hs", ["f3_mhz", "peak_db", "kvco_hz_v", "vctrl_v"])
 
 
@@ -772,7 +764,7 @@ def main():
     jobs = int(os.environ.get("SIGNOFF_NOISE_JOBS", "2"))
     figures = estimate(header, netlist, workdir, float(env("SIGNOFF_VDD")), jobs)
     for name, value in figures.items():
-        print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+        print_value(name, value)
 
 
 if __name__ == "__main__":

@@ -11,8 +11,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from blocks import IVCO_LOAD, TUNE_V, BenchError, bits, crossings, env, measure, tune_deck, values  # noqa: E402
-import blocks  # noqa: E402
+from blocks import IVCO_LOAD, TUNE_V, BenchError, bits, crossings, env, measure, measure_tune  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.environ.get("PLLMODEL", os.path.join(ROOT, "build", "model", "pllmodel"))
@@ -537,13 +536,9 @@ def tuning_at_loop_step(params_path, band, header, netlist, vdd, workdir):
     """A copy of params.txt whose band curve is measured at the loop deck's own largest step. The whole
     run's 40 ps step runs the ring about 0.4 % slower than the tuning decks' 50 steps a cycle, and the
     model compared with that run must see the same ring."""
-    name = f"tune_b{band}_loop_step"
-    text = blocks.run_deck(workdir, name, tune_deck(band, vdd, max_step=TSTEP), header, netlist)
-    got = values(text, name, [f"f_{k}" for k in range(len(TUNE_V))])
-    freq = [got[f"f_{k}"] for k in range(len(TUNE_V))]
-    if min(freq) <= 0:
-        die(f"deck {name}: a frequency is not positive")
+    ctx = {"header": header, "netlist": netlist, "vdd": vdd, "dir": workdir}
     key = f"tune_b{band}_hz"
+    freq = measure_tune(band, ctx, max_step=TSTEP)[key]
     lines, found = [], False
     for line in open(params_path):
         if line.split()[:1] == [key]:
