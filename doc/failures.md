@@ -51,6 +51,27 @@ Grouped by block; the loop's own failures are last.
   fingers with the same terminals, w and l into one instance with m and the mean diffusion geometry;
   the benches simulate that netlist (`extracted` in both configurations).
 
+## ring layout
+- **Ring nodes on full-length Metal4 tracks.** Each node carried about 117 fF of wiring, 40 fF of it to
+  each neighbouring track. Fix: each node has a short local track and a short input track with empty
+  tracks beside them, joined on TopMetal2 (46-51 fF).
+- **TopMetal2 links 2 um apart** coupled about 8 fF between nodes. Fix: r1 and r2 run end to end over
+  the PMOS row and r3 over the NMOS row.
+- **TopMetal1 spacing between capacitors.** The cmim PCell's top plate sits about 0.01 um outside the
+  MIM, so 1.64 um gaps failed. Fix: 1.7 um between MIMs and a 3.7 um landing margin.
+- **Minimum area and spacing.** Metal1 and Metal2 pads of single-finger devices were too small, and a
+  0.4 um via pad on a track broke Metal4 spacing. Fix: larger pads and track-wide via pads.
+- **Two stubs of one net** overlapped and merged their Via3 cuts. Fix: a stub that overlaps its own net
+  shares that via.
+- **Ring nodes shorted.** PMOS gate pins drawn after the track assignment kept the ring node's name and
+  joined r1, r2 and r3; LVS caught it. Fix: the renaming covers those pins.
+- **r3 open.** A TopMetal1 leg drawn downward did not cover its via; LVS caught it. Fix: the leg covers
+  its via in either direction.
+- **NWell tap too close to the well edge** (NW.e). Fix: the tap loop ends earlier.
+- **The repaired front end did not fit the rows.** Its 6 um rppd would have made the NMOS row 7 um tall
+  and the 192u/1u PMOS devices were 66 um long. Fix: the resistor is drawn under the NMOS rail where the
+  front end has no bank, and long PMOS devices are split over a second PMOS row.
+
 ## pfd and cp
 - **pfd bench dead zone read 50 ps.** ngspice's `compose values -50 -20 ...` read the list as
   subtractions. Fix: parentheses. At the default reltol the net charge also looked non-monotonic at
