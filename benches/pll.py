@@ -71,22 +71,22 @@ def driven(name, node, spec):
 
 
 def band_choice(params):
-    """The band nearest N x fref at vpre on this run's tuning curves, with its gain around vpre."""
+    """The band nearest N x fref at vpre on this run's tuning curves, as the band search picks it."""
     volts = params["tune_v"]
     vpre = params["vpre"][0]
     f = {b: float(np.interp(vpre, volts, params[f"tune_b{b}_hz"])) for b in range(8)}
     band = min(f, key=lambda b: abs(f[b] - N_DIV * FREF))
-    hertz = params[f"tune_b{band}_hz"]
-    kvco = (np.interp(vpre + 0.1, volts, hertz) - np.interp(vpre - 0.1, volts, hertz)) / 0.2
-    return band, f, float(kvco)
+    return band, f
 
 
 def lock_voltage(params, band):
-    """vctrl where the band's tuning curve crosses N x fref."""
+    """vctrl where the band's tuning curve crosses N x fref, and the band's gain around it."""
     volts, hertz = params["tune_v"], params[f"tune_b{band}_hz"]
     if not (hertz[0] < N_DIV * FREF < hertz[-1]):
         die(f"band {band} does not reach {N_DIV * FREF / 1e9:.2f} GHz on its tuning curve")
-    return float(np.interp(N_DIV * FREF, hertz, volts))
+    v = float(np.interp(N_DIV * FREF, hertz, volts))
+    kvco = (np.interp(v + 0.1, volts, hertz) - np.interp(v - 0.1, volts, hertz)) / 0.2
+    return v, float(kvco)
 
 
 # LOOP DECKS
@@ -141,7 +141,6 @@ def preset_point(kind, header, netlist, vdd, band, code, workdir, v_start):
     and the run itself share one point, so it is solved once for each kind."""
     b, c = bits(band, 3), bits(code, 4)
     src = [f"v{n}{k} {n}{k} 0 {vdd * x}" for n, xs in (("b", b), ("c", c)) for k, x in enumerate(xs)]
-    filter_input = "vlock" if kind == "locked" else "vpre"
     ring = (IVCO_LOAD if kind == "settle" else
             "xring vctrl b0 b1 b2 ivco en ck vdd 0 ring\ncck ck 0 30f\n"
             f".ic v(xring.r1)=0 v(xring.r2)={vdd}")
@@ -156,7 +155,7 @@ vlock vlock 0 {v_start}
 {chr(10).join(src)}
 xpfd lo lo pre up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
-xlf vctrl {filter_input} pre vdd 0 lf
+xlf vctrl vlock pre vdd 0 lf
 xbias en icp ivco vpre vdd 0 bias
 {ring}
 .control
@@ -180,11 +179,30 @@ print all
     return point
 
 
+def core_with_preset_input(workdir):
+    """blocks/pll_core.spice with the filter's preset input on a port of its own (vlock) instead of the
+    bias block's vpre, so that the bench's source sets the voltage the preset holds. Every other line
+    is the core's own."""
+    text = open(os.path.join(ROOT, "blocks", "pll_core.spice")).read()
+    old = "xlf vctrl vpre pre vdd vss lf"
+    if text.count(old) != 1:
+        die(f"blocks/pll_core.spice: expected one line '{old}'")
+    text = text.replace(old, "xlf vctrl vlock pre vdd vss lf")
+    text, heads = re.subn(r"^\.subckt pll_core (.*) vdd vss$", r".subckt pll_core_preset \1 vlock vdd vss", text,
+                          flags=re.M)
+    text, ends = re.subn(r"^\.ends pll_core$", ".ends pll_core_preset", text, flags=re.M)
+    if heads != 1 or ends != 1:
+        die("blocks/pll_core.spice: its .subckt and .ends lines were not found")
+    path = os.path.join(workdir, "pll_core_preset.spice")
+    open(path, "w").write("* made by benches/pll.py from blocks/pll_core.spice\n" + text)
+    return path
+
+
 def deck(kind, header, netlist, vdd, band, code, workdir, ref_delay, t_rel, t_stop, out, v_start,
          stim=(), t_dither=0.0, params=None):
     """kind: whole (every block on transistors, pll_core), settle (PFD, pump, filter and bias on
-    transistors, oscillator and divider fitted) or locked (every block on transistors, the filter
-    preset to v_start, the discriminator on)."""
+    transistors, oscillator and divider fitted) or locked (every block on transistors, the
+    discriminator on). In each the filter's preset holds vctrl at v_start from the bench's source."""
     b = bits(band, 3)
     c = bits(code, 4)
     lvl = lambda x: vdd if x else 0
@@ -196,18 +214,20 @@ def deck(kind, header, netlist, vdd, band, code, workdir, ref_delay, t_rel, t_st
     if kind == "whole":
         ring = "xcore.xring"
         core = f"""{driven("pre", "pre", pre)}
+{driven("lock", "vlock", v_start)}
 {driven("ten", "ten", 0)}
-.include {os.path.join(ROOT, "blocks", "pll_core.spice")}
-xcore ref p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 pre en ten clk_out fb q vctrl vdd 0 pll_core
+.include {core_with_preset_input(workdir)}
+xcore ref p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 pre en ten clk_out fb q vctrl vlock vdd 0 pll_core_preset
 cout clk_out 0 200f
 cq q 0 5f"""
         save = "v(ref) v(fb) v(vctrl) v(clk_out) i(vdd)"
     elif kind == "settle":
         ring = None
         core = f"""{driven("pre", "pre", pre)}
+{driven("lock", "vlock", v_start)}
 xpfd ref fb pre up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
-xlf vctrl vpre pre vdd 0 lf
+xlf vctrl vlock pre vdd 0 lf
 xbias en icp ivco vpre vdd 0 bias
 {fitted_oscillator(params, band, vdd)}"""
         save = "v(ref) v(fb) v(vctrl) v(th) i(vdd)"
@@ -553,12 +573,14 @@ def tuning_at_loop_step(params_path, band, header, netlist, vdd, workdir):
     return path, freq
 
 
-def model_compare(params_path, band, code, start_error_ns, e_all, workdir):
-    """Largest difference of the per-cycle phase error against the model's release, as a share of the
-    step. The model's start error counts a late reference as positive."""
+def model_compare(params_path, band, code, v_start, start_error_ns, e_all, workdir):
+    """Largest difference of the per-cycle phase error against the model's release from the same
+    preset voltage, as a share of the step. The model's start error counts a late reference as
+    positive."""
     out = os.path.join(workdir, "model.txt")
     model(params_path, "release", "--n", N_DIV, "--band", band, "--code", code,
-          "--start-error-ns", f"{-start_error_ns:.4f}", "--cycles", len(e_all), "--out", out)
+          "--start-error-ns", f"{-start_error_ns:.4f}", "--cycles", len(e_all), "--preset-v", f"{v_start:.6f}",
+          "--out", out)
     rows = np.loadtxt(out, ndmin=2)
     if len(rows) < len(e_all):
         die(f"model.txt: {len(rows)} cycles, {len(e_all)} wanted")
@@ -583,12 +605,15 @@ def main():
     whole = env("SIGNOFF_CORNER") == "tt"
     t_start = time.time()
 
-    # block parameters: the tuning curves give the band, its gain and the start voltages
+    # block parameters: the tuning curves give the band (nearest at vpre, as the search picks it), the
+    # voltage where it meets N x fref and its gain there. Every run starts with the filter preset to
+    # that voltage, so it shows the loop's response to the phase step alone; the pull-in from vpre
+    # (up to half a band step) is the model's, in bench blocks' cold start.
     blocks_measure(header, netlist, vdd, workdir, 8 if whole else 4)
     params_path = os.path.join(workdir, "params.txt")
     params = read_params(params_path)
-    band, fbands, kvco = band_choice(params)
-    v_pre, v_lock = params["vpre"][0], lock_voltage(params, band)
+    band, fbands = band_choice(params)
+    v_lock, kvco = lock_voltage(params, band)
     print(f"wall_blocks_s = {time.time() - t_start:.0f}")
     for b in sorted(fbands):
         print(f"fpre_b{b}_ghz = {fbands[b] / 1e9:.4f}")
@@ -599,15 +624,15 @@ def main():
     latency = int(params["div_latency_periods"][0])
 
     if whole:
-        # every block on transistors from preset to the settled window, and beside it a run started
-        # in lock at the tuning curve's voltage that dithers p in test mode
+        # every block on transistors from the preset to the settled window, and beside it a run started
+        # in lock that dithers p in test mode
         stim = stimulus(params_path, TEST_CYCLES)
         runs = {}
 
         def released():
-            delay, t_rel, period = release_timing("whole", T_REL, START_ERROR, workdir, v_start=v_pre, **run)
+            delay, t_rel, period = release_timing("whole", T_REL, START_ERROR, workdir, v_start=v_lock, **run)
             wave, _, wall = run_deck("whole", workdir, t_rel + T_STOP, ref_delay=delay, t_rel=t_rel,
-                                     v_start=v_pre, **run)
+                                     v_start=v_lock, **run)
             runs["whole"] = (wave, t_rel, period, wall)
 
         def test():
@@ -640,10 +665,10 @@ def main():
         print(f"wall_locked_s = {wall:.0f}")
     else:
         # settling with the oscillator and divider fitted, then ten cycles on transistors from lock
-        ref_delay, t_rel, fb_period = release_timing("settle", T_REL, START_ERROR, workdir, v_start=v_pre,
+        ref_delay, t_rel, fb_period = release_timing("settle", T_REL, START_ERROR, workdir, v_start=v_lock,
                                                      **run)
         wave, _, wall = run_deck("settle", workdir, t_rel + SETTLE_STOP, ref_delay=ref_delay, t_rel=t_rel,
-                                 v_start=v_pre, **run)
+                                 v_start=v_lock, **run)
         print(f"release_us = {t_rel * 1e6:.4f}")
         fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, (SETTLE_LOCK, SETTLE_STOP))
         settled = fig.pop("lock_ok")
@@ -671,14 +696,14 @@ def main():
     if whole:
         # the whole run against the model given the band's curve at that run's own step
         step_path, step_freq = runs["tuning"]
-        f_pre = float(np.interp(v_pre, TUNE_V, params[f"tune_b{band}_hz"]))
-        f_pre_step = float(np.interp(v_pre, TUNE_V, step_freq))
+        f_pre = float(np.interp(v_lock, TUNE_V, params[f"tune_b{band}_hz"]))
+        f_pre_step = float(np.interp(v_lock, TUNE_V, step_freq))
         print(f"tuning_loop_step_pct = {(f_pre_step / f_pre - 1) * 100:.4g}")
-        fine_pct = model_compare(params_path, band, a.code, fig["start_error_ns"], e_all[settle], workdir)
+        fine_pct = model_compare(params_path, band, a.code, v_lock, fig["start_error_ns"], e_all[settle], workdir)
         print(f"model_err_fine_tuning_pct = {fine_pct:.4g}")
-        err_pct = model_compare(step_path, band, a.code, fig["start_error_ns"], e_all[settle], workdir)
+        err_pct = model_compare(step_path, band, a.code, v_lock, fig["start_error_ns"], e_all[settle], workdir)
     else:
-        err_pct = model_compare(params_path, band, a.code, fig["start_error_ns"], e_all[settle], workdir)
+        err_pct = model_compare(params_path, band, a.code, v_lock, fig["start_error_ns"], e_all[settle], workdir)
     print(f"model_err_pct = {err_pct:.4g}")
     print(f"run: {'whole' if whole else 'settle'} gave model_err_pct"
           + (" (the model with the band's curve at the run's 40 ps step; model_err_fine_tuning_pct with the "
