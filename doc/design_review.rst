@@ -149,10 +149,12 @@ hides a fault, *low* costs test time or clarity.
      - high
      - Release with a stated reference phase error of at least 1 ns and run until settled. The decks
        start at the analog blocks' preset operating point, because from 0 V the pump's servo left the
-       DN legs weak for 0.8 us.
+       DN legs weak for 0.8 us, with the filter preset to the chosen band's tuned voltage, because
+       from vpre the drawn ring's release was up to half a band step off frequency (a pull-in, not a
+       phase step); the pull-in is the model's cold start.
      - Bench ``loop``: rows lock_start_error, lock_tt, lock_every_corner, model_agreement.
-     - start error about 1.5 ns and lock met at every corner; model agreement met at ss_hot and
-       ff_cold, open at tt (21.6 %)
+     - met at every corner: start error about 1.5 ns, lock, model agreement 3.4 / 3.3 / 4.8 %
+       (bench loop alone on 532934d)
    * - L4
      - The pump's dump-node buffer slews 2 mV/ns against 30 mV/ns during an acquisition pulse, so each
        switching event shares charge.

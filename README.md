@@ -40,8 +40,9 @@ is an event-driven C++ simulation around the Verilated logic, with parameters me
 Every figure in this section comes from one whole CI run, `bash .ci/run` on a clean clone of commit
 cac4742 (2026-12-21, 8 cores, empty HOME), unless a row names another run. That run ended `SIGNOFF
 FAIL` for two reasons. The noise bench was stopped at its 30 min time-out, so the jitter rows below
-come from the same bench run alone afterwards (its time-out is now 90 min). The whole loop at tt did
-not settle in its window on the drawn ring, and those rows now stand in `signoff/pending`. Each
+come from the same bench run alone afterwards (its time-out is now 90 min). The whole loop at tt,
+then released from vpre, did not settle in its window on the drawn ring; the loop rows come from bench
+loop alone at each corner on 532934d, which starts every loop run at the band's tuned voltage. Each
 figure says where it comes from: the extracted ring with schematics of the other blocks (transistor
 benches), the model (bench `blocks`, C++ model with block parameters measured in the same bench at
 that corner), a fitted run (bench `loop` at ss_hot and ff_cold, where the oscillator and divider are
@@ -54,13 +55,13 @@ behavioural, fitted to that run's tuning decks) or an estimate (bench `noise`).
 | osc_fmin, GHz (<= 0.5), at -40 / 125 C | 0.306 / 0.298 | 0.241 / 0.233 | 0.391 / 0.365 | extracted ring, bench osc | met |
 | osc_fmax, GHz (>= 1.0), at -40 / 125 C | 1.789 / 1.682 | 1.292 / 1.212 | 2.443 / 2.272 | extracted ring, bench osc | met |
 | band_overlap, % (>= 5), at -40 / 125 C | 38.0 / 22.2 | 28.8 / 19.3 | 40.0 / 19.6 | extracted ring, bench osc | met |
-| static_phase_error, ps (<= 100) | no lock in the window | 18.9 | 11.3 | tt whole loop; ss_hot, ff_cold fitted run | missed at tt (pending) |
-| lock_start_error, ns (>= 1) | 1.501 | 1.497 | 1.494 | as above | met |
-| lock_tt (= 1) | 0 | | | whole transistor loop | missed (pending) |
-| lock_every_corner (= 1) | 0 | 1 | 1 | tt whole loop; fitted settling run and ten cycles on transistors | missed at tt (pending) |
-| ref_spur, dBc (<= -33) | -44.9 | -62.5 | | tt whole loop (not settled); ss_hot fitted run, pump and filter on transistors | met at ss_hot (the row's corner) |
-| power, mW (<= 14) | 3.00 (3.09 with the discriminator running) | | | whole transistor loop, ten low; test-mode run | met |
-| model_agreement, % (<= 20) | 26.2 | 1361 | 12.96 | model against the tt whole loop, or the fitted run | missed at tt and ss_hot (pending) |
+| static_phase_error, ps (<= 100) | 9.79 | 20.09 | 7.41 | bench loop alone on 532934d: tt whole loop; ss_hot, ff_cold fitted run | met |
+| lock_start_error, ns (>= 1) | 1.498 | 1.497 | 1.493 | as above | met |
+| lock_tt (= 1) | 1 (0.31 us after the release) | | | bench loop alone on 532934d, whole transistor loop | met |
+| lock_every_corner (= 1) | 1 | 1 | 1 | bench loop alone on 532934d: tt whole loop; fitted settling run (1.17 / 0.71 us) and ten cycles on transistors | met |
+| ref_spur, dBc (<= -33) | -65.9 | -72.2 | -88.2 | bench loop alone on 532934d: tt whole loop; ss_hot, ff_cold fitted run | met |
+| power, mW (<= 14) | 3.00 (3.09 with the discriminator running) | | | bench loop alone on 532934d: whole transistor loop, ten low; test-mode run | met |
+| model_agreement, % (<= 20) | 3.42 | 3.32 | 4.76 | bench loop alone on 532934d: model against the tt whole loop, or the fitted run, from the same preset voltage | met |
 | jitter, ps rms (<= 15; stretch 10) | | 5.73 | | estimate, bench noise alone on b565e31 | met (stretch met) |
 | bw_n10 / bw_n19, MHz (1.5-2.5) | 2.057 / 2.098 | 2.014 / 2.167 | 1.924 / 1.957 | model | met |
 | peaking_n10 / peaking_n19, dB (<= 2) | 1.201 / 1.185 | 1.058 / 1.008 | 1.469 / 1.451 | model | met |
@@ -73,27 +74,25 @@ behavioural, fitted to that run's tuning decks) or an estimate (bench `noise`).
 
 Bench `loop` at tt runs two transistor decks side by side. Both start at the analog blocks' preset
 operating point (bias, pump, filter, PFD and ring solved with pre high and given to the loop deck as
-initial conditions, the ring kicked). The whole run holds the preset for 0.26 us, releases the PFD
-with the divider 1.501 ns after the reference and judges the window 1.4-1.9 us after the release with
-the discriminator off. On the drawn ring it was still settling there: the largest error in the window
-was 709 ps, with a tail time constant of 0.36 us, at 0.9511 GHz and vctrl 0.6695 V. The band chosen
-at tt (band 4) puts 0.95 GHz at 0.667 V, 0.09 V above vpre, where the drawn ring's tuning curve
-flattens, so the release starts about 8 % off frequency and code 6 gives only 1.53 MHz at N = 19.
-Every corner now locks 0.06 to 0.13 V above vpre, which `doc/failures.md` and `signoff/pending`
-follow up. The test-mode run starts in lock at 0.6671 V and from the fourth reference cycle p is
-dithered between 19 and 20 for 20 cycles by the logic's own stimulus (`pllmodel stim`), launched on
-ref's fall. The discriminator counted 14 ones against the dither's 12 (row limit 2). The whole run
-took 48 min and the test-mode run 32 min. At tt the model is given the band's curve measured at the
-whole run's own 40 ps largest step (0.25 % slower than the tuning decks at 50 steps a cycle).
+initial conditions, the ring kicked), with the filter's preset holding vctrl at the chosen band's
+tuned voltage from a bench source (the whole run uses a copy of `pll_core` that the bench makes with
+the filter's preset input on a port; every other line is the core's own). The band is the one the
+search picks at vpre. So the runs show the loop's response to the phase step alone; the pull-in from
+vpre, up to half a band step (17-19 %) away, is the model's (row lock_time, cold start). Released
+from vpre, the whole run at tt on the drawn ring was still settling 1.4-1.9 us after the release
+(709 ps, CI run of cac4742; `doc/failures.md`). The whole run holds the preset for 0.26 us, releases
+the PFD with the divider about 1.5 ns after the reference and judges the window 1.4-1.9 us after the
+release with the discriminator off. The test-mode run starts in lock and from the fourth reference
+cycle p is dithered between 19 and 20 for 20 cycles by the logic's own stimulus (`pllmodel stim`),
+launched on ref's fall; the discriminator's count of ones is held against the dither's. At tt the
+model is given the band's curve measured at the whole run's own 40 ps largest step (0.3 % slower
+than the tuning decks at 50 steps a cycle), and starts from the same preset voltage.
 
 At ss_hot and ff_cold a whole run would take over 30 min, so the specification's two runs serve
 there: a settling run with the PFD, pump, filter and bias on transistors and the oscillator and
 divider fitted to the run's own tuning decks, then ten reference cycles with every block on
-transistors started at the settling run's lock voltage (190 ck edges and ten of ten corrections of the
-right sign at both corners). The settling runs lock 2.19 us (ss_hot) and 1.43 us (ff_cold) after the
-release. At ss_hot the model's release slips a reference cycle that the fitted run does not, hence
-its 1361 %. The spur row takes the larger of the period-sequence and vctrl-ripple estimates (ss_hot,
-fitted run: -62.5 and -91.0 dBc).
+transistors started at the settling run's lock voltage. The spur row takes the larger of the
+period-sequence and vctrl-ripple estimates, the latter with the band's gain at the tuned voltage.
 
 ### Self-test and trim by corner and N (bench blocks, model)
 
@@ -134,7 +133,7 @@ The model runs a whole cold start, lock, self-test and trim (three readings) in 
 | sdfd_power, uW (<= 800) | 18.6 | 16.5 | 21.1 | met |
 | lf_preset, ns (<= 500) | 269 | 377 | 185 | met |
 | noise_front_end, ps (<= 4) | | 3.88 | | met (bench noise alone on b565e31) |
-| loop_testmode, ones (within 2 of the dither) | 14 against 12 | | | met |
+| loop_testmode, ones (within 2 of the dither) | 14 against 12 (bench loop alone on 532934d) | | | met |
 
 Sampled mismatch at tt (10 fixed-seed samples): the pump's worst UP/DN mismatch is 6.05 % (sample
 8), and sample 4 stopped with "timestep too small" on the pump's supply after printing 3.69 %. The

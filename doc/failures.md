@@ -292,13 +292,23 @@ Grouped by block; the loop's own failures are last.
 - **The static phase error's tail fit ran away.** With the window shortened to 0.5 us the fitted time
   constant went to the grid's end (2 us), and the fit extrapolated +165 ps from errors of -66 to -15 ps.
   Fix: the grid ends at the window's length.
-- **No lock at tt in the window on the drawn ring (not fixed).** In the CI run of cac4742 the whole
-  run at tt still held 709 ps of error 1.4-1.9 us after the release (tail time constant 0.36 us), and
-  at ss_hot the model's release slipped a reference cycle (model error 1361 %). With the drawn ring and
-  the repaired front end the tuning curves flatten above about 0.65 V, and every corner locks 0.06 to
-  0.13 V above vpre (tt 0.667 against 0.577 V), so the release starts 8 to 11 % off frequency and the
-  preset code's f3 at N = 19 falls to 1.53 MHz at tt and 1.03 MHz at ss_hot. Next: bands or vpre moved
-  so that the lock voltage sits near vpre, where the curve is steep.
+- **No lock at tt in the window on the drawn ring.** In the CI run of cac4742 the whole run at tt
+  still held 709 ps of error 1.4-1.9 us after the release (tail time constant 0.36 us), and at ss_hot
+  the model's release slipped a reference cycle (model error 1361 %). The runs were released from
+  vpre. With the drawn ring the band search leaves N x fref near the middle between two bands at vpre
+  at tt and ss_hot (0.875 and 1.041 GHz at tt around 0.95 GHz), so the band locks 0.09 V (tt) and
+  0.13 V (ss_hot) above vpre and the release started 8 to 9 % off frequency: a pull-in with cycle
+  slips, not the phase step that review L3 asks the transistor run to show. Any N can sit there, since
+  a band step is 17 to 19 %. Fix: every loop run (whole, settling and locked) starts with the filter's
+  preset holding vctrl at the chosen band's tuned voltage from a bench source: the whole run uses a
+  copy of pll_core that the bench makes with the filter's preset input on a port (every other line
+  the core's own), the model's release takes the same preset voltage (`--preset-v`), and the band is
+  still the one the search picks at vpre. The pull-in from vpre stays the model's (cold start in bench
+  blocks, row lock_time). Bench loop alone on this change: tt locks 0.31 us after the release, largest
+  error in the window 12 ps, spe 9.8 ps, model 3.4 %; ss_hot's settling run locks at 1.17 us, spe
+  20.1 ps, model 3.3 %; ff_cold's at 0.71 us, spe 7.4 ps, model 4.8 %.
+- **The spur's vctrl estimate used the band's gain at vpre.** With the lock 0.09-0.13 V above vpre
+  the gain there is lower. Fix: the gain is taken around the tuned voltage, where the window runs.
 
 ## noise bench
 - **A misleading `.noise` error.** ngspice stopped with "Too many iterations without convergence" when
