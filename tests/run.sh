@@ -18,9 +18,9 @@ behavioural_lock() {
   local spe; spe=$(echo "$out" | sed -n 's/^spe_ps = //p')
   [ -n "$spe" ] && python3 -c "import sys; sys.exit(0 if float('$spe') < 100 else 1)"
 }
-verdict_ok() {  # verdict_ok LOG: the last line is a pass or an open verdict
+verdict_ok() {  # verdict_ok LOG: the last line is a pass or an open verdict, with or without its summary
   case "$(tail -n 1 "$1")" in
-    "SIGNOFF PASS"|"SIGNOFF OPEN"*) return 0 ;;
+    "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) return 0 ;;
     *) return 1 ;;
   esac
 }

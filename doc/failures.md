@@ -354,3 +354,12 @@ Grouped by block; the loop's own failures are last.
   trim never walks. The pump's code law keeps code 6 near 2 MHz at every corner to stay inside it.
 - **Larger reading error at N = 10.** In test mode vctrl rises to about 0.71 V, where band 0's gain is
   lower, and the (N + 1/2)/N referral does not include that change (4.3 % at tt against 2.6 % at N = 19).
+
+## tests
+- **CI failed with both sign-offs in order.** In the CI run of dd4bc3b `signoff run
+  signoff/javspecpll.toml` ended `SIGNOFF OPEN` and `signoff/ring.toml` ended `SIGNOFF PASS ring: 6
+  passed; ...`, but tests/run.sh took the ring's line for a failure: its pattern wanted the bare
+  words `SIGNOFF PASS`, while signoff prints the name and a summary after them. The CI runs of cac4742
+  and 248c252 ended FAIL on the same line besides their own causes. Fix: the pattern takes `SIGNOFF
+  PASS` and `SIGNOFF OPEN` with or without the summary (checked on that run's two logs, and a
+  `SIGNOFF FAIL` line and `SIGNOFF PASSED` are still refused).
