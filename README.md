@@ -38,11 +38,10 @@ is an event-driven C++ simulation around the Verilated logic, with parameters me
 ## Results
 
 Every figure in this section comes from one whole CI run, `bash .ci/run` on a clean clone of commit
-cac4742 (2026-12-21, 8 cores, empty HOME), unless a row names another run. That run ended `SIGNOFF
-FAIL` for two reasons. The noise bench was stopped at its 30 min time-out, so the jitter rows below
-come from the same bench run alone afterwards (its time-out is now 90 min). The whole loop at tt,
-then released from vpre, did not settle in its window on the drawn ring; the loop rows come from bench
-loop alone at each corner on 532934d, which starts every loop run at the band's tuned voltage. Each
+dd4bc3b (2026-12-21, 8 cores, empty HOME, 96 min), unless a row names another run. In that run
+`signoff run signoff/javspecpll.toml` ended `SIGNOFF OPEN` (every failure on `signoff/pending`) and
+`signoff run signoff/ring.toml` ended `SIGNOFF PASS`, but the test script refused the ring's verdict
+line, so the run failed; f702314 mends the script (`doc/failures.md`, tests). Each
 figure says where it comes from: the extracted ring with schematics of the other blocks (transistor
 benches), the model (bench `blocks`, C++ model with block parameters measured in the same bench at
 that corner), a fitted run (bench `loop` at ss_hot and ff_cold, where the oscillator and divider are
@@ -55,14 +54,14 @@ behavioural, fitted to that run's tuning decks) or an estimate (bench `noise`).
 | osc_fmin, GHz (<= 0.5), at -40 / 125 C | 0.306 / 0.298 | 0.241 / 0.233 | 0.391 / 0.365 | extracted ring, bench osc | met |
 | osc_fmax, GHz (>= 1.0), at -40 / 125 C | 1.789 / 1.682 | 1.292 / 1.212 | 2.443 / 2.272 | extracted ring, bench osc | met |
 | band_overlap, % (>= 5), at -40 / 125 C | 38.0 / 22.2 | 28.8 / 19.3 | 40.0 / 19.6 | extracted ring, bench osc | met |
-| static_phase_error, ps (<= 100) | 9.79 | 20.09 | 7.41 | bench loop alone on 532934d: tt whole loop; ss_hot, ff_cold fitted run | met |
+| static_phase_error, ps (<= 100) | 9.79 | 20.09 | 7.41 | tt whole loop; ss_hot, ff_cold fitted run | met |
 | lock_start_error, ns (>= 1) | 1.498 | 1.497 | 1.493 | as above | met |
-| lock_tt (= 1) | 1 (0.31 us after the release) | | | bench loop alone on 532934d, whole transistor loop | met |
-| lock_every_corner (= 1) | 1 | 1 | 1 | bench loop alone on 532934d: tt whole loop; fitted settling run (1.17 / 0.71 us) and ten cycles on transistors | met |
-| ref_spur, dBc (<= -33) | -65.9 | -72.2 | -88.2 | bench loop alone on 532934d: tt whole loop; ss_hot, ff_cold fitted run | met |
-| power, mW (<= 14) | 3.00 (3.09 with the discriminator running) | | | bench loop alone on 532934d: whole transistor loop, ten low; test-mode run | met |
-| model_agreement, % (<= 20) | 3.42 | 3.32 | 4.76 | bench loop alone on 532934d: model against the tt whole loop, or the fitted run, from the same preset voltage | met |
-| jitter, ps rms (<= 15; stretch 10) | | 5.73 | | estimate, bench noise alone on b565e31 | met (stretch met) |
+| lock_tt (= 1) | 1 (0.31 us after the release) | | | whole transistor loop | met |
+| lock_every_corner (= 1) | 1 | 1 | 1 | tt whole loop; fitted settling run (1.17 / 0.71 us) and ten cycles on transistors | met |
+| ref_spur, dBc (<= -33) | -65.9 | -72.2 | -88.2 | tt whole loop; ss_hot, ff_cold fitted run | met |
+| power, mW (<= 14) | 3.00 (3.09 with the discriminator running) | | | whole transistor loop, ten low; test-mode run | met |
+| model_agreement, % (<= 20) | 3.42 | 3.32 | 4.76 | model against the tt whole loop, or the fitted run, from the same preset voltage | met |
+| jitter, ps rms (<= 15; stretch 10) | | 5.73 | | estimate, bench noise | met (stretch met) |
 | bw_n10 / bw_n19, MHz (1.5-2.5) | 2.057 / 2.098 | 2.014 / 2.167 | 1.924 / 1.957 | model | met |
 | peaking_n10 / peaking_n19, dB (<= 2) | 1.201 / 1.185 | 1.058 / 1.008 | 1.469 / 1.451 | model | met |
 | selftest_n10 / selftest_n19, % (<= 15) | 0.6 / 3.9 | 3.53 / 9.33 | | model with the Verilated logic | met |
@@ -80,7 +79,8 @@ the filter's preset input on a port; every other line is the core's own). The ba
 search picks at vpre. So the runs show the loop's response to the phase step alone; the pull-in from
 vpre, up to half a band step (17-19 %) away, is the model's (row lock_time, cold start). Released
 from vpre, the whole run at tt on the drawn ring was still settling 1.4-1.9 us after the release
-(709 ps, CI run of cac4742; `doc/failures.md`). The whole run holds the preset for 0.26 us, releases
+(709 ps, CI run of cac4742; `doc/failures.md`); from the tuned voltage it locks 0.31 us after the
+release, with 12 ps the largest error in the window. The whole run holds the preset for 0.26 us, releases
 the PFD with the divider about 1.5 ns after the reference and judges the window 1.4-1.9 us after the
 release with the discriminator off. The test-mode run starts in lock and from the fourth reference
 cycle p is dithered between 19 and 20 for 20 cycles by the logic's own stimulus (`pllmodel stim`),
@@ -132,8 +132,8 @@ The model runs a whole cold start, lock, self-test and trim (three readings) in 
 | sdfd_density (0.45-0.55), sdfd_blind (0) | 0.500, 0 | 0.500, 0 | 0.500, 0 | met |
 | sdfd_power, uW (<= 800) | 18.6 | 16.5 | 21.1 | met |
 | lf_preset, ns (<= 500) | 269 | 377 | 185 | met |
-| noise_front_end, ps (<= 4) | | 3.88 | | met (bench noise alone on b565e31) |
-| loop_testmode, ones (within 2 of the dither) | 14 against 12 (bench loop alone on 532934d) | | | met |
+| noise_front_end, ps (<= 4) | | 3.88 | | met |
+| loop_testmode, ones (within 2 of the dither) | 14 against 12 | | | met |
 
 Sampled mismatch at tt (10 fixed-seed samples): the pump's worst UP/DN mismatch is 6.05 % (sample
 8), and sample 4 stopped with "timestep too small" on the pump's supply after printing 3.69 %. The
@@ -160,7 +160,7 @@ Metal3 stubs, and each ring node has a short local track and a short input track
 TopMetal2, so the three nodes see the same wiring. The placement and the tracks are written for this
 cell. The GDS is built into `build/` by `make layout` and never committed.
 
-| Figure (CI run of cac4742, `signoff run signoff/ring.toml`) | Value |
+| Figure (CI run of dd4bc3b, `signoff run signoff/ring.toml`) | Value |
 |---|---|
 | DRC, the kit's KLayout deck | 0 violations |
 | LVS, netgen | match |
@@ -178,7 +178,8 @@ ring node (the layout helper's extraction before the bank was re-centred), so th
 dominates the fast bands as review R8 assumed. The first drawing ran the top band at 0.69 of the
 schematic at ss_hot (1.026 GHz at 125 C against the row's 1.0), so the fixed cmim of each node was
 cut from 25 to about 7 fF. The ratio of extracted to schematic frequency with the re-centred bank
-(both runs of commit cac4742's ring; schematic without wire loads):
+(the ring unchanged since cac4742, whose CI run gave the extracted figures; the CI run of dd4bc3b
+printed the same osc rows; schematic without wire loads):
 
 | Band | tt, 0.3 / 0.9 V | ss_hot, 0.3 / 0.9 V | ff_cold, 0.3 / 0.9 V |
 |---|---|---|---|
@@ -203,10 +204,9 @@ each ring node's impulse sensitivity, `.noise` at twelve bias points over the cy
 inverters' noise, and `.noise` at ivco and nbn gives the current front end and the bias block, referred
 through the ring's measured gain to each net. The pump, R1 and the reference path (its node noise at
 the PFD inputs through the edge slope) are shaped by the model's closed-loop H(f) at the trimmed code,
-and the ring's sources by 1 - H(f). The figures below are from `signoff sim
-signoff/javspecpll.toml noise --corner ss_hot` on commit b565e31 (the circuits of the CI run), run
-alone after the CI run's time-out. The loop sits in band 6 at
-vctrl 0.693 V with the trimmed code 15 (f3 2.17 MHz).
+and the ring's sources by 1 - H(f). The figures below are from the CI run of dd4bc3b
+(the bench took 37 min there; the same figures came from it alone on b565e31). The loop sits in
+band 6 at vctrl 0.693 V with the trimmed code 15 (f3 2.17 MHz).
 
 | Source | Jitter, ps rms |
 |---|---|
@@ -229,6 +229,11 @@ Before the repair the same bench gave 15.6 ps at ss_hot on the schematic ring, o
 
 ![phase noise by source](doc/phase_noise.png)
 ![ring layout](doc/layout.png)
+
+The tuning curves (bench osc, extracted ring) and the lock transient (bench loop at tt, the whole
+run from the tuned voltage against the model's release) are drawn by `benches/plots.py` from the CI
+run of dd4bc3b; the phase noise by `benches/noise.py --copy-plot` from bench noise alone on b565e31,
+whose figures the CI run repeated; the layout by `layout/ring.py`.
 
 ![tuning curves](doc/tuning.png)
 ![lock transient](doc/lock.png)
@@ -294,23 +299,18 @@ Python 3.11 with the packages of `requirements.txt`.
 
 ## CI
 
-`bash .ci/run` on a clean clone of cac4742 (2026-12-21, 8 cores, empty HOME) took 85 min of wall time
-(03:08 to 04:33; CPU time was not measured). The tests before the sign-off passed (behavioural loop,
+`bash .ci/run` on a clean clone of dd4bc3b (2026-12-21, 8 cores, empty HOME) took 96 min of wall time
+(07:54 to 09:29; CPU time was not measured). The tests before the sign-off passed (behavioural loop,
 model build, C++ checks, the ring's layout and extraction). `signoff run signoff/ring.toml` ended
 `SIGNOFF PASS`: DRC, LVS, the extraction, row ring_fmax_extracted at three corners and both
 temperature ends, and the fault bank_via_missing caught. `signoff run signoff/javspecpll.toml` ended
-`SIGNOFF FAIL`. The noise bench stopped at its 30 min time-out, so jitter and noise_front_end had no
-value, and the whole loop at tt did not lock in its window (lock_tt, lock_every_corner and
-static_phase_error at tt), with model_agreement missed at tt and ss_hot. The faults check passed (three
-of three caught, 875 s). The loop bench at tt is the critical path (69 min: the block measurement,
-the preset run that places the release, and the 48 min whole run), so CI is over the project's aim
-(`signoff/pending`: loop_runtime).
-
-After that run the noise bench's time-out went to 90 min and the blocks bench's to 45 min (b565e31).
-The bench noise run alone on b565e31 meets jitter (5.73 ps) and noise_front_end (3.88 ps), so neither
-is pending. The four loop rows that the run missed are in `signoff/pending` with its figures. These
-commits and the documents after them were not run through CI again (a whole run takes about 85 min),
-so the run on main is expected to end `SIGNOFF OPEN` but was not seen to.
+`SIGNOFF OPEN`: spec 43 of 48 items passed, the five failures (flow rows, cp_q10, cp_match_mc) on
+`signoff/pending`, and the faults check passed (three of three caught, 932 s). The test step
+signoff_run still failed, because tests/run.sh took only a bare `SIGNOFF PASS` line as a pass and the
+ring's line carries its name and summary; the CI runs of cac4742 and 248c252 printed the same ring
+line. f702314 mends the pattern. The loop bench at tt is the critical path (79 min: the block
+measurement, the preset run that places the release, and the 53 min whole run), so CI is over the
+project's aim (`signoff/pending`: loop_runtime).
 
 ## Repository
 

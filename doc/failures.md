@@ -359,7 +359,8 @@ Grouped by block; the loop's own failures are last.
 - **CI failed with both sign-offs in order.** In the CI run of dd4bc3b `signoff run
   signoff/javspecpll.toml` ended `SIGNOFF OPEN` and `signoff/ring.toml` ended `SIGNOFF PASS ring: 6
   passed; ...`, but tests/run.sh took the ring's line for a failure: its pattern wanted the bare
-  words `SIGNOFF PASS`, while signoff prints the name and a summary after them. The CI runs of cac4742
-  and 248c252 ended FAIL on the same line besides their own causes. Fix: the pattern takes `SIGNOFF
+  words `SIGNOFF PASS`, while signoff prints the name and a summary after them. The CI run of 248c252
+  printed the same ring line before its FAIL (its javspecpll verdict is not in the part of its output
+  on record), and the CI run of cac4742 failed on its own causes as well. Fix: the pattern takes `SIGNOFF
   PASS` and `SIGNOFF OPEN` with or without the summary (checked on that run's two logs, and a
   `SIGNOFF FAIL` line and `SIGNOFF PASSED` are still refused).
