@@ -142,7 +142,7 @@ hides a fault, *low* costs test time or clarity.
        mirror ratio and ran the ring fast while the noise near 2 MHz is thermal.
      - Bench ``noise`` at ss_hot lists each source (rows jitter and noise_front_end); bench ``bias``
        rows bias_ivco_settle and bias_ivco_filter, and the fault ``ivco_bypass_on``.
-     - met: 5.7 ps at ss_hot, front end and bias 3.9 ps (bench noise on b565e31)
+     - met: 5.7 ps at ss_hot, front end and bias 3.9 ps (CI run of dd4bc3b)
    * - L3
      - The loop bench started in step with the divider, so it never showed the settling from a phase
        error.
@@ -154,7 +154,7 @@ hides a fault, *low* costs test time or clarity.
        phase step); the pull-in is the model's cold start.
      - Bench ``loop``: rows lock_start_error, lock_tt, lock_every_corner, model_agreement.
      - met at every corner: start error about 1.5 ns, lock, model agreement 3.4 / 3.3 / 4.8 %
-       (bench loop alone on 532934d)
+       (CI run of dd4bc3b)
    * - L4
      - The pump's dump-node buffer slews 2 mV/ns against 30 mV/ns during an acquisition pulse, so each
        switching event shares charge.
