@@ -80,8 +80,8 @@ search picks at vpre. So the runs show the loop's response to the phase step alo
 vpre, up to half a band step (17-19 %) away, is the model's (row lock_time, cold start). Released
 from vpre, the whole run at tt on the drawn ring was still settling 1.4-1.9 us after the release
 (709 ps, CI run of cac4742; `doc/failures.md`); from the tuned voltage it locks 0.31 us after the
-release, with 12 ps the largest error in the window. The whole run holds the preset for 0.26 us, releases
-the PFD with the divider about 1.5 ns after the reference and judges the window 1.4-1.9 us after the
+release, with 12 ps the largest error in the window. The whole run holds the preset for 0.26 us,
+releases the PFD with the divider about 1.5 ns after the reference and judges the window 1.4-1.9 us after the
 release with the discriminator off. The test-mode run starts in lock and from the fourth reference
 cycle p is dithered between 19 and 20 for 20 cycles by the logic's own stimulus (`pllmodel stim`),
 launched on ref's fall; the discriminator's count of ones is held against the dither's. At tt the
