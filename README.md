@@ -308,7 +308,8 @@ temperature ends, and the fault bank_via_missing caught. `signoff run signoff/ja
 `signoff/pending`, and the faults check passed (three of three caught, 932 s). The test step
 signoff_run still failed, because tests/run.sh took only a bare `SIGNOFF PASS` line as a pass and the
 ring's line carries its name and summary; the CI runs of cac4742 and 248c252 printed the same ring
-line. f702314 mends the pattern. The loop bench at tt is the critical path (79 min: the block
+line. f702314 mends the pattern; the CI run of f702314 on a clean clone (8 cores, empty HOME,
+99 min) passed, tests 5 of 5, with the same two verdicts. The loop bench at tt is the critical path (79 min: the block
 measurement, the preset run that places the release, and the 53 min whole run), so CI is over the
 project's aim (`signoff/pending`: loop_runtime).
 
