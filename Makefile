@@ -1,24 +1,52 @@
 CONFIG  := signoff/javspecpll.toml
 CORNER  ?= tt
 OUT      = build/run/$(BENCH)-$(CORNER)
+VENV    := build/venv
+TOOLS   := make ngspice g++ verilator iverilog yosys klayout magic netgen signoff python3
 
-.PHONY: all loop blocks logic osc bench model model-test behavioural layout test signoff plots clean
+# Every command below, and every bench that signoff starts, finds python3 and its packages in the venv.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# Prerequisites are made in the order written, so the tool check comes before any build or simulation.
+.NOTPARALLEL:
+
+.PHONY: help loop blocks logic osc bench model model-test behavioural layout setup tools test signoff plots clean
+
+# QUICK COMMANDS
+help:
+	@printf '%-32s %-62s %s\n' \
+	  Command "What it runs" Time \
+	  "make behavioural" "the first closed loop, on behavioural blocks" "10 s" \
+	  "make model" "the model and the logic's bench, built with Verilator" "20 s" \
+	  "make model-test" "the model's C++ tests" "35 s" \
+	  "make layout" "the ring's GDS and its merged extraction" "6 s" \
+	  "make logic" "the logic's bench around the model, and its reset test" "15 s" \
+	  "make bench BENCH=osc CORNER=tt" "one bench at one corner, in build/run/osc-tt" "4 min" \
+	  "make blocks CORNER=tt" "block parameters and the model's rows at one corner" "9 min" \
+	  "make loop" "the main job: the whole transistor loop at tt" "about 45 min" \
+	  "make test" "the tests: behavioural loop, model, layout, both sign-offs" "about 60 min on 8 cores"
+	@echo
+	@echo "make loop and make test check the tools and PDK_ROOT, and set up $(VENV) from requirements.txt."
 
 # MAIN JOB
 # The whole transistor loop at the typical corner, its block parameters and the model beside it.
-all: loop
-loop: model
+loop: setup layout model
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/run/loop-$(CORNER)
 
 # ONE BENCH AT ONE CORNER
-# make bench BENCH=osc CORNER=ss_hot
-bench: model
+ifneq ($(filter bench,$(MAKECMDGOALS)),)
+ifeq ($(BENCH),)
+$(error make bench needs a bench name, for example make bench BENCH=osc CORNER=tt)
+endif
+endif
+
+bench: setup layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(OUT)
 
 blocks osc:
 	$(MAKE) bench BENCH=$@
 
-logic: model
+logic: setup model
 	signoff sim $(CONFIG) logic --out build/run/logic
 
 # MODEL
@@ -29,14 +57,14 @@ model-test:
 	$(MAKE) -C model test
 
 # The first closed loop, on behavioural blocks (no kit), kept as a bench.
-behavioural:
+behavioural: tools
 	ngspice -b benches/loop_behavioural.sp
 
 # LAYOUT
 # The ring's GDS, drawn from scratch by its script into build/ (never committed), and its extraction
 # with each device's fingers merged, which the benches simulate.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout: build/extracted/ring_merged.spice
+layout: tools build/extracted/ring_merged.spice
 build/gds/ring.gds: layout/ring.py blocks/ring.spice
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/ring.py
@@ -44,16 +72,40 @@ build/extracted/ring_merged.spice: build/gds/ring.gds layout/merge_fingers.py
 	signoff extract -D merged= signoff/ring.toml ring
 	python3 layout/merge_fingers.py build/extracted/ring.spice $@
 
+# SET-UP
+setup: tools $(VENV)/requirements.txt
+
+tools:
+	@status=0; missing=""; \
+	for tool in $(TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then echo "make: not on PATH:$$missing" >&2; status=1; fi; \
+	if command -v python3 >/dev/null && ! python3 -c "import venv, ensurepip" 2>/dev/null; then \
+	  echo "make: python3 cannot make a venv (Debian package python3-venv)" >&2; status=1; \
+	fi; \
+	if [ -z "$$PDK_ROOT" ]; then \
+	  echo "make: PDK_ROOT is not set (it must name the folder that holds ihp-sg13g2)" >&2; status=1; \
+	elif [ ! -d "$$PDK_ROOT/ihp-sg13g2" ]; then \
+	  echo "make: $$PDK_ROOT/ihp-sg13g2 does not exist" >&2; status=1; \
+	fi; \
+	if [ $$status -ne 0 ]; then echo "make: stopped before any build or simulation" >&2; exit 1; fi
+
+# The venv is made afresh whenever requirements.txt changes, so it holds the pinned packages alone.
+$(VENV)/requirements.txt: requirements.txt | tools
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
 # TESTS
 # Behavioural loop, model tests, then the whole sign-off and the pending list.
-test:
+test: setup
 	bash tests/run.sh
 
-signoff: model
+signoff: setup layout model
 	signoff run $(CONFIG)
 
 # Plots from the last whole sign-off run (make test).
-plots:
+plots: setup
 	python3 benches/plots.py build/signoff/javspecpll/spec/osc build/signoff/javspecpll/spec/loop/tt doc
 
 clean:

@@ -8,15 +8,21 @@ import time
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import slots  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "model", "pllmodel")
 FREF = 50e6
 SETTLE = 35e-9
+TUNE_SETTLE = 20e-9     # kick to the first measured period, within 0.03 % of a 35 ns wait
 TUNE_V = [round(0.2 + 0.1 * k, 2) for k in range(9)]
 PFD_OFFSETS_NS = [-2.0, -1.0, -0.5, -0.2, -0.1, 0.0, 0.1, 0.2, 0.5, 1.0, 2.0]
+PFD_WARMUP = 2          # reference periods at zero offset before the first measured one
 PFD_CODE = 6
 DIV_N = 19
 DIV_FCK = DIV_N * FREF
+DIV_FIRST_BY = 40e-9    # the divider's first fb edge after the start comes before this
 EDGE = 200e-12          # edges of ref, fb, the controls and the ring node
 SOURCE_OHM = 200        # source impedance of ref, fb and the controls
 # the ring's sum diode alone, for decks without the ring (same device as in blocks/ring.spice)
@@ -48,7 +54,7 @@ def run_deck(workdir, name, body, header, netlist):
     log = os.path.join(workdir, name + ".log")
     with open(deck, "w") as f:
         f.write(f"* blocks: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    with open(log, "w") as out:
+    with slots.slot(), open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT, cwd=workdir)
     text = open(log).read()
     bad = ERROR.search(text)
@@ -81,9 +87,11 @@ def code_sources(code, vdd, prefix="c"):
 # TUNING CURVES
 
 def tune_deck(band, vdd, max_step=None):
-    """Bias and ring, vctrl from a source stepped down the grid, one transient a point. The ring's bias
-    settles with about 7 ns after the kick, so each period is read from SETTLE on. The step is 50 a
-    cycle unless max_step is given."""
+    """Bias and ring, vctrl from a source stepped down the grid, one kicked transient a point with the
+    periods read from TUNE_SETTLE on. The step is 50 a cycle unless max_step is given.
+    Each point starts from its own operating point. A staircase on vctrl in one transient read up
+    to 0.25 % fast at 0.2 V, because every ivco step couples through Xfout's gate-drain capacitance
+    into the bias block's filter node fg (about 1.6 us), which keeps the charge."""
     b = bits(band, 3)
     n = len(TUNE_V)
     grid = " ".join(str(v) for v in TUNE_V)
@@ -106,16 +114,16 @@ cck ck 0 30f
 compose grid values {grid}
 let freq = vector({n})*0
 let fstep = 2e9
-let flong = 0.4e9
+let flong = 0.32e9
 let k = {n - 1}
 while k >= 0
   let vv = grid[k]
   alter vvc dc = $&vv
   let tstep = {max_step if max_step else "1/(50*fstep)"}
-  let tstop = {SETTLE} + 10/flong
+  let tstop = {TUNE_SETTLE} + 8/flong
   tran $&tstep $&tstop 0 $&tstep
-  meas tran ta when v(ck)={vdd / 2} rise=1 td={SETTLE}
-  meas tran tb when v(ck)={vdd / 2} rise=7 td={SETTLE}
+  meas tran ta when v(ck)={vdd / 2} rise=1 td={TUNE_SETTLE}
+  meas tran tb when v(ck)={vdd / 2} rise=7 td={TUNE_SETTLE}
   let fk = 6/(tb - ta)
   let freq[k] = fk
   echo "f_$&k = $&fk"
@@ -220,19 +228,40 @@ def measure_icp(ctx):
 
 # PFD AND PUMP CHARGE
 
-def pfd_deck(offset, vdd):
+def pfd_deck(vdd):
     """ref and fb through the source impedance, pump at the preset code into vctrl held at vpre.
-    Reference edges at 5, 25 and 45 ns; the third period is measured."""
+    Reference edges every period from 5 ns. fb runs PFD_WARMUP periods at zero offset, then one
+    period at each offset, and each period's charge is integrated from 5 ns before its reference
+    edge."""
     period = 1 / FREF
     high = period / 2 - EDGE
-    delay_fb = 5e-9 + offset
+    sequence = [0.0] * PFD_WARMUP + [d * 1e-9 for d in PFD_OFFSETS_NS]
+    points = ["0 0"]
+    for k, offset in enumerate(sequence):
+        rise = 5e-9 + k * period + offset
+        points.append(f"{rise:.12g} 0 {rise + EDGE:.12g} {vdd} {rise + EDGE + high:.12g} {vdd} "
+                      f"{rise + 2 * EDGE + high:.12g} 0")
+    fb = " ".join(points)
+
+    lines = []
+    for k, offset in enumerate(PFD_OFFSETS_NS):
+        edge = 5e-9 + (PFD_WARMUP + k) * period
+        lines += [f"meas tran q{k} integ i(vvc) from={edge - 5e-9:.12g} to={edge + 15e-9:.12g}",
+                  f'echo "charge_{k} = $&q{k}"']
+        if offset == 0.0:
+            for side in ("up", "dn"):
+                lines += [f"meas tran {side}r when v({side})={vdd / 2} rise=1 td={edge - 3e-9:.12g}",
+                          f"meas tran {side}f when v({side})={vdd / 2} fall=1 td={edge - 3e-9:.12g}"]
+            lines += ["let overlap = min(upf, dnf) - max(upr, dnr)", 'echo "overlap = $&overlap"']
+    measures = "\n".join(lines)
+    tstop = 5e-9 + len(sequence) * period
     return f"""vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vlo lo 0 0
 vrsts rsts 0 pwl(0 {vdd} 2n {vdd} {2e-9 + EDGE} 0)
 rrst rsts rst {SOURCE_OHM}
 vrefs refs 0 pulse(0 {vdd} 5n {EDGE} {EDGE} {high} {period})
-vfbs fbs 0 pulse(0 {vdd} {delay_fb} {EDGE} {EDGE} {high} {period})
+vfbs fbs 0 pwl({fb})
 rref refs ref {SOURCE_OHM}
 rfb fbs fb {SOURCE_OHM}
 {code_sources(PFD_CODE, vdd)}
@@ -248,23 +277,17 @@ xsdfd lo ref lo q vdd 0 sdfd
 op
 let vp = v(vpre)
 alter vvc dc = $&vp
-tran 10p 65n 0 20p
-meas tran charge integ i(vvc) from=40n to=60n
-meas tran upr when v(up)={vdd / 2} rise=1 td=42n
-meas tran upf when v(up)={vdd / 2} fall=1 td=42n
-meas tran dnr when v(dn)={vdd / 2} rise=1 td=42n
-meas tran dnf when v(dn)={vdd / 2} fall=1 td=42n
-let overlap = min(upf, dnf) - max(upr, dnr)
-echo "charge = $&charge"
-echo "overlap = $&overlap"
+tran 10p {tstop:.12g} 0 20p
+{measures}
 .endc"""
 
 
-def measure_pfd(offset_ns, ctx):
-    name = f"pfd_{'m' if offset_ns < 0 else 'p'}{abs(offset_ns) * 1000:.0f}ps"
-    text = run_deck(ctx["dir"], name, pfd_deck(offset_ns * 1e-9, ctx["vdd"]), ctx["header"], ctx["netlist"])
-    got = values(text, name, ["charge", "overlap"])
-    return {("pfd", offset_ns): (got["charge"], got["overlap"])}
+def measure_pfd(ctx):
+    text = run_deck(ctx["dir"], "pfd", pfd_deck(ctx["vdd"]), ctx["header"], ctx["netlist"])
+    names = [f"charge_{k}" for k in range(len(PFD_OFFSETS_NS))] + ["overlap"]
+    got = values(text, "pfd", names)
+    charge = [got[f"charge_{k}"] for k in range(len(PFD_OFFSETS_NS))]
+    return {"pfd_charge": charge, "pfd_overlap": got["overlap"]}
 
 
 # DIVIDER DELAY AND LATENCY
@@ -321,15 +344,17 @@ def div_edges(ctx, name, words, tstop):
 
 
 def measure_div(ctx):
-    """Pass 1 finds the fb edges at N = 19 and the ck-to-fb delay. Pass 2 repeats it and launches
-    N = 18 half a reference period after an fb edge, where ref falls in lock."""
-    tck, tfb = div_edges(ctx, "div_find", [(0, DIV_N)], 75e-9)
-    if len(tfb) < 3 or round((tfb[2] - tfb[1]) * DIV_FCK) != DIV_N:
-        raise BenchError("deck div_find: the divider does not run at N = 19")
+    """Pass 1 finds the first fb edge at N = 19 and the ck-to-fb delay. Pass 2 repeats it and launches
+    N = 18 half a reference period after that edge, where ref falls in lock."""
+    tck, tfb = div_edges(ctx, "div_find", [(0, DIV_N)], DIV_FIRST_BY)
+    if len(tfb) < 2:
+        raise BenchError(f"deck div_find: no fb edge within {DIV_FIRST_BY * 1e9:g} ns")
     delays = [tf - tck[tck < tf][-1] for tf in tfb[1:]]
     launch = tfb[1] + 0.5 / FREF
-    _, tfb2 = div_edges(ctx, "div_step", [(0, DIV_N), (launch, DIV_N - 1)], launch + 5 * DIV_N / DIV_FCK)
-    after = tfb2[tfb2 > launch]
+    _, tfb2 = div_edges(ctx, "div_step", [(0, DIV_N), (launch, DIV_N - 1)], launch + 4 * DIV_N / DIV_FCK)
+    before, after = tfb2[tfb2 <= launch], tfb2[tfb2 > launch]
+    if not len(before) or not len(after) or round((after[0] - before[-1]) * DIV_FCK) != DIV_N:
+        raise BenchError("deck div_step: the divider does not run at N = 19")
     lengths = np.round(np.diff(after) * DIV_FCK).astype(int)
     if len(lengths) < 3:
         raise BenchError("deck div_step: too few fb edges after the change")
@@ -384,17 +409,19 @@ def measure_lf(ctx):
 
 # ALL MEASUREMENTS
 
-def measure(header, netlist, vdd, workdir, corner=None, temp=None, jobs=4):
+def measure(header, netlist, vdd, workdir, corner=None, temp=None):
     """Every block parameter at one corner; writes workdir/params.txt and returns the parameters.
-    The corner's name and temperature come from signoff's environment unless given."""
+    The corner's name and temperature come from signoff's environment unless given. Every deck is
+    started at once and waits in run_deck for a core slot."""
     corner = corner or env("SIGNOFF_CORNER")
     temp = float(env("SIGNOFF_TEMP")) if temp is None else temp
     ctx = {"header": header, "netlist": netlist, "vdd": vdd, "dir": workdir}
-    tasks = [(measure_div, ())] + [(measure_tune, (b,)) for b in range(8)]
-    tasks += [(measure_pfd, (d,)) for d in PFD_OFFSETS_NS]
+
+    # longest first
+    tasks = [(measure_pfd, ()), (measure_div, ())] + [(measure_tune, (b,)) for b in reversed(range(8))]
     tasks += [(measure_icp, ()), (measure_bias, ()), (measure_lf, ())]
     found = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(tasks)) as pool:
         futures = {pool.submit(task, *args, ctx): (task.__name__, args) for task, args in tasks}
         for future in concurrent.futures.as_completed(futures):
             try:
@@ -410,8 +437,8 @@ def measure(header, netlist, vdd, workdir, corner=None, temp=None, jobs=4):
     # PFD charge law in units of Icp at the same code
     icp = (found["icp_up_a"][PFD_CODE] + found["icp_dn_a"][PFD_CODE]) / 2
     offsets = np.array(PFD_OFFSETS_NS) * 1e-9
-    reset = found[("pfd", 0.0)][1]
-    charge = np.array([found.pop(("pfd", d))[0] for d in PFD_OFFSETS_NS])
+    charge = np.array(found["pfd_charge"])
+    reset = found["pfd_overlap"]
     slope = np.polyfit(offsets, charge, 1)[0]
     params = {
         "corner": corner, "vdd": vdd, "temp": temp, "fref": FREF,
@@ -429,7 +456,7 @@ def measure(header, netlist, vdd, workdir, corner=None, temp=None, jobs=4):
         "div_delay_s": found["div_delay_s"], "div_latency_periods": found["div_latency_periods"],
     })
     if reset <= 0:
-        raise BenchError(f"pfd_p0ps: up and dn do not overlap at zero offset ({reset:.3g} s)")
+        raise BenchError(f"deck pfd: up and dn do not overlap at zero offset ({reset:.3g} s)")
     params["pfd_charge_c"] = dict(zip(PFD_OFFSETS_NS, charge))
     params["bias_icp_a"] = found["bias_icp_a"]
     write_params(params, os.path.join(workdir, "params.txt"))
@@ -546,9 +573,8 @@ def main():
     start = time.time()
     header, netlist, workdir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
-    jobs = int(os.environ.get("SIGNOFF_BLOCKS_JOBS", "4"))
     params = measure(header, netlist, vdd, workdir, corner=env("SIGNOFF_CORNER"),
-                     temp=float(env("SIGNOFF_TEMP")), jobs=jobs)
+                     temp=float(env("SIGNOFF_TEMP")))
     wall_measure = time.time() - start
     print_params(params)
 

@@ -21,6 +21,7 @@ F0 = N_DIV * FREF
 BAND_LOW, BAND_HIGH = 10e3, 25e6
 GRID = np.logspace(np.log10(BAND_LOW), np.log10(BAND_HIGH), 301)
 STEPS_PER_CYCLE = 200
+THREADS = 16
 
 # KICKS
 KICKS = 24              # phases over one cycle, for each ring node
@@ -540,12 +541,12 @@ def plot(spectra, path, title):
 
 # ESTIMATE
 
-def estimate(header, netlist, workdir, vdd, jobs):
+def estimate(header, netlist, workdir, vdd):
     start = time.time()
     ctx = {"header": header, "netlist": netlist, "vdd": vdd, "dir": workdir}
 
     # OPERATING POINT
-    params = measure(header, netlist, vdd, workdir, jobs=jobs)
+    params = measure(header, netlist, vdd, workdir)
     params_path = os.path.join(workdir, "params.txt")
     lock = run_model(params_path, N_DIV)
     band, code = int(lock["band"]), int(lock["code_trim"])
@@ -573,7 +574,8 @@ def estimate(header, netlist, workdir, vdd, jobs):
     net_labels = [n.split(".")[-1] for n in nets]
 
     # SIMULATIONS
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+    # every deck waits in run_deck for a core slot
+    with concurrent.futures.ThreadPoolExecutor(max_workers=THREADS) as pool:
         plain = pool.submit(run_isf, ctx, RING_NODES[0], 0)
         isf = {n: pool.submit(run_isf, ctx, n) for n in RING_NODES}
         gains = [pool.submit(run_gain, ctx, net, label) for net, label in zip(nets, net_labels)]
@@ -753,6 +755,17 @@ def copy_plot(run):
     print(f"{found[0]} -> {target}")
 
 
+def check_plotting():
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot  # noqa: F401
+    except ImportError as error:
+        raise BenchError(f"the plotting package matplotlib does not import ({error}). Run make setup, which "
+                         "makes build/venv from requirements.txt, and start the bench through make "
+                         "(make bench BENCH=noise CORNER=ss_hot)") from None
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--copy-plot", metavar="RUN", help="copy RUN's phase_noise.png into doc/")
@@ -760,9 +773,12 @@ def main():
     if args.copy_plot:
         copy_plot(args.copy_plot)
         return
+
+    # The plot is drawn only after the whole run, so its package is checked before the first simulation.
+    check_plotting()
+
     header, netlist, workdir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
-    jobs = int(os.environ.get("SIGNOFF_NOISE_JOBS", "2"))
-    figures = estimate(header, netlist, workdir, float(env("SIGNOFF_VDD")), jobs)
+    figures = estimate(header, netlist, workdir, float(env("SIGNOFF_VDD")))
     for name, value in figures.items():
         print_value(name, value)
 

@@ -1,8 +1,8 @@
 * osc: ring tuning curves per band with the bias block, bands ranked by frequency (javspecpll)
-.param vctl=0.3 bx0=1 bx1=1 bx2=1
+.param bx0=1 bx1=1 bx2=1 vlo=0.3 vmid=0.6 t1=100n t2=200n tr=0.1n
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
-vc vctrl 0 {vctl}
+vc vctrl 0 pwl(0 {vlo} {t1} {vlo} {t1+tr} {vmid} {t2} {vmid} {t2+tr} 0.9)
 vb0 b0 0 {bx0*vdd}
 vb1 b1 0 {bx1*vdd}
 vb2 b2 0 {bx2*vdd}
@@ -13,8 +13,9 @@ xpi icp icp vdd vdd sg13_lv_pmos w=2u l=1u
 * ring on its own supply (vddr) for the power figure
 xr vctrl b0 b1 b2 ivco en ck vddr 0 ring
 cl ck 0 30f
-* kick: start each transient from an unbalanced ring. The ring's bias settles with a time constant of
-* about 7 ns after the kick, so every period is read from 35 ns on.
+* kick: each band starts from an unbalanced ring. The ring's bias settles with a time constant of
+* about 7 ns after the kick, so the first window opens at 35 ns. After a vctrl step it settles in
+* about 2 ns, and the next window opens 15 ns after the step.
 .ic v(xr.r1)=0 v(xr.r2)=1.1
 .options method=trap
 .control
@@ -22,13 +23,38 @@ let f03 = vector(8)*0
 let f06 = vector(8)*0
 let f09 = vector(8)*0
 let p06 = vector(8)*0
-let vset = vector(3)
-let vset[0] = 0.3
-let vset[1] = 0.6
-let vset[2] = 0.9
-let fg = 1.5e9
-let fl = 0.8e9
+let flo = vector(3)
+let tw = vector(3)
+let tend = vector(3)
+let fr = vector(3)
+let tkick = 35e-9
+let tsettle = 15e-9
+let tramp = 0.1e-9
+let fg = 0
 let b = 7
+let stretch = 1
+let over = 1
+let k = 0
+
+* STEP SIZE FOR BAND 7
+* A short coarse run at 0.9 V reads the top frequency a few percent low. osc_fmax.sp makes the
+* same run, so both decks take the same step for band 7.
+alterparam vlo=0.9
+alterparam vmid=0.9
+reset
+tran 13p 10n 0 13p
+let vh = v(vdd)[0]/2
+meas tran ta when v(ck)=$&vh rise=3
+meas tran tb when v(ck)=$&vh rise=6
+let fg = 1.1*3/(tb - ta)
+let flo[0] = fg/2.2
+let flo[1] = fg/1.6
+let flo[2] = fg/1.2
+
+* BANDS
+* One transient a band, six periods read at each vctrl level. Each step moves the bias block's
+* filtered gate (fg) through its output device, and fg recovers over microseconds, so vctrl only
+* steps up. Stepped down, the 0.3 V level read up to 0.17 % fast.
 while b >= 0
   let bit2 = floor(b/4)
   let bit1 = floor((b - 4*bit2)/2)
@@ -36,38 +62,60 @@ while b >= 0
   alterparam bx0=$&bit0
   alterparam bx1=$&bit1
   alterparam bx2=$&bit2
-  let iv = 0
-  while iv < 3
-    let vv = vset[iv]
-    alterparam vctl=$&vv
+  alterparam vlo=0.3
+  alterparam vmid=0.6
+* A window that runs into the next step would read two levels, so the band is run again with
+* longer levels.
+  let stretch = 1
+  let over = 1
+  while over > 0
+    let tw[0] = tkick
+    let tend[0] = tw[0] + 8*stretch/flo[0]
+    let tw[1] = tend[0] + tramp + tsettle
+    let tend[1] = tw[1] + 8*stretch/flo[1]
+    let tw[2] = tend[1] + tramp + tsettle
+    let tend[2] = tw[2] + 8*stretch/flo[2]
+    let x1 = tend[0]
+    let x2 = tend[1]
+    let tsp = tend[2]
+    alterparam t1=$&x1
+    alterparam t2=$&x2
     reset
     let tst = 1/(70*fg)
-    let tsp = 35e-9 + 10/fl
     tran $&tst $&tsp 0 $&tst
     let vh = v(vdd)[0]/2
-    meas tran ta when v(ck)=$&vh rise=1 td=35n
-    meas tran tb when v(ck)=$&vh rise=7 td=35n
-    let fr = 6/(tb - ta)
     let pr = -v(vdd)*i(vddr)
-    meas tran pav avg pr from=$&ta to=$&tb
-    if iv = 0
-      let f03[b] = fr
+    let over = 0
+    let k = 0
+    while k < 3
+      let td = tw[k]
+      meas tran ta when v(ck)=$&vh rise=1 td=$&td
+      meas tran tb when v(ck)=$&vh rise=7 td=$&td
+      let fr[k] = 6/(tb - ta)
+      if tb > tend[k]
+        let over = 1
+      end
+      if k = 1
+        meas tran pav avg pr from=$&ta to=$&tb
+      end
+      let k = k + 1
     end
-    if iv = 1
-      let f06[b] = fr
-      let p06[b] = pav
-    end
-    if iv = 2
-      let f09[b] = fr
-    end
-    let fg = fr*1.25
-    let fl = fg
-    let iv = iv + 1
+    let stretch = stretch*1.5
   end
-  let fg = f03[b]/1.1
-  let fl = fg
+  let f03[b] = fr[0]
+  let f06[b] = fr[1]
+  let f09[b] = fr[2]
+  let p06[b] = pav
+
+* guesses for the band below, which is about 1.2 times slower
+  let fg = f09[b]/1.15
+  let flo[0] = f03[b]/1.3
+  let flo[1] = f06[b]/1.3
+  let flo[2] = f09[b]/1.3
   let b = b - 1
 end
+
+* RANKING AND OVERLAP
 * rank by the 0.6 V frequency: idx[0] slowest
 let idx = vector(8)
 let g = f06
@@ -107,7 +155,9 @@ let fmin_ghz = f03[idx[0]]/1e9
 let fmax_ghz = f09[idx[7]]/1e9
 let overlap_pct = ovmin
 let step_max = stepmax
-* power in the band whose 0.6 V frequency is nearest 0.95 GHz
+
+* POWER
+* band whose 0.6 V frequency is nearest 0.95 GHz
 let bp = 0
 let dbest = 1e30
 let j = 0
@@ -122,6 +172,8 @@ end
 let power_mw = p06[bp]*1e3
 let power_f_ghz = f06[bp]/1e9
 let power_band = bp
+
+* FIGURES
 echo "fmin_ghz = $&fmin_ghz"
 echo "fmax_ghz = $&fmax_ghz"
 echo "overlap_pct = $&overlap_pct"
@@ -134,85 +186,19 @@ let g06 = f06/1e9
 let g09 = f09/1e9
 let kv = (f09 - f03)/0.6/1e6
 let sp = (f09/f03 - 1)*100
-let x0 = g03[0]
-let x1 = g06[0]
-let x2 = g09[0]
-let x3 = kv[0]
-let x4 = sp[0]
-echo "f03_b0_ghz = $&x0"
-echo "f06_b0_ghz = $&x1"
-echo "f09_b0_ghz = $&x2"
-echo "kvco_b0_mhz_v = $&x3"
-echo "span_b0_pct = $&x4"
-let x0 = g03[1]
-let x1 = g06[1]
-let x2 = g09[1]
-let x3 = kv[1]
-let x4 = sp[1]
-echo "f03_b1_ghz = $&x0"
-echo "f06_b1_ghz = $&x1"
-echo "f09_b1_ghz = $&x2"
-echo "kvco_b1_mhz_v = $&x3"
-echo "span_b1_pct = $&x4"
-let x0 = g03[2]
-let x1 = g06[2]
-let x2 = g09[2]
-let x3 = kv[2]
-let x4 = sp[2]
-echo "f03_b2_ghz = $&x0"
-echo "f06_b2_ghz = $&x1"
-echo "f09_b2_ghz = $&x2"
-echo "kvco_b2_mhz_v = $&x3"
-echo "span_b2_pct = $&x4"
-let x0 = g03[3]
-let x1 = g06[3]
-let x2 = g09[3]
-let x3 = kv[3]
-let x4 = sp[3]
-echo "f03_b3_ghz = $&x0"
-echo "f06_b3_ghz = $&x1"
-echo "f09_b3_ghz = $&x2"
-echo "kvco_b3_mhz_v = $&x3"
-echo "span_b3_pct = $&x4"
-let x0 = g03[4]
-let x1 = g06[4]
-let x2 = g09[4]
-let x3 = kv[4]
-let x4 = sp[4]
-echo "f03_b4_ghz = $&x0"
-echo "f06_b4_ghz = $&x1"
-echo "f09_b4_ghz = $&x2"
-echo "kvco_b4_mhz_v = $&x3"
-echo "span_b4_pct = $&x4"
-let x0 = g03[5]
-let x1 = g06[5]
-let x2 = g09[5]
-let x3 = kv[5]
-let x4 = sp[5]
-echo "f03_b5_ghz = $&x0"
-echo "f06_b5_ghz = $&x1"
-echo "f09_b5_ghz = $&x2"
-echo "kvco_b5_mhz_v = $&x3"
-echo "span_b5_pct = $&x4"
-let x0 = g03[6]
-let x1 = g06[6]
-let x2 = g09[6]
-let x3 = kv[6]
-let x4 = sp[6]
-echo "f03_b6_ghz = $&x0"
-echo "f06_b6_ghz = $&x1"
-echo "f09_b6_ghz = $&x2"
-echo "kvco_b6_mhz_v = $&x3"
-echo "span_b6_pct = $&x4"
-let x0 = g03[7]
-let x1 = g06[7]
-let x2 = g09[7]
-let x3 = kv[7]
-let x4 = sp[7]
-echo "f03_b7_ghz = $&x0"
-echo "f06_b7_ghz = $&x1"
-echo "f09_b7_ghz = $&x2"
-echo "kvco_b7_mhz_v = $&x3"
-echo "span_b7_pct = $&x4"
+let b = 0
+while b < 8
+  let x0 = g03[b]
+  let x1 = g06[b]
+  let x2 = g09[b]
+  let x3 = kv[b]
+  let x4 = sp[b]
+  echo "f03_b{$&b}_ghz = $&x0"
+  echo "f06_b{$&b}_ghz = $&x1"
+  echo "f09_b{$&b}_ghz = $&x2"
+  echo "kvco_b{$&b}_mhz_v = $&x3"
+  echo "span_b{$&b}_pct = $&x4"
+  let b = b + 1
+end
 .endc
 .end

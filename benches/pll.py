@@ -11,31 +11,37 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from blocks import IVCO_LOAD, TUNE_V, BenchError, bits, crossings, env, measure, measure_tune  # noqa: E402
+import slots  # noqa: E402
+from blocks import (IVCO_LOAD, TUNE_SETTLE, TUNE_V, BenchError, bits, crossings, env, measure,  # noqa: E402
+                    measure_tune, run_deck, values)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.environ.get("PLLMODEL", os.path.join(ROOT, "build", "model", "pllmodel"))
 FREF = 50e6
 N_DIV = 19
-
-# TIMELINE
-T_REL = 250e-9          # preset ends: the blocks start at their preset point, so only the ring and divider settle
-START_ERROR = 1.5e-9    # divider edge this much after the first reference edge after the release
-T_LEAD = 10e-9          # preset released this long before that reference edge
-T_LOCK = 1.4e-6         # settled window, from the release
-T_STOP = 1.9e-6         # end of the settled window
+CODE = 6                # the logic's preset code
 TSTEP = 40e-12          # largest step: 25 a cycle at 1 GHz; the step control refines edges
 
-# SETTLING RUN WITH THE FITTED OSCILLATOR (it costs a tenth as much, so the window comes later)
-SETTLE_LOCK = 2.2e-6
-SETTLE_STOP = 3.4e-6
+# RELEASE FROM THE PRESET
+T_REL = 150e-9          # the blocks start at their preset point, so only the ring and divider settle
+T_PRE_RUN = 110e-9      # the release-timing run ends here and carries the divider's edges on to the release
+T_RING_SETTLED = 30e-9  # the kicked ring's bias has settled; divider edges from here on set the period
+START_ERROR = 1.5e-9    # divider edge this much after the first reference edge after the release
+T_LEAD = 10e-9          # preset released this long before that reference edge
+WHOLE_WINDOW = (2.1e-6, 2.6e-6)     # settled window of the whole run, from the release
+SETTLE_WINDOW = (3.0e-6, 4.0e-6)    # the same for the fitted run, which costs a tenth as much
 
-# SHORT TRANSISTOR RUN STARTED IN LOCK
-T_BIAS = 250e-9         # PFD held in reset while the ring and divider settle, the filter at the start voltage
-LOCKED_ERROR = 0.3e-9   # divider edge this much after the reference at the PFD's release
-LOCKED_CYCLES = 10
+# RUN STARTED IN LOCK
+LOCKED_ERROR = 0.15e-9  # divider edge this much after the first reference edge
+LOCKED_CYCLES = 40      # reference cycles from the first edge
+SIGN_CYCLES = 10        # the first ones carry the count and sign check
+FIGURE_CYCLES = 20      # the last ones give the static phase error and the spur
+SNAP_AFTER_FB = 1e-9    # the run starts from the state this long after fb falls, with the PFD armed
+FIRST_FB_BY = 25e-9     # so the divider's first edge comes within this
+SITU_START = 60e-9      # the ring has started in the loop's own deck, the preset holding vctrl
+SITU_WINDOW = (10e-9, 70e-9)        # the ring's frequency there, from that state
 LOCKED_FLOOR_PS = 50.0  # periods with a smaller phase error are not judged for the sign
-TEST_LEAD = 4           # reference cycles from the release to the first dithered word (tt)
+TEST_LEAD = 4           # reference cycles from the first edge to the first dithered word (tt)
 TEST_CYCLES = 20        # dithered reference cycles in test mode
 TEST_TAIL = 16          # the count runs on after the dither until the 4 ns phase swing has returned
 
@@ -55,7 +61,7 @@ def die(msg):
 
 
 def run_ngspice(deck_path, log_path):
-    with open(log_path, "w") as log:
+    with slots.slot(), open(log_path, "w") as log:
         r = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
                            cwd=os.path.dirname(deck_path))
     text = open(log_path).read()
@@ -79,6 +85,45 @@ def band_choice(params):
     return band, f
 
 
+def preset_bands(header, netlist, vdd, workdir):
+    """vpre and every band's frequency at it, in one deck: the count that the band search makes, so the
+    whole run can start before the rest of the block measurement ends. The tuning decks' circuit and
+    settle."""
+    lines = []
+    for band in reversed(range(8)):
+        lines += [f"alter vb{k} dc = {vdd * x}" for k, x in enumerate(bits(band, 3))]
+        lines += ["tran $&tstep $&tstop 0 $&tstep",
+                  f"meas tran ta when v(ck)={vdd / 2} rise=1 td={TUNE_SETTLE}",
+                  f"meas tran tb when v(ck)={vdd / 2} rise=7 td={TUNE_SETTLE}",
+                  "let fb = 6/(tb - ta)", f'echo "f_b{band} = $&fb"',
+                  "let tstep = 1/(60*fb)", "let tstop = " + f"{TUNE_SETTLE} + 8/(fb/1.3)"]
+    steps = "\n".join(lines)
+    body = f"""vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vb0 b0 0 {vdd}
+vb1 b1 0 {vdd}
+vb2 b2 0 {vdd}
+vvc vctrl 0 0.6
+xbias en icp ivco vpre vdd 0 bias
+xiref icp icp vdd vdd sg13_lv_pmos w=20u l=2u
+xring vctrl b0 b1 b2 ivco en ck vdd 0 ring
+cck ck 0 30f
+.ic v(xring.r1)=0 v(xring.r2)={vdd}
+.options method=trap
+.control
+op
+let vp = v(vpre)
+echo "vpre = $&vp"
+alter vvc dc = $&vp
+let tstep = 1/(50*2.2e9)
+let tstop = {TUNE_SETTLE} + 8/1.4e9
+{steps}
+.endc"""
+    text = run_deck(workdir, "preset_bands", body, header, netlist)
+    got = values(text, "preset_bands", ["vpre"] + [f"f_b{b}" for b in range(8)])
+    return got["vpre"], {b: got[f"f_b{b}"] for b in range(8)}
+
+
 def lock_voltage(params, band):
     """vctrl where the band's tuning curve crosses N x fref, and the band's gain around it."""
     volts, hertz = params["tune_v"], params[f"tune_b{band}_hz"]
@@ -87,6 +132,80 @@ def lock_voltage(params, band):
     v = float(np.interp(N_DIV * FREF, hertz, volts))
     kvco = (np.interp(v + 0.1, volts, hertz) - np.interp(v - 0.1, volts, hertz)) / 0.2
     return v, float(kvco)
+
+
+SLOW_NODES = ("xbias.fg", "xbias.xcf.1")
+FILTER_NODES = ("vctrl", "xlf.vz", "xlf.xc1.1", "xlf.xc2.1")
+CORE_PORTS = {"ref", "p0", "p1", "p2", "p3", "p4", "b0", "b1", "b2", "c0", "c1", "c2", "c3", "pre", "en", "ten",
+              "clk_out", "fb", "q", "vctrl"}
+PFD_NETS = {"up", "upb", "dn", "dnb"}
+
+
+# OPERATING POINTS
+
+@functools.lru_cache(maxsize=None)
+def operating_point(kind, header, netlist, vdd, band, code, workdir, v_hold):
+    """The analog blocks' operating point as .ic entries for a loop deck, because ngspice finds no
+    operating point of the whole loop by itself and a start from 0 V (uic) leaves the pump's servo
+    about 0.8 us without its DN current. With these nodes held the deck's own operating point
+    converges by source stepping, and the divider, discriminator and tap buffer settle in it too.
+    preset: pre high, the filter on the bias block's vpre (the IP's own preset). lock: the PFD
+    released and the filter held at v_hold, the state of a loop in lock."""
+    b, c = bits(band, 3), bits(code, 4)
+    src = [f"v{n}{k} {n}{k} 0 {vdd * x}" for n, xs in (("b", b), ("c", c)) for k, x in enumerate(xs)]
+    ring = ("xring vctrl b0 b1 b2 ivco en ck vdd 0 ring\ncck ck 0 30f\n"
+            f".ic v(xring.r1)=0 v(xring.r2)={vdd}")
+    if kind == "preset":
+        pfd_rst, filter_in, hold = "hi", "vpre", ""
+    elif kind == "lock":
+        pfd_rst, filter_in, hold = "lo", "vhold", f"vhold vhold 0 {v_hold}"
+    elif kind == "settle":
+        pfd_rst, filter_in, hold, ring = "hi", "vpre", "", IVCO_LOAD
+    else:
+        raise ValueError(kind)
+    text = f"""* loop bench: {kind} operating point
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+{hold}
+{chr(10).join(src)}
+xpfd lo lo {pfd_rst} up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
+xlf vctrl {filter_in} hi vdd 0 lf
+xbias en icp ivco vpre vdd 0 bias
+{ring}
+.control
+op
+print all
+.endc
+.end
+"""
+    name = f"{kind}_point" + (f"_{v_hold * 1e3:.2f}mv" if kind == "lock" else "")
+    path = os.path.join(workdir, name + ".sp")
+    open(path, "w").write(text)
+    log = run_ngspice(path, os.path.join(workdir, name + ".log"))
+
+    # subcircuit nodes and the nets between the blocks; the ring nodes take the kick instead. In lock
+    # the filter's own complement of pre is high, so its preset value is left to the deck.
+    nets = {"up", "upb", "dn", "dnb", "icp", "ivco", "vpre", "vctrl"}
+    point = {}
+    for name, value in re.findall(r"^([a-z][\w.]*) = ([-+0-9.eE]+)$", log, re.M):
+        if re.match(r"xring\.r[123]$", name) or (kind == "lock" and name == "xlf.preb"):
+            continue
+        if "." in name or name in nets:
+            point[name] = float(value)
+    if "vctrl" not in point or len(point) < 20:
+        die(f"no {kind} operating point; see {path[:-3]}.log")
+    return point
+
+
+def ic_lines(point, inside, ring):
+    ic = [f"v({name if name in CORE_PORTS else inside + name})={value:.6g}" for name, value in sorted(point.items())]
+    ic += ring
+    return "\n".join(".ic " + " ".join(ic[k:k + 6]) for k in range(0, len(ic), 6))
 
 
 # LOOP DECKS
@@ -131,186 +250,234 @@ rfb fb_osc fb {R_SOURCE}
 """
 
 
-@functools.lru_cache(maxsize=None)
-def preset_point(kind, header, netlist, vdd, band, code, workdir, v_start):
-    """Operating point of the analog blocks with the preset applied (PFD held, filter switched to its
-    preset source), as .ic entries for the loop deck. ngspice finds no operating point of the whole
-    loop by itself, and a start from 0 V (uic) leaves the pump's servo about 0.8 us (ss_hot) without
-    its DN current. With these nodes held, the loop deck's own operating point converges by source
-    stepping, and the divider, discriminator and tap buffer settle in it too. The release-timing run
-    and the run itself share one point, so it is solved once for each kind."""
-    b, c = bits(band, 3), bits(code, 4)
-    src = [f"v{n}{k} {n}{k} 0 {vdd * x}" for n, xs in (("b", b), ("c", c)) for k, x in enumerate(xs)]
-    ring = (IVCO_LOAD if kind == "settle" else
-            "xring vctrl b0 b1 b2 ivco en ck vdd 0 ring\ncck ck 0 30f\n"
-            f".ic v(xring.r1)=0 v(xring.r2)={vdd}")
-    text = f"""* loop bench: {kind} run's preset point
-.include {header}
-.include {netlist}
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vpre pre 0 {vdd}
-vlo lo 0 0
-vlock vlock 0 {v_start}
-{chr(10).join(src)}
-xpfd lo lo pre up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
-xlf vctrl vlock pre vdd 0 lf
-xbias en icp ivco vpre vdd 0 bias
-{ring}
-.control
-op
-print all
-.endc
-.end
-"""
-    path = os.path.join(workdir, f"{kind}_point.sp")
-    open(path, "w").write(text)
-    log = run_ngspice(path, os.path.join(workdir, f"{kind}_point.log"))
-
-    # subcircuit nodes and the nets between the blocks; the ring nodes take the kick instead
-    nets = {"up", "upb", "dn", "dnb", "icp", "ivco", "vpre", "vctrl"}
-    point = {}
-    for name, value in re.findall(r"^([a-z][\w.]*) = ([-+0-9.eE]+)$", log, re.M):
-        if ("." in name and not re.match(r"xring\.r[123]$", name)) or name in nets:
-            point[name] = float(value)
-    if "vctrl" not in point or len(point) < 20:
-        die(f"no operating point of the preset; see {kind}_point.log")
-    return point
-
-
-def core_with_preset_input(workdir):
-    """blocks/pll_core.spice with the filter's preset input on a port of its own (vlock) instead of the
-    bias block's vpre, so that the bench's source sets the voltage the preset holds. Every other line
-    is the core's own."""
-    text = open(os.path.join(ROOT, "blocks", "pll_core.spice")).read()
-    old = "xlf vctrl vpre pre vdd vss lf"
-    if text.count(old) != 1:
-        die(f"blocks/pll_core.spice: expected one line '{old}'")
-    text = text.replace(old, "xlf vctrl vlock pre vdd vss lf")
-    text, heads = re.subn(r"^\.subckt pll_core (.*) vdd vss$", r".subckt pll_core_preset \1 vlock vdd vss", text,
-                          flags=re.M)
-    text, ends = re.subn(r"^\.ends pll_core$", ".ends pll_core_preset", text, flags=re.M)
-    if heads != 1 or ends != 1:
-        die("blocks/pll_core.spice: its .subckt and .ends lines were not found")
-    path = os.path.join(workdir, "pll_core_preset.spice")
-    open(path, "w").write("* made by benches/pll.py from blocks/pll_core.spice\n" + text)
-    return path
-
-
-def deck(kind, header, netlist, vdd, band, code, workdir, ref_delay, t_rel, t_stop, out, v_start,
-         stim=(), t_dither=0.0, params=None):
-    """kind: whole (every block on transistors, pll_core), settle (PFD, pump, filter and bias on
-    transistors, oscillator and divider fitted) or locked (every block on transistors, the
-    discriminator on). In each the filter's preset holds vctrl at v_start from the bench's source."""
-    b = bits(band, 3)
-    c = bits(code, 4)
+def deck(kind, run, ref_delay, t_rel, t_stop, out, point, v_hold=0.0, stim=(), t_dither=0.0, state=None):
+    """kind: whole (pll_core from the preset, released at t_rel), locked (pll_core with pre low from
+    the start), settle (PFD, pump, filter and bias on transistors, oscillator and divider fitted,
+    released at t_rel) or situ (the blocks of pll_core with pre held high and the filter's preset input
+    on a bench source at v_hold, for the ring's frequency in the loop's own deck). The discriminator
+    runs (ten high) in every kind that has it. A situ run with out = None keeps every node's last value
+    instead of waveforms; a locked run given that state starts from it."""
+    vdd, band = run["vdd"], run["band"]
     lvl = lambda x: vdd if x else 0
     src, t_launch = p_sources(vdd, ref_delay, stim, t_dither)
-    src += [driven(f"b{k}", f"b{k}", lvl(b[k])) for k in range(3)]
-    src += [driven(f"c{k}", f"c{k}", lvl(c[k])) for k in range(4)]
+    src += [driven(f"b{k}", f"b{k}", lvl(x)) for k, x in enumerate(bits(band, 3))]
+    src += [driven(f"c{k}", f"c{k}", lvl(x)) for k, x in enumerate(bits(run["code"], 4))]
     half = 0.5 / FREF
-    pre = f"pwl(0 {vdd} {t_rel} {vdd} {t_rel + T_EDGE} 0)"
-    if kind == "whole":
-        ring = "xcore.xring"
-        core = f"""{driven("pre", "pre", pre)}
-{driven("lock", "vlock", v_start)}
-{driven("ten", "ten", 0)}
-.include {core_with_preset_input(workdir)}
-xcore ref p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 pre en ten clk_out fb q vctrl vlock vdd 0 pll_core_preset
+    released = f"pwl(0 {vdd} {t_rel} {vdd} {t_rel + T_EDGE} 0)"
+    blocks = """xpfd ref fb pre up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
+xbias en icp ivco vpre vdd 0 bias"""
+    core = f""".include {os.path.join(ROOT, "blocks", "pll_core.spice")}
+xcore ref p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 pre en ten clk_out fb q vctrl vdd 0 pll_core
 cout clk_out 0 200f
 cq q 0 5f"""
-        save = "v(ref) v(fb) v(vctrl) v(clk_out) i(vdd)"
-    elif kind == "settle":
-        ring = None
-        core = f"""{driven("pre", "pre", pre)}
-{driven("lock", "vlock", v_start)}
-xpfd ref fb pre up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
-xlf vctrl vlock pre vdd 0 lf
-xbias en icp ivco vpre vdd 0 bias
-{fitted_oscillator(params, band, vdd)}"""
-        save = "v(ref) v(fb) v(vctrl) v(th) i(vdd)"
-    else:
-        ring = "xring"
-        core = f"""{driven("pre", "pre", pre)}
-{driven("lock", "vlock", v_start)}
+    if kind in ("whole", "locked"):
+        ring, inside = "xcore.xring", "xcore."
+        body = f"""{driven("pre", "pre", released if kind == "whole" else 0)}
 {driven("ten", "ten", vdd)}
-xpfd ref fb pre up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb c0 c1 c2 c3 icp en vctrl vdd 0 cp
-xlf vctrl vlock pre vdd 0 lf
+{core}"""
+        save = "v(ref) v(fb) v(vctrl) v(clk_out) i(vdd)"
+        if kind == "locked":
+            save += " v(q) v(xcore.xlf.vz) v(xcore.up) v(xcore.dn)"
+    elif kind == "settle":
+        ring, inside = None, ""
+        body = f"""{driven("pre", "pre", released)}
+{blocks}
+xlf vctrl vpre pre vdd 0 lf
+{fitted_oscillator(run["params"], band, vdd)}"""
+        save = "v(ref) v(fb) v(vctrl) v(th) i(vdd)"
+    elif kind == "situ":
+        ring, inside = "xring", ""
+        body = f"""{driven("pre", "pre", vdd)}
+{driven("ten", "ten", vdd)}
+vhold vhold 0 {v_hold}
+{blocks}
+xlf vctrl vhold pre vdd 0 lf
 xring vctrl b0 b1 b2 ivco en ck vdd 0 ring
 xmmd ck p0 p1 p2 p3 p4 fb vdd 0 mmd
-xbias en icp ivco vpre vdd 0 bias
 xobuf ck clk_out vdd 0 obuf
 xsdfd ck ref ten q vdd 0 sdfd
 cout clk_out 0 200f
 cq q 0 5f"""
-        save = "v(ref) v(fb) v(vctrl) v(xlf.vz) v(q) v(clk_out) i(vdd)"
+        save = "v(clk_out) v(fb)"
+        point = {k: v for k, v in point.items() if not k.startswith("xpfd.")}
+    else:
+        raise ValueError(kind)
 
-    # the analog blocks start at their preset point, the ring kicked
-    point = preset_point(kind, header, netlist, vdd, band, code, workdir, v_start)
-    inside = "xcore." if kind == "whole" else ""
-    ic = [f"v({name if name == 'vctrl' else inside + name})={value:.6g}" for name, value in sorted(point.items())]
-    ic += [f"v({ring}.r1)=0", f"v({ring}.r2)={vdd}"] if ring else ["v(th)=0"]
-    ic_lines = "\n".join(".ic " + " ".join(ic[k:k + 6]) for k in range(0, len(ic), 6))
-    text = f"""* loop bench: {kind} run, N = {N_DIV}, band {band}, pump code {code}
-.include {header}
-.include {netlist}
+    kick = [f"v({ring}.r1)=0", f"v({ring}.r2)={vdd}"] if ring else ["v(th)=0"]
+    if state and kind == "situ":
+        point, kick = state, []
+    elif state:
+        point = {k: v for k, v in point.items() if k.startswith("xpfd.") or k in PFD_NETS} | state
+        kick = []
+    if out is None:
+        save = ""
+        analysis = f".tran {TSTEP} {t_stop} {t_stop - 3 * TSTEP} {TSTEP}"
+        write = f"set filetype=ascii\nwrite {os.path.join(run['workdir'], 'state.raw')}"
+    else:
+        save = ".save " + save
+        analysis = f".tran {TSTEP} {t_stop} 0 {TSTEP}"
+        write = f"set wr_singlescale\nset wr_vecnames\nwrdata {os.path.join(run['workdir'], out)} {save[6:]}"
+    text = f"""* loop bench: {kind} run, N = {N_DIV}, band {band}, pump code {run["code"]}
+.include {run["header"]}
+.include {run["netlist"]}
 vdd vdd 0 {vdd}
 {driven("ref", "ref", f"pulse(0 {vdd} {ref_delay} {T_EDGE} {T_EDGE} {half - T_EDGE} {1 / FREF})")}
 {chr(10).join(src)}
 {driven("en", "en", vdd)}
-{core}
+{body}
 * logic input on fb (edge counter)
 cfb fb 0 10f
-{ic_lines}
+{ic_lines(point, inside, kick)}
 * gmin stepping fails on this deck after minutes; source stepping alone finds the point in seconds
 .options method=trap gminsteps=0
-.save {save}
-.tran {TSTEP} {t_stop} 0 {TSTEP}
+{save}
+{analysis}
 .control
 run
-set wr_singlescale
-set wr_vecnames
-wrdata {os.path.join(workdir, out)} {save}
+{write}
 .endc
 .end
 """
     return text, t_launch
 
 
-def release_timing(kind, t_pre, error, workdir, **run):
-    """Runs the deck with the PFD held up to t_pre and returns (reference delay, release time, divider
-    period). The first reference edge after the release comes `error` before a divider edge. Before
-    the release the reference reaches only the held PFD and the discriminator, so the divider runs the
-    same in the full run, and its edges are carried on past t_pre at the same period."""
-    text, _ = deck(kind, ref_delay=2e-9, t_rel=2 * t_pre, t_stop=t_pre, out=f"{kind}_pre.dat",
-                   workdir=workdir, **run)
-    path = os.path.join(workdir, f"{kind}_pre.sp")
+def simulate(kind, run, name, t_stop, **options):
+    text, t_launch = deck(kind, run, t_stop=t_stop, out=f"{name}.dat", **options)
+    path = os.path.join(run["workdir"], f"{name}.sp")
     open(path, "w").write(text)
-    run_ngspice(path, os.path.join(workdir, f"{kind}_pre.log"))
-    wave = read_waves(os.path.join(workdir, f"{kind}_pre.dat"))
+    t0 = time.time()
+    run_ngspice(path, os.path.join(run["workdir"], f"{name}.log"))
+    return read_waves(os.path.join(run["workdir"], f"{name}.dat")), t_launch, time.time() - t0
+
+
+def situ_state(run, name, t_stop, point, v_hold, state=None):
+    """Every node of a situ run at t_stop, for a run that starts from the state of a loop in lock; the
+    inputs that the deck drives are left out. The fixed current's filter node (1.6 us) would keep the
+    kick it takes when the ring starts, so it keeps its operating point, which is also its value in a
+    loop that has run for long."""
+    text, _ = deck("situ", run, ref_delay=2e-9, t_rel=0.0, t_stop=t_stop, out=None, point=point, v_hold=v_hold,
+                   state=state)
+    path = os.path.join(run["workdir"], f"{name}.sp")
+    open(path, "w").write(text)
+    run_ngspice(path, os.path.join(run["workdir"], f"{name}.log"))
+    names, last = read_raw_last(os.path.join(run["workdir"], "state.raw"))
+    found = {}
+    for vector, value in zip(names, last):
+        m = re.fullmatch(r"v\((.+)\)", vector) or re.fullmatch(r"([a-z][\w.]*)", vector)
+        if not m or "#" in vector:
+            continue
+        node = m.group(1)
+        if node in CORE_PORTS:
+            if node in ("clk_out", "fb", "q", "vctrl"):
+                found[node] = value
+        elif node.startswith("x") and "." in node:
+            if not node.startswith("xpfd.") and node != "xlf.preb":
+                found[node] = value
+        elif "_drv" not in node and node not in ("vdd", "vhold", "time") and node not in PFD_NETS:
+            found[node] = value
+    if len(found) < 100 or "xring.r1" not in found:
+        die(f"{name}: {len(found)} nodes read from state.raw")
+    for node in SLOW_NODES:
+        if node not in point:
+            die(f"{name}: the operating point has no {node}")
+        found[node] = point[node]
+    return found
+
+
+def held_at(state, v_hold):
+    """The state with the filter moved to v_hold."""
+    return state | {node: v_hold for node in FILTER_NODES}
+
+
+def read_raw_last(path):
+    """Vector names and their last values from an ASCII raw file."""
+    lines = open(path).read().split("\n")
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        die(f"{path}: not an ASCII raw file")
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) < count + 1:
+        die(f"{path}: no values")
+    points = len(numbers) // (count + 1)
+    last = numbers[(points - 1) * (count + 1):points * (count + 1)]
+    return names, [float(x) for x in last[1:]]
+
+
+def release_timing(kind, run, point):
+    """Runs the deck with the preset held up to T_PRE_RUN and returns (reference delay, release time,
+    divider period). The first reference edge after the release comes START_ERROR before a divider
+    edge. Before the release the reference reaches only the held PFD and the discriminator, so the
+    divider runs the same in the whole run, and its edges are carried on to the release at the same
+    period."""
+    wave, _, _ = simulate(kind, run, f"{kind}_pre", T_PRE_RUN, ref_delay=2e-9, t_rel=1.0, point=point)
     tf = crossings(wave["time"], wave["v(fb)"], run["vdd"] / 2)
-    tf = tf[tf > t_pre / 2]
+    tf = tf[tf > T_RING_SETTLED]
     if len(tf) < 3:
         die(f"{kind}: too few divider edges before the release; see {kind}_pre.dat")
     period = float(np.mean(np.diff(tf[-3:])))
-    t_fb = tf[-1] + period * np.ceil((t_pre + T_LEAD + error - tf[-1]) / period)
-    t_ref = t_fb - error
+    t_fb = tf[-1] + period * np.ceil((T_REL + T_LEAD + START_ERROR - tf[-1]) / period)
+    t_ref = t_fb - START_ERROR
 
     # the source's midpoint is half an edge after its delay
     delay = (t_ref - T_EDGE / 2) % (1 / FREF)
     return float(delay), float(t_ref - T_LEAD), period
 
 
-def run_deck(kind, workdir, t_stop, **run):
-    text, t_launch = deck(kind, t_stop=t_stop, out=f"{kind}.dat", workdir=workdir, **run)
-    path = os.path.join(workdir, f"{kind}.sp")
-    open(path, "w").write(text)
-    t0 = time.time()
-    run_ngspice(path, os.path.join(workdir, f"{kind}.log"))
-    return read_waves(os.path.join(workdir, f"{kind}.dat")), t_launch, time.time() - t0
+def situ_frequency(run, name, v_hold, state):
+    """The ring's frequency in the loop's own deck, the filter's preset holding vctrl at v_hold, from a
+    state of the ring already running; and the times fb falls."""
+    vdd = run["vdd"]
+    wave, _, _ = simulate("situ", run, name, SITU_WINDOW[1], ref_delay=2e-9, t_rel=0.0, point={}, v_hold=v_hold,
+                          state=held_at(state, v_hold))
+    ck = crossings(wave["time"], wave["v(clk_out)"], vdd / 2)
+    ck = ck[(ck > SITU_WINDOW[0]) & (ck < SITU_WINDOW[1])]
+    fall = crossings(wave["time"], -wave["v(fb)"], -vdd / 2)
+    fall = fall[fall > SITU_WINDOW[0]]
+    if len(ck) < 20 or not len(fall):
+        die(f"{name}: too few clk_out or fb edges; see {name}.dat")
+    return (len(ck) - 1) / (ck[-1] - ck[0]), fall
+
+
+def locked_start(run, v_tuned, kvco):
+    """Where a run started in lock begins. The loop's own deck with the filter's preset holding vctrl
+    (situ) runs from the analog blocks' operating point until the ring has started, and its state is
+    the start of the next runs. The ring's frequency there, at the tuned voltage and at the voltage the
+    band's gain predicts, gives the lock voltage by a secant. A last situ run at that voltage ends just
+    after fb falls, and the run in lock starts from its state with the PFD released and armed, so the
+    divider's next period is a whole one. A run with the reference held low finds that divider edge,
+    which the first reference edge then leads by LOCKED_ERROR. Until that reference edge the PFD has
+    seen no edge, so the run itself is the same."""
+    header, netlist, vdd, band, code, workdir = (run[k] for k in ("header", "netlist", "vdd", "band", "code",
+                                                                   "workdir"))
+    target = N_DIV * FREF
+    v0 = round(v_tuned, 5)
+    point = operating_point("lock", header, netlist, vdd, band, code, workdir, v0)
+    started = situ_state(run, "situ_start", SITU_START, point, v0)
+    f0, _ = situ_frequency(run, "situ_a", v0, started)
+    v1 = round(v0 + (target - f0) / kvco, 5)
+    f1, fall = situ_frequency(run, "situ_b", v1, started)
+    slope = (f1 - f0) / (v1 - v0) if abs(v1 - v0) > 0.2e-3 else kvco
+    if not slope > 0:
+        die(f"situ: the ring's frequency does not rise with vctrl ({f0:.6g} Hz at {v0} V, {f1:.6g} Hz at {v1} V)")
+    v_lock = round(v1 + (target - f1) / slope, 5)
+
+    state = situ_state(run, "situ_lock", float(fall[0]) + SNAP_AFTER_FB, point, v_lock, held_at(started, v_lock))
+    point = operating_point("lock", header, netlist, vdd, band, code, workdir, v_lock)
+    wave, _, _ = simulate("locked", run, "locked_first_fb", FIRST_FB_BY, ref_delay=1.0, t_rel=0.0, point=point,
+                          state=state)
+    tf = crossings(wave["time"], wave["v(fb)"], vdd / 2)
+    if not len(tf):
+        die(f"locked_first_fb: no divider edge within {FIRST_FB_BY * 1e9:.0f} ns")
+    ref_delay = float(tf[0] - LOCKED_ERROR - T_EDGE / 2)
+    if ref_delay <= 0:
+        die(f"locked_first_fb: the divider's first edge at {tf[0] * 1e9:.3f} ns leaves no room for the reference")
+    return {"f_situ": float(f0), "f_situ_b": float(f1), "v_lock": v_lock, "point": point, "state": state,
+            "ref_delay": ref_delay, "t_first": float(tf[0] - LOCKED_ERROR)}
 
 
 # WAVEFORM MEASURES
@@ -360,13 +527,17 @@ def tail_fit(t, err):
 
 
 def phase_errors(wave, half, t0, t1):
+    """Reference edges after t0 and their divider edges counted on from the pair at the release, as
+    the PFD counts them: a pull-in passes half a reference period, where the nearest edge would jump."""
     t = wave["time"]
     tr = crossings(t, wave["v(ref)"], half)
     tf = crossings(t, wave["v(fb)"], half)
     tr = tr[(tr > t0) & (tr < t1)]
     if len(tr) < 10 or len(tf) < 10:
         die("too few reference or divider edges after the release")
-    return tr, nearest_edges(tf, tr) - tr
+    first = int(np.argmin(np.abs(tf - tr[0])))
+    count = min(len(tr), len(tf) - first)
+    return tr[:count], tf[first:first + count] - tr[:count]
 
 
 def spur_from_edges(edges, f_vco):
@@ -380,9 +551,29 @@ def spur_from_edges(edges, f_vco):
     return float(20 * np.log10(max(np.pi * amp_t * f_vco, 1e-12)))
 
 
+def spur(wave, vdd, kvco, t0, t1):
+    """Larger of the spur from the clock's period sequence and from vctrl's ripple at fref through the
+    band's gain (narrowband FM), over [t0, t1]."""
+    t = wave["time"]
+    if "v(clk_out)" in wave:
+        ck = crossings(t, wave["v(clk_out)"], vdd / 2)
+    else:
+        th = wave["v(th)"]
+        ck = np.interp(np.arange(np.ceil(th[0]), np.floor(th[-1])), th, t)
+    ck = ck[(ck > t0) & (ck < t1)]
+    fig = {"fvco_ghz": float((len(ck) - 1) / (ck[-1] - ck[0]) / 1e9)}
+    fig["spur_period_dbc"] = spur_from_edges(ck, fig["fvco_ghz"] * 1e9)
+    t_end = t0 + np.floor((t1 - t0) * FREF) / FREF
+    av = tone_amplitude(t, wave["v(vctrl)"], FREF, t0, t_end)
+    fig["spur_vctrl_dbc"] = float(20 * np.log10(max(abs(kvco) * av / FREF / 2, 1e-12)))
+    fig["spur_dbc"] = max(fig["spur_period_dbc"], fig["spur_vctrl_dbc"])
+    return fig
+
+
 def settling(wave, vdd, kvco, t_rel, window):
-    """Start error, lock, static phase error and spur of a run released at t_rel with a phase step,
-    judged over the window (from the release)."""
+    """Start error, lock, static phase error and spur of a run released at t_rel with a phase error,
+    judged over the window (from the release). Locked means every cycle's phase error in the window
+    under LOCK_PS and vctrl's drift across it under VSETTLE_MV."""
     t, vctrl = wave["time"], wave["v(vctrl)"]
     half = vdd / 2
     t_lock, t_stop = t_rel + window[0], t_rel + window[1]
@@ -391,6 +582,7 @@ def settling(wave, vdd, kvco, t_rel, window):
     # start error and lock time
     tr_all, e_all = phase_errors(wave, half, t_rel, t_stop - 5e-9)
     fig["start_error_ns"] = float(e_all[0] * 1e9)
+    fig["error_peak_ns"] = float(e_all[np.argmax(np.abs(e_all))] * 1e9)
     bad = np.nonzero(np.abs(e_all) >= LOCK_PS * 1e-12)[0]
     if not len(bad):
         die("the first pair after the release is already within the lock bound: no phase step")
@@ -419,30 +611,15 @@ def settling(wave, vdd, kvco, t_rel, window):
         fig["spe_ps"] = float(abs(np.mean(err[calm])) * 1e12)
         fig["spe_signed_ps"] = float(np.mean(err[calm]) * 1e12)
 
-    # A tail still above the bound at the window's end (tt decays with 0.47 us) is taken out by its fit:
-    # the static phase error is then the window's mean less the fitted tail.
+    # A tail still above the bound at the window's end is taken out by its fit: the static phase error
+    # is then the window's mean less the fitted tail.
     elif locked:
         rest = err - b * np.exp(-(tr_w - tr_w[0]) / tau)
         fig["spe_ps"] = float(abs(np.mean(rest)) * 1e12)
         fig["spe_signed_ps"] = float(np.mean(rest) * 1e12)
         print("spe: the window's mean less its fitted tail, because fewer than 8 cycles had a tail under "
               f"{RESIDUAL_PS:.0f} ps")
-
-    # ck edges over the window: clk_out on transistors, the phase integrator's whole cycles when fitted
-    if "v(clk_out)" in wave:
-        ck = crossings(t, wave["v(clk_out)"], half)
-    else:
-        th = wave["v(th)"]
-        ck = np.interp(np.arange(np.ceil(th[0]), np.floor(th[-1])), th, t)
-    ck = ck[(ck > t_lock) & (ck < t_stop)]
-    fig["fvco_ghz"] = float((len(ck) - 1) / (ck[-1] - ck[0]) / 1e9)
-    fig["spur_period_dbc"] = spur_from_edges(ck, fig["fvco_ghz"] * 1e9)
-
-    # the same from vctrl's ripple at fref and the measured gain (narrowband FM)
-    t1 = t_lock + np.floor(span * FREF) / FREF
-    av = tone_amplitude(t, vctrl, FREF, t_lock, t1)
-    fig["spur_vctrl_dbc"] = float(20 * np.log10(max(abs(kvco) * av / FREF / 2, 1e-12)))
-    fig["spur_dbc"] = max(fig["spur_period_dbc"], fig["spur_vctrl_dbc"])
+    fig.update(spur(wave, vdd, kvco, t_lock, t_stop))
     return fig, tr_all, e_all
 
 
@@ -468,42 +645,50 @@ def test_mode(wave, vdd, stim, t_launch, latency):
             "testmode_ones_err": abs(ones - dither)}
 
 
-def locked_cycles(wave, vdd, t_rel, c1, c2):
-    """Ten reference cycles from the PFD's release: one divider edge and N_DIV ck edges a period, and
-    in every period whose phase error clears the static one the filter's net charge has its sign."""
+def locked_figures(wave, vdd, kvco, t_first, c1, c2):
+    """A run started in lock. Its first SIGN_CYCLES reference cycles: one divider edge and N_DIV ck
+    edges a period, and in every period whose phase error clears LOCKED_FLOOR_PS the filter's net
+    charge has its sign. Its last FIGURE_CYCLES: static phase error, spur and power."""
     t = wave["time"]
     half = vdd / 2
     tr = crossings(t, wave["v(ref)"], half)
-    tr = tr[tr > t_rel][: LOCKED_CYCLES + 1]
+    tr = tr[tr > t_first - 1e-9]
+    if len(tr) < LOCKED_CYCLES + 1:
+        die(f"locked run: {len(tr)} reference edges, {LOCKED_CYCLES + 1} wanted")
+    tr = tr[: LOCKED_CYCLES + 1]
     tf = crossings(t, wave["v(fb)"], half)
     ck = crossings(t, wave["v(clk_out)"], half)
-    if len(tr) < LOCKED_CYCLES + 1:
-        die("locked run: too few reference edges")
-    err = (nearest_edges(tf, tr) - tr)[:-1]
+    err = nearest_edges(tf, tr) - tr
+    fig = {"locked_error_first_ps": float(err[0] * 1e12)}
 
     # counts and filter charge from a quarter period before each reference edge
-    marks = tr - 0.25 / FREF
+    marks = tr[: SIGN_CYCLES + 1] - 0.25 / FREF
     fb_count = np.diff(np.searchsorted(tf, marks))
     ck_count = np.diff(np.searchsorted(ck, marks))
-    charge = np.diff(c1 * np.interp(marks, t, wave["v(xlf.vz)"]) + c2 * np.interp(marks, t, wave["v(vctrl)"]))
-    judged = np.abs(err) > LOCKED_FLOOR_PS * 1e-12
-    agree = np.sign(charge[judged]) == np.sign(err[judged])
-    right_count = bool(np.all(fb_count == 1) and abs(int(np.sum(ck_count)) - N_DIV * LOCKED_CYCLES) <= 1)
+    vz = wave["v(xcore.xlf.vz)"]
+    charge = np.diff(c1 * np.interp(marks, t, vz) + c2 * np.interp(marks, t, wave["v(vctrl)"]))
+    first = err[:SIGN_CYCLES]
+    judged = np.abs(first) > LOCKED_FLOOR_PS * 1e-12
+    agree = np.sign(charge[judged]) == np.sign(first[judged])
+    right_count = bool(np.all(fb_count == 1) and abs(int(np.sum(ck_count)) - N_DIV * SIGN_CYCLES) <= 1)
     right_sign = bool(np.sum(judged) >= 3 and np.all(agree))
-    return {"locked_error_first_ps": float(err[0] * 1e12), "locked_error_last_ps": float(err[-1] * 1e12),
-            "locked_ck_count": int(np.sum(ck_count)), "locked_fb_count": int(np.sum(fb_count)),
-            "locked_sign_cycles": int(np.sum(judged)), "locked_sign_right": int(np.sum(agree)),
-            "locked_ok": 1 if right_count and right_sign else 0}
+    fig.update({"locked_ck_count": int(np.sum(ck_count)), "locked_fb_count": int(np.sum(fb_count)),
+                "locked_sign_cycles": int(np.sum(judged)), "locked_sign_right": int(np.sum(agree)),
+                "locked_ok": 1 if right_count and right_sign else 0})
+
+    # the last cycles
+    last = err[-FIGURE_CYCLES - 1:-1]
+    t0, t1 = tr[-FIGURE_CYCLES - 1], tr[-1]
+    fig["spe_ps"] = float(abs(np.mean(last)) * 1e12)
+    fig["spe_signed_ps"] = float(np.mean(last) * 1e12)
+    fig["locked_err_max_ps"] = float(np.max(np.abs(last)) * 1e12)
+    fig["locked_err_drift_ps"] = float((np.mean(last[-5:]) - np.mean(last[:5])) * 1e12)
+    fig.update(spur(wave, vdd, kvco, t0, t1))
+    fig["power_ten_mw"] = power(wave, vdd, t0, t1)
+    return fig
 
 
 # BLOCKS AND MODEL
-
-def blocks_measure(header, netlist, vdd, workdir, jobs):
-    """This corner's block parameters by bench `blocks`' own measurement; it writes params.txt."""
-    measure(header, netlist, vdd, workdir, jobs=jobs)
-    if not os.path.isfile(os.path.join(workdir, "params.txt")):
-        die("the block measurement wrote no params.txt")
-
 
 def side_by_side(tasks):
     """Runs each task in its own thread (each starts its own ngspice); a task that stops stops the bench."""
@@ -573,19 +758,19 @@ def tuning_at_loop_step(params_path, band, header, netlist, vdd, workdir):
     return path, freq
 
 
-def model_compare(params_path, band, code, v_start, start_error_ns, e_all, workdir):
-    """Largest difference of the per-cycle phase error against the model's release from the same
-    preset voltage, as a share of the step. The model's start error counts a late reference as
+def model_compare(params_path, band, code, start_error_ns, e_all, workdir, tag):
+    """The model's release from vpre against the run's per-cycle phase error: the largest difference
+    as a share of the run's largest phase error (the size of the step, a frequency and a phase step
+    together) and of the start error alone. The model's start error counts a late reference as
     positive."""
-    out = os.path.join(workdir, "model.txt")
+    out = os.path.join(workdir, f"model_{tag}.txt")
     model(params_path, "release", "--n", N_DIV, "--band", band, "--code", code,
-          "--start-error-ns", f"{-start_error_ns:.4f}", "--cycles", len(e_all), "--preset-v", f"{v_start:.6f}",
-          "--out", out)
+          "--start-error-ns", f"{-start_error_ns:.4f}", "--cycles", len(e_all), "--out", out)
     rows = np.loadtxt(out, ndmin=2)
     if len(rows) < len(e_all):
-        die(f"model.txt: {len(rows)} cycles, {len(e_all)} wanted")
-    diff = np.abs(rows[: len(e_all), 2] - e_all)
-    return float(np.max(diff) / abs(start_error_ns * 1e-9) * 100)
+        die(f"model_{tag}.txt: {len(rows)} cycles, {len(e_all)} wanted")
+    diff = float(np.max(np.abs(rows[: len(e_all), 2] - e_all)))
+    return diff / float(np.max(np.abs(e_all))) * 100, diff / abs(start_error_ns * 1e-9) * 100
 
 
 # MAIN
@@ -597,120 +782,160 @@ def show(fig):
 
 
 def main():
-    ap = argparse.ArgumentParser(description="Bench loop: the core at N = 19, released with a phase step.")
-    ap.add_argument("--code", type=int, default=6, help="pump code (preset: 6)")
-    a = ap.parse_args()
+    ap = argparse.ArgumentParser(description="Bench loop: the core at N = 19, released from its preset.")
+    ap.parse_args()
     header, netlist, workdir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     whole = env("SIGNOFF_CORNER") == "tt"
     t_start = time.time()
 
-    # block parameters: the tuning curves give the band (nearest at vpre, as the search picks it), the
-    # voltage where it meets N x fref and its gain there. Every run starts with the filter preset to
-    # that voltage, so it shows the loop's response to the phase step alone; the pull-in from vpre
-    # (up to half a band step) is the model's, in bench blocks' cold start.
-    blocks_measure(header, netlist, vdd, workdir, 8 if whole else 4)
-    params_path = os.path.join(workdir, "params.txt")
-    params = read_params(params_path)
-    band, fbands = band_choice(params)
-    v_lock, kvco = lock_voltage(params, band)
-    print(f"wall_blocks_s = {time.time() - t_start:.0f}")
+    # BAND AND BLOCK PARAMETERS
+    # The band is the one nearest N x fref at vpre, as the search counts it, from a deck of this run.
+    # The rest of the block measurement runs beside the whole run, which needs only the band.
+    vpre, fbands = preset_bands(header, netlist, vdd, workdir)
+    band = min(fbands, key=lambda b: abs(fbands[b] - N_DIV * FREF))
     for b in sorted(fbands):
         print(f"fpre_b{b}_ghz = {fbands[b] / 1e9:.4f}")
     print(f"band = {band}")
-    print(f"kvco_band_mhz_v = {kvco / 1e6:.1f}")
-    print(f"vctrl_tuned_v = {v_lock:.4f}")
-    run = dict(header=header, netlist=netlist, vdd=vdd, band=band, code=a.code, params=params)
-    latency = int(params["div_latency_periods"][0])
+    print(f"vpre_v = {vpre:.4f}")
+    print(f"release_freq_error_pct = {(fbands[band] / (N_DIV * FREF) - 1) * 100:.3f}")
+    run = dict(header=header, netlist=netlist, vdd=vdd, band=band, code=CODE, workdir=workdir)
+    params_path = os.path.join(workdir, "params.txt")
+    runs = {}
 
-    if whole:
-        # every block on transistors from the preset to the settled window, and beside it a run started
-        # in lock that dithers p in test mode
-        stim = stimulus(params_path, TEST_CYCLES)
-        runs = {}
+    def measured():
+        measure(header, netlist, vdd, workdir)
+        if not os.path.isfile(params_path):
+            die("the block measurement wrote no params.txt")
+        run["params"] = read_params(params_path)
+        runs["measured_s"] = time.time() - t_start
 
-        def released():
-            delay, t_rel, period = release_timing("whole", T_REL, START_ERROR, workdir, v_start=v_lock, **run)
-            wave, _, wall = run_deck("whole", workdir, t_rel + T_STOP, ref_delay=delay, t_rel=t_rel,
-                                     v_start=v_lock, **run)
-            runs["whole"] = (wave, t_rel, period, wall)
+    def released(kind, window):
+        point = operating_point("preset" if kind == "whole" else "settle", header, netlist, vdd, band, CODE,
+                                workdir, 0.0)
+        delay, t_rel, period = release_timing(kind, run, point)
+        wave, _, wall = simulate(kind, run, kind, t_rel + window[1], ref_delay=delay, t_rel=t_rel, point=point)
+        runs[kind] = (wave, t_rel, period, wall)
 
-        def test():
-            delay, t_rel, _ = release_timing("locked", T_BIAS, LOCKED_ERROR, workdir, v_start=v_lock, **run)
-            t_dither = t_rel + TEST_LEAD / FREF
-            t_stop = t_dither + (TEST_CYCLES + latency + TEST_TAIL + 2) / FREF
-            wave, t_launch, wall = run_deck("locked", workdir, t_stop, ref_delay=delay, t_rel=t_rel,
-                                            v_start=v_lock, stim=stim, t_dither=t_dither, **run)
-            runs["locked"] = (wave, t_launch, t_dither, t_stop, wall)
+    def started_in_lock(stim=()):
+        params = run["params"]
+        v_tuned, kvco = lock_voltage(params, band)
+        latency = int(params["div_latency_periods"][0])
+        start = locked_start(run, v_tuned, kvco)
+        t_first = start["t_first"]
+        t_dither = t_first + TEST_LEAD / FREF
+        cycles = TEST_LEAD + len(stim) + latency + TEST_TAIL + 2 if stim else LOCKED_CYCLES
+        wave, t_launch, wall = simulate("locked", run, "locked", t_first + (cycles + 0.5) / FREF,
+                                        ref_delay=start["ref_delay"], t_rel=0.0, point=start["point"], stim=stim,
+                                        t_dither=t_dither, state=start["state"])
+        runs["locked"] = (wave, start, t_launch, t_dither, wall)
+
+    def beside_whole():
+        measured()
+        runs["stim"] = stimulus(params_path, TEST_CYCLES)
 
         def step_tuning():
             runs["tuning"] = tuning_at_loop_step(params_path, band, header, netlist, vdd, workdir)
 
-        side_by_side([released, test, step_tuning])
+        side_by_side([lambda: started_in_lock(runs["stim"]), step_tuning])
+
+    if whole:
+        side_by_side([lambda: released("whole", WHOLE_WINDOW), beside_whole])
+    else:
+        measured()
+        side_by_side([lambda: released("settle", SETTLE_WINDOW), started_in_lock])
+    params = run["params"]
+    v_tuned, kvco = lock_voltage(params, band)
+    latency = int(params["div_latency_periods"][0])
+    print(f"wall_blocks_s = {runs['measured_s']:.0f}")
+    print(f"band_from_curves = {band_choice(params)[0]}")
+    print(f"kvco_band_mhz_v = {kvco / 1e6:.1f}")
+    print(f"vctrl_tuned_v = {v_tuned:.4f}")
+
+    if whole:
+        # every block on transistors from the preset to the settled window, and beside it a run started
+        # in lock that dithers p in test mode
+        stim = runs["stim"]
         wave, t_rel, fb_period, wall = runs["whole"]
         print(f"release_us = {t_rel * 1e6:.4f}")
         print(f"fb_preset_period_ns = {fb_period * 1e9:.4f}")
-        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, (T_LOCK, T_STOP))
-        fig["power_mw"] = power(wave, vdd, t_rel + T_LOCK + 50e-9, t_rel + T_STOP)
+        print(f"release_freq_error_run_pct = {(1 / (fb_period * FREF) - 1) * 100:.3f}")
+        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, WHOLE_WINDOW)
+        fig["power_mw"] = power(wave, vdd, t_rel + WHOLE_WINDOW[0], t_rel + WHOLE_WINDOW[1])
         show(fig)
-        print("run: whole (every block on transistors, the discriminator off) gave every figure above")
+        print(f"run: whole (every block on transistors, from the preset at vpre, ten high, window "
+              f"{WHOLE_WINDOW[0] * 1e6:g}-{WHOLE_WINDOW[1] * 1e6:g} us after the release) gave every figure above")
         print(f"wall_whole_s = {wall:.0f}")
 
-        wave, t_launch, t_dither, t_stop, wall = runs["locked"]
+        wave, start, t_launch, t_dither, wall = runs["locked"]
         test_fig = test_mode(wave, vdd, stim, t_launch, latency)
-        test_fig["power_ten_mw"] = power(wave, vdd, t_dither, t_stop)
+        test_fig["power_ten_dither_mw"] = power(wave, vdd, t_dither, wave["time"][-1])
+        print(f"f_situ_ghz = {start['f_situ'] / 1e9:.5f}")
+        print(f"f_situ_b_ghz = {start['f_situ_b'] / 1e9:.5f}")
+        print(f"vctrl_locked_start_v = {start['v_lock']:.5f}")
         show(test_fig)
-        print("run: locked (every block on transistors, started at vctrl_tuned_v, the discriminator on, "
-              "p dithered) gave the testmode_ figures and power_ten_mw")
+        print("run: locked (every block on transistors, started in lock from initial conditions, ten high, "
+              "p dithered by the logic's stimulus) gave the testmode_ figures and power_ten_dither_mw")
         print(f"wall_locked_s = {wall:.0f}")
     else:
-        # settling with the oscillator and divider fitted, then ten cycles on transistors from lock
-        ref_delay, t_rel, fb_period = release_timing("settle", T_REL, START_ERROR, workdir, v_start=v_lock,
-                                                     **run)
-        wave, _, wall = run_deck("settle", workdir, t_rel + SETTLE_STOP, ref_delay=ref_delay, t_rel=t_rel,
-                                 v_start=v_lock, **run)
+        # settling with the oscillator and divider fitted, and beside it a run started in lock on transistors
+        wave, t_rel, fb_period, wall = runs["settle"]
         print(f"release_us = {t_rel * 1e6:.4f}")
-        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, (SETTLE_LOCK, SETTLE_STOP))
+        print(f"release_freq_error_run_pct = {(1 / (fb_period * FREF) - 1) * 100:.3f}")
+        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, SETTLE_WINDOW)
         settled = fig.pop("lock_ok")
+        settle_spe = fig.pop("spe_ps", None)
+        fig.pop("spe_signed_ps", None)
+        for key in ("fvco_ghz", "spur_period_dbc", "spur_vctrl_dbc", "spur_dbc"):
+            fig["settle_" + key] = fig.pop(key)
+        if settle_spe is not None:
+            fig["settle_spe_ps"] = settle_spe
         show(fig)
         print(f"lock_settle_ok = {settled}")
-        print("run: settle (PFD, pump, filter and bias on transistors, oscillator and divider fitted to "
-              "this run's tuning of the band) gave every figure above")
+        print(f"run: settle (PFD, pump, filter and bias on transistors, oscillator and divider fitted to this "
+              f"run's tuning of the band, from the preset at vpre, window {SETTLE_WINDOW[0] * 1e6:g}-"
+              f"{SETTLE_WINDOW[1] * 1e6:g} us after the release) gave every figure above")
         print(f"wall_settle_s = {wall:.0f}")
 
-        v_settled = fig["vctrl_lock_v"]
-        locked_delay, t_locked, _ = release_timing("locked", T_BIAS, LOCKED_ERROR, workdir, v_start=v_settled,
-                                                   **run)
-        wave, _, wall = run_deck("locked", workdir, t_locked + (LOCKED_CYCLES + 1.5) / FREF,
-                                 ref_delay=locked_delay, t_rel=t_locked, v_start=v_settled, **run)
-        locked = locked_cycles(wave, vdd, t_locked, params["c1_f"][0], params["c2_f"][0])
+        wave, start, _, _, wall = runs["locked"]
+        locked = locked_figures(wave, vdd, kvco, start["t_first"], params["c1_f"][0], params["c2_f"][0])
+        print(f"f_situ_ghz = {start['f_situ'] / 1e9:.5f}")
+        print(f"f_situ_b_ghz = {start['f_situ_b'] / 1e9:.5f}")
+        print(f"vctrl_locked_start_v = {start['v_lock']:.5f}")
         show(locked)
-        print("run: locked (every block on transistors, ten reference cycles from vctrl_lock_v) gave the "
-              "locked_ figures")
+        print(f"run: locked (every block on transistors with the extracted ring, started in lock from initial "
+              f"conditions, ten high, {LOCKED_CYCLES} reference cycles) gave the figures above: the locked_ "
+              f"counts and signs from its first {SIGN_CYCLES} cycles, spe, spur and power_ten_mw from its last "
+              f"{FIGURE_CYCLES}")
         fig["lock_ok"] = 1 if settled and locked["locked_ok"] else 0
         print(f"lock_ok = {fig['lock_ok']}")
         print(f"wall_locked_s = {wall:.0f}")
 
-    # model comparison over the settling
-    settle = tr_all < t_rel + (T_STOP if whole else SETTLE_STOP) - 5e-9
+    # model comparison over the settling, on the same release from vpre
+    window = WHOLE_WINDOW if whole else SETTLE_WINDOW
+    settle = tr_all < tr_all[0] + window[1] - 10e-9
     if whole:
-        # the whole run against the model given the band's curve at that run's own step
         step_path, step_freq = runs["tuning"]
-        f_pre = float(np.interp(v_lock, TUNE_V, params[f"tune_b{band}_hz"]))
-        f_pre_step = float(np.interp(v_lock, TUNE_V, step_freq))
-        print(f"tuning_loop_step_pct = {(f_pre_step / f_pre - 1) * 100:.4g}")
-        fine_pct = model_compare(params_path, band, a.code, v_lock, fig["start_error_ns"], e_all[settle], workdir)
-        print(f"model_err_fine_tuning_pct = {fine_pct:.4g}")
-        err_pct = model_compare(step_path, band, a.code, v_lock, fig["start_error_ns"], e_all[settle], workdir)
+        f_v = float(np.interp(v_tuned, TUNE_V, params[f"tune_b{band}_hz"]))
+        f_v_step = float(np.interp(v_tuned, TUNE_V, step_freq))
+        print(f"tuning_loop_step_pct = {(f_v_step / f_v - 1) * 100:.4g}")
+        fine = model_compare(params_path, band, CODE, fig["start_error_ns"], e_all[settle], workdir, "fine")
+        print(f"model_err_fine_tuning_pct = {fine[0]:.4g}")
+        err_pct, err_start_pct = model_compare(step_path, band, CODE, fig["start_error_ns"], e_all[settle],
+                                               workdir, "step")
     else:
-        err_pct = model_compare(params_path, band, a.code, v_lock, fig["start_error_ns"], e_all[settle], workdir)
+        err_pct, err_start_pct = model_compare(params_path, band, CODE, fig["start_error_ns"], e_all[settle],
+                                               workdir, "fine")
     print(f"model_err_pct = {err_pct:.4g}")
-    print(f"run: {'whole' if whole else 'settle'} gave model_err_pct"
-          + (" (the model with the band's curve at the run's 40 ps step; model_err_fine_tuning_pct with the "
-             "tuning decks' 50 steps a cycle)" if whole else ""))
+    print(f"model_err_start_pct = {err_start_pct:.4g}")
+    print(f"run: {'whole' if whole else 'settle'} gave model_err_pct (largest difference of the per-cycle phase "
+          "error as a share of the run's largest phase error) and model_err_start_pct (as a share of the start "
+          "error alone)"
+          + (", the model with the band's curve at the run's 40 ps step; model_err_fine_tuning_pct with the "
+             "tuning decks' 50 steps a cycle" if whole else ""))
     print(f"wall_s = {time.time() - t_start:.0f}")
     if not fig["lock_ok"]:
-        print("pll.py: no lock in the settled window, so spe_ps is not printed", file=sys.stderr)
+        print("pll.py: no lock in the settled window", file=sys.stderr)
 
 
 if __name__ == "__main__":

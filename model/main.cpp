@@ -15,7 +15,7 @@ namespace {
 int usage()
 {
     std::cerr << "usage: pllmodel PARAMS bw --n N\n"
-                 "       pllmodel PARAMS release --n N --band B --code C --start-error-ns E --cycles K [--preset-v V] [--out FILE]\n"
+                 "       pllmodel PARAMS release --n N --band B --code C --start-error-ns E --cycles K [--out FILE]\n"
                  "       pllmodel PARAMS stim --n N --cycles K\n"
                  "       pllmodel PARAMS hs --n N --code C --band B\n"
                  "       pllmodel PARAMS hf --n N --code C --band B --fmin F --fmax F --points K\n";
@@ -66,12 +66,7 @@ int command_release(const Params &p, const Options &o)
     check_range(code, 0, 15, "--code");
     check_range(band, 0, 7, "--band");
     check_range(cycles, 1, 10000000, "--cycles");
-    // The filter's preset holds vctrl at vpre, or at the bench's own preset source where it drives one.
-    Params preset = p;
-    preset.vpre = o.number("preset-v", p.vpre);
-    if (preset.vpre <= 0 || preset.vpre >= p.vdd)
-        throw InputError("--preset-v must lie between 0 and vdd");
-    auto errors = release_response(preset, n, band, code, o.number("start-error-ns") * 1e-9, cycles);
+    auto errors = release_response(p, n, band, code, o.number("start-error-ns") * 1e-9, cycles);
 
     std::ofstream file;
     std::string out = o.text("out", "");
@@ -123,7 +118,7 @@ int main(int argc, char **argv)
         if (command == "hf")
             return command_hf(p, Options(args, {"n", "code", "band", "fmin", "fmax", "points"}));
         if (command == "release")
-            return command_release(p, Options(args, {"n", "band", "code", "start-error-ns", "cycles", "preset-v", "out"}));
+            return command_release(p, Options(args, {"n", "band", "code", "start-error-ns", "cycles", "out"}));
         if (command == "bw")
             return command_bw(p, Options(args, {"n"}));
         if (command == "stim")

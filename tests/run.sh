@@ -25,11 +25,26 @@ verdict_ok() {  # verdict_ok LOG: the last line is a pass or an open verdict, wi
   esac
 }
 signoff_run() {
-  # The drawn ring's own run (DRC, LVS, its row) takes two cores beside the whole sign-off.
-  mkdir -p build
-  signoff run -j 2 signoff/ring.toml > build/signoff-ring.log 2>&1 &
+  # CORES
+  # The drawn ring's own run (DRC, LVS, its row) takes ring_cores beside the whole sign-off, whose
+  # signoff jobs take main_cores. A command bench runs its first simulation in its own job and every
+  # further one in a slot of the pool (benches/slots.py). The ring holds its share of the pool's slots
+  # while it runs, so they go to the benches once it ends.
+  local cores ring_cores pool_slots main_cores
+  cores=$(nproc)
+  ring_cores=$(( cores >= 6 ? 2 : 1 ))
+  pool_slots=$(( (cores - ring_cores) / 3 ))
+  main_cores=$(( cores - ring_cores - pool_slots ))
+  export JAVSPECPLL_POOL=$PWD/build/pool JAVSPECPLL_POOL_SLOTS=$(( pool_slots + ring_cores ))
+  rm -rf build/pool
+  mkdir -p build/pool
+  local held=() k
+  for ((k = pool_slots; k < pool_slots + ring_cores; k++)); do held+=(flock "build/pool/slot$k"); done
+  echo "cores: $cores (sign-off jobs $main_cores, ring $ring_cores, pool $pool_slots)"
+  "${held[@]}" signoff run -j "$ring_cores" signoff/ring.toml > build/signoff-ring.log 2>&1 &
   local ring=$!
-  signoff run signoff/javspecpll.toml 2>&1 | tee build/signoff-run.log
+  sleep 2
+  signoff run -j "$main_cores" signoff/javspecpll.toml 2>&1 | tee build/signoff-run.log
   wait "$ring"
   echo "--- signoff run signoff/ring.toml"
   cat build/signoff-ring.log

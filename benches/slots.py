@@ -1,0 +1,68 @@
+import contextlib
+import fcntl
+import os
+import threading
+import time
+
+# A command bench holds one of signoff's job slots, so its first simulation runs in that slot. Every
+# further simulation at the same time takes a slot of a pool shared by all benches: a folder of lock
+# files (JAVSPECPLL_POOL, JAVSPECPLL_POOL_SLOTS files) that tests/run.sh sizes so that both sign-offs'
+# jobs and the pool together never outnumber the cores. Run by hand, a bench takes the cores it sees.
+POLL_S = 0.2
+
+_own = threading.Semaphore(1)
+_local = None
+_lock = threading.Lock()
+
+
+def _pool():
+    folder = os.environ.get("JAVSPECPLL_POOL")
+    if not folder:
+        return None, 0
+    count = int(os.environ.get("JAVSPECPLL_POOL_SLOTS", "0"))
+    os.makedirs(folder, exist_ok=True)
+    return folder, count
+
+
+def _local_extra():
+    global _local
+    with _lock:
+        if _local is None:
+            _local = threading.Semaphore(max(1, len(os.sched_getaffinity(0)) - 1))
+    return _local
+
+
+@contextlib.contextmanager
+def slot():
+    """Held while one simulation runs."""
+    folder, count = _pool()
+    while True:
+        if _own.acquire(blocking=False):
+            try:
+                yield
+            finally:
+                _own.release()
+            return
+        if folder is None:
+            extra = _local_extra()
+            if extra.acquire(timeout=POLL_S):
+                try:
+                    yield
+                finally:
+                    extra.release()
+                return
+            continue
+        for k in range(count):
+            handle = open(os.path.join(folder, f"slot{k}"), "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(POLL_S)

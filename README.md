@@ -260,37 +260,51 @@ without bracketing 2 MHz.
 
 ## Commands
 
-Main job, the whole transistor loop at the typical corner with its block parameters and the model
-beside it:
+On a fresh machine two commands do all the set-up. The main job, the whole transistor loop at the
+typical corner with its block parameters and the model beside it, takes about 45 min:
 
     make loop
 
-Tests (the behavioural loop, the model's build and C++ tests, then the whole sign-off and the list
-of what is not met):
+The tests (the behavioural loop, the model's build and C++ tests, the ring's layout, then both
+sign-offs and the list of what is not met) take about 60 min on 8 cores:
 
     make test
 
-Quick commands:
+Both first check that make, ngspice, g++, verilator, iverilog, yosys, klayout, magic, netgen,
+signoff and python3 (able to make a venv) are on PATH and that `$PDK_ROOT/ihp-sg13g2` exists. They
+stop before any build or simulation with the names of what is missing. They then make a Python venv
+in `build/venv` from `requirements.txt`, again only when that file is newer, and put it first on PATH
+for every command they run. Every other target that runs a bench goes through the same check, and
+`make setup` runs the check and the venv alone. The benches simulate the ring's extraction, so
+`make bench` and the targets built on it draw the layout first.
 
-| Command | What it runs |
-|---|---|
-| `make behavioural` | the first closed loop, on behavioural blocks |
-| `make bench BENCH=osc CORNER=ss_hot` | one bench at one corner, in `build/run/` |
-| `make blocks CORNER=tt` | block parameters and the model's bandwidth, self-test and lock figures |
-| `make logic` | the logic's self-checking bench around the model and its reset test |
-| `make model`, `make model-test` | the model and its C++ tests |
-| `make layout` | the ring's GDS and its merged extraction, in `build/` |
-| `make bench BENCH=noise CORNER=ss_hot` | the jitter estimate with each source's share and a phase-noise plot in the run folder |
-| `python3 benches/noise.py --copy-plot RUN` | copies a noise run's plot to `doc/phase_noise.png` |
-| `signoff run signoff/ring.toml` | the drawn ring's DRC, LVS, extraction and its row |
-| `signoff sim benches/crossings.toml BENCH --corner sf` | a block bench at a crossing of the ranges (outside CI) |
+A bare `make` prints the quick commands and runs nothing. The times below were measured in a fresh
+clone on 8 cores with other simulations running beside them, after `make model` except for the
+model's own rows. The first target that needs the venv takes about 20 s longer. `make blocks` was
+timed with two simulations at a time (`SIGNOFF_BLOCKS_JOBS=2`, where the bench's default is 4).
 
-`.ci/run` installs what the project uses (Debian packages by name where missing, Python packages
-pinned in `requirements.txt` into a venv) and runs `make test`, which draws the ring and runs both
-configurations (`signoff/javspecpll.toml`, and `signoff/ring.toml` on two cores beside it). Sign-off is `signoff`, a tool the
-project needs on the machine (`signoff help`); only a last line `SIGNOFF PASS` is signed off. Until
-every row is built and met, `make test` ends on `SIGNOFF OPEN` and prints `signoff/pending`, the one
-list of what is not met.
+| Command | What it runs | Time |
+|---|---|---|
+| `make behavioural` | the first closed loop, on behavioural blocks | 10 s |
+| `make model` | the model and the logic's bench, built with Verilator | 20 s |
+| `make model-test` | the model's C++ tests | 35 s (15 s after `make model`) |
+| `make layout` | the ring's GDS and its merged extraction, in `build/` | 6 s |
+| `make logic` | the logic's self-checking bench around the model and its reset test | 15 s |
+| `make bench BENCH=osc CORNER=tt` | one bench at one corner, in `build/run/osc-tt` | 4 min |
+| `make blocks CORNER=tt` | block parameters and the model's bandwidth, self-test and lock figures | 9 min |
+| `make bench BENCH=noise CORNER=ss_hot` | the jitter estimate with each source's share and a phase-noise plot in the run folder | 37 min in CI |
+| `python3 benches/noise.py --copy-plot RUN` | copies a noise run's plot to `doc/phase_noise.png` | not timed |
+| `signoff run signoff/ring.toml` | the drawn ring's DRC, LVS, extraction and its row | not timed |
+| `signoff sim benches/crossings.toml BENCH --corner sf` | a block bench at a crossing of the ranges (outside CI) | not timed |
+
+`.ci/run` installs any Debian package that is missing, by name, and runs `make test`, which draws
+the ring and runs both configurations (`signoff/javspecpll.toml`, and `signoff/ring.toml` on two
+cores beside it). It ends with CI's wall time and CPU time (user and system, children included), also
+when a test fails. Magic has no Debian package and Debian's netgen is another program, so both must
+come with the machine image. Sign-off is `signoff`, a tool the project needs on the machine
+(`signoff help`), and only a last line `SIGNOFF PASS` is signed off. Until every row is built and
+met, `make test` ends on `SIGNOFF OPEN` and prints `signoff/pending`, the one list of what is not
+met.
 
 Tools used: ngspice-45, the IHP SG13G2 0.3.0 PDK under `$PDK_ROOT`, Verilator 5.046, Icarus Verilog
 13.0, Yosys with read_slang, g++ 12 (C++17, no `-march=native`), KLayout 0.30.8 (the layout, and the

@@ -28,7 +28,7 @@ samples it one reference cycle later, as it samples the retimed `q` of the front
 | Command | Result |
 |---|---|
 | `pllmodel PARAMS bw --n N` | cold start, lock, self-test and trim by the logic, then the figures below |
-| `pllmodel PARAMS release --n N --band B --code C --start-error-ns E --cycles K [--preset-v V] [--out FILE]` | one line a reference cycle after a release from preset (vctrl and the C1 node at vpre, or at V where a bench drives the filter's preset input): `k t_ref_s err_s`, with err = t_fb - t_ref |
+| `pllmodel PARAMS release --n N --band B --code C --start-error-ns E --cycles K [--out FILE]` | one line a reference cycle after a release from preset (vctrl and the C1 node at vpre): `k t_ref_s err_s`, with err = t_fb - t_ref |
 | `pllmodel PARAMS stim --n N --cycles K` | the divider words that the logic launches in test mode |
 | `pllmodel PARAMS hs --n N --code C --band B` | `f3_mhz`, `peak_db`, `kvco_hz_v`, `vctrl_v` of the analytic H(s) |
 | `logicbench PARAMS` | the logic's scenarios around the model, then `failures = K` |
