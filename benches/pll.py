@@ -28,7 +28,7 @@ T_PRE_RUN = 110e-9      # the release-timing run ends here and carries the divid
 T_RING_SETTLED = 30e-9  # the kicked ring's bias has settled; divider edges from here on set the period
 START_ERROR = 1.5e-9    # divider edge this much after the first reference edge after the release
 T_LEAD = 10e-9          # preset released this long before that reference edge
-WHOLE_WINDOW = (2.1e-6, 2.6e-6)     # settled window of the whole run, from the release
+WHOLE_WINDOW = (2.3e-6, 2.8e-6)     # settled window of the whole run, from the release
 SETTLE_WINDOW = (3.0e-6, 4.0e-6)    # the same for the fitted run, which costs a tenth as much
 
 # RUN STARTED IN LOCK
@@ -116,7 +116,7 @@ let vp = v(vpre)
 echo "vpre = $&vp"
 alter vvc dc = $&vp
 let tstep = 1/(50*2.2e9)
-let tstop = {TUNE_SETTLE} + 8/1.4e9
+let tstop = {TUNE_SETTLE} + 8/0.7e9
 {steps}
 .endc"""
     text = run_deck(workdir, "preset_bands", body, header, netlist)
@@ -611,13 +611,12 @@ def settling(wave, vdd, kvco, t_rel, window):
         fig["spe_ps"] = float(abs(np.mean(err[calm])) * 1e12)
         fig["spe_signed_ps"] = float(np.mean(err[calm]) * 1e12)
 
-    # A tail still above the bound at the window's end is taken out by its fit: the static phase error
-    # is then the window's mean less the fitted tail.
+    # A tail still above the bound is not taken out by its fit, which extrapolates (tt, 2.1-2.6 us: 19.7 ps
+    # where the run settled at 48 ps): the window's last 8 cycles are averaged as they are.
     elif locked:
-        rest = err - b * np.exp(-(tr_w - tr_w[0]) / tau)
-        fig["spe_ps"] = float(abs(np.mean(rest)) * 1e12)
-        fig["spe_signed_ps"] = float(np.mean(rest) * 1e12)
-        print("spe: the window's mean less its fitted tail, because fewer than 8 cycles had a tail under "
+        fig["spe_ps"] = float(abs(np.mean(err[-8:])) * 1e12)
+        fig["spe_signed_ps"] = float(np.mean(err[-8:]) * 1e12)
+        print("spe: the mean of the window's last 8 cycles, because fewer than 8 cycles had a fitted tail under "
               f"{RESIDUAL_PS:.0f} ps")
     fig.update(spur(wave, vdd, kvco, t_lock, t_stop))
     return fig, tr_all, e_all
@@ -787,6 +786,7 @@ def main():
     header, netlist, workdir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     whole = env("SIGNOFF_CORNER") == "tt"
+    slots.priority = whole
     t_start = time.time()
 
     # BAND AND BLOCK PARAMETERS

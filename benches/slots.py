@@ -8,7 +8,10 @@ import time
 # further simulation at the same time takes a slot of a pool shared by all benches: a folder of lock
 # files (JAVSPECPLL_POOL, JAVSPECPLL_POOL_SLOTS files) that tests/run.sh sizes so that both sign-offs'
 # jobs and the pool together never outnumber the cores. Run by hand, a bench takes the cores it sees.
-POLL_S = 0.2
+# The bench on CI's longest path sets priority and asks for a free slot ten times as often.
+POLL_S = 0.5
+PRIORITY_POLL_S = 0.05
+priority = False
 
 _own = threading.Semaphore(1)
 _local = None
@@ -45,7 +48,7 @@ def slot():
             return
         if folder is None:
             extra = _local_extra()
-            if extra.acquire(timeout=POLL_S):
+            if extra.acquire(timeout=PRIORITY_POLL_S if priority else POLL_S):
                 try:
                     yield
                 finally:
@@ -65,4 +68,4 @@ def slot():
                 fcntl.flock(handle, fcntl.LOCK_UN)
                 handle.close()
             return
-        time.sleep(POLL_S)
+        time.sleep(PRIORITY_POLL_S if priority else POLL_S)

@@ -32,8 +32,8 @@ signoff_run() {
   # while it runs, so they go to the benches once it ends.
   local cores ring_cores pool_slots main_cores
   cores=$(nproc)
-  ring_cores=$(( cores >= 6 ? 2 : 1 ))
-  pool_slots=$(( (cores - ring_cores) / 3 ))
+  ring_cores=1
+  pool_slots=$(( (cores - 1) / 3 < 2 ? (cores - 1) / 3 : 2 ))
   main_cores=$(( cores - ring_cores - pool_slots ))
   export JAVSPECPLL_POOL=$PWD/build/pool JAVSPECPLL_POOL_SLOTS=$(( pool_slots + ring_cores ))
   rm -rf build/pool
