@@ -21,10 +21,10 @@ help:
 	  "make model-test" "the model's C++ tests" "35 s" \
 	  "make layout" "the ring's GDS and its merged extraction" "6 s" \
 	  "make logic" "the logic's bench around the model, and its reset test" "15 s" \
-	  "make bench BENCH=osc CORNER=tt" "one bench at one corner, in build/run/osc-tt" "4 min" \
-	  "make blocks CORNER=tt" "block parameters and the model's rows at one corner" "9 min" \
-	  "make loop" "the main job: the whole transistor loop at tt" "about 45 min" \
-	  "make test" "the tests: behavioural loop, model, layout, both sign-offs" "about 60 min on 8 cores"
+	  "make bench BENCH=osc CORNER=tt" "one bench at one corner, in build/run/osc-tt" "2 min" \
+	  "make blocks CORNER=tt" "block parameters and the model's rows at one corner" "1.5 min" \
+	  "make loop" "the main job: the whole transistor loop at tt" "about 40 min" \
+	  "make test" "the tests: behavioural loop, model, layout, both sign-offs" "about 50 min on 8 cores"
 	@echo
 	@echo "make loop and make test check the tools and PDK_ROOT, and set up $(VENV) from requirements.txt."
 

@@ -86,21 +86,15 @@ def code_sources(code, vdd, prefix="c"):
 
 # TUNING CURVES
 
-def tune_deck(band, vdd, max_step=None):
-    """Bias and ring, vctrl from a source stepped down the grid, one kicked transient a point with the
-    periods read from TUNE_SETTLE on. The step is 50 a cycle unless max_step is given.
-    Each point starts from its own operating point. A staircase on vctrl in one transient read up
-    to 0.25 % fast at 0.2 V, because every ivco step couples through Xfout's gate-drain capacitance
-    into the bias block's filter node fg (about 1.6 us), which keeps the charge."""
+def tuning_circuit(band, vdd, vctrl):
+    """Bias and ring with the band's bits and vctrl from sources, the ring kicked."""
     b = bits(band, 3)
-    n = len(TUNE_V)
-    grid = " ".join(str(v) for v in TUNE_V)
     return f"""vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vb0 b0 0 {vdd * b[0]}
 vb1 b1 0 {vdd * b[1]}
 vb2 b2 0 {vdd * b[2]}
-vvc vctrl 0 {TUNE_V[-1]}
+vvc vctrl 0 {vctrl}
 xbias en icp ivco vpre vdd 0 bias
 * the pump's iref input, a PMOS diode
 xiref icp icp vdd vdd sg13_lv_pmos w=20u l=2u
@@ -109,7 +103,18 @@ xring vctrl b0 b1 b2 ivco en ck vdd 0 ring
 * blocks there moved the frequency by a few ppm and took seven times as long to simulate.
 cck ck 0 30f
 .ic v(xring.r1)=0 v(xring.r2)={vdd}
-.options method=trap
+.options method=trap"""
+
+
+def tune_deck(band, vdd, max_step=None):
+    """Bias and ring, vctrl from a source stepped down the grid, one kicked transient a point with the
+    periods read from TUNE_SETTLE on. The step is 50 a cycle unless max_step is given.
+    Each point starts from its own operating point. A staircase on vctrl in one transient read up
+    to 0.25 % fast at 0.2 V, because every ivco step couples through Xfout's gate-drain capacitance
+    into the bias block's filter node fg (about 1.6 us), which keeps the charge."""
+    n = len(TUNE_V)
+    grid = " ".join(str(v) for v in TUNE_V)
+    return f"""{tuning_circuit(band, vdd, TUNE_V[-1])}
 .control
 compose grid values {grid}
 let freq = vector({n})*0

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import slots  # noqa: E402
 from blocks import (IVCO_LOAD, TUNE_SETTLE, TUNE_V, BenchError, bits, crossings, env, measure,  # noqa: E402
-                    measure_tune, run_deck, values)
+                    measure_tune, run_deck, tuning_circuit, values)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.environ.get("PLLMODEL", os.path.join(ROOT, "build", "model", "pllmodel"))
@@ -98,18 +98,7 @@ def preset_bands(header, netlist, vdd, workdir):
                   "let fb = 6/(tb - ta)", f'echo "f_b{band} = $&fb"',
                   "let tstep = 1/(60*fb)", "let tstop = " + f"{TUNE_SETTLE} + 8/(fb/1.3)"]
     steps = "\n".join(lines)
-    body = f"""vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vb0 b0 0 {vdd}
-vb1 b1 0 {vdd}
-vb2 b2 0 {vdd}
-vvc vctrl 0 0.6
-xbias en icp ivco vpre vdd 0 bias
-xiref icp icp vdd vdd sg13_lv_pmos w=20u l=2u
-xring vctrl b0 b1 b2 ivco en ck vdd 0 ring
-cck ck 0 30f
-.ic v(xring.r1)=0 v(xring.r2)={vdd}
-.options method=trap
+    body = f"""{tuning_circuit(7, vdd, 0.6)}
 .control
 op
 let vp = v(vpre)

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from pll import crossings, nearest_edges
+from pll import phase_errors
 
 USAGE = "usage: plots.py OSC_RUNS LOOP_RUN OUTDIR (osc runs folder, loop run folder, where the PNGs go)"
 
@@ -48,9 +48,7 @@ def lock(loop_dir, out):
     data = np.loadtxt(os.path.join(loop_dir, "whole.dat"), skiprows=1)
     t, vref, vfb, vctrl = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     half = 0.5 * (vref.max() + vref.min())
-    tr, tf = crossings(t, vref, half), crossings(t, vfb, half)
-    tr = tr[tr > t_rel]
-    err = nearest_edges(tf, tr) - tr
+    tr, err = phase_errors({"time": t, "v(ref)": vref, "v(fb)": vfb}, half, t_rel, t[-1])
 
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
     a1.plot(t * 1e6, vctrl, lw=0.6)
@@ -59,8 +57,8 @@ def lock(loop_dir, out):
     a1.grid(alpha=0.3)
     a2.plot(tr * 1e6, err * 1e9, ".", ms=2.5, label="transistors")
 
-    # the model's release, cycle k against the k-th reference edge after the release
-    model_path = os.path.join(loop_dir, "model.txt")
+    # the model's release (the band's curve at the run's own step), cycle k against the k-th reference edge
+    model_path = os.path.join(loop_dir, "model_step.txt")
     if os.path.isfile(model_path):
         rows = np.loadtxt(model_path, ndmin=2)
         n = min(len(rows), len(tr))
@@ -69,7 +67,7 @@ def lock(loop_dir, out):
     a2.set_ylabel("t_fb - t_ref (ns)")
     a2.set_xlabel("time (us)")
     a2.grid(alpha=0.3)
-    fig.suptitle(f"Release with a phase error, N = 19 (bench loop, {os.path.relpath(loop_dir)})", fontsize=8)
+    fig.suptitle(f"Release from the preset at vpre, N = 19 (bench loop, {os.path.relpath(loop_dir)})", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "lock.png"), dpi=80)
 

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit (R1 to R9), again before the logic (cases 1 to 4), and once
-more on the first transistor loop (L1 to L8). Each row gives the failing case that was shown, how
-severe it is, what we did about it and the test or run that covers it. "Open" rows stand in
+The architecture was reviewed before any circuit (R1 to R9), again before the logic (cases 1 to 4), on
+the first transistor loop (L1 to L8) and on the loop with the drawn ring (S1 to S8; S3 to S6 concern
+the logic and come with its repair). Each row gives the failing case that was shown, how severe it
+is, what we did about it and the test or run that covers it. "Open" rows stand in
 ``signoff/pending`` with their reason.
 
 Severity: *high* breaks a row of the specification at some corner or mode, *medium* costs margin or
@@ -147,14 +148,13 @@ hides a fault, *low* costs test time or clarity.
      - The loop bench started in step with the divider, so it never showed the settling from a phase
        error.
      - high
-     - Release with a stated reference phase error of at least 1 ns and run until settled. The decks
-       start at the analog blocks' preset operating point, because from 0 V the pump's servo left the
-       DN legs weak for 0.8 us, with the filter preset to the chosen band's tuned voltage, because
-       from vpre the drawn ring's release was up to half a band step off frequency (a pull-in, not a
-       phase step); the pull-in is the model's cold start.
+     - Release with a stated phase error of at least 1 ns and run until settled. The decks start at
+       the analog blocks' preset operating point, because from 0 V the pump's servo left the DN legs
+       weak for 0.8 us. The filter is preset from vpre, so the release is a frequency step as well
+       (S1).
      - Bench ``loop``: rows lock_start_error, lock_tt, lock_every_corner, model_agreement.
-     - met at every corner: start error about 1.5 ns, lock, model agreement 3.4 / 3.3 / 4.8 %
-       (CI run of dd4bc3b)
+     - met at every corner: start error 1.49 to 1.50 ns, lock, model agreement 4.3 / 4.1 / 3.2 % of
+       the largest phase error (CI run of 2884390)
    * - L4
      - The pump's dump-node buffer slews 2 mV/ns against 30 mV/ns during an acquisition pulse, so each
        switching event shares charge.
@@ -192,7 +192,57 @@ hides a fault, *low* costs test time or clarity.
      - The discriminator ran on transistors only in integer lock, where it carries no information.
      - high
      - After lock the transistor loop at tt runs at least 20 reference cycles in test mode, p dithered
-       by the logic's own stimulus. The run starts in lock at the tuning curve's voltage beside the
-       whole run, so the two fit the loop bench's time.
+       by the logic's own stimulus. The run starts in lock beside the whole run, from the state of the
+       loop's own deck (S2), so the two fit the loop bench's time.
      - Bench ``loop`` at tt: the count of ones against the dither's.
-     - met at tt (row loop_testmode)
+     - met at tt (row loop_testmode): 13 ones against the dither's 12 (CI run of 2884390)
+   * - S1
+     - The whole run at tt held the filter's preset input at the band's tuned voltage (0.667 V against
+       vpre 0.577 V) from a bench source on a copy of ``pll_core``, so lock_tt, lock_every_corner and
+       model_agreement saw a phase step alone, the pull-in from vpre (band 4 runs 7.9 % slow there)
+       never ran on transistors, and ``ten`` was low.
+     - high
+     - Every loop run presets through ``pll_core``'s own filter from the bias block's vpre, code 6, in
+       the band nearest N x fref at vpre from a deck of the run's own. The whole run at tt keeps
+       ``ten`` high, is released with the divider 1.49 ns late and the ring 8.1 % slow, and is judged
+       2.3 to 2.8 us after the release (every cycle under 150 ps, vctrl within 10 mV). The model is
+       compared on the same release, as a share of the run's largest phase error.
+     - Bench ``loop``: rows lock_tt, lock_every_corner, lock_start_error, model_agreement.
+     - met at every corner (CI run of 2884390): the whole run at tt stays under 150 ps from 1.91 us after the release, spe 48.1 ps, model 4.3 % of the largest phase error (27 % of the start error alone); the settling runs at ss_hot and ff_cold from 2.19 and 1.43 us
+   * - S2
+     - At ss_hot ref_spur, and at ss_hot and ff_cold static_phase_error, came from the settling run,
+       whose oscillator is a behavioural phase integrator.
+     - high
+     - The run started in lock is ``pll_core`` on transistors with the extracted ring and ``ten`` high
+       for 40 reference cycles, from the state of every node of the loop's own deck with the filter's
+       preset holding vctrl where the ring runs at N x fref, taken just after fb falls. spe, the spur
+       and power come from its last 20 cycles. That start is still about 2 mV above the closed loop's
+       lock voltage at ss_hot, so its last cycles carry the start's transient (``signoff/pending``).
+     - Bench ``loop`` at ss_hot and ff_cold: rows static_phase_error, ref_spur, lock_every_corner.
+     - met (CI run of 2884390): spe 82.3 / 17.5 ps at ss_hot / ff_cold, spur -56.9 dBc at ss_hot, 190 ck edges and the right sign in both; open: the start state at ss_hot (``signoff/pending``: locked_start_voltage)
+   * - S7
+     - CI took 102 min of its 120 and 592 min of CPU, with about 22 ngspice runs on 8 cores, because
+       the block measurement was repeated in full by four benches and a fault, the ring's
+       configuration ran the whole osc bench for one row, and the command benches ran their own decks
+       side by side beside signoff's jobs.
+     - high
+     - A command bench runs its first simulation in its own signoff job and every further one in a
+       slot of a pool (``benches/slots.py``) that ``tests/run.sh`` sizes with both sign-offs' jobs,
+       so simulations never outnumber the cores; the loop bench at tt, CI's longest path, takes free
+       slots first. Tuning points settle 20 ns instead of 35, one PFD deck takes every offset, bench
+       osc runs one transient a band, and ``signoff/ring.toml`` judges its row on band 7 at 0.9 V alone.
+       Rows are listed with the slowest bench first.
+     - ``.ci/run`` prints CI's wall and CPU time.
+     - met: CI took 50 min (2999 s) and 289 min of CPU on 8 cores in the CI run of 2884390
+   * - S8
+     - A new user had no set-up steps (this machine's python3 lacks the plotting package that bench
+       noise imported only after its run), a bare ``make`` started the loop, every bench failed until
+       ``make layout`` had run, and no port table or top level placed the IP.
+     - medium
+     - ``make loop`` and ``make test`` check the tools and ``PDK_ROOT`` and bring up ``build/venv``
+       from ``requirements.txt``; a bare ``make`` prints the quick commands with their times;
+       ``make bench`` draws the layout first; bench noise checks its plotting package first.
+     - A clean clone with an empty HOME: ``make``, ``make model-test``, ``make layout``, ``make
+       logic``, the check with klayout or ``PDK_ROOT`` missing, and ``.ci/run`` itself.
+     - set-up met; the port and connection tables of ``pll_core`` and ``pll_logic`` are open with the
+       datasheet (``signoff/pending``: datasheet)

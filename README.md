@@ -38,72 +38,110 @@ is an event-driven C++ simulation around the Verilated logic, with parameters me
 ## Results
 
 Every figure in this section comes from one whole CI run, `bash .ci/run` on a clean clone of commit
-dd4bc3b (2026-12-21, 8 cores, empty HOME, 96 min), unless a row names another run. In that run
+2884390 (2026-12-21, 8 cores, empty HOME, 50 min), unless a row names another run. In that run
 `signoff run signoff/javspecpll.toml` ended `SIGNOFF OPEN` (every failure on `signoff/pending`) and
-`signoff run signoff/ring.toml` ended `SIGNOFF PASS`, but the test script refused the ring's verdict
-line, so the run failed; f702314 mends the script (`doc/failures.md`, tests). Each
-figure says where it comes from: the extracted ring with schematics of the other blocks (transistor
-benches), the model (bench `blocks`, C++ model with block parameters measured in the same bench at
-that corner), a fitted run (bench `loop` at ss_hot and ff_cold, where the oscillator and divider are
+`signoff run signoff/ring.toml` ended `SIGNOFF PASS`, and the tests passed, 5 of 5. Each figure says
+where it comes from: the extracted ring with schematics of the other blocks (transistor benches), the
+model (bench `blocks`, C++ model with block parameters measured in the same bench at that corner), a
+fitted run (bench `loop`'s settling run at ss_hot and ff_cold, where the oscillator and divider are
 behavioural, fitted to that run's tuning decks) or an estimate (bench `noise`).
 
 ### Rows of the specification
 
 | Row (limit) | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|
-| osc_fmin, GHz (<= 0.5), at -40 / 125 C | 0.306 / 0.298 | 0.241 / 0.233 | 0.391 / 0.365 | extracted ring, bench osc | met |
-| osc_fmax, GHz (>= 1.0), at -40 / 125 C | 1.789 / 1.682 | 1.292 / 1.212 | 2.443 / 2.272 | extracted ring, bench osc | met |
-| band_overlap, % (>= 5), at -40 / 125 C | 38.0 / 22.2 | 28.8 / 19.3 | 40.0 / 19.6 | extracted ring, bench osc | met |
-| static_phase_error, ps (<= 100) | 9.79 | 20.09 | 7.41 | tt whole loop; ss_hot, ff_cold fitted run | met |
-| lock_start_error, ns (>= 1) | 1.498 | 1.497 | 1.493 | as above | met |
-| lock_tt (= 1) | 1 (0.31 us after the release) | | | whole transistor loop | met |
-| lock_every_corner (= 1) | 1 | 1 | 1 | tt whole loop; fitted settling run (1.17 / 0.71 us) and ten cycles on transistors | met |
-| ref_spur, dBc (<= -33) | -65.9 | -72.2 | -88.2 | tt whole loop; ss_hot, ff_cold fitted run | met |
-| power, mW (<= 14) | 3.00 (3.09 with the discriminator running) | | | whole transistor loop, ten low; test-mode run | met |
-| model_agreement, % (<= 20) | 3.42 | 3.32 | 4.76 | model against the tt whole loop, or the fitted run, from the same preset voltage | met |
+| osc_fmin, GHz (<= 0.5), at -40 / 125 C | 0.306 / 0.298 | 0.241 / 0.233 | 0.391 / 0.366 | extracted ring, bench osc | met |
+| osc_fmax, GHz (>= 1.0), at -40 / 125 C | 1.789 / 1.682 | 1.292 / 1.212 | 2.442 / 2.271 | extracted ring, bench osc | met |
+| band_overlap, % (>= 5), at -40 / 125 C | 37.9 / 22.1 | 28.8 / 19.3 | 40.0 / 19.5 | extracted ring, bench osc | met |
+| static_phase_error, ps (<= 100) | 48.1 | 82.3 | 17.5 | tt whole run; ss_hot, ff_cold run started in lock (last 20 cycles) | met |
+| lock_start_error, ns (>= 1) | 1.494 | 1.497 | 1.493 | tt whole run; ss_hot, ff_cold fitted run | met |
+| lock_tt (= 1) | 1 (under 150 ps from 1.91 us after the release) | | | whole run | met |
+| lock_every_corner (= 1) | 1 | 1 | 1 | tt whole run; fitted run (2.19 / 1.43 us) and the run started in lock | met |
+| ref_spur, dBc (<= -33) | -66.1 | -56.9 | -52.9 | tt whole run; ss_hot, ff_cold run started in lock | met |
+| power, mW (<= 14) | 3.02 (ten high) | | | whole run | met |
+| model_agreement, % (<= 20) | 4.29 | 4.05 | 3.18 | model against the tt whole run, or the fitted run, on the same release from vpre | met |
 | jitter, ps rms (<= 15; stretch 10) | | 5.73 | | estimate, bench noise | met (stretch met) |
-| bw_n10 / bw_n19, MHz (1.5-2.5) | 2.057 / 2.098 | 2.014 / 2.167 | 1.924 / 1.957 | model | met |
-| peaking_n10 / peaking_n19, dB (<= 2) | 1.201 / 1.185 | 1.058 / 1.008 | 1.469 / 1.451 | model | met |
-| selftest_n10 / selftest_n19, % (<= 15) | 0.6 / 3.9 | 3.53 / 9.33 | | model with the Verilated logic | met |
-| selftest stretch, % (<= 8) | 0.6 / 3.9 | 3.53 / 9.33 | | as above | N = 19 at ss_hot missed (stretch) |
+| bw_n10 / bw_n19, MHz (1.5-2.5) | 2.060 / 2.099 | 2.014 / 2.168 | 1.923 / 1.955 | model | met |
+| peaking_n10 / peaking_n19, dB (<= 2) | 1.200 / 1.185 | 1.058 / 1.008 | 1.470 / 1.452 | model | met |
+| selftest_n10 / selftest_n19, % (<= 15) | 1.69 / 3.94 | 3.45 / 9.35 | | model with the Verilated logic | met |
+| selftest stretch, % (<= 8) | 1.69 / 3.94 | 3.45 / 9.35 | | as above | N = 19 at ss_hot missed (stretch) |
 | lock_time, us (<= 20) | 14.91 | 13.47 | 14.91 | model with the Verilated logic | met |
 | logic_bench, failures (0) | 0 | | | bench logic | met |
 | logic_reset, unknown outputs (0) | 0 | | | bench logic (Icarus) | met |
 | flow rows | | | | | not built (pending) |
 
-Bench `loop` at tt runs two transistor decks side by side. Both start at the analog blocks' preset
-operating point (bias, pump, filter, PFD and ring solved with pre high and given to the loop deck as
-initial conditions, the ring kicked), with the filter's preset holding vctrl at the chosen band's
-tuned voltage from a bench source (the whole run uses a copy of `pll_core` that the bench makes with
-the filter's preset input on a port; every other line is the core's own). The band is the one the
-search picks at vpre. So the runs show the loop's response to the phase step alone; the pull-in from
-vpre, up to half a band step (17-19 %) away, is the model's (row lock_time, cold start). Released
-from vpre, the whole run at tt on the drawn ring was still settling 1.4-1.9 us after the release
-(709 ps, CI run of cac4742; `doc/failures.md`); from the tuned voltage it locks 0.31 us after the
-release, with 12 ps the largest error in the window. The whole run holds the preset for 0.26 us,
-releases the PFD with the divider about 1.5 ns after the reference and judges the window 1.4-1.9 us after the
-release with the discriminator off. The test-mode run starts in lock and from the fourth reference
-cycle p is dithered between 19 and 20 for 20 cycles by the logic's own stimulus (`pllmodel stim`),
-launched on ref's fall; the discriminator's count of ones is held against the dither's. At tt the
-model is given the band's curve measured at the whole run's own 40 ps largest step (0.3 % slower
-than the tuning decks at 50 steps a cycle), and starts from the same preset voltage.
+The loop runs of that CI run, by corner:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vpre (V) | 4, 0.577 | 6, 0.559 | 2, 0.607 |
+| release: ring frequency error, divider late (ns) | -8.09 %, 1.494 | -8.08 %, 1.497 | -6.49 %, 1.493 |
+| largest phase error (ns) | 9.41 | 12.65 (fitted) | 6.05 (fitted) |
+| under 150 ps from (us after the release) | 1.91 | 2.19 (fitted) | 1.43 (fitted) |
+| static phase error (ps) | 48.1 (whole run) | 82.3 (in lock), 20.0 (fitted) | 17.5 (in lock), 10.1 (fitted) |
+| spur (dBc) | -66.1 | -56.9 | -52.9 |
+| power (mW, ten high) | 3.02 | 2.38 (in lock) | 3.91 (in lock) |
+| model: share of the largest / of the start error (%) | 4.29 / 27.0 | 4.05 / 34.3 | 3.18 / 12.9 |
+| run started in lock: ck edges in 10 cycles, right signs | 13 ones against 12 (test mode) | 190, 8 of 8 | 190, 7 of 7 |
+| wall time: whole or fitted run, run in lock, bench (min) | 34, 11, 36 | 6.5, 9.9, 19 | 6.6, 11, 26 |
+
+At ss_hot the run started in lock begins about 1.9 mV above the voltage where the closed loop settles,
+so its last 20 cycles still carry the start's transient (82 ps, where the fitted run gives 20 ps);
+the cause is not found (`doc/failures.md`, `signoff/pending`: locked_start_voltage). The static
+phase error at tt (48 ps with the discriminator running) was 9.8 ps in the earlier run from the tuned
+voltage with `ten` low; that difference is not traced either.
+
+Bench `loop` at tt runs the whole IP on transistors (`pll_core` with the extracted ring) from its own
+preset: the analog blocks start at their preset operating point (bias, pump, filter, PFD and ring
+solved with `pre` high and given to the deck as initial conditions, the ring kicked), the filter holds
+vctrl at the bias block's vpre, the pump is at code 6, `ten` is high throughout, and the band is the
+one nearest N x fref at vpre, as the search counts it, from a deck of the run's own. A short run of
+the same deck finds the divider's phase, and the PFD is released 150 ns after the start with the
+divider 1.5 ns behind the reference. The ring then starts about 8 % slow, so the release is a
+frequency step and a phase step together. The run is judged 2.3 to 2.8 us after the release: locked
+means every reference cycle's phase error in that window under 150 ps and vctrl's mean over its first
+and last fifths within 10 mV. The static phase error is the mean over the window's cycles where the
+fitted tail has fallen under 10 ps (with fewer than 8 such cycles, over the window's last 8), and the
+power is measured in the window with the discriminator
+running, so it bounds the self-test-idle power from above. Beside it a second transistor run starts in
+lock and dithers p in test mode for 20 reference cycles with the logic's own stimulus (`pllmodel
+stim`), launched on ref's fall; the discriminator's count of ones is held against the dither's. The
+model's release from vpre with the same band, code and start error is compared cycle by cycle with
+the whole run; the model is given the band's curve measured at the run's own 40 ps largest step.
 
 At ss_hot and ff_cold a whole run would take over 30 min, so the specification's two runs serve
-there: a settling run with the PFD, pump, filter and bias on transistors and the oscillator and
-divider fitted to the run's own tuning decks, then ten reference cycles with every block on
-transistors started at the settling run's lock voltage. The spur row takes the larger of the
-period-sequence and vctrl-ripple estimates, the latter with the band's gain at the tuned voltage.
+there. The settling run has the PFD, pump, filter and bias on transistors and the oscillator and
+divider fitted to the run's own tuning decks, and is released from vpre exactly as the whole run and
+judged 3 to 4 us after the release. The run started in lock has every block on transistors with the
+extracted ring and `ten` high and lasts 40 reference cycles. It starts from the state of every node of
+the loop's own deck with the filter's preset holding vctrl at the voltage where the ring there runs at
+N x fref (a secant through two such runs), taken just after fb falls, so the PFD is armed and the
+divider's next period is whole. Its first 10 cycles must hold 190 ck edges, one divider edge a cycle
+and a filter charge of the phase error's sign in every cycle whose error passes 50 ps. The static
+phase error, the spur and the power come from its last 20 cycles. The spur row takes the larger of
+the period-sequence and vctrl-ripple estimates. The model is compared with the settling run.
+
+The model's agreement (row model_agreement) is the largest difference of the per-cycle phase error as
+a share of the transistor run's largest phase error, because the step from vpre is a frequency step
+and a phase step together; `model_err_start_pct` gives the same difference as a share of the 1.5 ns
+start error alone (13 to 34 %). The model's pump delivers Icp x width in every pulse, while the
+transistor pump delivers less in the long pulses of a pull-in (row cp_q10), so the model corrects
+a few percent faster (`signoff/pending`: model_long_pulse).
 
 ### Self-test and trim by corner and N (bench blocks, model)
 
 | Corner, N | Band | Code 6: f3 (MHz) | Trimmed code | f3 after trim (MHz) | Peaking (dB) | Self-test reading (MHz) | Error (%) | Lock, worse N (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 10 | 1 | 2.36 | 5 | 2.06 | 1.20 | 2.045 | 0.6 | 14.91 |
-| tt, 19 | 4 | 1.53 | 9 | 2.10 | 1.19 | 2.016 | 3.9 | 14.91 |
-| ss_hot, 10 | 3 | 1.78 | 7 | 2.01 | 1.06 | 1.943 | 3.5 | 13.47 |
-| ss_hot, 19 | 6 | 1.03 | 15 (trim_sat) | 2.17 | 1.01 | 1.965 | 9.3 | 13.47 |
-| ff_cold, 10 | 0 | 3.08 | 3 | 1.92 | 1.47 | 2.031 | 5.6 | 14.91 |
-| ff_cold, 19 | 2 | 1.96 | 6 | 1.96 | 1.45 | 1.909 | 2.5 | 14.91 |
+| tt, 10 | 1 | 2.36 | 5 | 2.06 | 1.20 | 2.025 | 1.69 | 14.91 |
+| tt, 19 | 4 | 1.53 | 9 | 2.10 | 1.19 | 2.016 | 3.94 | 14.91 |
+| ss_hot, 10 | 3 | 1.78 | 7 | 2.01 | 1.06 | 1.945 | 3.45 | 13.47 |
+| ss_hot, 19 | 6 | 1.03 | 15 (trim_sat) | 2.17 | 1.01 | 1.965 | 9.35 | 13.47 |
+| ff_cold, 10 | 0 | 3.08 | 3 | 1.92 | 1.47 | 2.028 | 5.49 | 14.91 |
+| ff_cold, 19 | 2 | 1.95 | 6 | 1.95 | 1.45 | 1.907 | 2.45 | 14.91 |
+
+The tuning decks now settle 20 ns a point instead of 35 (within 0.03 % of the old curves), which moved
+the self-test error at tt, N = 10, from 0.6 to 1.69 %; random changes of 0.01 % to the old tt curves
+gave 0.57 to 1.86 %, so that figure is that sensitive to the curve.
 
 At ss_hot and N = 19 the trim reaches code 15 and sets `trim_sat`, with f3 2.17 MHz inside the row.
 The drawn ring's flatter curve at the lock voltage (0.69 V) leaves no code of margin there.
@@ -133,10 +171,11 @@ The model runs a whole cold start, lock, self-test and trim (three readings) in 
 | sdfd_power, uW (<= 800) | 18.6 | 16.5 | 21.1 | met |
 | lf_preset, ns (<= 500) | 269 | 377 | 185 | met |
 | noise_front_end, ps (<= 4) | | 3.88 | | met |
-| loop_testmode, ones (within 2 of the dither) | 14 against 12 | | | met |
+| loop_testmode, ones (within 2 of the dither) | 13 against 12 | | | met |
 
 Sampled mismatch at tt (10 fixed-seed samples): the pump's worst UP/DN mismatch is 6.05 % (sample
-8), and sample 4 stopped with "timestep too small" on the pump's supply after printing 3.69 %. The
+8), and sample 4 stopped with "timestep too small" on the pump's supply after printing 3.69 %, as in
+the CI run of cac4742. The
 PFD's worst path skew is 11.8 ps. At the 197 ps reset overlap of tt the pump's worst sample implies
 about 12 ps of static phase error, and the skew adds at most 11.8 ps, inside the 20 ps budgets. The mismatch comes mostly from the servo amplifier's offset across its 25 kohm replica
 resistor, not from the fixed leg (`doc/failures.md`).
@@ -150,7 +189,7 @@ overlap at ss, -40 C (260 ps) until 0bb34be; its bench at the six crossings afte
 bias (a clean clone of d43e056) and meet every row there: fmin 0.241-0.368 GHz, fmax 1.274-2.290 GHz,
 overlap at least 14.6 %, icp 8.48-11.70 uA. The other benches were not run again at the crossings.
 
-### Drawn ring (`signoff/ring.toml`, bench osc)
+### Drawn ring (`signoff/ring.toml`, bench osc on `benches/osc_fmax.sp`)
 
 `layout/ring.py` is a KLayout script run in batch that draws the ring from IHP's PCells, reading the
 device sizes from `blocks/ring.spice`. The devices sit in an NMOS row and two PMOS rows, each stage
@@ -160,14 +199,17 @@ Metal3 stubs, and each ring node has a short local track and a short input track
 TopMetal2, so the three nodes see the same wiring. The placement and the tracks are written for this
 cell. The GDS is built into `build/` by `make layout` and never committed.
 
-| Figure (CI run of dd4bc3b, `signoff run signoff/ring.toml`) | Value |
+| Figure (CI run of 2884390, `signoff run signoff/ring.toml` on one core) | Value |
 |---|---|
-| DRC, the kit's KLayout deck | 0 violations |
+| DRC, the kit's KLayout deck | 0 violations (68 s) |
 | LVS, netgen | match |
 | Area | 12358 um2 (351.5 x 35.2 um) |
 | ring_fmax_extracted, GHz (>= 1.0, worst) | 1.212 (ss_hot, 125 C) |
 | Faults | bank_via_missing caught by LVS |
 | Verdict | SIGNOFF PASS |
+
+The ring's own row is judged on a one-point deck (band 7, which switches no bank element in, at
+0.9 V), which reads the same fmax as the full osc deck within 0.005 %.
 
 The extraction is capacitance only. Magic writes each finger of a multi-finger device as its own
 instance, which simulated 4.5 times slower than the schematic, so `layout/merge_fingers.py` merges
@@ -178,8 +220,8 @@ ring node (the layout helper's extraction before the bank was re-centred), so th
 dominates the fast bands as review R8 assumed. The first drawing ran the top band at 0.69 of the
 schematic at ss_hot (1.026 GHz at 125 C against the row's 1.0), so the fixed cmim of each node was
 cut from 25 to about 7 fF. The ratio of extracted to schematic frequency with the re-centred bank
-(the ring unchanged since cac4742, whose CI run gave the extracted figures; the CI run of dd4bc3b
-printed the same osc rows; schematic without wire loads):
+(the ring unchanged since cac4742, whose CI run gave the extracted figures; the CI run of 2884390
+printed the same osc rows within 0.05 %; schematic without wire loads):
 
 | Band | tt, 0.3 / 0.9 V | ss_hot, 0.3 / 0.9 V | ff_cold, 0.3 / 0.9 V |
 |---|---|---|---|
@@ -204,9 +246,9 @@ each ring node's impulse sensitivity, `.noise` at twelve bias points over the cy
 inverters' noise, and `.noise` at ivco and nbn gives the current front end and the bias block, referred
 through the ring's measured gain to each net. The pump, R1 and the reference path (its node noise at
 the PFD inputs through the edge slope) are shaped by the model's closed-loop H(f) at the trimmed code,
-and the ring's sources by 1 - H(f). The figures below are from the CI run of dd4bc3b
-(the bench took 37 min there; the same figures came from it alone on b565e31). The loop sits in
-band 6 at vctrl 0.693 V with the trimmed code 15 (f3 2.17 MHz).
+and the ring's sources by 1 - H(f). The figures below are from the CI run of 2884390 (the bench took
+13 min there), the same as from bench noise alone on b565e31. The loop sits in band 6 at vctrl
+0.693 V with the trimmed code 15 (f3 2.17 MHz).
 
 | Source | Jitter, ps rms |
 |---|---|
@@ -231,9 +273,9 @@ Before the repair the same bench gave 15.6 ps at ss_hot on the schematic ring, o
 ![ring layout](doc/layout.png)
 
 The tuning curves (bench osc, extracted ring) and the lock transient (bench loop at tt, the whole
-run from the tuned voltage against the model's release) are drawn by `benches/plots.py` from the CI
-run of dd4bc3b; the phase noise by `benches/noise.py --copy-plot` from bench noise alone on b565e31,
-whose figures the CI run repeated; the layout by `layout/ring.py`.
+run from the preset at vpre against the model's release) are drawn by `benches/plots.py` from the CI
+run of 2884390; the phase noise by `benches/noise.py --copy-plot` from bench noise alone on b565e31,
+whose figures that CI run repeated; the layout by `layout/ring.py`.
 
 ![tuning curves](doc/tuning.png)
 ![lock transient](doc/lock.png)
@@ -261,12 +303,12 @@ without bracketing 2 MHz.
 ## Commands
 
 On a fresh machine two commands do all the set-up. The main job, the whole transistor loop at the
-typical corner with its block parameters and the model beside it, takes about 45 min:
+typical corner with its block parameters and the model beside it, takes about 40 min:
 
     make loop
 
 The tests (the behavioural loop, the model's build and C++ tests, the ring's layout, then both
-sign-offs and the list of what is not met) take about 60 min on 8 cores:
+sign-offs and the list of what is not met) take about 50 min on 8 cores:
 
     make test
 
@@ -278,10 +320,11 @@ for every command they run. Every other target that runs a bench goes through th
 `make setup` runs the check and the venv alone. The benches simulate the ring's extraction, so
 `make bench` and the targets built on it draw the layout first.
 
-A bare `make` prints the quick commands and runs nothing. The times below were measured in a fresh
-clone on 8 cores with other simulations running beside them, after `make model` except for the
-model's own rows. The first target that needs the venv takes about 20 s longer. `make blocks` was
-timed with two simulations at a time (`SIGNOFF_BLOCKS_JOBS=2`, where the bench's default is 4).
+A bare `make` prints the quick commands and runs nothing. The times below were measured on 8 cores,
+after `make model` except for the model's own rows; the first target that needs the venv takes about
+20 s longer. Run by hand, a bench runs as many simulations at once as the machine has cores. `make
+loop` and `make test` are the bench loop at tt (36 min) and the whole CI run (50 min) of 2884390, and
+bench noise is its time in that CI run.
 
 | Command | What it runs | Time |
 |---|---|---|
@@ -290,16 +333,16 @@ timed with two simulations at a time (`SIGNOFF_BLOCKS_JOBS=2`, where the bench's
 | `make model-test` | the model's C++ tests | 35 s (15 s after `make model`) |
 | `make layout` | the ring's GDS and its merged extraction, in `build/` | 6 s |
 | `make logic` | the logic's self-checking bench around the model and its reset test | 15 s |
-| `make bench BENCH=osc CORNER=tt` | one bench at one corner, in `build/run/osc-tt` | 4 min |
-| `make blocks CORNER=tt` | block parameters and the model's bandwidth, self-test and lock figures | 9 min |
-| `make bench BENCH=noise CORNER=ss_hot` | the jitter estimate with each source's share and a phase-noise plot in the run folder | 37 min in CI |
+| `make bench BENCH=osc CORNER=tt` | one bench at one corner, in `build/run/osc-tt` | 2 min |
+| `make blocks CORNER=tt` | block parameters and the model's bandwidth, self-test and lock figures | 1.5 min |
+| `make bench BENCH=noise CORNER=ss_hot` | the jitter estimate with each source's share and a phase-noise plot in the run folder | 13 min in CI |
 | `python3 benches/noise.py --copy-plot RUN` | copies a noise run's plot to `doc/phase_noise.png` | not timed |
 | `signoff run signoff/ring.toml` | the drawn ring's DRC, LVS, extraction and its row | not timed |
 | `signoff sim benches/crossings.toml BENCH --corner sf` | a block bench at a crossing of the ranges (outside CI) | not timed |
 
 `.ci/run` installs any Debian package that is missing, by name, and runs `make test`, which draws
-the ring and runs both configurations (`signoff/javspecpll.toml`, and `signoff/ring.toml` on two
-cores beside it). It ends with CI's wall time and CPU time (user and system, children included), also
+the ring and runs both configurations (`signoff/javspecpll.toml`, and `signoff/ring.toml` on one
+core beside it). It ends with CI's wall time and CPU time (user and system, children included), also
 when a test fails. Magic has no Debian package and Debian's netgen is another program, so both must
 come with the machine image. Sign-off is `signoff`, a tool the project needs on the machine
 (`signoff help`), and only a last line `SIGNOFF PASS` is signed off. Until every row is built and
@@ -313,25 +356,29 @@ Python 3.11 with the packages of `requirements.txt`.
 
 ## CI
 
-`bash .ci/run` on a clean clone of dd4bc3b (2026-12-21, 8 cores, empty HOME) took 96 min of wall time
-(07:54 to 09:29; CPU time was not measured). The tests before the sign-off passed (behavioural loop,
-model build, C++ checks, the ring's layout and extraction). `signoff run signoff/ring.toml` ended
-`SIGNOFF PASS`: DRC, LVS, the extraction, row ring_fmax_extracted at three corners and both
-temperature ends, and the fault bank_via_missing caught. `signoff run signoff/javspecpll.toml` ended
-`SIGNOFF OPEN`: spec 43 of 48 items passed, the five failures (flow rows, cp_q10, cp_match_mc) on
-`signoff/pending`, and the faults check passed (three of three caught, 932 s). The test step
-signoff_run still failed, because tests/run.sh took only a bare `SIGNOFF PASS` line as a pass and the
-ring's line carries its name and summary; the CI runs of cac4742 and 248c252 printed the same ring
-line. f702314 mends the pattern; the CI run of f702314 on a clean clone (8 cores, empty HOME,
-99 min) passed, tests 5 of 5, with the same two verdicts. The loop bench at tt is the critical path (79 min: the block
-measurement, the preset run that places the release, and the 53 min whole run), so CI is over the
-project's aim (`signoff/pending`: loop_runtime).
+`bash .ci/run` on a clean clone of 2884390 (2026-12-21, 8 cores, empty HOME) took 50 min of wall
+time (2999 s, 20:02 to 20:52) and 289 min of CPU (17226 s user, 99 s system, children included),
+as it printed at its end. The tests before the sign-off passed (behavioural loop, model build, C++
+checks, the ring's layout and extraction) in about a minute. `signoff run signoff/ring.toml` ran on
+one core beside the whole sign-off and ended `SIGNOFF PASS` within 10 min. `signoff run
+signoff/javspecpll.toml` ran five sign-off jobs with a pool of two slots for the command benches'
+further simulations, which took the ring's core once its run ended, so no more than eight simulations
+ran at once (`tests/run.sh`, `benches/slots.py`). Its spec check took 43 min (2592 s, 43 of 48 items
+passed, the five failures on `signoff/pending`) and its faults 5 min (326 s, three of three caught),
+ending `SIGNOFF OPEN`. The loop bench at tt is the longest path (36 min: 1 min for the preset band
+count, 2 min for the preset point and the release timing, and the 34 min whole run). The earlier CI
+run of f9e44a1 took 58 min and 297 min of CPU with four sign-off jobs and failed on the preset-band
+deck at ss_hot (`doc/failures.md`). After the run of 2884390 only documents, plots, `make`'s help
+text, `benches/plots.py` and one shared circuit text of the tuning decks in benches `blocks` and `loop`
+changed (the tuning decks' text is the same, and the preset-band deck differs in two comments and gave
+the same frequencies at ss_hot).
 
 ## Repository
 
 - `blocks/`: one SPICE subcircuit a block and `pll_core.spice` joining them.
-- `benches/`: ngspice decks, one a block (`osc`, `bias`, `pfd`, `cp`, `mmd`, `sdfd`, `lfbuf`), the
-  command benches `blocks.py`, `pll.py` (bench `loop`) and `logic.sh`, the Icarus benches of the
+- `benches/`: ngspice decks, one a block (`osc`, `bias`, `pfd`, `cp`, `mmd`, `sdfd`, `lfbuf`) and
+  `osc_fmax.sp` for the drawn ring's row, the command benches `blocks.py`, `pll.py` (bench `loop`),
+  `noise.py` and `logic.sh`, the core-slot pool they share (`slots.py`), the Icarus benches of the
   logic, the behavioural stand-ins and loop, `crossings.toml` and `plots.py`.
 - `rtl/`: the logic, one module a file (`files.f` lists them).
 - `model/`: the loop model, its logic bench and its C++ tests.

@@ -50,6 +50,16 @@ Grouped by block; the loop's own failures are last.
   multi-finger device is its own instance (414 MOS instead of 87). Fix: `layout/merge_fingers.py` merges
   fingers with the same terminals, w and l into one instance with m and the mean diffusion geometry;
   the benches simulate that netlist (`extracted` in both configurations).
+- **A vctrl staircase read the tuning curves fast.** Stepping vctrl through the grid in one transient
+  read up to 0.25 % fast at 0.2 V (bench blocks) and 0.09-0.17 % fast at 0.3 V when stepped down
+  (bench osc). Each ivco step couples through Xfout's gate-drain capacitance into the fixed current's
+  filter node fg (300 kohm, 5.4 pF, 1.6 us), which keeps the charge. Fix: the tuning decks keep one
+  kicked transient a point, with the settle cut from 35 to 20 ns (within 0.024 % of the 35 ns reading
+  at tt and ss_hot); bench osc steps vctrl up only, 15 ns a step (within 0.05 % of its old deck).
+- **The kicked ring settles more slowly in the fast bands.** Band 7 at 0.2 V still read 0.047 % high
+  15 ns after the kick at ss_hot, while band 0 was within 0.01 % after 12 ns. Fix: 20 ns for every band.
+- **A 12 ns settle after a vctrl step was too short** (band 7 at 0.6 V read 0.068 % low at tt, 125 C).
+  Fix: 15 ns.
 
 ## ring layout
 - **Ring nodes on full-length Metal4 tracks.** Each node carried about 117 fF of wiring, 40 fF of it to
@@ -167,6 +177,8 @@ Grouped by block; the loop's own failures are last.
 - **Mismatch 4 % at code 15.** Narrow steering switches dropped too much voltage. Fix: 4 um PMOS and
   3 um NMOS switches, replica scaled to match.
 - **PFD bench over 15 min a corner.** Fix: the first period after rst only, 10 ps largest step.
+- **The PFD's charges depend on the largest step.** With all offsets in one PFD deck, a 40 ps largest
+  step moved the zero-offset charge from -0.44 to -1.31 fC. Fix: the single deck keeps 20 ps.
 
 ## mmd and sdfd
 - **Discriminator blind window.** The TSPC retiming flop did not regenerate, so a toggle edge inside its
@@ -193,6 +205,9 @@ Grouped by block; the loop's own failures are last.
 - **Not met: R1 latency.** A word launched at ref's fall takes effect from the second period after,
   not the next: cells 3 and 2 read p 7 and 3 ck edges before the fb edge that starts a period. The
   model must copy this latency.
+- **The divider's first edge moves with the corner** (14.1 ns at tt, 22.6 ns at ss_hot), so the
+  launch of the new word in the latency deck cannot be placed in advance. Fix: the two passes stay,
+  and the first runs only to 40 ns.
 
 ## loop
 - **lfbuf thresholds lost at `reset`.** Values made with `let` after a `tran` are dropped by `reset`.
@@ -309,6 +324,57 @@ Grouped by block; the loop's own failures are last.
   20.1 ps, model 3.3 %; ff_cold's at 0.71 us, spe 7.4 ps, model 4.8 %.
 - **The spur's vctrl estimate used the band's gain at vpre.** With the lock 0.09-0.13 V above vpre
   the gain there is lower. Fix: the gain is taken around the tuned voltage, where the window runs.
+- **The loop runs started at the answer (review S1).** The fix above held the filter's preset input
+  at the band's tuned voltage from a bench source, on a copy of pll_core, so the transistor runs showed
+  a phase step alone and never the pull-in from vpre, and the whole run kept `ten` low. Fix: every
+  loop run presets through pll_core's own filter from the bias block's vpre at code 6 in the band
+  nearest N x fref at vpre, and the whole run at tt keeps `ten` high. From vpre the whole run at tt
+  starts 8.1 % slow and 1.49 ns late, its phase error peaks at 9.4 ns and stays under 150 ps from
+  1.91 us after the release (scratch run of the deck on the bench's tt parameters), so the window is
+  2.3-2.8 us.
+- **Too few divider edges in the release-timing run.** It kept the divider edges after half its 100 ns
+  run, and at the preset frequency (21.8 ns a divider period at tt) only two were left. Fix: edges
+  after 30 ns, when the kicked ring has settled, in a 110 ns run.
+- **The nearest divider edge jumped during the pull-in.** At ss_hot the phase error of the release
+  from vpre passes half a reference period (12.6 ns on the fitted run), and pairing each reference
+  edge with its nearest divider edge read -8.2 ns there, which put the model's agreement at 1361 %.
+  Fix: divider edges are counted on from the pair at the release, as the PFD counts them (model
+  agreement 4.1 % of the largest phase error at ss_hot).
+- **The run started in lock lost lock on a short first divider period.** Started from the blocks'
+  operating point with the ring kicked, the divider's first period at ss_hot was 11.6 ns, so the
+  second comparison put fb 8.2 ns early, and the run counted 185 ck edges in 10 cycles. Fix: the run
+  starts from the state of the loop's own deck with the filter's preset holding vctrl (every node,
+  taken just after fb falls), so its next divider period is a whole one.
+- **The PFD fired at the start of that run.** The first state was taken 1 ns after fb rose, and the
+  armed DN side saw fb high at t = 0, so DN ran until the first reference edge. Fix: the state is
+  taken 1 ns after fb falls.
+- **Not fixed: the run started in lock begins about 2 mV above the closed loop's lock voltage at
+  ss_hot.** The voltage where the ring runs at N x fref with the filter's preset holding vctrl (secant
+  of two runs, 0.7005 V) is about 1.9 mV above where the closed loop settles (0.6986 V after 0.8 us),
+  so the ring runs about 0.1 % faster in the closed loop than with vctrl held, and the last 20 cycles
+  of the 40 still carry the start's transient (phase error -90 ps, where the fitted settling run
+  gives +20 ps). The fixed current's filter node was not the cause (fn and fg stayed within 1 uV over
+  six cycles of a scratch run), nor the ring's bias at the start (the situ runs from a running state
+  read the same frequency as from the operating point). At tt the whole run settles 0.7 mV below the
+  same estimate.
+- **Static phase error at tt of 48 ps with `ten` high.** The whole run from vpre with the discriminator
+  running gives 47-48 ps from 2.6 us on, where the earlier run from the tuned voltage with `ten` low
+  gave 9.8 ps. Not traced; the discriminator's sampler on ref is one candidate and was not checked.
+- **The model lacks the pump's long-pulse charge.** On the release from vpre the pump's pulses reach
+  9-12 ns, and the transistor loop corrects about 4-8 % more slowly than the model, whose pump delivers
+  Icp x width in every pulse: the largest difference is 0.5 ns at ss_hot (the fitted run, whose ring
+  is the model's own curve) and 0.7 ns at tt, 34 % and 27 % of the 1.5 ns start error but 4.0 % and
+  4.3 % of the largest phase error. A 10 ns pulse's charge deficit is the pump's row cp_q10. Not fixed
+  in the model; model_err_pct is taken against the largest phase error, because the step is a
+  frequency and a phase step together, and model_err_start_pct prints the share of the start error.
+- **The preset-band deck read no frequency at ss_hot.** Its first window was sized for band 7 at
+  1.4 GHz (tt), and at ss_hot band 7 runs at 1.04 GHz at vpre, so the seventh rise fell after the end
+  and bench loop stopped (CI run of f9e44a1). Fix: the first window is sized for 0.7 GHz.
+- **The static phase error's tail fit extrapolated again.** With the whole run judged 2.1-2.6 us after
+  the release at tt, the tail was still 99 to 47 ps, no cycle had a fitted tail under 10 ps, and the
+  window's mean less the fitted tail gave 19.7 ps, where the run settles at 48 ps from 2.6 us on (CI
+  run of f9e44a1). Fix: the window is 2.3-2.8 us (15 calm cycles, 48.1 ps), and a window without 8
+  calm cycles now averages its last 8 cycles as they are.
 
 ## noise bench
 - **A misleading `.noise` error.** ngspice stopped with "Too many iterations without convergence" when
@@ -364,3 +430,10 @@ Grouped by block; the loop's own failures are last.
   on record), and the CI run of cac4742 failed on its own causes as well. Fix: the pattern takes `SIGNOFF
   PASS` and `SIGNOFF OPEN` with or without the summary (checked on that run's two logs, and a
   `SIGNOFF FAIL` line and `SIGNOFF PASSED` are still refused).
+- **CI took 58 min with cores idle.** With four sign-off jobs, two pool slots and the ring on two
+  cores, the command benches' pool slots sat idle for the last 15 min while the block decks queued
+  for the four jobs (CI run of f9e44a1: 3502 s wall, 297 min of CPU). Fix: the ring on one core (its
+  DRC took 68 s there), two pool slots, five sign-off jobs, and the project's rows ordered with the
+  slowest bench first (CI run of 2884390: 2999 s wall, 289 min of CPU).
+- **A venv check that passed without venv.** `python3 -m venv --help` succeeds on Debian's python3
+  without python3-venv. Fix: make and `.ci/run` import `venv` and `ensurepip`.
