@@ -54,6 +54,13 @@ RESIDUAL_PS = 10.0      # step residual counted as negligible for spe_ps (a tent
 R_SOURCE = 200.0        # every clock and control pin is driven through this
 T_EDGE = 200e-12
 
+# NODES
+CORE_PORTS = {"ref", "p0", "p1", "p2", "p3", "p4", "b0", "b1", "b2", "c0", "c1", "c2", "c3", "pre", "en", "ten",
+              "clk_out", "fb", "q", "vctrl"}
+PFD_NETS = {"up", "upb", "dn", "dnb"}
+SLOW_NODES = ("xbias.fg", "xbias.xcf.1")            # the fixed current's filter, 1.6 us
+FILTER_NODES = ("vctrl", "xlf.vz", "xlf.xc1.1", "xlf.xc2.1")
+
 
 def die(msg):
     print("pll.py: " + msg, file=sys.stderr)
@@ -123,13 +130,6 @@ def lock_voltage(params, band):
     return v, float(kvco)
 
 
-SLOW_NODES = ("xbias.fg", "xbias.xcf.1")
-FILTER_NODES = ("vctrl", "xlf.vz", "xlf.xc1.1", "xlf.xc2.1")
-CORE_PORTS = {"ref", "p0", "p1", "p2", "p3", "p4", "b0", "b1", "b2", "c0", "c1", "c2", "c3", "pre", "en", "ten",
-              "clk_out", "fb", "q", "vctrl"}
-PFD_NETS = {"up", "upb", "dn", "dnb"}
-
-
 # OPERATING POINTS
 
 @functools.lru_cache(maxsize=None)
@@ -179,7 +179,7 @@ print all
 
     # subcircuit nodes and the nets between the blocks; the ring nodes take the kick instead. In lock
     # the filter's own complement of pre is high, so its preset value is left to the deck.
-    nets = {"up", "upb", "dn", "dnb", "icp", "ivco", "vpre", "vctrl"}
+    nets = PFD_NETS | {"icp", "ivco", "vpre", "vctrl"}
     point = {}
     for name, value in re.findall(r"^([a-z][\w.]*) = ([-+0-9.eE]+)$", log, re.M):
         if re.match(r"xring\.r[123]$", name) or (kind == "lock" and name == "xlf.preb"):
@@ -267,7 +267,7 @@ cq q 0 5f"""
 {core}"""
         save = "v(ref) v(fb) v(vctrl) v(clk_out) i(vdd)"
         if kind == "locked":
-            save += " v(q) v(xcore.xlf.vz) v(xcore.up) v(xcore.dn)"
+            save += " v(q) v(xcore.xlf.vz)"
     elif kind == "settle":
         ring, inside = None, ""
         body = f"""{driven("pre", "pre", released)}

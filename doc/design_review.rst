@@ -220,6 +220,41 @@ hides a fault, *low* costs test time or clarity.
        lock voltage at ss_hot, so its last cycles carry the start's transient (``signoff/pending``).
      - Bench ``loop`` at ss_hot and ff_cold: rows static_phase_error, ref_spur, lock_every_corner.
      - met (CI run of 2884390): spe 82.3 / 17.5 ps at ss_hot / ff_cold, spur -56.9 dBc at ss_hot, 190 ck edges and the right sign in both; open: the start state at ss_hot (``signoff/pending``: locked_start_voltage)
+   * - S3
+     - p moves on ref's fall and the divider latches it on fb's fall; the dither and the test-mode entry
+       make fb late by up to 6.8 ns at N = 11, so a word can change within 0.1 ns of the latch and a
+       split word divides by 8 to 15 for one period.
+     - high
+     - Not built yet: capture p on fb's rise and transfer it on fb's fall, the model and the logic
+       bench copying the latency.
+     - To come: bench ``mmd`` sweeping the word change across the capture edge; the model's least
+       word-to-capture distance over a self-test at every N.
+     - not built yet
+   * - S4
+     - A discriminator stream that fails partway through a later reading passes both validity tests
+       and the trim ends on a wrong code (ff_cold, N = 10: codes 4 to 6, 2.30 to 3.08 MHz, ``meas_bad``
+       clear).
+     - high
+     - Not built yet: each reading checks both paths' levels at every grid point, and the trim confirms
+       at its final code.
+     - To come: logic bench cases with the stream failing inside each reading.
+     - not built yet
+   * - S5
+     - The restart count never clears, so four brief losses of lock, each relocked, set ``lock_fail``
+       and stop a healthy loop.
+     - medium
+     - Not built yet: the count clears once lock has held for a stated time.
+     - To come: logic bench cases for spread losses and for three failed locks in a row.
+     - not built yet
+   * - S6
+     - Test mode locks 0.03 to 0.065 V higher than normal lock, where the ring's gain is another, so
+       the reading is 9.3 % low at ss_hot, N = 19, the trim runs to code 15, and the fallback code 6
+       gives 1.03 MHz there.
+     - high
+     - Not built yet: a reading that cancels the gain difference, a fallback that holds the bandwidth
+       rows at every corner, and a code of margin at both ends.
+     - To come: the self-test error and trimmed code at every N and corner from the model.
+     - not built yet
    * - S7
      - CI took 102 min of its 120 and 592 min of CPU, with about 22 ngspice runs on 8 cores, because
        the block measurement was repeated in full by four benches and a fault, the ring's
