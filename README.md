@@ -369,9 +369,11 @@ ending `SIGNOFF OPEN`. The loop bench at tt is the longest path (36 min: 1 min f
 count, 2 min for the preset point and the release timing, and the 34 min whole run). The earlier CI
 run of f9e44a1 took 58 min and 297 min of CPU with four sign-off jobs and failed on the preset-band
 deck at ss_hot (`doc/failures.md`). After the run of 2884390 only documents, plots, `make`'s help
-text, `benches/plots.py` and one shared circuit text of the tuning decks in benches `blocks` and `loop`
-changed (the tuning decks' text is the same, and the preset-band deck differs in two comments and gave
-the same frequencies at ss_hot).
+text, `benches/plots.py`, one shared circuit text of the tuning decks in benches `blocks` and `loop`
+and the locked run's saved vectors changed. The CI run of 9e32787 on a clean clone (2026-12-21, 8
+cores, empty HOME, with signoff's lock check comparing the locked files) passed with every figure
+equal to the run of 2884390, in 37 min (2239 s) and 207 min of CPU (12341 s user, 69 s system): the
+same work ran faster on the machine then (the whole run at tt took 22 min against 34).
 
 ## Repository
 
