@@ -35,37 +35,31 @@ def _local_extra():
     return _local
 
 
+def _take(folder, count):
+    """A free slot's release, or None: the bench's own slot, else one of the pool's."""
+    if _own.acquire(blocking=False):
+        return _own.release
+    if folder is None:
+        extra = _local_extra()
+        return extra.release if extra.acquire(blocking=False) else None
+    for k in range(count):
+        handle = open(os.path.join(folder, f"slot{k}"), "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle.close     # closing the file drops its lock
+    return None
+
+
 @contextlib.contextmanager
 def slot():
     """Held while one simulation runs."""
     folder, count = _pool()
-    while True:
-        if _own.acquire(blocking=False):
-            try:
-                yield
-            finally:
-                _own.release()
-            return
-        if folder is None:
-            extra = _local_extra()
-            if extra.acquire(timeout=PRIORITY_POLL_S if priority else POLL_S):
-                try:
-                    yield
-                finally:
-                    extra.release()
-                return
-            continue
-        for k in range(count):
-            handle = open(os.path.join(folder, f"slot{k}"), "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
+    while (release := _take(folder, count)) is None:
         time.sleep(PRIORITY_POLL_S if priority else POLL_S)
+    try:
+        yield
+    finally:
+        release()
