@@ -491,7 +491,9 @@ def write_params(params, path):
 
 MODEL_KEYS = ["band", "vctrl_v", "code_preset", "f3_preset_mhz", "peak_preset_db", "code_trim", "f3_trim_mhz",
               "peak_trim_db", "selftest_mhz", "selftest_err_pct", "trim_sat", "meas_bad", "lock_us",
-              "vctrl_test_min_v", "vctrl_test_max_v", "cpu_s_per_ms"]
+              "vctrl_test_min_v", "vctrl_test_max_v", "code_fallback", "f3_fallback_mhz", "gain_referral",
+              "least_capture_ns", "test_ms", "cpu_s_per_ms"]
+N_RANGE = range(10, 20)
 
 
 def pllmodel(args):
@@ -523,7 +525,7 @@ def run_model(params_path, n):
 
 def figure_name(key, n):
     """f3_trim_mhz at N = 10 becomes f3_trim_n10_mhz: the unit stays last."""
-    for unit in ("_mhz", "_v", "_s_per_ms"):
+    for unit in ("_mhz", "_v", "_s_per_ms", "_ns", "_ms"):
         if key.endswith(unit):
             return f"{key[:-len(unit)]}_n{n}{unit}"
     return f"{key}_n{n}"
@@ -584,18 +586,31 @@ def main():
     print_params(params)
 
     path = os.path.join(workdir, "params.txt")
-    results = {n: run_model(path, n) for n in (10, 19)}
-    for n, r in results.items():
+    results = {n: run_model(path, n) for n in N_RANGE}
+    for n in (10, 19):
+        r = results[n]
         print_value(f"bw_n{n}_mhz", r["f3_trim_mhz"])
         print_value(f"peak_n{n}_db", r["peak_trim_db"])
         print_value(f"selftest_err_n{n}_pct", abs(r["selftest_err_pct"]))
-    print_value("lock_us", max(r["lock_us"] for r in results.values()))
+    print_value("lock_us", max(results[n]["lock_us"] for n in (10, 19)))
+
+    # EVERY N
+    # The self-test's error is taken against the model's continuous-time H(s), as the bandwidth rows.
+    print_value("selftest_err_max_pct", max(abs(r["selftest_err_pct"]) for r in results.values()))
+    print_value("trim_margin_codes", min(min(int(r["code_trim"]), 15 - int(r["code_trim"])) for r in results.values()))
+    print_value("selftest_flagged", sum(int(r["meas_bad"]) + int(r["trim_sat"]) for r in results.values()))
+    print_value("fallback_bw_min_mhz", min(r["f3_fallback_mhz"] for r in results.values()))
+    print_value("fallback_bw_max_mhz", max(r["f3_fallback_mhz"] for r in results.values()))
+    print_value("word_capture_ns", min(r["least_capture_ns"] for r in results.values()))
     for n, r in results.items():
-        for key in ["band", "code_preset", "code_trim", "trim_sat", "meas_bad"]:
+        for key in ["band", "code_preset", "code_trim", "code_fallback", "trim_sat", "meas_bad"]:
             print_value(f"{key}_n{n}", int(r[key]))
-        for key in ["f3_preset_mhz", "f3_trim_mhz", "selftest_mhz", "vctrl_test_min_v", "vctrl_test_max_v",
-                    "cpu_s_per_ms"]:
+        if n not in (10, 19):
+            print_value(f"selftest_err_n{n}_pct", r["selftest_err_pct"])
+        for key in ["f3_preset_mhz", "f3_trim_mhz", "f3_fallback_mhz", "selftest_mhz", "least_capture_ns", "test_ms",
+                    "vctrl_test_min_v", "vctrl_test_max_v", "cpu_s_per_ms"]:
             print_value(figure_name(key, n), r[key])
+        print_value(f"gain_referral_n{n}", r["gain_referral"])
     print_gain(params, [int(r["band"]) for r in results.values()])
     print_value("wall_measure_s", round(wall_measure))
     print_value("wall_s", round(time.time() - start))

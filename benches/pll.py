@@ -43,7 +43,8 @@ SITU_WINDOW = (10e-9, 70e-9)        # the ring's frequency there, from that stat
 LOCKED_FLOOR_PS = 50.0  # periods with a smaller phase error are not judged for the sign
 TEST_LEAD = 4           # reference cycles from the first edge to the first dithered word (tt)
 TEST_CYCLES = 20        # dithered reference cycles in test mode
-TEST_TAIL = 16          # the count runs on after the dither until the 4 ns phase swing has returned
+TEST_TAIL = 16          # reference periods counted after the last dithered word
+STIM_ENTRY = 1024       # reference cycles of the stimulus' entry ramp, from a mean word of N to N + 1/2
 
 # LIMITS OF THE WINDOW
 LOCK_PS = 150.0         # a tenth of the step, and the 100 ps static phase error plus the step's tail
@@ -617,20 +618,28 @@ def power(wave, vdd, t0, t1):
 
 def test_mode(wave, vdd, stim, t_launch, latency):
     """Discriminator count against the dither. The word launched at ref's fall in period m sets the
-    divider period `latency` fb edges later, and the q taken at the ref edge that ends it carries it."""
+    divider period `latency` fb edges later, and the q taken at the ref edge that ends it carries it.
+    The count is that of ring cycles between the window's two ref edges, so besides the dither it
+    holds the ring's phase change across the window, which the loop has not pulled back by its end."""
     t = wave["time"]
     tr = crossings(t, wave["v(ref)"], vdd / 2)
+    tf = crossings(t, wave["v(fb)"], vdd / 2)
     k0 = int(np.searchsorted(tr, t_launch)) + latency
     k1 = k0 + len(stim) + TEST_TAIL
     if k1 + 1 > len(tr):
         die("test mode: the run ends before the discriminator window")
 
-    # q is read a quarter period after each reference edge
-    q = np.interp(tr[k0 - 1:k1] + 0.25 / FREF, t, wave["v(q)"]) > vdd / 2
+    # q holds the sample of a ref edge from ref's fall on, so it is read three quarters of a period on
+    q = np.interp(tr[k0 - 1:k1] + 0.75 / FREF, t, wave["v(q)"]) > vdd / 2
     ones = int(np.sum(q[1:] ^ q[:-1] ^ bool(N_DIV & 1)))
     dither = int(np.sum(np.asarray(stim) - N_DIV))
+
+    def fb_late(t_ref):
+        return tf[np.argmin(np.abs(tf - t_ref))] - t_ref
+
+    phase_ck = (fb_late(tr[k0 - 1]) - fb_late(tr[k1 - 1])) * N_DIV * FREF
     return {"testmode_cycles": len(stim), "testmode_ones": ones, "dither_ones": dither,
-            "testmode_ones_err": abs(ones - dither)}
+            "testmode_phase_ck": phase_ck, "testmode_ones_err": abs(ones - dither - phase_ck)}
 
 
 def locked_figures(wave, vdd, kvco, t_first, c1, c2):
@@ -719,7 +728,9 @@ def model(*args):
 
 
 def stimulus(params_path, cycles):
-    words = [int(x) for x in model(params_path, "stim", "--n", N_DIV, "--cycles", cycles).split()]
+    """The logic's test-mode words after its entry ramp, so the window dithers at full depth."""
+    text = model(params_path, "stim", "--n", N_DIV, "--skip", STIM_ENTRY, "--cycles", cycles)
+    words = [int(x) for x in text.split()]
     if len(words) != cycles or any(w not in (N_DIV, N_DIV + 1) for w in words):
         die(f"pllmodel stim: expected {cycles} words of {N_DIV} or {N_DIV + 1}")
     return words

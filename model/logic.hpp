@@ -9,7 +9,7 @@
 class Vpll_logic;
 class VerilatedContext;
 
-enum Register { CTRL = 0, OVR = 1, STATUS = 2, F3 = 3, F3_TEST = 4, H1 = 5 };
+enum Register { CTRL = 0, OVR = 1, STATUS = 2, F3 = 3, F3_TEST = 4, H1 = 5, TABLES = 6 };
 
 // The Verilated pll_logic, clocked by the loop's reference and divider edges.
 class LogicDriver : public Driver {

@@ -88,6 +88,8 @@ BandwidthRun trim(const Params &p, int n)
     check(name + "_flags", !r.meas_bad && !r.trim_sat, format("meas_bad %.0f, trim_sat %.0f", r.meas_bad, r.trim_sat));
     check(name + "_p_on_fall", r.word_changes_off_fall == 0,
           format("%.0f changes of p away from a falling edge of ref_clk", r.word_changes_off_fall));
+    check(name + "_capture", r.least_capture_ns >= 1,
+          format("least distance from a test-mode word change to fb's rise %.2f ns", r.least_capture_ns));
     check(name + "_reading", r.selftest_err_pct <= 15,
           format("self-test %.3f MHz, model f3 %.3f MHz at the final code, error %.1f %%", r.selftest_mhz,
                  r.trim.f3_hz * 1e-6, r.selftest_err_pct));
@@ -158,8 +160,65 @@ void bad_stream(const Params &p, Knobs::Discriminator kind, const std::string &n
         check(name, false, r.error);
         return;
     }
-    check(name, r.meas_bad && r.code_trim == 6 && !r.trim_sat,
-          format("meas_bad %.0f, code %.0f, trim_sat %.0f", r.meas_bad, r.code_trim, r.trim_sat));
+    double f3 = r.trim.f3_hz * 1e-6;
+    check(name, r.meas_bad && !r.trim_sat && f3 >= 1.5 && f3 <= 2.5,
+          format("meas_bad %.0f, code %.0f, trim_sat %.0f", r.meas_bad, r.code_trim, r.trim_sat) +
+              format(", fallback f3 %.3f MHz", f3));
+}
+
+// STREAM FAILING INSIDE A READING
+// The discriminator fails a fifth and seven tenths of the way into every reading of the clean run.
+// The trim must flag it and keep a fallback code whose bandwidth is inside 1.5-2.5 MHz.
+
+const char *failure_name(Knobs::Failure f)
+{
+    switch (f) {
+    case Knobs::Failure::random:
+        return "random";
+    case Knobs::Failure::stuck0:
+        return "stuck0";
+    case Knobs::Failure::stuck1:
+        return "stuck1";
+    case Knobs::Failure::dead:
+        return "dead";
+    default:
+        return "none";
+    }
+}
+
+void failing_stream(const Params &p, int n, const BandwidthRun &clean)
+{
+    std::string base = "stream_fails_n" + std::to_string(n);
+    if (!clean.complete) {
+        check(base, false, "no clean run to place the failures in");
+        return;
+    }
+    // 13 grid points, two paths, 1024 + 1024 samples after the decimation by 4
+    const double reading_s = 13 * 2 * 2048 * 4 / p.fref;
+    double length = clean.test_end_s - clean.test_start_s;
+    int readings = std::max(1, int(std::lround(length / reading_s)));
+    for (auto failure : {Knobs::Failure::stuck0, Knobs::Failure::dead, Knobs::Failure::random}) {
+        for (int k = 0; k < readings; ++k) {
+            for (double into : {0.2, 0.7}) {
+                Knobs knobs;
+                knobs.failure = failure;
+                knobs.seed = 12345;
+                knobs.fail_at_s = clean.test_start_s + (k + into) * length / readings;
+                std::string name = base + "_" + failure_name(failure) + "_r" + std::to_string(k + 1) +
+                                   (into < 0.5 ? "_early" : "_late");
+                BandwidthRun r = bandwidth_run(p, n, knobs);
+                if (!r.complete) {
+                    check(name, false, r.error);
+                    continue;
+                }
+                double f3 = r.trim.f3_hz * 1e-6;
+                check(name, r.meas_bad && f3 >= 1.5 && f3 <= 2.5,
+                      format("from %.2f ms: meas_bad %.0f, ", (knobs.fail_at_s - clean.test_start_s) * 1e3, r.meas_bad) +
+                          format("code %.0f (clean %.0f), ", r.code_trim, clean.code_trim) +
+                          format("f3 %.3f MHz, self-test %.3f MHz", f3, r.selftest_mhz));
+            }
+        }
+    }
 }
 
 // RING THAT NEVER LOCKS
@@ -175,6 +234,38 @@ void never_locks(const Params &p)
     check("lock_fail", s.logic.lock_fail() && !s.logic.lock() && s.logic.restarts() == 3 && s.loop.applied().pre,
           format("lock_fail %.0f at %.1f us, restarts %.0f", s.logic.lock_fail(), t_fail * 1e6, s.logic.restarts()) +
               format(", 20 us on: lock %.0f, pre %.0f", s.logic.lock(), s.loop.applied().pre));
+}
+
+// BRIEF LOSSES OF LOCK
+// The ring is held 1 % fast until lock is lost, then follows vctrl again, four times. Spread wider
+// than the hold time of the restart count, the losses never stop the loop; close together, the
+// fourth sets lock_fail.
+
+void brief_losses(const Params &p, double spacing_s, bool fail_expected, const std::string &name)
+{
+    Knobs knobs;
+    knobs.hold_ratio = 1.01;
+    Session s(p, knobs, 19, false);
+    if (!s.run_to_lock(200e-6)) {
+        check(name, false, "no first lock at N = 19");
+        return;
+    }
+    s.run_for(spacing_s);
+    std::string counts;
+    for (int k = 0; k < 4 && !s.logic.lock_fail(); ++k) {
+        counts += std::to_string(s.logic.restarts());
+        s.loop.hold();
+        s.loop.run_until(s.loop.time() + 100e-6, [&] { return !s.logic.lock(); });
+        s.loop.release();
+        s.run_to_lock(200e-6);
+        s.run_for(spacing_s);
+    }
+    bool ok = fail_expected ? s.logic.lock_fail() && !s.logic.lock()
+                            : !s.logic.lock_fail() && s.logic.lock() && s.logic.restarts() == 0;
+    check(name, ok,
+          format("losses %.0f us apart: restart count before each loss ", spacing_s * 1e6) + counts +
+              format(", then lock %.0f, lock_fail %.0f, restarts %.0f", s.logic.lock(), s.logic.lock_fail(),
+                     s.logic.restarts()));
 }
 
 // N STEPPED FROM LOCK
@@ -267,7 +358,11 @@ int main(int argc, char **argv)
     scenario("stream_random", [&] { bad_stream(p, Knobs::Discriminator::random, "stream_random"); });
     scenario("stream_stuck0", [&] { bad_stream(p, Knobs::Discriminator::stuck0, "stream_stuck0"); });
     scenario("stream_stuck1", [&] { bad_stream(p, Knobs::Discriminator::stuck1, "stream_stuck1"); });
+    scenario("stream_fails_n10", [&] { failing_stream(p, 10, clean10); });
+    scenario("stream_fails_n19", [&] { failing_stream(p, 19, clean19); });
     scenario("lock_fail", [&] { never_locks(p); });
+    scenario("brief_losses_spread", [&] { brief_losses(p, 100e-6, false, "brief_losses_spread"); });
+    scenario("brief_losses_close", [&] { brief_losses(p, 10e-6, true, "brief_losses_close"); });
     scenario("lock_every_n", [&] { lock_every_n(p); });
     scenario("n_step", [&] { n_steps(p); });
     scenario("loss_of_lock", [&] { off_frequency(p); });

@@ -167,6 +167,11 @@ void Loop::refresh_controls()
     }
     if (c.word != now.word && !in_ref_fall && now.en)
         ++stray_word_changes;
+    // The divider captures the word on fb's rise, so a change is judged against the rises either side.
+    if (c.word != now.word && ring_on && (c.ten || now.ten)) {
+        capture_distance(t - last_fb_rise);
+        pending_change = t;
+    }
     if (c.word != now.word && ring_on) {
         words.push_back({c.word, t, 0});
         if (p.div_latency_periods == 0) {
@@ -184,6 +189,14 @@ void Loop::start_ring_at(double t_first_fb)
     target_rise = std::max<int64_t>(active_word, int64_t(std::ceil(needed)));
     cycle_base = 0;
     cycle_frac = double(target_rise) - needed;
+}
+
+void Loop::capture_distance(double d)
+{
+    if (d < least_capture) {
+        least_capture = d;
+        least_capture_at = t;
+    }
 }
 
 // PFD
@@ -207,10 +220,33 @@ void Loop::pfd_edge(bool is_ref)
 
 // DISCRIMINATOR
 
+bool Loop::random_bit()
+{
+    random_state = random_state * 1664525u + 1013904223u;
+    return (random_state >> 31) != 0;
+}
+
 bool Loop::discriminator_bit()
 {
     if (!now.ten)
         return false;
+    if (knobs.failure != Knobs::Failure::none && t >= knobs.fail_at_s) {
+        switch (knobs.failure) {
+        case Knobs::Failure::random:
+            return last_bit = random_bit();
+        case Knobs::Failure::stuck0:
+            return last_bit = false;
+        case Knobs::Failure::stuck1:
+            return last_bit = true;
+        default:
+            return last_bit;
+        }
+    }
+    return last_bit = healthy_bit();
+}
+
+bool Loop::healthy_bit()
+{
     switch (knobs.discriminator) {
     case Knobs::Discriminator::ring: {
         double since_rise = (cycle_frac - std::floor(cycle_frac)) / frequency();
@@ -219,8 +255,7 @@ bool Loop::discriminator_bit()
         return ((cycle_base + int64_t(std::floor(cycle_frac))) & 1) != 0;
     }
     case Knobs::Discriminator::random:
-        random_state = random_state * 1664525u + 1013904223u;
-        return (random_state >> 31) != 0;
+        return random_bit();
     case Knobs::Discriminator::stuck0:
         return false;
     case Knobs::Discriminator::stuck1:
@@ -259,6 +294,11 @@ void Loop::fb_event(const FbEvent &e)
 {
     if (e.rising) {
         pfd_edge(false);
+        last_fb_rise = t;
+        if (pending_change >= 0) {
+            capture_distance(t - pending_change);
+            pending_change = -1;
+        }
 
         int64_t started = period_start;
         for (auto &w : words)

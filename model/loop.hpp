@@ -12,6 +12,7 @@
 // Faults the logic bench injects into the loop, never into the logic.
 struct Knobs {
     enum class Discriminator { ring, random, stuck0, stuck1, stream };
+    enum class Failure { none, random, stuck0, stuck1, dead };
 
     double icp_scale = 1;    // pump current multiplier
     double ring_scale = 1;   // ring frequency multiplier
@@ -19,6 +20,8 @@ struct Knobs {
     Discriminator discriminator = Discriminator::ring;
     std::vector<int> stream; // q bits for Discriminator::stream, repeated
     uint32_t seed = 1;
+    Failure failure = Failure::none; // from fail_at_s on, whatever the discriminator was
+    double fail_at_s = 0;
     double blind_from_s = 0, blind_to_s = 0; // ref edge this long after a ck rise reads q = 0
 };
 
@@ -42,6 +45,7 @@ public:
 
     void run_until(double t_end, const std::function<bool()> &stop = nullptr);
     void hold();
+    void release() { held_frequency = 0; }
     void refresh_controls();
     void start_ring_at(double t_first_fb);
     void set_reference_start(double t_first_rise) { ref_start = t_first_rise; }
@@ -52,6 +56,8 @@ public:
     double frequency() const;
     const Controls &applied() const { return now; }
     int word_changes_off_fall() const { return stray_word_changes; }
+    double least_capture_distance() const { return least_capture; } // s, test-mode word change to fb's rise
+    double least_capture_time() const { return least_capture_at; }
 
     std::function<void(double t)> on_ref_rise;
     std::function<void(double t)> on_ref_fall;
@@ -71,7 +77,10 @@ private:
     void ref_event(bool rising);
     void fb_event(const FbEvent &e);
     void pfd_edge(bool is_ref);
+    void capture_distance(double d);
     bool discriminator_bit();
+    bool healthy_bit();
+    bool random_bit();
 
     const Params &p;
     Knobs knobs;
@@ -98,7 +107,12 @@ private:
     double held_frequency = 0;
     bool in_ref_fall = false;
     int stray_word_changes = 0;
+    double last_fb_rise = -std::numeric_limits<double>::infinity();
+    double pending_change = -1;
+    double least_capture = std::numeric_limits<double>::infinity();
+    double least_capture_at = 0;
     int q_seen = 0, q_next = 0;
+    bool last_bit = false;
     size_t stream_index = 0;
     uint32_t random_state;
 

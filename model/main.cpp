@@ -3,7 +3,9 @@
 #include "release.hpp"
 #include "session.hpp"
 #include "transfer.hpp"
+#include "tuning.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -16,8 +18,9 @@ int usage()
 {
     std::cerr << "usage: pllmodel PARAMS bw --n N\n"
                  "       pllmodel PARAMS release --n N --band B --code C --start-error-ns E --cycles K [--out FILE]\n"
-                 "       pllmodel PARAMS stim --n N --cycles K\n"
+                 "       pllmodel PARAMS stim --n N --cycles K [--skip S]\n"
                  "       pllmodel PARAMS hs --n N --code C --band B\n"
+                 "       pllmodel PARAMS kvco --band B --hz F\n"
                  "       pllmodel PARAMS hf --n N --code C --band B --fmin F --fmax F --points K\n";
     return 2;
 }
@@ -39,6 +42,19 @@ int command_hs(const Params &p, const Options &o)
     Response r = response(shape);
     std::printf("f3_mhz = %.4f\npeak_db = %.3f\nkvco_hz_v = %.5g\nvctrl_v = %.4f\n", r.f3_hz * 1e-6, r.peak_db,
                 shape.kvco, vctrl);
+    return 0;
+}
+
+int command_kvco(const Params &p, const Options &o)
+{
+    int band = o.integer("band");
+    check_range(band, 0, 7, "--band");
+    double hz = o.number("hz");
+    auto bands = tuning_curves(p);
+    // A band that cannot reach hz prints nan for its voltage and gain.
+    double v = bands[band].voltage_for(hz);
+    std::printf("vctrl_v = %.5f\nkvco_hz_v = %.6g\nnearest_band_at_vpre = %d\n", v,
+                std::isnan(v) ? v : bands[band].gain(v), nearest_band(bands, p.vpre, hz));
     return 0;
 }
 
@@ -95,10 +111,11 @@ int command_bw(const Params &p, const Options &o)
 
 int command_stim(const Params &p, const Options &o)
 {
-    int n = o.integer("n"), cycles = o.integer("cycles");
+    int n = o.integer("n"), cycles = o.integer("cycles"), skip = o.integer("skip", 0);
     check_range(n, 10, 19, "--n");
     check_range(cycles, 1, 10000000, "--cycles");
-    for (int word : stimulus_words(p, n, cycles))
+    check_range(skip, 0, 10000000, "--skip");
+    for (int word : stimulus_words(p, n, skip, cycles))
         std::printf("%d\n", word);
     return 0;
 }
@@ -115,6 +132,8 @@ int main(int argc, char **argv)
         Params p = read_params(argv[1]);
         if (command == "hs")
             return command_hs(p, Options(args, {"n", "code", "band"}));
+        if (command == "kvco")
+            return command_kvco(p, Options(args, {"band", "hz"}));
         if (command == "hf")
             return command_hf(p, Options(args, {"n", "code", "band", "fmin", "fmax", "points"}));
         if (command == "release")
@@ -122,7 +141,7 @@ int main(int argc, char **argv)
         if (command == "bw")
             return command_bw(p, Options(args, {"n"}));
         if (command == "stim")
-            return command_stim(p, Options(args, {"n", "cycles"}));
+            return command_stim(p, Options(args, {"n", "cycles", "skip"}));
         std::cerr << "pllmodel: unknown subcommand '" << command << "'\n";
         return usage();
     } catch (const std::exception &e) {

@@ -42,7 +42,11 @@ bool Session::run_calibration(double limit_s)
     bool started = false;
     loop.run_until(end, [&] {
         bool busy = logic.busy();
+        if (busy && !started)
+            test_started_at = loop.time();
         started |= busy;
+        if (started && !busy)
+            test_ended_at = loop.time();
         return started && !busy;
     });
     return started && !logic.busy();
@@ -86,6 +90,13 @@ BandwidthRun bandwidth_run(const Params &p, int n, const Knobs &k)
     r.code_trim = s.loop.applied().code;
     r.vctrl_v = sum / count;
     r.word_changes_off_fall = s.loop.word_changes_off_fall();
+    r.least_capture_ns = s.loop.least_capture_distance() * 1e9;
+    r.least_capture_ms = (s.loop.least_capture_time() - s.test_started_at) * 1e3;
+    int tables = s.logic.read(TABLES);
+    r.code_fallback = (tables >> 11) & 15;
+    r.gain_referral = (tables & 0x7ff) / 1024.0;
+    r.test_start_s = s.test_started_at;
+    r.test_end_s = s.test_ended_at;
     r.selftest_mhz = s.logic.read(F3) * 1e-3;
     r.trim_sat = s.logic.trim_sat();
     r.meas_bad = s.logic.meas_bad();
@@ -97,6 +108,7 @@ BandwidthRun bandwidth_run(const Params &p, int n, const Knobs &k)
     try {
         r.preset = response(loop_shape(p, r.band, r.code_preset, n));
         r.trim = response(loop_shape(p, r.band, r.code_trim, n));
+        r.fallback = response(loop_shape(p, r.band, r.code_fallback, n));
     } catch (const std::exception &e) {
         r.error = e.what();
         return r;
@@ -127,20 +139,28 @@ void print_bandwidth(const BandwidthRun &r)
     std::printf("lock_us = %.3f\n", r.lock_us);
     std::printf("vctrl_test_min_v = %.4f\n", r.vtest_min);
     std::printf("vctrl_test_max_v = %.4f\n", r.vtest_max);
+    std::printf("code_fallback = %d\n", r.code_fallback);
+    std::printf("f3_fallback_mhz = %.4f\n", r.fallback.f3_hz * 1e-6);
+    std::printf("gain_referral = %.4f\n", r.gain_referral);
+    std::printf("least_capture_ns = %.3f\n", r.least_capture_ns);
+    std::printf("least_capture_into_test_ms = %.4f\n", r.least_capture_ms);
+    std::printf("test_ms = %.3f\n", (r.test_end_s - r.test_start_s) * 1e3);
     std::printf("cpu_s_per_ms = %.4f\n", r.cpu_s_per_ms);
 }
 
 // STIM SUBCOMMAND
 
-std::vector<int> stimulus_words(const Params &p, int n, int cycles)
+// The words of test mode from its start, the first `skip` left out
+std::vector<int> stimulus_words(const Params &p, int n, int skip, int cycles)
 {
     Session s(p, Knobs{}, n, true);
     if (!s.run_to_lock(200e-6))
         throw std::runtime_error("no lock within 200 us of simulated time");
 
     std::vector<int> words;
+    int seen = 0;
     s.loop.on_ref_fall = [&](double) {
-        if (s.loop.applied().ten)
+        if (s.loop.applied().ten && seen++ >= skip)
             words.push_back(s.loop.applied().word);
     };
     s.loop.run_until(s.loop.time() + 100e-3, [&] { return int(words.size()) >= cycles; });

@@ -22,6 +22,7 @@ public:
     LogicDriver logic;
     Loop loop;
     double vtest_min = 1e9, vtest_max = -1e9;
+    double test_started_at = -1, test_ended_at = -1;  // s, the self-test's busy
     int control;
 };
 
@@ -36,8 +37,13 @@ struct BandwidthRun {
     double lock_us = 0, vtest_min = 0, vtest_max = 0;
     double cpu_s_per_ms = 0;
     int word_changes_off_fall = 0;
+    double least_capture_ns = 0, least_capture_ms = 0;
+    double test_start_s = 0, test_end_s = 0;
+    int code_fallback = 0;
+    double gain_referral = 0;
+    Response fallback{};
 };
 
 BandwidthRun bandwidth_run(const Params &p, int n, const Knobs &k);
 void print_bandwidth(const BandwidthRun &r);
-std::vector<int> stimulus_words(const Params &p, int n, int cycles);
+std::vector<int> stimulus_words(const Params &p, int n, int skip, int cycles);

@@ -9,6 +9,7 @@ module bw_meas #(
   input  logic        start,
   input  logic        abort,
   input  logic [4:0]  n,
+  input  logic [10:0] gain,          // test-mode to normal-mode ring gain ratio, 1024 = 1
   input  logic        q,
   output logic        s,
   output logic        done,          // one-cycle pulse
@@ -22,6 +23,9 @@ module bw_meas #(
   localparam logic [15:0] HALF_POWER = 16'd23170;   // 1/sqrt(2) in Q1.15
   localparam logic [15:0] H1_LOW     = 16'd30935;   // -0.5 dB
   localparam logic [15:0] H1_HIGH    = 16'd34709;   // +0.5 dB
+  localparam logic [15:0] STIM_FLOOR  = 16'd4096;    // a quarter of the stimulus' own level
+  localparam logic [15:0] RATIO_FLOOR = 16'd1024;    // -30 dB, under any loop the trim can set
+  localparam logic [15:0] RATIO_CEIL  = 16'd52429;   // +4 dB, twice the peaking row
   localparam int COUNT_WIDTH = $clog2(SETTLE_SAMPLES + AVERAGE_SAMPLES + 1);
 
   // GRID
@@ -82,7 +86,8 @@ module bw_meas #(
 
   // CHAIN
   typedef enum logic [3:0] {
-    IDLE, CLEAR, SETTLE, AVERAGE, RATIO, EVALUATE, MULTIPLY, INTERPOLATE, NEXT, REFER_START, REFER
+    IDLE, CLEAR, SETTLE, AVERAGE, RATIO, EVALUATE, MULTIPLY, INTERPOLATE, NEXT, REFER_START, REFER,
+    SCALE
   } state_t;
   state_t state;
 
@@ -134,7 +139,7 @@ module bw_meas #(
   // SEQUENCE
   logic [COUNT_WIDTH-1:0] samples;
   logic [15:0] ratio, previous_ratio, first_ratio, last_ratio;
-  logic        crossed;
+  logic        crossed, scaling, signal_bad;
   logic [11:0] step_khz, multiplier;
   logic [27:0] multiplicand;
 
@@ -152,6 +157,8 @@ module bw_meas #(
       first_ratio    <= 16'd0;
       last_ratio     <= 16'd0;
       crossed        <= 1'b0;
+      scaling        <= 1'b0;
+      signal_bad     <= 1'b0;
       divide_start   <= 1'b0;
       numerator      <= 32'd0;
       multiplier     <= 12'd0;
@@ -171,10 +178,12 @@ module bw_meas #(
       end else begin
         case (state)
           IDLE: if (start) begin
-            point   <= 4'd0;
-            source  <= 1'b0;
-            crossed <= 1'b0;
-            state   <= CLEAR;
+            point      <= 4'd0;
+            source     <= 1'b0;
+            crossed    <= 1'b0;
+            scaling    <= 1'b0;
+            signal_bad <= 1'b0;
+            state      <= CLEAR;
           end
 
           CLEAR: begin
@@ -196,6 +205,7 @@ module bw_meas #(
               if (!source) begin
                 stim_level <= level;
                 source     <= 1'b1;
+                if (level < STIM_FLOOR) signal_bad <= 1'b1;
               end else begin
                 numerator    <= {1'b0, level, 15'd0};
                 denominator  <= stim_level;
@@ -207,8 +217,12 @@ module bw_meas #(
 
           RATIO: if (divide_done) state <= EVALUATE;
 
-          // The first point below 1/sqrt(2) is interpolated against the point before it.
+          // The first point below 1/sqrt(2) is interpolated against the point before it. Every point
+          // must carry the loop's own response: a stream that dies or turns to noise inside a reading
+          // leaves a level under the floor, or a rise after the crossing where the loop only falls.
           EVALUATE: begin
+            if (ratio < RATIO_FLOOR || ratio > RATIO_CEIL) signal_bad <= 1'b1;
+            if (crossed && 17'(ratio) > 17'(previous_ratio) + 17'(previous_ratio >> 3)) signal_bad <= 1'b1;
             previous_ratio <= ratio;
             state          <= NEXT;
             if (point == 4'd0) h1 <= ratio;
@@ -228,10 +242,11 @@ module bw_meas #(
             end
           end
 
-          // Shift and add, one bit of the grid step a cycle.
+          // Shift and add, one bit of the multiplier a cycle.
           MULTIPLY: if (multiplier == 12'd0) begin
-            divide_start <= 1'b1;
-            state        <= INTERPOLATE;
+            divide_start <= !scaling;
+            if (scaling) state <= SCALE;
+            else         state <= INTERPOLATE;
           end else begin
             if (multiplier[0]) numerator <= numerator + 32'(multiplicand);
             multiplier   <= multiplier >> 1;
@@ -253,7 +268,8 @@ module bw_meas #(
           end
 
           // Test mode runs the loop at n + 1/2, and the reading is referred to normal mode by
-          // (2n + 1) / 2n, that is by adding f3_test / 2n.
+          // (2n + 1) / 2n, that is by adding f3_test / 2n, and by the ring's gain ratio between the
+          // two lock points.
           REFER_START: begin
             numerator    <= 32'(f3_test_khz) + 32'(n);
             denominator  <= 16'({n, 1'b0});
@@ -262,8 +278,16 @@ module bw_meas #(
           end
 
           REFER: if (divide_done) begin
-            f3_khz <= f3_test_khz + quotient[15:0];
-            bad    <= h1 < H1_LOW || h1 > H1_HIGH
+            numerator    <= 32'd0;
+            multiplier   <= {1'b0, gain};
+            multiplicand <= 28'(f3_test_khz) + 28'(quotient[15:0]);
+            scaling      <= 1'b1;
+            state        <= MULTIPLY;
+          end
+
+          SCALE: begin
+            f3_khz <= |numerator[31:26] ? 16'hffff : numerator[25:10];
+            bad    <= signal_bad || h1 < H1_LOW || h1 > H1_HIGH
                       || 18'(last_ratio) * 18'd4 >= 18'(first_ratio) * 18'd3;
             done   <= 1'b1;
             state  <= IDLE;

@@ -9,6 +9,7 @@ module bw_trim #(
   input  logic        abort,
   input  logic        code_ovr,      // one reading at the override code, no search
   input  logic [3:0]  code_value,
+  input  logic [3:0]  fallback,      // code kept when a reading cannot be trusted
   output logic        meas_start,
   input  logic        meas_done,
   input  logic        reading_bad,
@@ -28,14 +29,16 @@ module bw_trim #(
   state_t state;
 
   logic [3:0]  start_code;
-  logic        have_previous, previous_high;
-  logic [15:0] previous_f3, previous_f3_test, previous_h1;
+  logic        have_previous, previous_high, confirming;
+  logic [15:0] chosen_f3;
+  logic [15:0] previous_f3;
   logic        reading_high;
-  logic [15:0] error_now, error_previous;
+  logic [15:0] error_now, error_previous, mismatch;
 
   assign reading_high   = reading_f3 > TARGET_KHZ;
   assign error_now      = reading_high ? reading_f3 - TARGET_KHZ : TARGET_KHZ - reading_f3;
   assign error_previous = previous_high ? previous_f3 - TARGET_KHZ : TARGET_KHZ - previous_f3;
+  assign mismatch       = reading_f3 > chosen_f3 ? reading_f3 - chosen_f3 : chosen_f3 - reading_f3;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -47,10 +50,10 @@ module bw_trim #(
       trim_sat         <= 1'b0;
       meas_bad         <= 1'b0;
       have_previous    <= 1'b0;
+      confirming       <= 1'b0;
+      chosen_f3        <= 16'd0;
       previous_high    <= 1'b0;
       previous_f3      <= 16'd0;
-      previous_f3_test <= 16'd0;
-      previous_h1      <= 16'd0;
       f3_khz           <= 16'd0;
       f3_test_khz      <= 16'd0;
       h1               <= 16'd0;
@@ -64,9 +67,13 @@ module bw_trim #(
         code  <= start_code;
       end else begin
         case (state)
+          // The walk starts from the fallback, the code expected nearest the target at this band
+          // and N, so a loop far from it is never read with its peaking at f1.
           IDLE: if (start) begin
             start_code    <= code;
+            code          <= fallback;
             have_previous <= 1'b0;
+            confirming    <= 1'b0;
             trim_sat      <= 1'b0;
             meas_bad      <= 1'b0;
             state         <= MEASURE;
@@ -84,36 +91,47 @@ module bw_trim #(
             state       <= IDLE;
             done        <= 1'b1;
 
-            // A reading that cannot be trusted falls back to the preset code.
+            // A reading that cannot be trusted keeps the fallback code.
             if (reading_bad) begin
               meas_bad <= 1'b1;
-              code     <= PRESET_CODE;
+              code     <= fallback;
+
+            // The final code is read again and must give what chose it, so a stream that failed
+            // inside an earlier reading never leaves a wrong code behind.
+            end else if (confirming) begin
+              if (mismatch > chosen_f3 >> 3) begin
+                meas_bad <= 1'b1;
+                code     <= fallback;
+              end
             end else if (code_ovr) begin
               code <= code_value;
 
             // The step that crosses the target ends the walk on the nearer code.
             end else if (have_previous && reading_high != previous_high) begin
+              confirming <= 1'b1;
+              state      <= MEASURE;
+              done       <= 1'b0;
               if (error_previous < error_now) begin
-                code        <= reading_high ? code - 4'd1 : code + 4'd1;
-                f3_khz      <= previous_f3;
-                f3_test_khz <= previous_f3_test;
-                h1          <= previous_h1;
-              end
-            end else if (reading_f3 != TARGET_KHZ) begin
-              if (reading_high ? code == 4'd0 : code == 4'd15) begin
-                trim_sat <= 1'b1;
-
-              // Otherwise step one code towards the target and read again.
+                code      <= reading_high ? code - 4'd1 : code + 4'd1;
+                chosen_f3 <= previous_f3;
               end else begin
-                code             <= reading_high ? code - 4'd1 : code + 4'd1;
-                have_previous    <= 1'b1;
-                previous_high    <= reading_high;
-                previous_f3      <= reading_f3;
-                previous_f3_test <= reading_f3_test;
-                previous_h1      <= reading_h1;
-                state            <= MEASURE;
-                done             <= 1'b0;
+                chosen_f3 <= reading_f3;
               end
+            end else if (reading_f3 == TARGET_KHZ || (reading_high ? code == 4'd0 : code == 4'd15)) begin
+              trim_sat   <= reading_f3 != TARGET_KHZ;
+              confirming <= 1'b1;
+              chosen_f3  <= reading_f3;
+              state      <= MEASURE;
+              done       <= 1'b0;
+
+            // Otherwise step one code towards the target and read again.
+            end else begin
+              code             <= reading_high ? code - 4'd1 : code + 4'd1;
+              have_previous    <= 1'b1;
+              previous_high    <= reading_high;
+              previous_f3      <= reading_f3;
+              state            <= MEASURE;
+              done             <= 1'b0;
             end
           end
 

@@ -8,6 +8,7 @@ rtl/cic2.sv
 rtl/bpf.sv
 rtl/env.sv
 rtl/divider.sv
+rtl/band_tables.sv
 rtl/bw_meas.sv
 rtl/bw_trim.sv
 rtl/pll_logic.sv

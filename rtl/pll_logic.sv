@@ -36,6 +36,8 @@ module pll_logic #(
   logic        meas_start, meas_done, reading_bad, s;
   logic [15:0] reading_f3, reading_f3_test, reading_h1;
   logic [15:0] f3_khz, f3_test_khz, h1;
+  logic [3:0]  code_fallback;
+  logic [10:0] gain;
 
   // RESET
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -50,7 +52,7 @@ module pll_logic #(
     .n, .cal_auto, .cal_go, .n_changed,
     .band_ovr, .band_value, .code_ovr, .code_value,
     .lock, .lock_fail, .trim_sat, .meas_bad, .busy, .band, .code, .restarts,
-    .f3_khz, .f3_test_khz, .h1
+    .f3_khz, .f3_test_khz, .h1, .code_fallback, .gain
   );
 
   seq #(.SETTLE_CYCLES(SETTLE_CYCLES)) u_seq (
@@ -71,16 +73,18 @@ module pll_logic #(
   );
 
   // SELF-TEST
+  band_tables u_band_tables (.band, .n, .fallback(code_fallback), .gain);
+
   bw_trim u_bw_trim (
     .clk(ref_clk), .rst_n(rst_sync_n),
-    .start(trim_start), .abort(trim_abort), .code_ovr, .code_value,
+    .start(trim_start), .abort(trim_abort), .code_ovr, .code_value, .fallback(code_fallback),
     .meas_start, .meas_done, .reading_bad, .reading_f3, .reading_f3_test, .reading_h1,
     .code(code_trimmed), .done(trim_done), .trim_sat, .meas_bad, .f3_khz, .f3_test_khz, .h1
   );
 
   bw_meas u_bw_meas (
     .clk(ref_clk), .rst_n(rst_sync_n),
-    .run(busy), .start(meas_start), .abort(trim_abort), .n, .q,
+    .run(busy), .start(meas_start), .abort(trim_abort), .n, .gain, .q,
     .s, .done(meas_done), .bad(reading_bad),
     .f3_khz(reading_f3), .f3_test_khz(reading_f3_test), .h1(reading_h1)
   );
@@ -90,8 +94,8 @@ module pll_logic #(
   assign band = band_ovr ? band_value : band_searched;
   assign code = code_ovr ? code_value : code_trimmed;
 
-  // p moves on the falling edge because the divider latches it on fb, which arrives near the rising
-  // edge in lock.
+  // p moves on the falling edge because the divider captures it on fb's rise, which comes near the
+  // rising edge in lock.
   always_ff @(negedge ref_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) p <= 5'd19;
     else             p <= n + {4'd0, ten & s};

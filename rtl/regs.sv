@@ -26,7 +26,9 @@ module regs (
   input  logic [1:0]  restarts,
   input  logic [15:0] f3_khz,
   input  logic [15:0] f3_test_khz,
-  input  logic [15:0] h1
+  input  logic [15:0] h1,
+  input  logic [3:0]  code_fallback,
+  input  logic [10:0] gain
 );
 
   localparam logic [3:0] CTRL    = 4'd0;
@@ -35,6 +37,7 @@ module regs (
   localparam logic [3:0] F3      = 4'd3;
   localparam logic [3:0] F3_TEST = 4'd4;
   localparam logic [3:0] H1      = 4'd5;
+  localparam logic [3:0] TABLES  = 4'd6;
 
   localparam logic [4:0] N_MIN = 5'd10;
   localparam logic [4:0] N_MAX = 5'd19;
@@ -90,6 +93,7 @@ module regs (
       F3:      rdata = f3_khz;
       F3_TEST: rdata = f3_test_khz;
       H1:      rdata = h1;
+      TABLES:  rdata = {1'b0, code_fallback, gain};
       default: rdata = 16'd0;
     endcase
   end

@@ -2,7 +2,8 @@
 module seq #(
   parameter int BIAS_CYCLES   = 50,
   parameter int PRESET_CYCLES = 25,
-  parameter int SETTLE_CYCLES = 250
+  parameter int SETTLE_CYCLES = 250,
+  parameter int HOLD_CYCLES   = 4096     // 82 us of held lock clears the restart count
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -91,16 +92,24 @@ module seq #(
 
         ACQUIRE: if (locked) begin
           state_next       = LOCKED;
+          timer_next       = 16'(HOLD_CYCLES - 1);
           cal_pending_next = cal_pending | cal_go | cal_auto;
         end
 
-        LOCKED: if (cal_pending || cal_go) begin
-          state_next       = TEST;
-          trim_start_next  = 1'b1;
-          cal_pending_next = 1'b0;
+        // Only a run of losses close together stops the loop. A lock that has held clears the count.
+        LOCKED: begin
+          if (timer == 0) restarts_next = 2'd0;
+          if (cal_pending || cal_go) begin
+            state_next       = TEST;
+            trim_start_next  = 1'b1;
+            cal_pending_next = 1'b0;
+          end
         end
 
-        TEST: if (trim_done) state_next = LOCKED;
+        TEST: begin
+          if (timer == 0) restarts_next = 2'd0;
+          if (trim_done) state_next = LOCKED;
+        end
 
         default: ;
       endcase

@@ -2,7 +2,8 @@
 module stim #(
   parameter logic signed [14:0] F1_AMPLITUDE = 15'sd3277,  // 0.10 of full scale
   parameter logic signed [14:0] F2_AMPLITUDE = 15'sd7864,  // 0.24 of full scale
-  parameter logic [8:0]         F1_COEF      = 9'd416      // 101.0 kHz with a 2^-15 scale
+  parameter logic [8:0]         F1_COEF      = 9'd416,     // 101.0 kHz with a 2^-15 scale
+  parameter int                 ENTRY_BITS   = 10          // 1024-cycle entry ramp
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -17,6 +18,8 @@ module stim #(
   logic [14:0] accumulator;
   logic [15:0] accumulator_next;
   logic [14:0] level;
+  logic [ENTRY_BITS:0] entry;
+  logic        entering;
 
   function automatic logic signed [14:0] scale(input logic [8:0] coef, input logic signed [14:0] state,
                                                input int shift);
@@ -34,7 +37,11 @@ module stim #(
   end
 
   // SIGMA-DELTA
-  assign level            = 15'(16'sd16384 + 16'(sine1) + 16'(sine2));
+  // The stream's mean ramps from 0 to 1/2 before the tones start. A step to 1/2 would leave fb up to
+  // 9 ns late at entry, close to ref's fall where the word changes.
+  assign entering         = !entry[ENTRY_BITS];
+  assign level            = entering ? 15'({entry[ENTRY_BITS-1:0], (14 - ENTRY_BITS)'(0)})
+                                     : 15'(16'sd16384 + 16'(sine1) + 16'(sine2));
   assign accumulator_next = {1'b0, accumulator} + {1'b0, level};
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -44,6 +51,7 @@ module stim #(
       sine2       <= 15'sd0;
       cosine2     <= F2_AMPLITUDE;
       accumulator <= 15'd0;
+      entry       <= '0;
       s           <= 1'b0;
     end else if (!run) begin
       sine1       <= 15'sd0;
@@ -51,7 +59,12 @@ module stim #(
       sine2       <= 15'sd0;
       cosine2     <= F2_AMPLITUDE;
       accumulator <= 15'd0;
+      entry       <= '0;
       s           <= 1'b0;
+    end else if (entering) begin
+      entry       <= entry + 1'b1;
+      accumulator <= accumulator_next[14:0];
+      s           <= accumulator_next[15];
     end else begin
       sine1       <= sine1_next;
       cosine1     <= cosine1_next;

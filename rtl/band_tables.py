@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+# Writes rtl/band_tables.sv from block parameters in tests/cases through the model
+# (build/model/pllmodel): python3 rtl/band_tables.py > rtl/band_tables.sv
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "build", "model", "pllmodel")
+# The drawn ring at the three corners, and the schematic ring at tt, which is about 5 % faster and
+# takes a lower band at the same gain.
+PARAMS = {"tt": "params_ring_tt.txt", "ss_hot": "params_ring_ss_hot.txt", "ff_cold": "params_ring_ff_cold.txt",
+          "tt with the schematic ring": "params_tt.txt"}
+FREF = 50e6
+N_RANGE = range(10, 20)
+TARGET_HZ = 2e6
+GAIN_ONE = 1024
+
+
+def model(params, *args):
+    done = subprocess.run([MODEL, params] + [str(a) for a in args], capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(f"band_tables.py: pllmodel {' '.join(map(str, args))}: {done.stderr.strip()}")
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+
+
+# OPERATING POINTS
+# Each corner's band search takes the band nearest N fref at vpre. At that band and N the test-mode
+# lock at (N + 1/2) fref sees another ring gain, and the fallback is the code nearest 2 MHz.
+def corner_points(params):
+    points = {}
+    for n in N_RANGE:
+        band = int(model(params, "kvco", "--band", 0, "--hz", n * FREF)["nearest_band_at_vpre"])
+        normal = model(params, "kvco", "--band", band, "--hz", n * FREF)["kvco_hz_v"]
+        test = model(params, "kvco", "--band", band, "--hz", (n + 0.5) * FREF)["kvco_hz_v"]
+        if math.isnan(normal) or math.isnan(test):
+            sys.exit(f"band_tables.py: {params}: band {band} does not reach N = {n} in test mode")
+        f3 = [model(params, "hs", "--n", n, "--code", c, "--band", band)["f3_mhz"] * 1e6 for c in range(16)]
+        points[band, n] = (normal / test, f3)
+    return points
+
+
+def tables():
+    seen = {}
+    for name in PARAMS.values():
+        for key, value in corner_points(os.path.join(ROOT, "tests", "cases", name)).items():
+            seen.setdefault(key, []).append(value)
+
+    gain, fallback = {}, {}
+    for (band, n), values in seen.items():
+        gain[band, n] = sum(v[0] for v in values) / len(values)
+        fallback[band, n] = min(range(16), key=lambda c: max(abs(math.log(v[1][c] / TARGET_HZ)) for v in values))
+
+    # A band no corner takes at this N is filled along the bands, and held beyond the last one seen.
+    for n in N_RANGE:
+        known = sorted(b for b in range(8) if (b, n) in gain)
+        for band in range(8):
+            if (band, n) in gain:
+                continue
+            below = [b for b in known if b < band]
+            above = [b for b in known if b > band]
+            if below and above:
+                lo, hi = below[-1], above[0]
+                w = (band - lo) / (hi - lo)
+                gain[band, n] = (1 - w) * gain[lo, n] + w * gain[hi, n]
+                fallback[band, n] = round((1 - w) * fallback[lo, n] + w * fallback[hi, n])
+            else:
+                edge = below[-1] if below else above[0]
+                gain[band, n] = gain[edge, n]
+                fallback[band, n] = fallback[edge, n]
+    return gain, fallback, seen
+
+
+def main():
+    gain, fallback, seen = tables()
+    lines = [
+        "// Fallback pump code and test-mode gain referral by band and N, written by rtl/band_tables.py.",
+        "module band_tables (",
+        "  input  logic [2:0]  band,",
+        "  input  logic [4:0]  n,",
+        "  output logic [3:0]  fallback,      // pump code nearest 2 MHz",
+        "  output logic [10:0] gain           // ring gain at N fref over that at (N + 1/2) fref, 1024 = 1",
+        ");",
+        "",
+        "  // ROWS",
+        "  // One row a band, N = 19 on the left to N = 10 on the right, from the block parameters of",
+        f"  // {', '.join(PARAMS)}.",
+        "  // A band that none of them takes at an N is filled from the bands either side.",
+        "  logic [39:0]  codes;",
+        "  logic [119:0] gains;",
+        "",
+        "  always_comb begin",
+        "    case (band)",
+    ]
+    for band in range(8):
+        codes = "".join(f"{fallback[band, n]:x}" for n in reversed(N_RANGE))
+        gains = "_".join(f"{round(GAIN_ONE * gain[band, n]):03x}" for n in reversed(N_RANGE))
+        taken = [n for n in N_RANGE if (band, n) in seen]
+        note = f"  // taken at N = {', '.join(map(str, taken))}" if taken else ""
+        lines.append(f"      3'd{band}: begin codes = 40'h{codes}; gains = 120'h{gains}; end{note}")
+    lines += [
+        "      default: begin codes = '0; gains = '0; end",
+        "    endcase",
+        "  end",
+        "",
+        "  // N outside the normal range keeps the preset code and no gain correction.",
+        "  always_comb begin",
+        "    if (n >= 5'd10 && n <= 5'd19) begin",
+        "      fallback = codes[4 * (int'(n) - 10) +: 4];",
+        "      gain     = gains[12 * (int'(n) - 10) +: 11];",
+        "    end else begin",
+        "      fallback = 4'd6;",
+        "      gain     = 11'd1024;",
+        "    end",
+        "  end",
+        "",
+        "endmodule",
+    ]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

@@ -402,6 +402,27 @@ Grouped by block; the loop's own failures are last.
   Fix: a continuous assignment.
 - **Interpolation and referral multipliers cost 1600 cells.** Fix: shift-and-add interpolation and the
   referral as f3_test + f3_test / 2n (about 1000 cells fewer).
+- **A stream that failed inside a later reading passed both validity tests** (abs(H(f1)) was read
+  while it was healthy, and a dead stream's level falls like the loop's). Fix: every grid point checks
+  the stimulus level and a ratio between -30 and +4 dB, the ratio must keep falling after the
+  crossing, and the trim reads its final code again and needs the same f3 within 1/8. Logic bench: 48
+  cases of stuck, dead and random streams from 0.2 and 0.7 of every reading at N = 10 and 19 all end
+  with `meas_bad` and the fallback code (run of logicbench on tests/cases/params_tt.txt, 2026-12-21).
+- **The restart count never cleared**, so four brief losses of lock, each relocked, set `lock_fail`.
+  Fix: the count clears once lock has held for 4096 reference cycles (82 us).
+- **A fixed fallback code 6 gave 1.03 MHz at ss_hot, N = 19**, and the (N + 1/2)/N referral left the
+  reading 9.3 % low there, so the trim ran to code 15. Fix: `band_tables` gives a fallback code and the
+  test-mode gain ratio for each band and N, and the walk starts from the fallback code.
+- **The first table still tripped the abs(H(f1)) test at ss_hot, N = 19.** The walk started at code 6,
+  whose loop has abs(H(f1)) = +0.48 dB in H(s), and after the entry ramp the reading came out at
+  +0.54 dB (limit 0.5). Fix: the walk starts from the fallback code (+0.24 dB there).
+- **The first fallback table held only the drawn ring's corners.** With the schematic ring at tt
+  (5 % faster, so band 0 at N = 10 like ff_cold) code 3 gave 1.28 MHz. Fix: the table also takes that
+  parameter set, and the code nearest 2 MHz over every set that takes a band at an N (1.52 MHz there).
+- **Test-mode entry left fb 9.2 ns late at ss_hot, N = 11**, 0.83 ns from ref's fall where the word
+  changes (make blocks at ss_hot, 2026-12-21): the step of the mean word from N to N + 1/2 at code 6.
+  Fix: the stimulus ramps its mean over its first 1024 cycles before the tones start (least distance
+  then 4.7 ns there).
 
 ## model
 - **Verilator flops start at 0,** so an asynchronous reset of a flop already at 0 never fired and p
@@ -420,6 +441,7 @@ Grouped by block; the loop's own failures are last.
   trim never walks. The pump's code law keeps code 6 near 2 MHz at every corner to stay inside it.
 - **Larger reading error at N = 10.** In test mode vctrl rises to about 0.71 V, where band 0's gain is
   lower, and the (N + 1/2)/N referral does not include that change (4.3 % at tt against 2.6 % at N = 19).
+  Fixed by the gain ratio of `band_tables` (see logic).
 
 ## tests
 - **CI failed with both sign-offs in order.** In the CI run of dd4bc3b `signoff run

@@ -14,7 +14,9 @@ We take from it:
 - the tuning curve of each band, interpolated by a monotone cubic with a continuous local gain
 - Icp per code from `icp_up_a` and `icp_dn_a`, scaled by the PFD and pump's charge slope, with the
   zero-offset charge delivered during the reset overlap
-- the divider's delay, and its latency in divider periods for a word launched on ref's fall
+- the divider's delay, and its latency in divider periods for a word launched on ref's fall (the
+  divider captures the word on fb's rise, so the model applies a word from the second fb rise after
+  its change, and it records how close every test-mode word change comes to an fb rise)
 - the bias start-up as a ramp of the pump current, and the preset (vctrl and the C1 node at vpre,
   PFD held reset while `pre` is high)
 
@@ -29,8 +31,9 @@ samples it one reference cycle later, as it samples the retimed `q` of the front
 |---|---|
 | `pllmodel PARAMS bw --n N` | cold start, lock, self-test and trim by the logic, then the figures below |
 | `pllmodel PARAMS release --n N --band B --code C --start-error-ns E --cycles K [--out FILE]` | one line a reference cycle after a release from preset (vctrl and the C1 node at vpre): `k t_ref_s err_s`, with err = t_fb - t_ref |
-| `pllmodel PARAMS stim --n N --cycles K` | the divider words that the logic launches in test mode |
+| `pllmodel PARAMS stim --n N --cycles K [--skip S]` | the divider words that the logic launches in test mode, the first S left out |
 | `pllmodel PARAMS hs --n N --code C --band B` | `f3_mhz`, `peak_db`, `kvco_hz_v`, `vctrl_v` of the analytic H(s) |
+| `pllmodel PARAMS kvco --band B --hz F` | `vctrl_v` and `kvco_hz_v` where the band runs at F, and the band nearest F at vpre |
 | `logicbench PARAMS` | the logic's scenarios around the model, then `failures = K` |
 
 The analytic loop is the open loop Icp_eff Kvco Z(s) / (N s), with Kvco the local gain at the
@@ -45,6 +48,9 @@ locked vctrl of the band. `bw` prints these figures:
 | `trim_sat`, `meas_bad` | the logic's flags after the trim |
 | `lock_us` | rst_n released to `lock` |
 | `vctrl_test_min_v`, `vctrl_test_max_v` | vctrl range at the reference edges in test mode |
+| `code_fallback`, `f3_fallback_mhz`, `gain_referral` | register TABLES: the code kept on `meas_bad` and its f3 from H(s), and the gain ratio the reading is referred by |
+| `least_capture_ns`, `least_capture_into_test_ms` | least time between a test-mode word change and an fb rise, and when it came |
+| `test_ms` | length of the self-test and trim |
 | `cpu_s_per_ms` | CPU time per simulated millisecond of the whole run |
 
 ## Logic bench
@@ -54,18 +60,37 @@ locked vctrl of the band. `bw` prints these figures:
 
 | Scenario | Knob | Pass when |
 |---|---|---|
-| trim at N = 10 and 19 | none | band within one count of the nearest at vpre, no flag, p moves only on ref's fall, reading within 15 % of H(s) at the final code |
+| trim at N = 10 and 19 | none | band within one count of the nearest at vpre, no flag, p moves only on ref's fall, every test-mode word change at least 1 ns from an fb rise, reading within 15 % of H(s) at the final code |
 | discriminator blind window | q reads 0 when ref comes 95-135 ps after a ck rise | no flag, reading within 15 % of H(s) and within 3 % of the clean run at the same code |
 | trim out of codes | pump scaled until code 15 gives under 1.85 MHz | `trim_sat`, code 15 |
-| garbled, random, stuck-at-0, stuck-at-1 streams | discriminator source | `meas_bad`, code 6 kept |
+| garbled, random, stuck-at-0, stuck-at-1 streams | discriminator source | `meas_bad`, no `trim_sat`, fallback code with f3 in 1.5-2.5 MHz |
+| stream failing inside a reading, N = 10 and 19 | from 0.2 and 0.7 of each reading of the clean run on, the stream stuck at 0, dead (holding its last bit) or random | `meas_bad`, fallback code with f3 in 1.5-2.5 MHz |
 | ring that never locks | ring frequency times 0.3 | `lock_fail` with 3 restarts, `pre` held |
+| brief losses of lock, 100 us apart | ring held 1 % fast until lock is lost, then free, four times | no `lock_fail`, lock, restart count 0 |
+| brief losses of lock, 10 us apart | the same | `lock_fail` on the fourth loss |
 | lock at every N from 10 to 19 | none | band within one count of the nearest, vctrl in 0.3-0.9 V |
 | N stepped 19 to 10 and back | none | lock cleared, preset and search rerun, relock, vctrl in 0.3-0.9 V |
 | output 1 % off frequency | ring held at 1.01 of its locked frequency | `lock` cleared |
 
-Scaling the pump up until code 0 is too wide puts code 6 above the 4 MHz grid, and scaling it down
-past about 1.85 MHz at code 15 gives |H(f1)| above 0.5 dB at code 6. In both cases the first
+Scaling the pump up until code 0 is too wide puts the first reading above the 4 MHz grid, and
+scaling it down far below 1.85 MHz at code 15 gives |H(f1)| above 0.5 dB. In both cases the first
 reading is rejected and the trim never walks. We therefore run the case at code 15.
+
+## Self-test tables
+
+`rtl/band_tables.sv` holds, for every band and N, the fallback code and the ratio of the ring's gain
+at N fref to that at (N + 1/2) fref. It is written by `rtl/band_tables.py` from the block parameters
+in `tests/cases` (the drawn ring at tt, ss_hot and ff_cold from the CI run of 2884390, and the
+schematic ring at tt) through `pllmodel kvco` and `pllmodel hs`. Test mode locks 0.03 to 0.08 V above
+normal lock, where the ring's gain is 0.88 to 1.02 times that of normal lock (the smallest at ss_hot,
+N = 11 and 19), so the reading is multiplied by the table's ratio after the (2N + 1) / 2N referral.
+The fallback is the code whose H(s) is nearest 2 MHz in every parameter set that takes the band at
+that N. Bench `blocks` judges both at every corner against its own fresh parameters, so the rows
+there check the tables at the corners they were made from. A band that no parameter set takes at an
+N is filled from the bands either side, and no run has checked those entries.
+
+The self-test's error is taken against the continuous-time H(s), as the bandwidth rows are, so both
+rows judge the same figure. A sampled-loop form of the same loop was not built.
 
 ## Tests
 
