@@ -525,7 +525,7 @@ def run_model(params_path, n):
 
 def figure_name(key, n):
     """f3_trim_mhz at N = 10 becomes f3_trim_n10_mhz: the unit stays last."""
-    for unit in ("_mhz", "_v", "_s_per_ms", "_ns", "_ms"):
+    for unit in ("_mhz", "_v", "_s_per_ms", "_ns", "_ms", "_db"):
         if key.endswith(unit):
             return f"{key[:-len(unit)]}_n{n}{unit}"
     return f"{key}_n{n}"
@@ -607,8 +607,8 @@ def main():
             print_value(f"{key}_n{n}", int(r[key]))
         if n not in (10, 19):
             print_value(f"selftest_err_n{n}_pct", r["selftest_err_pct"])
-        for key in ["f3_preset_mhz", "f3_trim_mhz", "f3_fallback_mhz", "selftest_mhz", "least_capture_ns", "test_ms",
-                    "vctrl_test_min_v", "vctrl_test_max_v", "cpu_s_per_ms"]:
+        for key in ["f3_preset_mhz", "f3_trim_mhz", "peak_trim_db", "f3_fallback_mhz", "selftest_mhz",
+                    "least_capture_ns", "test_ms", "vctrl_test_min_v", "vctrl_test_max_v", "cpu_s_per_ms"]:
             print_value(figure_name(key, n), r[key])
         print_value(f"gain_referral_n{n}", r["gain_referral"])
     print_gain(params, [int(r["band"]) for r in results.values()])

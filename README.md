@@ -293,12 +293,21 @@ The logic's register port is synchronous to ref. Reset leaves N = 19, the preset
 | 3 | F3 | ro | last self-test reading referred to normal mode, kHz |
 | 4 | F3_TEST | ro | the same reading in test mode, kHz |
 | 5 | H1 | ro | abs(H(f1)) of the last reading, Q1.15 |
+| 6 | TABLES | ro | [10:0] test-mode gain referral for the present band and N (1024 = 1), [14:11] fallback code |
 
 A write that changes N clears `lock` and the restart count and runs preset and band search again.
-After three restarts `lock_fail` is set and the search stops with the preset held. A reading is
-valid only if abs(H(f1)) is within 0.5 dB of 1 and abs(H) falls across the grid; otherwise
-`meas_bad` is set and the trim keeps code 6. The trim sets `trim_sat` when it reaches code 0 or 15
-without bracketing 2 MHz.
+The restart count clears once lock has held for 4096 reference cycles (82 us). After three restarts
+without such a lock `lock_fail` is set and the search stops with the preset held.
+
+The trim starts from the fallback code of the present band and N (`rtl/band_tables.sv`) and steps one
+code a reading towards 2 MHz. The test-mode reading is referred to normal mode by (2N + 1) / 2N and by
+the table's ring gain ratio between the two lock points. A reading is valid only if abs(H(f1)) is
+within 0.5 dB of 1, abs(H) falls across the grid, every grid point's stimulus level is above a quarter
+of its own and its ratio lies between -30 and +4 dB, and the ratio keeps falling after the -3 dB
+crossing. The final code is read again and must give the same f3 within 1/8. Otherwise `meas_bad` is
+set and the fallback code is kept. The trim sets `trim_sat` when it reaches code 0 or 15 without
+bracketing 2 MHz. On entry to test mode the stimulus' mean rises from 0 to 1/2 over 1024 reference
+cycles before the tones start.
 
 ## Commands
 

@@ -81,9 +81,10 @@ reading is rejected and the trim never walks. We therefore run the case at code 
 `rtl/band_tables.sv` holds, for every band and N, the fallback code and the ratio of the ring's gain
 at N fref to that at (N + 1/2) fref. It is written by `rtl/band_tables.py` from the block parameters
 in `tests/cases` (the drawn ring at tt, ss_hot and ff_cold from the CI run of 2884390, and the
-schematic ring at tt) through `pllmodel kvco` and `pllmodel hs`. Test mode locks 0.03 to 0.08 V above
-normal lock, where the ring's gain is 0.88 to 1.02 times that of normal lock (the smallest at ss_hot,
-N = 11 and 19), so the reading is multiplied by the table's ratio after the (2N + 1) / 2N referral.
+schematic ring at tt) through `pllmodel kvco` and `pllmodel hs`. In those parameters test mode locks
+0.02 to 0.07 V above normal lock, where the ring's gain is 0.88 to 1.02 times that of normal lock (the
+smallest at ss_hot, N = 11), so the reading is multiplied by the table's ratio after the (2N + 1) / 2N
+referral.
 The fallback is the code whose H(s) is nearest 2 MHz in every parameter set that takes the band at
 that N. Bench `blocks` judges both at every corner against its own fresh parameters, so the rows
 there check the tables at the corners they were made from. A band that no parameter set takes at an
