@@ -22,7 +22,7 @@ PFD_WARMUP = 2          # reference periods at zero offset before the first meas
 PFD_CODE = 6
 DIV_N = 19
 DIV_FCK = DIV_N * FREF
-DIV_FIRST_BY = 40e-9    # the divider's first fb edge after the start comes before this
+DIV_FIRST_BY = 80e-9    # two fb edges by then: the first period from the uic start can run at N = 31
 EDGE = 200e-12          # edges of ref, fb, the controls and the ring node
 SOURCE_OHM = 200        # source impedance of ref, fb and the controls
 # the ring's sum diode alone, for decks without the ring (same device as in blocks/ring.spice)

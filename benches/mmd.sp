@@ -1,4 +1,4 @@
-mmd bench: division ratio, the p latch, 15/16 alternation, latency, fb delay, power
+mmd bench: division ratio, the p latches, 15/16 alternation, word changes about fb's edges, latency, fb delay, power
 
 .param fck=1.2e9 t0=1 dfall=0
 .param i0=0 i1=1 i2=0 i3=1 i4=0
@@ -20,119 +20,157 @@ ck1 k1 0 2f
 cckload ck 0 12f
 
 * DIVISION WORD THROUGH 200 OHM
-* Edges last 200 ps. Changes are centred on the schedule: mid-period for periods 0-11, fb's rise
-* (0, -0.2, +0.2 ns) and fb's fall (-0.3, +0.3 ns) for periods 12-27, N alternating 15 and 16 from
-* period 28. The launch at mid-period stands for ref's fall in lock.
-vp0 pin0 0 pwl(0 {vdd*i0}
+* Edges last 200 ps and changes are centred on the schedule. The words of periods 0-25 (N = 10, 19,
+* 20, then 16 and 15 alternating) change at mid-period, which stands for ref's fall in lock. From
+* period 26 the word alternates between 19 and 12, so every bit changes each time. These changes are
+* placed from 0.5 ns before to 0.5 ns after fb's fall in 0.1 ns steps (periods 25-35), then at the
+* same offsets about fb's rise, every second period (37-57), where the word is captured. The rise
+* changes run from the outside in and end at -0.1 ns, the one nearest the capture point, whose
+* outcome may differ by corner. vsw is high while the word is 19 and is added to p0, p1 and p4. vswb
+* is high while it is 12 and is added to p2 and p3.
+vp0 pa0 0 pwl(0 {vdd*i0}
 + {t0+20.7333n} 0 {t0+20.9333n} {vdd}
 + {t0+72.8167n} {vdd} {t0+73.0167n} 0
-+ {t0+146.5667n} 0 {t0+146.7667n} {vdd}
-+ {t0+194.7000n} {vdd} {t0+194.9000n} 0
-+ {t0+244.2667n} 0 {t0+244.4667n} {vdd}
-+ {t0+dfall+294.6000n} {vdd} {t0+dfall+294.8000n} 0
-+ {t0+dfall+343.5333n} 0 {t0+dfall+343.7333n} {vdd}
-+ {t0+396.9833n} {vdd} {t0+397.1833n} {vdd}
-+ {t0+412.8167n} {vdd} {t0+413.0167n} 0
-+ {t0+428.6500n} 0 {t0+428.8500n} {vdd}
-+ {t0+441.1500n} {vdd} {t0+441.3500n} 0
-+ {t0+454.4833n} 0 {t0+454.6833n} {vdd}
-+ {t0+466.9833n} {vdd} {t0+467.1833n} 0
-+ {t0+480.3167n} 0 {t0+480.5167n} {vdd}
-+ {t0+492.8167n} {vdd} {t0+493.0167n} 0
-+ {t0+506.1500n} 0 {t0+506.3500n} {vdd}
-+ {t0+518.6500n} {vdd} {t0+518.8500n} 0
-+ {t0+531.9833n} 0 {t0+532.1833n} {vdd}
-+ {t0+544.4833n} {vdd} {t0+544.6833n} 0
-+ {t0+557.8167n} 0 {t0+558.0167n} {vdd}
-+ {t0+570.3167n} {vdd} {t0+570.5167n} 0)
-vp1 pin1 0 pwl(0 {vdd*i1}
++ {t0+138.2333n} 0 {t0+138.4333n} 0
++ {t0+154.9000n} 0 {t0+155.1000n} {vdd}
++ {t0+169.9000n} {vdd} {t0+170.1000n} 0
++ {t0+182.8167n} 0 {t0+183.0167n} {vdd}
++ {t0+195.7333n} {vdd} {t0+195.9333n} 0
++ {t0+208.6500n} 0 {t0+208.8500n} {vdd}
++ {t0+221.5667n} {vdd} {t0+221.7667n} 0
++ {t0+234.4833n} 0 {t0+234.6833n} {vdd}
++ {t0+247.4000n} {vdd} {t0+247.6000n} 0
++ {t0+260.3167n} 0 {t0+260.5167n} {vdd}
++ {t0+273.2333n} {vdd} {t0+273.4333n} 0
++ {t0+286.1500n} 0 {t0+286.3500n} {vdd}
++ {t0+299.0667n} {vdd} {t0+299.2667n} 0
++ {t0+311.9833n} 0 {t0+312.1833n} {vdd}
++ {t0+324.9000n} {vdd} {t0+325.1000n} 0)
+vp1 pa1 0 pwl(0 {vdd*i1}
 + {t0+20.7333n} {vdd} {t0+20.9333n} {vdd}
 + {t0+72.8167n} {vdd} {t0+73.0167n} 0
-+ {t0+146.5667n} 0 {t0+146.7667n} {vdd}
-+ {t0+194.7000n} {vdd} {t0+194.9000n} 0
-+ {t0+244.2667n} 0 {t0+244.4667n} {vdd}
-+ {t0+dfall+294.6000n} {vdd} {t0+dfall+294.8000n} 0
-+ {t0+dfall+343.5333n} 0 {t0+dfall+343.7333n} {vdd}
-+ {t0+396.9833n} {vdd} {t0+397.1833n} {vdd}
-+ {t0+412.8167n} {vdd} {t0+413.0167n} 0
-+ {t0+428.6500n} 0 {t0+428.8500n} {vdd}
-+ {t0+441.1500n} {vdd} {t0+441.3500n} 0
-+ {t0+454.4833n} 0 {t0+454.6833n} {vdd}
-+ {t0+466.9833n} {vdd} {t0+467.1833n} 0
-+ {t0+480.3167n} 0 {t0+480.5167n} {vdd}
-+ {t0+492.8167n} {vdd} {t0+493.0167n} 0
-+ {t0+506.1500n} 0 {t0+506.3500n} {vdd}
-+ {t0+518.6500n} {vdd} {t0+518.8500n} 0
-+ {t0+531.9833n} 0 {t0+532.1833n} {vdd}
-+ {t0+544.4833n} {vdd} {t0+544.6833n} 0
-+ {t0+557.8167n} 0 {t0+558.0167n} {vdd}
-+ {t0+570.3167n} {vdd} {t0+570.5167n} 0)
-vp2 pin2 0 pwl(0 {vdd*i2}
++ {t0+138.2333n} 0 {t0+138.4333n} 0
++ {t0+154.9000n} 0 {t0+155.1000n} {vdd}
++ {t0+169.9000n} {vdd} {t0+170.1000n} 0
++ {t0+182.8167n} 0 {t0+183.0167n} {vdd}
++ {t0+195.7333n} {vdd} {t0+195.9333n} 0
++ {t0+208.6500n} 0 {t0+208.8500n} {vdd}
++ {t0+221.5667n} {vdd} {t0+221.7667n} 0
++ {t0+234.4833n} 0 {t0+234.6833n} {vdd}
++ {t0+247.4000n} {vdd} {t0+247.6000n} 0
++ {t0+260.3167n} 0 {t0+260.5167n} {vdd}
++ {t0+273.2333n} {vdd} {t0+273.4333n} 0
++ {t0+286.1500n} 0 {t0+286.3500n} {vdd}
++ {t0+299.0667n} {vdd} {t0+299.2667n} 0
++ {t0+311.9833n} 0 {t0+312.1833n} {vdd}
++ {t0+324.9000n} {vdd} {t0+325.1000n} 0)
+vp2 pa2 0 pwl(0 {vdd*i2}
 + {t0+20.7333n} 0 {t0+20.9333n} 0
 + {t0+72.8167n} 0 {t0+73.0167n} {vdd}
-+ {t0+146.5667n} {vdd} {t0+146.7667n} 0
-+ {t0+194.7000n} 0 {t0+194.9000n} {vdd}
-+ {t0+244.2667n} {vdd} {t0+244.4667n} 0
-+ {t0+dfall+294.6000n} 0 {t0+dfall+294.8000n} {vdd}
-+ {t0+dfall+343.5333n} {vdd} {t0+dfall+343.7333n} 0
-+ {t0+396.9833n} 0 {t0+397.1833n} {vdd}
-+ {t0+412.8167n} {vdd} {t0+413.0167n} 0
-+ {t0+428.6500n} 0 {t0+428.8500n} {vdd}
-+ {t0+441.1500n} {vdd} {t0+441.3500n} 0
-+ {t0+454.4833n} 0 {t0+454.6833n} {vdd}
-+ {t0+466.9833n} {vdd} {t0+467.1833n} 0
-+ {t0+480.3167n} 0 {t0+480.5167n} {vdd}
-+ {t0+492.8167n} {vdd} {t0+493.0167n} 0
-+ {t0+506.1500n} 0 {t0+506.3500n} {vdd}
-+ {t0+518.6500n} {vdd} {t0+518.8500n} 0
-+ {t0+531.9833n} 0 {t0+532.1833n} {vdd}
-+ {t0+544.4833n} {vdd} {t0+544.6833n} 0
-+ {t0+557.8167n} 0 {t0+558.0167n} {vdd}
-+ {t0+570.3167n} {vdd} {t0+570.5167n} 0)
-vp3 pin3 0 pwl(0 {vdd*i3}
++ {t0+138.2333n} {vdd} {t0+138.4333n} 0
++ {t0+154.9000n} 0 {t0+155.1000n} {vdd}
++ {t0+169.9000n} {vdd} {t0+170.1000n} 0
++ {t0+182.8167n} 0 {t0+183.0167n} {vdd}
++ {t0+195.7333n} {vdd} {t0+195.9333n} 0
++ {t0+208.6500n} 0 {t0+208.8500n} {vdd}
++ {t0+221.5667n} {vdd} {t0+221.7667n} 0
++ {t0+234.4833n} 0 {t0+234.6833n} {vdd}
++ {t0+247.4000n} {vdd} {t0+247.6000n} 0
++ {t0+260.3167n} 0 {t0+260.5167n} {vdd}
++ {t0+273.2333n} {vdd} {t0+273.4333n} 0
++ {t0+286.1500n} 0 {t0+286.3500n} {vdd}
++ {t0+299.0667n} {vdd} {t0+299.2667n} 0
++ {t0+311.9833n} 0 {t0+312.1833n} {vdd}
++ {t0+324.9000n} {vdd} {t0+325.1000n} 0)
+vp3 pa3 0 pwl(0 {vdd*i3}
 + {t0+20.7333n} {vdd} {t0+20.9333n} 0
 + {t0+72.8167n} 0 {t0+73.0167n} 0
-+ {t0+146.5667n} 0 {t0+146.7667n} 0
-+ {t0+194.7000n} 0 {t0+194.9000n} 0
-+ {t0+244.2667n} 0 {t0+244.4667n} 0
-+ {t0+dfall+294.6000n} 0 {t0+dfall+294.8000n} 0
-+ {t0+dfall+343.5333n} 0 {t0+dfall+343.7333n} 0
-+ {t0+396.9833n} 0 {t0+397.1833n} {vdd}
-+ {t0+412.8167n} {vdd} {t0+413.0167n} 0
-+ {t0+428.6500n} 0 {t0+428.8500n} {vdd}
-+ {t0+441.1500n} {vdd} {t0+441.3500n} 0
-+ {t0+454.4833n} 0 {t0+454.6833n} {vdd}
-+ {t0+466.9833n} {vdd} {t0+467.1833n} 0
-+ {t0+480.3167n} 0 {t0+480.5167n} {vdd}
-+ {t0+492.8167n} {vdd} {t0+493.0167n} 0
-+ {t0+506.1500n} 0 {t0+506.3500n} {vdd}
-+ {t0+518.6500n} {vdd} {t0+518.8500n} 0
-+ {t0+531.9833n} 0 {t0+532.1833n} {vdd}
-+ {t0+544.4833n} {vdd} {t0+544.6833n} 0
-+ {t0+557.8167n} 0 {t0+558.0167n} {vdd}
-+ {t0+570.3167n} {vdd} {t0+570.5167n} 0)
-vp4 pin4 0 pwl(0 {vdd*i4}
++ {t0+138.2333n} 0 {t0+138.4333n} 0
++ {t0+154.9000n} 0 {t0+155.1000n} {vdd}
++ {t0+169.9000n} {vdd} {t0+170.1000n} 0
++ {t0+182.8167n} 0 {t0+183.0167n} {vdd}
++ {t0+195.7333n} {vdd} {t0+195.9333n} 0
++ {t0+208.6500n} 0 {t0+208.8500n} {vdd}
++ {t0+221.5667n} {vdd} {t0+221.7667n} 0
++ {t0+234.4833n} 0 {t0+234.6833n} {vdd}
++ {t0+247.4000n} {vdd} {t0+247.6000n} 0
++ {t0+260.3167n} 0 {t0+260.5167n} {vdd}
++ {t0+273.2333n} {vdd} {t0+273.4333n} 0
++ {t0+286.1500n} 0 {t0+286.3500n} {vdd}
++ {t0+299.0667n} {vdd} {t0+299.2667n} 0
++ {t0+311.9833n} 0 {t0+312.1833n} {vdd}
++ {t0+324.9000n} {vdd} {t0+325.1000n} 0)
+vp4 pa4 0 pwl(0 {vdd*i4}
 + {t0+20.7333n} 0 {t0+20.9333n} {vdd}
 + {t0+72.8167n} {vdd} {t0+73.0167n} {vdd}
-+ {t0+146.5667n} {vdd} {t0+146.7667n} {vdd}
-+ {t0+194.7000n} {vdd} {t0+194.9000n} {vdd}
-+ {t0+244.2667n} {vdd} {t0+244.4667n} {vdd}
-+ {t0+dfall+294.6000n} {vdd} {t0+dfall+294.8000n} {vdd}
-+ {t0+dfall+343.5333n} {vdd} {t0+dfall+343.7333n} {vdd}
-+ {t0+396.9833n} {vdd} {t0+397.1833n} 0
-+ {t0+412.8167n} 0 {t0+413.0167n} {vdd}
-+ {t0+428.6500n} {vdd} {t0+428.8500n} 0
-+ {t0+441.1500n} 0 {t0+441.3500n} {vdd}
-+ {t0+454.4833n} {vdd} {t0+454.6833n} 0
-+ {t0+466.9833n} 0 {t0+467.1833n} {vdd}
-+ {t0+480.3167n} {vdd} {t0+480.5167n} 0
-+ {t0+492.8167n} 0 {t0+493.0167n} {vdd}
-+ {t0+506.1500n} {vdd} {t0+506.3500n} 0
-+ {t0+518.6500n} 0 {t0+518.8500n} {vdd}
-+ {t0+531.9833n} {vdd} {t0+532.1833n} 0
-+ {t0+544.4833n} 0 {t0+544.6833n} {vdd}
-+ {t0+557.8167n} {vdd} {t0+558.0167n} 0
-+ {t0+570.3167n} 0 {t0+570.5167n} {vdd})
++ {t0+138.2333n} {vdd} {t0+138.4333n} {vdd}
++ {t0+154.9000n} {vdd} {t0+155.1000n} 0
++ {t0+169.9000n} 0 {t0+170.1000n} {vdd}
++ {t0+182.8167n} {vdd} {t0+183.0167n} 0
++ {t0+195.7333n} 0 {t0+195.9333n} {vdd}
++ {t0+208.6500n} {vdd} {t0+208.8500n} 0
++ {t0+221.5667n} 0 {t0+221.7667n} {vdd}
++ {t0+234.4833n} {vdd} {t0+234.6833n} 0
++ {t0+247.4000n} 0 {t0+247.6000n} {vdd}
++ {t0+260.3167n} {vdd} {t0+260.5167n} 0
++ {t0+273.2333n} 0 {t0+273.4333n} {vdd}
++ {t0+286.1500n} {vdd} {t0+286.3500n} 0
++ {t0+299.0667n} 0 {t0+299.2667n} {vdd}
++ {t0+311.9833n} {vdd} {t0+312.1833n} 0
++ {t0+324.9000n} 0 {t0+325.1000n} 0)
+vsw sw 0 pwl(0 0
++ {t0+324.9000n} 0 {t0+325.1000n} 0
++ {t0+dfall+333.5667n} 0 {t0+dfall+333.7667n} {vdd}
++ {t0+dfall+345.3333n} {vdd} {t0+dfall+345.5333n} 0
++ {t0+dfall+356.2667n} 0 {t0+dfall+356.4667n} {vdd}
++ {t0+dfall+371.3667n} {vdd} {t0+dfall+371.5667n} 0
++ {t0+dfall+382.3000n} 0 {t0+dfall+382.5000n} {vdd}
++ {t0+dfall+397.4000n} {vdd} {t0+dfall+397.6000n} 0
++ {t0+dfall+408.3333n} 0 {t0+dfall+408.5333n} {vdd}
++ {t0+dfall+423.4333n} {vdd} {t0+dfall+423.6333n} 0
++ {t0+dfall+434.3667n} 0 {t0+dfall+434.5667n} {vdd}
++ {t0+dfall+449.4667n} {vdd} {t0+dfall+449.6667n} 0
++ {t0+dfall+460.4000n} 0 {t0+dfall+460.6000n} {vdd}
++ {t0+482.7333n} {vdd} {t0+482.9333n} 0
++ {t0+509.5667n} 0 {t0+509.7667n} {vdd}
++ {t0+528.6667n} {vdd} {t0+528.8667n} 0
++ {t0+555.3000n} 0 {t0+555.5000n} {vdd}
++ {t0+574.6000n} {vdd} {t0+574.8000n} 0
++ {t0+601.0333n} 0 {t0+601.2333n} {vdd}
++ {t0+620.5333n} {vdd} {t0+620.7333n} 0
++ {t0+646.7667n} 0 {t0+646.9667n} {vdd}
++ {t0+666.6667n} {vdd} {t0+666.8667n} 0
++ {t0+698.2333n} 0 {t0+698.4333n} {vdd}
++ {t0+718.1333n} {vdd} {t0+718.3333n} 0)
+vswb swb 0 pwl(0 0
++ {t0+324.9000n} 0 {t0+325.1000n} {vdd}
++ {t0+dfall+333.5667n} {vdd} {t0+dfall+333.7667n} 0
++ {t0+dfall+345.3333n} 0 {t0+dfall+345.5333n} {vdd}
++ {t0+dfall+356.2667n} {vdd} {t0+dfall+356.4667n} 0
++ {t0+dfall+371.3667n} 0 {t0+dfall+371.5667n} {vdd}
++ {t0+dfall+382.3000n} {vdd} {t0+dfall+382.5000n} 0
++ {t0+dfall+397.4000n} 0 {t0+dfall+397.6000n} {vdd}
++ {t0+dfall+408.3333n} {vdd} {t0+dfall+408.5333n} 0
++ {t0+dfall+423.4333n} 0 {t0+dfall+423.6333n} {vdd}
++ {t0+dfall+434.3667n} {vdd} {t0+dfall+434.5667n} 0
++ {t0+dfall+449.4667n} 0 {t0+dfall+449.6667n} {vdd}
++ {t0+dfall+460.4000n} {vdd} {t0+dfall+460.6000n} 0
++ {t0+482.7333n} 0 {t0+482.9333n} {vdd}
++ {t0+509.5667n} {vdd} {t0+509.7667n} 0
++ {t0+528.6667n} 0 {t0+528.8667n} {vdd}
++ {t0+555.3000n} {vdd} {t0+555.5000n} 0
++ {t0+574.6000n} 0 {t0+574.8000n} {vdd}
++ {t0+601.0333n} {vdd} {t0+601.2333n} 0
++ {t0+620.5333n} 0 {t0+620.7333n} {vdd}
++ {t0+646.7667n} {vdd} {t0+646.9667n} 0
++ {t0+666.6667n} 0 {t0+666.8667n} {vdd}
++ {t0+698.2333n} {vdd} {t0+698.4333n} 0
++ {t0+718.1333n} 0 {t0+718.3333n} {vdd})
+ep0 pin0 pa0 sw 0 1
+ep1 pin1 pa1 sw 0 1
+ep2 pin2 pa2 swb 0 1
+ep3 pin3 pa3 swb 0 1
+ep4 pin4 pa4 sw 0 1
 rp0 pin0 p0 200
 rp1 pin1 p1 200
 rp2 pin2 p2 200
@@ -154,7 +192,8 @@ set noaskquit
 let vh = vddc / 2
 
 * PASS 1: PHASE OF FB AT N = 10
-tran 20p 40n uic
+* The first period after the start can take N = 31 (ff_cold), so the pass runs to 70 ns.
+tran 20p 70n uic
 let r4 = -1
 let f4 = -1
 meas tran r4 when v(fb)=$&vh rise=4
@@ -169,11 +208,11 @@ alterparam dfall = $&df
 reset
 
 * PASS 2: THE SCHEDULE
-* Every period is compared with expn. A change on the latch edge may give altn for the one period
-* it decides.
-let tstop = r4 + 625e-9
+* Every period is compared with expn. A change at fb's rise may give altn for the one period it
+* decides.
+let tstop = r4 + 770e-9
 tran 20p $&tstop uic
-let nr = 43
+let nr = 61
 let rr = vector(nr)
 let k = 0
 while k lt nr
@@ -187,13 +226,13 @@ while k lt nr
   let rr[k] = fbrise
   let k = k + 1
 end
-let expn = vector(42)
-let altn = vector(42)
-compose expn values 10 10 10 10 19 19 19 19 20 20 20 20 19 19 19 20 20 20 19 19 19 20 20 20 20 19 19 19 15 16 15 16 15 16 15 16 15 16 15 16 15 16
-compose altn values 10 10 10 10 19 19 19 19 20 20 20 20 19 19 19 20 20 20 19 19 19 19 20 20 19 19 19 19 15 16 15 16 15 16 15 16 15 16 15 16 15 16
-let per = vector(42)
+let expn = vector(60)
+let altn = vector(60)
+compose expn values 10 10 10 10 19 19 19 19 20 20 20 20 16 15 16 15 16 15 16 15 16 15 16 15 16 15 12 19 12 19 12 19 12 19 12 19 12 19 12 12 12 19 12 12 12 19 12 12 12 19 12 12 12 19 19 12 12 19 12 12
+compose altn values 10 10 10 10 19 19 19 19 20 20 20 20 16 15 16 15 16 15 16 15 16 15 16 15 16 15 12 19 12 19 12 19 12 19 12 19 12 19 19 12 19 19 19 12 19 19 19 12 19 19 19 12 19 19 12 12 19 19 19 12
+let per = vector(60)
 let k = 0
-while k lt 42
+while k lt 60
   let per[k] = floor((rr[k+1] - rr[k]) * 1.2e9 + 0.5)
   let k = k + 1
 end
@@ -202,33 +241,64 @@ let div_n19 = (rr[8] - rr[4]) * 1.2e9 / 4
 let div_n20 = (rr[12] - rr[8]) * 1.2e9 / 4
 print div_n10 div_n19 div_n20
 let r1_at_ref_fall_ok = 1
-let r1_near_fb_ok = 1
 let alt1516_bad = 0
+let r1_near_fb_ok = 1
+let capture_split_periods = 0
 let k = 0
-while k lt 42
+while k lt 60
   let good = (per[k] eq expn[k]) | (per[k] eq altn[k])
   if good eq 0
     if k lt 12
       let r1_at_ref_fall_ok = 0
     end
-    if (k ge 12) & (k lt 28)
-      let r1_near_fb_ok = 0
-    end
-    if k ge 28
+    if (k ge 12) & (k lt 26)
       let alt1516_bad = alt1516_bad + 1
     end
+    if k ge 26
+      let r1_near_fb_ok = 0
+    end
+  end
+  if (k ge 26) & (per[k] ne 12) & (per[k] ne 19)
+    let capture_split_periods = capture_split_periods + 1
   end
   let k = k + 1
 end
 set plist = ( )
 let k = 0
-while k lt 42
+while k lt 60
   let pk = per[k]
   set plist = ( $plist $&pk )
   let k = k + 1
 end
 echo periods: $plist
-print r1_at_ref_fall_ok r1_near_fb_ok alt1516_bad
+
+* SWEEP PLACEMENT
+* Each change of vsw is timed against the fb edge it was placed on. A change more than 20 ps off its
+* offset counts as a split, so a schedule that has slipped cannot pass.
+let offset = vector(22)
+compose offset values (-0.5) (-0.4) (-0.3) (-0.2) (-0.1) 0 0.1 0.2 0.3 0.4 0.5 (-0.5) 0.5 (-0.4) 0.4 (-0.3) 0.3 (-0.2) 0.2 0.1 0 (-0.1)
+set olist = ( )
+let k = 0
+while k lt 22
+  let c = k + 1
+  let tsw = -1
+  meas tran tsw when v(sw)=$&vh cross=$&c
+  let tedge = -1
+  if k lt 11
+    let edge = k + 29
+    meas tran tedge when v(fb)=$&vh fall=$&edge
+  else
+    let tedge = rr[2 * k + 15]
+  end
+  let placed = floor((tsw - tedge) * 1e12 + 0.5)
+  set olist = ( $olist $&placed )
+  if (tsw lt 0) | (tedge lt 0) | (abs(tsw - tedge - offset[k] * 1e-9) gt 20e-12)
+    let capture_split_periods = capture_split_periods + 1
+  end
+  let k = k + 1
+end
+echo placed offsets in ps: $olist
+print r1_at_ref_fall_ok r1_near_fb_ok alt1516_bad capture_split_periods
 
 * LATENCY
 * The first word change (N = 10 to 19) reaches p0 in period j; the first period of 19 starts
@@ -244,7 +314,7 @@ while k lt nr
   let k = k + 1
 end
 let first = -1
-let k = 41
+let k = 59
 while k ge 0
   if (per[k] ne 10) & (k gt j)
     let first = k

@@ -175,50 +175,76 @@ XMP140 rx ck ru vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 XMP141 ry ck vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XMN142 ry rx rm vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XMN143 rm ck vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMP144 fbn ry vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1  ; fb driver and five latch gates, about 10 fF
+XMP144 fbn ry vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1  ; fb driver, five latch gates and the capture clock, about 12 fF
 XMN145 fbn ck ro vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
 XMN146 ro ry vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMP147 fb fbn vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1  ; fb into the PFD, the logic's counter and five latch gates
+XMP147 fb fbn vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1  ; fb into the PFD, the logic's counter and ten latch gates
 XMN148 fb fbn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 Cw_fbn fbn vss 4f
 
 * DIVISION WORD LATCHES
-* Each bit is a transmission gate open while fb is high, a stored node of about 1 fF and static
-* inverters. The cells read p 7, 3, 1 and 0 ck before the edge that raises fb, so none reads it while
-* the gates are open. A word latched on fb's fall sets the next period, so a word launched at ref's
-* fall sets the second period after the launch. A change within a few tens of ps of fb's fall can
-* split the word, which the launch at ref's fall avoids at every N.
+* Each bit has a capture latch, open while fb is low, ahead of a transfer latch, open while fb is
+* high, each a transmission gate onto a node of 1 to 2 fF and an inverter. The word is captured as
+* fb rises and reaches the cells while fb is high, after cell 0's read at the edge that raises fb and
+* before the reads 7, 3 and 1 ck ahead of the next rise. A word launched at ref's fall is thus
+* captured half a reference period, less the phase error, after the launch and sets the second period
+* after it. The capture inverts, so each transfer node holds the complement of its bit.
+* The N side of the capture gates runs on fbcn, a sharp copy of fbn from two skewed inverters, and
+* closes about 10 ps ahead of the P side on fb. On fbn itself it closed 60 ps ahead, and a change in
+* between kept the falling bits old and made the rising bits new. A change inside a window of up to
+* 16 ps, 45 to 85 ps ahead of fb's rise, can still split the word.
+* capture clock
+XMP149 fbc fbn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XMN150 fbc fbn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMP151 fbcn fbc vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMN152 fbcn fbc vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 * bit 0
-XMN149 l0d fb p0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMP150 l0d fbn p0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMP151 plb0 l0d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMN152 plb0 l0d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMP153 pl0 plb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMN154 pl0 plb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMN153 c0d fbcn p0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP154 c0d fb p0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMP155 c0b c0d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN156 c0b c0d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMN157 l0d fb c0b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP158 l0d fbn c0b vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMP159 pl0 l0d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMN160 pl0 l0d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * bit 1
-XMN155 l1d fb p1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMP156 l1d fbn p1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMP157 plb1 l1d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMN158 plb1 l1d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMN161 c1d fbcn p1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP162 c1d fb p1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMP163 c1b c1d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN164 c1b c1d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMN165 l1d fb c1b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP166 l1d fbn c1b vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMP167 pl1 l1d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN168 pl1 l1d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMP169 plb1 pl1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMN170 plb1 pl1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * bit 2
-XMN159 l2d fb p2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMP160 l2d fbn p2 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMP161 plb2 l2d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMN162 plb2 l2d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMP163 pl2 plb2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMN164 pl2 plb2 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMN171 c2d fbcn p2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP172 c2d fb p2 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMP173 c2b c2d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN174 c2b c2d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMN175 l2d fb c2b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP176 l2d fbn c2b vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMP177 pl2 l2d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMN178 pl2 l2d vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 * bit 3
-XMN165 l3d fb p3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMP166 l3d fbn p3 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMP167 plb3 l3d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMN168 plb3 l3d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMP169 pl3 plb3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMN170 pl3 plb3 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMN179 c3d fbcn p3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP180 c3d fb p3 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMP181 c3b c3d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN182 c3b c3d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMN183 l3d fb c3b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP184 l3d fbn c3b vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMP185 pl3 l3d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMN186 pl3 l3d vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 * bit 4
-XMN171 l4d fb p4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMP172 l4d fbn p4 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMP173 plb4 l4d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMN174 plb4 l4d vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-XMP175 pl4 plb4 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMN176 pl4 plb4 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMN187 c4d fbcn p4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP188 c4d fb p4 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMP189 c4b c4d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN190 c4b c4d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMN191 l4d fb c4b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP192 l4d fbn c4b vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMP193 pl4 l4d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMN194 pl4 l4d vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMP195 plb4 pl4 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMN196 plb4 pl4 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 .ends mmd

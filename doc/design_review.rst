@@ -235,26 +235,37 @@ hides a fault, *low* costs test time or clarity.
        and the trim ends on a wrong code (ff_cold, N = 10: codes 4 to 6, 2.30 to 3.08 MHz, ``meas_bad``
        clear).
      - high
-     - Not built yet: each reading checks both paths' levels at every grid point, and the trim confirms
-       at its final code.
-     - To come: logic bench cases with the stream failing inside each reading.
-     - not built yet
+     - Every grid point checks that the stimulus path's level is above a quarter of its own and that
+       the ratio lies between -30 and +4 dB, and after the -3 dB crossing the ratio must keep falling.
+       The trim reads its final code again and needs the same f3 within 1/8. Otherwise ``meas_bad``
+       is set and the fallback code of ``band_tables`` is kept.
+     - Logic bench: the stream stuck at 0, dead (holding its last bit) or random from 0.2 and 0.7 of
+       every reading of the clean run, at N = 10 and 19 (48 cases, each must end with ``meas_bad`` and
+       a fallback whose f3 is inside 1.5 to 2.5 MHz); row logic_bench.
+     - met (logic bench in CI)
    * - S5
      - The restart count never clears, so four brief losses of lock, each relocked, set ``lock_fail``
        and stop a healthy loop.
      - medium
-     - Not built yet: the count clears once lock has held for a stated time.
-     - To come: logic bench cases for spread losses and for three failed locks in a row.
-     - not built yet
+     - The count clears once lock has held for 4096 reference cycles (82 us).
+     - Logic bench: four brief losses 100 us apart end locked with the count at 0; four losses 10 us
+       apart set ``lock_fail``; a ring that never locks sets ``lock_fail`` after three restarts.
+     - met (logic bench in CI)
    * - S6
      - Test mode locks 0.03 to 0.065 V higher than normal lock, where the ring's gain is another, so
        the reading is 9.3 % low at ss_hot, N = 19, the trim runs to code 15, and the fallback code 6
        gives 1.03 MHz there.
      - high
-     - Not built yet: a reading that cancels the gain difference, a fallback that holds the bandwidth
-       rows at every corner, and a code of margin at both ends.
-     - To come: the self-test error and trimmed code at every N and corner from the model.
-     - not built yet
+     - ``band_tables`` gives, for every band and N, the ratio of the ring's gain at the two lock points
+       (the reading is multiplied by it after the (2N + 1) / 2N referral) and a fallback code nearest
+       2 MHz, both made by ``rtl/band_tables.py`` from the block parameters of the three corners and of
+       the schematic ring at tt. The walk starts from the fallback code. On entry to test mode the
+       stimulus' mean ramps over 1024 reference cycles, so the step to N + 1/2 no longer swings fb by
+       9 ns.
+     - Bench ``blocks`` at N = 10 to 19: rows selftest_every_n (tt, ss_hot), trim_margin,
+       selftest_flags, fallback_bw_low, fallback_bw_high (every corner); ``doc/results/selftest.md``.
+     - met (see ``doc/results/selftest.md``); the tables are judged at the corners they were made
+       from, and entries for bands that no corner takes at an N were not run
    * - S7
      - CI took 102 min of its 120 and 592 min of CPU, with about 22 ngspice runs on 8 cores, because
        the block measurement was repeated in full by four benches and a fault, the ring's

@@ -196,12 +196,30 @@ Grouped by block; the loop's own failures are last.
   way. Fix: the force waits for a pending swallow; the swallow flop is disabled while p4 is low.
 - **Latching p on fb's rising edge races cell 0's read of p0** at the same ck edge (one flop delay of
   margin). Fix: p is latched on fb's falling edge, 2-3 ck later.
-- **Register aperture: not fixed.** A change 0.10 ns before fb's fall split the word once at tt (period
-  16 on 19 -> 20). The bench tests 0.3 ns either side of the falling edge; the logic's launch on ref's
-  fall keeps p at least ~1 ns from fb's fall.
+- **Register aperture near ref's fall: fixed.** A change 0.10 ns before fb's fall split the word at tt
+  (period 16 on 19 -> 20), and in test mode fb's fall comes within 0.1 ns of ref's fall. Fix: a capture
+  latch per bit takes the word at fb's rise, half a reference period less the phase error from ref's
+  fall, and the old latch passes it on while fb is high. capture_split_periods = 0 (19 <-> 12 swept
+  over -0.5 to +0.5 ns in 0.1 ns steps about both fb edges) in make bench BENCH=mmd at tt, ss_hot and
+  ff_cold on 2026-12-22.
+- **Capture gates on fbn and fb split the word over 60 ps.** The N side closed on fbn's slow fall about
+  60 ps before the P side on fb, so a change 70 to 130 ps ahead of fb's rise kept the falling bits old
+  and made the rising bits new (scratch sweep at tt). Fix: the N side runs on fbcn, a sharp copy of fbn
+  from two skewed inverters.
+- **Split window left at the capture edge: not fixed.** Scratch sweeps in 2 to 5 ps steps still split
+  the word in a window of up to 12 ps at tt, 16 ps at ss_hot and 4 ps at ff_cold, 45 to 85 ps ahead of
+  fb's rise. The logic keeps p at least 3.2 ns from that edge.
+- **NMOS-only capture with a keeper** has no clock skew to match but passes a weak high. It split no
+  word in 5 ps steps at tt but split them over 30 to 50 ps at ss_hot. Rejected.
+- **Start-up period of N = 31 at ff_cold.** The transfer nodes can keep a mid level from the uic start,
+  and pass 1 saw its fourth fb rise after 40 ns. Fix: pass 1 runs to 70 ns.
+- **Fall sweep placed a ck early at odd N.** fb stays high 3 ck when N is odd (15, 19) and 2 ck when it
+  is even. The first schedule assumed 2, and the placement check put six changes 0.8 ns off. Fix: the
+  schedule uses 3 ck at odd N.
 - **Bench errors.** In ngspice `.control`, `>` and `<` are redirects (use `gt`, `lt`); `meas ... avg
   par(...)` fails in control mode and a stale value then printed as a figure: the ck-load figure now
   comes from a charge integral; a -33 uV reading of q at ff_cold tripped a sentinel (now `< -0.5`).
+  `compose` reads `-0.5 -0.4` as one difference, so negative values go in parentheses.
 - **Not met: R1 latency.** A word launched at ref's fall takes effect from the second period after,
   not the next: cells 3 and 2 read p 7 and 3 ck edges before the fb edge that starts a period. The
   model must copy this latency.
