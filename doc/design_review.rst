@@ -24,8 +24,9 @@ hides a fault, *low* costs test time or clarity.
      - In test mode fb samples p while the logic changes it: at N = 19 (10011 to 10100) a mixed word
        divides by 16 to 23.
      - high
-     - p is launched on ref's falling edge and latched on fb's falling edge; the model copies the
-       measured latency (a word is used from the second divider period after its launch).
+     - p is launched on ref's falling edge, captured on fb's rising edge and transferred on its falling
+       edge (S3); the model copies the measured latency (a word is used from the second divider period
+       after its launch).
      - Bench ``mmd`` rows ``mmd_r1_near_fb`` and ``mmd_r1_at_ref_fall``; the logic bench checks that p
        moves only on ref's falling edge; the model test of the divider latency.
      - met (benches mmd and logic, model test)
@@ -225,11 +226,16 @@ hides a fault, *low* costs test time or clarity.
        make fb late by up to 6.8 ns at N = 11, so a word can change within 0.1 ns of the latch and a
        split word divides by 8 to 15 for one period.
      - high
-     - Not built yet: capture p on fb's rise and transfer it on fb's fall, the model and the logic
-       bench copying the latency.
-     - To come: bench ``mmd`` sweeping the word change across the capture edge; the model's least
-       word-to-capture distance over a self-test at every N.
-     - not built yet
+     - A capture latch per bit, open while fb is low, takes the word at fb's rise and the old latch
+       passes it on while fb is high (196 transistors). The latency stays two periods from a launch at
+       ref's fall, so the model and the logic bench keep it, and the model records how close every
+       test-mode word change comes to an fb rise. The stimulus' entry ramp keeps the test-mode entry
+       from swinging fb 9 ns late. A split window of up to 16 ps remains 45 to 85 ps ahead of fb's rise
+       (scratch sweeps, ``doc/failures.md``).
+     - Bench ``mmd``: row mmd_capture_split (a 19 to 12 change swept over -0.5 to +0.5 ns about both fb
+       edges), mmd_latency; bench ``blocks``: row word_capture (least distance over a self-test at
+       N = 10 to 19, at least 1 ns); the logic bench's trim cases check it too.
+     - met
    * - S4
      - A discriminator stream that fails partway through a later reading passes both validity tests
        and the trim ends on a wrong code (ff_cold, N = 10: codes 4 to 6, 2.30 to 3.08 MHz, ``meas_bad``

@@ -53,8 +53,9 @@ int command_kvco(const Params &p, const Options &o)
     auto bands = tuning_curves(p);
     // A band that cannot reach hz prints nan for its voltage and gain.
     double v = bands[band].voltage_for(hz);
-    std::printf("vctrl_v = %.5f\nkvco_hz_v = %.6g\nnearest_band_at_vpre = %d\n", v,
-                std::isnan(v) ? v : bands[band].gain(v), nearest_band(bands, p.vpre, hz));
+    std::printf("vctrl_v = %.5f\nkvco_hz_v = %.6g\nnearest_band_at_vpre = %d\nf_at_vpre_hz = %.6g\n", v,
+                std::isnan(v) ? v : bands[band].gain(v), nearest_band(bands, p.vpre, hz),
+                bands[band].frequency(p.vpre));
     return 0;
 }
 

@@ -6,16 +6,19 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "model", "pllmodel")
-# The drawn ring at the three corners, and the schematic ring at tt, which is about 5 % faster and
-# takes a lower band at the same gain.
-PARAMS = {"tt": "params_ring_tt.txt", "ss_hot": "params_ring_ss_hot.txt", "ff_cold": "params_ring_ff_cold.txt",
-          "tt with the schematic ring": "params_tt.txt"}
+# The drawn ring at the three corners and at the six crossings of the ranges, and the schematic ring
+# at tt, which is about 5 % faster and takes a lower band at the same gain.
+CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold_low", "ff_hot_low", "ss_bcs", "ff_wcs", "sf", "fs"]
+PARAMS = {c: f"params_ring_{c}.txt" for c in CORNERS}
+PARAMS["tt with the schematic ring"] = "params_tt.txt"
 FREF = 50e6
 N_RANGE = range(10, 20)
-TARGET_HZ = 2e6
+ROW_HZ = (1.5e6, 2.5e6)
+CENTRE_HZ = math.sqrt(ROW_HZ[0] * ROW_HZ[1])
 GAIN_ONE = 1024
 
 
@@ -27,18 +30,23 @@ def model(params, *args):
 
 
 # OPERATING POINTS
-# Each corner's band search takes the band nearest N fref at vpre. At that band and N the test-mode
-# lock at (N + 1/2) fref sees another ring gain, and the fallback is the code nearest 2 MHz.
+# The band search counts 64 reference cycles, so it can take any band within one count of the one
+# nearest N fref at vpre. At that band and N the test-mode lock at (N + 1/2) fref sees another ring
+# gain. An entry is made from the sets whose nearest band it is, or else from those that can take it.
 def corner_points(params):
     points = {}
     for n in N_RANGE:
-        band = int(model(params, "kvco", "--band", 0, "--hz", n * FREF)["nearest_band_at_vpre"])
-        normal = model(params, "kvco", "--band", band, "--hz", n * FREF)["kvco_hz_v"]
-        test = model(params, "kvco", "--band", band, "--hz", (n + 0.5) * FREF)["kvco_hz_v"]
-        if math.isnan(normal) or math.isnan(test):
-            sys.exit(f"band_tables.py: {params}: band {band} does not reach N = {n} in test mode")
-        f3 = [model(params, "hs", "--n", n, "--code", c, "--band", band)["f3_mhz"] * 1e6 for c in range(16)]
-        points[band, n] = (normal / test, f3)
+        at_vpre = [model(params, "kvco", "--band", b, "--hz", n * FREF)["f_at_vpre_hz"] for b in range(8)]
+        nearest = min(abs(f - n * FREF) for f in at_vpre)
+        for band in range(8):
+            if abs(at_vpre[band] - n * FREF) > nearest + n * FREF / 64:
+                continue
+            normal = model(params, "kvco", "--band", band, "--hz", n * FREF)["kvco_hz_v"]
+            test = model(params, "kvco", "--band", band, "--hz", (n + 0.5) * FREF)["kvco_hz_v"]
+            if math.isnan(normal) or math.isnan(test):
+                sys.exit(f"band_tables.py: {params}: band {band} does not reach N = {n} in test mode")
+            f3 = [model(params, "hs", "--n", n, "--code", c, "--band", band)["f3_mhz"] * 1e6 for c in range(16)]
+            points[band, n] = (normal / test, f3, abs(at_vpre[band] - n * FREF) == nearest)
     return points
 
 
@@ -50,8 +58,10 @@ def tables():
 
     gain, fallback = {}, {}
     for (band, n), values in seen.items():
+        values = [v for v in values if v[2]] or values
         gain[band, n] = sum(v[0] for v in values) / len(values)
-        fallback[band, n] = min(range(16), key=lambda c: max(abs(math.log(v[1][c] / TARGET_HZ)) for v in values))
+        # the code farthest inside the bandwidth row, in ratio, for every set that takes the band
+        fallback[band, n] = min(range(16), key=lambda c: max(abs(math.log(v[1][c] / CENTRE_HZ)) for v in values))
 
     # A band no corner takes at this N is filled along the bands, and held beyond the last one seen.
     for n in N_RANGE:
@@ -80,13 +90,15 @@ def main():
         "module band_tables (",
         "  input  logic [2:0]  band,",
         "  input  logic [4:0]  n,",
-        "  output logic [3:0]  fallback,      // pump code nearest 2 MHz",
+        "  output logic [3:0]  fallback,      // pump code nearest the middle of 1.5-2.5 MHz",
         "  output logic [10:0] gain           // ring gain at N fref over that at (N + 1/2) fref, 1024 = 1",
         ");",
         "",
         "  // ROWS",
         "  // One row a band, N = 19 on the left to N = 10 on the right, from the block parameters of",
-        f"  // {', '.join(PARAMS)}.",
+    ]
+    lines += ["  // " + line for line in textwrap.wrap(", ".join(PARAMS) + ".", 94)]
+    lines += [
         "  // A band that none of them takes at an N is filled from the bands either side.",
         "  logic [39:0]  codes;",
         "  logic [119:0] gains;",

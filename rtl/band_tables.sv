@@ -2,27 +2,28 @@
 module band_tables (
   input  logic [2:0]  band,
   input  logic [4:0]  n,
-  output logic [3:0]  fallback,      // pump code nearest 2 MHz
+  output logic [3:0]  fallback,      // pump code nearest the middle of 1.5-2.5 MHz
   output logic [10:0] gain           // ring gain at N fref over that at (N + 1/2) fref, 1024 = 1
 );
 
   // ROWS
   // One row a band, N = 19 on the left to N = 10 on the right, from the block parameters of
-  // tt, ss_hot, ff_cold, tt with the schematic ring.
+  // tt, ss_hot, ff_cold, ss_cold_low, ff_hot_low, ss_bcs, ff_wcs, sf, fs, tt with the schematic
+  // ring.
   // A band that none of them takes at an N is filled from the bands either side.
   logic [39:0]  codes;
   logic [119:0] gains;
 
   always_comb begin
     case (band)
-      3'd0: begin codes = 40'h6556545444; gains = 120'h429_413_41e_42a_40f_415_419_420_3f0_41e; end  // taken at N = 10, 11, 12, 13
-      3'd1: begin codes = 40'h6556546665; gains = 120'h429_413_41e_42a_40f_415_426_448_43c_423; end  // taken at N = 10, 11, 12, 14, 15, 16
-      3'd2: begin codes = 40'h6556666586; gains = 120'h429_413_41e_433_415_435_433_429_465_42a; end  // taken at N = 12, 13, 14, 17, 18, 19
-      3'd3: begin codes = 40'h6677658697; gains = 120'h432_417_43d_43d_41c_410_452_42d_48e_432; end  // taken at N = 10, 11, 14, 15, 16, 17
-      3'd4: begin codes = 40'h766a86a897; gains = 120'h43b_41b_41e_45f_430_40f_472_432_48e_432; end  // taken at N = 12, 13, 17, 18, 19
-      3'd5: begin codes = 40'ha88c98a897; gains = 120'h457_42b_41e_481_443_40d_472_432_48e_432; end  // taken at N = 14, 15, 16
-      3'd6: begin codes = 40'heb9c98a897; gains = 120'h472_43a_41e_481_443_40d_472_432_48e_432; end  // taken at N = 17, 18, 19
-      3'd7: begin codes = 40'heb9c98a897; gains = 120'h472_43a_41e_481_443_40d_472_432_48e_432; end
+      3'd0: begin codes = 40'h6546545454; gains = 120'h429_413_41e_42a_40f_415_419_420_421_41d; end  // taken at N = 10, 11, 12, 13
+      3'd1: begin codes = 40'h6546547555; gains = 120'h429_413_41e_42a_40f_415_44d_42d_433_423; end  // taken at N = 10, 11, 12, 13, 14, 15, 16
+      3'd2: begin codes = 40'h65496555a7; gains = 120'h429_413_41e_45c_434_421_42c_429_474_422; end  // taken at N = 10, 11, 12, 13, 14, 15, 16, 17, 18, 19
+      3'd3: begin codes = 40'ha66665b976; gains = 120'h457_42f_426_435_421_410_48d_41c_45a_40d; end  // taken at N = 10, 11, 12, 13, 14, 15, 16, 17, 18, 19
+      3'd4: begin codes = 40'h6665b98676; gains = 120'h430_420_41f_408_462_415_449_415_45a_40d; end  // taken at N = 12, 13, 14, 15, 16, 17, 18, 19
+      3'd5: begin codes = 40'h6ebb768676; gains = 120'h416_491_443_44f_445_3f0_449_415_45a_40d; end  // taken at N = 14, 15, 16, 17, 18, 19
+      3'd6: begin codes = 40'ha875768676; gains = 120'h442_43d_409_41c_445_3f0_449_415_45a_40d; end  // taken at N = 16, 17, 18, 19
+      3'd7: begin codes = 40'h6875768676; gains = 120'h3f8_43d_409_41c_445_3f0_449_415_45a_40d; end  // taken at N = 19
       default: begin codes = '0; gains = '0; end
     endcase
   end
