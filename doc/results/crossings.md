@@ -135,3 +135,47 @@ build/crossings/BENCH-CROSSING`. The ring is its merged extraction. Every figure
 | ff_wcs | 0.278 | 2.290 | 42.6 | 2.17 | 8.48 | 0.114 | 0.247 | 23.8 |
 | sf | 0.312 | 1.739 | 27.2 | 1.81 | 10.23 | 0.113 | 0.274 | 22.4 |
 | fs | 0.296 | 1.740 | 36.0 | 1.83 | 9.33 | 0.129 | 0.270 | 22.5 |
+
+## Word capture on fb's rise and the self-test tables
+
+The divider's word capture was moved to fb's rise in a924803, so bench mmd and bench blocks ran again
+at the six crossings in a clean clone of a924803 (build/gds and build/extracted copied from the shared
+tree) with `SIGNOFF_BLOCKS_JOBS=1 signoff sim benches/crossings.toml BENCH --corner CROSSING --out
+build/crossings/BENCH-CROSSING`.
+
+| Crossing | N = 10, 19, 20 | R1 checks | 15/16 errors | capture_split_periods (0) | latency | power (uW) |
+|---|---|---|---|---|---|---|
+| ss_cold_low | 10, 19, 20 | 1, 0 | 0 | 1 (period 8 on a 19 to 12 change 98 ps before fb's rise) | 2 | 59.9 |
+| ff_hot_low | 10, 19, 20 | 1, 1 | 0 | 0 | 2 | 66.0 |
+| ss_bcs | 10, 19, 20 | 1, 1 | 0 | 0 | 2 | 61.2 |
+| ff_wcs | 10, 19, 20 | 1, 1 | 0 | 0 | 2 | 78.3 |
+| sf | 10, 19, 20 | 1, 1 | 0 | 0 | 2 | 68.6 |
+| fs | 10, 19, 20 | 1, 1 | 0 | 0 | 2 | 69.5 |
+
+At ss_cold_low the capture latch's split window, which scratch sweeps put 45 to 85 ps ahead of fb's
+rise at the three corners, has moved onto the sweep's -0.1 ns point. The logic keeps every test-mode
+word change at least 4.5 ns from fb's rise (row word_capture), so the window is not reached in use, but
+the row mmd_capture_split misses there (`signoff/pending`: crossing_mmd_capture).
+
+The first `band_tables` (from tt, ss_hot, ff_cold and the schematic ring at tt) missed at the
+crossings in those blocks runs: fallback bandwidths of 2.61 to 3.93 MHz at ss_cold_low, 1.37 MHz at
+ff_hot_low and 1.27 MHz at ss_bcs, a self-test error of 14.7 % at ss_cold_low, N = 19, and `trim_sat`
+at ss_bcs, N = 18. The tables were therefore made again from all ten parameter sets (716ac63), each
+crossing's from its blocks run above. With them `pllmodel bw` on each set gives, over N = 10 to 19:
+
+| Parameters | Self-test error, worst (%) | Fallback f3 (MHz) | Trim margin (codes) | Word to fb rise, least (ns) |
+|---|---|---|---|---|
+| tt | 2.23 | 1.53-2.06 | 5 | 5.24 |
+| ss_hot | 3.28 | 1.52-1.80 | 1 | 4.95 |
+| ff_cold | 6.53 | 1.81-2.45 | 3 | 4.85 |
+| ss_cold_low | 6.34 | 1.83-2.41 | 5 | 5.18 |
+| ff_hot_low | 2.27 | 1.61-2.01 | 5 | 5.05 |
+| ss_bcs | 7.90 | 1.83-2.21 | 1 | 5.29 |
+| ff_wcs | 5.43 | 1.83-2.55 | 4 | 5.18 |
+| sf | 2.04 | 1.57-2.08 | 5 | 5.24 |
+| fs | 1.42 | 1.62-2.05 | 5 | 5.07 |
+| tt, schematic ring | 4.38 | 1.52-2.27 | 5 | 4.56 |
+
+These sets made the tables, so the rows here check the tables at their own points. The one miss is
+ff_wcs at N = 16, where band 3 is also tt's band and the fallback code 6 gives 2.55 MHz against 1.65
+MHz at tt: no single code a band and N holds both (`signoff/pending`: crossing_fallback).
