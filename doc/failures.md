@@ -208,7 +208,8 @@ Grouped by block; the loop's own failures are last.
   from two skewed inverters.
 - **Split window left at the capture edge: not fixed.** Scratch sweeps in 2 to 5 ps steps still split
   the word in a window of up to 12 ps at tt, 16 ps at ss_hot and 4 ps at ff_cold, 45 to 85 ps ahead of
-  fb's rise. The logic keeps p at least 3.2 ns from that edge.
+  fb's rise (about 98 ps at the crossing ss_cold_low). The logic keeps every test-mode word change at
+  least 4.5 ns from that edge (row word_capture).
 - **NMOS-only capture with a keeper** has no clock skew to match but passes a weak high. It split no
   word in 5 ps steps at tt but split them over 30 to 50 ps at ss_hot. Rejected.
 - **Start-up period of N = 31 at ff_cold.** The transfer nodes can keep a mid level from the uic start,
