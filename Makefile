@@ -20,9 +20,9 @@ help:
 	  "make model" "the model and the logic's bench, built with Verilator" "20 s" \
 	  "make model-test" "the model's C++ tests" "35 s" \
 	  "make layout" "the ring's GDS and its merged extraction" "6 s" \
-	  "make logic" "the logic's bench around the model, and its reset test" "15 s" \
+	  "make logic" "the logic's bench around the model, and its reset test" "2.5 min" \
 	  "make bench BENCH=osc CORNER=tt" "one bench at one corner, in build/run/osc-tt" "2 min" \
-	  "make blocks CORNER=tt" "block parameters and the model's rows at one corner" "1.5 min" \
+	  "make blocks CORNER=tt" "block parameters and the model's rows at one corner" "2 min" \
 	  "make loop" "the main job: the whole transistor loop at tt" "about 40 min" \
 	  "make test" "the tests: behavioural loop, model, layout, both sign-offs" "about 50 min on 8 cores"
 	@echo

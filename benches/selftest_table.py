@@ -16,9 +16,10 @@ def figures(corner):
 
 print("# Self-test and trim at every N")
 print()
-print(f"Written by `benches/selftest_table.py` from bench `blocks` of the {run}. Every figure comes from the")
-print("model with the Verilated logic and that corner's block parameters. The error is taken against the")
-print("continuous-time H(s) at the trimmed code, and the fallback is the code kept on `meas_bad`.")
+print(f"Written by `benches/selftest_table.py` from bench `blocks` of the {run}.")
+print("Every figure comes from the model with the Verilated logic and that corner's block parameters. The")
+print("error is taken against the continuous-time H(s) at the trimmed code, and the fallback is the code")
+print("kept on `meas_bad`.")
 print()
 print("| Corner | N | Band | Fallback code | f3 at fallback (MHz) | Trimmed code | f3 after trim (MHz) | "
       "Peaking (dB) | Self-test reading (MHz) | Error (%) | Gain referral | Word to fb rise, least (ns) | "

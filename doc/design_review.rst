@@ -195,8 +195,11 @@ hides a fault, *low* costs test time or clarity.
      - After lock the transistor loop at tt runs at least 20 reference cycles in test mode, p dithered
        by the logic's own stimulus. The run starts in lock beside the whole run, from the state of the
        loop's own deck (S2), so the two fit the loop bench's time.
-     - Bench ``loop`` at tt: the count of ones against the dither's.
-     - met at tt (row loop_testmode): 13 ones against the dither's 12 (CI run of 2884390)
+     - Bench ``loop`` at tt: the count of ones, read after ref's fall where the front end passes its
+       sample, against the dither's plus the ring's phase change across the window (the loop has not
+       pulled the test-mode swing back by the window's end, which gave the earlier excess of 1 to 2).
+     - met at tt (row loop_testmode): 15 ones against 13 + 2.00 ring cycles, 0.004 apart (CI run of
+       e28ceb5)
    * - S1
      - The whole run at tt held the filter's preset input at the band's tuned voltage (0.667 V against
        vpre 0.577 V) from a bench source on a copy of ``pll_core``, so lock_tt, lock_every_corner and
@@ -235,7 +238,8 @@ hides a fault, *low* costs test time or clarity.
      - Bench ``mmd``: row mmd_capture_split (a 19 to 12 change swept over -0.5 to +0.5 ns about both fb
        edges), mmd_latency; bench ``blocks``: row word_capture (least distance over a self-test at
        N = 10 to 19, at least 1 ns); the logic bench's trim cases check it too.
-     - met
+     - met (CI run of e28ceb5): no split at the three corners, least distance 4.91 ns; open at the
+       crossing ss_cold_low (``signoff/pending``: crossing_mmd_capture)
    * - S4
      - A discriminator stream that fails partway through a later reading passes both validity tests
        and the trim ends on a wrong code (ff_cold, N = 10: codes 4 to 6, 2.30 to 3.08 MHz, ``meas_bad``
@@ -248,7 +252,7 @@ hides a fault, *low* costs test time or clarity.
      - Logic bench: the stream stuck at 0, dead (holding its last bit) or random from 0.2 and 0.7 of
        every reading of the clean run, at N = 10 and 19 (48 cases, each must end with ``meas_bad`` and
        a fallback whose f3 is inside 1.5 to 2.5 MHz); row logic_bench.
-     - met (logic bench in CI)
+     - met (CI run of e28ceb5)
    * - S5
      - The restart count never clears, so four brief losses of lock, each relocked, set ``lock_fail``
        and stop a healthy loop.
@@ -256,7 +260,7 @@ hides a fault, *low* costs test time or clarity.
      - The count clears once lock has held for 4096 reference cycles (82 us).
      - Logic bench: four brief losses 100 us apart end locked with the count at 0; four losses 10 us
        apart set ``lock_fail``; a ring that never locks sets ``lock_fail`` after three restarts.
-     - met (logic bench in CI)
+     - met (CI run of e28ceb5)
    * - S6
      - Test mode locks 0.03 to 0.065 V higher than normal lock, where the ring's gain is another, so
        the reading is 9.3 % low at ss_hot, N = 19, the trim runs to code 15, and the fallback code 6
@@ -270,8 +274,10 @@ hides a fault, *low* costs test time or clarity.
        9 ns.
      - Bench ``blocks`` at N = 10 to 19: rows selftest_every_n (tt, ss_hot), trim_margin,
        selftest_flags, fallback_bw_low, fallback_bw_high (every corner); ``doc/results/selftest.md``.
-     - met (see ``doc/results/selftest.md``); the tables are judged at the corners they were made
-       from, and entries for bands that no corner takes at an N were not run
+     - met (CI run of e28ceb5, ``doc/results/selftest.md``): error at most 2.99 % at tt and ss_hot,
+       margin at least 1 code, fallback 1.52 to 2.45 MHz; the tables are judged at the corners they
+       were made from, entries for bands that no parameter set takes at an N were not run, and the
+       fallback misses at the crossing ff_wcs, N = 16 (``signoff/pending``: crossing_fallback)
    * - S7
      - CI took 102 min of its 120 and 592 min of CPU, with about 22 ngspice runs on 8 cores, because
        the block measurement was repeated in full by four benches and a fault, the ring's

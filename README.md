@@ -38,7 +38,7 @@ is an event-driven C++ simulation around the Verilated logic, with parameters me
 ## Results
 
 Every figure in this section comes from one whole CI run, `bash .ci/run` on a clean clone of commit
-2884390 (2026-12-21, 8 cores, empty HOME, 50 min), unless a row names another run. In that run
+e28ceb5 (2026-12-22, 8 cores, empty HOME, 43 min), unless a row names another run. In that run
 `signoff run signoff/javspecpll.toml` ended `SIGNOFF OPEN` (every failure on `signoff/pending`) and
 `signoff run signoff/ring.toml` ended `SIGNOFF PASS`, and the tests passed, 5 of 5. Each figure says
 where it comes from: the extracted ring with schematics of the other blocks (transistor benches), the
@@ -53,18 +53,18 @@ behavioural, fitted to that run's tuning decks) or an estimate (bench `noise`).
 | osc_fmin, GHz (<= 0.5), at -40 / 125 C | 0.306 / 0.298 | 0.241 / 0.233 | 0.391 / 0.366 | extracted ring, bench osc | met |
 | osc_fmax, GHz (>= 1.0), at -40 / 125 C | 1.789 / 1.682 | 1.292 / 1.212 | 2.442 / 2.271 | extracted ring, bench osc | met |
 | band_overlap, % (>= 5), at -40 / 125 C | 37.9 / 22.1 | 28.8 / 19.3 | 40.0 / 19.5 | extracted ring, bench osc | met |
-| static_phase_error, ps (<= 100) | 48.1 | 82.3 | 17.5 | tt whole run; ss_hot, ff_cold run started in lock (last 20 cycles) | met |
+| static_phase_error, ps (<= 100) | 47.2 | 78 | 15 | tt whole run; ss_hot, ff_cold run started in lock (last 20 cycles) | met |
 | lock_start_error, ns (>= 1) | 1.494 | 1.497 | 1.493 | tt whole run; ss_hot, ff_cold fitted run | met |
-| lock_tt (= 1) | 1 (under 150 ps from 1.91 us after the release) | | | whole run | met |
+| lock_tt (= 1) | 1 (under 150 ps from 1.93 us after the release) | | | whole run | met |
 | lock_every_corner (= 1) | 1 | 1 | 1 | tt whole run; fitted run (2.19 / 1.43 us) and the run started in lock | met |
-| ref_spur, dBc (<= -33) | -66.1 | -56.9 | -52.9 | tt whole run; ss_hot, ff_cold run started in lock | met |
+| ref_spur, dBc (<= -33) | -68.6 | -56.8 | -58.5 | tt whole run; ss_hot, ff_cold run started in lock | met |
 | power, mW (<= 14) | 3.02 (ten high) | | | whole run | met |
-| model_agreement, % (<= 20) | 4.29 | 4.05 | 3.18 | model against the tt whole run, or the fitted run, on the same release from vpre | met |
-| jitter, ps rms (<= 15; stretch 10) | | 5.73 | | estimate, bench noise | met (stretch met) |
-| bw_n10 / bw_n19, MHz (1.5-2.5) | 2.060 / 2.099 | 2.014 / 2.168 | 1.923 / 1.955 | model | met |
-| peaking_n10 / peaking_n19, dB (<= 2) | 1.200 / 1.185 | 1.058 / 1.008 | 1.470 / 1.452 | model | met |
-| selftest_n10 / selftest_n19, % (<= 15) | 1.69 / 3.94 | 3.45 / 9.35 | | model with the Verilated logic | met |
-| selftest stretch, % (<= 8) | 1.69 / 3.94 | 3.45 / 9.35 | | as above | N = 19 at ss_hot missed (stretch) |
+| model_agreement, % (<= 20) | 4.34 | 4.05 | 3.18 | model against the tt whole run, or the fitted run, on the same release from vpre | met |
+| jitter, ps rms (<= 15; stretch 10) | | 5.93 | | estimate, bench noise | met (stretch met) |
+| bw_n10 / bw_n19, MHz (1.5-2.5) | 2.060 / 1.907 | 2.014 / 2.036 | 1.923 / 1.955 | model | met |
+| peaking_n10 / peaking_n19, dB (<= 2) | 1.200 / 1.265 | 1.058 / 1.050 | 1.470 / 1.452 | model | met |
+| selftest_n10 / selftest_n19, % (<= 15) | 1.52 / 0.50 | 2.80 / 2.74 | | model with the Verilated logic | met |
+| selftest stretch, % (<= 8) | 1.52 / 0.50 | 2.80 / 2.74 | | as above | met (stretch) |
 | lock_time, us (<= 20) | 14.91 | 13.47 | 14.91 | model with the Verilated logic | met |
 | logic_bench, failures (0) | 0 | | | bench logic | met |
 | logic_reset, unknown outputs (0) | 0 | | | bench logic (Icarus) | met |
@@ -76,19 +76,19 @@ The loop runs of that CI run, by corner:
 |---|---|---|---|
 | band, vpre (V) | 4, 0.577 | 6, 0.559 | 2, 0.607 |
 | release: ring frequency error, divider late (ns) | -8.09 %, 1.494 | -8.08 %, 1.497 | -6.49 %, 1.493 |
-| largest phase error (ns) | 9.41 | 12.65 (fitted) | 6.05 (fitted) |
-| under 150 ps from (us after the release) | 1.91 | 2.19 (fitted) | 1.43 (fitted) |
-| static phase error (ps) | 48.1 (whole run) | 82.3 (in lock), 20.0 (fitted) | 17.5 (in lock), 10.1 (fitted) |
-| spur (dBc) | -66.1 | -56.9 | -52.9 |
-| power (mW, ten high) | 3.02 | 2.38 (in lock) | 3.91 (in lock) |
-| model: share of the largest / of the start error (%) | 4.29 / 27.0 | 4.05 / 34.3 | 3.18 / 12.9 |
-| run started in lock: ck edges in 10 cycles, right signs | 13 ones against 12 (test mode) | 190, 8 of 8 | 190, 7 of 7 |
-| wall time: whole or fitted run, run in lock, bench (min) | 34, 11, 36 | 6.5, 9.9, 19 | 6.6, 11, 26 |
+| largest phase error (ns) | 9.42 | 12.65 (fitted) | 6.05 (fitted) |
+| under 150 ps from (us after the release) | 1.93 | 2.19 (fitted) | 1.43 (fitted) |
+| static phase error (ps) | 47.2 (whole run) | 78 (in lock), 20.0 (fitted) | 15 (in lock), 10.1 (fitted) |
+| spur (dBc) | -68.6 | -56.8 | -58.5 |
+| power (mW, ten high) | 3.02 | 2.38 (in lock) | 3.92 (in lock) |
+| model: share of the largest / of the start error (%) | 4.34 / 27.3 | 4.05 / 34.2 | 3.18 / 12.9 |
+| run started in lock: ck edges in 10 cycles, right signs | test mode: 15 ones against 13 + 2.00 ring cycles of phase | 190, 10 of 10 | 190, 6 of 6 |
+| wall time: whole or fitted run, run in lock, bench (min) | 26, 8.0, 28 | 4.6, 5.8, 13 | 4.8, 7.8, 20 |
 
 At ss_hot the run started in lock begins about 1.9 mV above the voltage where the closed loop settles,
-so its last 20 cycles still carry the start's transient (82 ps, where the fitted run gives 20 ps);
+so its last 20 cycles still carry the start's transient (78 ps, where the fitted run gives 20 ps);
 the cause is not found (`doc/failures.md`, `signoff/pending`: locked_start_voltage). The static
-phase error at tt (48 ps with the discriminator running) was 9.8 ps in the earlier run from the tuned
+phase error at tt (47 ps with the discriminator running) was 9.8 ps in the earlier run from the tuned
 voltage with `ten` low; that difference is not traced either.
 
 Bench `loop` at tt runs the whole IP on transistors (`pll_core` with the extracted ring) from its own
@@ -105,7 +105,9 @@ fitted tail has fallen under 10 ps (with fewer than 8 such cycles, over the wind
 power is measured in the window with the discriminator
 running, so it bounds the self-test-idle power from above. Beside it a second transistor run starts in
 lock and dithers p in test mode for 20 reference cycles with the logic's own stimulus (`pllmodel
-stim`), launched on ref's fall; the discriminator's count of ones is held against the dither's. The
+stim`, after its 1024-cycle entry ramp), launched on ref's fall. The discriminator's count of ones,
+read after each ref fall where the front end passes its sample, is held against the dither's plus the
+ring's phase change across the window in ring cycles, which the loop has not pulled back by then. The
 model's release from vpre with the same band, code and start error is compared cycle by cycle with
 the whole run; the model is given the band's curve measured at the run's own 40 ps largest step.
 
@@ -130,24 +132,26 @@ a few percent faster (`signoff/pending`: model_long_pulse).
 
 ### Self-test and trim by corner and N (bench blocks, model)
 
-| Corner, N | Band | Code 6: f3 (MHz) | Trimmed code | f3 after trim (MHz) | Peaking (dB) | Self-test reading (MHz) | Error (%) | Lock, worse N (us) |
+Bench `blocks` runs the model's cold start, lock, self-test and trim at every N from 10 to 19 at each
+corner. `doc/results/selftest.md` holds the whole table (written by `benches/selftest_table.py` from
+the CI run of e28ceb5); at N = 10 and 19:
+
+| Corner, N | Band | Fallback code, f3 (MHz) | Trimmed code | f3 after trim (MHz) | Peaking (dB) | Self-test reading (MHz) | Error (%) | Word to fb rise (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 10 | 1 | 2.36 | 5 | 2.06 | 1.20 | 2.025 | 1.69 | 14.91 |
-| tt, 19 | 4 | 1.53 | 9 | 2.10 | 1.19 | 2.016 | 3.94 | 14.91 |
-| ss_hot, 10 | 3 | 1.78 | 7 | 2.01 | 1.06 | 1.945 | 3.45 | 13.47 |
-| ss_hot, 19 | 6 | 1.03 | 15 (trim_sat) | 2.17 | 1.01 | 1.965 | 9.35 | 13.47 |
-| ff_cold, 10 | 0 | 3.08 | 3 | 1.92 | 1.47 | 2.028 | 5.49 | 14.91 |
-| ff_cold, 19 | 2 | 1.95 | 6 | 1.95 | 1.45 | 1.907 | 2.45 | 14.91 |
+| tt, 10 | 1 | 5, 2.06 | 5 | 2.06 | 1.20 | 2.091 | 1.52 | 5.24 |
+| tt, 19 | 4 | 6, 1.53 | 8 | 1.91 | 1.26 | 1.916 | 0.50 | 7.15 |
+| ss_hot, 10 | 3 | 6, 1.78 | 7 | 2.01 | 1.06 | 1.958 | 2.80 | 4.99 |
+| ss_hot, 19 | 6 | 10, 1.52 | 14 | 2.04 | 1.05 | 1.980 | 2.74 | 7.02 |
+| ff_cold, 10 | 0 | 4, 2.30 | 3 | 1.92 | 1.47 | 2.046 | 6.42 | 4.91 |
+| ff_cold, 19 | 2 | 6, 1.95 | 6 | 1.95 | 1.45 | 1.993 | 1.95 | 7.42 |
 
-The tuning decks now settle 20 ns a point instead of 35 (within 0.03 % of the old curves), which moved
-the self-test error at tt, N = 10, from 0.6 to 1.69 %; random changes of 0.01 % to the old tt curves
-gave 0.57 to 1.86 %, so that figure is that sensitive to the curve.
-
-At ss_hot and N = 19 the trim reaches code 15 and sets `trim_sat`, with f3 2.17 MHz inside the row.
-The drawn ring's flatter curve at the lock voltage (0.69 V) leaves no code of margin there.
-
-The model runs a whole cold start, lock, self-test and trim (three readings) in 3-4 s of CPU, about
-0.2-0.3 s of CPU per simulated millisecond (`cpu_s_per_ms`).
+Over every N the self-test error is at most 1.52 / 2.99 / 6.42 % at tt / ss_hot / ff_cold, the
+trimmed code keeps 5 / 1 / 3 codes from either end, the fallback gives 1.53-2.06 / 1.52-1.80 /
+1.81-2.45 MHz and every test-mode word change stays at least 5.24 / 4.95 / 4.91 ns from fb's rise. The
+error is taken against the model's continuous-time H(s), which the bandwidth rows use too. The tables
+of `rtl/band_tables.sv` were made from these corners' own parameters (and the crossings'), so the
+rows check them at the points they were made from (`doc/model.md`). A self-test and trim takes 12.8
+to 29.9 ms.
 
 ### Project rows (bench, every corner)
 
@@ -167,11 +171,17 @@ The model runs a whole cold start, lock, self-test and trim (three readings) in 
 | bias_ivco_filter, dB (>= 12) | 22.4 | 24.0 | 20.8 | met |
 | mmd_div10 / 19 / 20 | 10.000 / 19.000 / 20.000 | the same | the same | met |
 | mmd R1 checks, 15/16 alternation, latency (2) | 1, 1, 0, 2 | 1, 1, 0, 2 | 1, 1, 0, 2 | met |
+| mmd_capture_split, periods (0) | 0 | 0 | 0 | met |
 | sdfd_density (0.45-0.55), sdfd_blind (0) | 0.500, 0 | 0.500, 0 | 0.500, 0 | met |
 | sdfd_power, uW (<= 800) | 18.6 | 16.5 | 21.1 | met |
 | lf_preset, ns (<= 500) | 269 | 377 | 185 | met |
-| noise_front_end, ps (<= 4) | | 3.88 | | met |
-| loop_testmode, ones (within 2 of the dither) | 13 against 12 | | | met |
+| noise_front_end, ps (<= 4) | | 4.01 | | missed (pending) |
+| loop_testmode, ones against the dither's and the phase change (within 2) | 0.004 (15 against 13 + 2.00) | | | met |
+| selftest_every_n, % (<= 15, tt and ss_hot) | 1.52 | 2.99 | | met |
+| trim_margin, codes (>= 1) | 5 | 1 | 3 | met |
+| selftest_flags (0) | 0 | 0 | 0 | met |
+| fallback_bw_low / high, MHz (>= 1.5 / <= 2.5) | 1.53 / 2.06 | 1.52 / 1.80 | 1.81 / 2.45 | met |
+| word_capture, ns (>= 1) | 5.24 | 4.95 | 4.91 | met |
 
 Sampled mismatch at tt (10 fixed-seed samples): the pump's worst UP/DN mismatch is 6.05 % (sample
 8), and sample 4 stopped with "timestep too small" on the pump's supply after printing 3.69 %, as in
@@ -246,25 +256,27 @@ each ring node's impulse sensitivity, `.noise` at twelve bias points over the cy
 inverters' noise, and `.noise` at ivco and nbn gives the current front end and the bias block, referred
 through the ring's measured gain to each net. The pump, R1 and the reference path (its node noise at
 the PFD inputs through the edge slope) are shaped by the model's closed-loop H(f) at the trimmed code,
-and the ring's sources by 1 - H(f). The figures below are from the CI run of 2884390 (the bench took
-13 min there), the same as from bench noise alone on b565e31. The loop sits in band 6 at vctrl
-0.693 V with the trimmed code 15 (f3 2.17 MHz).
+and the ring's sources by 1 - H(f). The figures below are from the CI run of e28ceb5. The loop sits in
+band 6 at vctrl 0.693 V with the trimmed code 14 (f3 2.04 MHz).
 
 | Source | Jitter, ps rms |
 |---|---|
-| Ring inverters | 3.72 |
-| Ring current front end (V-to-I, sum diode, mirrors, headers, footers) | 3.61 |
-| Bias block through ivco | 1.40 |
-| Front end and bias together (row noise_front_end) | 3.88 |
-| Pump | 1.46 |
-| R1 | 1.34 |
+| Ring inverters | 3.88 |
+| Ring current front end (V-to-I, sum diode, mirrors, headers, footers) | 3.73 |
+| Bias block through ivco | 1.47 |
+| Front end and bias together (row noise_front_end) | 4.01 |
+| Pump | 1.43 |
+| R1 | 1.38 |
 | Reference path | 0.16 |
-| Total (row jitter) | 5.73 |
+| Total (row jitter) | 5.93 |
 
 The impulse sensitivity is alike on the three nodes (Gamma_rms 1.411 to 1.432, Gamma_dc -0.247), and
 the ring's gain from ivco is 0.83 MHz/uA.
 
-The front end and the bias meet the architecture's 4 ps share by a small margin. The headers and
+The front end and the bias miss the architecture's 4 ps share by 0.3 %. They met it at 3.88 ps while
+the trim ran to code 15 (2.17 MHz) at N = 19 on a reading 9 % low; the trim now ends on code 14
+(2.04 MHz), the code nearest 2 MHz, and the lower bandwidth passes a little more of the ring's noise
+(`signoff/pending`: noise_front_end). The headers and
 footers sit in triode, and their own thermal noise is the floor of this topology (`doc/failures.md`).
 Before the repair the same bench gave 15.6 ps at ss_hot on the schematic ring, of which the front end
 13.5 ps and the bias through ivco 6.5 ps.
@@ -332,7 +344,7 @@ for every command they run. Every other target that runs a bench goes through th
 A bare `make` prints the quick commands and runs nothing. The times below were measured on 8 cores,
 after `make model` except for the model's own rows; the first target that needs the venv takes about
 20 s longer. Run by hand, a bench runs as many simulations at once as the machine has cores. `make
-loop` and `make test` are the bench loop at tt (36 min) and the whole CI run (50 min) of 2884390, and
+loop` and `make test` are the bench loop at tt (28 min) and the whole CI run (43 min) of e28ceb5, and
 bench noise is its time in that CI run.
 
 | Command | What it runs | Time |
@@ -341,9 +353,9 @@ bench noise is its time in that CI run.
 | `make model` | the model and the logic's bench, built with Verilator | 20 s |
 | `make model-test` | the model's C++ tests | 35 s (15 s after `make model`) |
 | `make layout` | the ring's GDS and its merged extraction, in `build/` | 6 s |
-| `make logic` | the logic's self-checking bench around the model and its reset test | 15 s |
+| `make logic` | the logic's self-checking bench around the model and its reset test | 2.5 min |
 | `make bench BENCH=osc CORNER=tt` | one bench at one corner, in `build/run/osc-tt` | 2 min |
-| `make blocks CORNER=tt` | block parameters and the model's bandwidth, self-test and lock figures | 1.5 min |
+| `make blocks CORNER=tt` | block parameters and the model's bandwidth, self-test and lock figures at every N | 2 min |
 | `make bench BENCH=noise CORNER=ss_hot` | the jitter estimate with each source's share and a phase-noise plot in the run folder | 13 min in CI |
 | `python3 benches/noise.py --copy-plot RUN` | copies a noise run's plot to `doc/phase_noise.png` | not timed |
 | `signoff run signoff/ring.toml` | the drawn ring's DRC, LVS, extraction and its row | not timed |
@@ -365,24 +377,19 @@ Python 3.11 with the packages of `requirements.txt`.
 
 ## CI
 
-`bash .ci/run` on a clean clone of 2884390 (2026-12-21, 8 cores, empty HOME) took 50 min of wall
-time (2999 s, 20:02 to 20:52) and 289 min of CPU (17226 s user, 99 s system, children included),
-as it printed at its end. The tests before the sign-off passed (behavioural loop, model build, C++
+`bash .ci/run` on a clean clone of e28ceb5 (2026-12-22, 8 cores, empty HOME) took 43 min of wall
+time (2570 s, 01:55 to 02:38) and 240 min of CPU (14321 s user, 79 s system, children included), as
+it printed at its end. The tests before the sign-off passed (behavioural loop, model build, C++
 checks, the ring's layout and extraction) in about a minute. `signoff run signoff/ring.toml` ran on
-one core beside the whole sign-off and ended `SIGNOFF PASS` within 10 min. `signoff run
-signoff/javspecpll.toml` ran five sign-off jobs with a pool of two slots for the command benches'
-further simulations, which took the ring's core once its run ended, so no more than eight simulations
-ran at once (`tests/run.sh`, `benches/slots.py`). Its spec check took 43 min (2592 s, 43 of 48 items
-passed, the five failures on `signoff/pending`) and its faults 5 min (326 s, three of three caught),
-ending `SIGNOFF OPEN`. The loop bench at tt is the longest path (36 min: 1 min for the preset band
-count, 2 min for the preset point and the release timing, and the 34 min whole run). The earlier CI
-run of f9e44a1 took 58 min and 297 min of CPU with four sign-off jobs and failed on the preset-band
-deck at ss_hot (`doc/failures.md`). After the run of 2884390 only documents, plots, `make`'s help
-text, `benches/plots.py`, one shared circuit text of the tuning decks in benches `blocks` and `loop`
-and the locked run's saved vectors changed. The CI run of 9e32787 on a clean clone (2026-12-21, 8
-cores, empty HOME, with signoff's lock check comparing the locked files) passed with every figure
-equal to the run of 2884390, in 37 min (2239 s) and 207 min of CPU (12341 s user, 69 s system): the
-same work ran faster on the machine then (the whole run at tt took 22 min against 34).
+one core beside the whole sign-off and ended `SIGNOFF PASS`. `signoff run signoff/javspecpll.toml`
+ran five sign-off jobs with a pool of two slots for the command benches' further simulations, which
+took the ring's core once its run ended, so no more than eight simulations ran at once
+(`tests/run.sh`, `benches/slots.py`). Its spec check took 35 min (2096 s, 49 of 55 items passed, the
+six failures on `signoff/pending`) and its faults 7 min (420 s, three of three caught), ending
+`SIGNOFF OPEN`. The loop bench at tt is the longest path (28 min, of which the whole run 26 min). The
+CI run of 4db9763 before it (46 min, 2734 s, 15258 s user and 90 s system of CPU) failed only on the
+project row noise_front_end (4.011 ps against 4 ps), which is now on `signoff/pending`. Commits after
+e28ceb5 change documents only.
 
 ## Repository
 

@@ -395,6 +395,13 @@ Grouped by block; the loop's own failures are last.
   run of f9e44a1). Fix: the window is 2.3-2.8 us (15 calm cycles, 48.1 ps), and a window without 8
   calm cycles now averages its last 8 cycles as they are.
 
+- **Test-mode count 1 to 2 above the dither.** The window's count of ring cycles holds the ring's
+  phase change across it as well as the dither, and the loop had not pulled the test-mode swing back
+  by the window's end (fb 1.8 ns early there, CI run of 2884390's saved run), and q was read a quarter
+  period after each ref edge, before the front end passes that edge's sample on ref's fall. Fix: q is
+  read three quarters of a period on, and the expected count adds the phase change in ring cycles
+  (15 ones against 13 + 2.00 in the CI run of e28ceb5).
+
 ## noise bench
 - **A misleading `.noise` error.** ngspice stopped with "Too many iterations without convergence" when
   the input source had no AC value. Fix: the noise input source carries `ac 1`.
@@ -408,6 +415,9 @@ Grouped by block; the loop's own failures are last.
   run is compared edge by edge with a run whose kicks have zero amplitude and the same breakpoints.
 - **Noise bench stopped at its time-out in CI.** Beside the other benches its own block measurement
   took 29 min (15 min for the whole bench alone), and signoff stopped it at 30 min. Fix: 90 min.
+- **Front end over its 4 ps share once the trim ended on the right code.** With the trim at code 14
+  (2.04 MHz) instead of a saturated code 15 (2.17 MHz) at ss_hot, N = 19, the front end and bias give
+  4.011 ps (CI runs of 4db9763 and e28ceb5). Not fixed (`signoff/pending`: noise_front_end).
 
 ## logic
 - **The trim walked away from the nearer code.** On crossing the target it stepped one code further
