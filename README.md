@@ -389,7 +389,7 @@ six failures on `signoff/pending`) and its faults 7 min (420 s, three of three c
 `SIGNOFF OPEN`. The loop bench at tt is the longest path (28 min, of which the whole run 26 min). The
 CI run of 4db9763 before it (46 min, 2734 s, 15258 s user and 90 s system of CPU) failed only on the
 project row noise_front_end (4.011 ps against 4 ps), which is now on `signoff/pending`. Commits after
-e28ceb5 change documents only.
+e28ceb5 change documents, `make`'s help text and the header text of `benches/selftest_table.py` only.
 
 ## Repository
 
