@@ -623,7 +623,6 @@ def test_mode(wave, vdd, stim, t_launch, latency):
     holds the ring's phase change across the window, which the loop has not pulled back by its end."""
     t = wave["time"]
     tr = crossings(t, wave["v(ref)"], vdd / 2)
-    tf = crossings(t, wave["v(fb)"], vdd / 2)
     k0 = int(np.searchsorted(tr, t_launch)) + latency
     k1 = k0 + len(stim) + TEST_TAIL
     if k1 + 1 > len(tr):
@@ -634,10 +633,8 @@ def test_mode(wave, vdd, stim, t_launch, latency):
     ones = int(np.sum(q[1:] ^ q[:-1] ^ bool(N_DIV & 1)))
     dither = int(np.sum(np.asarray(stim) - N_DIV))
 
-    def fb_late(t_ref):
-        return tf[np.argmin(np.abs(tf - t_ref))] - t_ref
-
-    phase_ck = (fb_late(tr[k0 - 1]) - fb_late(tr[k1 - 1])) * N_DIV * FREF
+    _, fb_late = phase_errors(wave, vdd / 2, tr[k0 - 1] - 0.5 / FREF, tr[k1 - 1] + 0.5 / FREF)
+    phase_ck = (fb_late[0] - fb_late[-1]) * N_DIV * FREF
     return {"testmode_cycles": len(stim), "testmode_ones": ones, "dither_ones": dither,
             "testmode_phase_ck": phase_ck, "testmode_ones_err": abs(ones - dither - phase_ck)}
 

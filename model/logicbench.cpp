@@ -177,8 +177,6 @@ const char *failure_name(Knobs::Failure f)
         return "random";
     case Knobs::Failure::stuck0:
         return "stuck0";
-    case Knobs::Failure::stuck1:
-        return "stuck1";
     case Knobs::Failure::dead:
         return "dead";
     default:

@@ -236,8 +236,6 @@ bool Loop::discriminator_bit()
             return last_bit = random_bit();
         case Knobs::Failure::stuck0:
             return last_bit = false;
-        case Knobs::Failure::stuck1:
-            return last_bit = true;
         default:
             return last_bit;
         }

@@ -12,7 +12,7 @@
 // Faults the logic bench injects into the loop, never into the logic.
 struct Knobs {
     enum class Discriminator { ring, random, stuck0, stuck1, stream };
-    enum class Failure { none, random, stuck0, stuck1, dead };
+    enum class Failure { none, random, stuck0, dead };
 
     double icp_scale = 1;    // pump current multiplier
     double ring_scale = 1;   // ring frequency multiplier
