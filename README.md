@@ -20,7 +20,7 @@ discriminator and the analyser chain).
               │          │    └──────────┼──┤ lf: R1 C1 C2 │◄─ pre                            │
               │          │               │  │ preset sw    │                                  │
               │          │               │  └──────────────┘                                  │
-              │          └───────────────┴─── mmd: TSPC 2/3 chain, N = p[4:0], latched ◄──────┤
+              │          └───────────────┴─── mmd: TSPC 2/3 chain, N = p[4:0] at fb's rise ◄──┤
               │                                                                              │
               ├──────────────────────────────────► sdfd: /2 toggle, sense-amplifier  ◄───────┘
               │                                    retiming, synchroniser (ten) ─► q
@@ -389,7 +389,11 @@ six failures on `signoff/pending`) and its faults 7 min (420 s, three of three c
 `SIGNOFF OPEN`. The loop bench at tt is the longest path (28 min, of which the whole run 26 min). The
 CI run of 4db9763 before it (46 min, 2734 s, 15258 s user and 90 s system of CPU) failed only on the
 project row noise_front_end (4.011 ps against 4 ps), which is now on `signoff/pending`. Commits after
-e28ceb5 change documents, `make`'s help text and the header text of `benches/selftest_table.py` only.
+e28ceb5 change documents, `make`'s help text and the header text of `benches/selftest_table.py`,
+except e59eea3, which drops an unused failure knob of the model and makes the loop bench's test-mode
+count take its phase errors from the bench's own `phase_errors`. That commit was checked with the
+model tests, the logic bench (0 failures) and the test-mode figure recomputed on the saved locked runs
+of the CI runs of 2884390 and e28ceb5 (0.780 and 0.004, as before), not with a whole CI run.
 
 ## Repository
 
