@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # Prerequisites are made in the order written, so the tool check comes before any build or simulation.
 .NOTPARALLEL:
 
-.PHONY: help loop blocks logic osc bench model model-test behavioural layout setup tools test signoff plots clean
+.PHONY: help loop blocks logic flow osc temperature-swing bench model model-test behavioural layout setup tools test signoff plots sweep-n sweep-n-transistor clean
 
 # QUICK COMMANDS
 help:
@@ -21,9 +21,13 @@ help:
 	  "make model-test" "the model's C++ tests" "35 s" \
 	  "make layout" "the ring's GDS and its merged extraction" "6 s" \
 	  "make logic" "the logic's bench around the model, and its reset test" "2.5 min" \
+	  "make flow" "the logic's stock OpenROAD flow, judged at slow and fast" "19 min on 2 cores" \
 	  "make bench BENCH=osc CORNER=tt" "one bench at one corner, in build/run/osc-tt" "2 min" \
 	  "make blocks CORNER=tt" "block parameters and the model's rows at one corner" "2 min" \
+	  "make temperature-swing" "temperature held at a fixed band, every N, tt ss ff (one core)" "33 min" \
 	  "make loop" "the main job: the whole transistor loop at tt" "about 40 min" \
+	  "make sweep-n" "the model at N = 10 to 19, every corner, into doc/results" "17 min on 3 cores" \
+	  "make sweep-n-transistor" "bench loop at N = 10, 14 and 19 at tt, into doc/results" "58 min on 3 cores" \
 	  "make test" "the tests: behavioural loop, model, layout, both sign-offs" "about 50 min on 8 cores"
 	@echo
 	@echo "make loop and make test check the tools and PDK_ROOT, and set up $(VENV) from requirements.txt."
@@ -46,8 +50,15 @@ bench: setup layout model
 blocks osc:
 	$(MAKE) bench BENCH=$@
 
+# The drawn ring and its bias over temperature at a fixed band, written to doc/results.
+temperature-swing: setup layout
+	python3 benches/temperature_swing.py --out build/run/temperature-swing --csv doc/results/temperature_swing.csv
+
 logic: setup model
 	signoff sim $(CONFIG) logic --out build/run/logic
+
+flow: setup
+	signoff sim $(CONFIG) flow --out build/run/flow
 
 # MODEL
 model:
@@ -95,6 +106,14 @@ $(VENV)/requirements.txt: requirements.txt | tools
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	cp requirements.txt $@
+
+# N SWEEPS
+# Every corner's blocks measured afresh, then the model at each N; and the whole loop at three N.
+sweep-n: setup layout model
+	python3 benches/sweep_n.py --out build/run/sweep-n --csv doc/results/sweep_n.csv
+
+sweep-n-transistor: setup layout model
+	python3 benches/sweep_n_transistor.py --out build/run/sweep-n-transistor --csv doc/results/sweep_n_transistor.csv
 
 # TESTS
 # Behavioural loop, model tests, then the whole sign-off and the pending list.

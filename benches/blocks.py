@@ -111,7 +111,7 @@ def tune_deck(band, vdd, max_step=None):
     periods read from TUNE_SETTLE on. The step is 50 a cycle unless max_step is given.
     Each point starts from its own operating point. A staircase on vctrl in one transient read up
     to 0.25 % fast at 0.2 V, because every ivco step couples through Xfout's gate-drain capacitance
-    into the bias block's filter node fg (about 1.6 us), which keeps the charge."""
+    into the bias block's filter node fg (about 6.5 us), which keeps the charge."""
     n = len(TUNE_V)
     grid = " ".join(str(v) for v in TUNE_V)
     return f"""{tuning_circuit(band, vdd, TUNE_V[-1])}

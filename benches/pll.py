@@ -18,8 +18,8 @@ from blocks import (IVCO_LOAD, TUNE_SETTLE, TUNE_V, BenchError, bits, crossings,
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.environ.get("PLLMODEL", os.path.join(ROOT, "build", "model", "pllmodel"))
 FREF = 50e6
-N_DIV = 19
-CODE = 6                # the logic's preset code
+N_DIV = 19              # JAVSPECPLL_LOOP_N or --n runs the same bench at another N
+CODE = 6                # the logic's preset code, which a cold start keeps at every N until the trim
 TSTEP = 40e-12          # largest step: 25 a cycle at 1 GHz; the step control refines edges
 
 # RELEASE FROM THE PRESET
@@ -59,7 +59,7 @@ T_EDGE = 200e-12
 CORE_PORTS = {"ref", "p0", "p1", "p2", "p3", "p4", "b0", "b1", "b2", "c0", "c1", "c2", "c3", "pre", "en", "ten",
               "clk_out", "fb", "q", "vctrl"}
 PFD_NETS = {"up", "upb", "dn", "dnb"}
-SLOW_NODES = ("xbias.fg", "xbias.xcf.1")            # the fixed current's filter, 1.6 us
+SLOW_NODES = ("xbias.fg", "xbias.xcf.1")            # the fixed current's filter, about 6.5 us
 FILTER_NODES = ("vctrl", "xlf.vz", "xlf.xc1.1", "xlf.xc2.1")
 
 
@@ -778,8 +778,14 @@ def show(fig):
 
 
 def main():
-    ap = argparse.ArgumentParser(description="Bench loop: the core at N = 19, released from its preset.")
-    ap.parse_args()
+    global N_DIV
+    ap = argparse.ArgumentParser(description="Bench loop: the core at N (19 unless given), released from its "
+                                 "preset.")
+    ap.add_argument("--n", type=int, default=int(os.environ.get("JAVSPECPLL_LOOP_N", N_DIV)),
+                    help="division ratio, 10 to 19 (default: JAVSPECPLL_LOOP_N, else 19)")
+    N_DIV = ap.parse_args().n
+    if not 10 <= N_DIV <= 19:
+        die(f"N = {N_DIV} is outside 10 to 19")
     header, netlist, workdir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     whole = env("SIGNOFF_CORNER") == "tt"

@@ -36,13 +36,15 @@ Xc7    d7 vss cap_cmim w=8u l=8u                       ; 96 fF keeps the M7-M8 l
 Xoff7  d7 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * FILTERED MIRROR
-* The core's noise would reach the ring through ivco, so its copy is low-passed near 100 kHz
-* before the x6 output sinks it from ivco.
+* The core's noise would reach the ring through ivco, so its copy is low-passed near 20 kHz
+* before the x3 output sinks it from ivco. Above the corner the resistor's own noise at fg falls
+* with R and with the square of C. The copy into fn is twice the fixed current so that the bypass
+* charges Cf within its shortest window (0.44 us at ff, 125 C).
 Xfp1   f8 f8 vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-Xfp2   fn f8 vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-Xfn1   fn fn vss vss sg13_lv_nmos w=8u l=4u ng=2
-Xrf    fn fg vss rppd w=0.5u l=580u                    ; ~300 kohm
-Xcf    fg vss cap_cmim w=60u l=60u                     ; 5.4 pF, a MOS gate here leaks tens of nA through Rf
+Xfp2   fn f8 vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+Xfn1   fn fn vss vss sg13_lv_nmos w=16u l=4u ng=4
+Xrf    fn fg vss rppd w=0.5u l=1160u                   ; ~600 kohm
+Xcf    fg vss cap_cmim w=85u l=85u                     ; 10.8 pF, a MOS gate here leaks tens of nA through Rf
 Xfout  ivco fg vss vss sg13_lv_nmos w=48u l=4u ng=12
 Xofff  fn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 

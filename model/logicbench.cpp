@@ -278,19 +278,21 @@ void n_steps(const Params &p)
     s.run_for(10e-6);
     for (int n : {10, 19}) {
         std::string name = "n_step_to_" + std::to_string(n);
+        double written = s.loop.time();
         s.set_n(n);
         s.loop.run_until(s.loop.time() + 1e-6, [&] { return !s.logic.writes_pending() && !s.logic.lock(); });
         bool cleared = !s.logic.lock();
         bool searched = false;
         s.loop.on_ref_rise = [&](double) { searched |= s.loop.applied().pre; };
         bool relocked = s.run_to_lock(200e-6);
+        double relock_us = (s.loop.time() - written) * 1e6;
         s.loop.on_ref_rise = nullptr;
         s.run_for(10e-6);
         double v = s.loop.vctrl();
         int band = s.loop.applied().band;
         check(name, cleared && searched && relocked && s.logic.lock() && band_ok(p, band, n) && v >= 0.3 && v <= 0.9,
               format("lock cleared %.0f, preset and search %.0f, relocked %.0f", cleared, searched, relocked) +
-                  format(", vctrl %.3f V, ", v) + band_text(p, band, n));
+                  format(", relock %.2f us after the write, vctrl %.3f V, ", relock_us, v) + band_text(p, band, n));
     }
 }
 

@@ -417,7 +417,15 @@ Grouped by block; the loop's own failures are last.
   took 29 min (15 min for the whole bench alone), and signoff stopped it at 30 min. Fix: 90 min.
 - **Front end over its 4 ps share once the trim ended on the right code.** With the trim at code 14
   (2.04 MHz) instead of a saturated code 15 (2.17 MHz) at ss_hot, N = 19, the front end and bias give
-  4.011 ps (CI runs of 4db9763 and e28ceb5). Not fixed (`signoff/pending`: noise_front_end).
+  4.011 ps (CI runs of 4db9763 and e28ceb5). The bias's share (1.47 ps) was mostly the filter
+  resistor's thermal noise (1.06 ps) and the output mirror's channel noise (0.65 ps). Fix: the
+  fixed-current filter went from 300 kohm and 5.4 pF to 600 kohm and 10.8 pF (about 20 kHz), which
+  gives 3.82 ps with the bias at 0.84 ps (bench noise at ss_hot on the working tree of a9dc368).
+- **A larger filter capacitor outlasted the bypass window.** With 10.8 pF behind the 1:1 copy into
+  fn, fg was about 8 mV short when the bypass opened at ff, 125 C (0.44 us after en), so ivco was
+  still 3 % low at 3 us and recovered with a 7 us time constant. The bias bench read 0.99 us only
+  because it settles against its own 2.8-3 us value. Fix: the copy into fn is doubled and the output
+  ratio halved (x3), so the capacitor charges within the shortest window and ivco is unchanged.
 
 ## logic
 - **The trim walked away from the nearer code.** On crossing the target it stepped one code further
