@@ -62,7 +62,8 @@ xddb sdb1 dnb vddd 0 cp_drive
 * PUMP AND LOAD
 * rhold ties vctrl to vvc for the DC points and is opened for the transient, where the loop
 * filter alone holds vctrl.
-xcp up upb dn dnb c0 c1 c2 c3 icp en cpo vddp 0 cp
+xcp up upb dn dnb c0 c1 c2 c3 piref en cpo vddp 0 cp
+viref piref icp 0
 vmeas cpo vctrl 0
 xlf vctrl vpre pre vdd 0 lf
 rhold vctrl vh 1
@@ -72,16 +73,47 @@ vvc vh 0 0.6
 .control
 let iupv = vector(16)
 let idnv = vector(16)
+let iuk = vector(5)
+set nbad = 0
+set pbad = 0
+set nretry = 0
 op
 let vd = v(vdd)
 set vdv = "$&vd"
+let vhalf = vd/2
+set vhalf_s = "$&vhalf"
 let vp = v(vpre)
 set vpv = "$&vp"
 echo "vpre_v = $vpv"
+let iref = i(viref)*1e6
+set iref_s = "$&iref"
+echo "iref_ua = $iref_s"
+let pr = v(pre)
+if pr > $vhalf_s
+  let nb = $nbad + 1
+  set nbad = "$&nb"
+end
 set mmax = 0
+set lmax = 0
+
+* VPRE ON THE SWEEP GRID
+* The DC points come from sweeps of vctrl over 0.3 to 0.9 V in 50 mV steps, and the value at vpre is
+* interpolated between the two grid points around it.
+let kf = (vp - 0.3)/0.05
+let k0 = floor(kf)
+let fr = kf - k0
+let k1 = k0 + 1
+set k0s = "$&k0"
+set k1s = "$&k1"
+set frs = "$&fr"
 
 * CURRENT PER CODE
-* Every code at vctrl = vpre, and codes 0, 6 and 15 over vctrl 0.3 to 0.9 V for the match
+* Every code at vctrl = vpre, and codes 0, 6 and 15 at vctrl 0.3, 0.45, 0.6, 0.75 and 0.9 V for the
+* match. The code law is checked against (code + 2) x 2.1 uA scaled to the iref that the bias block
+* delivers. A separate op at each point sometimes failed to converge, and ngspice's fallback then
+* solved the deck with the sources at their transient start values (code 0, pre high). Every point
+* is therefore reached by continuation along a sweep. A sweep in which a point fell back (pre high)
+* is run again, up to three times, and is counted if it never solves.
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let cc = $c
   let b3 = floor(cc/8)
@@ -96,38 +128,84 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vc1 dc = $&v1
   alter vc2 dc = $&v2
   alter vc3 dc = $&v3
-  set vsweep = ( $vpv )
-  if ($c eq 0) or ($c eq 6) or ($c eq 15)
-    set vsweep = ( $vpv 0.3 0.45 0.6 0.75 0.9 )
+
+  alter vsu dc = $vdv
+  alter vsd dc = 0
+  set ok = 0
+  repeat 3
+    if $ok = 0
+      destroy all
+      dc vvc 0.3 0.9 0.05
+      let pr = vecmax(v(pre))
+      if pr < $vhalf_s
+        set ok = 1
+      else
+        let nt = $nretry + 1
+        set nretry = "$&nt"
+      end
+    end
   end
-  set mcode = 0
-  set first = 1
-  foreach vv $vsweep
-    alter vvc dc = $vv
-    alter vsu dc = $vdv
-    alter vsd dc = 0
-    op
-    let iu = i(vmeas)*1e6
-    set iu_s = "$&iu"
-    alter vsu dc = 0
-    alter vsd dc = $vdv
-    op
-    let idn = -i(vmeas)*1e6
-    if $first = 1
-      let iupv[$c] = $iu_s
-      let idnv[$c] = idn
-      echo "iup_ua_c$c = $iu_s"
-      echo "idn_ua_c$c = $&idn"
-      set first = 0
-    else
-      let mm = 200*abs($iu_s - idn)/($iu_s + idn)
+  if $ok = 0
+    let nb = $nbad + 1
+    set nbad = "$&nb"
+  end
+  let isw = i(vmeas)*1e6
+  let iu = isw[$k0s] + $frs*(isw[$k1s] - isw[$k0s])
+  set iu_s = "$&iu"
+  let iuk[0] = isw[0]
+  let iuk[1] = isw[3]
+  let iuk[2] = isw[6]
+  let iuk[3] = isw[9]
+  let iuk[4] = isw[12]
+  if $c = 15
+    let pupv = -i(vddp)*v(vddp)*1e6
+    let pup = pupv[0]
+    set pup_s = "$&pup"
+  end
+
+  alter vsu dc = 0
+  alter vsd dc = $vdv
+  set ok = 0
+  repeat 3
+    if $ok = 0
+      destroy all
+      dc vvc 0.3 0.9 0.05
+      let pr = vecmax(v(pre))
+      if pr < $vhalf_s
+        set ok = 1
+      else
+        let nt = $nretry + 1
+        set nretry = "$&nt"
+      end
+    end
+  end
+  if $ok = 0
+    let nb = $nbad + 1
+    set nbad = "$&nb"
+  end
+  let dsw = -i(vmeas)*1e6
+  let idn = dsw[$k0s] + $frs*(dsw[$k1s] - dsw[$k0s])
+  let iupv[$c] = $iu_s
+  let idnv[$c] = idn
+  echo "iup_ua_c$c = $iu_s"
+  echo "idn_ua_c$c = $&idn"
+  let law = 100*abs(($iu_s + idn)/2/(2.1*($c + 2)*$iref_s/10) - 1)
+  let lprev = $lmax
+  if law > lprev
+    set lmax = "$&law"
+  end
+
+  if ($c eq 0) or ($c eq 6) or ($c eq 15)
+    set mcode = 0
+    foreach j 0 1 2 3 4
+      let ij = 3*$j
+      set ijs = "$&ij"
+      let mm = 200*abs(iuk[$j] - dsw[$ijs])/(iuk[$j] + dsw[$ijs])
       let mprev = $mcode
       if mm > mprev
         set mcode = "$&mm"
       end
     end
-  end
-  if ($c eq 0) or ($c eq 6) or ($c eq 15)
     echo "mismatch_pct_c$c = $mcode"
     let mprev = $mmax
     let mthis = $mcode
@@ -136,46 +214,102 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
-echo "mismatch_pct = $mmax"
 
 * POWER
-* Idle (both switches to the dump node) at vpre, and UP held at vctrl 0.3 V, where A1 sources the
-* whole DN current.
+* Idle (both switches to the dump node) at vpre, and UP held at vctrl 0.3 V (from the code 15 sweep),
+* where A1 sources the whole DN current. The idle point is reached from DN held at vpre by sweeping
+* the DN input down, because a sweep of vctrl with both switches idle fell back in one sample.
 alter vsu dc = 0
-alter vsd dc = 0
 alter vvc dc = $vpv
-op
-let pidle = -i(vddp)*v(vddp)*1e6
+let sdstep = -$vdv/24
+set sdstep_s = "$&sdstep"
+set ok = 0
+repeat 3
+  if $ok = 0
+    destroy all
+    dc vsd $vdv 0 $sdstep_s
+    let pr = vecmax(v(pre))
+    if pr < $vhalf_s
+      set ok = 1
+    else
+      let nt = $nretry + 1
+      set nretry = "$&nt"
+    end
+  end
+end
+if $ok = 0
+  let nb = $pbad + 1
+  set pbad = "$&nb"
+end
+let nlast = length(v(sd)) - 1
+set nls = "$&nlast"
+let psw = -i(vddp)*v(vddp)*1e6
+let pidle = psw[$nls]
 set pidle_s = "$&pidle"
 echo "power_idle_uw = $pidle_s"
-alter vsu dc = $vdv
-alter vvc dc = 0.3
-op
-let pup = -i(vddp)*v(vddp)*1e6
-echo "power_up_uw = $&pup"
-let pw = $pidle_s
-if pup > pw
-  let pw = pup
+echo "power_up_uw = $pup_s"
+set pw_s = $pidle_s
+if $pup_s > $pidle_s
+  set pw_s = $pup_s
 end
-echo "power_uw = $&pw"
 
 * EN LOW
-* The bias block is off as well, UP held at code 15.
-alter ven dc = 0
-op
-let ioff = i(vmeas)*1e9
-echo "ioff_vctrl_na = $&ioff"
-let ioffd = -i(vddp)*1e9
-echo "ioff_vdd_na = $&ioffd"
+* The bias block is off as well, UP held at code 15. en is swept down from vdd, so the point is
+* reached by continuation too.
+alter vsu dc = $vdv
+alter vsd dc = 0
+alter vvc dc = 0.3
+let enstep = -$vdv/12
+set enstep_s = "$&enstep"
+set ok = 0
+repeat 3
+  if $ok = 0
+    destroy all
+    dc ven $vdv 0 $enstep_s
+    let pr = vecmax(v(pre))
+    if pr < $vhalf_s
+      set ok = 1
+    else
+      let nt = $nretry + 1
+      set nretry = "$&nt"
+    end
+  end
+end
+if $ok = 1
+  let nlast = length(v(en)) - 1
+  set nls = "$&nlast"
+  let ioffv = i(vmeas)*1e9
+  let ioff = ioffv[$nls]
+  echo "ioff_vctrl_na = $&ioff"
+  let ioffdv = -i(vddp)*1e9
+  let ioffd = ioffdv[$nls]
+  echo "ioff_vdd_na = $&ioffd"
+end
 alter ven dc = $vdv
 alter vsu dc = 0
 alter vsd dc = 0
+
+* DC FIGURES
+* Printed only when every DC solution they use had pre low, because a fallback solution is another
+* circuit.
+echo "dc_retries = $nretry"
+echo "dc_fallbacks = $nbad"
+echo "dc_fallbacks_power = $pbad"
+if $nbad = 0
+  echo "mismatch_pct = $mmax"
+  echo "law_err_pct = $lmax"
+end
+if $pbad = 0
+  echo "power_uw = $pw_s"
+end
 
 * PULSE CHARGE
 * Charge into vctrl over 40 ns (30 ns for the short pulses) from each pulse start, less the idle
 * current, against Icp times the pulse width at the steering pin (upb for UP, dn for DN).
 alter rhold = 1e12
-tran 10p 1.15u 0 20p
+* The largest step is 25 ps. ngspice's smallest step is 1e-11 of it, which at 20 ps lies below the
+* spacing of double-precision times after 0.95 us, so the run stopped at a pulse edge there.
+tran 10p 1.15u 0 25p
 let vh = $vdv/2
 let ddev = abs(v(xcp.dump) - v(vctrl))*1e3
 meas tran ibase avg i(vmeas) from=0.21u to=0.245u

@@ -109,7 +109,7 @@ Grouped by block; the loop's own failures are last.
 - **`ln` as a subcircuit parameter** breaks ngspice expressions (its log function). Renamed `lpair`.
 - **The preset kicks icp by more than 1 %,** which the bias bench read as late settling. Fix: settling is
   searched before the preset.
-- **Not met: charge of a 10 ns pulse 5.9 / 4.0 / 6.4 % short** of Icp x width at tt / ss_hot / ff_cold
+- **Charge of a 10 ns pulse 5.9 / 4.0 / 6.4 % short (fixed by the fifth attempt)** of Icp x width at tt / ss_hot / ff_cold
   at code 15 (row cp_q10, 5 %). Three attempts are recorded above and below (A1 tails and pairs, the
   servo against vr, a separate gate line for A1's p tail). A fourth found the cause: A1's wide
   weak-inversion input pairs put about 120 fF on vctrl, 5 % of C2, and cascodes alone moved code 6 only
@@ -127,8 +127,24 @@ Grouped by block; the loop's own failures are last.
   0.4 %). With a 4u/2u A2 and 2u/4u NMOS cells nine of ten samples read 4.24 % or less; the larger
   cells cut the servo's phase margin to 38 degrees at ff_cold until the compensation went to 3 pF.
   Reverted with that pump.
-- **Not met: sampled mismatch up to 6.84 %** over 10 samples at tt (code 0). It implies 10 to 17 ps of
-  static phase error at a 150 to 250 ps reset overlap, inside the 20 ps budget.
+- **Sampled mismatch up to 6.84 %** over 10 samples at tt (code 0), fixed by the fifth attempt. It
+  implied 10 to 17 ps of static phase error at a 150 to 250 ps reset overlap, inside the 20 ps budget.
+- **Fifth attempt: the cp bench stopped after 0.95 us (timestep too small).** ngspice's smallest step
+  is 1e-11 of the largest (2e-22 s at 20 ps), and after 2^-20 s consecutive double-precision times are
+  2.1e-22 s apart. At a pulse edge ngspice then tried to close a one-value gap to the breakpoint and
+  cut its step below that minimum (ss_hot, 1.06 us, node viref#branch). Nothing in the circuit moved
+  there, and the stop came and went with changes of about 1e-9 anywhere. Fix: the pump of 66a3595 is
+  kept and its bench takes a 25 ps largest step with trap, without gear or a node shunt. It then reads
+  cp_q10 0.92 / 1.14 / 1.59 % at tt / ss_hot / ff_cold.
+- **Sampled mismatch of 200 % from ngspice's fallback.** Separate DC operating points of the new pump
+  failed even with gmin and source stepping, and ngspice then solved the deck with every source at its
+  transient start value (code 0, pre high, DN off) and reported success, so DN read 0 uA in samples
+  3 and 4. A sweep through the same point converges by continuation (33.15 uA). Fix: every DC point of
+  the cp bench comes from a sweep (vctrl over 0.3-0.9 V in 50 mV steps, the value at vpre interpolated,
+  the idle point by sweeping DN's input, en low by sweeping en), a sweep that shows pre high is run
+  again up to three times, and the DC figures are withheld if any solution still shows it. The ten
+  samples then read 4.29 % at worst (sample 7). Why the pump's separate operating points need gmin
+  stepping is not traced.
 - **PFD reset overlap 260 ps at a crossing** (ss, 1.14 V, -40 C, wcs passives; row pfd_reset,
   150-250 ps), 152 ps at ff_cold. The rppd delay followed the resistor corner while the reset loop's
   gates followed the transistors, so over the six crossings the overlap spanned 152 to 260 ps. Fix: the
