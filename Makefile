@@ -125,7 +125,8 @@ signoff: setup layout model
 
 # Plots from the last whole sign-off run (make test).
 plots: setup
-	python3 benches/plots.py build/signoff/javspecpll/spec/osc build/signoff/javspecpll/spec/loop/tt doc
+	python3 benches/plots.py build/signoff/javspecpll/spec/osc build/signoff/javspecpll/spec/loop/tt \
+	  build/signoff/javspecpll/spec/blocks/tt doc
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import subprocess
 import sys
 
 import matplotlib
@@ -10,7 +11,10 @@ import numpy as np
 
 from pll import phase_errors
 
-USAGE = "usage: plots.py OSC_RUNS LOOP_RUN OUTDIR (osc runs folder, loop run folder, where the PNGs go)"
+USAGE = ("usage: plots.py OSC_RUNS LOOP_RUN BLOCKS_RUN OUTDIR (osc runs folder, loop run folder, blocks run "
+         "folder at tt, where the PNGs go)")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.environ.get("PLLMODEL", os.path.join(ROOT, "build", "model", "pllmodel"))
 
 
 def tuning(osc_dir, out):
@@ -72,8 +76,54 @@ def lock(loop_dir, out):
     fig.savefig(os.path.join(out, "lock.png"), dpi=80)
 
 
+def model(*args):
+    done = subprocess.run([MODEL, *map(str, args)], capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(f"plots.py: pllmodel {' '.join(map(str, args[1:]))}: {done.stderr.strip()}")
+    return done.stdout
+
+
+def tone_f1():
+    """The self-test's f1 check tone from the stimulus' coefficient, a rotation of F1_COEF / 2^15 a cycle."""
+    text = open(os.path.join(ROOT, "rtl", "stim.sv")).read()
+    got = re.search(r"F1_COEF\s*=\s*9'd(\d+)", text)
+    if not got:
+        sys.exit("plots.py: no F1_COEF in rtl/stim.sv")
+    return int(got.group(1)) / 2 ** 15 * 50e6 / (2 * np.pi)
+
+
+def selftest(blocks_dir, out):
+    params = os.path.join(blocks_dir, "params.txt")
+    if not os.path.isfile(params):
+        sys.exit(f"plots.py: no {params}")
+    f1 = tone_f1()
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for n, colour in ((10, "C0"), (19, "C1")):
+        bw = dict(re.findall(r"^(\w+) = (\S+)$", model(params, "bw", "--n", n), re.M))
+        rows = np.loadtxt(model(params, "hf", "--n", n, "--code", bw["code_trim"], "--band", bw["band"],
+                                "--fmin", 1e4, "--fmax", 1e7, "--points", 200).splitlines())
+        f, gain = rows[:, 0], 20 * np.log10(np.hypot(rows[:, 1], rows[:, 2]))
+        ax.semilogx(f, gain, color=colour, lw=1,
+                    label=f"N = {n}: model, band {bw['band']}, code {bw['code_trim']}")
+        ax.semilogx([float(bw["selftest_mhz"]) * 1e6], [-3], "o", color=colour, ms=5,
+                    label=f"N = {n}: self-test f3 {float(bw['selftest_mhz']):.3f} MHz")
+        ax.semilogx([f1], [20 * np.log10(float(bw["h1_read"]))], "s", color=colour, ms=5,
+                    label=f"N = {n}: self-test abs(H(f1))")
+    ax.axhline(-3, color="k", ls=":", lw=0.8)
+    ax.set_xlabel("f (Hz)")
+    ax.set_ylabel("abs(H) (dB)")
+    ax.set_ylim(-20, 6)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=6)
+    fig.suptitle(f"Self-test readings against the model's abs(H) (pllmodel bw, {os.path.relpath(blocks_dir, ROOT)})",
+                 fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "selftest.png"), dpi=80)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         sys.exit(USAGE)
-    tuning(sys.argv[1], sys.argv[3])
-    lock(sys.argv[2], sys.argv[3])
+    tuning(sys.argv[1], sys.argv[4])
+    lock(sys.argv[2], sys.argv[4])
+    selftest(sys.argv[3], sys.argv[4])

@@ -98,6 +98,7 @@ BandwidthRun bandwidth_run(const Params &p, int n, const Knobs &k)
     r.test_start_s = s.test_started_at;
     r.test_end_s = s.test_ended_at;
     r.selftest_mhz = s.logic.read(F3) * 1e-3;
+    r.h1_read = s.logic.read(H1) / 32768.0;
     r.trim_sat = s.logic.trim_sat();
     r.meas_bad = s.logic.meas_bad();
     r.vtest_min = s.vtest_min <= s.vtest_max ? s.vtest_min : std::nan("");
@@ -134,6 +135,7 @@ void print_bandwidth(const BandwidthRun &r)
     std::printf("peak_trim_db = %.3f\n", r.trim.peak_db);
     std::printf("selftest_mhz = %.4f\n", r.selftest_mhz);
     std::printf("selftest_err_pct = %.2f\n", r.selftest_err_pct);
+    std::printf("h1_read = %.4f\n", r.h1_read);
     std::printf("trim_sat = %d\n", int(r.trim_sat));
     std::printf("meas_bad = %d\n", int(r.meas_bad));
     std::printf("lock_us = %.3f\n", r.lock_us);

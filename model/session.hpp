@@ -32,7 +32,7 @@ struct BandwidthRun {
     int n = 0, band = 0, code_preset = 0, code_trim = 0;
     double vctrl_v = 0;
     Response preset{}, trim{};
-    double selftest_mhz = 0, selftest_err_pct = 0;
+    double selftest_mhz = 0, selftest_err_pct = 0, h1_read = 0;
     bool trim_sat = false, meas_bad = false;
     double lock_us = 0, vtest_min = 0, vtest_max = 0;
     double cpu_s_per_ms = 0;
