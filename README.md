@@ -292,34 +292,11 @@ whose figures that CI run repeated; the layout by `layout/ring.py`.
 ![tuning curves](doc/tuning.png)
 ![lock transient](doc/lock.png)
 
-## Registers
+## Registers and pins
 
-The logic's register port is synchronous to ref. Reset leaves N = 19, the preset code 6 and
+The pins of `pll_core` and `pll_logic`, the connection that joins them, the registers, the modes and
+the status bits are in the datasheet (`doc/datasheet.md`). Reset leaves N = 19, the preset code 6 and
 `cal_auto` set, so the PLL locks and trims itself after reset.
-
-| Address | Name | Access | Bits |
-|---|---|---|---|
-| 0 | CTRL | rw | [4:0] N (10 to 19, reset 19); [5] cal_auto (reset 1), a self-test and trim after every lock; [6] cal_go, write 1 for a self-test and trim now |
-| 1 | OVR | rw | [0] band_ovr, [3:1] band; [4] code_ovr, [8:5] code |
-| 2 | STATUS | ro | [0] lock, [1] lock_fail, [2] trim_sat, [3] meas_bad, [4] busy, [7:5] band, [11:8] code, [13:12] restarts |
-| 3 | F3 | ro | last self-test reading referred to normal mode, kHz |
-| 4 | F3_TEST | ro | the same reading in test mode, kHz |
-| 5 | H1 | ro | abs(H(f1)) of the last reading, Q1.15 |
-| 6 | TABLES | ro | [10:0] test-mode gain referral for the present band and N (1024 = 1), [14:11] fallback code |
-
-A write that changes N clears `lock` and the restart count and runs preset and band search again.
-The restart count clears once lock has held for 4096 reference cycles (82 us). After three restarts
-without such a lock `lock_fail` is set and the search stops with the preset held.
-
-The trim starts from the fallback code of the present band and N (`rtl/band_tables.sv`) and steps one
-code a reading towards 2 MHz. The test-mode reading is referred to normal mode by (2N + 1) / 2N and by
-the table's ring gain ratio between the two lock points. A reading is valid only if abs(H(f1)) is
-within 0.5 dB of 1, abs(H) falls across the grid, every grid point's stimulus level is above a quarter
-of its own and its ratio lies between -30 and +4 dB, and the ratio keeps falling after the -3 dB
-crossing. The final code is read again and must give the same f3 within 1/8. Otherwise `meas_bad` is
-set and the fallback code is kept. The trim sets `trim_sat` when it reaches code 0 or 15 without
-bracketing 2 MHz. On entry to test mode the stimulus' mean rises from 0 to 1/2 over 1024 reference
-cycles before the tones start.
 
 ## Commands
 
