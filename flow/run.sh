@@ -14,8 +14,9 @@ fail() {
 }
 
 # TOOLS
-[ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set (it must name the ORFS flow folder)"
-[ -f "$FLOW_HOME/Makefile" ] || fail "$FLOW_HOME/Makefile does not exist"
+# The machine image keeps ORFS in /opt/orfs/flow and names it in FLOW_HOME.
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FLOW_HOME/Makefile" ] || fail "$FLOW_HOME/Makefile does not exist (FLOW_HOME must name the ORFS flow folder)"
 for tool in openroad yosys klayout make python3; do
     command -v $tool >/dev/null || fail "$tool is not on PATH"
 done
