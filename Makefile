@@ -2,7 +2,7 @@ CONFIG  := signoff/javspecpll.toml
 CORNER  ?= tt
 OUT      = build/run/$(BENCH)-$(CORNER)
 VENV    := build/venv
-TOOLS   := make ngspice g++ verilator iverilog yosys klayout magic netgen signoff python3
+TOOLS   := make ngspice g++ verilator iverilog yosys klayout magic netgen openroad signoff python3
 
 # Every command below, and every bench that signoff starts, finds python3 and its packages in the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
