@@ -26,8 +26,8 @@ help:
 	  "make blocks CORNER=tt" "block parameters and the model's rows at one corner" "2 min" \
 	  "make temperature-swing" "temperature held at a fixed band, every N, tt ss ff (one core)" "33 min" \
 	  "make loop" "the main job: the whole transistor loop at tt" "about 40 min" \
-	  "make sweep-n" "the model at N = 10 to 19, every corner, into doc/results" "17 min on 3 cores" \
-	  "make sweep-n-transistor" "bench loop at N = 10, 14 and 19 at tt, into doc/results" "58 min on 3 cores" \
+	  "make sweep-n" "the model at N = 10 to 19, every corner, into doc/results" "14 min on 3 cores" \
+	  "make sweep-n-transistor" "bench loop at N = 10, 14 and 19 at tt, into doc/results" "48 min on 3 cores" \
 	  "make test" "the tests: behavioural loop, model, layout, both sign-offs" "about 50 min on 8 cores"
 	@echo
 	@echo "make loop and make test check the tools and PDK_ROOT, and set up $(VENV) from requirements.txt."

@@ -333,6 +333,11 @@ bench noise is its time in that CI run.
 | `make logic` | the logic's self-checking bench around the model and its reset test | 2.5 min |
 | `make bench BENCH=osc CORNER=tt` | one bench at one corner, in `build/run/osc-tt` | 2 min |
 | `make blocks CORNER=tt` | block parameters and the model's bandwidth, self-test and lock figures at every N | 2 min |
+| `make flow` | the logic through the stock OpenROAD flow on two cores, judged at slow and fast in `build/run/flow` | 19 min |
+| `make sweep-n` | bench `blocks` at every corner afresh, then the model at N = 10 to 19, into `doc/results/sweep_n.csv` | 14 min on 3 cores |
+| `make sweep-n-transistor` | bench loop at N = 10, 14 and 19 at tt, into `doc/results/sweep_n_transistor.csv` | 48 min on 3 cores |
+| `make temperature-swing` | the drawn ring and its bias over -40 to 125 C at a fixed band, into `doc/results/temperature_swing.csv` | 33 min on one core |
+| `make plots` | tuning, lock and self-test plots from the last `make test` | not timed |
 | `make bench BENCH=noise CORNER=ss_hot` | the jitter estimate with each source's share and a phase-noise plot in the run folder | 13 min in CI |
 | `python3 benches/noise.py --copy-plot RUN` | copies a noise run's plot to `doc/phase_noise.png` | not timed |
 | `signoff run signoff/ring.toml` | the drawn ring's DRC, LVS, extraction and its row | not timed |
@@ -378,11 +383,15 @@ of the CI runs of 2884390 and e28ceb5 (0.780 and 0.004, as before), not with a w
 - `benches/`: ngspice decks, one a block (`osc`, `bias`, `pfd`, `cp`, `mmd`, `sdfd`, `lfbuf`) and
   `osc_fmax.sp` for the drawn ring's row, the command benches `blocks.py`, `pll.py` (bench `loop`),
   `noise.py` and `logic.sh`, the core-slot pool they share (`slots.py`), the Icarus benches of the
-  logic, the behavioural stand-ins and loop, `crossings.toml` and `plots.py`.
+  logic, the behavioural stand-ins and loop, `crossings.toml` and `plots.py`; the sweeps
+  (`sweep_n.py`, `sweep_n_transistor.py`, `temperature_swing.py`) and the generators of documents
+  (`selftest_table.py`, `datasheet_rows.py`, `device_area.py`).
 - `rtl/`: the logic, one module a file (`files.f` lists them).
+- `flow/`: the logic's stock OpenROAD flow: its configuration, constraints and the script `run.sh`
+  that bench `flow` runs.
 - `model/`: the loop model, its logic bench and its C++ tests.
 - `layout/`: the ring's KLayout script and the finger merge of its extraction.
 - `signoff/`: the two configurations, the locked limits and `pending`.
 - `tests/`: the test command, the cases the project writes (`cases/`) and the faults' patches.
-- `doc/`: design failures (`failures.md`), the review table (`design_review.rst`), the model's note,
-  results of runs made outside CI (`results/`) and plots.
+- `doc/`: the datasheet (`datasheet.md`), design failures (`failures.md`), the review table
+  (`design_review.rst`), the model's note, results of runs made outside CI (`results/`) and plots.

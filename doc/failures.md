@@ -145,6 +145,11 @@ Grouped by block; the loop's own failures are last.
   again up to three times, and the DC figures are withheld if any solution still shows it. The ten
   samples then read 4.29 % at worst (sample 7). Why the pump's separate operating points need gmin
   stepping is not traced.
+- **Not fixed: the pump's DC solution at ss_cold_low.** At ss, 1.14 V, -40 C with wcs passives the cp
+  bench's DC sweeps of the pump of de8d6bb did not converge at seven codes, and the bench stopped at
+  its 30 min limit without figures. A transient of the same deck gives matched UP and DN currents
+  (32.09 / 32.10 uA at code 15), so the circuit works and Newton does not find its operating point
+  (`signoff/pending`: crossing_cp_dc).
 - **PFD reset overlap 260 ps at a crossing** (ss, 1.14 V, -40 C, wcs passives; row pfd_reset,
   150-250 ps), 152 ps at ff_cold. The rppd delay followed the resistor corner while the reset loop's
   gates followed the transistors, so over the six crossings the overlap spanned 152 to 260 ps. Fix: the

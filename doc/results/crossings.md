@@ -179,3 +179,27 @@ crossing's from its blocks run above. With them `pllmodel bw` on each set gives,
 These sets made the tables, so the rows here check the tables at their own points. The one miss is
 ff_wcs at N = 16, where band 3 is also tt's band and the fallback code 6 gives 2.55 MHz against 1.65
 MHz at tt: no single code a band and N holds both (`signoff/pending`: crossing_fallback).
+
+## The pump of de8d6bb at the crossings
+
+Bench cp ran once more at the six crossings after the pump of 66a3595 came back with its new bench
+(`signoff sim benches/crossings.toml cp --corner C` in a clean clone of de8d6bb, 2026-12-22, one
+core a run):
+
+| Crossing | cp_match (%) | cp_q10 (%) | Power (uW) | Law error (%) | Dump node off vctrl, largest (mV) |
+|---|---|---|---|---|---|
+| ss_cold_low | not printed | not printed | not printed | not printed | not printed |
+| ff_hot_low | 3.49 | 1.40 | 283 | 3.70 | 181 |
+| ss_bcs | 1.90 | 1.29 | 259 | 1.00 | 210 |
+| ff_wcs | 0.46 | 1.57 | 238 | 1.23 | 113 |
+| sf | 0.46 | 1.13 | 237 | 0.27 | 155 |
+| fs | 0.43 | 0.98 | 240 | 0.44 | 143 |
+
+The 10 ns pulse now delivers its charge within 1.6 % at every crossing where the bench ran, where the
+earlier pump missed by 5.2 to 7.0 % at four of them. At ss_cold_low the bench's DC sweeps did not
+converge at codes 3, 6, 7 and 9 to 12 (gmin and source stepping failed and ngspice fell back to the
+transient start values), so the bench withheld its figures and stopped at its 30 min limit. A
+transient of the same deck alone (scratch run, pulses as in the bench, vctrl held at 0.6 V) gives
+UP / DN currents of 3.78 / 3.81, 15.12 / 15.19 and 32.09 / 32.10 uA at codes 0, 6 and 15 with iref at
+9.27 uA, so the pump works there and it is the DC solution that fails (`signoff/pending`:
+crossing_cp_dc).
