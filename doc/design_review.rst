@@ -75,8 +75,10 @@ hides a fault, *low* costs test time or clarity.
      - medium
      - Oscillator rows at both temperature ends of every corner; the datasheet states the temperature
        swing a locked loop holds.
-     - Bench ``osc`` at -40 and 125 C; the temperature swing is not run yet.
-     - osc rows met; temperature swing open
+     - Bench ``osc`` at -40 and 125 C; ``make temperature-swing`` (the drawn ring and its bias at a
+       fixed band from -40 to 125 C, every N, tt, ss at 1.2 and 1.14 V, ff).
+     - osc rows met; the whole range is held at every N, vctrl at least 130 mV inside its window
+       (``doc/results/temperature_swing.md``, run on a9dc368 with the bias of f3e0cdd)
    * - R8
      - A ring extracted at 0.45 of its schematic loses the top of the range at ss_hot.
      - high
@@ -139,12 +141,13 @@ hides a fault, *low* costs test time or clarity.
      - The ring's current front end alone integrates to 11.9 ps rms at ss_hot.
      - high
      - Mirror ratio 12 to 2 (sum diode 192u/1u, V-to-I and fixed current six times larger) and the
-       fixed current through a 64 kHz RC-filtered mirror in the bias block, bypassed for 0.2 to
-       0.4 us after en. The stage's header and footer stay at 0.5 um, because longer ones moved the
+       fixed current through an RC-filtered mirror in the bias block (64 kHz, later 20 kHz with a
+       doubled copy that charges the capacitor), bypassed for 0.2 to 0.6 us after en. The stage's header and footer stay at 0.5 um, because longer ones moved the
        mirror ratio and ran the ring fast while the noise near 2 MHz is thermal.
      - Bench ``noise`` at ss_hot lists each source (rows jitter and noise_front_end); bench ``bias``
        rows bias_ivco_settle and bias_ivco_filter, and the fault ``ivco_bypass_on``.
-     - met: 5.7 ps at ss_hot, front end and bias 3.9 ps (CI run of dd4bc3b)
+     - met: 5.77 ps at ss_hot, front end and bias 3.80 ps (CI run of 13b3722), after the fixed
+       current's filter went to 600 kohm and 10.8 pF (``doc/failures.md``)
    * - L3
      - The loop bench started in step with the divider, so it never showed the settling from a phase
        error.
@@ -163,11 +166,13 @@ hides a fault, *low* costs test time or clarity.
      - A1 is a complementary follower with 60-cell tails, so the dump node stays within 58 to 101 mV of
        vctrl during a 10 ns pulse at code 15. The pulse still delivers up to 6.4 % less charge than
        Icp x width, over the 5 % the test asks, because A1's input pairs load vctrl with about 120 fF.
-       A pump with A1 following vr met it at tt and ff_cold but its bench did not run at ss_hot, so
-       it was reverted.
+       A1 now follows vr, the leg switches double as cascodes and A1's p tail has its own gate line,
+       which meets it; the bench that stopped at ss_hot had hit ngspice's smallest step after 0.95 us,
+       and its DC points are reached along sweeps.
      - Bench ``cp``: 10 ns pulses at codes 0, 6 and 15, and the charge slope and offset from 0.1 to
        2 ns pulses.
-     - open: row cp_q10 missed at tt and ff_cold
+     - met (CI run of 13b3722): cp_q10 0.92 / 1.14 / 1.59 %, cp_match_mc 4.29 % worst of ten samples; the
+       DC solution at the crossing ss_cold_low is open (``signoff/pending``: crossing_cp_dc)
    * - L5
      - At tt a reference edge 95 to 135 ps after a ck rise reads 0 for both parities, and lock puts
        it there.
@@ -212,7 +217,7 @@ hides a fault, *low* costs test time or clarity.
        2.3 to 2.8 us after the release (every cycle under 150 ps, vctrl within 10 mV). The model is
        compared on the same release, as a share of the run's largest phase error.
      - Bench ``loop``: rows lock_tt, lock_every_corner, lock_start_error, model_agreement.
-     - met at every corner (CI run of 2884390): the whole run at tt stays under 150 ps from 1.91 us after the release, spe 48.1 ps, model 4.3 % of the largest phase error (27 % of the start error alone); the settling runs at ss_hot and ff_cold from 2.19 and 1.43 us
+     - met at every corner (CI run of 13b3722): the whole run at tt stays under 150 ps from 1.93 us after the release, spe 31.9 ps, model 2.7 % of the largest phase error (16.7 % of the start error alone); the settling runs at ss_hot and ff_cold from 2.19 and 1.43 us
    * - S2
      - At ss_hot ref_spur, and at ss_hot and ff_cold static_phase_error, came from the settling run,
        whose oscillator is a behavioural phase integrator.
@@ -220,10 +225,11 @@ hides a fault, *low* costs test time or clarity.
      - The run started in lock is ``pll_core`` on transistors with the extracted ring and ``ten`` high
        for 40 reference cycles, from the state of every node of the loop's own deck with the filter's
        preset holding vctrl where the ring runs at N x fref, taken just after fb falls. spe, the spur
-       and power come from its last 20 cycles. That start is still about 2 mV above the closed loop's
-       lock voltage at ss_hot, so its last cycles carry the start's transient (``signoff/pending``).
+       and power come from its last 20 cycles. That start sits about 7 mV above the settling run's
+       lock voltage at ss_hot, and its last cycles sit on the slow recharge of C1 that follows
+       (``signoff/pending``).
      - Bench ``loop`` at ss_hot and ff_cold: rows static_phase_error, ref_spur, lock_every_corner.
-     - met (CI run of 2884390): spe 82.3 / 17.5 ps at ss_hot / ff_cold, spur -56.9 dBc at ss_hot, 190 ck edges and the right sign in both; open: the start state at ss_hot (``signoff/pending``: locked_start_voltage)
+     - met (CI run of 13b3722): spe 88.5 / 13.7 ps at ss_hot / ff_cold, spur -57.8 dBc at ss_hot, 190 ck edges and the right sign in both; open: the start state at ss_hot (``signoff/pending``: locked_start_voltage)
    * - S3
      - p moves on ref's fall and the divider latches it on fb's fall; the dither and the test-mode entry
        make fb late by up to 6.8 ns at N = 11, so a word can change within 0.1 ns of the latch and a
@@ -302,5 +308,5 @@ hides a fault, *low* costs test time or clarity.
        ``make bench`` draws the layout first; bench noise checks its plotting package first.
      - A clean clone with an empty HOME: ``make``, ``make model-test``, ``make layout``, ``make
        logic``, the check with klayout or ``PDK_ROOT`` missing, and ``.ci/run`` itself.
-     - set-up met; the port and connection tables of ``pll_core`` and ``pll_logic`` are open with the
-       datasheet (``signoff/pending``: datasheet)
+     - met: set-up, and the pin and connection tables of ``pll_core`` and ``pll_logic`` in
+       ``doc/datasheet.md``

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "javspecpll.limits.toml")
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+BLOCKS = {"rows": "<!-- rows: {} -->", "every_n": "<!-- every n: {} -->"}
+
+# Where each bench's figures come from.
+SOURCE = {
+    "osc": "extracted ring",
+    "loop": "transistors, extracted ring",
+    "noise": "estimate, extracted ring",
+    "blocks": "model",
+    "logic": "RTL",
+    "flow": "flow",
+}
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as f:
+        for record in csv.DictReader(f):
+            corner = record["where"].split()[0]
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(
+                (record["where"], float(record["value"]), record["unit"]))
+    return values
+
+
+def margin(row, value):
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    return min(distances)
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f">= {row['min']:g}{unit}"
+    return f"<= {row['max']:g}{unit}"
+
+
+def table(values, run):
+    with open(LIMITS, "rb") as f:
+        rows = tomllib.load(f)["spec"]
+    lines = [f"Every figure below comes from the {run} (written by `benches/datasheet_rows.py`).", "",
+             "| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        got = values.get(row["name"])
+        if not got:
+            sys.exit(f"datasheet_rows.py: no figure for row {row['name']} in that run")
+        cells, worst = [], None
+        for corner in CORNERS:
+            points = got.get(corner, [])
+            cells.append(" / ".join(f"{v:.4g}" for _, v, _ in points))
+            for _, v, _ in points:
+                m = margin(row, v)
+                worst = m if worst is None or m < worst else worst
+        bench = row["figure"].split(".")[0]
+        if bench not in SOURCE:
+            sys.exit(f"datasheet_rows.py: no source named for bench {bench}")
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {worst:.4g} | {SOURCE[bench]} |")
+    lines += ["", "Two figures in one cell are the ends of the temperature range (-40 and 125 C). The margin "
+              "is the least distance to the limit in the row's unit, negative where the row is missed. The "
+              "sources: the drawn ring's extraction alone (bench osc); transistors with the extracted ring "
+              "(bench loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the "
+              "static phase error, spur and power and the settling run for lock and the model); an "
+              "estimate from the extracted ring's sensitivities and device noise (bench noise); the model "
+              "with block parameters measured at that corner (bench blocks); the RTL (bench logic); the "
+              "stock flow (bench flow)."]
+    return "\n".join(lines)
+
+
+def every_n(spec_dir, run):
+    figures = {}
+    for corner in CORNERS:
+        path = os.path.join(spec_dir, "blocks", corner, "command.log")
+        text = open(path, errors="replace").read()
+        figures[corner] = {m.group(1): float(m.group(2))
+                           for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", text, re.M)}
+    lines = [f"From bench `blocks` of the {run}: the model with the Verilated logic and the corner's block "
+             "parameters. Each cell gives the band, the trimmed code, the self-test's reading in MHz and "
+             "its error against the model's f3 in percent (written by `benches/datasheet_rows.py`).", "",
+             "| N | Output (GHz) | tt | ss_hot | ff_cold |", "|---|---|---|---|---|"]
+    for n in range(10, 20):
+        cells = []
+        for corner in CORNERS:
+            v = figures[corner]
+            try:
+                cells.append(f"{v[f'band_n{n}']:.0f}, {v[f'code_trim_n{n}']:.0f}, "
+                             f"{v[f'selftest_n{n}_mhz']:.3f} ({v[f'selftest_err_n{n}_pct']:.2f} %)")
+            except KeyError as missing:
+                sys.exit(f"datasheet_rows.py: no {missing} in bench blocks at {corner}")
+        lines.append(f"| {n} | {n * 0.05:.2f} | {' | '.join(cells)} |")
+    return "\n".join(lines)
+
+
+def main():
+    ap = argparse.ArgumentParser(description="Writes the datasheet's tables of specification rows and of "
+                                 "the self-test at every N from a sign-off run.")
+    ap.add_argument("spec", help="a signoff run's spec folder (build/signoff/javspecpll/spec)")
+    ap.add_argument("run", help="the run's name as the datasheet gives it, e.g. 'CI run of 1234abc'")
+    ap.add_argument("--datasheet", default=os.path.join(ROOT, "doc", "datasheet.md"))
+    args = ap.parse_args()
+
+    text = open(args.datasheet).read()
+    made = {"rows": table(read_values(os.path.join(args.spec, "values.csv")), args.run),
+            "every_n": every_n(args.spec, args.run)}
+    for key, marker in BLOCKS.items():
+        begin, end = marker.format("begin"), marker.format("end")
+        pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+        if not pattern.search(text):
+            sys.exit(f"datasheet_rows.py: no {begin} ... {end} block in {args.datasheet}")
+        text = pattern.sub(lambda _: f"{begin}\n{made[key]}\n{end}", text)
+    with open(args.datasheet, "w") as f:
+        f.write(text)
+
+
+if __name__ == "__main__":
+    main()

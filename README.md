@@ -359,23 +359,18 @@ Python 3.11 with the packages of `requirements.txt`.
 
 ## CI
 
-`bash .ci/run` on a clean clone of e28ceb5 (2026-12-22, 8 cores, empty HOME) took 43 min of wall
-time (2570 s, 01:55 to 02:38) and 240 min of CPU (14321 s user, 79 s system, children included), as
-it printed at its end. The tests before the sign-off passed (behavioural loop, model build, C++
-checks, the ring's layout and extraction) in about a minute. `signoff run signoff/ring.toml` ran on
-one core beside the whole sign-off and ended `SIGNOFF PASS`. `signoff run signoff/javspecpll.toml`
-ran five sign-off jobs with a pool of two slots for the command benches' further simulations, which
-took the ring's core once its run ended, so no more than eight simulations ran at once
-(`tests/run.sh`, `benches/slots.py`). Its spec check took 35 min (2096 s, 49 of 55 items passed, the
-six failures on `signoff/pending`) and its faults 7 min (420 s, three of three caught), ending
-`SIGNOFF OPEN`. The loop bench at tt is the longest path (28 min, of which the whole run 26 min). The
-CI run of 4db9763 before it (46 min, 2734 s, 15258 s user and 90 s system of CPU) failed only on the
-project row noise_front_end (4.011 ps against 4 ps), which is now on `signoff/pending`. Commits after
-e28ceb5 change documents, `make`'s help text and the header text of `benches/selftest_table.py`,
-except e59eea3, which drops an unused failure knob of the model and makes the loop bench's test-mode
-count take its phase errors from the bench's own `phase_errors`. That commit was checked with the
-model tests, the logic bench (0 failures) and the test-mode figure recomputed on the saved locked runs
-of the CI runs of 2884390 and e28ceb5 (0.780 and 0.004, as before), not with a whole CI run.
+`bash .ci/run` on a clean clone of 13b3722 (2026-12-22, 8 cores, empty HOME) took 53 min of wall
+time (3180 s) and 309 min of CPU (18359 s user, 178 s system, children included), as it printed at its
+end. The tests passed. `signoff run signoff/javspecpll.toml` ended `SIGNOFF PASS` (spec 55 of 55 items,
+2680 s; faults 3 of 3, 434 s) and `signoff run signoff/ring.toml` ended `SIGNOFF PASS`. In that run:
+jitter 5.77 ps at ss_hot with the front end and bias at 3.80 ps; cp_q10 0.92 / 1.14 / 1.59 % and
+cp_match_mc 4.29 % worst; static phase error 31.9 / 88.5 / 13.7 ps; model agreement 2.7 / 2.1 / 1.6 %;
+flow: 0 violations, setup slack 5.27 ns and hold slack 0.063 ns (worst of slow and fast), 11,777
+cells, 0.144 mm2, 5.33 mW. The flow bench runs two openroad threads in one sign-off job, so for its
+19 min nine threads can run at once. The tables above this section still give the CI run of e28ceb5
+and were not brought up to this run; the datasheet's tables (`doc/datasheet.md`) come from it.
+`signoff run --release` was not run. Only a last line `SIGNOFF PASS` is signed off; what is not met is
+on `signoff/pending`.
 
 ## Repository
 

@@ -517,3 +517,21 @@ Grouped by block; the loop's own failures are last.
   slowest bench first (CI run of 2884390: 2999 s wall, 289 min of CPU).
 - **A venv check that passed without venv.** `python3 -m venv --help` succeeds on Debian's python3
   without python3-venv. Fix: make and `.ci/run` import `venv` and `ensurepip`.
+
+## flow
+- **Yosys' own reader stopped on the logic.** It does not take a loop variable declared inside a
+  function (`band_search.sv`). Fix: `SYNTH_HDL_FRONTEND = slang`.
+- **Detailed routing took 16.5 min and the flow 28 min.** Speed mapping gave 12,705 cells with 1,391
+  single buffers that 50 MHz does not need, and the Metal2 spacing faults cleared only on the fourth
+  pass. Fix: `ABC_AREA = 1` (11,691 cells), 45 % utilisation and a placement density of 0.55, which
+  brought the whole flow to about 19 min on two cores. Denser placement routed more slowly.
+- **The kit's KLayout deck reports 13 density and coverage rules** on a block without fill of its
+  own. They are judged on the chip after its fill, and the flow's fill has no Activ layer to clear
+  them, so bench flow prints them apart (`klayout_density_violations`) and counts every other rule.
+- **Two power figures of 5.0 and 11.7 mW** came from nearly equal netlists with switching activity set
+  on the inputs alone. Fix: a global activity of 0.1 a reference cycle as well, which gives 5.3 to
+  5.4 mW on both.
+- **Run as installed, the flow would write into the ORFS folder.** Fix: `flow/run.sh` runs the stock
+  Makefile from a work folder under `build/` with `WORK_HOME` there.
+- **Not fixed: the logic's power.** 5.33 mW at 50 MHz against its 1.5 mW share, 4.7 mW of it in the
+  clock tree and the clock pins of 810 flops, which run in every mode (`signoff/pending`: logic_power).

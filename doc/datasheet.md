@@ -1,0 +1,271 @@
+# javspecpll datasheet
+
+javspecpll is a transmit clock PLL for a multi-rate serial-link PHY on IHP SG13G2 1.2 V CMOS. From a
+50 MHz reference it gives 0.5 to 0.95 GHz (N = 10 to 19) on `clk_out`. The loop is an integer-N
+charge-pump PLL with a banded three-stage ring oscillator, a type-II third-order filter and a
+multi-modulus divider. The logic picks the ring's band by counting the divider with the loop open,
+declares lock, and then measures the closed-loop bandwidth with an on-chip sigma-delta spectral
+self-test and trims the pump current so that the bandwidth is 2 MHz at every N and corner (Münker and
+Weigel, "Spectral PLL Built-In Self-Test for Integrated RF-Transceivers", 2008).
+
+The IP is delivered as two parts that the SoC joins: `pll_core`, the analog core (SPICE, with the ring
+drawn), and `pll_logic`, the synthesisable controller (SystemVerilog) that runs on the reference.
+
+```
+ ref 50 MHz ──┬──────────►┌─────┐ up/upb  ┌────────────┐ vctrl ┌──────────────────────────┐ ck  ┌──────┐
+              │       fb ┌►│ pfd │ dn/dnb  │ cp         ├──┬───►│ ring: V-to-I + ivco,     ├──┬─►│ obuf ├─► clk_out
+              │          │ │ rst │────────►│ (code + 2) │  │    │ 3 starved stages,        │  │  └──────┘
+              │          │ └──▲──┘         │ x 2.1 uA   │  │    │ 8-band cmim bank (b2:0)  │  │
+              │          │    │ pre        └─────▲──────┘  │    └──────────▲───────────────┘  │
+              │          │    │              iref│  ┌──────┴──────┐ ivco   │                  │
+              │          │    │          ┌───────┴──┤ bias        ├────────┘                  │
+              │          │    │          │     vpre │             │                           │
+              │          │    │          │  ┌───────┴─────┐       │                           │
+              │          │    └──────────┼──┤ lf: R1 C1 C2 │◄─ pre                            │
+              │          │               │  │ preset sw    │                                  │
+              │          │               │  └──────────────┘                                  │
+              │          └───────────────┴─── mmd: TSPC 2/3 chain, N = p[4:0] at fb's rise ◄──┤
+              │                                                                              │
+              ├──────────────────────────────────► sdfd: /2 toggle, sense-amplifier  ◄───────┘
+              │                                    retiming, synchroniser (ten) ─► q
+              ▼
+   pll_logic (50 MHz): sequencer, band search, lock detector, registers, stimulus,
+   self-test chain (decoder, CIC, bandpass, envelope), bandwidth trim ─► p, b, c, pre, en, ten
+```
+
+## Operation
+
+After reset the logic holds `en` low for 50 reference cycles (1 us) while the bias starts, then
+raises `pre` for 25 cycles. With `pre` high the PFD is held in reset and the filter's switch pulls
+vctrl to the bias block's vpre (about 0.6 V). The band search then counts divider edges over 64
+reference cycles for each band it tries, with vctrl held at vpre, and keeps the band whose count is
+nearest N. After 250 cycles of settling `pre` falls, the loop pulls in and `lock` is asserted once the divider
+has given 32 ± 1 edges in each of four 32-cycle windows of the reference. With `cal_auto` set (the reset value),
+every lock is followed by a self-test and trim, during which `ten` and `busy` are high and `lock`
+stays high.
+
+The self-test switches the divider between N and N + 1 with a two-tone sigma-delta stimulus, reads
+the ring's frequency back through the discriminator (`q`), and takes abs(H) at the stimulus tones
+from the decimated stream. The trim steps the pump code one code a reading from the band's fallback
+code towards a closed-loop -3 dB frequency of 2 MHz. The loop stays locked throughout, but the divider's mean
+is N + 1/2 while `busy` is high, so `clk_out` runs at (N + 1/2) x 50 MHz with the stimulus' tones on
+it. A serializer must not use `clk_out` while `busy` is high; with `cal_auto` cleared the self-test
+runs only on a write of `cal_go`.
+
+A write of N clears `lock`, presets the filter and runs the band search again. A lost lock does the
+same, and after three restarts without 82 us of held lock `lock_fail` is set and the preset is held.
+
+## Pins
+
+### pll_core
+
+Supplies are `vdd` (1.2 V ± 5 %) and `vss`. Every digital pin is 0 / 1.2 V CMOS. The benches drive
+every input through 200 ohm with 200 ps edges and load `clk_out` with 200 fF.
+
+| Pin | Direction | Domain | Driven by | Notes |
+|---|---|---|---|---|
+| `ref` | in | reference, 50 MHz | SoC reference clock | rail-to-rail square wave; the PFD and the discriminator's sampler use its rising edge, the logic's word launch its falling edge |
+| `p0`-`p4` | in | ref, changes on ref's fall | `pll_logic.p` | division ratio; captured by the divider at fb's rise, effective two divider periods later |
+| `b0`-`b2` | in | ref, static while locked | `pll_logic.band` | ring band, 0 is the slowest |
+| `c0`-`c3` | in | ref, static while locked | `pll_logic.code` | pump current (code + 2) x 2.1 uA |
+| `pre` | in | ref | `pll_logic.pre` | high: PFD in reset and vctrl pulled to vpre |
+| `en` | in | ref | `pll_logic.en` | low: bias, pump and ring off, ring parked with `ck` low |
+| `ten` | in | ref | `pll_logic.ten` | high: discriminator front end on; low in normal operation |
+| `clk_out` | out | output clock, N x 50 MHz | obuf | rail-to-rail, sized for 200 fF |
+| `fb` | out | divider output, N x 50 MHz / N | mmd | to `pll_logic.fb`; the logic counts it during the band search |
+| `q` | out | ref, valid after ref's fall | sdfd synchroniser | parity of the ring's cycle count, to `pll_logic.q` |
+| `vctrl` | out | analog | loop filter | observation only; leave open or connect to a high-impedance analog test bus |
+| `vdd`, `vss` | supply | | | |
+
+### pll_logic
+
+Every flop runs on `ref_clk` except the band search's 8-bit Gray counter, which runs on `fb`. The
+register port is synchronous to `ref_clk`. `rst_n` is asynchronous and released through a two-flop
+synchroniser.
+
+| Pin | Direction | Width | Domain | Notes |
+|---|---|---|---|---|
+| `ref_clk` | in | 1 | 50 MHz | the same net as `pll_core.ref` |
+| `rst_n` | in | 1 | asynchronous, active low | |
+| `fb` | in | 1 | its own clock, at most about 120 MHz with the loop open | from `pll_core.fb` |
+| `q` | in | 1 | ref_clk | from `pll_core.q` |
+| `addr` | in | 4 | ref_clk | register address |
+| `wdata` | in | 16 | ref_clk | write data |
+| `we` | in | 1 | ref_clk | write strobe, one cycle |
+| `rdata` | out | 16 | ref_clk | read data, combinational from `addr` |
+| `p` | out | 5 | ref_clk, falling edge | to `pll_core.p0`-`p4` |
+| `band` | out | 3 | ref_clk | to `pll_core.b0`-`b2` |
+| `code` | out | 4 | ref_clk | to `pll_core.c0`-`c3` |
+| `en`, `pre`, `ten` | out | 1 each | ref_clk | to the pins of the same names |
+| `lock` | out | 1 | ref_clk | high while locked, self-test included |
+| `lock_fail` | out | 1 | ref_clk | three restarts without held lock |
+| `trim_sat` | out | 1 | ref_clk | the trim reached code 0 or 15 without bracketing 2 MHz |
+| `meas_bad` | out | 1 | ref_clk | a reading failed its checks, the fallback code is kept |
+
+### Connection
+
+An SoC places `pll_core` beside `pll_logic` and joins them as below. The reference must reach
+`pll_core.ref` and `pll_logic.ref_clk` from one net, because the logic changes `p` on ref's falling
+edge and reads `q` on its rising edge.
+
+| pll_logic | pll_core | SoC |
+|---|---|---|
+| `ref_clk` | `ref` | reference clock, 50 MHz |
+| `rst_n` | | reset |
+| `fb` | `fb` | |
+| `q` | `q` | |
+| `p[4:0]` | `p4`-`p0` | |
+| `band[2:0]` | `b2`-`b0` | |
+| `code[3:0]` | `c3`-`c0` | |
+| `en`, `pre`, `ten` | `en`, `pre`, `ten` | |
+| `addr`, `wdata`, `we`, `rdata` | | register bus |
+| `lock`, `lock_fail`, `trim_sat`, `meas_bad` | | status, interrupt or PHY ready |
+| | `clk_out` | serializer clock |
+| | `vctrl` | open or analog test bus |
+
+## Registers
+
+Reset leaves N = 19, the preset code 6 and `cal_auto` set, so the PLL locks and trims itself after
+reset.
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | CTRL | rw | [4:0] N (10 to 19, reset 19; a value outside is clamped); [5] cal_auto (reset 1), a self-test and trim after every lock; [6] cal_go, write 1 for a self-test and trim now |
+| 1 | OVR | rw | [0] band_ovr, [3:1] band; [4] code_ovr, [8:5] code |
+| 2 | STATUS | ro | [0] lock, [1] lock_fail, [2] trim_sat, [3] meas_bad, [4] busy, [7:5] band, [11:8] code, [13:12] restarts |
+| 3 | F3 | ro | last self-test reading referred to normal mode, kHz |
+| 4 | F3_TEST | ro | the same reading in test mode, kHz |
+| 5 | H1 | ro | abs(H(f1)) of the last reading, Q1.15 |
+| 6 | TABLES | ro | [10:0] test-mode gain referral for the present band and N (1024 = 1), [14:11] fallback code |
+
+## Self-test and trim
+
+The trim starts from the fallback code of the present band and N (`rtl/band_tables.sv`) and steps
+one code a reading towards 2 MHz. The test-mode reading is referred to normal mode by (2N + 1) / 2N
+and by the table's ring-gain ratio between the two lock points. A reading is valid only if abs(H(f1))
+is within 0.5 dB of 1, abs(H) falls across the grid, every grid point's stimulus level is above a
+quarter of its own and its ratio lies between -30 and +4 dB, and the ratio keeps falling after the
+-3 dB crossing. The final code is read again and must give the same f3 within 1/8. Otherwise
+`meas_bad` is set and the fallback code is kept. On entry to test mode the stimulus' mean rises from
+0 to 1/2 over 1024 reference cycles before the tones start.
+
+| Status | Meaning | What the user can do |
+|---|---|---|
+| `lock` high, `busy` low, `meas_bad` and `trim_sat` low | locked and trimmed to 2 MHz | nothing |
+| `meas_bad` high | a reading failed its checks; the fallback code (1.5 to 2.5 MHz at the corners) is kept | read F3 and H1; write `cal_go` to try again |
+| `trim_sat` high | the 2 MHz code lies outside 0 to 15 | the bandwidth is that of the end code; read F3 |
+| `lock_fail` high | three restarts without held lock | check the reference and the supply, then write N again |
+
+Override: with `code_ovr` set the trim is skipped and the written code is used; with `band_ovr` set
+the band search is skipped.
+
+## Performance
+
+The specification's corners are `tt` (1.2 V, 27 C), `ss_hot` (ss, 1.14 V, 125 C, passives at wcs) and
+`ff_cold` (ff, 1.26 V, -40 C, passives at bcs). The oscillator rows run each corner at both ends of the
+temperature range.
+
+<!-- rows: begin -->
+Every figure below comes from the CI run of 13b3722 (written by `benches/datasheet_rows.py`).
+
+| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
+|---|---|---|---|---|---|---|
+| osc_fmin | <= 0.5 GHz | 0.3056 / 0.2975 | 0.241 / 0.2329 | 0.3907 / 0.365 | 0.1093 | extracted ring |
+| osc_fmax | >= 1 GHz | 1.789 / 1.682 | 1.292 / 1.212 | 2.442 / 2.271 | 0.2121 | extracted ring |
+| band_overlap | >= 5 % | 37.98 / 22.17 | 28.83 / 19.33 | 40.04 / 19.58 | 14.33 | extracted ring |
+| static_phase_error | <= 100 ps | 31.92 | 88.51 | 13.7 | 11.49 | transistors, extracted ring |
+| lock_start_error | >= 1 ns | 1.493 | 1.497 | 1.492 | 0.492 | transistors, extracted ring |
+| lock_tt | >= 1 | 1 |  |  | 0 | transistors, extracted ring |
+| lock_every_corner | >= 1 | 1 | 1 | 1 | 0 | transistors, extracted ring |
+| ref_spur | <= -33 dBc |  | -57.78 |  | 24.78 | transistors, extracted ring |
+| power | <= 14 mW | 3.063 |  |  | 10.94 | transistors, extracted ring |
+| model_agreement | <= 20 % | 2.689 | 2.137 | 1.616 | 17.31 | transistors, extracted ring |
+| jitter | <= 15 ps |  | 5.769 |  | 9.23 | estimate, extracted ring |
+| jitter_stretch (stretch) | <= 10 ps |  | 5.769 |  | 4.231 | estimate, extracted ring |
+| bw_n10 | 1.5 to 2.5 MHz | 2.051 | 2.026 | 1.891 | 0.3912 | model |
+| bw_n19 | 1.5 to 2.5 MHz | 1.902 | 2.058 | 1.926 | 0.4016 | model |
+| peaking_n10 | <= 2 dB | 1.204 | 1.054 | 1.488 | 0.512 | model |
+| peaking_n19 | <= 2 dB | 1.268 | 1.043 | 1.468 | 0.532 | model |
+| selftest_n10 | <= 15 % | 1.57 | 2.4 |  | 12.6 | model |
+| selftest_n19 | <= 15 % | 0.39 | 2.59 |  | 12.41 | model |
+| selftest_n10_stretch (stretch) | <= 8 % | 1.57 | 2.4 |  | 5.6 | model |
+| selftest_n19_stretch (stretch) | <= 8 % | 0.39 | 2.59 |  | 5.41 | model |
+| lock_time | <= 20 us | 14.91 | 13.47 | 14.91 | 5.09 | model |
+| logic_bench | <= 0 | 0 |  |  | 0 | RTL |
+| logic_reset | <= 0 | 0 |  |  | 0 | RTL |
+| flow_violations | <= 0 | 0 |  |  | 0 | flow |
+| flow_setup_slack | >= 0 ns | 5.268 |  |  | 5.268 | flow |
+| flow_hold_slack | >= 0 ns | 0.0629 |  |  | 0.0629 | flow |
+
+Two figures in one cell are the ends of the temperature range (-40 and 125 C). The margin is the least distance to the limit in the row's unit, negative where the row is missed. The sources: the drawn ring's extraction alone (bench osc); transistors with the extracted ring (bench loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the static phase error, spur and power and the settling run for lock and the model); an estimate from the extracted ring's sensitivities and device noise (bench noise); the model with block parameters measured at that corner (bench blocks); the RTL (bench logic); the stock flow (bench flow).
+<!-- rows: end -->
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
+
+## Self-test at every N
+
+<!-- every n: begin -->
+From bench `blocks` of the CI run of 13b3722: the model with the Verilated logic and the corner's block parameters. Each cell gives the band, the trimmed code, the self-test's reading in MHz and its error against the model's f3 in percent (written by `benches/datasheet_rows.py`).
+
+| N | Output (GHz) | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 10 | 0.50 | 1, 5, 2.083 (1.57 %) | 3, 7, 1.977 (2.40 %) | 0, 3, 1.987 (5.07 %) |
+| 11 | 0.55 | 1, 6, 1.995 (1.40 %) | 3, 10, 2.109 (2.49 %) | 0, 3, 1.824 (4.98 %) |
+| 12 | 0.60 | 2, 5, 1.957 (0.42 %) | 4, 8, 2.045 (3.05 %) | 0, 4, 1.941 (1.32 %) |
+| 13 | 0.65 | 2, 6, 1.912 (1.07 %) | 4, 10, 2.012 (2.62 %) | 0, 5, 2.024 (2.49 %) |
+| 14 | 0.70 | 3, 5, 1.905 (0.03 %) | 5, 8, 1.992 (1.27 %) | 1, 4, 1.923 (1.20 %) |
+| 15 | 0.75 | 3, 6, 1.904 (0.04 %) | 5, 9, 1.958 (1.52 %) | 1, 5, 2.035 (3.13 %) |
+| 16 | 0.80 | 3, 8, 2.046 (0.36 %) | 5, 13, 2.042 (3.18 %) | 1, 6, 2.038 (0.48 %) |
+| 17 | 0.85 | 4, 6, 2.001 (0.19 %) | 6, 9, 2.030 (0.74 %) | 2, 5, 2.098 (1.86 %) |
+| 18 | 0.90 | 4, 7, 1.985 (1.08 %) | 6, 10, 1.916 (1.59 %) | 2, 5, 1.893 (1.51 %) |
+| 19 | 0.95 | 4, 8, 1.909 (0.39 %) | 6, 14, 2.005 (2.59 %) | 2, 6, 1.945 (1.00 %) |
+<!-- every n: end -->
+
+The whole table with the fallback codes, peaking, gain referral and self-test time is in
+`doc/results/selftest.md`. `make sweep-n` runs the same model at every N afresh and writes
+`doc/results/sweep_n.csv`, and `make sweep-n-transistor` runs the whole transistor loop at N = 10, 14
+and 19 at tt into `doc/results/sweep_n_transistor.csv`.
+
+## Temperature and relock
+
+A cold start (reset to `lock`, bias start, preset and band search included) takes 13.5 to 14.9 us at
+every corner and N (model with the Verilated logic, bench `blocks` and `make sweep-n`; row lock_time,
+20 us). A write of N clears `lock`, presets the filter and searches again, so `clk_out` is not usable
+until `lock` rises: in the logic bench (model with the schematic ring's tt parameters) `lock` rose
+13.9 us (N = 19 to 10) and 12.5 us (N = 10 to 19) (bench logic, CI run of 13b3722) after the write. With `cal_auto` set the self-test and trim follow, 12.8 to 29.9 ms at the
+corners, during which `busy` is high and `clk_out` runs at (N + 1/2) x 50 MHz.
+
+Once locked, the loop follows temperature with vctrl alone and keeps its band. Over -40 to 125 C the
+vctrl that holds N x 50 MHz at the locked band moves by at most 46 mV and stays at least 130 mV
+inside the 0.3 to 0.9 V window, for a loop locked at -40, 27 or 125 C, at every N and at tt, ss (1.2
+and 1.14 V, wcs) and ff (bcs), so a locked loop holds the whole temperature range without a new band
+search (`make temperature-swing` on the drawn ring with the bias block, `doc/results/temperature_swing.md`,
+run on a9dc368 with the fixed-current filter of f3e0cdd). The tuning curves turn about a point near
+0.5 V with temperature, and the search leaves vctrl near vpre, so the loop always sits near that
+point. ff at 1.26 V and the crossings were not run for this figure.
+
+## Area and power
+
+The ring is drawn and measures 351.5 x 35.2 um. The other analog blocks are schematics, and
+`doc/results/device_area.md` (written by `benches/device_area.py`) sums their device areas: 0.055 mm2 in
+all, of which the loop filter's capacitors take 0.040 mm2. The logic through the stock flow has 11,777
+cells in 0.144 mm2 of standard-cell area at 45 % utilisation (bench flow, CI run of 13b3722).
+
+| Part | Power at tt | Source |
+|---|---|---|
+| Analog core, locked at 0.95 GHz, discriminator running | 3.06 mW | bench loop, whole run, CI run of 13b3722 |
+| Logic at 50 MHz | 5.33 mW | bench flow, typical Liberty, activity 0.1, CI run of 13b3722 |
+| Total | 8.39 mW | against the specification's 14 mW |
+
+The logic exceeds its 1.5 mW share because its clock tree and the clock pins of 810 flops run in
+every mode (`signoff/pending`: logic_power). Each block bench prints its own block's power; those
+figures are not repeated here.
+
+## Plots
+
+- `doc/tuning.png`: tuning curves of the extracted ring (`make plots`, CI run of 2884390).
+- `doc/lock.png`: the release from the preset at tt with the model beside the transistors (`make plots`, CI run of 2884390; the pump has changed since, see the rows above).
+- `doc/phase_noise.png`: phase noise by source (bench noise on b565e31).
+- `doc/layout.png`: the ring's layout.
+- A self-test plot (`make plots`, `doc/selftest.png`) is made from a blocks run; it was not regenerated for this datasheet.
