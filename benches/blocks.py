@@ -492,7 +492,13 @@ def write_params(params, path):
 MODEL_KEYS = ["band", "vctrl_v", "code_preset", "f3_preset_mhz", "peak_preset_db", "code_trim", "f3_trim_mhz",
               "peak_trim_db", "selftest_mhz", "selftest_err_pct", "trim_sat", "meas_bad", "lock_us",
               "vctrl_test_min_v", "vctrl_test_max_v", "code_fallback", "f3_fallback_mhz", "gain_referral",
-              "least_capture_ns", "test_ms", "cpu_s_per_ms"]
+              "least_capture_ns", "test_ms", "cpu_s_per_ms", "ready_after_busy_us", "settled_after_busy_us",
+              "ready_test_phase_ps", "ready_test_freq_ppm", "ready_test_cycles"]
+MODES_KEYS = ["band", "code_untrimmed", "f3_untrimmed_mhz", "peak_untrimmed_db", "ready_after_lock_us",
+              "settled_after_lock_us", "ready_lock_phase_ps", "ready_lock_freq_ppm", "ready_lock_cycles",
+              "ref_lost_lock_low_us", "ref_lost_ready_low_us", "ref_lost_pin", "ref_return_lock_us",
+              "ref_return_ready_us", "ref_lost_held", "ready_return_phase_ps", "ready_return_freq_ppm",
+              "ready_return_cycles"]
 N_RANGE = range(10, 20)
 
 
@@ -507,25 +513,33 @@ def pllmodel(args):
     return done.stdout
 
 
-def run_model(params_path, n):
-    stdout = pllmodel([params_path, "bw", "--n", n])
+def model_values(params_path, command, n, keys):
+    stdout = pllmodel([params_path, command, "--n", n])
     found = {m.group(1): m.group(2) for m in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)\s*$", stdout, re.M)}
     out = {}
-    for key in MODEL_KEYS:
+    for key in keys:
         if key not in found:
-            raise BenchError(f"pllmodel bw --n {n} printed no {key}")
+            raise BenchError(f"pllmodel {command} --n {n} printed no {key}")
         try:
             out[key] = float(found[key])
         except ValueError:
-            raise BenchError(f"pllmodel bw --n {n}: {key} = {found[key]} is not a number") from None
+            raise BenchError(f"pllmodel {command} --n {n}: {key} = {found[key]} is not a number") from None
     return out
+
+
+def run_model(params_path, n):
+    return model_values(params_path, "bw", n, MODEL_KEYS)
+
+
+def run_modes(params_path, n):
+    return model_values(params_path, "modes", n, MODES_KEYS)
 
 
 # REPORT
 
 def figure_name(key, n):
     """f3_trim_mhz at N = 10 becomes f3_trim_n10_mhz: the unit stays last."""
-    for unit in ("_mhz", "_v", "_s_per_ms", "_ns", "_ms", "_db"):
+    for unit in ("_mhz", "_v", "_s_per_ms", "_ns", "_us", "_ms", "_db"):
         if key.endswith(unit):
             return f"{key[:-len(unit)]}_n{n}{unit}"
     return f"{key}_n{n}"
@@ -602,6 +616,27 @@ def main():
     print_value("fallback_bw_min_mhz", min(r["f3_fallback_mhz"] for r in results.values()))
     print_value("fallback_bw_max_mhz", max(r["f3_fallback_mhz"] for r in results.values()))
     print_value("word_capture_ns", min(r["least_capture_ns"] for r in results.values()))
+
+    # MODE CHANGES
+    # ready after the self-test (above) and, without it, after lock and after a lost reference's return
+    modes = {n: run_modes(path, n) for n in N_RANGE}
+    watched = [(r, "test") for r in results.values()] + [(m, w) for m in modes.values() for w in ("lock", "return")]
+    if min(r[f"ready_{w}_cycles"] for r, w in watched) < 900:
+        raise BenchError("a watch after ready's rise holds under 900 reference cycles")
+    print_value("ready_phase_err_max_ps", max(r[f"ready_{w}_phase_ps"] for r, w in watched))
+    print_value("ready_freq_err_max_ppm", max(r[f"ready_{w}_freq_ppm"] for r, w in watched))
+    print_value("settled_after_test_max_us", max(r["settled_after_busy_us"] for r in results.values()))
+    print_value("settled_after_lock_max_us", max(m["settled_after_lock_us"] for m in modes.values()))
+    print_value("ready_after_test_us", max(r["ready_after_busy_us"] for r in results.values()))
+    print_value("ready_after_lock_us", max(m["ready_after_lock_us"] for m in modes.values()))
+    print_value("bw_cal_clear_min_mhz", min(m["f3_untrimmed_mhz"] for m in modes.values()))
+    print_value("bw_cal_clear_max_mhz", max(m["f3_untrimmed_mhz"] for m in modes.values()))
+    print_value("peak_cal_clear_max_db", max(m["peak_untrimmed_db"] for m in modes.values()))
+    print_value("ref_lost_lock_low_max_us", max(m["ref_lost_lock_low_us"] for m in modes.values()))
+    print_value("ref_lost_ready_low_max_us", max(m["ref_lost_ready_low_us"] for m in modes.values()))
+    print_value("ref_return_lock_max_us", max(m["ref_return_lock_us"] for m in modes.values()))
+    print_value("ref_return_ready_max_us", max(m["ref_return_ready_us"] for m in modes.values()))
+    print_value("ref_lost_flag_misses", sum(2 - int(m["ref_lost_pin"]) - int(m["ref_lost_held"]) for m in modes.values()))
     for n, r in results.items():
         for key in ["band", "code_preset", "code_trim", "code_fallback", "trim_sat", "meas_bad"]:
             print_value(f"{key}_n{n}", int(r[key]))
@@ -611,6 +646,10 @@ def main():
                     "least_capture_ns", "test_ms", "vctrl_test_min_v", "vctrl_test_max_v", "cpu_s_per_ms"]:
             print_value(figure_name(key, n), r[key])
         print_value(f"gain_referral_n{n}", r["gain_referral"])
+        m = modes[n]
+        print_value(f"code_cal_clear_n{n}", int(m["code_untrimmed"]))
+        for key in ["f3_untrimmed_mhz", "ref_lost_lock_low_us", "ref_return_lock_us"]:
+            print_value(figure_name(key, n), m[key])
     print_gain(params, [int(r["band"]) for r in results.values()])
     print_value("wall_measure_s", round(wall_measure))
     print_value("wall_s", round(time.time() - start))

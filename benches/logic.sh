@@ -21,7 +21,8 @@ vvp -n "$out/reset_tb.vvp" >"$out/reset.log" 2>&1 || { tail -n 20 "$out/reset.lo
 reset_line=$(grep -E '^reset_unknown = [0-9]+$' "$out/reset.log") || fail "reset test printed no reset_unknown"
 
 # LOOPS AROUND THE MODEL
-build/model/logicbench "$params" >"$out/logicbench.log" 2>&1 ||
+[ -f tests/known_misses ] || fail "tests/known_misses is missing"
+build/model/logicbench "$params" tests/known_misses >"$out/logicbench.log" 2>&1 ||
     { cat "$out/logicbench.log" >&2; fail "logicbench did not run"; }
 grep -qE '^failures = [0-9]+$' "$out/logicbench.log" || { cat "$out/logicbench.log" >&2; fail "logicbench printed no failure count"; }
 

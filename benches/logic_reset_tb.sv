@@ -17,7 +17,7 @@ module logic_reset_tb;
   logic [4:0]  p;
   logic [2:0]  band;
   logic [3:0]  code;
-  logic        en, pre, ten, lock, lock_fail, trim_sat, meas_bad;
+  logic        en, pre, ten, lock, ready, ref_lost, lock_fail, trim_sat, meas_bad;
 
   int unsigned seed = SEED;
   int          unknown = 0;
@@ -50,7 +50,7 @@ module logic_reset_tb;
   task automatic check_outputs();
     unknown += count_unknown({59'd0, p}, 5) + count_unknown({61'd0, band}, 3)
              + count_unknown({60'd0, code}, 4)
-             + count_unknown({57'd0, en, pre, ten, lock, lock_fail, trim_sat, meas_bad}, 7);
+             + count_unknown({55'd0, en, pre, ten, lock, ready, ref_lost, lock_fail, trim_sat, meas_bad}, 9);
     drive_random = 1'b0;
     we = 1'b0;
     for (int a = 0; a < 16; a++) begin

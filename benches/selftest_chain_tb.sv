@@ -24,7 +24,7 @@ module selftest_chain_tb;
 
   int failures = 0;
 
-  stim u_stim (.clk, .rst_n, .run, .restart, .f2_coef, .s);
+  stim u_stim (.clk, .rst_n, .run, .restart, .leave(1'b0), .f2_coef, .s, .left());
   cic2 u_cic2 (.clk, .rst_n, .clear, .in(s), .out(decimated), .valid(decimated_valid));
   bpf  u_bpf  (.clk, .rst_n, .clear, .x(decimated), .x_valid(decimated_valid), .coef(bpf_coef),
                .y(filtered), .y_valid(filtered_valid));

@@ -36,8 +36,23 @@ LogicDriver::~LogicDriver()
 void LogicDriver::settle()
 {
     top->eval();
+    double now = context->time() * 1e-15;
     if (locked_at < 0 && top->lock)
-        locked_at = context->time() * 1e-15;
+        locked_at = now;
+    if (was_locked && !top->lock)
+        lock_fell_at = now;
+    if (top->ready != was_ready)
+        (top->ready ? ready_rose_at : ready_fell_at) = now;
+    was_locked = top->lock;
+    was_ready = top->ready;
+}
+
+void LogicDriver::assert_reset()
+{
+    top->rst_n = 0;
+    released_at = -1;
+    rising_edges = 0;
+    settle();
 }
 
 // Inputs are set and settled before the clock moves, so the logic samples the values that were
@@ -104,6 +119,8 @@ int LogicDriver::read(int address)
 }
 
 bool LogicDriver::lock() const { return top->lock; }
+bool LogicDriver::ready() const { return top->ready; }
+bool LogicDriver::ref_lost() const { return top->ref_lost; }
 bool LogicDriver::lock_fail() const { return top->lock_fail; }
 bool LogicDriver::trim_sat() const { return top->trim_sat; }
 bool LogicDriver::meas_bad() const { return top->meas_bad; }

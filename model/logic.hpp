@@ -26,14 +26,21 @@ public:
     bool writes_pending() const { return !writes.empty(); }
 
     bool lock() const;
+    bool ready() const;
+    bool ref_lost() const;
     bool lock_fail() const;
     bool trim_sat() const;
     bool meas_bad() const;
     bool busy() const;
     int restarts() const;
 
+    void assert_reset();         // rst_n low, released again after reset_cycles reference rises
+
     double released_at = -1;   // s, rst_n released
     double locked_at = -1;     // s, first lock after the last clear_lock_time()
+    double lock_fell_at = -1;  // s, the last fall of lock
+    double ready_rose_at = -1; // s, the last rise of ready
+    double ready_fell_at = -1; // s, the last fall of ready
     void clear_lock_time() { locked_at = -1; }
 
 private:
@@ -43,4 +50,5 @@ private:
     std::unique_ptr<Vpll_logic> top;
     std::deque<std::pair<int, int>> writes;
     int reset_cycles, rising_edges = 0;
+    bool was_locked = false, was_ready = false;
 };

@@ -7,6 +7,9 @@
 #include <cmath>
 #include <cstdio>
 #include <exception>
+#include <fstream>
+#include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -19,13 +22,32 @@ struct Check {
 };
 
 std::vector<Check> checks;
+std::set<std::string> listed;   // known misses: reported, not counted as failures
 bool incomplete = false;
 
 void check(const std::string &name, bool ok, const std::string &detail)
 {
     checks.push_back({name, ok, detail});
-    std::printf("%s %s: %s\n", ok ? "pass" : "FAIL", name.c_str(), detail.c_str());
+    const char *verdict = ok ? "pass" : listed.count(name) ? "MISS" : "FAIL";
+    std::printf("%s %s: %s\n", verdict, name.c_str(), detail.c_str());
     std::fflush(stdout);
+}
+
+// The first word of each line names a case; the rest is its reason.
+std::set<std::string> read_listed(const std::string &path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw InputError(path + ": cannot read");
+    std::set<std::string> names;
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::string name;
+        if (words >> name && name[0] != '#')
+            names.insert(name);
+    }
+    return names;
 }
 
 std::string format(const char *pattern, double a = 0, double b = 0, double c = 0)
@@ -93,6 +115,10 @@ BandwidthRun trim(const Params &p, int n)
     check(name + "_reading", r.selftest_err_pct <= 15,
           format("self-test %.3f MHz, model f3 %.3f MHz at the final code, error %.1f %%", r.selftest_mhz,
                  r.trim.f3_hz * 1e-6, r.selftest_err_pct));
+    check(name + "_ready", r.after_test.phase_s <= usable_phase_s && r.after_test.frequency <= usable_frequency,
+          format("ready %.2f us after busy fell, then over %.0f cycles: phase error up to %.1f ps", r.ready_after_busy_us,
+                 r.after_test.cycles, r.after_test.phase_s * 1e12) +
+              format(", frequency error up to %.1f ppm", r.after_test.frequency * 1e6));
     std::printf("  %s: code %d -> %d, f3 %.3f -> %.3f MHz, lock %.2f us\n", name.c_str(), r.code_preset,
                 r.code_trim, r.preset.f3_hz * 1e-6, r.trim.f3_hz * 1e-6, r.lock_us);
     return r;
@@ -283,10 +309,10 @@ void n_steps(const Params &p)
         s.loop.run_until(s.loop.time() + 1e-6, [&] { return !s.logic.writes_pending() && !s.logic.lock(); });
         bool cleared = !s.logic.lock();
         bool searched = false;
-        s.loop.on_ref_rise = [&](double) { searched |= s.loop.applied().pre; };
+        s.on_ref_rise = [&](double) { searched |= s.loop.applied().pre; };
         bool relocked = s.run_to_lock(200e-6);
         double relock_us = (s.loop.time() - written) * 1e6;
-        s.loop.on_ref_rise = nullptr;
+        s.on_ref_rise = nullptr;
         s.run_for(10e-6);
         double v = s.loop.vctrl();
         int band = s.loop.applied().band;
@@ -328,21 +354,301 @@ void off_frequency(const Params &p)
     double t_hold = s.loop.time();
     s.loop.hold();
     s.loop.run_until(t_hold + 100e-6, [&] { return !s.logic.lock(); });
-    check("loss_of_lock", !s.logic.lock(),
-          format("ring held 1 %% fast: lock cleared after %.2f us", (s.loop.time() - t_hold) * 1e6));
+    // Two tracking windows of 128 reference cycles.
+    double cleared_us = (s.loop.time() - t_hold) * 1e6;
+    check("loss_of_lock", !s.logic.lock() && cleared_us <= 2 * 128 / p.fref * 1e6 && !s.logic.ready(),
+          format("ring held 1 %% fast: lock cleared after %.2f us, ready %.0f", cleared_us, s.logic.ready()));
+}
+
+
+// MODE CHANGES
+
+int status(Session &s) { return s.logic.read(STATUS); }
+
+double after_us(double t, double from) { return t >= from ? (t - from) * 1e6 : -1; }
+
+// Lock and ready at N = 19 without the self-test, 20 us on.
+bool settled_start(Session &s, const std::string &name)
+{
+    if (!s.run_to_lock(200e-6) || !s.run_to_ready(100e-6)) {
+        check(name, false, "no lock and ready at N = 19 without the self-test");
+        return false;
+    }
+    s.run_for(20e-6);
+    return true;
+}
+
+// A new N: ready falls with the write, and rises again only after the relock.
+void ready_new_n(const Params &p)
+{
+    Session s(p, Knobs{}, 19, false);
+    if (!settled_start(s, "ready_new_n"))
+        return;
+    double written = s.loop.time();
+    s.set_n(10);
+    s.loop.run_until(written + 0.2e-6);
+    double fell_us = after_us(s.logic.ready_fell_at, written);
+    bool low = !s.logic.ready() && !s.logic.lock();
+    s.logic.clear_lock_time();
+    bool relocked = s.run_to_lock(200e-6);
+    double lock_us = (s.logic.locked_at - written) * 1e6;
+    s.clear_settling();
+    bool ready = s.run_to_ready(100e-6);
+    double ready_us = (s.logic.ready_rose_at - written) * 1e6;
+    s.run_for(20e-6);
+    check("ready_new_n", low && fell_us >= 0 && fell_us <= 0.1 && relocked && ready && ready_us > lock_us &&
+                             s.since_ready.phase_s <= usable_phase_s && s.since_ready.frequency <= usable_frequency,
+          format("N 19 -> 10: ready low %.3f us after the write, lock again at %.2f us, ready at %.2f us", fell_us,
+                 lock_us, ready_us) +
+              format(", then phase error up to %.1f ps, frequency error up to %.1f ppm", s.since_ready.phase_s * 1e12,
+                     s.since_ready.frequency * 1e6));
+}
+
+// Test entry: a cal_go write drops ready as busy rises, and ready stays low until the test is over.
+void ready_test_start(const Params &p)
+{
+    Session s(p, Knobs{}, 19, false);
+    if (!settled_start(s, "ready_test_start"))
+        return;
+    double written = s.loop.time();
+    s.write_control(s.control | 0x40);
+    bool ready_in_test = false;
+    s.on_ref_rise = [&](double) { ready_in_test |= s.logic.busy() && s.logic.ready(); };
+    bool finished = s.run_calibration(100e-3);
+    s.on_ref_rise = nullptr;
+    double fell_us = after_us(s.logic.ready_fell_at, written);
+    double busy_us = after_us(s.test_started_at, written);
+    bool ready = s.run_to_ready(200e-6);
+    check("ready_test_start", finished && fell_us >= 0 && fell_us <= busy_us + 0.021 && !ready_in_test && ready &&
+                                  s.logic.ready_rose_at > s.test_ended_at && s.logic.lock(),
+          format("ready low %.3f us and busy high %.3f us after the cal_go write, ready high in test %.0f", fell_us,
+                 busy_us, ready_in_test) +
+              format(", ready again %.2f us after busy fell", (s.logic.ready_rose_at - s.test_ended_at) * 1e6));
+}
+
+// A lost reference: lock and ready low within 2 us of its last edge, ref_lost set and held, and a
+// relock from preset after the return. A write of bit 14 of STATUS clears ref_lost.
+void reference_lost(const Params &p, bool in_test, const std::string &name)
+{
+    Session s(p, Knobs{}, 19, in_test);
+    if (in_test) {
+        if (!s.run_to_lock(200e-6)) {
+            check(name, false, "no lock at N = 19");
+            return;
+        }
+        s.loop.run_until(s.loop.time() + 100e-3, [&] { return s.logic.busy(); });
+        s.run_for(2e-3);
+        if (!s.logic.busy()) {
+            check(name, false, "no self-test running 2 ms after lock");
+            return;
+        }
+    } else if (!settled_start(s, name)) {
+        return;
+    }
+    s.loop.stop_reference();
+    double stopped = s.loop.time();
+    s.loop.run_until(stopped + 10e-6);
+    double last = s.loop.last_reference_rise();
+    double lock_us = after_us(s.logic.lock_fell_at, last), ready_us = after_us(s.logic.ready_fell_at, last);
+    bool pin = s.logic.ref_lost() && !s.logic.lock() && !s.logic.ready();
+
+    double back = s.loop.time() + 7.3e-9;
+    s.loop.restart_reference(back);
+    s.logic.clear_lock_time();
+    bool preset = false;
+    s.on_ref_rise = [&](double) { preset |= s.loop.applied().pre; };
+    bool relocked = s.run_to_lock(200e-6);
+    s.on_ref_rise = nullptr;
+    double relock_us = (s.logic.locked_at - back) * 1e6;
+    int f3 = s.logic.read(F3), held = (status(s) >> 14) & 1;
+    bool clean = !s.logic.meas_bad() && !s.logic.trim_sat() && (in_test ? f3 == 0 : true);
+    s.logic.write(STATUS, 1 << 14);
+    s.run_for(1e-6);
+    bool cleared = !s.logic.ref_lost() && !((status(s) >> 14) & 1);
+    bool ready_ok = in_test || (lock_us >= 0 && ready_us >= 0 && ready_us <= lock_us);
+    check(name, pin && lock_us >= 0 && lock_us <= 2 && ready_ok && preset && relocked && relock_us <= 20 && held &&
+                    clean && cleared,
+          format("lock low %.3f us and ready low %.3f us after the last reference edge, ref_lost %.0f", lock_us, ready_us,
+                 pin) +
+              format(", preset %.0f and lock %.2f us after the return, ref_lost held %.0f", preset, relock_us, held) +
+              format(", F3 %.0f after it, ref_lost cleared by the write %.0f", f3, cleared));
+}
+
+// Lock failure, then a write of CTRL in FAIL: the same N or cal_go alone restarts from preset.
+void fail_recovery(const Params &p, int value, const std::string &name)
+{
+    Knobs knobs;
+    knobs.ring_scale = 0.3;
+    Session s(p, knobs, 19, false);
+    s.loop.run_until(2e-3, [&] { return s.logic.lock_fail(); });
+    if (!s.logic.lock_fail()) {
+        check(name, false, "no lock_fail from a ring at 0.3 of its speed");
+        return;
+    }
+    s.run_for(20e-6);
+    s.loop.set_ring_scale(1);
+    double written = s.loop.time();
+    s.write_control(value);
+    s.logic.clear_lock_time();
+    bool searched = false;
+    s.on_ref_rise = [&](double) { searched |= s.loop.applied().pre && !s.logic.lock_fail(); };
+    bool relocked = s.run_to_lock(200e-6);
+    s.on_ref_rise = nullptr;
+    check(name, relocked && searched && !s.logic.lock_fail() && s.logic.restarts() == 0,
+          format("CTRL written with %.0f in FAIL: preset and search %.0f, lock %.2f us after the write", value, searched,
+                 (s.logic.locked_at - written) * 1e6) +
+              format(", lock_fail %.0f, restarts %.0f", s.logic.lock_fail(), s.logic.restarts()));
+}
+
+// A new N with cal_auto clear after a trim at N = 10 (ff_cold): the search leaves the fallback of
+// the new band and N, and F3 and the flags are cleared.
+void new_n_untrimmed(const Params &p, const std::string &name)
+{
+    Session s(p, Knobs{}, 10, true);
+    if (!s.run_to_lock(200e-6) || !s.run_calibration(100e-3)) {
+        check(name, false, "no trim at N = 10");
+        return;
+    }
+    int code_trim = s.loop.applied().code;
+    s.write_control(19);
+    s.logic.clear_lock_time();
+    s.run_for(1e-6);
+    int f3_now = s.logic.read(F3);
+    bool relocked = s.run_to_lock(200e-6);
+    s.run_for(20e-6);
+    int band = s.loop.applied().band, code = s.loop.applied().code;
+    int fallback = (s.logic.read(TABLES) >> 11) & 15;
+    Response r = response(loop_shape(p, band, code, 19));
+    check(name, relocked && code == fallback && s.logic.read(F3) == 0 && f3_now == 0 && s.logic.read(F3_TEST) == 0 &&
+                    !s.logic.meas_bad() && !s.logic.trim_sat() && r.f3_hz >= 1.5e6 && r.f3_hz <= 2.5e6 &&
+                    r.peak_db <= 2,
+          format("code %.0f at N = 10, then band %.0f at N = 19: code %.0f", code_trim, band, code) +
+              format(" (fallback %.0f), f3 %.3f MHz, peaking %.2f dB", fallback, r.f3_hz * 1e-6, r.peak_db) +
+              format(", F3 %.0f right after the write", f3_now));
+}
+
+// A self-test cut short by a new N leaves no reading behind.
+void test_aborted(const Params &p)
+{
+    Session s(p, Knobs{}, 19, true);
+    if (!s.run_to_lock(200e-6) || !s.run_calibration(100e-3)) {
+        check("test_aborted_by_new_n", false, "no first trim at N = 19");
+        return;
+    }
+    int f3_first = s.logic.read(F3);
+    s.write_control(19 | 0x20 | 0x40);
+    s.loop.run_until(s.loop.time() + 1e-3, [&] { return s.logic.busy(); });
+    s.run_for(3e-3);
+    bool in_test = s.logic.busy();
+    s.write_control(10);
+    s.logic.clear_lock_time();
+    s.run_for(1e-6);
+    int f3 = s.logic.read(F3), f3_test = s.logic.read(F3_TEST), h1 = s.logic.read(H1);
+    bool relocked = s.run_to_lock(200e-6);
+    s.run_for(20e-6);
+    int band = s.loop.applied().band, code = s.loop.applied().code;
+    int fallback = (s.logic.read(TABLES) >> 11) & 15;
+    Response r = response(loop_shape(p, band, code, 10));
+    check("test_aborted_by_new_n", in_test && f3 == 0 && f3_test == 0 && h1 == 0 && !s.logic.meas_bad() &&
+                                       !s.logic.trim_sat() && relocked && code == fallback && !s.logic.busy() &&
+                                       r.f3_hz >= 1.5e6 && r.f3_hz <= 2.5e6,
+          format("F3 %.0f kHz before the second test, %.0f after the write of N = 10 in it", f3_first, f3) +
+              format(", F3_TEST %.0f, H1 %.0f", f3_test, h1) +
+              format(", then code %.0f (fallback %.0f), ", code, fallback) +
+              format("f3 %.3f MHz", r.f3_hz * 1e-6));
+}
+
+// Isolated slips keep lock when far apart, and still drop it when close together. A pulse lost at
+// the logic's fb input alone leaves the count one behind for good. A pulse lost at every load is made
+// up by the loop, whose PFD then pairs each reference edge with the next divider edge until the ring
+// has gained a cycle back.
+void slips(const Params &p, double apart_s, bool logic_only, bool keep, const std::string &name)
+{
+    Session s(p, Knobs{}, 19, false);
+    if (!settled_start(s, name))
+        return;
+    double start = s.loop.time();
+    s.loop.drop_fb_pulses(1, logic_only);
+    s.run_for(apart_s);
+    s.loop.drop_fb_pulses(1, logic_only);
+    s.run_for(50e-6);
+    bool held = s.logic.lock_fell_at < start && s.logic.lock() && s.logic.restarts() == 0;
+    double fell_us = after_us(s.logic.lock_fell_at, start);
+    check(name, keep ? held : !held,
+          std::string(logic_only ? "at the logic's input: " : "at every load: ") +
+              format("two fb pulses missing %.0f us apart, lock %.0f", apart_s * 1e6, s.logic.lock()) +
+              format(", lock fell %.2f us after the first, restarts %.0f", fell_us, s.logic.restarts()));
+}
+
+// Reset in lock: lock and ready fall while rst_n is low, and the loop starts again from the reset
+// values, so it locks and runs a self-test.
+void reset_in_lock(const Params &p)
+{
+    Session s(p, Knobs{}, 19, false);
+    if (!settled_start(s, "reset_in_lock"))
+        return;
+    s.logic.assert_reset();
+    s.run_for(0.05e-6);
+    bool lock = s.logic.lock(), ready = s.logic.ready(), pre = s.loop.applied().pre;
+    bool low = !lock && !ready && pre;
+    s.logic.clear_lock_time();
+    bool relocked = s.run_to_lock(200e-6);
+    s.loop.run_until(s.loop.time() + 10e-6, [&] { return s.logic.busy(); });
+    bool testing = s.logic.busy() && !s.logic.ready();
+    check("reset_in_lock", low && relocked && testing && s.logic.read(CTRL) == (19 | 0x20),
+          format("during reset: lock %.0f, ready %.0f, pre %.0f", lock, ready, pre) +
+              format(", after the release: lock %.0f, self-test %.0f, ", relocked, testing) +
+              format("CTRL %.0f", s.logic.read(CTRL)));
+}
+
+// RINGS OFF THEIR CORNER
+// A ring scaled by 0.6 to 1.4 moves N fref between bands, and near a tie the search can take a band
+// up to two counts from the nearest. The band's fallback code must hold the bandwidth rows there too.
+
+void scaled_ring(const Params &p, int n, double scale, const std::string &name)
+{
+    Params q = p;
+    for (auto &curve : q.tune_hz)
+        for (auto &f : curve)
+            f *= scale;
+    Session s(q, Knobs{}, n, false);
+    if (!s.run_to_lock(200e-6)) {
+        check(name, false, format("ring x%.3f: no lock", scale));
+        return;
+    }
+    int band = s.loop.applied().band, code = s.loop.applied().code;
+    auto bands = tuning_curves(q);
+    double target = n * q.fref;
+    int nearest = nearest_band(bands, q.vpre, target);
+    double counts =
+        64 * (std::fabs(bands[band].frequency(q.vpre) - target) - std::fabs(bands[nearest].frequency(q.vpre) - target)) /
+        target;
+    Response r = response(loop_shape(q, band, code, n));
+    check(name, counts <= 2 && r.f3_hz >= 1.5e6 && r.f3_hz <= 2.5e6 && r.peak_db <= 2,
+          format("ring x%.3f: band %.0f, %.2f counts beyond the nearest, ", scale, band, counts) +
+              format("code %.0f, f3 %.3f MHz, ", code, r.f3_hz * 1e-6) + format("peaking %.2f dB", r.peak_db));
+}
+
+void scaled_rings(const Params &p)
+{
+    for (int n : {10, 14, 19})
+        for (int k = 0; k <= 16; ++k)
+            scaled_ring(p, n, 0.6 + 0.05 * k, "scaled_ring_n" + std::to_string(n) + "_x" + std::to_string(60 + 5 * k));
 }
 
 }
 
 int main(int argc, char **argv)
 {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logicbench PARAMS\n");
+    if (argc != 2 && argc != 3) {
+        std::fprintf(stderr, "usage: logicbench PARAMS [KNOWN_MISSES]\n");
         return 2;
     }
     Params p;
     try {
         p = read_params(argv[1]);
+        if (argc == 3)
+            listed = read_listed(argv[2]);
     } catch (const std::exception &e) {
         std::fprintf(stderr, "logicbench: error: %s\n", e.what());
         return 2;
@@ -366,13 +672,41 @@ int main(int argc, char **argv)
     scenario("lock_every_n", [&] { lock_every_n(p); });
     scenario("n_step", [&] { n_steps(p); });
     scenario("loss_of_lock", [&] { off_frequency(p); });
+    scenario("ready_new_n", [&] { ready_new_n(p); });
+    scenario("ready_test_start", [&] { ready_test_start(p); });
+    scenario("ref_lost_locked", [&] { reference_lost(p, false, "ref_lost_locked"); });
+    scenario("ref_lost_in_test", [&] { reference_lost(p, true, "ref_lost_in_test"); });
+    scenario("fail_recovery_same_n", [&] { fail_recovery(p, 19, "fail_recovery_same_n"); });
+    scenario("fail_recovery_cal_go", [&] { fail_recovery(p, 19 | 0x40, "fail_recovery_cal_go"); });
+    scenario("new_n_untrimmed_ff_cold", [&] {
+        Params cold = read_params("tests/cases/params_ring_ff_cold.txt");
+        new_n_untrimmed(cold, "new_n_untrimmed_ff_cold");
+    });
+    scenario("test_aborted_by_new_n", [&] { test_aborted(p); });
+    scenario("slips_apart", [&] { slips(p, 500e-6, true, true, "slips_apart"); });
+    scenario("slips_close", [&] { slips(p, 20e-6, true, false, "slips_close"); });
+    scenario("slips_divider", [&] { slips(p, 20e-6, false, true, "slips_divider"); });
+    scenario("reset_in_lock", [&] { reset_in_lock(p); });
+    scenario("scaled_rings", [&] { scaled_rings(read_params("tests/cases/params_ring_tt.txt")); });
+    scenario("band_ties", [&] {
+        scaled_ring(read_params("tests/cases/params_ring_tt.txt"), 19, 1.19, "band_tie_tt_n19");
+        scaled_ring(read_params("tests/cases/params_ring_ss_hot.txt"), 10, 0.892, "band_tie_ss_hot_n10");
+    });
 
-    int failures = 0;
-    for (const auto &c : checks)
-        if (!c.ok) {
+    int failures = 0, misses = 0;
+    for (const auto &c : checks) {
+        if (c.ok) {
+            if (listed.count(c.name))
+                std::printf("note: %s passes and is still listed as a miss\n", c.name.c_str());
+        } else if (listed.count(c.name)) {
+            std::printf("missed: %s\n", c.name.c_str());
+            ++misses;
+        } else {
             std::printf("failed: %s\n", c.name.c_str());
             ++failures;
         }
+    }
+    std::printf("misses = %d\n", misses);
     std::printf("failures = %d\n", failures);
     return incomplete ? 1 : 0;
 }

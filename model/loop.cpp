@@ -44,6 +44,21 @@ void Loop::hold()
     held_frequency = knobs.hold_ratio * frequency();
 }
 
+void Loop::set_ring_scale(double scale)
+{
+    knobs.ring_scale = scale;
+    cached_v = -1;
+}
+
+// REFERENCE STOP AND RETURN
+// The reference stops low, after the falling edge of its last period, and returns with a rising edge.
+
+void Loop::restart_reference(double t_first_rise)
+{
+    reference_stopped = false;
+    ref_start = t_first_rise - double(next_rise) / p.fref;
+}
+
 double Loop::pump_current() const
 {
     if (!now.en || now.pre || !(up || dn))
@@ -269,6 +284,7 @@ bool Loop::healthy_bit()
 void Loop::ref_event(bool rising)
 {
     if (rising) {
+        last_ref_rise = t;
         pfd_edge(true);
         int sample = discriminator_bit();
         driver.ref_edge(t, true, q_seen);
@@ -290,8 +306,19 @@ void Loop::ref_event(bool rising)
 
 void Loop::fb_event(const FbEvent &e)
 {
+    // A dropped pulse is lost between the divider and its loads: the divider counts on.
+    bool dropped = e.rising ? fb_drops > 0 : dropping_fall;
+    bool hidden = e.rising ? !dropped && fb_logic_drops > 0 : hiding_fall;
     if (e.rising) {
-        pfd_edge(false);
+        dropping_fall = dropped;
+        hiding_fall = hidden;
+        fb_drops -= dropped;
+        fb_logic_drops -= hidden;
+    }
+
+    if (e.rising) {
+        if (!dropped)
+            pfd_edge(false);
         last_fb_rise = t;
         if (pending_change >= 0) {
             capture_distance(t - pending_change);
@@ -309,11 +336,15 @@ void Loop::fb_event(const FbEvent &e)
         target_rise = started + active_word;
         target_fall = started + 2 + (active_word & 1);
 
-        driver.fb_edge(t, true);
-        refresh_controls();
+        if (dropped)
+            return;
+        if (!hidden) {
+            driver.fb_edge(t, true);
+            refresh_controls();
+        }
         if (on_fb_rise)
             on_fb_rise(t);
-    } else {
+    } else if (!dropped && !hidden) {
         driver.fb_edge(t, false);
         refresh_controls();
     }
@@ -328,8 +359,9 @@ void Loop::run_until(double t_end, const std::function<bool()> &stop)
         if (stop && stop())
             return;
 
-        double t_rise = ref_start + double(next_rise) * period;
-        double t_fall = ref_start + (double(next_fall) + 0.5) * period;
+        bool silent = reference_stopped && next_fall == next_rise;
+        double t_rise = silent ? infinity : ref_start + double(next_rise) * period;
+        double t_fall = silent ? infinity : ref_start + (double(next_fall) + 0.5) * period;
         double t_fb = fb_events.empty() ? infinity : fb_events.front().t;
         double t_next = std::min({t_rise, t_fall, t_fb, reset_end, t + step_limit(), t_end});
 

@@ -46,6 +46,12 @@ public:
     void run_until(double t_end, const std::function<bool()> &stop = nullptr);
     void hold();
     void release() { held_frequency = 0; }
+    void set_ring_scale(double scale);
+    void stop_reference() { reference_stopped = true; }
+    void restart_reference(double t_first_rise);
+    // Divider pulses lost on their way to every load, or to the logic's fb input alone (a runt pulse
+    // that the PFD still takes)
+    void drop_fb_pulses(int count, bool logic_only = false) { (logic_only ? fb_logic_drops : fb_drops) += count; }
     void refresh_controls();
     void start_ring_at(double t_first_fb);
     void set_reference_start(double t_first_rise) { ref_start = t_first_rise; }
@@ -54,6 +60,8 @@ public:
     double time() const { return t; }
     double vctrl() const { return v; }
     double frequency() const;
+    double ring_cycles() const { return double(cycle_base) + cycle_frac; }
+    double last_reference_rise() const { return last_ref_rise; }
     const Controls &applied() const { return now; }
     int word_changes_off_fall() const { return stray_word_changes; }
     double least_capture_distance() const { return least_capture; } // s, test-mode word change to fb's rise
@@ -105,6 +113,10 @@ private:
     std::deque<Word> words;
     std::deque<FbEvent> fb_events;
     double held_frequency = 0;
+    bool reference_stopped = false;
+    double last_ref_rise = -1;
+    int fb_drops = 0, fb_logic_drops = 0;
+    bool dropping_fall = false, hiding_fall = false;
     bool in_ref_fall = false;
     int stray_word_changes = 0;
     double last_fb_rise = -std::numeric_limits<double>::infinity();

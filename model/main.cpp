@@ -18,6 +18,7 @@ int usage()
 {
     std::cerr << "usage: pllmodel PARAMS bw --n N\n"
                  "       pllmodel PARAMS release --n N --band B --code C --start-error-ns E --cycles K [--out FILE]\n"
+                 "       pllmodel PARAMS modes --n N\n"
                  "       pllmodel PARAMS stim --n N --cycles K [--skip S]\n"
                  "       pllmodel PARAMS hs --n N --code C --band B\n"
                  "       pllmodel PARAMS kvco --band B --hz F\n"
@@ -110,6 +111,15 @@ int command_bw(const Params &p, const Options &o)
     return run.complete ? 0 : 1;
 }
 
+int command_modes(const Params &p, const Options &o)
+{
+    int n = o.integer("n");
+    check_range(n, 10, 19, "--n");
+    ModesRun run = modes_run(p, n, Knobs{});
+    print_modes(run);
+    return run.complete ? 0 : 1;
+}
+
 int command_stim(const Params &p, const Options &o)
 {
     int n = o.integer("n"), cycles = o.integer("cycles"), skip = o.integer("skip", 0);
@@ -141,6 +151,8 @@ int main(int argc, char **argv)
             return command_release(p, Options(args, {"n", "band", "code", "start-error-ns", "cycles", "out"}));
         if (command == "bw")
             return command_bw(p, Options(args, {"n"}));
+        if (command == "modes")
+            return command_modes(p, Options(args, {"n"}));
         if (command == "stim")
             return command_stim(p, Options(args, {"n", "cycles", "skip"}));
         std::cerr << "pllmodel: unknown subcommand '" << command << "'\n";

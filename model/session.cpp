@@ -1,5 +1,6 @@
 #include "session.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
@@ -15,25 +16,89 @@ Session::Session(const Params &p, const Knobs &k, int n, bool cal_auto)
     // The write lands during the bias wait, before the first band search.
     if (control != (19 | cal_auto_bit))
         logic.write(CTRL, control);
-    loop.on_ref_rise = [this](double) {
-        if (loop.applied().ten) {
-            vtest_min = std::min(vtest_min, loop.vctrl());
-            vtest_max = std::max(vtest_max, loop.vctrl());
-        }
-    };
+    loop.on_ref_rise = [this](double t) { ref_rise(t); };
+    loop.on_fb_rise = [this](double t) { fb_rise(t); };
 }
 
 void Session::set_n(int n)
 {
-    control = (control & ~0x1f) | n;
-    logic.write(CTRL, control);
+    write_control((control & ~0x1f) | n);
     logic.clear_lock_time();
+}
+
+void Session::write_control(int value)
+{
+    control = value;
+    logic.write(CTRL, control);
+}
+
+// ERRORS WHILE READY
+// A reference edge is paired with the divider edge less than half a period from it, as the PFD
+// pairs them in lock. Its errors count if ready was high before the edge.
+
+void Session::ref_rise(double t)
+{
+    const double half = 0.5 / params.fref;
+    bool judged = ready_before;
+    if (pending_ref >= 0)
+        phase_error(pending_ref, half, pending_judged);
+    if (last_fb >= 0 && t - last_fb < half) {
+        phase_error(t, last_fb - t, judged);
+        pending_ref = -1;
+    } else {
+        pending_ref = t;
+        pending_judged = judged;
+    }
+
+    double cycles = loop.ring_cycles();
+    if (last_cycles >= 0 && cycles > last_cycles) {
+        double error = std::fabs((cycles - last_cycles) / n() - 1);
+        if (error > usable_frequency)
+            unsettled_at = t;
+        if (judged) {
+            since_ready.frequency = std::max(since_ready.frequency, error);
+            ++since_ready.cycles;
+        }
+    }
+    last_cycles = cycles;
+    ready_before = logic.ready();
+
+    if (loop.applied().ten) {
+        vtest_min = std::min(vtest_min, loop.vctrl());
+        vtest_max = std::max(vtest_max, loop.vctrl());
+    }
+    if (on_ref_rise)
+        on_ref_rise(t);
+}
+
+void Session::fb_rise(double t)
+{
+    last_fb = t;
+    if (pending_ref >= 0)
+        phase_error(pending_ref, std::min(t - pending_ref, 0.5 / params.fref), pending_judged);
+    pending_ref = -1;
+    if (on_fb_rise)
+        on_fb_rise(t);
+}
+
+void Session::phase_error(double t, double error, bool judged)
+{
+    if (std::fabs(error) > usable_phase_s)
+        unsettled_at = std::max(unsettled_at, t);
+    if (judged)
+        since_ready.phase_s = std::max(since_ready.phase_s, std::fabs(error));
 }
 
 bool Session::run_to_lock(double limit_s)
 {
     loop.run_until(loop.time() + limit_s, [this] { return !logic.writes_pending() && logic.lock(); });
     return logic.lock();
+}
+
+bool Session::run_to_ready(double limit_s)
+{
+    loop.run_until(loop.time() + limit_s, [this] { return !logic.writes_pending() && logic.ready(); });
+    return logic.ready();
 }
 
 bool Session::run_calibration(double limit_s)
@@ -73,18 +138,27 @@ BandwidthRun bandwidth_run(const Params &p, int n, const Knobs &k)
         r.error = "self-test and trim did not finish within 100 ms of simulated time";
         return r;
     }
-    s.run_for(10e-6);
+    if (!s.run_to_ready(200e-6)) {
+        r.error = "ready did not rise within 200 us of the self-test's end";
+        return r;
+    }
+    r.ready_after_busy_us = (s.logic.ready_rose_at - s.test_ended_at) * 1e6;
+    s.clear_settling();
+    s.run_for(settling_watch_s - 1e-6);
 
     // vctrl averaged over 1 us at the reference edges, clear of the pump's ripple
     double sum = 0;
     int count = 0;
-    s.loop.on_ref_rise = [&](double) {
+    s.on_ref_rise = [&](double) {
         sum += s.loop.vctrl();
         ++count;
     };
     s.run_for(1e-6);
-    if (!s.logic.lock()) {
-        r.error = "lock lost after the self-test and trim";
+    s.on_ref_rise = nullptr;
+    r.after_test = s.since_ready;
+    r.settled_after_busy_us = std::max(0.0, s.unsettled_at - s.test_ended_at) * 1e6;
+    if (!s.logic.lock() || !s.logic.ready()) {
+        r.error = "lock or ready lost after the self-test and trim";
         return r;
     }
     r.code_trim = s.loop.applied().code;
@@ -148,6 +222,111 @@ void print_bandwidth(const BandwidthRun &r)
     std::printf("least_capture_into_test_ms = %.4f\n", r.least_capture_ms);
     std::printf("test_ms = %.3f\n", (r.test_end_s - r.test_start_s) * 1e3);
     std::printf("cpu_s_per_ms = %.4f\n", r.cpu_s_per_ms);
+    std::printf("ready_after_busy_us = %.3f\n", r.ready_after_busy_us);
+    std::printf("settled_after_busy_us = %.3f\n", r.settled_after_busy_us);
+    std::printf("ready_test_phase_ps = %.2f\n", r.after_test.phase_s * 1e12);
+    std::printf("ready_test_freq_ppm = %.2f\n", r.after_test.frequency * 1e6);
+    std::printf("ready_test_cycles = %d\n", r.after_test.cycles);
+}
+
+// MODES SUBCOMMAND
+
+ModesRun modes_run(const Params &p, int n, const Knobs &k)
+{
+    ModesRun r;
+    r.n = n;
+    Session s(p, k, n, false);
+
+    // LOCK WITHOUT THE SELF-TEST
+    if (!s.run_to_lock(200e-6)) {
+        r.error = "no lock within 200 us of simulated time";
+        return r;
+    }
+    r.band = s.loop.applied().band;
+    r.code = s.loop.applied().code;
+    if (!s.run_to_ready(100e-6)) {
+        r.error = "ready did not rise within 100 us of lock";
+        return r;
+    }
+    r.ready_after_lock_us = (s.logic.ready_rose_at - s.logic.locked_at) * 1e6;
+    s.clear_settling();
+    s.run_for(settling_watch_s);
+    r.after_lock = s.since_ready;
+    r.settled_after_lock_us = std::max(0.0, s.unsettled_at - s.logic.locked_at) * 1e6;
+    if (!s.logic.ready()) {
+        r.error = "ready fell after lock with nothing changed";
+        return r;
+    }
+
+    // LOST REFERENCE
+    s.loop.stop_reference();
+    double stopped = s.loop.time();
+    s.loop.run_until(stopped + reference_gap_s, [&] { return !s.logic.lock() && !s.logic.ready(); });
+    double last_edge = s.loop.last_reference_rise();
+    if (s.logic.lock() || s.logic.ready()) {
+        r.error = "lock or ready still high 10 us after the reference stopped";
+        return r;
+    }
+    r.lock_low_us = (s.logic.lock_fell_at - last_edge) * 1e6;
+    r.ready_low_us = (s.logic.ready_fell_at - last_edge) * 1e6;
+    s.loop.run_until(stopped + reference_gap_s);
+    r.ref_lost_pin = s.logic.ref_lost();
+
+    // RETURN
+    // The reference comes back at a phase of its own, unrelated to its last edge.
+    double back = s.loop.time() + 7.3e-9;
+    s.loop.restart_reference(back);
+    s.logic.clear_lock_time();
+    s.loop.run_until(back);
+    if (!s.run_to_lock(200e-6)) {
+        r.error = "no lock within 200 us of the reference's return";
+        return r;
+    }
+    r.relock_us = (s.logic.locked_at - back) * 1e6;
+    if (!s.run_to_ready(100e-6)) {
+        r.error = "ready did not rise within 100 us of the relock";
+        return r;
+    }
+    r.ready_again_us = (s.logic.ready_rose_at - back) * 1e6;
+    r.ref_lost_held = s.logic.ref_lost();
+    s.clear_settling();
+    s.run_for(settling_watch_s);
+    r.after_return = s.since_ready;
+
+    try {
+        r.untrimmed = response(loop_shape(p, r.band, r.code, n));
+    } catch (const std::exception &e) {
+        r.error = e.what();
+        return r;
+    }
+    r.complete = true;
+    return r;
+}
+
+void print_modes(const ModesRun &r)
+{
+    if (!r.complete) {
+        std::fprintf(stderr, "pllmodel: error: modes --n %d: %s\n", r.n, r.error.c_str());
+        return;
+    }
+    std::printf("band = %d\n", r.band);
+    std::printf("code_untrimmed = %d\n", r.code);
+    std::printf("f3_untrimmed_mhz = %.4f\n", r.untrimmed.f3_hz * 1e-6);
+    std::printf("peak_untrimmed_db = %.3f\n", r.untrimmed.peak_db);
+    std::printf("ready_after_lock_us = %.3f\n", r.ready_after_lock_us);
+    std::printf("settled_after_lock_us = %.3f\n", r.settled_after_lock_us);
+    std::printf("ready_lock_phase_ps = %.2f\n", r.after_lock.phase_s * 1e12);
+    std::printf("ready_lock_freq_ppm = %.2f\n", r.after_lock.frequency * 1e6);
+    std::printf("ready_lock_cycles = %d\n", r.after_lock.cycles);
+    std::printf("ref_lost_lock_low_us = %.3f\n", r.lock_low_us);
+    std::printf("ref_lost_ready_low_us = %.3f\n", r.ready_low_us);
+    std::printf("ref_lost_pin = %d\n", int(r.ref_lost_pin));
+    std::printf("ref_return_lock_us = %.3f\n", r.relock_us);
+    std::printf("ref_return_ready_us = %.3f\n", r.ready_again_us);
+    std::printf("ref_lost_held = %d\n", int(r.ref_lost_held));
+    std::printf("ready_return_phase_ps = %.2f\n", r.after_return.phase_s * 1e12);
+    std::printf("ready_return_freq_ppm = %.2f\n", r.after_return.frequency * 1e6);
+    std::printf("ready_return_cycles = %d\n", r.after_return.cycles);
 }
 
 // STIM SUBCOMMAND

@@ -30,16 +30,18 @@ def model(params, *args):
 
 
 # OPERATING POINTS
-# The band search counts 64 reference cycles, so it can take any band within one count of the one
-# nearest N fref at vpre. At that band and N the test-mode lock at (N + 1/2) fref sees another ring
-# gain. An entry is made from the sets whose nearest band it is, or else from those that can take it.
+# The band search counts 64 reference cycles, and with the count's rounding at both bracketing bands
+# it can take any band within two counts of the one nearest N fref at vpre. At that band and N the
+# test-mode lock at (N + 1/2) fref sees another ring gain. An entry is made from the sets whose
+# nearest band it is, or else from those that can take it.
+SEARCH_COUNTS = 2
 def corner_points(params):
     points = {}
     for n in N_RANGE:
         at_vpre = [model(params, "kvco", "--band", b, "--hz", n * FREF)["f_at_vpre_hz"] for b in range(8)]
         nearest = min(abs(f - n * FREF) for f in at_vpre)
         for band in range(8):
-            if abs(at_vpre[band] - n * FREF) > nearest + n * FREF / 64:
+            if abs(at_vpre[band] - n * FREF) > nearest + SEARCH_COUNTS * n * FREF / 64:
                 continue
             normal = model(params, "kvco", "--band", band, "--hz", n * FREF)["kvco_hz_v"]
             test = model(params, "kvco", "--band", band, "--hz", (n + 0.5) * FREF)["kvco_hz_v"]
@@ -58,10 +60,19 @@ def tables():
 
     gain, fallback = {}, {}
     for (band, n), values in seen.items():
-        values = [v for v in values if v[2]] or values
-        gain[band, n] = sum(v[0] for v in values) / len(values)
-        # the code farthest inside the bandwidth row, in ratio, for every set that takes the band
-        fallback[band, n] = min(range(16), key=lambda c: max(abs(math.log(v[1][c] / CENTRE_HZ)) for v in values))
+        nearest = [v for v in values if v[2]] or values
+        gain[band, n] = sum(v[0] for v in nearest) / len(nearest)
+
+        # The code farthest inside the bandwidth row, in ratio, over every set that can take the band,
+        # among the codes that keep the sets whose nearest band it is inside the row.
+        def worst(c, sets):
+            return max(abs(math.log(v[1][c] / CENTRE_HZ)) for v in sets)
+
+        inside = [c for c in range(16) if all(ROW_HZ[0] <= v[1][c] <= ROW_HZ[1] for v in nearest)]
+        if inside:
+            fallback[band, n] = min(inside, key=lambda c: worst(c, values))
+        else:
+            fallback[band, n] = min(range(16), key=lambda c: worst(c, nearest))
 
     # A band no corner takes at this N is filled along the bands, and held beyond the last one seen.
     for n in N_RANGE:

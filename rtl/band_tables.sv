@@ -16,14 +16,14 @@ module band_tables (
 
   always_comb begin
     case (band)
-      3'd0: begin codes = 40'h6546545454; gains = 120'h429_413_41e_42a_40f_415_419_420_421_41d; end  // taken at N = 10, 11, 12, 13
-      3'd1: begin codes = 40'h6546547555; gains = 120'h429_413_41e_42a_40f_415_44d_42d_433_423; end  // taken at N = 10, 11, 12, 13, 14, 15, 16
-      3'd2: begin codes = 40'h65496555a7; gains = 120'h429_413_41e_45c_434_421_42c_429_474_422; end  // taken at N = 10, 11, 12, 13, 14, 15, 16, 17, 18, 19
-      3'd3: begin codes = 40'ha66665b976; gains = 120'h457_42f_426_435_421_410_48d_41c_45a_40d; end  // taken at N = 10, 11, 12, 13, 14, 15, 16, 17, 18, 19
+      3'd0: begin codes = 40'h6546565554; gains = 120'h429_413_41e_42a_40f_42a_419_420_421_41d; end  // taken at N = 10, 11, 12, 13, 14
+      3'd1: begin codes = 40'h6546557556; gains = 120'h429_413_41e_42a_40f_415_44d_42d_433_423; end  // taken at N = 10, 11, 12, 13, 14, 15, 16
+      3'd2: begin codes = 40'h6549665577; gains = 120'h429_413_41e_45c_434_421_42c_429_474_422; end  // taken at N = 10, 11, 12, 13, 14, 15, 16, 17, 18, 19
+      3'd3: begin codes = 40'h8666658976; gains = 120'h457_42f_426_435_421_410_48d_41c_45a_40d; end  // taken at N = 10, 11, 12, 13, 14, 15, 16, 17, 18, 19
       3'd4: begin codes = 40'h6665b98676; gains = 120'h430_420_41f_408_462_415_449_415_45a_40d; end  // taken at N = 12, 13, 14, 15, 16, 17, 18, 19
-      3'd5: begin codes = 40'h6ebb768676; gains = 120'h416_491_443_44f_445_3f0_449_415_45a_40d; end  // taken at N = 14, 15, 16, 17, 18, 19
-      3'd6: begin codes = 40'ha875768676; gains = 120'h442_43d_409_41c_445_3f0_449_415_45a_40d; end  // taken at N = 16, 17, 18, 19
-      3'd7: begin codes = 40'h6875768676; gains = 120'h3f8_43d_409_41c_445_3f0_449_415_45a_40d; end  // taken at N = 19
+      3'd5: begin codes = 40'h6eb9768676; gains = 120'h416_491_443_44f_445_3f0_449_415_45a_40d; end  // taken at N = 14, 15, 16, 17, 18, 19
+      3'd6: begin codes = 40'ha876768676; gains = 120'h442_43d_409_41c_445_3f0_449_415_45a_40d; end  // taken at N = 16, 17, 18, 19
+      3'd7: begin codes = 40'h7876768676; gains = 120'h3f7_43d_409_41c_445_3f0_449_415_45a_40d; end  // taken at N = 19
       default: begin codes = '0; gains = '0; end
     endcase
   end

@@ -8,10 +8,12 @@ module bw_meas #(
   input  logic        run,           // test mode
   input  logic        start,
   input  logic        abort,
+  input  logic        leave,         // test mode ends through the stimulus' exit ramp
   input  logic [4:0]  n,
   input  logic [10:0] gain,          // test-mode to normal-mode ring gain ratio, 1024 = 1
   input  logic        q,
   output logic        s,
+  output logic        left,          // exit ramp done
   output logic        done,          // one-cycle pulse
   output logic        bad,
   output logic [15:0] f3_khz,
@@ -107,7 +109,7 @@ module bw_meas #(
   assign chain_in   = source ? d : s;
 
   stim u_stim (
-    .clk, .rst_n, .run, .restart, .f2_coef(stim_coef(point)), .s
+    .clk, .rst_n, .run, .restart, .leave, .f2_coef(stim_coef(point)), .s, .left
   );
 
   sdfd_dec u_sdfd_dec (

@@ -7,6 +7,7 @@ module bw_trim #(
   input  logic        rst_n,
   input  logic        start,
   input  logic        abort,
+  input  logic        load,          // preset and search: fallback code, no reading
   input  logic        code_ovr,      // one reading at the override code, no search
   input  logic [3:0]  code_value,
   input  logic [3:0]  fallback,      // code kept when a reading cannot be trusted
@@ -28,7 +29,6 @@ module bw_trim #(
   typedef enum logic [1:0] {IDLE, MEASURE, WAIT} state_t;
   state_t state;
 
-  logic [3:0]  start_code;
   logic        have_previous, previous_high, confirming;
   logic [15:0] chosen_f3;
   logic [15:0] previous_f3;
@@ -44,7 +44,6 @@ module bw_trim #(
     if (!rst_n) begin
       state            <= IDLE;
       code             <= PRESET_CODE;
-      start_code       <= PRESET_CODE;
       meas_start       <= 1'b0;
       done             <= 1'b0;
       trim_sat         <= 1'b0;
@@ -61,16 +60,23 @@ module bw_trim #(
       meas_start <= 1'b0;
       done       <= 1'b0;
 
-      if (abort) begin
-        // An interrupted trim leaves the code it started from.
+      // Every search ends on the fallback code of its band and N, and the readings of another band, N
+      // or code are cleared with it.
+      if (load) begin
+        state       <= IDLE;
+        code        <= fallback;
+        trim_sat    <= 1'b0;
+        meas_bad    <= 1'b0;
+        f3_khz      <= 16'd0;
+        f3_test_khz <= 16'd0;
+        h1          <= 16'd0;
+      end else if (abort) begin
         state <= IDLE;
-        code  <= start_code;
       end else begin
         case (state)
           // The walk starts from the fallback, the code expected nearest the target at this band
           // and N, so a loop far from it is never read with its peaking at f1.
           IDLE: if (start) begin
-            start_code    <= code;
             code          <= fallback;
             have_previous <= 1'b0;
             confirming    <= 1'b0;

@@ -1,4 +1,5 @@
 rtl/regs.sv
+rtl/ref_watch.sv
 rtl/seq.sv
 rtl/band_search.sv
 rtl/lock_det.sv

@@ -17,6 +17,8 @@ module pll_logic #(
   output logic        pre,
   output logic        ten,
   output logic        lock,
+  output logic        ready,         // clk_out usable
+  output logic        ref_lost,      // sticky
   output logic        lock_fail,
   output logic        trim_sat,
   output logic        meas_bad
@@ -24,14 +26,15 @@ module pll_logic #(
 
   logic        rst_sync_n, rst_meta_n;
   logic [4:0]  n;
-  logic        cal_auto, cal_go, n_changed;
+  logic        cal_auto, cal_go, n_changed, ctrl_written, ref_lost_clear, ref_gone;
   logic        band_ovr, code_ovr;
   logic [2:0]  band_value, band_searched;
   logic [3:0]  code_value, code_trimmed;
   logic        search_start, search_done;
   logic [7:0]  fb_count;
   logic        acquire, locked, lock_lost;
-  logic        trim_start, trim_abort, trim_done, busy;
+  logic        trim_start, trim_abort, trim_done, busy, leave, left;
+  logic        lock_held, ready_held;
   logic [1:0]  restarts;
   logic        meas_start, meas_done, reading_bad, s;
   logic [15:0] reading_f3, reading_f3_test, reading_h1;
@@ -49,18 +52,28 @@ module pll_logic #(
   regs u_regs (
     .clk(ref_clk), .rst_n(rst_sync_n),
     .addr, .wdata, .we, .rdata,
-    .n, .cal_auto, .cal_go, .n_changed,
+    .n, .cal_auto, .cal_go, .n_changed, .ctrl_written, .ref_lost_clear,
     .band_ovr, .band_value, .code_ovr, .code_value,
-    .lock, .lock_fail, .trim_sat, .meas_bad, .busy, .band, .code, .restarts,
+    .lock, .ready, .ref_lost, .lock_fail, .trim_sat, .meas_bad, .busy, .band, .code, .restarts,
     .f3_khz, .f3_test_khz, .h1, .code_fallback, .gain
   );
 
   seq #(.SETTLE_CYCLES(SETTLE_CYCLES)) u_seq (
     .clk(ref_clk), .rst_n(rst_sync_n),
-    .n_changed, .band_ovr, .search_done, .locked, .lock_lost, .cal_auto, .cal_go, .trim_done,
-    .en, .pre, .search_start, .acquire, .trim_start, .trim_abort, .busy, .lock, .lock_fail,
-    .restarts
+    .n_changed, .ctrl_written, .ref_gone, .band_ovr, .search_done, .locked, .lock_lost, .cal_auto,
+    .cal_go, .trim_done, .left,
+    .en, .pre, .search_start, .acquire, .trim_start, .trim_abort, .leave, .busy, .lock(lock_held),
+    .ready(ready_held), .lock_fail, .restarts
   );
+
+  // The reference's absence clears lock and ready at once, because the flops behind them stop with
+  // it.
+  ref_watch u_ref_watch (
+    .ref_clk, .fb, .rst_n(rst_sync_n), .clear(ref_lost_clear), .gone(ref_gone), .lost(ref_lost)
+  );
+
+  assign lock  = lock_held & ~ref_gone;
+  assign ready = ready_held & ~ref_gone;
 
   band_search u_band_search (
     .clk(ref_clk), .rst_n(rst_sync_n), .fb,
@@ -77,15 +90,15 @@ module pll_logic #(
 
   bw_trim u_bw_trim (
     .clk(ref_clk), .rst_n(rst_sync_n),
-    .start(trim_start), .abort(trim_abort), .code_ovr, .code_value, .fallback(code_fallback),
+    .start(trim_start), .abort(trim_abort), .load(pre), .code_ovr, .code_value, .fallback(code_fallback),
     .meas_start, .meas_done, .reading_bad, .reading_f3, .reading_f3_test, .reading_h1,
     .code(code_trimmed), .done(trim_done), .trim_sat, .meas_bad, .f3_khz, .f3_test_khz, .h1
   );
 
   bw_meas u_bw_meas (
     .clk(ref_clk), .rst_n(rst_sync_n),
-    .run(busy), .start(meas_start), .abort(trim_abort), .n, .gain, .q,
-    .s, .done(meas_done), .bad(reading_bad),
+    .run(busy), .start(meas_start), .abort(trim_abort), .leave, .n, .gain, .q,
+    .s, .left, .done(meas_done), .bad(reading_bad),
     .f3_khz(reading_f3), .f3_test_khz(reading_f3_test), .h1(reading_h1)
   );
 

@@ -11,12 +11,16 @@ module regs (
   output logic        cal_auto,
   output logic        cal_go,        // one-cycle pulse
   output logic        n_changed,     // one-cycle pulse
+  output logic        ctrl_written,  // one-cycle pulse, any CTRL write
+  output logic        ref_lost_clear,
   output logic        band_ovr,
   output logic [2:0]  band_value,
   output logic        code_ovr,
   output logic [3:0]  code_value,
 
   input  logic        lock,
+  input  logic        ready,
+  input  logic        ref_lost,
   input  logic        lock_fail,
   input  logic        trim_sat,
   input  logic        meas_bad,
@@ -45,7 +49,7 @@ module regs (
   logic [4:0] n_written, n_field;
   logic       unused_wdata;
 
-  assign unused_wdata = ^wdata[15:9];
+  assign unused_wdata = ^{wdata[15], wdata[13:9]};
   assign n_field      = wdata[4:0];
 
   // A value of n outside 10..19 is clamped to the nearer end of the range.
@@ -58,17 +62,21 @@ module regs (
   // WRITES
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      n          <= N_MAX;
-      cal_auto   <= 1'b1;
-      cal_go     <= 1'b0;
-      n_changed  <= 1'b0;
-      band_ovr   <= 1'b0;
-      band_value <= 3'd0;
-      code_ovr   <= 1'b0;
-      code_value <= 4'd0;
+      n              <= N_MAX;
+      cal_auto       <= 1'b1;
+      cal_go         <= 1'b0;
+      n_changed      <= 1'b0;
+      ctrl_written   <= 1'b0;
+      ref_lost_clear <= 1'b0;
+      band_ovr       <= 1'b0;
+      band_value     <= 3'd0;
+      code_ovr       <= 1'b0;
+      code_value     <= 4'd0;
     end else begin
-      cal_go    <= 1'b0;
-      n_changed <= 1'b0;
+      cal_go         <= 1'b0;
+      n_changed      <= 1'b0;
+      ctrl_written   <= we && addr == CTRL;
+      ref_lost_clear <= we && addr == STATUS && wdata[14];
       if (we && addr == CTRL) begin
         n         <= n_written;
         n_changed <= (n_written != n);
@@ -89,7 +97,7 @@ module regs (
     case (addr)
       CTRL:    rdata = {9'd0, 1'b0, cal_auto, n};
       OVR:     rdata = {7'd0, code_value, code_ovr, band_value, band_ovr};
-      STATUS:  rdata = {2'd0, restarts, code, band, busy, meas_bad, trim_sat, lock_fail, lock};
+      STATUS:  rdata = {ready, ref_lost, restarts, code, band, busy, meas_bad, trim_sat, lock_fail, lock};
       F3:      rdata = f3_khz;
       F3_TEST: rdata = f3_test_khz;
       H1:      rdata = h1;

@@ -9,8 +9,10 @@ module stim #(
   input  logic       rst_n,
   input  logic       run,
   input  logic       restart,        // f2 resonator back to its start state
+  input  logic       leave,          // start the exit ramp
   input  logic [8:0] f2_coef,        // 2^-10 scale
-  output logic       s
+  output logic       s,
+  output logic       left            // exit ramp done, stream at 0
 );
 
   logic signed [14:0] sine1, cosine1, sine2, cosine2;
@@ -19,7 +21,8 @@ module stim #(
   logic [15:0] accumulator_next;
   logic [14:0] level;
   logic [ENTRY_BITS:0] entry;
-  logic        entering;
+  logic [ENTRY_BITS-1:0] ramp;
+  logic        entering, leaving;
 
   function automatic logic signed [14:0] scale(input logic [8:0] coef, input logic signed [14:0] state,
                                                input int shift);
@@ -37,10 +40,13 @@ module stim #(
   end
 
   // SIGMA-DELTA
-  // The stream's mean ramps from 0 to 1/2 before the tones start. A step to 1/2 would leave fb up to
-  // 9 ns late at entry, close to ref's fall where the word changes.
+  // The stream's mean ramps from 0 to 1/2 before the tones start, and back to 0 after them. A step of
+  // 1/2 would leave fb up to 9 ns late at entry, close to ref's fall where the word changes, and the
+  // ring 5 % fast at exit.
   assign entering         = !entry[ENTRY_BITS];
   assign level            = entering ? 15'({entry[ENTRY_BITS-1:0], (14 - ENTRY_BITS)'(0)})
+                          : leaving  ? 15'({ramp, (14 - ENTRY_BITS)'(0)})
+                          : left     ? 15'd0
                                      : 15'(16'sd16384 + 16'(sine1) + 16'(sine2));
   assign accumulator_next = {1'b0, accumulator} + {1'b0, level};
 
@@ -52,6 +58,9 @@ module stim #(
       cosine2     <= F2_AMPLITUDE;
       accumulator <= 15'd0;
       entry       <= '0;
+      ramp        <= '0;
+      leaving     <= 1'b0;
+      left        <= 1'b0;
       s           <= 1'b0;
     end else if (!run) begin
       sine1       <= 15'sd0;
@@ -60,6 +69,24 @@ module stim #(
       cosine2     <= F2_AMPLITUDE;
       accumulator <= 15'd0;
       entry       <= '0;
+      ramp        <= '0;
+      leaving     <= 1'b0;
+      left        <= 1'b0;
+      s           <= 1'b0;
+    end else if (leave && !leaving && !left) begin
+      // The tones stop where they are and the mean falls from 1/2.
+      ramp        <= '1;
+      leaving     <= 1'b1;
+      entry[ENTRY_BITS] <= 1'b1;
+      accumulator <= accumulator_next[14:0];
+      s           <= accumulator_next[15];
+    end else if (leaving) begin
+      ramp        <= ramp - 1'b1;
+      leaving     <= ramp != '0;
+      left        <= ramp == '0;
+      accumulator <= accumulator_next[14:0];
+      s           <= accumulator_next[15];
+    end else if (left) begin
       s           <= 1'b0;
     end else if (entering) begin
       entry       <= entry + 1'b1;

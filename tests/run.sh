@@ -7,7 +7,7 @@ check() {  # check NAME COMMAND...: runs COMMAND, PASS on exit 0
   echo "=== $name"
   if "$@"; then echo "PASS $name"; pass=$((pass+1));
   else
-    if grep -qx "$name" tests/known_misses 2>/dev/null; then echo "MISS $name (listed in tests/known_misses)"; pass=$((pass+1));
+    if awk '!/^#/ {print $1}' tests/known_misses | grep -qx "$name"; then echo "MISS $name (listed in tests/known_misses)"; pass=$((pass+1));
     else echo "FAIL $name"; fail=$((fail+1)); failed+=("$name"); fi
   fi
 }
