@@ -493,12 +493,12 @@ MODEL_KEYS = ["band", "vctrl_v", "code_preset", "f3_preset_mhz", "peak_preset_db
               "peak_trim_db", "selftest_mhz", "selftest_err_pct", "trim_sat", "meas_bad", "lock_us",
               "vctrl_test_min_v", "vctrl_test_max_v", "code_fallback", "f3_fallback_mhz", "gain_referral",
               "least_capture_ns", "test_ms", "cpu_s_per_ms", "ready_after_busy_us", "settled_after_busy_us",
-              "ready_test_phase_ps", "ready_test_freq_ppm", "ready_test_cycles"]
+              "ready_test_phase_ps", "ready_test_freq_ppm", "ready_test_cycles", "fb_max_mhz"]
 MODES_KEYS = ["band", "code_untrimmed", "f3_untrimmed_mhz", "peak_untrimmed_db", "ready_after_lock_us",
               "settled_after_lock_us", "ready_lock_phase_ps", "ready_lock_freq_ppm", "ready_lock_cycles",
               "ref_lost_lock_low_us", "ref_lost_ready_low_us", "ref_lost_pin", "ref_return_lock_us",
               "ref_return_ready_us", "ref_lost_held", "ready_return_phase_ps", "ready_return_freq_ppm",
-              "ready_return_cycles"]
+              "ready_return_cycles", "fb_max_mhz"]
 N_RANGE = range(10, 20)
 
 
@@ -636,6 +636,7 @@ def main():
     print_value("ref_lost_ready_low_max_us", max(m["ref_lost_ready_low_us"] for m in modes.values()))
     print_value("ref_return_lock_max_us", max(m["ref_return_lock_us"] for m in modes.values()))
     print_value("ref_return_ready_max_us", max(m["ref_return_ready_us"] for m in modes.values()))
+    print_value("fb_max_mhz", max(r["fb_max_mhz"] for r in list(results.values()) + list(modes.values())))
     print_value("ref_lost_flag_misses", sum(2 - int(m["ref_lost_pin"]) - int(m["ref_lost_held"]) for m in modes.values()))
     for n, r in results.items():
         for key in ["band", "code_preset", "code_trim", "code_fallback", "trim_sat", "meas_bad"]:

@@ -73,6 +73,8 @@ void Session::ref_rise(double t)
 
 void Session::fb_rise(double t)
 {
+    if (last_fb >= 0)
+        fb_period_min = std::min(fb_period_min, t - last_fb);
     last_fb = t;
     if (pending_ref >= 0)
         phase_error(pending_ref, std::min(t - pending_ref, 0.5 / params.fref), pending_judged);
@@ -157,6 +159,7 @@ BandwidthRun bandwidth_run(const Params &p, int n, const Knobs &k)
     s.on_ref_rise = nullptr;
     r.after_test = s.since_ready;
     r.settled_after_busy_us = std::max(0.0, s.unsettled_at - s.test_ended_at) * 1e6;
+    r.fb_max_hz = 1 / s.fb_period_min;
     if (!s.logic.lock() || !s.logic.ready()) {
         r.error = "lock or ready lost after the self-test and trim";
         return r;
@@ -224,6 +227,7 @@ void print_bandwidth(const BandwidthRun &r)
     std::printf("cpu_s_per_ms = %.4f\n", r.cpu_s_per_ms);
     std::printf("ready_after_busy_us = %.3f\n", r.ready_after_busy_us);
     std::printf("settled_after_busy_us = %.3f\n", r.settled_after_busy_us);
+    std::printf("fb_max_mhz = %.2f\n", r.fb_max_hz * 1e-6);
     std::printf("ready_test_phase_ps = %.2f\n", r.after_test.phase_s * 1e12);
     std::printf("ready_test_freq_ppm = %.2f\n", r.after_test.frequency * 1e6);
     std::printf("ready_test_cycles = %d\n", r.after_test.cycles);
@@ -292,6 +296,7 @@ ModesRun modes_run(const Params &p, int n, const Knobs &k)
     s.clear_settling();
     s.run_for(settling_watch_s);
     r.after_return = s.since_ready;
+    r.fb_max_hz = 1 / s.fb_period_min;
 
     try {
         r.untrimmed = response(loop_shape(p, r.band, r.code, n));
@@ -327,6 +332,7 @@ void print_modes(const ModesRun &r)
     std::printf("ready_return_phase_ps = %.2f\n", r.after_return.phase_s * 1e12);
     std::printf("ready_return_freq_ppm = %.2f\n", r.after_return.frequency * 1e6);
     std::printf("ready_return_cycles = %d\n", r.after_return.cycles);
+    std::printf("fb_max_mhz = %.2f\n", r.fb_max_hz * 1e-6);
 }
 
 // STIM SUBCOMMAND

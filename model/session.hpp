@@ -46,6 +46,7 @@ public:
     Settling since_ready;
     void clear_settling() { since_ready = Settling{}; }
     double unsettled_at = -1;   // s, the last reference edge outside the bounds of a usable clock
+    double fb_period_min = 1;   // s, shortest divider period seen at the logic
 
 private:
     void ref_rise(double t);
@@ -72,7 +73,7 @@ struct BandwidthRun {
     int code_fallback = 0;
     double gain_referral = 0;
     Response fallback{};
-    double ready_after_busy_us = 0, settled_after_busy_us = 0;
+    double ready_after_busy_us = 0, settled_after_busy_us = 0, fb_max_hz = 0;
     Settling after_test;
 };
 
@@ -82,7 +83,7 @@ struct ModesRun {
     std::string error;
     int n = 0, band = 0, code = 0;
     Response untrimmed{};
-    double ready_after_lock_us = 0, settled_after_lock_us = 0;
+    double ready_after_lock_us = 0, settled_after_lock_us = 0, fb_max_hz = 0;
     Settling after_lock, after_return;
     double lock_low_us = 0, ready_low_us = 0;   // from the last reference rise
     bool ref_lost_pin = false, ref_lost_held = false;
