@@ -9,7 +9,27 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "javspecpll.limits.toml")
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-BLOCKS = {"rows": "<!-- rows: {} -->", "every_n": "<!-- every n: {} -->"}
+BLOCKS = {"rows": "<!-- rows: {} -->", "every_n": "<!-- every n: {} -->", "modes": "<!-- modes: {} -->"}
+
+# Mode-change figures of bench blocks: the figure, what it is, and how it is printed.
+MODES = [
+    ("lock_us", "reset released to `lock`, cold start with the band search, worst of N = 10 and 19", "{:.2f} us"),
+    ("ready_after_lock_us", "`lock` to `ready` with `cal_auto` clear", "{:.2f} us"),
+    ("settled_after_lock_max_us", "`lock` to the last reference cycle outside 150 ps or 100 ppm, worst of every N",
+     "{:.2f} us"),
+    ("ready_after_test_us", "`busy` falling (exit ramp over) to `ready`", "{:.2f} us"),
+    ("settled_after_test_max_us", "`busy` falling to the last reference cycle outside 150 ps or 100 ppm, worst of "
+     "every N", "{:.2f} us"),
+    ("ready_phase_err_max_ps", "largest phase error from the first cycle after `ready` rises, worst of every N "
+     "(after lock, after a self-test, after a lost reference's return)", "{:.1f} ps"),
+    ("ready_freq_err_max_ppm", "largest frequency error over a reference period in the same windows", "{:.1f} ppm"),
+    ("bw_cal_clear_min_mhz", "bandwidth at the code a search leaves (`cal_auto` clear), least of every N", "{:.3f} MHz"),
+    ("bw_cal_clear_max_mhz", "the same, largest of every N", "{:.3f} MHz"),
+    ("ref_lost_lock_low_max_us", "last reference edge to `lock` and `ready` low, worst of every N", "{:.3f} us"),
+    ("ref_return_lock_max_us", "the reference's first edge back to `lock`, worst of every N", "{:.2f} us"),
+    ("ref_return_ready_max_us", "the same to `ready`", "{:.2f} us"),
+    ("fb_max_mhz", "highest rate of `fb` at the logic, in every session of every N", "{:.1f} MHz"),
+]
 
 # Where each bench's figures come from.
 SOURCE = {
@@ -83,13 +103,32 @@ def table(values, run):
     return "\n".join(lines)
 
 
-def every_n(spec_dir, run):
+def blocks_figures(spec_dir):
     figures = {}
     for corner in CORNERS:
         path = os.path.join(spec_dir, "blocks", corner, "command.log")
         text = open(path, errors="replace").read()
         figures[corner] = {m.group(1): float(m.group(2))
                            for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", text, re.M)}
+    return figures
+
+
+def modes(spec_dir, run):
+    figures = blocks_figures(spec_dir)
+    lines = [f"From bench `blocks` of the {run}: the model with the Verilated logic and the corner's block "
+             "parameters (written by `benches/datasheet_rows.py`).", "",
+             "| Figure | tt | ss_hot | ff_cold |", "|---|---|---|---|"]
+    for key, about, shape in MODES:
+        try:
+            cells = [shape.format(figures[corner][key]) for corner in CORNERS]
+        except KeyError as missing:
+            sys.exit(f"datasheet_rows.py: no {missing} in bench blocks")
+        lines.append(f"| {about} | {' | '.join(cells)} |")
+    return "\n".join(lines)
+
+
+def every_n(spec_dir, run):
+    figures = blocks_figures(spec_dir)
     lines = [f"From bench `blocks` of the {run}: the model with the Verilated logic and the corner's block "
              "parameters. Each cell gives the band, the trimmed code, the self-test's reading in MHz and "
              "its error against the model's f3 in percent (written by `benches/datasheet_rows.py`).", "",
@@ -117,7 +156,7 @@ def main():
 
     text = open(args.datasheet).read()
     made = {"rows": table(read_values(os.path.join(args.spec, "values.csv")), args.run),
-            "every_n": every_n(args.spec, args.run)}
+            "every_n": every_n(args.spec, args.run), "modes": modes(args.spec, args.run)}
     for key, marker in BLOCKS.items():
         begin, end = marker.format("begin"), marker.format("end")
         pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)

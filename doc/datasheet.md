@@ -35,25 +35,36 @@ drawn), and `pll_logic`, the synthesisable controller (SystemVerilog) that runs 
 
 ## Operation
 
-After reset the logic holds `en` low for 50 reference cycles (1 us) while the bias starts, then
-raises `pre` for 25 cycles. With `pre` high the PFD is held in reset and the filter's switch pulls
-vctrl to the bias block's vpre (about 0.6 V). The band search then counts divider edges over 64
-reference cycles for each band it tries, with vctrl held at vpre, and keeps the band whose count is
-nearest N. After 250 cycles of settling `pre` falls, the loop pulls in and `lock` is asserted once the divider
-has given 32 ± 1 edges in each of four 32-cycle windows of the reference. With `cal_auto` set (the reset value),
-every lock is followed by a self-test and trim, during which `ten` and `busy` are high and `lock`
-stays high.
+Reset holds `en` low and `pre` high. The first reference cycle after reset raises `en`, and the bias
+starts while `pre` holds the PFD in reset and pulls vctrl to the bias block's vpre (about 0.6 V). The
+band search then counts divider edges over 64 reference cycles for each band it tries, with vctrl at
+vpre, and keeps the band whose count is nearest N. Every search ends by loading the pump code that
+the tables give for its band and N (the fallback code, 1.5 to 2.5 MHz at the corners). `pre` falls
+as the loop is released, and `lock` rises once the divider has given 32 ± 1 edges in each of four
+32-cycle windows of the reference. `ready` follows 128 cycles (2.56 us) later, once the loop has
+settled, and it is the one status bit that says `clk_out` may be used.
 
-The self-test switches the divider between N and N + 1 with a two-tone sigma-delta stimulus, reads
-the ring's frequency back through the discriminator (`q`), and takes abs(H) at the stimulus tones
-from the decimated stream. The trim steps the pump code one code a reading from the band's fallback
-code towards a closed-loop -3 dB frequency of 2 MHz. The loop stays locked throughout, but the divider's mean
-is N + 1/2 while `busy` is high, so `clk_out` runs at (N + 1/2) x 50 MHz with the stimulus' tones on
-it. A serializer must not use `clk_out` while `busy` is high; with `cal_auto` cleared the self-test
-runs only on a write of `cal_go`.
+With `cal_auto` set (the reset value) every lock is followed by a self-test and trim, so `ready`
+rises only after it. The self-test switches the divider between N and N + 1 with a two-tone
+sigma-delta stimulus, reads the ring's frequency back through the discriminator (`q`), and takes
+abs(H) at the stimulus tones from the decimated stream. The trim steps the pump code one code a
+reading from the fallback code towards a closed-loop -3 dB frequency of 2 MHz. The divider's mean is
+N + 1/2 during the test, so `clk_out` runs at (N + 1/2) x 50 MHz with the stimulus' tones on it. The
+stimulus enters and leaves through ramps of its mean (0 to 1/2 and back, 1024 cycles each), and
+`busy` falls when the exit ramp is over. `lock` stays high through the test, because the loop stays
+locked to N + 1/2, while `ready` is low.
 
-A write of N clears `lock`, presets the filter and runs the band search again. A lost lock does the
-same, and after three restarts without 82 us of held lock `lock_fail` is set and the preset is held.
+In lock the detector compares the divider's count with the reference's. Lock is lost when the two
+drift apart by two counts. A drift of one count, such as a single divider pulse lost on its way to
+the logic, is forgiven once 8192 cycles (164 us) pass without another, so only a lasting frequency
+error drops lock. A 1 % error drops it within 200 reference cycles (4 us). A loss presets the filter
+and searches again. After three restarts without 82 us of held lock, `lock_fail` is set and the
+preset is held until the next write of CTRL.
+
+The logic also watches the reference from the divider's clock. When `fb` has risen 8 times without
+a reference edge, `lock` and `ready` fall at once and `ref_lost` is set. The ring keeps running on
+its fixed current meanwhile, which clocks the check. When the reference returns, the loop starts
+again from the preset, and `ref_lost` stays set until it is cleared.
 
 ## Pins
 
@@ -79,15 +90,17 @@ every input through 200 ohm with 200 ps edges and load `clk_out` with 200 fF.
 
 ### pll_logic
 
-Every flop runs on `ref_clk` except the band search's 8-bit Gray counter, which runs on `fb`. The
-register port is synchronous to `ref_clk`. `rst_n` is asynchronous and released through a two-flop
-synchroniser.
+Every flop runs on `ref_clk` except the band search's 8-bit Gray counter and the reference check's
+counter, which run on `fb`. A 3-bit Gray count of the reference crosses into `fb`'s domain through
+two flops, and the check's result sets two `ref_clk` flops asynchronously and is released through
+them. The register port is synchronous to `ref_clk`. `rst_n` is asynchronous and released through a
+two-flop synchroniser.
 
 | Pin | Direction | Width | Domain | Notes |
 |---|---|---|---|---|
 | `ref_clk` | in | 1 | 50 MHz | the same net as `pll_core.ref` |
 | `rst_n` | in | 1 | asynchronous, active low | |
-| `fb` | in | 1 | its own clock, at most about 120 MHz with the loop open | from `pll_core.fb` |
+| `fb` | in | 1 | its own clock, fastest during the band search (table below) | from `pll_core.fb` |
 | `q` | in | 1 | ref_clk | from `pll_core.q` |
 | `addr` | in | 4 | ref_clk | register address |
 | `wdata` | in | 16 | ref_clk | write data |
@@ -97,7 +110,9 @@ synchroniser.
 | `band` | out | 3 | ref_clk | to `pll_core.b0`-`b2` |
 | `code` | out | 4 | ref_clk | to `pll_core.c0`-`c3` |
 | `en`, `pre`, `ten` | out | 1 each | ref_clk | to the pins of the same names |
-| `lock` | out | 1 | ref_clk | high while locked, self-test included |
+| `lock` | out | 1 | ref_clk, cleared at once by a lost reference | high while locked, self-test included |
+| `ready` | out | 1 | ref_clk, cleared at once by a lost reference | `clk_out` usable: locked at N and settled |
+| `ref_lost` | out | 1 | ref_clk, set at once by a lost reference | sticky, cleared by a write of STATUS |
 | `lock_fail` | out | 1 | ref_clk | three restarts without held lock |
 | `trim_sat` | out | 1 | ref_clk | the trim reached code 0 or 15 without bracketing 2 MHz |
 | `meas_bad` | out | 1 | ref_clk | a reading failed its checks, the fallback code is kept |
@@ -119,24 +134,96 @@ edge and reads `q` on its rising edge.
 | `code[3:0]` | `c3`-`c0` | |
 | `en`, `pre`, `ten` | `en`, `pre`, `ten` | |
 | `addr`, `wdata`, `we`, `rdata` | | register bus |
-| `lock`, `lock_fail`, `trim_sat`, `meas_bad` | | status, interrupt or PHY ready |
+| `ready` | | PHY ready: `clk_out` may be used |
+| `lock`, `ref_lost`, `lock_fail`, `trim_sat`, `meas_bad` | | status or interrupt |
 | | `clk_out` | serializer clock |
 | | `vctrl` | open or analog test bus |
 
 ## Registers
 
-Reset leaves N = 19, the preset code 6 and `cal_auto` set, so the PLL locks and trims itself after
-reset.
+Reset leaves N = 19 and `cal_auto` set, so the PLL locks and trims itself after reset.
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
-| 0 | CTRL | rw | [4:0] N (10 to 19, reset 19; a value outside is clamped); [5] cal_auto (reset 1), a self-test and trim after every lock; [6] cal_go, write 1 for a self-test and trim now |
+| 0 | CTRL | rw | [4:0] N (10 to 19, reset 19; a value outside is clamped); [5] cal_auto (reset 1), a self-test and trim after every lock; [6] cal_go, write 1 for a self-test and trim once locked (reads 0) |
 | 1 | OVR | rw | [0] band_ovr, [3:1] band; [4] code_ovr, [8:5] code |
-| 2 | STATUS | ro | [0] lock, [1] lock_fail, [2] trim_sat, [3] meas_bad, [4] busy, [7:5] band, [11:8] code, [13:12] restarts |
-| 3 | F3 | ro | last self-test reading referred to normal mode, kHz |
-| 4 | F3_TEST | ro | the same reading in test mode, kHz |
-| 5 | H1 | ro | abs(H(f1)) of the last reading, Q1.15 |
+| 2 | STATUS | ro, bit 14 w1c | [0] lock, [1] lock_fail, [2] trim_sat, [3] meas_bad, [4] busy, [7:5] band, [11:8] code, [13:12] restarts, [14] ref_lost, [15] ready |
+| 3 | F3 | ro | last self-test reading referred to normal mode, kHz (0 after a search) |
+| 4 | F3_TEST | ro | the same reading in test mode, kHz (0 after a search) |
+| 5 | H1 | ro | abs(H(f1)) of the last reading, Q1.15 (0 after a search) |
 | 6 | TABLES | ro | [10:0] test-mode gain referral for the present band and N (1024 = 1), [14:11] fallback code |
+
+A write of CTRL sets N, `cal_auto` and `cal_go` together, so a self-test is started by writing the
+present N with bits 5 and 6 as wanted (N = 19 with `cal_auto` set and `cal_go`: 0x73). A write of
+another N starts again from the preset, and a write of any value while `lock_fail` is set does so
+too. A write of the same N outside FAIL changes only `cal_auto` and `cal_go`. A `cal_go` written
+before lock waits for it.
+
+OVR acts at once on the pump code and at the next search on the band. With `band_ovr` set the
+search is skipped and the written band is used. With `code_ovr` set the written code drives the
+pump, and a self-test reads the bandwidth once at that code into F3, without stepping the code. The
+test still runs the loop at (N + 1/2) x 50 MHz, so `ready` is low during it.
+
+Writing STATUS with bit 14 set clears `ref_lost`. Other STATUS bits ignore writes.
+
+## Start-up and mode changes
+
+The sequencer's timing from reset, in reference cycles of 20 ns:
+
+| Step | `pre` | `lock` | `ready` | Cycles |
+|---|---|---|---|---|
+| `rst_n` released, synchroniser | high | low | low | 2 |
+| `en` rises on the first cycle, bias wait | high | low | low | 50 |
+| preset | high | low | low | 25 |
+| band search (3 or 4 counts of 64 cycles, each after an 8-cycle gap) | high | low | low | 217 to 289 |
+| release and settling | low | low | low | 250 |
+| acquisition (four 32-cycle windows within 32 ± 1) | low | low | low | 128 or more |
+| locked, settling | low | high | low | 128 |
+| locked and settled (`cal_auto` clear) | low | high | high | |
+| self-test (`cal_auto` set): entry ramp, readings, exit ramp | low | high | low | 1024, 12.8 to 30 ms, 1024 |
+| after the exit ramp | low | high | low | 128 |
+| locked and trimmed | low | high | high | |
+
+What `lock` and `ready` do at each change of mode:
+
+| Event | `lock` | `ready` | Then |
+|---|---|---|---|
+| reset | low at once | low at once | start-up as above, N = 19, `cal_auto` set |
+| write of another N | low in the next cycle | low in the next cycle | preset, search, lock, `ready` 128 cycles after lock |
+| self-test start (lock with `cal_auto`, or `cal_go`) | stays high | low as `busy` rises | `ready` 128 cycles after `busy` falls |
+| self-test cut short by a new N or a loss | low | low | F3, F3_TEST, H1, `meas_bad` and `trim_sat` cleared, preset and search |
+| loss of lock (drift of two counts) | low | low | preset and search, restart count up by one |
+| fourth loss within 82 us of each lock | low | low | `lock_fail`, preset held (FAIL) |
+| any write of CTRL in FAIL | low | low | `lock_fail` cleared, preset and search |
+| reference stops | low at once, from `fb` | low at once | `ref_lost` set, the ring runs on, `pre` stays as it was |
+| reference returns | low | low | preset and search; `ref_lost` stays set |
+
+Every search ends on the fallback code of its band and N, and clears F3, F3_TEST, H1, `meas_bad` and
+`trim_sat`, so the status always describes the code in use. With `cal_auto` clear the loop keeps
+that code.
+
+The figures of the model with the Verilated logic, at every N:
+
+<!-- modes: begin -->
+<!-- modes: end -->
+
+The bounds of 150 ps and 100 ppm are those a serializer's clock must hold. The model's last cycle
+outside them comes well before `ready` rises, and nothing outside them is seen from the first cycle
+after `ready` rises (rows ready_phase_error and ready_frequency_error of `signoff/javspecpll.toml`).
+The logic bench (bench `logic`) runs each event above as a case around the model.
+
+## What the SoC does on each status bit
+
+| Status | Meaning | What the SoC does |
+|---|---|---|
+| `ready` high | locked at N and settled, no self-test running | use `clk_out` |
+| `ready` low | preset, search, acquisition, settling or self-test | hold the serializer; `clk_out` may be off frequency |
+| `lock` high, `ready` low | locked, settling, or in a self-test at N + 1/2 (`busy`) | wait for `ready` |
+| `busy` high | self-test running, `clk_out` at (N + 1/2) x 50 MHz with the tones | wait for `ready` |
+| `meas_bad` high | a reading failed its checks, the fallback code is kept (1.5 to 2.5 MHz at the corners) | read F3 and H1, and write `cal_go` to try again if wanted |
+| `trim_sat` high | the 2 MHz code lies outside 0 to 15, the end code is kept | read F3 |
+| `lock_fail` high | three restarts without held lock, preset held | check the reference and the supply, then write CTRL to start again |
+| `ref_lost` high | the reference stopped at least once | check the reference; the PLL restarts by itself on its return; clear the bit by a write of STATUS |
 
 ## Self-test and trim
 
@@ -146,18 +233,7 @@ and by the table's ring-gain ratio between the two lock points. A reading is val
 is within 0.5 dB of 1, abs(H) falls across the grid, every grid point's stimulus level is above a
 quarter of its own and its ratio lies between -30 and +4 dB, and the ratio keeps falling after the
 -3 dB crossing. The final code is read again and must give the same f3 within 1/8. Otherwise
-`meas_bad` is set and the fallback code is kept. On entry to test mode the stimulus' mean rises from
-0 to 1/2 over 1024 reference cycles before the tones start.
-
-| Status | Meaning | What the user can do |
-|---|---|---|
-| `lock` high, `busy` low, `meas_bad` and `trim_sat` low | locked and trimmed to 2 MHz | nothing |
-| `meas_bad` high | a reading failed its checks; the fallback code (1.5 to 2.5 MHz at the corners) is kept | read F3 and H1; write `cal_go` to try again |
-| `trim_sat` high | the 2 MHz code lies outside 0 to 15 | the bandwidth is that of the end code; read F3 |
-| `lock_fail` high | three restarts without held lock | check the reference and the supply, then write N again |
-
-Override: with `code_ovr` set the trim is skipped and the written code is used; with `band_ovr` set
-the band search is skipped.
+`meas_bad` is set and the fallback code is kept.
 
 ## Performance
 
