@@ -2,8 +2,8 @@ Design review
 =============
 
 The architecture was reviewed before any circuit (R1 to R9), again before the logic (cases 1 to 4), on
-the first transistor loop (L1 to L8) and on the loop with the drawn ring (S1 to S8; S3 to S6 concern
-the logic and come with its repair). Each row gives the failing case that was shown, how severe it
+the first transistor loop (L1 to L8), on the loop with the drawn ring (S1 to S8; S3 to S6 concern
+the logic and come with its repair) and on the built design at its mode changes (T1 to T10). Each row gives the failing case that was shown, how severe it
 is, what we did about it and the test or run that covers it. "Open" rows stand in
 ``signoff/pending`` with their reason.
 
@@ -310,3 +310,106 @@ hides a fault, *low* costs test time or clarity.
        logic``, the check with klayout or ``PDK_ROOT`` missing, and ``.ci/run`` itself.
      - met: set-up, and the pin and connection tables of ``pll_core`` and ``pll_logic`` in
        ``doc/datasheet.md``
+   * - T1
+     - When the trim finished, the word stepped from N + s to N with no ramp and ``busy`` fell while
+       ``clk_out`` was still 5.0 % fast (tt, N = 10), fb up to 4.7 ns early, with ``lock`` high and
+       ``busy`` low, which the datasheet called usable.
+     - high
+     - The test leaves through a ramp of the stimulus' mean from 1/2 to 0 over 1024 cycles, the entry
+       ramp's mirror. A new output ``ready`` rises 128 cycles after lock or after the exit ramp, and
+       falls at once on a new N, a loss, a test start or a lost reference. The model's last reference
+       cycle outside 150 ps or 100 ppm comes at most 1.14 us after the exit ramp and before lock, at
+       every N and at the nine parameter sets of ``tests/cases``, so 128 cycles (2.56 us) keep a
+       margin of more than two.
+     - Bench ``blocks``: rows ready_phase_error and ready_frequency_error (from the first cycle after
+       ``ready`` rises, after a self-test, after lock and after a lost reference's return, every N and
+       corner); logic bench: trim_n10_ready, trim_n19_ready, ready_new_n, ready_test_start. On
+       c8ef3e7's logic, with ``lock`` and not ``busy`` standing for ``ready``, trim_n10_ready read
+       3.86 ns and 41,500 ppm and failed.
+     - met (CIRUN)
+   * - T2
+     - A lost reference froze every flop of the logic with ``lock`` high, while the pump ran DN and
+       the ring fell to about 0.60 GHz against 0.95.
+     - high
+     - A check clocked by ``fb``: a 3-bit Gray count of the reference crosses into ``fb``'s domain, 8
+       ``fb`` rises without a change set ``absent``, which sets two ``ref_clk`` flops at once. They
+       clear ``lock`` and ``ready`` and set the sticky ``ref_lost`` (cleared by a write of STATUS bit
+       14). On the reference's return the sequencer starts again from preset. A 1-bit toggle was tried
+       first and aliased (``doc/failures.md``).
+     - Bench ``blocks``: rows ref_lost_lock_low (at most 2 us from the last edge), ref_return_relock
+       (the lock-time row's 20 us), ref_lost_flag; logic bench: ref_lost_locked, ref_lost_in_test; the
+       reset test covers the new flops; bench ``flow`` constrains ``fb`` and both crossings. Both
+       cases failed on c8ef3e7's logic (``lock`` stayed high).
+     - met (CIRUN)
+   * - T3
+     - After four losses the sequencer sat in FAIL, and a write of CTRL with the same N, as the
+       datasheet told, did nothing; ``cal_go`` was ignored there.
+     - medium
+     - Any write of CTRL in FAIL restarts from preset with a clean restart count.
+     - Logic bench: fail_recovery_same_n and fail_recovery_cal_go, both failing on c8ef3e7's logic.
+     - met (CIRUN)
+   * - T4
+     - After a new N the pump kept the old N's code and F3 and the flags their old values (ff_cold
+       trimmed at N = 10, then N = 19 with ``cal_auto`` clear: 1.28 MHz, 2.00 dB), and with
+       ``cal_auto`` clear from reset the code was 6, not the band's fallback.
+     - high
+     - Every search ends by loading the fallback code of its band and N (the trim follows it while
+       ``pre`` is high), and clears F3, F3_TEST, H1, ``meas_bad`` and ``trim_sat``; a test cut short
+       by a new N or a loss goes through that search.
+     - Logic bench: new_n_untrimmed_ff_cold, test_aborted_by_new_n (both failing on c8ef3e7's logic);
+       bench ``blocks``: rows bw_cal_auto_clear_low, bw_cal_auto_clear_high, peaking_cal_auto_clear
+       at every N and corner.
+     - met (CIRUN)
+   * - T5
+     - Two single divider pulses lost at the logic 500 us apart dropped lock, because the tracking
+       compared the count with the count at lock and never re-centred it.
+     - medium
+     - A drift of two counts drops lock; a drift of one count is forgiven once 8192 cycles (164 us)
+       pass without another. A pulse lost at every load is made up by the loop itself (the PFD then
+       pairs each reference edge with the next divider edge until the ring has gained the cycle).
+     - Logic bench: slips_apart (failing on c8ef3e7's logic), slips_close, slips_divider,
+       loss_of_lock (1 % off frequency, lock low within 256 cycles).
+     - met (CIRUN)
+   * - T6
+     - A count tie can take a band up to two counts from the nearest (tt with the ring scaled 1.19,
+       N = 19, band 4 at 1.17 counts), where the tables assumed one.
+     - low
+     - ``rtl/band_tables.py`` takes every band within two counts, and picks the code farthest inside
+       1.5 to 2.5 MHz over every parameter set that can take the band, among the codes that keep the
+       sets whose nearest band it is inside the row.
+     - Logic bench: band_tie_tt_n19, band_tie_ss_hot_n10 and 51 cases of the drawn tt ring scaled 0.6
+       to 1.4 at N = 10, 14 and 19.
+     - partly met (CIRUN): every case takes a band within two counts and both ties hold the rows;
+       10 scaled cases miss the bandwidth row (1.28 to 2.90 MHz) and are listed in
+       ``tests/known_misses``, because a code indexed by band and N cannot tell a scaled tt ring from
+       the corner that takes that band (``signoff/pending``: crossing_fallback)
+   * - T7
+     - The datasheet gave another start-up and register map than the RTL (``en`` after 50 cycles,
+       ``pre`` falling after the settling, CTRL writes, ``code_ovr``, ``lock`` in a test), the rate of
+       ``fb`` without a run, and the README's results came from an older run.
+     - medium
+     - The datasheet follows the RTL: the sequencer's timing from reset, what ``lock`` and ``ready``
+       do at each mode change, the register semantics, what the SoC does on each status bit, and a
+       table of the mode-change figures (``fb``'s top rate among them) generated from a named run.
+     - The documents against the RTL, read for this change; ``benches/datasheet_rows.py``.
+     - met (CIRUN)
+   * - T8
+     - The static phase error was read on a tail still falling (tt) or on the plateau of a start
+       6.9 mV off the loop's own lock voltage (ss_hot, 88.5 ps).
+     - medium
+     - T8FIX
+     - Bench ``loop`` prints its settling test and judges the row on a settled window at every corner.
+     - T8STATE
+   * - T9
+     - The pump's and the bias's operating points are found only by ngspice's fallback, and the cp
+       bench reads figures from it.
+     - medium
+     - not built yet
+     - not built yet
+     - open (``signoff/pending``: crossing_cp_dc)
+   * - T10
+     - The PFD bench finds no operating point at ss_cold_low in a clean clone.
+     - medium
+     - not built yet
+     - not built yet
+     - open (not in CI: a crossing)

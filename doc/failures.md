@@ -481,6 +481,33 @@ Grouped by block; the loop's own failures are last.
   changes (make blocks at ss_hot, 2026-12-21): the step of the mean word from N to N + 1/2 at code 6.
   Fix: the stimulus ramps its mean over its first 1024 cycles before the tones start (least distance
   then 4.7 ns there).
+- **The test ended as a step, and `busy` fell with the clock still 5 % off.** The exit had no twin
+  of the entry ramp, and nothing told the SoC when `clk_out` had settled. Fix: an exit ramp of the
+  stimulus' mean and the `ready` output 128 cycles after lock or after the ramp. On c8ef3e7's logic
+  the model read 3.86 ns and 41,500 ppm after `busy` fell at N = 10 (logic bench, case
+  trim_n10_ready, with lock and not busy standing for ready).
+- **A lost reference left `lock` high.** Every flop stops with the reference. Fix: the reference
+  check on `fb`, whose result clears `lock` and `ready` asynchronously.
+- **The reference check's 1-bit toggle aliased.** Sampled by `fb` at about the reference's own rate,
+  a toggle of the reference read unchanged for nine `fb` rises in a row where fb crossed the reference
+  edge at the end of the entry ramp, and the model saw a false `ref_lost` 20 us into the self-test
+  (tt, N = 10). Fix: a 3-bit Gray count of the reference, which reads unchanged only if `fb` runs
+  below fref / 8.
+- **FAIL was left only by reset or another N.** The sequencer acted on a changed N alone. Fix: any
+  write of CTRL in FAIL restarts.
+- **A new N kept the old code and the old reading.** Fix: the trim follows the fallback code of the
+  present band and N while `pre` is high and clears F3, F3_TEST, H1 and the flags with it.
+- **Two lost pulses 500 us apart dropped lock.** Fix: one count of drift is forgiven after 164 us
+  without another.
+- **The first slip case could not fail.** It lost the divider pulse at every load, and the loop made
+  the cycle up within 0.24 us (the PFD paired each reference edge with the next divider edge until the
+  ring had gained a cycle), so the count never drifted and the old logic passed it as well. Fix: the
+  case loses the pulse at the logic's input alone, as a runt pulse would, and the divider-side loss is
+  kept as a case of its own that must hold lock.
+- **Not fixed: a fallback indexed by band and N misses off the corners.** The drawn tt ring scaled by
+  0.6 to 1.4 with the tt pump takes bands that the corners reach with other pumps, and 10 of 51 such
+  cases give 1.28 to 2.90 MHz (logic bench, `tests/known_misses`). Every case takes a band within two
+  counts of the nearest, and the review's two ties hold the rows.
 
 ## model
 - **Verilator flops start at 0,** so an asynchronous reset of a flop already at 0 never fired and p
