@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 help:
 	@printf '%-32s %-62s %s\n' \
 	  Command "What it runs" Time \
-	  "make behavioural" "the first closed loop, on behavioural blocks" "10 s" \
+	  "make behavioural" "the first closed loop, on behavioural blocks (ngspice alone)" "10 s" \
 	  "make model" "the model and the logic's bench, built with Verilator" "20 s" \
 	  "make model-test" "the model's C++ tests" "35 s" \
 	  "make layout" "the ring's GDS and its merged extraction" "6 s" \
@@ -67,8 +67,10 @@ model:
 model-test:
 	$(MAKE) -C model test
 
-# The first closed loop, on behavioural blocks (no kit), kept as a bench.
-behavioural: tools
+# The first closed loop, on behavioural blocks, kept as a bench. It needs ngspice alone: no kit, venv
+# or other tool.
+behavioural:
+	@command -v ngspice >/dev/null || { echo "make: make behavioural needs ngspice on PATH" >&2; exit 1; }
 	ngspice -b benches/loop_behavioural.sp
 
 # LAYOUT

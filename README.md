@@ -226,7 +226,7 @@ instance, which simulated 4.5 times slower than the schematic, so `layout/merge_
 fingers with the same terminals, w and l into one instance with m and the mean diffusion geometry
 (414 MOS instances into 87; on the first drawing the merged and the flat netlist gave the same
 fmin and fmax to five digits at ss_hot). Both configurations simulate the merged netlist. Wiring adds 51 to 53 fF to each
-ring node (the layout helper's extraction before the bank was re-centred), so the bank no longer
+ring node (the extraction of the first drawing, before the bank was re-centred), so the bank no longer
 dominates the fast bands as review R8 assumed. The first drawing ran the top band at 0.69 of the
 schematic at ss_hot (1.026 GHz at 125 C against the row's 1.0), so the fixed cmim of each node was
 cut from 25 to about 7 fF. The ratio of extracted to schematic frequency with the re-centred bank
@@ -326,7 +326,7 @@ bench noise is its time in that CI run.
 
 | Command | What it runs | Time |
 |---|---|---|
-| `make behavioural` | the first closed loop, on behavioural blocks | 10 s |
+| `make behavioural` | the first closed loop, on behavioural blocks; needs ngspice alone (no kit, venv or other tool) | 10 s |
 | `make model` | the model and the logic's bench, built with Verilator | 20 s |
 | `make model-test` | the model's C++ tests | 35 s (15 s after `make model`) |
 | `make layout` | the ring's GDS and its merged extraction, in `build/` | 6 s |
@@ -355,7 +355,8 @@ met.
 Tools used: ngspice-45, the IHP SG13G2 0.3.0 PDK under `$PDK_ROOT`, Verilator 5.046, Icarus Verilog
 13.0, Yosys with read_slang, g++ 12 (C++17, no `-march=native`), KLayout 0.30.8 (the layout, and the
 kit's DRC deck through signoff), Magic 8.3 and Netgen 1.5 (through signoff's extraction and LVS),
-Python 3.11 with the packages of `requirements.txt`.
+OpenROAD 26Q2 with OpenROAD-flow-scripts (bench `flow`, whose flow folder `FLOW_HOME` must name, with
+the platform ihp-sg13g2 in it), Python 3.11 with the packages of `requirements.txt`.
 
 ## CI
 

@@ -107,8 +107,8 @@ Nothing else missed. The smallest margins are listed below.
 
 The PFD was redrawn in 0bb34be (a set edge delayed by a chain of gates, and a ratioed stage sensing
 the reset's rppd delay), and its bench ran again at the six crossings with `signoff sim
-benches/crossings.toml pfd --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs,sf,fs -j 2 --out
-build/pfdhelper/X2`. That run was made in the shared tree, not in a clean clone. The table above
+benches/crossings.toml pfd --corner ss_cold_low,ff_hot_low,ss_bcs,ff_wcs,sf,fs -j 2` into a run
+folder under `build/`. That run was made in the shared tree, not in a clean clone. The table above
 still shows the earlier PFD.
 
 | Crossing | reset_ps (150-250) | deadzone_rel_ps (<= 10) | skew_ps (<= 20) | State |
