@@ -8,8 +8,22 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "javspecpll.limits.toml")
+PROJECT = os.path.join(ROOT, "signoff", "javspecpll.toml")
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-BLOCKS = {"rows": "<!-- rows: {} -->", "every_n": "<!-- every n: {} -->", "modes": "<!-- modes: {} -->"}
+BLOCKS = {"rows": "<!-- rows: {} -->", "every_n": "<!-- every n: {} -->", "modes": "<!-- modes: {} -->",
+          "project": "<!-- project rows: {} -->", "noise": "<!-- noise: {} -->"}
+
+# Jitter by source of bench noise at ss_hot.
+NOISE = [
+    ("jitter_ring_inverters_ps", "Ring inverters"),
+    ("jitter_ring_front_end_ps", "Ring current front end (V-to-I, sum diode, mirrors, headers, footers)"),
+    ("jitter_bias_ivco_ps", "Bias block through ivco"),
+    ("jitter_current_front_end_ps", "Front end and bias together (row noise_front_end)"),
+    ("jitter_pump_ps", "Pump"),
+    ("jitter_r1_ps", "R1"),
+    ("jitter_reference_ps", "Reference path"),
+    ("jitter_ps", "Total (row jitter)"),
+]
 
 # Mode-change figures of bench blocks: the figure, what it is, and how it is printed.
 MODES = [
@@ -39,6 +53,12 @@ SOURCE = {
     "blocks": "model",
     "logic": "RTL",
     "flow": "flow",
+    "bias": "schematic",
+    "pfd": "schematic",
+    "cp": "schematic",
+    "mmd": "schematic",
+    "sdfd": "schematic",
+    "lfbuf": "schematic",
 }
 
 
@@ -70,10 +90,10 @@ def limit_text(row):
     return f"<= {row['max']:g}{unit}"
 
 
-def table(values, run):
-    with open(LIMITS, "rb") as f:
+def table(values, run, path=LIMITS, about="Every figure below comes from the {run}"):
+    with open(path, "rb") as f:
         rows = tomllib.load(f)["spec"]
-    lines = [f"Every figure below comes from the {run} (written by `benches/datasheet_rows.py`).", "",
+    lines = [about.format(run=run) + " (written by `benches/datasheet_rows.py`).", "",
              "| Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -83,7 +103,11 @@ def table(values, run):
         cells, worst = [], None
         for corner in CORNERS:
             points = got.get(corner, [])
-            cells.append(" / ".join(f"{v:.4g}" for _, v, _ in points))
+            numbers = [v for _, v, _ in points]
+            if len(numbers) > 2:
+                cells.append(f"{min(numbers):.4g} to {max(numbers):.4g}")
+            else:
+                cells.append(" / ".join(f"{v:.4g}" for v in numbers))
             for _, v, _ in points:
                 m = margin(row, v)
                 worst = m if worst is None or m < worst else worst
@@ -92,6 +116,8 @@ def table(values, run):
             sys.exit(f"datasheet_rows.py: no source named for bench {bench}")
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {worst:.4g} | {SOURCE[bench]} |")
+    if path != LIMITS:
+        return "\n".join(lines)
     lines += ["", "Two figures in one cell are the ends of the temperature range (-40 and 125 C). The margin "
               "is the least distance to the limit in the row's unit, negative where the row is missed. The "
               "sources: the drawn ring's extraction alone (bench osc); transistors with the extracted ring "
@@ -103,14 +129,31 @@ def table(values, run):
     return "\n".join(lines)
 
 
-def blocks_figures(spec_dir):
+def bench_figures(spec_dir, bench, corners=CORNERS):
     figures = {}
-    for corner in CORNERS:
-        path = os.path.join(spec_dir, "blocks", corner, "command.log")
+    for corner in corners:
+        path = os.path.join(spec_dir, bench, corner, "command.log")
         text = open(path, errors="replace").read()
         figures[corner] = {m.group(1): float(m.group(2))
                            for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", text, re.M)}
     return figures
+
+
+def blocks_figures(spec_dir):
+    return bench_figures(spec_dir, "blocks")
+
+
+def noise(spec_dir, run):
+    figures = bench_figures(spec_dir, "noise", ["ss_hot"])["ss_hot"]
+    try:
+        lines = [f"From bench `noise` at ss_hot of the {run}, an estimate on the extracted ring: the loop "
+                 f"in band {figures['band']:.0f} at vctrl {figures['vctrl_v']:.3f} V with the trimmed code "
+                 f"{figures['code_trim']:.0f} (f3 {figures['f3_mhz']:.2f} MHz). Written by "
+                 "`benches/datasheet_rows.py`.", "", "| Source | Jitter, ps rms |", "|---|---|"]
+        lines += [f"| {about} | {figures[key]:.2f} |" for key, about in NOISE]
+    except KeyError as missing:
+        sys.exit(f"datasheet_rows.py: no {missing} in bench noise")
+    return "\n".join(lines)
 
 
 def modes(spec_dir, run):
@@ -152,19 +195,29 @@ def main():
     ap.add_argument("spec", help="a signoff run's spec folder (build/signoff/javspecpll/spec)")
     ap.add_argument("run", help="the run's name as the datasheet gives it, e.g. 'CI run of 1234abc'")
     ap.add_argument("--datasheet", default=os.path.join(ROOT, "doc", "datasheet.md"))
+    ap.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
     args = ap.parse_args()
 
-    text = open(args.datasheet).read()
-    made = {"rows": table(read_values(os.path.join(args.spec, "values.csv")), args.run),
-            "every_n": every_n(args.spec, args.run), "modes": modes(args.spec, args.run)}
-    for key, marker in BLOCKS.items():
-        begin, end = marker.format("begin"), marker.format("end")
-        pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
-        if not pattern.search(text):
-            sys.exit(f"datasheet_rows.py: no {begin} ... {end} block in {args.datasheet}")
-        text = pattern.sub(lambda _: f"{begin}\n{made[key]}\n{end}", text)
-    with open(args.datasheet, "w") as f:
-        f.write(text)
+    values = read_values(os.path.join(args.spec, "values.csv"))
+    made = {"rows": table(values, args.run),
+            "every_n": every_n(args.spec, args.run), "modes": modes(args.spec, args.run),
+            "project": table(values, args.run, PROJECT, "The project's own rows in the {run}"),
+            "noise": noise(args.spec, args.run)}
+
+    # Each document takes the blocks it has markers for, and must have at least one.
+    for path in (args.datasheet, args.readme):
+        text = open(path).read()
+        found = 0
+        for key, marker in BLOCKS.items():
+            begin, end = marker.format("begin"), marker.format("end")
+            pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+            if pattern.search(text):
+                text = pattern.sub(lambda _: f"{begin}\n{made[key]}\n{end}", text)
+                found += 1
+        if not found:
+            sys.exit(f"datasheet_rows.py: no generated block in {path}")
+        with open(path, "w") as f:
+            f.write(text)
 
 
 if __name__ == "__main__":

@@ -14,12 +14,16 @@ fail() {
 }
 
 # TOOLS
-# The machine image keeps ORFS in /opt/orfs/flow and names it in FLOW_HOME.
-FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set (it must name the OpenROAD-flow-scripts flow folder)"
 [ -f "$FLOW_HOME/Makefile" ] || fail "$FLOW_HOME/Makefile does not exist (FLOW_HOME must name the ORFS flow folder)"
-for tool in openroad yosys klayout make python3; do
+for tool in openroad yosys klayout make python3 signoff; do
     command -v $tool >/dev/null || fail "$tool is not on PATH"
 done
+
+# The constraints source signoff's SDC helpers, which lie beside its installed command.
+SIGNOFF_SDC=$(dirname "$(dirname "$(readlink -f "$(command -v signoff)")")")/sdc.tcl
+[ -f "$SIGNOFF_SDC" ] || fail "signoff's sdc.tcl is not at $SIGNOFF_SDC"
+export SIGNOFF_SDC
 [ -f rtl/files.f ] || fail "run from the project root (rtl/files.f is missing)"
 
 # STOCK FLOW
