@@ -24,7 +24,7 @@ help:
 	  "make flow" "the logic's stock OpenROAD flow, judged at slow and fast" "19 min on 2 cores" \
 	  "make bench BENCH=osc CORNER=tt" "one bench at one corner, in build/run/osc-tt" "2 min" \
 	  "make blocks CORNER=tt" "block parameters and the model's rows at one corner" "2 min" \
-	  "make temperature-swing" "temperature held at a fixed band, every N, tt ss ff (one core)" "33 min" \
+	  "make temperature-swing" "temperature held at a fixed band, every N, tt ss ff (one core)" "28 min" \
 	  "make loop" "the main job: the whole transistor loop at tt" "about 40 min" \
 	  "make sweep-n" "the model at N = 10 to 19, every corner, into doc/results" "14 min on 3 cores" \
 	  "make sweep-n-transistor" "bench loop at N = 10, 14 and 19 at tt, into doc/results" "48 min on 3 cores" \

@@ -317,7 +317,7 @@ vctrl that holds N x 50 MHz at the locked band moves by at most 46 mV and stays 
 inside the 0.3 to 0.9 V window, for a loop locked at -40, 27 or 125 C, at every N and at tt, ss (1.2
 and 1.14 V, wcs) and ff (bcs), so a locked loop holds the whole temperature range without a new band
 search (`make temperature-swing` on the drawn ring with the bias block, `doc/results/temperature_swing.md`,
-run on a9dc368 with the fixed-current filter of f3e0cdd). The tuning curves turn about a point near
+run on 131d8ee). The tuning curves turn about a point near
 0.5 V with temperature, and the search leaves vctrl near vpre, so the loop always sits near that
 point. ff at 1.26 V and the crossings were not run for this figure.
 

@@ -37,11 +37,9 @@ pump's iref diode on icp and 30 fF on ck.
 
 ## Results
 
-The figures are from `python3 benches/temperature_swing.py` (the command of `make
-temperature-swing`, with its own run folder) on commit a9dc368 with the working tree's
-`blocks/bias.spice`, whose filtered mirror differs from that commit (600 kohm, 10.8 pF). The CSV's
-comment lines give the command, the date and a digest of the ring, bias and circuit files. The run
-took 33 min on one core.
+The figures are from `make temperature-swing` on commit 131d8ee, with no input changed against it.
+The CSV's comment lines give the command, the date and a digest of the ring, bias and circuit files.
+The run took 28 min on one core.
 
 | Setting | Bands used | vpre at -40 / 125 C (V) | vctrl over every start and temperature (V) | Largest drift at one band (mV) | Least margin to the window (mV) | Held after lock |
 |---|---|---|---|---|---|---|
