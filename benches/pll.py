@@ -28,14 +28,14 @@ T_PRE_RUN = 110e-9      # the release-timing run ends here and carries the divid
 T_RING_SETTLED = 30e-9  # the kicked ring's bias has settled; divider edges from here on set the period
 START_ERROR = 1.5e-9    # divider edge this much after the first reference edge after the release
 T_LEAD = 10e-9          # preset released this long before that reference edge
-WHOLE_WINDOW = (2.3e-6, 2.8e-6)     # settled window of the whole run, from the release
+WHOLE_WINDOW = (2.3e-6, 3.2e-6)     # settled window of the whole run, from the release
 SETTLE_WINDOW = (3.0e-6, 4.0e-6)    # the same for the fitted run, which costs a tenth as much
 
 # RUN STARTED IN LOCK
 LOCKED_ERROR = 0.15e-9  # divider edge this much after the first reference edge
-LOCKED_CYCLES = 40      # reference cycles from the first edge
-SIGN_CYCLES = 10        # the first ones carry the count and sign check
-FIGURE_CYCLES = 20      # the last ones give the static phase error and the spur
+SIGN_CYCLES = 10        # reference cycles of that run that carry the count and sign check
+LOCKED_CYCLES = 60      # reference cycles of the run with the edges aligned
+FIGURE_CYCLES = 20      # its last ones give the static phase error and the spur
 SNAP_AFTER_FB = 1e-9    # the run starts from the state this long after fb falls, with the PFD armed
 FIRST_FB_BY = 25e-9     # so the divider's first edge comes within this
 SITU_START = 60e-9      # the ring has started in the loop's own deck, the preset holding vctrl
@@ -49,7 +49,14 @@ STIM_ENTRY = 1024       # reference cycles of the stimulus' entry ramp, from a m
 # LIMITS OF THE WINDOW
 LOCK_PS = 150.0         # a tenth of the step, and the 100 ps static phase error plus the step's tail
 VSETTLE_MV = 10.0       # vctrl's mean over the first and last fifth of the window
-RESIDUAL_PS = 10.0      # step residual counted as negligible for spe_ps (a tenth of its limit)
+
+# STATIC PHASE ERROR
+# The last SPE_CYCLES cycles give spe_ps only if their mean is within SPE_AGREE_PS of the mean of the
+# SPE_CYCLES before them, else the figure is withheld. A tail that decays across the two windows leaves
+# about 0.8 times their difference in the later one at the step's 0.25 us (tt), and 3 times at the
+# filter's R1 C1 (up to 0.7 us), so 5 ps holds the figure within about 15 ps of where the loop settles.
+SPE_CYCLES = 10
+SPE_AGREE_PS = 5.0
 
 # SOURCES
 R_SOURCE = 200.0        # every clock and control pin is driven through this
@@ -143,8 +150,8 @@ def operating_point(kind, header, netlist, vdd, band, code, workdir, v_hold):
     released and the filter held at v_hold, the state of a loop in lock."""
     b, c = bits(band, 3), bits(code, 4)
     src = [f"v{n}{k} {n}{k} 0 {vdd * x}" for n, xs in (("b", b), ("c", c)) for k, x in enumerate(xs)]
-    ring = ("xring vctrl b0 b1 b2 ivco en ck vdd 0 ring\ncck ck 0 30f\n"
-            f".ic v(xring.r1)=0 v(xring.r2)={vdd}")
+    ring = "xring vctrl b0 b1 b2 ivco en ck vdd 0 ring\ncck ck 0 30f\n.ic " + " ".join(ring_kick("xring", vdd,
+                                                                                          kind == "lock"))
     if kind == "preset":
         pfd_rst, filter_in, hold = "hi", "vpre", ""
     elif kind == "lock":
@@ -190,6 +197,17 @@ print all
     if "vctrl" not in point or len(point) < 20:
         die(f"no {kind} operating point; see {path[:-3]}.log")
     return point
+
+
+def ring_kick(ring, vdd, settled):
+    """.ic entries that start the ring. A bank element that is switched out keeps its plate where its
+    node's start leaves it, and a plate under a node that starts high ends up a diode drop low once the
+    node swings, then charges through its switch's junction for microseconds (the ring speeds up by
+    0.3 % at ss_hot). Runs that must start with the ring settled start every node low, so every
+    plate starts at its running level."""
+    if settled:
+        return [f"v({ring}.r1)=0", f"v({ring}.r2)=0", f"v({ring}.r3)=0"]
+    return [f"v({ring}.r1)=0", f"v({ring}.r2)={vdd}"]
 
 
 def ic_lines(point, inside, ring):
@@ -294,7 +312,7 @@ cq q 0 5f"""
     else:
         raise ValueError(kind)
 
-    kick = [f"v({ring}.r1)=0", f"v({ring}.r2)={vdd}"] if ring else ["v(th)=0"]
+    kick = ring_kick(ring, vdd, kind == "situ") if ring else ["v(th)=0"]
     if state and kind == "situ":
         point, kick = state, []
     elif state:
@@ -439,9 +457,9 @@ def locked_start(run, v_tuned, kvco):
     the start of the next runs. The ring's frequency there, at the tuned voltage and at the voltage the
     band's gain predicts, gives the lock voltage by a secant. A last situ run at that voltage ends just
     after fb falls, and the run in lock starts from its state with the PFD released and armed, so the
-    divider's next period is a whole one. A run with the reference held low finds that divider edge,
-    which the first reference edge then leads by LOCKED_ERROR. Until that reference edge the PFD has
-    seen no edge, so the run itself is the same."""
+    divider's next period is a whole one. A run with the reference held low finds that divider edge
+    (t_fb), against which run_in_lock places the first reference edge. Until that reference edge the
+    PFD has seen no edge, so the run itself is the same."""
     header, netlist, vdd, band, code, workdir = (run[k] for k in ("header", "netlist", "vdd", "band", "code",
                                                                    "workdir"))
     target = N_DIV * FREF
@@ -463,11 +481,21 @@ def locked_start(run, v_tuned, kvco):
     tf = crossings(wave["time"], wave["v(fb)"], vdd / 2)
     if not len(tf):
         die(f"locked_first_fb: no divider edge within {FIRST_FB_BY * 1e9:.0f} ns")
-    ref_delay = float(tf[0] - LOCKED_ERROR - T_EDGE / 2)
-    if ref_delay <= 0:
+    if tf[0] - LOCKED_ERROR - T_EDGE / 2 <= 0:
         die(f"locked_first_fb: the divider's first edge at {tf[0] * 1e9:.3f} ns leaves no room for the reference")
     return {"f_situ": float(f0), "f_situ_b": float(f1), "v_lock": v_lock, "point": point, "state": state,
-            "ref_delay": ref_delay, "t_first": float(tf[0] - LOCKED_ERROR)}
+            "t_fb": float(tf[0])}
+
+
+def run_in_lock(run, name, start, cycles, error, stim=()):
+    """A run from the start that locked_start found, its first reference edge `error` ahead of the
+    divider's first edge. A stimulus dithers p from TEST_LEAD cycles on."""
+    t_first = start["t_fb"] - error
+    t_dither = t_first + TEST_LEAD / FREF
+    wave, t_launch, wall = simulate("locked", run, name, t_first + (cycles + 0.5) / FREF,
+                                    ref_delay=t_first - T_EDGE / 2, t_rel=0.0, point=start["point"],
+                                    state=start["state"], stim=stim, t_dither=t_dither)
+    return {"wave": wave, "t_first": t_first, "t_launch": t_launch, "t_dither": t_dither, "wall": wall}
 
 
 # WAVEFORM MEASURES
@@ -499,21 +527,6 @@ def tone_amplitude(t, y, f, t0, t1):
     c = np.trapezoid(yy * np.cos(2 * np.pi * f * tt), tt)
     s = np.trapezoid(yy * np.sin(2 * np.pi * f * tt), tt)
     return 2 * np.hypot(c, s) / (tt[-1] - tt[0])
-
-
-def tail_fit(t, err):
-    """Least-squares err = a + b exp(-(t - t[0]) / tau) over a grid of tau; returns (a, b, tau). The
-    grid ends at the window's length, because a longer time constant cannot be told from a drift there
-    and its fit puts a and b far apart (tt: +165 and -232 ps on errors of -66 to -15 ps)."""
-    best = None
-    for tau in np.geomspace(50e-9, t[-1] - t[0], 120):
-        x = np.exp(-(t - t[0]) / tau)
-        m = np.vstack([np.ones_like(t), x]).T
-        coef, *_ = np.linalg.lstsq(m, err, rcond=None)
-        cost = float(np.sum((m @ coef - err) ** 2))
-        if best is None or cost < best[0]:
-            best = (cost, coef[0], coef[1], tau)
-    return best[1], best[2], best[3]
 
 
 def phase_errors(wave, half, t0, t1):
@@ -560,7 +573,26 @@ def spur(wave, vdd, kvco, t0, t1):
     return fig
 
 
-def settling(wave, vdd, kvco, t_rel, window):
+def agreed_error(err, run_name):
+    """Static phase error from the last SPE_CYCLES phase errors, given only where their mean agrees
+    with that of the SPE_CYCLES before them."""
+    if len(err) < 2 * SPE_CYCLES:
+        die(f"{run_name}: {len(err)} cycles for the static phase error, {2 * SPE_CYCLES} wanted")
+    earlier = float(np.mean(err[-2 * SPE_CYCLES:-SPE_CYCLES]) * 1e12)
+    later = float(np.mean(err[-SPE_CYCLES:]) * 1e12)
+    agree = abs(later - earlier) <= SPE_AGREE_PS
+    fig = {"spe_earlier_ps": earlier, "spe_later_ps": later, "spe_change_ps": later - earlier,
+           "spe_tolerance_ps": SPE_AGREE_PS, "spe_agree": 1 if agree else 0}
+    if agree:
+        fig["spe_ps"] = abs(later)
+        fig["spe_signed_ps"] = later
+    else:
+        print(f"spe: withheld, the {run_name}'s last {SPE_CYCLES} cycles moved {later - earlier:+.1f} ps from the "
+              f"{SPE_CYCLES} before them (tolerance {SPE_AGREE_PS:g} ps)")
+    return fig
+
+
+def settling(wave, vdd, kvco, t_rel, window, name):
     """Start error, lock, static phase error and spur of a run released at t_rel with a phase error,
     judged over the window (from the release). Locked means every cycle's phase error in the window
     under LOCK_PS and vctrl's drift across it under VSETTLE_MV."""
@@ -580,8 +612,7 @@ def settling(wave, vdd, kvco, t_rel, window):
         fig["lock_time_us"] = float((tr_all[bad[-1] + 1] - t_rel) * 1e6)
 
     # settled window
-    win = tr_all > t_lock
-    tr_w, err = tr_all[win], e_all[win]
+    err = e_all[tr_all > t_lock]
     span = t_stop - t_lock
     v_a = window_mean(t, vctrl, t_lock, t_lock + span / 5)
     v_b = window_mean(t, vctrl, t_stop - span / 5, t_stop)
@@ -591,23 +622,11 @@ def settling(wave, vdd, kvco, t_rel, window):
     fig["vctrl_lock_v"] = float(v_b)
     fig["vctrl_drift_mv"] = float((v_b - v_a) * 1e3)
 
-    # static phase error where the step's tail has died out
-    a, b, tau = tail_fit(tr_w, err)
-    calm = np.abs(b * np.exp(-(tr_w - tr_w[0]) / tau)) < RESIDUAL_PS * 1e-12
-    fig["tail_start_ps"] = float(b * 1e12)
-    fig["tail_tau_us"] = float(tau * 1e6)
-    fig["spe_cycles"] = int(np.sum(calm))
-    if locked and np.sum(calm) >= 8:
-        fig["spe_ps"] = float(abs(np.mean(err[calm])) * 1e12)
-        fig["spe_signed_ps"] = float(np.mean(err[calm]) * 1e12)
-
-    # A tail still above the bound is not taken out by its fit, which extrapolates (tt, 2.1-2.6 us: 19.7 ps
-    # where the run settled at 48 ps): the window's last 8 cycles are averaged as they are.
-    elif locked:
-        fig["spe_ps"] = float(abs(np.mean(err[-8:])) * 1e12)
-        fig["spe_signed_ps"] = float(np.mean(err[-8:]) * 1e12)
-        print("spe: the mean of the window's last 8 cycles, because fewer than 8 cycles had a fitted tail under "
-              f"{RESIDUAL_PS:.0f} ps")
+    # static phase error
+    fig.update(agreed_error(err, f"{name} run"))
+    if not locked:
+        for key in ("spe_ps", "spe_signed_ps"):
+            fig.pop(key, None)
     fig.update(spur(wave, vdd, kvco, t_lock, t_stop))
     return fig, tr_all, e_all
 
@@ -639,20 +658,26 @@ def test_mode(wave, vdd, stim, t_launch, latency):
             "testmode_phase_ck": phase_ck, "testmode_ones_err": abs(ones - dither - phase_ck)}
 
 
-def locked_figures(wave, vdd, kvco, t_first, c1, c2):
-    """A run started in lock. Its first SIGN_CYCLES reference cycles: one divider edge and N_DIV ck
-    edges a period, and in every period whose phase error clears LOCKED_FLOOR_PS the filter's net
-    charge has its sign. Its last FIGURE_CYCLES: static phase error, spur and power."""
+def locked_edges(wave, vdd, t_first, cycles, name):
+    """The first cycles + 1 reference edges of a run in lock, the divider edges and each reference
+    edge's phase error."""
     t = wave["time"]
-    half = vdd / 2
-    tr = crossings(t, wave["v(ref)"], half)
+    tr = crossings(t, wave["v(ref)"], vdd / 2)
     tr = tr[tr > t_first - 1e-9]
-    if len(tr) < LOCKED_CYCLES + 1:
-        die(f"locked run: {len(tr)} reference edges, {LOCKED_CYCLES + 1} wanted")
-    tr = tr[: LOCKED_CYCLES + 1]
-    tf = crossings(t, wave["v(fb)"], half)
-    ck = crossings(t, wave["v(clk_out)"], half)
-    err = nearest_edges(tf, tr) - tr
+    if len(tr) < cycles + 1:
+        die(f"{name} run: {len(tr)} reference edges, {cycles + 1} wanted")
+    tr = tr[: cycles + 1]
+    tf = crossings(t, wave["v(fb)"], vdd / 2)
+    return tr, tf, nearest_edges(tf, tr) - tr
+
+
+def lock_check(wave, vdd, t_first, c1, c2):
+    """The first SIGN_CYCLES reference cycles of a run started in lock with a phase error: one divider
+    edge and N_DIV ck edges a period, and in every period whose phase error clears LOCKED_FLOOR_PS the
+    filter's net charge has its sign."""
+    t = wave["time"]
+    tr, tf, err = locked_edges(wave, vdd, t_first, SIGN_CYCLES, "locked")
+    ck = crossings(t, wave["v(clk_out)"], vdd / 2)
     fig = {"locked_error_first_ps": float(err[0] * 1e12)}
 
     # counts and filter charge from a quarter period before each reference edge
@@ -669,14 +694,16 @@ def locked_figures(wave, vdd, kvco, t_first, c1, c2):
     fig.update({"locked_ck_count": int(np.sum(ck_count)), "locked_fb_count": int(np.sum(fb_count)),
                 "locked_sign_cycles": int(np.sum(judged)), "locked_sign_right": int(np.sum(agree)),
                 "locked_ok": 1 if right_count and right_sign else 0})
+    return fig
 
-    # the last cycles
+
+def locked_figures(wave, vdd, kvco, t_first, name):
+    """The last FIGURE_CYCLES reference cycles of a run in lock: static phase error, spur and power."""
+    tr, _, err = locked_edges(wave, vdd, t_first, LOCKED_CYCLES, name)
     last = err[-FIGURE_CYCLES - 1:-1]
     t0, t1 = tr[-FIGURE_CYCLES - 1], tr[-1]
-    fig["spe_ps"] = float(abs(np.mean(last)) * 1e12)
-    fig["spe_signed_ps"] = float(np.mean(last) * 1e12)
+    fig = agreed_error(last, f"{name} run")
     fig["locked_err_max_ps"] = float(np.max(np.abs(last)) * 1e12)
-    fig["locked_err_drift_ps"] = float((np.mean(last[-5:]) - np.mean(last[:5])) * 1e12)
     fig.update(spur(wave, vdd, kvco, t0, t1))
     fig["power_ten_mw"] = power(wave, vdd, t0, t1)
     return fig
@@ -823,15 +850,24 @@ def main():
     def started_in_lock(stim=()):
         params = run["params"]
         v_tuned, kvco = lock_voltage(params, band)
-        latency = int(params["div_latency_periods"][0])
         start = locked_start(run, v_tuned, kvco)
-        t_first = start["t_first"]
-        t_dither = t_first + TEST_LEAD / FREF
-        cycles = TEST_LEAD + len(stim) + latency + TEST_TAIL + 2 if stim else LOCKED_CYCLES
-        wave, t_launch, wall = simulate("locked", run, "locked", t_first + (cycles + 0.5) / FREF,
-                                        ref_delay=start["ref_delay"], t_rel=0.0, point=start["point"], stim=stim,
-                                        t_dither=t_dither, state=start["state"])
-        runs["locked"] = (wave, start, t_launch, t_dither, wall)
+        runs["start"] = start
+        if stim:
+            latency = int(params["div_latency_periods"][0])
+            cycles = TEST_LEAD + len(stim) + latency + TEST_TAIL + 2
+            runs["locked"] = run_in_lock(run, "locked", start, cycles, LOCKED_ERROR, stim)
+            return
+
+        # Two runs from the same start. The one with the divider late carries the count and sign check,
+        # and the one with the edges aligned gives the figures, so its C1 holds no charge from the
+        # planted error, which the loop would take out only with R1 C1.
+        def late():
+            runs["locked"] = run_in_lock(run, "locked", start, SIGN_CYCLES + 1, LOCKED_ERROR)
+
+        def aligned():
+            runs["aligned"] = run_in_lock(run, "aligned", start, LOCKED_CYCLES, 0.0)
+
+        side_by_side([late, aligned])
 
     def beside_whole():
         measured()
@@ -863,36 +899,34 @@ def main():
         print(f"release_us = {t_rel * 1e6:.4f}")
         print(f"fb_preset_period_ns = {fb_period * 1e9:.4f}")
         print(f"release_freq_error_run_pct = {(1 / (fb_period * FREF) - 1) * 100:.3f}")
-        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, WHOLE_WINDOW)
+        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, WHOLE_WINDOW, "whole")
         fig["power_mw"] = power(wave, vdd, t_rel + WHOLE_WINDOW[0], t_rel + WHOLE_WINDOW[1])
         show(fig)
         print(f"run: whole (every block on transistors, from the preset at vpre, ten high, window "
               f"{WHOLE_WINDOW[0] * 1e6:g}-{WHOLE_WINDOW[1] * 1e6:g} us after the release) gave every figure above")
         print(f"wall_whole_s = {wall:.0f}")
 
-        wave, start, t_launch, t_dither, wall = runs["locked"]
-        test_fig = test_mode(wave, vdd, stim, t_launch, latency)
-        test_fig["power_ten_dither_mw"] = power(wave, vdd, t_dither, wave["time"][-1])
+        start, locked = runs["start"], runs["locked"]
+        wave = locked["wave"]
+        test_fig = test_mode(wave, vdd, stim, locked["t_launch"], latency)
+        test_fig["power_ten_dither_mw"] = power(wave, vdd, locked["t_dither"], wave["time"][-1])
         print(f"f_situ_ghz = {start['f_situ'] / 1e9:.5f}")
         print(f"f_situ_b_ghz = {start['f_situ_b'] / 1e9:.5f}")
         print(f"vctrl_locked_start_v = {start['v_lock']:.5f}")
         show(test_fig)
         print("run: locked (every block on transistors, started in lock from initial conditions, ten high, "
               "p dithered by the logic's stimulus) gave the testmode_ figures and power_ten_dither_mw")
-        print(f"wall_locked_s = {wall:.0f}")
+        print(f"wall_locked_s = {locked['wall']:.0f}")
     else:
         # settling with the oscillator and divider fitted, and beside it a run started in lock on transistors
         wave, t_rel, fb_period, wall = runs["settle"]
         print(f"release_us = {t_rel * 1e6:.4f}")
         print(f"release_freq_error_run_pct = {(1 / (fb_period * FREF) - 1) * 100:.3f}")
-        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, SETTLE_WINDOW)
+        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, SETTLE_WINDOW, "settle")
         settled = fig.pop("lock_ok")
-        settle_spe = fig.pop("spe_ps", None)
-        fig.pop("spe_signed_ps", None)
-        for key in ("fvco_ghz", "spur_period_dbc", "spur_vctrl_dbc", "spur_dbc"):
+        for key in [k for k in fig if k.startswith("spe_")] + ["fvco_ghz", "spur_period_dbc", "spur_vctrl_dbc",
+                                                               "spur_dbc"]:
             fig["settle_" + key] = fig.pop(key)
-        if settle_spe is not None:
-            fig["settle_spe_ps"] = settle_spe
         show(fig)
         print(f"lock_settle_ok = {settled}")
         print(f"run: settle (PFD, pump, filter and bias on transistors, oscillator and divider fitted to this "
@@ -900,19 +934,24 @@ def main():
               f"{SETTLE_WINDOW[1] * 1e6:g} us after the release) gave every figure above")
         print(f"wall_settle_s = {wall:.0f}")
 
-        wave, start, _, _, wall = runs["locked"]
-        locked = locked_figures(wave, vdd, kvco, start["t_first"], params["c1_f"][0], params["c2_f"][0])
+        start, locked, aligned = runs["start"], runs["locked"], runs["aligned"]
+        check = lock_check(locked["wave"], vdd, locked["t_first"], params["c1_f"][0], params["c2_f"][0])
         print(f"f_situ_ghz = {start['f_situ'] / 1e9:.5f}")
         print(f"f_situ_b_ghz = {start['f_situ_b'] / 1e9:.5f}")
         print(f"vctrl_locked_start_v = {start['v_lock']:.5f}")
-        show(locked)
+        show(check)
         print(f"run: locked (every block on transistors with the extracted ring, started in lock from initial "
-              f"conditions, ten high, {LOCKED_CYCLES} reference cycles) gave the figures above: the locked_ "
-              f"counts and signs from its first {SIGN_CYCLES} cycles, spe, spur and power_ten_mw from its last "
-              f"{FIGURE_CYCLES}")
-        fig["lock_ok"] = 1 if settled and locked["locked_ok"] else 0
+              f"conditions with the divider {LOCKED_ERROR * 1e12:.0f} ps late, ten high, {SIGN_CYCLES + 1} "
+              f"reference cycles) gave the figures above from its first {SIGN_CYCLES}")
+        print(f"wall_locked_s = {locked['wall']:.0f}")
+
+        figures = locked_figures(aligned["wave"], vdd, kvco, aligned["t_first"], "aligned")
+        show(figures)
+        print(f"run: aligned (the same start with the reference and divider edges aligned, {LOCKED_CYCLES} "
+              f"reference cycles) gave the figures above from its last {FIGURE_CYCLES} cycles")
+        print(f"wall_aligned_s = {aligned['wall']:.0f}")
+        fig["lock_ok"] = 1 if settled and check["locked_ok"] else 0
         print(f"lock_ok = {fig['lock_ok']}")
-        print(f"wall_locked_s = {wall:.0f}")
 
     # model comparison over the settling, on the same release from vpre
     window = WHOLE_WINDOW if whole else SETTLE_WINDOW
