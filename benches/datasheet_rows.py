@@ -11,7 +11,7 @@ LIMITS = os.path.join(ROOT, "signoff", "javspecpll.limits.toml")
 PROJECT = os.path.join(ROOT, "signoff", "javspecpll.toml")
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 BLOCKS = {"rows": "<!-- rows: {} -->", "every_n": "<!-- every n: {} -->", "modes": "<!-- modes: {} -->",
-          "project": "<!-- project rows: {} -->", "noise": "<!-- noise: {} -->"}
+          "project": "<!-- project rows: {} -->", "noise": "<!-- noise: {} -->", "loop": "<!-- loop: {} -->"}
 
 # Jitter by source of bench noise at ss_hot.
 NOISE = [
@@ -143,6 +143,70 @@ def blocks_figures(spec_dir):
     return bench_figures(spec_dir, "blocks")
 
 
+def loop_cell(f, row):
+    """One cell of the loop table from a corner's figures; empty where the run has no such figure."""
+    fitted = "settle_spe_ps" in f
+    if row == "band":
+        return f"{f['band']:.0f}, {f['vpre_v']:.3f}"
+    if row == "release":
+        return f"{f['release_freq_error_run_pct']:.2f} %, {f['start_error_ns']:.3f}"
+    if row == "peak":
+        return f"{f['error_peak_ns']:.2f}" + (" (fitted)" if fitted else "")
+    if row == "lock":
+        return f"{f['lock_time_us']:.2f}" + (" (fitted)" if fitted else "")
+    if row == "spe":
+        text = f"{f['spe_ps']:.1f} ({'in lock' if fitted else 'whole run'})" if "spe_ps" in f else "withheld"
+        return text + (f", {f['settle_spe_ps']:.1f} (fitted)" if fitted else "")
+    if row == "windows":
+        return (f"{f['spe_earlier_ps']:.1f} / {f['spe_later_ps']:.1f}, "
+                f"{'agree' if f['spe_agree'] else 'differ'}")
+    if row == "spur":
+        return f"{f['spur_dbc']:.1f}"
+    if row == "power":
+        return f"{f.get('power_mw', f.get('power_ten_mw')):.2f}"
+    if row == "model":
+        return f"{f['model_err_pct']:.2f} / {f['model_err_start_pct']:.1f}"
+    if row == "in_lock":
+        if "testmode_ones" in f:
+            return (f"test mode: {f['testmode_ones']:.0f} ones against {f['dither_ones']:.0f} + "
+                    f"{f['testmode_phase_ck']:.2f} ring cycles of phase")
+        return f"{f['locked_ck_count']:.0f}, {f['locked_sign_right']:.0f} of {f['locked_sign_cycles']:.0f}"
+    if row == "wall":
+        runs = ["wall_whole_s", "wall_locked_s"] if "wall_whole_s" in f else [
+            "wall_settle_s", "wall_locked_s", "wall_aligned_s"]
+        return ", ".join(f"{f[key] / 60:.1f}" for key in runs + ["wall_s"])
+    raise KeyError(row)
+
+
+LOOP = [
+    ("band", "band, vpre (V)"),
+    ("release", "release: ring frequency error, divider late (ns)"),
+    ("peak", "largest phase error (ns)"),
+    ("lock", "under 150 ps from (us after the release)"),
+    ("spe", "static phase error (ps)"),
+    ("windows", "its two windows, earlier / later (ps), within 5 ps"),
+    ("spur", "spur (dBc)"),
+    ("power", "power (mW, ten high)"),
+    ("model", "model: share of the largest / of the start error (%)"),
+    ("in_lock", "run started in lock: ck edges in 10 cycles, right signs"),
+    ("wall", "wall time: whole or fitted run, runs in lock, bench (min)"),
+]
+
+
+def loop(spec_dir, run):
+    figures = bench_figures(spec_dir, "loop")
+    lines = [f"From bench `loop` of the {run} (written by `benches/datasheet_rows.py`). At tt the whole run "
+             "on transistors; at ss_hot and ff_cold the fitted settling run and the runs started in lock.",
+             "", "| Figure | tt | ss_hot | ff_cold |", "|---|---|---|---|"]
+    for row, about in LOOP:
+        try:
+            cells = [loop_cell(figures[corner], row) for corner in CORNERS]
+        except KeyError as missing:
+            sys.exit(f"datasheet_rows.py: no {missing} in bench loop")
+        lines.append(f"| {about} | {' | '.join(cells)} |")
+    return "\n".join(lines)
+
+
 def noise(spec_dir, run):
     figures = bench_figures(spec_dir, "noise", ["ss_hot"])["ss_hot"]
     try:
@@ -202,7 +266,7 @@ def main():
     made = {"rows": table(values, args.run),
             "every_n": every_n(args.spec, args.run), "modes": modes(args.spec, args.run),
             "project": table(values, args.run, PROJECT, "The project's own rows in the {run}"),
-            "noise": noise(args.spec, args.run)}
+            "noise": noise(args.spec, args.run), "loop": loop(args.spec, args.run)}
 
     # Each document takes the blocks it has markers for, and must have at least one.
     for path in (args.datasheet, args.readme):

@@ -396,10 +396,10 @@ Grouped by block; the loop's own failures are last.
   gives +20 ps). The fixed current's filter node was not the cause (fn and fg stayed within 1 uV over
   six cycles of a scratch run), nor the ring's bias at the start (the situ runs from a running state
   read the same frequency as from the operating point). At tt the whole run settles 0.7 mV below the
-  same estimate.
+  same estimate. Traced later to the switched-out bank plates of the ring's start (below).
 - **Static phase error at tt of 48 ps with `ten` high.** The whole run from vpre with the discriminator
   running gives 47-48 ps from 2.6 us on, where the earlier run from the tuned voltage with `ten` low
-  gave 9.8 ps. Not traced; the discriminator's sampler on ref is one candidate and was not checked.
+  gave 9.8 ps. Traced later to the ref and fb edges at the PFD, not the discriminator (below).
 - **The model lacks the pump's long-pulse charge.** On the release from vpre the pump's pulses reach
   9-12 ns, and the transistor loop corrects about 4-8 % more slowly than the model, whose pump delivers
   Icp x width in every pulse: the largest difference is 0.5 ns at ss_hot (the fitted run, whose ring
@@ -422,6 +422,62 @@ Grouped by block; the loop's own failures are last.
   period after each ref edge, before the front end passes that edge's sample on ref's fall. Fix: q is
   read three quarters of a period on, and the expected count adds the phase change in ring cycles
   (15 ones against 13 + 2.00 in the CI run of e28ceb5).
+
+- **The static phase error was read on a tail still falling.** At tt the whole run averaged the last
+  8 cycles of a window 2.3-2.8 us after the release while its tail fell from 92 ps (2.3 us) to 31 ps
+  (2.9 us), and at ss_hot the run started in lock gave 88.5 ps from a plateau. Fix: spe_ps is given
+  only where the mean of the last 10 reference cycles is within 5 ps of the mean of the 10 before
+  them, and is withheld otherwise. The bench prints both means, their change, the tolerance and the
+  verdict for every run that gives the figure, and the whole run at tt now ends 3.2 us after the
+  release (24.49 and 24.29 ps, change -0.20 ps, bench loop at tt on the working tree of d8badbb).
+- **The run started in lock at ss_hot followed a ring that kept speeding up.** A bank element that is
+  switched out keeps its plate on the ring node through the cmim, and the switch's junction clamps the
+  plate when the node swings low. The kick started r2 high, so the plates under r2 swung down to
+  -0.25 V (+0.03 V under r1) and then charged through the junction for microseconds. With vctrl held,
+  the ring sped up by the equivalent of 1.4 mV of vctrl (0.07 %) in 0.8 us at ss_hot, so the secant
+  over 10-70 ns read it slow and the closed loop tracked the drift at -91 ps (scratch runs of the held
+  deck at ss_hot, band 6, where six of the seven elements are open). Fix: the held start kicks the
+  ring with every node low, which starts every plate at its running level. The held ring then stays
+  within 0.08 mV of vctrl from 50 ns to 0.45 us and runs 0.3 % faster than from the old start, and the
+  secant voltage moves from 0.7006 to 0.6948 V (the fitted settling run locks at 0.6937 V). The whole
+  run keeps its kick, because its pull-in from vpre covers the plates. The tuning decks of bench
+  blocks and bench osc still start with r2 high and were not measured for this (`signoff/pending`:
+  tuning_plate_start).
+- **The planted error left its charge on C1.** From the new start with the divider 150 ps late, the
+  run in lock at ss_hot raised C1 by 0.27 mV and ended 40 cycles later at 13 ps, while the same start
+  with the edges aligned ended at 38 ps, both still moving with R1 C1 (0.7 us). Fix: the run with the
+  divider late gives only the count and sign check from its first 10 cycles and lasts 11. A run from
+  the same start with the edges aligned gives spe_ps, the spur and power_ten_mw from its last 20 of 60
+  cycles, and the two run side by side.
+- **Not fixed: the ring still drifts slowly at ss_hot.** Over the last 32 cycles of the aligned run the
+  phase error holds at 38.2 ps while C1 rises by 0.36 mV/us with 0.25 mV across R1. That is 22.7 nA of
+  net pump current, about 23 ps at the deck's charge slope below, so the figure is above what a fully
+  settled ring would give. At ff_cold C1 had settled (0.006 mV across R1).
+- **Not fixed: static phase error above the PFD's skew and the pump's mismatch.** These explain about
+  8 ps. The rest was traced with a scratch deck of the PFD and the pump at code 6 (vctrl held at the
+  corner's lock voltage, iref 10 uA, six periods at each offset), driven by copies of the ref and fb
+  edges of the corner's own loop run, and again with ref's edge on both inputs. The offset of zero net
+  charge is the static phase error the deck predicts (scratch runs on the working tree of d8badbb).
+
+  | Corner | Lock vctrl | ref / fb edge (20-80 %) | ref's edge on both | Loop's edges | Edges' share | Loop run |
+  |---|---|---|---|---|---|---|
+  | tt | 0.669 V | 121 / 69 ps | 4.2 ps | 23.1 ps | 18.9 ps | 24.3 ps (whole) |
+  | ss_hot | 0.699 V | 121 / 90 ps | 20.8 ps | 28.4 ps | 7.5 ps | 38.2 ps (aligned) |
+  | ff_cold | 0.667 V | 121 / 51 ps | 8.3 ps | 33.1 ps | 24.7 ps | 19.8 ps (aligned) |
+
+  The divider drives fb with a faster edge than the bench's 200 ps ramp through 200 ohm gives ref, and
+  the slower ref edge fires the PFD earlier against its mid-rail crossing than fb's edge does. This is
+  the largest share at tt and ff_cold. v(ref) is the PFD's own input node, because the 200 ohm lies
+  outside pll_core, so the bench reads ref where the PFD sees it. At ss_hot the pump's net charge at
+  zero offset moves with vctrl, +20.3 ps at 0.699 V against -2.2 ps at 0.57 V with 200 ps edges
+  through 200 ohm on both inputs, and the fitted settling run agrees at 18.0 ps (its fb edge 150 ps,
+  ref's 120 ps). The discriminator's load is not a cause: with ten high, ten low or no discriminator on
+  ref the deck's offset stayed within 0.2 ps (ss_hot). Leakage into vctrl with the pump idle is 1.0 nA
+  at ss_hot (about 1.3 ps) and under 0.15 nA at tt and ff_cold. The deck reads 13 ps above the aligned
+  run at ff_cold and 15 ps above the fitted settling run there, so only the edges' share is taken from
+  it, and the fitted run plus that share (17.4 ps) is within 2.4 ps of the aligned run. A fix would
+  pass ref through the same gates as fb before the PFD, or give the bench's ref the edge of the
+  reference buffer the product will have.
 
 ## noise bench
 - **A misleading `.noise` error.** ngspice stopped with "Too many iterations without convergence" when
