@@ -3,9 +3,9 @@ Design review
 
 The architecture was reviewed before any circuit (R1 to R9), again before the logic (cases 1 to 4), on
 the first transistor loop (L1 to L8), on the loop with the drawn ring (S1 to S8; S3 to S6 concern
-the logic and come with its repair) and on the built design at its mode changes (T1 to T10). Each row gives the failing case that was shown, how severe it
-is, what we did about it and the test or run that covers it. "Open" rows stand in
-``signoff/pending`` with their reason.
+the logic and come with its repair) and on the built design at its mode changes (T1 to T10). Each row
+gives the failing case that was shown, how severe it is, what we did about it and the test or run
+that covers it. "Open" rows stand in ``signoff/pending`` with their reason.
 
 Severity: *high* breaks a row of the specification at some corner or mode, *medium* costs margin or
 hides a fault, *low* costs test time or clarity.
@@ -397,9 +397,17 @@ hides a fault, *low* costs test time or clarity.
      - The static phase error was read on a tail still falling (tt) or on the plateau of a start
        6.9 mV off the loop's own lock voltage (ss_hot, 88.5 ps).
      - medium
-     - T8FIX
+     - The row is judged only where the last 10 reference cycles agree with the 10 before them within
+       5 ps, and the figure is withheld otherwise; the whole run at tt runs to 3.2 us after the
+       release. The runs in lock start their held ring with every node low, because a switched-out
+       bank plate under a node that started high charged through its switch for microseconds and
+       sped the ring up; the static phase error comes from a 60-cycle run with the edges aligned. The
+       excess over the 8 ps of skew and mismatch is traced to the ref and fb edges at the PFD (fb's
+       edge is faster than the bench's ref) and, at ss_hot, to the pump's net charge at the lock
+       voltage; the discriminator's load moves it by under 0.2 ps (``doc/failures.md``).
      - Bench ``loop`` prints its settling test and judges the row on a settled window at every corner.
-     - T8STATE
+     - met (CIRUN); the figure at ss_hot still carries about 23 ps of a slow drift of C1
+       (``signoff/pending``: locked_start_drift)
    * - T9
      - The pump's and the bias's operating points are found only by ngspice's fallback, and the cp
        bench reads figures from it.
