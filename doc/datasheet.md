@@ -305,12 +305,12 @@ and 19 at tt into `doc/results/sweep_n_transistor.csv`.
 
 ## Temperature and relock
 
-A cold start (reset to `lock`, bias start, preset and band search included) takes 13.5 to 14.9 us at
-every corner and N (model with the Verilated logic, bench `blocks` and `make sweep-n`; row lock_time,
-20 us). A write of N clears `lock`, presets the filter and searches again, so `clk_out` is not usable
-until `lock` rises: in the logic bench (model with the schematic ring's tt parameters) `lock` rose
-13.9 us (N = 19 to 10) and 12.5 us (N = 10 to 19) (bench logic, CI run of 13b3722) after the write. With `cal_auto` set the self-test and trim follow, 12.8 to 29.9 ms at the
-corners, during which `busy` is high and `clk_out` runs at (N + 1/2) x 50 MHz.
+A cold start (reset to `lock`, bias start, preset and band search included) takes the time of the
+row lock_time (20 us) given above, and `ready` follows 128 cycles later, or after the self-test with
+`cal_auto` set. A write of N clears `lock` and `ready`, presets the filter and searches again, so
+`clk_out` is not usable until `ready` rises again. In the logic bench (model with the schematic ring's
+tt parameters, case ready_new_n of bench logic, CIRUN) `lock` rose 13.9 us and `ready` 16.5 us after
+a write of N = 10 at N = 19.
 
 Once locked, the loop follows temperature with vctrl alone and keeps its band. Over -40 to 125 C the
 vctrl that holds N x 50 MHz at the locked band moves by at most 46 mV and stays at least 130 mV
