@@ -326,7 +326,7 @@ hides a fault, *low* costs test time or clarity.
        corner); logic bench: trim_n10_ready, trim_n19_ready, ready_new_n, ready_test_start. On
        c8ef3e7's logic, with ``lock`` and not ``busy`` standing for ``ready``, trim_n10_ready read
        3.86 ns and 41,500 ppm and failed.
-     - met (CIRUN)
+     - met (CI run of b93601b)
    * - T2
      - A lost reference froze every flop of the logic with ``lock`` high, while the pump ran DN and
        the ring fell to about 0.60 GHz against 0.95.
@@ -340,14 +340,14 @@ hides a fault, *low* costs test time or clarity.
        (the lock-time row's 20 us), ref_lost_flag; logic bench: ref_lost_locked, ref_lost_in_test; the
        reset test covers the new flops; bench ``flow`` constrains ``fb`` and both crossings. Both
        cases failed on c8ef3e7's logic (``lock`` stayed high).
-     - met (CIRUN)
+     - met (CI run of b93601b)
    * - T3
      - After four losses the sequencer sat in FAIL, and a write of CTRL with the same N, as the
        datasheet told, did nothing; ``cal_go`` was ignored there.
      - medium
      - Any write of CTRL in FAIL restarts from preset with a clean restart count.
      - Logic bench: fail_recovery_same_n and fail_recovery_cal_go, both failing on c8ef3e7's logic.
-     - met (CIRUN)
+     - met (CI run of b93601b)
    * - T4
      - After a new N the pump kept the old N's code and F3 and the flags their old values (ff_cold
        trimmed at N = 10, then N = 19 with ``cal_auto`` clear: 1.28 MHz, 2.00 dB), and with
@@ -359,7 +359,7 @@ hides a fault, *low* costs test time or clarity.
      - Logic bench: new_n_untrimmed_ff_cold, test_aborted_by_new_n (both failing on c8ef3e7's logic);
        bench ``blocks``: rows bw_cal_auto_clear_low, bw_cal_auto_clear_high, peaking_cal_auto_clear
        at every N and corner.
-     - met (CIRUN)
+     - met (CI run of b93601b)
    * - T5
      - Two single divider pulses lost at the logic 500 us apart dropped lock, because the tracking
        compared the count with the count at lock and never re-centred it.
@@ -369,7 +369,7 @@ hides a fault, *low* costs test time or clarity.
        pairs each reference edge with the next divider edge until the ring has gained the cycle).
      - Logic bench: slips_apart (failing on c8ef3e7's logic), slips_close, slips_divider,
        loss_of_lock (1 % off frequency, lock low within 256 cycles).
-     - met (CIRUN)
+     - met (CI run of b93601b)
    * - T6
      - A count tie can take a band up to two counts from the nearest (tt with the ring scaled 1.19,
        N = 19, band 4 at 1.17 counts), where the tables assumed one.
@@ -379,7 +379,7 @@ hides a fault, *low* costs test time or clarity.
        sets whose nearest band it is inside the row.
      - Logic bench: band_tie_tt_n19, band_tie_ss_hot_n10 and 51 cases of the drawn tt ring scaled 0.6
        to 1.4 at N = 10, 14 and 19.
-     - partly met (CIRUN): every case takes a band within two counts and both ties hold the rows;
+     - partly met (CI run of b93601b): every case takes a band within two counts and both ties hold the rows;
        10 scaled cases miss the bandwidth row (1.28 to 2.90 MHz) and are listed in
        ``tests/known_misses``, because a code indexed by band and N cannot tell a scaled tt ring from
        the corner that takes that band (``signoff/pending``: crossing_fallback)
@@ -392,7 +392,7 @@ hides a fault, *low* costs test time or clarity.
        do at each mode change, the register semantics, what the SoC does on each status bit, and a
        table of the mode-change figures (``fb``'s top rate among them) generated from a named run.
      - The documents against the RTL, read for this change; ``benches/datasheet_rows.py``.
-     - met (CIRUN)
+     - met (CI run of b93601b)
    * - T8
      - The static phase error was read on a tail still falling (tt) or on the plateau of a start
        6.9 mV off the loop's own lock voltage (ss_hot, 88.5 ps).
@@ -406,7 +406,7 @@ hides a fault, *low* costs test time or clarity.
        edge is faster than the bench's ref) and, at ss_hot, to the pump's net charge at the lock
        voltage; the discriminator's load moves it by under 0.2 ps (``doc/failures.md``).
      - Bench ``loop`` prints its settling test and judges the row on a settled window at every corner.
-     - met (CIRUN); the figure at ss_hot still carries about 23 ps of a slow drift of C1
+     - met (CI run of b93601b); the figure at ss_hot still carries about 23 ps of a slow drift of C1
        (``signoff/pending``: locked_start_drift)
    * - T9
      - The pump's and the bias's operating points are found only by ngspice's fallback, and the cp

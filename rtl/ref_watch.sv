@@ -60,7 +60,9 @@ module ref_watch #(
   // REFERENCE SIDE
   // absent sets both flops at once, because the clock that would sample it has stopped, and they
   // clear through the returning reference two edges after the fb side sees it. Reset clears them
-  // in the two cycles of the reset synchroniser, with absent held low.
+  // in the two cycles of the reset synchroniser, with absent held low. The sequencer takes gone as a
+  // ref_clk signal: absent rises only after 8 fb rises without a reference edge, so no edge samples
+  // its rise.
   logic [1:0] hold;
 
   always_ff @(posedge ref_clk or posedge absent) begin

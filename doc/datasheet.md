@@ -180,7 +180,7 @@ The sequencer's timing from reset, in reference cycles of 20 ns:
 | acquisition (four 32-cycle windows within 32 ± 1) | low | low | low | 128 or more |
 | locked, settling | low | high | low | 128 |
 | locked and settled (`cal_auto` clear) | low | high | high | |
-| self-test (`cal_auto` set): entry ramp, readings, exit ramp | low | high | low | 1024, 12.8 to 30 ms, 1024 |
+| self-test (`cal_auto` set): entry ramp, readings, exit ramp | low | high | low | 12.8 to 25.7 ms in all (`doc/results/selftest.md`, CI run of b93601b), each ramp 1024 cycles |
 | after the exit ramp | low | high | low | 128 |
 | locked and trimmed | low | high | high | |
 
@@ -205,6 +205,23 @@ that code.
 The figures of the model with the Verilated logic, at every N:
 
 <!-- modes: begin -->
+From bench `blocks` of the CI run of b93601b: the model with the Verilated logic and the corner's block parameters (written by `benches/datasheet_rows.py`).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| reset released to `lock`, cold start with the band search, worst of N = 10 and 19 | 14.91 us | 13.47 us | 14.91 us |
+| `lock` to `ready` with `cal_auto` clear | 2.56 us | 2.56 us | 2.56 us |
+| `lock` to the last reference cycle outside 150 ps or 100 ppm, worst of every N | 0.00 us | 0.00 us | 0.00 us |
+| `busy` falling (exit ramp over) to `ready` | 2.56 us | 2.56 us | 2.56 us |
+| `busy` falling to the last reference cycle outside 150 ps or 100 ppm, worst of every N | 0.78 us | 1.04 us | 0.76 us |
+| largest phase error from the first cycle after `ready` rises, worst of every N (after lock, after a self-test, after a lost reference's return) | 18.4 ps | 3.6 ps | 22.4 ps |
+| largest frequency error over a reference period in the same windows | 1.5 ppm | 7.1 ppm | 0.3 ppm |
+| bandwidth at the code a search leaves (`cal_auto` clear), least of every N | 1.527 MHz | 1.531 MHz | 1.777 MHz |
+| the same, largest of every N | 2.353 MHz | 1.792 MHz | 2.410 MHz |
+| last reference edge to `lock` and `ready` low, worst of every N | 0.273 us | 0.260 us | 0.279 us |
+| the reference's first edge back to `lock`, worst of every N | 13.96 us | 12.54 us | 13.96 us |
+| the same to `ready` | 16.52 us | 15.10 us | 16.52 us |
+| highest rate of `fb` at the logic, in every session of every N | 87.6 MHz | 67.2 MHz | 125.8 MHz |
 <!-- modes: end -->
 
 The bounds of 150 ps and 100 ppm are those a serializer's clock must hold. The model's last cycle
@@ -242,18 +259,18 @@ The specification's corners are `tt` (1.2 V, 27 C), `ss_hot` (ss, 1.14 V, 125 C,
 temperature range.
 
 <!-- rows: begin -->
-Every figure below comes from the CI run of 13b3722 (written by `benches/datasheet_rows.py`).
+Every figure below comes from the CI run of b93601b (written by `benches/datasheet_rows.py`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
 | osc_fmin | <= 0.5 GHz | 0.3056 / 0.2975 | 0.241 / 0.2329 | 0.3907 / 0.365 | 0.1093 | extracted ring |
 | osc_fmax | >= 1 GHz | 1.789 / 1.682 | 1.292 / 1.212 | 2.442 / 2.271 | 0.2121 | extracted ring |
 | band_overlap | >= 5 % | 37.98 / 22.17 | 28.83 / 19.33 | 40.04 / 19.58 | 14.33 | extracted ring |
-| static_phase_error | <= 100 ps | 31.92 | 88.51 | 13.7 | 11.49 | transistors, extracted ring |
+| static_phase_error | <= 100 ps | 24.29 | 38.15 | 19.79 | 61.85 | transistors, extracted ring |
 | lock_start_error | >= 1 ns | 1.493 | 1.497 | 1.492 | 0.492 | transistors, extracted ring |
 | lock_tt | >= 1 | 1 |  |  | 0 | transistors, extracted ring |
 | lock_every_corner | >= 1 | 1 | 1 | 1 | 0 | transistors, extracted ring |
-| ref_spur | <= -33 dBc |  | -57.78 |  | 24.78 | transistors, extracted ring |
+| ref_spur | <= -33 dBc |  | -61.36 |  | 28.36 | transistors, extracted ring |
 | power | <= 14 mW | 3.063 |  |  | 10.94 | transistors, extracted ring |
 | model_agreement | <= 20 % | 2.689 | 2.137 | 1.616 | 17.31 | transistors, extracted ring |
 | jitter | <= 15 ps |  | 5.769 |  | 9.23 | estimate, extracted ring |
@@ -262,16 +279,16 @@ Every figure below comes from the CI run of 13b3722 (written by `benches/datashe
 | bw_n19 | 1.5 to 2.5 MHz | 1.902 | 2.058 | 1.926 | 0.4016 | model |
 | peaking_n10 | <= 2 dB | 1.204 | 1.054 | 1.488 | 0.512 | model |
 | peaking_n19 | <= 2 dB | 1.268 | 1.043 | 1.468 | 0.532 | model |
-| selftest_n10 | <= 15 % | 1.57 | 2.4 |  | 12.6 | model |
+| selftest_n10 | <= 15 % | 2.55 | 2.4 |  | 12.45 | model |
 | selftest_n19 | <= 15 % | 0.39 | 2.59 |  | 12.41 | model |
-| selftest_n10_stretch (stretch) | <= 8 % | 1.57 | 2.4 |  | 5.6 | model |
+| selftest_n10_stretch (stretch) | <= 8 % | 2.55 | 2.4 |  | 5.45 | model |
 | selftest_n19_stretch (stretch) | <= 8 % | 0.39 | 2.59 |  | 5.41 | model |
 | lock_time | <= 20 us | 14.91 | 13.47 | 14.91 | 5.09 | model |
 | logic_bench | <= 0 | 0 |  |  | 0 | RTL |
 | logic_reset | <= 0 | 0 |  |  | 0 | RTL |
 | flow_violations | <= 0 | 0 |  |  | 0 | flow |
-| flow_setup_slack | >= 0 ns | 5.268 |  |  | 5.268 | flow |
-| flow_hold_slack | >= 0 ns | 0.0629 |  |  | 0.0629 | flow |
+| flow_setup_slack | >= 0 ns | 4.963 |  |  | 4.963 | flow |
+| flow_hold_slack | >= 0 ns | 0.0647 |  |  | 0.0647 | flow |
 
 Two figures in one cell are the ends of the temperature range (-40 and 125 C). The margin is the least distance to the limit in the row's unit, negative where the row is missed. The sources: the drawn ring's extraction alone (bench osc); transistors with the extracted ring (bench loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the static phase error, spur and power and the settling run for lock and the model); an estimate from the extracted ring's sensitivities and device noise (bench noise); the model with block parameters measured at that corner (bench blocks); the RTL (bench logic); the stock flow (bench flow).
 <!-- rows: end -->
@@ -282,17 +299,17 @@ periodic noise analysis and its devices are silent in transient.
 ## Self-test at every N
 
 <!-- every n: begin -->
-From bench `blocks` of the CI run of 13b3722: the model with the Verilated logic and the corner's block parameters. Each cell gives the band, the trimmed code, the self-test's reading in MHz and its error against the model's f3 in percent (written by `benches/datasheet_rows.py`).
+From bench `blocks` of the CI run of b93601b: the model with the Verilated logic and the corner's block parameters. Each cell gives the band, the trimmed code, the self-test's reading in MHz and its error against the model's f3 in percent (written by `benches/datasheet_rows.py`).
 
 | N | Output (GHz) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 10 | 0.50 | 1, 5, 2.083 (1.57 %) | 3, 7, 1.977 (2.40 %) | 0, 3, 1.987 (5.07 %) |
+| 10 | 0.50 | 1, 5, 2.103 (2.55 %) | 3, 7, 1.977 (2.40 %) | 0, 3, 1.987 (5.07 %) |
 | 11 | 0.55 | 1, 6, 1.995 (1.40 %) | 3, 10, 2.109 (2.49 %) | 0, 3, 1.824 (4.98 %) |
 | 12 | 0.60 | 2, 5, 1.957 (0.42 %) | 4, 8, 2.045 (3.05 %) | 0, 4, 1.941 (1.32 %) |
 | 13 | 0.65 | 2, 6, 1.912 (1.07 %) | 4, 10, 2.012 (2.62 %) | 0, 5, 2.024 (2.49 %) |
 | 14 | 0.70 | 3, 5, 1.905 (0.03 %) | 5, 8, 1.992 (1.27 %) | 1, 4, 1.923 (1.20 %) |
 | 15 | 0.75 | 3, 6, 1.904 (0.04 %) | 5, 9, 1.958 (1.52 %) | 1, 5, 2.035 (3.13 %) |
-| 16 | 0.80 | 3, 8, 2.046 (0.36 %) | 5, 13, 2.042 (3.18 %) | 1, 6, 2.038 (0.48 %) |
+| 16 | 0.80 | 3, 8, 2.046 (0.36 %) | 5, 13, 2.034 (3.56 %) | 1, 6, 2.038 (0.48 %) |
 | 17 | 0.85 | 4, 6, 2.001 (0.19 %) | 6, 9, 2.030 (0.74 %) | 2, 5, 2.098 (1.86 %) |
 | 18 | 0.90 | 4, 7, 1.985 (1.08 %) | 6, 10, 1.916 (1.59 %) | 2, 5, 1.893 (1.51 %) |
 | 19 | 0.95 | 4, 8, 1.909 (0.39 %) | 6, 14, 2.005 (2.59 %) | 2, 6, 1.945 (1.00 %) |
@@ -309,7 +326,7 @@ A cold start (reset to `lock`, bias start, preset and band search included) take
 row lock_time (20 us) given above, and `ready` follows 128 cycles later, or after the self-test with
 `cal_auto` set. A write of N clears `lock` and `ready`, presets the filter and searches again, so
 `clk_out` is not usable until `ready` rises again. In the logic bench (model with the schematic ring's
-tt parameters, case ready_new_n of bench logic, CIRUN) `lock` rose 13.9 us and `ready` 16.5 us after
+tt parameters, case ready_new_n of bench logic, CI run of b93601b) `lock` rose 13.9 us and `ready` 16.5 us after
 a write of N = 10 at N = 19.
 
 Once locked, the loop follows temperature with vctrl alone and keeps its band. Over -40 to 125 C the
@@ -325,23 +342,23 @@ point. ff at 1.26 V and the crossings were not run for this figure.
 
 The ring is drawn and measures 351.5 x 35.2 um. The other analog blocks are schematics, and
 `doc/results/device_area.md` (written by `benches/device_area.py`) sums their device areas: 0.055 mm2 in
-all, of which the loop filter's capacitors take 0.040 mm2. The logic through the stock flow has 11,777
-cells in 0.144 mm2 of standard-cell area at 45 % utilisation (bench flow, CI run of 13b3722).
+all, of which the loop filter's capacitors take 0.040 mm2. The logic through the stock flow has 12,265
+cells in 0.152 mm2 of standard-cell area at 45 % utilisation (bench flow, CI run of b93601b).
 
 | Part | Power at tt | Source |
 |---|---|---|
-| Analog core, locked at 0.95 GHz, discriminator running | 3.06 mW | bench loop, whole run, CI run of 13b3722 |
-| Logic at 50 MHz | 5.33 mW | bench flow, typical Liberty, activity 0.1, CI run of 13b3722 |
-| Total | 8.39 mW | against the specification's 14 mW |
+| Analog core, locked at 0.95 GHz, discriminator running | 3.06 mW | bench loop, whole run, CI run of b93601b |
+| Logic at 50 MHz | 5.71 mW | bench flow, typical Liberty, activity 0.1, CI run of b93601b |
+| Total | 8.77 mW | against the specification's 14 mW |
 
-The logic exceeds its 1.5 mW share because its clock tree and the clock pins of 810 flops run in
+The logic exceeds its 1.5 mW share because its clock tree and the clock pins of its flops run in
 every mode (`signoff/pending`: logic_power). Each block bench prints its own block's power; those
 figures are not repeated here.
 
 ## Plots
 
-- `doc/tuning.png`: tuning curves of the extracted ring (`make plots`, CI run of 2884390).
-- `doc/lock.png`: the release from the preset at tt with the model beside the transistors (`make plots`, CI run of 2884390; the pump has changed since, see the rows above).
-- `doc/phase_noise.png`: phase noise by source (bench noise on b565e31).
-- `doc/layout.png`: the ring's layout.
-- A self-test plot (`make plots`, `doc/selftest.png`) is made from a blocks run; it was not regenerated for this datasheet.
+- `doc/tuning.png`: tuning curves of the extracted ring (`make plots`, CI run of b93601b).
+- `doc/lock.png`: the release from the preset at tt with the model beside the transistors (`make plots`, CI run of b93601b).
+- `doc/selftest.png`: the self-test's readings at N = 10 and 19 against the model's abs(H) at tt (`make plots`, CI run of b93601b).
+- `doc/phase_noise.png`: phase noise by source (`benches/noise.py --copy-plot`, bench noise of the CI run of b93601b).
+- `doc/layout.png`: the ring's layout (`layout/ring.py`).
