@@ -25,8 +25,9 @@ discriminator and the analyser chain).
               ├──────────────────────────────────► sdfd: /2 toggle, sense-amplifier  ◄───────┘
               │                                    retiming, synchroniser (ten) ─► q
               ▼
-   pll_logic (50 MHz): sequencer, band search, lock detector, registers, stimulus,
-   self-test chain (decoder, CIC, bandpass, envelope), bandwidth trim ─► p, b, c, pre, en, ten
+   pll_logic (50 MHz): sequencer, band search, lock detector, reference check on fb, registers,
+   stimulus, self-test chain (decoder, CIC, bandpass, envelope), bandwidth trim ─► p, b, c, pre, en, ten
+                                                      status ─► lock, ready, ref_lost, lock_fail
 ```
 
 The analog blocks are hand-written SPICE on sg13_lv devices, rppd and cap_cmim. The ring is drawn
@@ -344,8 +345,8 @@ noise by `benches/noise.py --copy-plot`, all from the CI run of b93601b; the lay
 ## Registers and pins
 
 The pins of `pll_core` and `pll_logic`, the connection that joins them, the registers, the modes and
-the status bits are in the datasheet (`doc/datasheet.md`). Reset leaves N = 19, the preset code 6 and
-`cal_auto` set, so the PLL locks and trims itself after reset.
+the status bits are in the datasheet (`doc/datasheet.md`). Reset leaves N = 19 and `cal_auto` set,
+so the PLL locks and trims itself after reset, and `ready` tells the SoC when `clk_out` may be used.
 
 ## Commands
 

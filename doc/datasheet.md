@@ -29,8 +29,9 @@ drawn), and `pll_logic`, the synthesisable controller (SystemVerilog) that runs 
               ├──────────────────────────────────► sdfd: /2 toggle, sense-amplifier  ◄───────┘
               │                                    retiming, synchroniser (ten) ─► q
               ▼
-   pll_logic (50 MHz): sequencer, band search, lock detector, registers, stimulus,
-   self-test chain (decoder, CIC, bandpass, envelope), bandwidth trim ─► p, b, c, pre, en, ten
+   pll_logic (50 MHz): sequencer, band search, lock detector, reference check on fb, registers,
+   stimulus, self-test chain (decoder, CIC, bandpass, envelope), bandwidth trim ─► p, b, c, pre, en, ten
+                                                      status ─► lock, ready, ref_lost, lock_fail
 ```
 
 ## Operation
