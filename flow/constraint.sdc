@@ -26,7 +26,7 @@ set outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 $outputs
 
-# signoff's own helpers, found by flow/run.sh beside the installed signoff
+# signoff's own SDC procedures, found by flow/run.sh beside the installed signoff
 source $::env(SIGNOFF_SDC)
 set outside [at_mean_arrival ref_clk]
 set_input_delay  {*}$outside -max 4.0 $inputs

@@ -20,7 +20,7 @@ for tool in openroad yosys klayout make python3 signoff; do
     command -v $tool >/dev/null || fail "$tool is not on PATH"
 done
 
-# The constraints source signoff's SDC helpers, which lie beside its installed command.
+# The constraints source signoff's SDC procedures, which lie beside its installed command.
 SIGNOFF_SDC=$(dirname "$(dirname "$(readlink -f "$(command -v signoff)")")")/sdc.tcl
 [ -f "$SIGNOFF_SDC" ] || fail "signoff's sdc.tcl is not at $SIGNOFF_SDC"
 export SIGNOFF_SDC
