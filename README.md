@@ -410,18 +410,24 @@ the platform ihp-sg13g2 in it), Python 3.11 with the packages of `requirements.t
 
 ## CI
 
-`bash .ci/run` on a clean clone of 13b3722 (2026-12-22, 8 cores, empty HOME) took 53 min of wall
-time (3180 s) and 309 min of CPU (18359 s user, 178 s system, children included), as it printed at its
-end. The tests passed. `signoff run signoff/javspecpll.toml` ended `SIGNOFF PASS` (spec 55 of 55 items,
-2680 s; faults 3 of 3, 434 s) and `signoff run signoff/ring.toml` ended `SIGNOFF PASS`. In that run:
-jitter 5.77 ps at ss_hot with the front end and bias at 3.80 ps; cp_q10 0.92 / 1.14 / 1.59 % and
-cp_match_mc 4.29 % worst; static phase error 31.9 / 88.5 / 13.7 ps; model agreement 2.7 / 2.1 / 1.6 %;
-flow: 0 violations, setup slack 5.27 ns and hold slack 0.063 ns (worst of slow and fast), 11,777
-cells, 0.144 mm2, 5.33 mW. The flow bench runs two openroad threads in one sign-off job, so for its
-19 min nine threads can run at once. The tables above this section still give the CI run of e28ceb5
-and were not brought up to this run; the datasheet's tables (`doc/datasheet.md`) come from it.
-`signoff run --release` was not run. Only a last line `SIGNOFF PASS` is signed off; what is not met is
-on `signoff/pending`.
+`bash .ci/run` on a clean clone of b93601b (2026-12-22, 8 cores, empty HOME) took 52 min of wall
+time (3109 s) and 303 min of CPU (17990 s user, 183 s system, children included), as it printed at
+its end. The tests passed, 5 of 5. `signoff run signoff/javspecpll.toml` ended `SIGNOFF PASS` (spec
+63 of 63 items, 2617 s; faults 3 of 3, 439 s) and `signoff run signoff/ring.toml` ended `SIGNOFF
+PASS`. The loop bench at tt is the longest path (31 min), and the flow bench runs two openroad
+threads in one sign-off job, so for its 21 min nine threads can run at once. The commits after
+b93601b change documents, comments and `signoff/pending` only.
+
+After that run `signoff run --release` was run in the same clone on both configurations. The ring's
+last line was `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. The first release
+run of `signoff/javspecpll.toml` was started without the venv on PATH, so bench noise could not import
+its plotting package, and it ended `SIGNOFF FAIL` on the rows jitter and noise_front_end. Started
+again with the venv first on PATH, as `make` gives it, it ended `SIGNOFF PASS javspecpll: 3 passed;
+not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 63 of 63 items, 2250 s;
+faults 3 of 3, 413 s). The rows of `signoff/pending` are the project's own and are not judged by
+either run.
+
+Only a last line `SIGNOFF PASS` is signed off; what is not met is on `signoff/pending`.
 
 ## Repository
 
