@@ -319,7 +319,7 @@ hides a fault, *low* costs test time or clarity.
        ramp's mirror. A new output ``ready`` rises 128 cycles after lock or after the exit ramp, and
        falls at once on a new N, a loss, a test start or a lost reference. The model's last reference
        cycle outside 150 ps or 100 ppm comes at most 1.14 us after the exit ramp and before lock, at
-       every N and at the nine parameter sets of ``tests/cases``, so 128 cycles (2.56 us) keep a
+       every N and at the nine parameter sets of ``tests/cases`` (pllmodel bw and modes on 21af341), so 128 cycles (2.56 us) keep a
        margin of more than two.
      - Bench ``blocks``: rows ready_phase_error and ready_frequency_error (from the first cycle after
        ``ready`` rises, after a self-test, after lock and after a lost reference's return, every N and
