@@ -139,12 +139,8 @@ def bench_figures(spec_dir, bench, corners=CORNERS):
     return figures
 
 
-def blocks_figures(spec_dir):
-    return bench_figures(spec_dir, "blocks")
-
-
 def loop_cell(f, row):
-    """One cell of the loop table from a corner's figures; empty where the run has no such figure."""
+    """One cell of the loop table from a corner's figures; a figure the run lacks raises KeyError."""
     fitted = "settle_spe_ps" in f
     if row == "band":
         return f"{f['band']:.0f}, {f['vpre_v']:.3f}"
@@ -221,7 +217,7 @@ def noise(spec_dir, run):
 
 
 def modes(spec_dir, run):
-    figures = blocks_figures(spec_dir)
+    figures = bench_figures(spec_dir, "blocks")
     lines = [f"From bench `blocks` of the {run}: the model with the Verilated logic and the corner's block "
              "parameters (written by `benches/datasheet_rows.py`).", "",
              "| Figure | tt | ss_hot | ff_cold |", "|---|---|---|---|"]
@@ -235,7 +231,7 @@ def modes(spec_dir, run):
 
 
 def every_n(spec_dir, run):
-    figures = blocks_figures(spec_dir)
+    figures = bench_figures(spec_dir, "blocks")
     lines = [f"From bench `blocks` of the {run}: the model with the Verilated logic and the corner's block "
              "parameters. Each cell gives the band, the trimmed code, the self-test's reading in MHz and "
              "its error against the model's f3 in percent (written by `benches/datasheet_rows.py`).", "",

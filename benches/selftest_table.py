@@ -1,17 +1,14 @@
 #!/usr/bin/env python3
 # python3 benches/selftest_table.py RUN_NAME [SIGNOFF_DIR] > doc/results/selftest.md
-import re
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from datasheet_rows import CORNERS as corners, bench_figures  # noqa: E402
 
 run = sys.argv[1]
 base = sys.argv[2] if len(sys.argv) > 2 else "build/signoff/javspecpll/spec"
-corners = ["tt", "ss_hot", "ff_cold"]
-
-
-def figures(corner):
-    path = f"{base}/blocks/{corner}/command.log"
-    text = open(path, errors="replace").read()
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", text, re.M)}
+blocks = bench_figures(base, "blocks")
 
 
 print("# Self-test and trim at every N")
@@ -26,7 +23,7 @@ print("| Corner | N | Band | Fallback code | f3 at fallback (MHz) | Trimmed code
       "Self-test (ms) |")
 print("|---" * 13 + "|")
 for corner in corners:
-    v = figures(corner)
+    v = blocks[corner]
     for n in range(10, 20):
         g = lambda key: v[key.format(n)]
         print(f"| {corner} | {n} | {g('band_n{}'):.0f} | {g('code_fallback_n{}'):.0f} | "
