@@ -19,7 +19,7 @@ help:
 	  "make behavioural" "the first closed loop, on behavioural blocks (ngspice alone)" "10 s" \
 	  "make model" "the model and the logic's bench, built with Verilator" "20 s" \
 	  "make model-test" "the model's C++ tests" "35 s" \
-	  "make layout" "the ring's GDS and its merged extraction" "6 s" \
+	  "make layout" "the drawn blocks' GDS and merged extractions" "20 s" \
 	  "make logic" "the logic's bench around the model, and its reset test" "2.5 min" \
 	  "make flow" "the logic's stock OpenROAD flow, judged at slow and fast" "19 min on 2 cores" \
 	  "make bench BENCH=osc CORNER=tt" "one bench at one corner, in build/run/osc-tt" "2 min" \
@@ -74,16 +74,17 @@ behavioural:
 	ngspice -b benches/loop_behavioural.sp
 
 # LAYOUT
-# The ring's GDS, drawn from scratch by its script into build/ (never committed), and its extraction
-# with each device's fingers merged, which the benches simulate.
+# Each drawn block's GDS, drawn from scratch by its script into build/ (never committed), and its
+# extraction with each device's fingers merged, which the benches simulate.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout: tools build/extracted/ring_merged.spice
-build/gds/ring.gds: layout/ring.py blocks/ring.spice
+DRAWN := ring mmd sdfd
+layout: tools $(DRAWN:%=build/extracted/%_merged.spice)
+build/gds/%.gds: layout/%.py layout/draw.py blocks/%.spice
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/ring.py
-build/extracted/ring_merged.spice: build/gds/ring.gds layout/merge_fingers.py
-	signoff extract -D merged= signoff/ring.toml ring
-	python3 layout/merge_fingers.py build/extracted/ring.spice $@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/$*.py
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
+	signoff extract -D merged= signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 # SET-UP
 setup: tools $(VENV)/requirements.txt

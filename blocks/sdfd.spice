@@ -2,9 +2,7 @@
 
 * ENABLE AND SAMPLING CLOCK
 * rg = ref and ten, rgb its complement. With ten low rg rests low, so the sampler and the
-* synchroniser stay precharged and hold, and the toggle is held at q1b = 0.
-XMP01 tenb ten vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMN02 tenb ten vss vss sg13_lv_nmos w=0.15u l=0.13u
+* synchroniser stay precharged and hold, and the toggle is held at q1b = 1.
 XMP03 rgb ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMP04 rgb ten vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMN05 rgb ref rgn vss sg13_lv_nmos w=0.6u l=0.13u
@@ -13,18 +11,20 @@ XMP07 rg rgb vdd vdd sg13_lv_pmos w=1.6u l=0.13u          ; about ten clocked ga
 XMN08 rg rgb vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 * TOGGLE ON CK
-* Positive-edge TSPC flop, q1b next = not(q1b or tenb).
-XMN09 tgx q1b vss vss sg13_lv_nmos w=0.4u l=0.13u
-XMN10 tgx tenb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMP11 tgu0 q1b vdd vdd sg13_lv_pmos w=0.8u l=0.13u        ; three in series with the clock switch
-XMP12 tgu1 tenb tgu0 vdd sg13_lv_pmos w=0.8u l=0.13u
-XMP13 tgx ck tgu1 vdd sg13_lv_pmos w=0.8u l=0.13u
-XMP14 tgy ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMN15 tgy tgx tgm vss sg13_lv_nmos w=0.5u l=0.13u
-XMN16 tgm ck vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMP17 q1b tgy vdd vdd sg13_lv_pmos w=0.7u l=0.13u
-XMN18 q1b ck tgo vss sg13_lv_nmos w=0.4u l=0.13u
-XMN19 tgo tgy vss vss sg13_lv_nmos w=0.4u l=0.13u
+* A copy of the divider's first state flop, sizes and drawing included, so ck sees the same gate on
+* both blocks: q1b next = not(q1b and ten). With ten high it divides ck by 2, as the divider's first
+* cell does while it is not swallowing.
+XMN09 tgx q1b tgn vss sg13_lv_nmos w=0.6u l=0.13u
+XMN10 tgn ten vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMP11 tgu q1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMP12 tgu ten vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMP13 tgx ck tgu vdd sg13_lv_pmos w=0.9u l=0.13u
+XMP14 tgy ck vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+XMN15 tgy tgx tgm vss sg13_lv_nmos w=0.7u l=0.13u
+XMN16 tgm ck vss vss sg13_lv_nmos w=0.7u l=0.13u
+XMP17 q1b tgy vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+XMN18 q1b ck tgo vss sg13_lv_nmos w=0.6u l=0.13u
+XMN19 tgo tgy vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * SAMPLER INPUTS
 * q1b floats while ck is low, so it is buffered once and the sampler's kickback cannot move the
@@ -36,7 +36,6 @@ XMP22 d qb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMN23 d qb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMN24 qb1 vdd db vss sg13_lv_nmos w=0.3u l=0.13u
 XMP25 qb1 vss db vdd sg13_lv_pmos w=0.45u l=0.13u
-Cw_q1b q1b vss 1f
 
 * SENSE-AMPLIFIER FLOP ON REF
 * Regenerates on rg's rise, so a toggle edge at the sampling instant still gives a rail value.

@@ -2,6 +2,7 @@
 set -u
 cd "$(dirname "$0")/.."
 pass=0; fail=0; failed=()
+DRAWN="ring mmd sdfd"
 check() {  # check NAME COMMAND...: runs COMMAND, PASS on exit 0
   local name=$1; shift
   echo "=== $name"
@@ -26,10 +27,10 @@ verdict_ok() {  # verdict_ok LOG: the last line is a pass or an open verdict, wi
 }
 signoff_run() {
   # CORES
-  # The drawn ring's own run (DRC, LVS, its row) takes ring_cores beside the whole sign-off, whose
-  # signoff jobs take main_cores. A command bench runs its first simulation in its own job and every
-  # further one in a slot of the pool (benches/slots.py). The ring holds its share of the pool's slots
-  # while it runs, so they go to the benches once it ends.
+  # The drawn blocks' own runs (DRC, LVS, their rows), one after another, take ring_cores beside the
+  # whole sign-off, whose signoff jobs take main_cores. A command bench runs its first simulation in
+  # its own job and every further one in a slot of the pool (benches/slots.py). The drawn blocks hold
+  # their share of the pool's slots while they run, so they go to the benches once they end.
   local cores ring_cores pool_slots main_cores
   cores=$(nproc)
   ring_cores=1
@@ -40,22 +41,27 @@ signoff_run() {
   mkdir -p build/pool
   local held=() k
   for ((k = pool_slots; k < pool_slots + ring_cores; k++)); do held+=(flock "build/pool/slot$k"); done
-  echo "cores: $cores (sign-off jobs $main_cores, ring $ring_cores, pool $pool_slots)"
-  "${held[@]}" signoff run -j "$ring_cores" signoff/ring.toml > build/signoff-ring.log 2>&1 &
-  local ring=$!
+  echo "cores: $cores (sign-off jobs $main_cores, drawn blocks $ring_cores, pool $pool_slots)"
+  "${held[@]}" bash -c "for block in $DRAWN; do signoff run -j $ring_cores signoff/\$block.toml > build/signoff-\$block.log 2>&1; done" &
+  local drawn=$!
   sleep 2
   signoff run -j "$main_cores" signoff/javspecpll.toml 2>&1 | tee build/signoff-run.log
-  wait "$ring"
-  echo "--- signoff run signoff/ring.toml"
-  cat build/signoff-ring.log
+  wait "$drawn"
+  local status=0 block
+  verdict_ok build/signoff-run.log || status=1
+  for block in $DRAWN; do
+    echo "--- signoff run signoff/$block.toml"
+    cat "build/signoff-$block.log"
+    verdict_ok "build/signoff-$block.log" || status=1
+  done
   echo "--- signoff/pending (what is not met yet):"
   cat signoff/pending
-  verdict_ok build/signoff-run.log && verdict_ok build/signoff-ring.log
+  return $status
 }
 check behavioural_lock behavioural_lock
 check model_build make -s model
 check model_tests make -s model-test
-check ring_layout make -s layout
+check layout make -s layout
 check signoff_run signoff_run
 echo "tests: $pass passed, $fail failed"
 [ "$fail" -eq 0 ]

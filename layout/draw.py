@@ -1,0 +1,298 @@
+import math
+import os
+import sys
+
+import pya
+
+# The device-level drawing shared by the block scripts: the schematic reader, shapes and vias, the
+# kit's MOS PCells with their pads and gate bar, taps, port labels and the picture. Placement and
+# wiring are each block's own, in its script.
+
+# SETTINGS
+GRID = 0.005
+NMOS_FINGER = 2.7
+PMOS_FINGER = 4.0
+STUB = 0.29                 # M3 stubs and M4 tracks, a via pad wide
+SPACE = 0.21
+PITCH = STUB + SPACE
+RAIL = (0.6, 1.6)           # rail band below (NMOS) or above (PMOS) the row baseline
+SUPPLIES = ("vdd", "vss")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0),
+}
+METAL = {1: "m1", 2: "m2", 3: "m3", 4: "m4", 5: "m5"}
+LABEL_NUMBER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50}
+
+state = {"name": "draw", "layout": None, "top": None, "index": {}, "pcells": {}, "drawing": True}
+
+
+def fail(message):
+    print(f"{state['name']}.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# NETLIST
+def value_um(text, scope):
+    text = text.strip()
+    if text.startswith("{"):
+        text = scope[text.strip("{}")]
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+
+def read_netlist(path):
+    subckts = {}
+    current = None
+    for raw in open(path):
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            fail(f"{path}: continuation lines are not read: {line}")
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            current = subckts[words[1]] = {"ports": ports, "defaults": defaults, "lines": []}
+        elif head == ".ends":
+            current = None
+        elif current is not None and head[0] in "xc":
+            nets = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            current["lines"].append((head, nets, params))
+    return subckts
+
+
+def flatten(subckts, name, mapping, prefix, scope, devices):
+    """Every device of subcircuit name, keyed by its instance path (x1.x2.xm1), nets mapped to the top."""
+    for instance, nets, params in subckts[name]["lines"]:
+        if instance[0] == "c":
+            continue            # wire-load estimates are not drawn
+        model = nets[-1]
+        params = {key: (scope[val.strip("{}")] if val.startswith("{") else val) for key, val in params.items()}
+        pins = [mapping.get(net, prefix + net) for net in nets[:-1]]
+        if model in subckts:
+            child = subckts[model]
+            inner = dict(child["defaults"])
+            inner.update(params)
+            flatten(subckts, model, dict(zip(child["ports"], pins)), prefix + instance + ".", inner, devices)
+        else:
+            sizes = {key: value_um(val, scope) for key, val in params.items() if key in ("w", "l")}
+            sizes["ng"] = int(params.get("ng", "1"))
+            devices[prefix + instance] = {"model": model, "nets": pins, **sizes}
+
+
+def devices_of(path, cell):
+    """The schematic's devices of cell, flattened, and its ports."""
+    subckts = read_netlist(path)
+    if cell not in subckts:
+        fail(f"{path} has no subcircuit {cell}")
+    ports = subckts[cell]["ports"]
+    devices = {}
+    flatten(subckts, cell, {net: net for net in ports}, "", {}, devices)
+    return devices, ports
+
+
+# LAYOUT
+def start(name):
+    """A new layout with one top cell; the shapes below go into state['top'] (see into())."""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    state.update(name=name, layout=layout, top=layout.create_cell(name), pcells={}, drawing=True)
+    state["index"] = {key: layout.layer(*pair) for key, pair in LAYERS.items()}
+    return layout, state["top"]
+
+
+def into(cell):
+    """Draw into cell from here on (a subcell drawn once and placed by the script); returns the old one."""
+    old, state["top"] = state["top"], cell
+    return old
+
+
+def rect(layer, x1, y1, x2, y2):
+    if not state["drawing"]:
+        return
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    state["top"].shapes(state["index"][layer]).insert(box)
+
+
+def square(layer, x, y, half):
+    rect(layer, x - half, y - half, x + half, y + half)
+
+
+def via(level, x, y, pad=0.145):
+    """One cut between metal level and level + 1, with pads that meet the end-cap rule."""
+    square({1: "via1", 2: "via2", 3: "via3", 4: "via4"}[level], x, y, 0.095)
+    square(METAL[level], x, y, pad)
+    square(METAL[level + 1], x, y, pad)
+
+
+def stack(x, y, low, high):
+    for level in range(low, high):
+        via(level, x, y, 0.2 if level > low else 0.145)
+
+
+def pcell(name, params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in state["pcells"]:
+        state["pcells"][key] = state["layout"].create_cell(name, "SG13_dev", params)
+        if state["pcells"][key] is None:
+            fail(f"the kit has no PCell {name}")
+    return state["pcells"][key]
+
+
+def shapes_of(cell, layer):
+    found = {(box.left, box.bottom, box.right, box.top) for box in
+             (shape.dbbox() for shape in cell.shapes(state["index"][layer]).each() if not shape.is_text())}
+    return sorted(found)
+
+
+class Frame:
+    """Local device coordinates, y pointing away from the device's rail; a PMOS row is mirrored."""
+
+    def __init__(self, x0, y0, flip):
+        self.x0, self.y0, self.sign = x0, y0, -1 if flip else 1
+
+    def y(self, local):
+        return self.y0 + self.sign * local
+
+    def rect(self, layer, x1, y1, x2, y2):
+        rect(layer, self.x0 + x1, self.y(y1), self.x0 + x2, self.y(y2))
+
+    def via(self, level, x, y, pad=0.145):
+        via(level, self.x0 + x, self.y(y), pad)
+
+
+class Pin:
+    """A device terminal on M2, reached from above by an M3 stub anywhere between x1 and x2."""
+
+    def __init__(self, net, x1, x2, y, owner):
+        self.net, self.x1, self.x2, self.y, self.owner = net, snap(x1), snap(x2), snap(y), owner
+
+
+# MOS DEVICE
+def mos_geometry(kind, w, l, fingers):
+    cell = pcell(kind, {"w": f"{snap(w):.3f}u", "l": f"{l:.3f}u", "ng": fingers})
+    strips = [(x1 + x2) / 2 for x1, _, x2, _ in shapes_of(cell, "m1")]
+    gates = [(x1, x2) for x1, _, x2, _ in shapes_of(cell, "poly")]
+    finger = snap(w / fingers)
+    return cell, strips, gates, finger
+
+
+def layout_fingers(device):
+    widest = PMOS_FINGER if device["model"] == "sg13_lv_pmos" else NMOS_FINGER
+    fingers = max(device["ng"], math.ceil(device["w"] / widest - 1e-6))
+    if fingers > device["ng"] and fingers % 2:
+        fingers += 1
+    return fingers
+
+
+def draw_mos(name, device, x0, baseline, flip):
+    """A MOS with its source and drain pads and vias up to M2, its gate bar to the right, and supply
+    terminals dropped to the rail band on M2. Returns its other terminals as Pins, its height from the
+    baseline and its width."""
+    kind = "pmos" if device["model"] == "sg13_lv_pmos" else "nmos"
+    d, g, s, _ = device["nets"]
+    if d in SUPPLIES:
+        d, s = s, d
+    fingers = layout_fingers(device)
+    cell, strips, gates, wf = mos_geometry(kind, device["w"], device["l"], fingers)
+    frame = Frame(x0, baseline, flip)
+    trans = pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0, pya.DVector(x0, baseline))
+    if state["drawing"]:
+        state["top"].insert(pya.DCellInstArray(cell.cell_index(), trans))
+    active_right = cell.dbbox_per_layer(state["index"]["activ"]).right
+
+    # source and drain pads
+    sources, drains = strips[0::2], strips[1::2]
+    ys, yd = 0.145, snap(wf - 0.175)
+    for x in sources:
+        frame.rect("m1", x - 0.145, ys - 0.255, x + 0.145, ys + 0.145)
+        frame.via(1, x, ys)
+    for x in drains:
+        frame.rect("m1", x - 0.145, yd - 0.255, x + 0.145, yd + 0.145)
+        frame.via(1, x, yd)
+    if fingers == 1:
+        frame.rect("m2", sources[0] - 0.145, 0, sources[0] + 0.145, 0.5)
+        frame.rect("m2", drains[0] - 0.145, yd + 0.145 - 0.5, drains[0] + 0.145, yd + 0.145)
+    else:
+        for xs, y in ((sources, ys), (drains, yd)):
+            half = max(0.145, 0.25 - (xs[-1] - xs[0]) / 2)
+            frame.rect("m2", xs[0] - half, y - 0.145, xs[-1] + half, y + 0.145)
+
+    # gate bar
+    yg = snap(wf + 0.325)
+    centers = [snap((x1 + x2) / 2) for x1, x2 in gates]
+    reach = snap(max(active_right, strips[-1] + 0.145) + 0.21 + 0.6)
+    centers.append(reach - 0.145)
+    frame.rect("poly", centers[0] - 0.15, wf + 0.175, centers[-1] + 0.15, wf + 0.475)
+    for x in centers:
+        frame.rect("cont", x - 0.08, yg - 0.08, x + 0.08, yg + 0.08)
+    frame.rect("m1", centers[0] - 0.145, wf + 0.18, centers[-1] + 0.145, wf + 0.47)
+    bar = centers[-1:] if fingers == 1 else centers
+    for x in bar:
+        frame.via(1, x, yg)
+    left = bar[0] - 0.145 if fingers > 1 else reach - 0.6
+    frame.rect("m2", left, wf + 0.18, reach, wf + 0.47)
+
+    # terminals
+    terminals = []
+    for net, xs, y in ((s, sources, ys), (d, drains, yd)):
+        if net in SUPPLIES:
+            frame.rect("m2", xs[0] - 0.145, -RAIL[0] - 0.1, xs[-1] + 0.145, ys + 0.145)
+        else:
+            terminals.append(Pin(net, x0 + xs[0], x0 + xs[-1], frame.y(y), name))
+    terminals.append(Pin(g, x0 + left + 0.145, x0 + bar[-1], frame.y(yg), name))
+    extent = max(reach + 0.145, active_right)
+    return terminals, wf + 0.475, extent
+
+
+# TAPS
+def tap(x, y, well):
+    """A substrate (well = False) or well tap, 1 um long, centred on y, with vias to the M2 rail."""
+    rect("activ", x, y - 0.23, x + 1.0, y + 0.23)
+    for k in range(3):
+        cx = x + 0.16 + 0.34 * k
+        rect("cont", cx - 0.08, y - 0.08, cx + 0.08, y + 0.08)
+    rect("m1", x + 0.03, y - 0.2, x + 0.97, y + 0.2)
+    for k in (0, 2):
+        via(1, x + 0.195 + 0.305 * k, y)
+    if not well:
+        rect("psd", x - 0.03, y - 0.26, x + 1.03, y + 0.26)
+
+
+# PORTS AND OUTPUT
+def label(net, layer, x, y):
+    """A port: its name on the metal's text layer and a pin box, in the top cell."""
+    layout, number = state["layout"], LABEL_NUMBER[layer]
+    state["top"].shapes(layout.layer(number, 25)).insert(pya.DText(net, x, y))
+    state["top"].shapes(layout.layer(number, 2)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+
+
+def write(out):
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    state["layout"].write(out)
+
+
+def picture(gds, png, width, height):
+    """A PNG of the GDS in the kit's colours, for the datasheet."""
+    view = pya.LayoutView()
+    view.load_layout(gds, False)
+    colours = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
+    if os.path.exists(colours):
+        view.load_layer_props(colours)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, width, height)
