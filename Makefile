@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # Prerequisites are made in the order written, so the tool check comes before any build or simulation.
 .NOTPARALLEL:
 
-.PHONY: help loop blocks logic flow osc temperature-swing bench model model-test behavioural layout setup tools test signoff plots sweep-n sweep-n-transistor clean
+.PHONY: help loop blocks logic flow osc temperature-swing bench model model-test behavioural layout setup tools test signoff plots layout-plots mmd-fmax sweep-n sweep-n-transistor clean
 
 # QUICK COMMANDS
 help:
@@ -27,6 +27,7 @@ help:
 	  "make temperature-swing" "temperature held at a fixed band, every N, tt ss ff (one core)" "28 min" \
 	  "make loop" "the main job: the whole transistor loop at tt" "about 40 min" \
 	  "make sweep-n" "the model at N = 10 to 19, every corner, into doc/results" "14 min on 3 cores" \
+	  "make mmd-fmax" "the divider's highest input frequency at ss_hot, into doc/results" "6 min on 2 cores" \
 	  "make sweep-n-transistor" "bench loop at N = 10, 14 and 19 at tt, into doc/results" "48 min on 3 cores" \
 	  "make test" "the tests: behavioural loop, model, layout, both sign-offs" "about 50 min on 8 cores"
 	@echo
@@ -79,12 +80,21 @@ behavioural:
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := ring mmd sdfd
 layout: tools $(DRAWN:%=build/extracted/%_merged.spice)
+# The GDS is kept when make builds only the extraction, because the sign-off reads it as the layout.
+.PRECIOUS: build/gds/%.gds
 build/gds/%.gds: layout/%.py layout/draw.py blocks/%.spice
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/$*.py
 build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
 	signoff extract -D merged= signoff/$*.toml $*
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
+# The datasheet's layout plots, one small PNG for each drawn block, drawn afresh by its script.
+layout-plots: tools
+	mkdir -p build/gds
+	for block in $(DRAWN); do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/gds/$$block.gds -rd png=doc/layout_$$block.png -r layout/$$block.py || exit 1; \
+	done
 
 # SET-UP
 setup: tools $(VENV)/requirements.txt
@@ -117,6 +127,11 @@ sweep-n: setup layout model
 
 sweep-n-transistor: setup layout model
 	python3 benches/sweep_n_transistor.py --out build/run/sweep-n-transistor --csv doc/results/sweep_n_transistor.csv
+
+# DIVIDER SPEED
+# The drawn divider's highest input frequency at ss_hot, extracted and schematic, into doc/results.
+mmd-fmax: setup layout
+	python3 benches/mmd_fmax.py --out build/run/mmd-fmax --md doc/results/mmd_fmax.md
 
 # TESTS
 # Behavioural loop, model tests, then the whole sign-off and the pending list.

@@ -48,7 +48,7 @@ MODES = [
 # Where each bench's figures come from.
 SOURCE = {
     "osc": "extracted ring",
-    "loop": "transistors, extracted ring",
+    "loop": "transistors, drawn blocks extracted",
     "noise": "estimate, extracted ring",
     "blocks": "model",
     "logic": "RTL",
@@ -56,8 +56,8 @@ SOURCE = {
     "bias": "schematic",
     "pfd": "schematic",
     "cp": "schematic",
-    "mmd": "schematic",
-    "sdfd": "schematic",
+    "mmd": "extracted",
+    "sdfd": "extracted",
     "lfbuf": "schematic",
 }
 
@@ -120,8 +120,9 @@ def table(values, run, path=LIMITS, about="Every figure below comes from the {ru
         return "\n".join(lines)
     lines += ["", "Two figures in one cell are the ends of the temperature range (-40 and 125 C). The margin "
               "is the least distance to the limit in the row's unit, negative where the row is missed. The "
-              "sources: the drawn ring's extraction alone (bench osc); transistors with the extracted ring "
-              "(bench loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the "
+              "sources: the drawn ring's extraction alone (bench osc); the drawn divider's and front end's "
+              "extractions alone (benches mmd and sdfd); the other blocks' schematics alone; transistors with "
+              "the drawn blocks (ring, divider, front end) extracted and the others as schematics (bench loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the "
               "static phase error, spur and power and the settling run for lock and the model); an "
               "estimate from the extracted ring's sensitivities and device noise (bench noise); the model "
               "with block parameters measured at that corner (bench blocks); the RTL (bench logic); the "

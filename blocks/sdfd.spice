@@ -11,7 +11,7 @@ XMP07 rg rgb vdd vdd sg13_lv_pmos w=1.6u l=0.13u          ; about ten clocked ga
 XMN08 rg rgb vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 * TOGGLE ON CK
-* A copy of the divider's first state flop, sizes and drawing included, so ck sees the same gate on
+* A copy of the divider's first state flop, sizes included, so ck sees the same gates on
 * both blocks: q1b next = not(q1b and ten). With ten high it divides ck by 2, as the divider's first
 * cell does while it is not swallowing.
 XMN09 tgx q1b tgn vss sg13_lv_nmos w=0.6u l=0.13u

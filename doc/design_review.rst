@@ -2,10 +2,11 @@ Design review
 =============
 
 The architecture was reviewed before any circuit (R1 to R9), again before the logic (cases 1 to 4), on
-the first transistor loop (L1 to L8), on the loop with the drawn ring (S1 to S8; S3 to S6 concern
-the logic and come with its repair) and on the built design at its mode changes (T1 to T10). Each row
-gives the failing case that was shown, how severe it is, what we did about it and the test or run
-that covers it. "Open" rows stand in ``signoff/pending`` with their reason.
+the first transistor loop (L1 to L8), on the loop with the drawn ring (S1 to S8; S3 to S6 concern the
+logic and come with its repair), on the built design at its mode changes (T1 to T10) and on the drawn
+divider and front end (D1 to D4). Each row gives the failing case that was shown, how severe it is,
+what we did about it and the test or run that covers it. "Open" rows stand in ``signoff/pending`` with
+their reason.
 
 Severity: *high* breaks a row of the specification at some corner or mode, *medium* costs margin or
 hides a fault, *low* costs test time or clarity.
@@ -421,3 +422,39 @@ hides a fault, *low* costs test time or clarity.
      - not built yet
      - not built yet
      - open (not in CI: a crossing)
+   * - D1
+     - Drawn, the divider's wiring slows its speed path: the first extraction divided by 2 at 1.5 GHz
+       and a later one by 10 for 19 at 1.3 GHz at ss_hot, with 20 to 27 fF on q10, q11 and m1.
+     - high
+     - The 2/3 cell is one subcircuit drawn once and placed for cells 1 and 2; 0.2 um wires between
+       via pads, gate bars on the channel's edge, the mod inverter beside the mod flop and a track order
+       that keeps fast nets short and apart (``doc/failures.md``). The extraction's highest input
+       frequency at ss_hot is 0.63 of the schematic's.
+     - ``signoff/mmd.toml`` (row ``mmd_div20_extracted`` at three corners, fault
+       ``mmd_riser_via_missing``); bench ``mmd`` on the extraction, which prints ``div_n19_1g3``;
+       ``make mmd-fmax``.
+     - met
+   * - D2
+     - Drawn, the front end's wiring pulled the sampling instants of rising and falling count edges
+       107 ps apart at tt, and the bench found 1 to 4 blind samples.
+     - high
+     - Placement only: the toggle's buffer and the sampler's input pair beside the toggle, the sense
+       amplifier's pair symmetric about its axis, series nodes on short Metal2 links. The schematic's
+       own gap of 16 ps leaves about 17 ps for wiring (``doc/failures.md``).
+     - ``signoff/sdfd.toml`` (row ``sdfd_blind_extracted`` at three corners, fault
+       ``sdfd_stub_via_missing``); bench ``sdfd`` on the extraction.
+     - met
+   * - D3
+     - The divider's short deck read its period from fb's second rise, inside start-up, where the
+       schematic gives 22.75 for 20.
+     - medium
+     - The deck reads fb's fourth to eighth rises.
+     - ``benches/mmd_div20.sp`` in ``signoff/mmd.toml``.
+     - met
+   * - D4
+     - The divider's extraction changed from build to build (its track order walked a Python set), and
+       ``make`` deleted a GDS built only on the way to its extraction.
+     - low
+     - The order is sorted; the Makefile keeps every GDS (``.PRECIOUS``).
+     - ``make layout`` in CI builds every drawn block from a clean clone.
+     - met

@@ -183,11 +183,16 @@ class Pin:
 
 
 # MOS DEVICE
+# The kit draws a finger under 0.3 um between 0.3 um contact heads, so such a device's pads and gate
+# bar are placed as for a 0.3 um finger, clear of the heads, and a poly strap joins its gate to the bar.
+NARROW = 0.3
+
+
 def mos_geometry(kind, w, l, fingers):
     cell = pcell(kind, {"w": f"{snap(w):.3f}u", "l": f"{l:.3f}u", "ng": fingers})
     strips = [(x1 + x2) / 2 for x1, _, x2, _ in shapes_of(cell, "m1")]
     gates = [(x1, x2) for x1, _, x2, _ in shapes_of(cell, "poly")]
-    finger = snap(w / fingers)
+    finger = max(snap(w / fingers), NARROW)
     return cell, strips, gates, finger
 
 
@@ -238,6 +243,9 @@ def draw_mos(name, device, x0, baseline, flip):
     reach = snap(max(active_right, strips[-1] + 0.145) + 0.21 + 0.6)
     centers.append(reach - 0.145)
     frame.rect("poly", centers[0] - 0.15, wf + 0.175, centers[-1] + 0.15, wf + 0.475)
+    if device["w"] / fingers < NARROW - 1e-6:
+        for x1, x2 in gates:
+            frame.rect("poly", x1, NARROW + 0.05, x2, NARROW + 0.2)
     for x in centers:
         frame.rect("cont", x - 0.08, yg - 0.08, x + 0.08, yg + 0.08)
     frame.rect("m1", centers[0] - 0.145, wf + 0.18, centers[-1] + 0.145, wf + 0.47)

@@ -330,7 +330,7 @@ and footers sit in triode, and their own thermal noise is the floor of this topo
 which the front end 13.5 ps and the bias through ivco 6.5 ps.
 
 ![phase noise by source](doc/phase_noise.png)
-![ring layout](doc/layout.png)
+![ring layout](doc/layout_ring.png)
 
 The tuning curves (bench osc, extracted ring), the lock transient (bench loop at tt, the whole run
 from the preset at vpre against the model's release) and the self-test's readings against the

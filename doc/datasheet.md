@@ -362,4 +362,4 @@ figures are not repeated here.
 - `doc/lock.png`: the release from the preset at tt with the model beside the transistors (`make plots`, CI run of b93601b).
 - `doc/selftest.png`: the self-test's readings at N = 10 and 19 against the model's abs(H) at tt (`make plots`, CI run of b93601b).
 - `doc/phase_noise.png`: phase noise by source (`benches/noise.py --copy-plot`, bench noise of the CI run of b93601b).
-- `doc/layout.png`: the ring's layout (`layout/ring.py`).
+- `doc/layout_ring.png`: the ring's layout (`layout/ring.py`, `make layout-plots`).

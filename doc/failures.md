@@ -82,6 +82,40 @@ Grouped by block; the loop's own failures are last.
   and the 192u/1u PMOS devices were 66 um long. Fix: the resistor is drawn under the NMOS rail where the
   front end has no bank, and long PMOS devices are split over a second PMOS row.
 
+## divider and front-end layout
+- **The first divider extraction divided by 2 at 1.5 GHz.** q10 and q11 carried about 27 fF of wiring,
+  so the first stage of cell 1's mod flop never charged and its output fell too slowly. Fix: 0.2 um
+  wires between via pads, gate bars aligned to the channel's edge with their supply drops on Metal2,
+  and a track order that shortens the stubs.
+- **A later divider extraction divided by 10 for 19 at 1.3 GHz at ss_hot.** m1 reached cell 0's swallow
+  flop too late. Fix: the mod inverter sits beside cell 1's mod flop, so mo and mi are short, the track
+  order weighs the length of a fast net beside its neighbours, and tracks keep 0.5 um apart.
+- **fb and fbn coupled 14 fF** along the word bits on neighbouring full-width tracks. Fix: the track
+  order keeps fast nets apart.
+- **Metal4 area and notch errors.** Single-pin tracks were one via pad long, and via pads under 0.5 um
+  apart on a 0.2 um track left notches. Fix: every track spans at least 0.45 um (0.25 um in the front
+  end), and close pads are joined at pad width.
+- **Two builds of the divider gave different extractions**, because its track order walked a Python
+  set. Fix: the order is sorted, and repeated builds are identical.
+- **make deleted the divider's GDS** as an intermediate file when only the extraction was asked for, and
+  the sign-off then found no layout. Fix: `.PRECIOUS: build/gds/%.gds`.
+- **The div-20 deck read its first period inside start-up** (fb's second rise), which gave 22.75 on the
+  schematic. Fix: it reads from fb's fourth rise.
+- **The first front-end extraction had blind samples** (1 at ss_hot, 2 at tt; 4 at ss_hot on a later
+  placement). Wiring on q1b, qb1, d and db and unequal loads on sa and sb pulled the sampling instants
+  of rising and falling count edges 107 ps apart at tt, against 16 ps in the schematic. Fix, in the
+  placement: the buffer, the d inverter and the transmission gate sit beside the toggle with qb1 on a
+  short Metal2 link, the input pair meets at the sense amplifier's axis with the tail split in two
+  halves beside it, and series nodes of neighbouring devices are joined on Metal2. The gap is now 14 to
+  17 ps and the blind count 0 at every corner. The bench passes while the gap stays under about 33 ps;
+  each fF on q1b or qb1 adds about 4 ps, and each fF of imbalance between sa and sb about 12 ps.
+- **A thin pSD neck** where two PMOS implant pieces at different heights met at a group boundary. Fix:
+  each piece stops 0.25 um inside its group.
+- **st shorted to vss** by a Metal2 link drawn across a strip tied to the rail; LVS caught it. Fix: rail
+  strips stay in the pin list, so no link crosses them.
+- **Fingers under 0.3 um** put the drawn pads and gate bar into the kit's contact heads. Fix: `draw.py`
+  places them as for 0.3 um and joins the gate to the bar with a poly strap.
+
 ## pfd and cp
 - **pfd bench dead zone read 50 ps.** ngspice's `compose values -50 -20 ...` read the list as
   subtractions. Fix: parentheses. At the default reltol the net charge also looked non-monotonic at
