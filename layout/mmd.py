@@ -418,4 +418,4 @@ print(f"mmd: {box.width():.1f} x {box.height():.1f} um, {len(everything)} device
 
 # PICTURE
 if PNG:
-    draw.picture(OUT, PNG, 1400, int(1400 * box.height() / box.width()))
+    draw.picture(OUT, PNG, 800, int(800 * box.height() / box.width()))

@@ -30,9 +30,10 @@ discriminator and the analyser chain).
                                                       status ─► lock, ready, ref_lost, lock_fail
 ```
 
-The analog blocks are hand-written SPICE on sg13_lv devices, rppd and cap_cmim. The ring is drawn
-(`layout/ring.py`) and every bench simulates its extraction. The other blocks are schematics with
-estimated wire loads. The logic is SystemVerilog (`rtl/`). The loop model (`model/`)
+The analog blocks are hand-written SPICE on sg13_lv devices, rppd and cap_cmim. Three blocks are
+drawn: the ring, the divider and the discriminator front end (`layout/ring.py`, `layout/mmd.py`,
+`layout/sdfd.py`), and every bench simulates their extractions. The pump, PFD, filter, bias and
+output buffer are schematics with estimated wire loads. The logic is SystemVerilog (`rtl/`). The loop model (`model/`)
 is an event-driven C++ simulation around the Verilated logic, with parameters measured by bench
 `blocks` from the block netlists at the same corner (`doc/model.md`).
 
@@ -40,7 +41,7 @@ is an event-driven C++ simulation around the Verilated logic, with parameters me
 
 Every table in this section is written by `benches/datasheet_rows.py` from one whole CI run, `bash
 .ci/run` on a clean clone of commit b93601b (2026-12-22, 8 cores, empty HOME), and names it. Each figure says where it comes
-from: the extracted ring with schematics of the other blocks (transistor benches), the model (bench
+from: the extracted ring, divider and front end with schematics of the other blocks (transistor benches), the model (bench
 `blocks`, the C++ model around the Verilated logic with block parameters measured in the same bench
 at that corner), a fitted run (bench `loop`'s settling run at ss_hot and ff_cold, whose oscillator and
 divider are behavioural, fitted to that run's tuning decks) or an estimate (bench `noise`). The
@@ -299,6 +300,22 @@ The table is at 125 C; at -40 C every ratio lies within 0.03 of it. Extracted fi
 CI run's bench osc, schematic figures from `signoff sim signoff/javspecpll.toml osc --corner C
 --schematic` on the same ring.
 
+### Drawn divider and front end (`signoff/mmd.toml`, `signoff/sdfd.toml`)
+
+`layout/mmd.py` and `layout/sdfd.py` draw the two blocks of the speed path in the same manner, with
+the device-level drawing they share with nothing else in `layout/draw.py`. The divider's schematic is
+a set of small subcircuits: the TSPC flop's tail, its first stages by function, the 2/3 cell (cells 1
+and 2 are one cell, in true form, with the mod input inverted inside), the end cell with the range
+extension, and the word bit. The script draws the 2/3 cell once and places it twice, and the word
+bit once and places it five times, in five strips of an NMOS row, a channel and a PMOS row; nets
+that join strips rise on Metal5. ck enters cell 0 between its two flops and the retiming flop, and
+the fast nets have short tracks kept apart from one another. The front end is one strip: the toggle
+(a copy of the divider's first state flop) with the sampler's buffer and input pair beside it, the
+sense amplifier's pair symmetric about its axis, then the latch and the synchroniser.
+
+<!-- drawn: start -->
+<!-- drawn: end -->
+
 ### Jitter estimate (bench noise, ss_hot)
 
 Bench `noise` estimates the integrated jitter at 0.95 GHz (N = 19) from simulated sensitivities and
@@ -331,12 +348,14 @@ which the front end 13.5 ps and the bias through ivco 6.5 ps.
 
 ![phase noise by source](doc/phase_noise.png)
 ![ring layout](doc/layout_ring.png)
+![divider layout](doc/layout_mmd.png)
+![front-end layout](doc/layout_sdfd.png)
 
 The tuning curves (bench osc, extracted ring), the lock transient (bench loop at tt, the whole run
 from the preset at vpre against the model's release) and the self-test's readings against the
 model's abs(H) (bench blocks at tt) are drawn by `benches/plots.py` (`make plots`), and the phase
-noise by `benches/noise.py --copy-plot`, all from the CI run of b93601b; the layout by
-`layout/ring.py`.
+noise by `benches/noise.py --copy-plot`, all from the CI run of b93601b; the layouts by their
+scripts (`make layout-plots`).
 
 ![tuning curves](doc/tuning.png)
 ![lock transient](doc/lock.png)
@@ -379,7 +398,9 @@ the times marked "in CI" are the benches' own in that run.
 | `make behavioural` | the first closed loop, on behavioural blocks; needs ngspice alone (no kit, venv or other tool) | 10 s |
 | `make model` | the model and the logic's bench, built with Verilator | 20 s |
 | `make model-test` | the model's C++ tests | 35 s (15 s after `make model`) |
-| `make layout` | the ring's GDS and its merged extraction, in `build/` | 6 s |
+| `make layout` | every drawn block's GDS and merged extraction (ring, divider, front end), in `build/` | 20 s |
+| `make layout-plots` | the layout plots `doc/layout_ring.png`, `doc/layout_mmd.png`, `doc/layout_sdfd.png` | 30 s |
+| `make mmd-fmax` | the divider's highest input frequency at ss_hot, extracted and schematic, into `doc/results/mmd_fmax.md` | 6 min on 2 cores |
 | `make logic` | the logic's self-checking bench around the model and its reset test | 1.5 min |
 | `make bench BENCH=osc CORNER=tt` | one bench at one corner, in `build/run/osc-tt` | 2 min |
 | `make blocks CORNER=tt` | block parameters and the model's bandwidth, self-test, lock and mode-change figures at every N | 6 min in CI |
@@ -390,12 +411,12 @@ the times marked "in CI" are the benches' own in that run.
 | `make plots` | tuning, lock and self-test plots from the last `make test` | not timed |
 | `make bench BENCH=noise CORNER=ss_hot` | the jitter estimate with each source's share and a phase-noise plot in the run folder | 7 min in CI |
 | `python3 benches/noise.py --copy-plot RUN` | copies a noise run's plot to `doc/phase_noise.png` | not timed |
-| `signoff run signoff/ring.toml` | the drawn ring's DRC, LVS, extraction and its row | not timed |
+| `signoff run signoff/ring.toml` | the drawn ring's DRC, LVS, extraction and its row (likewise `mmd.toml`, `sdfd.toml`) | about 2, 3 and 8 min on one core |
 | `signoff sim benches/crossings.toml BENCH --corner sf` | a block bench at a crossing of the ranges (outside CI) | not timed |
 
 `.ci/run` installs any Debian package that is missing, by name, and runs `make test`, which draws
-the ring and runs both configurations (`signoff/javspecpll.toml`, and `signoff/ring.toml` on one
-core beside it). It ends with CI's wall time and CPU time (user and system, children included), also
+every drawn block and runs every configuration (`signoff/javspecpll.toml`, and `signoff/ring.toml`,
+`signoff/mmd.toml` and `signoff/sdfd.toml` one after another on one core beside it). It ends with CI's wall time and CPU time (user and system, children included), also
 when a test fails. Magic has no Debian package and Debian's netgen is another program, so both must
 come with the machine image. Sign-off is `signoff`, a tool the project needs on the machine
 (`signoff help`), and only a last line `SIGNOFF PASS` is signed off. Until every row is built and

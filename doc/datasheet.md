@@ -8,8 +8,8 @@ declares lock, and then measures the closed-loop bandwidth with an on-chip sigma
 self-test and trims the pump current so that the bandwidth is 2 MHz at every N and corner (Münker and
 Weigel, "Spectral PLL Built-In Self-Test for Integrated RF-Transceivers", 2008).
 
-The IP is delivered as two parts that the SoC joins: `pll_core`, the analog core (SPICE, with the ring
-drawn), and `pll_logic`, the synthesisable controller (SystemVerilog) that runs on the reference.
+The IP is delivered as two parts that the SoC joins: `pll_core`, the analog core (SPICE, with the ring,
+the divider and the discriminator front end drawn), and `pll_logic`, the synthesisable controller (SystemVerilog) that runs on the reference.
 
 ```
  ref 50 MHz ──┬──────────►┌─────┐ up/upb  ┌────────────┐ vctrl ┌──────────────────────────┐ ck  ┌──────┐
@@ -341,9 +341,19 @@ point. ff at 1.26 V and the crossings were not run for this figure.
 
 ## Area and power
 
-The ring is drawn and measures 351.5 x 35.2 um. The other analog blocks are schematics, and
-`doc/results/device_area.md` (written by `benches/device_area.py`) sums their device areas: 0.055 mm2 in
-all, of which the loop filter's capacitors take 0.040 mm2. The logic through the stock flow has 12,265
+Three blocks are drawn, each by its own KLayout script from the kit's PCells, and every bench
+simulates their merged extractions:
+
+| Block | Script | Size (um) | Area (um2) |
+|---|---|---|---|
+| ring | `layout/ring.py` | 351.5 x 35.2 | 12358 |
+| mmd (divider) | `layout/mmd.py` | 51.5 x 47.2 | 2433 |
+| sdfd (discriminator front end) | `layout/sdfd.py` | 77.7 x 9.8 | 763 |
+
+The areas are signoff's figures (`signoff/ring.toml`, `signoff/mmd.toml`, `signoff/sdfd.toml`). The pump,
+PFD, filter, bias and output buffer are schematics whose benches add estimated wire loads (the `Cw_`
+capacitors), and `doc/results/device_area.md` (written by `benches/device_area.py`) sums the device
+areas of every block: 0.055 mm2 in all, of which the loop filter's capacitors take 0.040 mm2. The logic through the stock flow has 12,265
 cells in 0.152 mm2 of standard-cell area at 45 % utilisation (bench flow, CI run of b93601b).
 
 | Part | Power at tt | Source |
@@ -362,4 +372,5 @@ figures are not repeated here.
 - `doc/lock.png`: the release from the preset at tt with the model beside the transistors (`make plots`, CI run of b93601b).
 - `doc/selftest.png`: the self-test's readings at N = 10 and 19 against the model's abs(H) at tt (`make plots`, CI run of b93601b).
 - `doc/phase_noise.png`: phase noise by source (`benches/noise.py --copy-plot`, bench noise of the CI run of b93601b).
-- `doc/layout_ring.png`: the ring's layout (`layout/ring.py`, `make layout-plots`).
+- `doc/layout_ring.png`, `doc/layout_mmd.png`, `doc/layout_sdfd.png`: the drawn blocks' layouts, drawn by
+  their scripts (`make layout-plots`).
