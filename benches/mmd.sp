@@ -209,8 +209,8 @@ reset
 
 * PASS 2: THE SCHEDULE
 * Every period is compared with expn. A change at fb's rise may give altn for the one period it
-* decides.
-let tstop = r4 + 770e-9
+* decides. The run ends 16 ns late, so that a split word of 31 in the last period still ends in it.
+let tstop = r4 + 786e-9
 tran 20p $&tstop uic
 let nr = 61
 let rr = vector(nr)
