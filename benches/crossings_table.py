@@ -7,9 +7,12 @@ import tomllib
 base = sys.argv[1]
 crossings = ["ss_cold_low", "ff_hot_low", "ss_bcs", "ff_wcs", "sf", "fs"]
 benches = ["osc", "pfd", "cp", "mmd", "sdfd", "bias", "lfbuf", "blocks"]
-# run folder of each bench, BENCH=FOLDER on the command line for a rerun
+# run folder of each bench, BENCH=FOLDER on the command line for a rerun; --only=A,B for some benches
+options = [a for a in sys.argv[2:] if a.startswith("--only=")]
 folder = {b: b for b in benches}
-folder.update(dict(a.split("=") for a in sys.argv[2:]))
+folder.update(dict(a.split("=") for a in sys.argv[2:] if not a.startswith("--")))
+if options:
+    benches = options[-1].split("=", 1)[1].split(",")
 
 # rows that hold at every corner, from both configuration files
 limits = {}
@@ -55,7 +58,9 @@ def cell(bench, v):
     elif bench == "cp":
         s = f"{g('mismatch_pct'):.1f} / {g('q10_err_pct'):.1f} %, {g('power_uw'):.0f} uW"
     elif bench == "mmd":
-        s = f"{g('div_n10'):.3f}, {g('div_n19'):.3f}, {g('div_n20'):.3f} / {g('r1_near_fb_ok'):.0f}, {g('r1_at_ref_fall_ok'):.0f} / {g('alt1516_bad'):.0f} / {g('latency_periods'):.0f}"
+        s = (f"{g('div_n10'):.3f}, {g('div_n19'):.3f}, {g('div_n20'):.3f} / {g('r1_near_fb_ok'):.0f}, "
+             f"{g('r1_at_ref_fall_ok'):.0f} / {g('capture_split_periods'):.0f} / {g('alt1516_bad'):.0f} / "
+             f"{g('latency_periods'):.0f} / {g('div_n19_1g3'):.3f}, {g('power_uw'):.0f} uW")
     elif bench == "sdfd":
         s = f"{g('ones_density'):.3f} / {g('blind_samples'):.0f} / {g('power_uw'):.0f} uW"
     elif bench == "bias":
@@ -67,9 +72,11 @@ def cell(bench, v):
     verdict_text = verdict(bench, v)
     return s + (" (met)" if verdict_text == "met" else " (" + verdict_text + ")")
 
-heads = ["osc: fmin / fmax, overlap", "pfd: reset / dead zone / skew", "cp: mismatch / 10 ns charge, power",
-         "mmd: N = 10, 19, 20 / R1 checks / 15-16 errors / latency", "sdfd: density / blind / power",
-         "bias: settle / icp", "lfbuf: preset", "blocks: trim code / f3 / peaking at N = 10, 19"]
+heads = {"osc": "osc: fmin / fmax, overlap", "pfd": "pfd: reset / dead zone / skew",
+         "cp": "cp: mismatch / 10 ns charge, power",
+         "mmd": "mmd: N = 10, 19, 20 / R1 checks / split words / 15-16 errors / latency / N = 19 at 1.3 GHz, power", "sdfd": "sdfd: density / blind / power",
+         "bias": "bias: settle / icp", "lfbuf": "lfbuf: preset", "blocks": "blocks: trim code / f3 / peaking at N = 10, 19"}
+heads = [heads[b] for b in benches]
 print("| Crossing | " + " | ".join(heads) + " |")
 print("|---" * (len(benches) + 1) + "|")
 for c in crossings:
@@ -78,6 +85,8 @@ for c in crossings:
         v = figures(b, c)
         row.append("not run" if v is None else cell(b, v))
     print(f"| {c} | " + " | ".join(row) + " |")
+if "blocks" not in benches:
+    sys.exit(0)
 print()
 print("| Crossing | Band N = 10, 19 | Preset f3 N = 10, 19 (MHz) | Trim code N = 10, 19 | f3 after trim N = 10, 19 (MHz) | Peaking N = 10, 19 (dB) | Self-test error N = 10, 19 (%) | Lock (us) | Verdict |")
 print("|---" * 9 + "|")

@@ -248,8 +248,10 @@ The crossings (ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, ss with bcs passi
 passives, sf, fs) were run outside CI (`doc/results/crossings.md`). Every block bench met its rows
 there on the schematic ring except the pump's 10 ns pulse charge at four crossings, since repaired. Benches
 osc and bias ran again at the six crossings on the drawn ring and the repaired bias (a clean clone of
-d43e056) and meet every row there. The pump's DC sweeps at ss_cold_low, the divider's capture
-aperture at ss_cold_low and the fallback code at ff_wcs, N = 16 stand in `signoff/pending`.
+d43e056) and meet every row there, and benches mmd and sdfd on the drawn divider and front end (clean
+clones of 53eeae2 and d822d3a). The pump's DC sweeps at ss_cold_low, the divider's capture aperture
+(at ff_hot_low and fs on its extraction) and the fallback code at ff_wcs, N = 16 stand in
+`signoff/pending`.
 
 ### Drawn ring (`signoff/ring.toml`, bench osc on `benches/osc_fmax.sp`)
 

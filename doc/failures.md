@@ -99,6 +99,9 @@ Grouped by block; the loop's own failures are last.
   set. Fix: the order is sorted, and repeated builds are identical.
 - **make deleted the divider's GDS** as an intermediate file when only the extraction was asked for, and
   the sign-off then found no layout. Fix: `.PRECIOUS: build/gds/%.gds`.
+- **The mmd bench ended without a figure at fs on the extraction.** A split word divided by 31 in the
+  schedule's last period, so fb's last rise came after the run's end. Fix: the run ends 16 ns later,
+  and the split is counted (row mmd_capture_split).
 - **The div-20 deck read its first period inside start-up** (fb's second rise), which gave 22.75 on the
   schematic. Fix: it reads from fb's fourth rise.
 - **The first front-end extraction had blind samples** (1 at ss_hot, 2 at tt; 4 at ss_hot on a later

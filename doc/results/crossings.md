@@ -136,6 +136,32 @@ build/crossings/BENCH-CROSSING`. The ring is its merged extraction. Every figure
 | sf | 0.312 | 1.739 | 27.2 | 1.81 | 10.23 | 0.113 | 0.274 | 22.4 |
 | fs | 0.296 | 1.740 | 36.0 | 1.83 | 9.33 | 0.129 | 0.270 | 22.5 |
 
+## Drawn divider and front end
+
+Once the divider and the front end were drawn, benches mmd and sdfd ran again at the six crossings on
+their merged extractions, in a clean clone of 53eeae2 after `make layout`, with `signoff sim
+benches/crossings.toml BENCH --corner CROSSING -j 1 --samples 0 --out build/crossings/BENCH-CROSSING`.
+At fs the mmd bench ended without figures there, because a split word of 31 fell in the run's last
+period; the bench was mended (the run ends 16 ns later) and mmd at fs ran again in a clean clone of
+d822d3a. The table is written by `python3 benches/crossings_table.py build/crossings --only=mmd,sdfd`.
+
+| Crossing | mmd: N = 10, 19, 20 / R1 checks / split words / 15-16 errors / latency / N = 19 at 1.3 GHz, power | sdfd: density / blind / power |
+|---|---|---|
+| ss_cold_low | 10.000, 19.000, 20.000 / 1, 1 / 0 / 0 / 2 / 19.000, 121 uW (met) | 0.500 / 0 / 50 uW (met) |
+| ff_hot_low | 10.000, 19.000, 20.000 / 0, 1 / 1 / 0 / 2 / 19.000, 127 uW (missed mmd_r1_near_fb, mmd_capture_split) | 0.500 / 0 / 51 uW (met) |
+| ss_bcs | 10.000, 19.000, 20.000 / 1, 1 / 0 / 0 / 2 / 19.000, 123 uW (met) | 0.500 / 0 / 50 uW (met) |
+| ff_wcs | 10.000, 19.000, 20.000 / 1, 1 / 0 / 0 / 2 / 19.000, 152 uW (met) | 0.500 / 0 / 62 uW (met) |
+| sf | 10.000, 19.000, 20.000 / 1, 1 / 0 / 0 / 2 / 19.000, 136 uW (met) | 0.500 / 0 / 56 uW (met) |
+| fs | 10.000, 19.000, 20.000 / 0, 1 / 1 / 0 / 2 / 19.000, 137 uW (missed mmd_r1_near_fb, mmd_capture_split) | 0.500 / 0 / 56 uW (met) |
+
+The front end meets every row at every crossing. The divider divides correctly at every crossing,
+also by 19 at 1.3 GHz, and its one miss is the capture aperture again: at ff_hot_low and fs the
+19 to 12 change placed 100 ps before fb's rise splits the word into 31 for one period, which fails
+rows mmd_capture_split and mmd_r1_near_fb together. On the schematic the aperture lay on that point
+at ss_cold_low; the extraction's wiring has moved it (`signoff/pending`: crossing_mmd_capture). The
+divider's power is about twice the schematic's and the front end's about three times, both far
+inside their budgets.
+
 ## Word capture on fb's rise and the self-test tables
 
 The divider's word capture was moved to fb's rise in a924803, so bench mmd and bench blocks ran again
