@@ -429,7 +429,10 @@ hides a fault, *low* costs test time or clarity.
      - The 2/3 cell is one subcircuit drawn once and placed for cells 1 and 2; 0.2 um wires between
        via pads, gate bars on the channel's edge, the mod inverter beside the mod flop and a track order
        that keeps fast nets short and apart (``doc/failures.md``). The extraction's highest input
-       frequency at ss_hot is 0.63 of the schematic's.
+       frequency at ss_hot is 0.63 of the schematic's (1.850 against 2.950 GHz at N = 20,
+       ``doc/results/mmd_fmax.md``). Cell 0's swallow path (N = 19) is slower: scratch decks outside
+       the repository put it at 1.45 GHz extracted against 2.3 GHz on the schematic, 11 % over the
+       1.3 GHz that cell 0 must reach.
      - ``signoff/mmd.toml`` (row ``mmd_div20_extracted`` at three corners, fault
        ``mmd_riser_via_missing``); bench ``mmd`` on the extraction, which prints ``div_n19_1g3``;
        ``make mmd-fmax``.

@@ -456,17 +456,20 @@ Only a last line `SIGNOFF PASS` is signed off; what is not met is on `signoff/pe
 
 - `blocks/`: one SPICE subcircuit a block and `pll_core.spice` joining them.
 - `benches/`: ngspice decks, one a block (`osc`, `bias`, `pfd`, `cp`, `mmd`, `sdfd`, `lfbuf`) and
-  `osc_fmax.sp` for the drawn ring's row, the command benches `blocks.py`, `pll.py` (bench `loop`),
+  `osc_fmax.sp` and `mmd_div20.sp` for the drawn ring's and divider's rows, the command benches `blocks.py`, `pll.py` (bench `loop`),
   `noise.py` and `logic.sh`, the core-slot pool they share (`slots.py`), the Icarus benches of the
   logic, the behavioural stand-ins and loop, `crossings.toml` and `plots.py`; the sweeps
   (`sweep_n.py`, `sweep_n_transistor.py`, `temperature_swing.py`) and the generators of documents
-  (`selftest_table.py`, `datasheet_rows.py`, `device_area.py`).
+  (`selftest_table.py`, `datasheet_rows.py`, `device_area.py`, `mmd_fmax.py`, `crossings_table.py`).
 - `rtl/`: the logic, one module a file (`files.f` lists them).
 - `flow/`: the logic's stock OpenROAD flow: its configuration, constraints and the script `run.sh`
   that bench `flow` runs.
 - `model/`: the loop model, its logic bench and its C++ tests.
-- `layout/`: the ring's KLayout script and the finger merge of its extraction.
-- `signoff/`: the two configurations, the locked limits and `pending`.
+- `layout/`: the KLayout script of each drawn block (`ring.py`, `mmd.py`, `sdfd.py`), the device-level
+  drawing that the divider's and front end's scripts share (`draw.py`) and the finger merge of the
+  extractions.
+- `signoff/`: the configurations (`javspecpll.toml` and one for each drawn block), the locked limits
+  and `pending`.
 - `tests/`: the test command, the cases the project writes (`cases/`) and the faults' patches.
 - `doc/`: the datasheet (`datasheet.md`), design failures (`failures.md`), the review table
   (`design_review.rst`), the model's note, results of runs made outside CI (`results/`) and plots.
