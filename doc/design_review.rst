@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before any circuit (R1 to R9), again before the logic (cases 1 to 4), on
 the first transistor loop (L1 to L8), on the loop with the drawn ring (S1 to S8; S3 to S6 concern the
 logic and come with its repair), on the built design at its mode changes (T1 to T10) and on the drawn
-divider and front end (D1 to D4). Each row gives the failing case that was shown, how severe it is,
+divider and front end (D1 to D5). Each row gives the failing case that was shown, how severe it is,
 what we did about it and the test or run that covers it. "Open" rows stand in ``signoff/pending`` with
 their reason.
 
@@ -436,7 +436,8 @@ hides a fault, *low* costs test time or clarity.
      - ``signoff/mmd.toml`` (row ``mmd_div20_extracted`` at three corners, fault
        ``mmd_riser_via_missing``); bench ``mmd`` on the extraction, which prints ``div_n19_1g3``;
        ``make mmd-fmax``.
-     - met
+     - met (CI run of 0930ef7); the capture aperture at two crossings stays open
+       (``signoff/pending``: crossing_mmd_capture)
    * - D2
      - Drawn, the front end's wiring pulled the sampling instants of rising and falling count edges
        107 ps apart at tt, and the bench found 1 to 4 blind samples.
@@ -445,19 +446,28 @@ hides a fault, *low* costs test time or clarity.
        amplifier's pair symmetric about its axis, series nodes on short Metal2 links. The schematic's
        own gap of 16 ps leaves about 17 ps for wiring (``doc/failures.md``).
      - ``signoff/sdfd.toml`` (row ``sdfd_blind_extracted`` at three corners, fault
-       ``sdfd_stub_via_missing``); bench ``sdfd`` on the extraction.
-     - met
+       ``sdfd_stub_via_missing``); bench ``sdfd`` on the extraction, and at the six crossings.
+     - met (CI run of 0930ef7; crossings in clean clones of 53eeae2)
    * - D3
      - The divider's short deck read its period from fb's second rise, inside start-up, where the
        schematic gives 22.75 for 20.
      - medium
      - The deck reads fb's fourth to eighth rises.
      - ``benches/mmd_div20.sp`` in ``signoff/mmd.toml``.
-     - met
+     - met (CI run of 0930ef7)
    * - D4
      - The divider's extraction changed from build to build (its track order walked a Python set), and
        ``make`` deleted a GDS built only on the way to its extraction.
      - low
      - The order is sorted; the Makefile keeps every GDS (``.PRECIOUS``).
      - ``make layout`` in CI builds every drawn block from a clean clone.
-     - met
+     - met (CI run of 0930ef7)
+   * - D5
+     - On the drawn divider and front end the static phase error fell from 24.3, 38.2 and 19.8 ps
+       (tt, ss_hot, ff_cold, CI run of b93601b) to 8.3, 8.9 and 7.9 ps.
+     - low
+     - None needed. T8 traced most of the excess to fb's edge at the PFD being faster than the
+       bench's ref, and the extracted divider's fb is slower (its delay from ck about doubles); we did
+       not trace it further. The slow C1 drift at ss_hot was not measured again.
+     - Bench ``loop`` row ``static_phase_error`` at every corner.
+     - met (CI run of 0930ef7); ``signoff/pending``: locked_start_drift stays open

@@ -40,7 +40,7 @@ is an event-driven C++ simulation around the Verilated logic, with parameters me
 ## Results
 
 Every table in this section is written by `benches/datasheet_rows.py` from one whole CI run, `bash
-.ci/run` on a clean clone of commit b93601b (2026-12-22, 8 cores, empty HOME), and names it. Each figure says where it comes
+.ci/run` on a clean clone of commit 0930ef7 (2026-12-22, 8 cores, empty HOME), and names it. Each figure says where it comes
 from: the extracted ring, divider and front end with schematics of the other blocks (transistor benches), the model (bench
 `blocks`, the C++ model around the Verilated logic with block parameters measured in the same bench
 at that corner), a fitted run (bench `loop`'s settling run at ss_hot and ff_cold, whose oscillator and
@@ -50,30 +50,30 @@ verdicts of that run are in the CI section below.
 ### Rows of the specification
 
 <!-- rows: begin -->
-Every figure below comes from the CI run of b93601b (written by `benches/datasheet_rows.py`).
+Every figure below comes from the CI run of 0930ef7 (written by `benches/datasheet_rows.py`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
 | osc_fmin | <= 0.5 GHz | 0.3056 / 0.2975 | 0.241 / 0.2329 | 0.3907 / 0.365 | 0.1093 | extracted ring |
 | osc_fmax | >= 1 GHz | 1.789 / 1.682 | 1.292 / 1.212 | 2.442 / 2.271 | 0.2121 | extracted ring |
 | band_overlap | >= 5 % | 37.98 / 22.17 | 28.83 / 19.33 | 40.04 / 19.58 | 14.33 | extracted ring |
-| static_phase_error | <= 100 ps | 24.29 | 38.15 | 19.79 | 61.85 | transistors, extracted ring |
-| lock_start_error | >= 1 ns | 1.493 | 1.497 | 1.492 | 0.492 | transistors, extracted ring |
-| lock_tt | >= 1 | 1 |  |  | 0 | transistors, extracted ring |
-| lock_every_corner | >= 1 | 1 | 1 | 1 | 0 | transistors, extracted ring |
-| ref_spur | <= -33 dBc |  | -61.36 |  | 28.36 | transistors, extracted ring |
-| power | <= 14 mW | 3.063 |  |  | 10.94 | transistors, extracted ring |
-| model_agreement | <= 20 % | 2.689 | 2.137 | 1.616 | 17.31 | transistors, extracted ring |
-| jitter | <= 15 ps |  | 5.769 |  | 9.23 | estimate, extracted ring |
+| static_phase_error | <= 100 ps | 8.285 | 8.924 | 7.891 | 91.08 | transistors, drawn blocks extracted |
+| lock_start_error | >= 1 ns | 1.496 | 1.497 | 1.492 | 0.492 | transistors, drawn blocks extracted |
+| lock_tt | >= 1 | 1 |  |  | 0 | transistors, drawn blocks extracted |
+| lock_every_corner | >= 1 | 1 | 1 | 1 | 0 | transistors, drawn blocks extracted |
+| ref_spur | <= -33 dBc |  | -59.79 |  | 26.79 | transistors, drawn blocks extracted |
+| power | <= 14 mW | 3.193 |  |  | 10.81 | transistors, drawn blocks extracted |
+| model_agreement | <= 20 % | 2.387 | 2.142 | 1.814 | 17.61 | transistors, drawn blocks extracted |
+| jitter | <= 15 ps |  | 5.769 |  | 9.231 | estimate, extracted ring |
 | jitter_stretch (stretch) | <= 10 ps |  | 5.769 |  | 4.231 | estimate, extracted ring |
-| bw_n10 | 1.5 to 2.5 MHz | 2.051 | 2.026 | 1.891 | 0.3912 | model |
-| bw_n19 | 1.5 to 2.5 MHz | 1.902 | 2.058 | 1.926 | 0.4016 | model |
-| peaking_n10 | <= 2 dB | 1.204 | 1.054 | 1.488 | 0.512 | model |
+| bw_n10 | 1.5 to 2.5 MHz | 2.05 | 2.026 | 1.892 | 0.3919 | model |
+| bw_n19 | 1.5 to 2.5 MHz | 1.901 | 2.058 | 1.927 | 0.4014 | model |
+| peaking_n10 | <= 2 dB | 1.204 | 1.054 | 1.487 | 0.513 | model |
 | peaking_n19 | <= 2 dB | 1.268 | 1.043 | 1.468 | 0.532 | model |
-| selftest_n10 | <= 15 % | 2.55 | 2.4 |  | 12.45 | model |
-| selftest_n19 | <= 15 % | 0.39 | 2.59 |  | 12.41 | model |
-| selftest_n10_stretch (stretch) | <= 8 % | 2.55 | 2.4 |  | 5.45 | model |
-| selftest_n19_stretch (stretch) | <= 8 % | 0.39 | 2.59 |  | 5.41 | model |
+| selftest_n10 | <= 15 % | 1.44 | 2.65 |  | 12.35 | model |
+| selftest_n19 | <= 15 % | 0.56 | 3.61 |  | 11.39 | model |
+| selftest_n10_stretch (stretch) | <= 8 % | 1.44 | 2.65 |  | 5.35 | model |
+| selftest_n19_stretch (stretch) | <= 8 % | 0.56 | 3.61 |  | 4.39 | model |
 | lock_time | <= 20 us | 14.91 | 13.47 | 14.91 | 5.09 | model |
 | logic_bench | <= 0 | 0 |  |  | 0 | RTL |
 | logic_reset | <= 0 | 0 |  |  | 0 | RTL |
@@ -81,7 +81,7 @@ Every figure below comes from the CI run of b93601b (written by `benches/datashe
 | flow_setup_slack | >= 0 ns | 4.963 |  |  | 4.963 | flow |
 | flow_hold_slack | >= 0 ns | 0.0647 |  |  | 0.0647 | flow |
 
-Two figures in one cell are the ends of the temperature range (-40 and 125 C). The margin is the least distance to the limit in the row's unit, negative where the row is missed. The sources: the drawn ring's extraction alone (bench osc); transistors with the extracted ring (bench loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the static phase error, spur and power and the settling run for lock and the model); an estimate from the extracted ring's sensitivities and device noise (bench noise); the model with block parameters measured at that corner (bench blocks); the RTL (bench logic); the stock flow (bench flow).
+Two figures in one cell are the ends of the temperature range (-40 and 125 C). The margin is the least distance to the limit in the row's unit, negative where the row is missed. The sources: the drawn ring's extraction alone (bench osc); the drawn divider's and front end's extractions alone (benches mmd and sdfd); the other blocks' schematics alone; transistors with the drawn blocks (ring, divider, front end) extracted and the others as schematics (bench loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the static phase error, spur and power and the settling run for lock and the model); an estimate from the extracted ring's sensitivities and device noise (bench noise); the model with block parameters measured at that corner (bench blocks); the RTL (bench logic); the stock flow (bench flow).
 <!-- rows: end -->
 
 ### Project rows
@@ -90,21 +90,21 @@ The block budgets of the architecture, the design-review tests and the mode chan
 every corner unless it names one. A row that misses stands in `signoff/pending` with its reason.
 
 <!-- project rows: begin -->
-The project's own rows in the CI run of b93601b (written by `benches/datasheet_rows.py`).
+The project's own rows in the CI run of 0930ef7 (written by `benches/datasheet_rows.py`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
-| mmd_div19 | 18.99 to 19.01 | 19 | 19 | 19 | 0.009725 | schematic |
-| mmd_div20 | 19.99 to 20.01 | 20 | 20 | 20 | 0.00995 | schematic |
-| mmd_div10 | 9.99 to 10.01 | 10 | 10 | 10 | 0.009717 | schematic |
-| mmd_r1_near_fb | >= 1 | 1 | 1 | 1 | 0 | schematic |
-| mmd_r1_at_ref_fall | >= 1 | 1 | 1 | 1 | 0 | schematic |
-| mmd_capture_split | <= 0 | 0 | 0 | 0 | 0 | schematic |
-| mmd_alt1516 | <= 0 | 0 | 0 | 0 | 0 | schematic |
-| mmd_latency | 2 to 2 | 2 | 2 | 2 | 0 | schematic |
-| sdfd_density | 0.45 to 0.55 | 0.5 | 0.5 | 0.5 | 0.05 | schematic |
-| sdfd_blind | <= 0 | 0 | 0 | 0 | 0 | schematic |
-| sdfd_power | <= 800 uW | 18.62 | 16.55 | 21.13 | 778.9 | schematic |
+| mmd_div19 | 18.99 to 19.01 | 19 | 19 | 19 | 0.009837 | extracted |
+| mmd_div20 | 19.99 to 20.01 | 20 | 20 | 20 | 0.00996 | extracted |
+| mmd_div10 | 9.99 to 10.01 | 10 | 10 | 10 | 0.009875 | extracted |
+| mmd_r1_near_fb | >= 1 | 1 | 1 | 1 | 0 | extracted |
+| mmd_r1_at_ref_fall | >= 1 | 1 | 1 | 1 | 0 | extracted |
+| mmd_capture_split | <= 0 | 0 | 0 | 0 | 0 | extracted |
+| mmd_alt1516 | <= 0 | 0 | 0 | 0 | 0 | extracted |
+| mmd_latency | 2 to 2 | 2 | 2 | 2 | 0 | extracted |
+| sdfd_density | 0.45 to 0.55 | 0.5 | 0.5 | 0.5 | 0.05 | extracted |
+| sdfd_blind | <= 0 | 0 | 0 | 0 | 0 | extracted |
+| sdfd_power | <= 800 uW | 56.24 | 50.36 | 62.34 | 737.7 | extracted |
 | cp_match | <= 5 % | 0.4413 | 1.521 | 0.3732 | 3.479 | schematic |
 | cp_q10 | <= 5 % | 0.9178 | 1.144 | 1.593 | 3.407 | schematic |
 | cp_power | <= 600 uW | 239.4 | 209.3 | 288.8 | 311.2 | schematic |
@@ -118,42 +118,42 @@ The project's own rows in the CI run of b93601b (written by `benches/datasheet_r
 | bias_ivco_settle | <= 1 us | 0.2345 / 0.342 | 0.5727 / 0.44 | 0.1805 / 0.2899 | 0.4273 | schematic |
 | bias_ivco_filter | >= 12 dB | 33.33 | 35.03 | 31.59 | 19.59 | schematic |
 | bias_icp | 8 to 12 uA | 9.866 / 9.867 | 9.267 / 8.992 | 10.72 / 11.06 | 0.9415 | schematic |
-| loop_testmode | <= 2 | 0.02502 |  |  | 1.975 | transistors, extracted ring |
-| selftest_every_n | <= 15 % | 2.55 | 3.56 |  | 11.44 | model |
+| loop_testmode | <= 2 | 0.008305 |  |  | 1.992 | transistors, drawn blocks extracted |
+| selftest_every_n | <= 15 % | 2.17 | 3.61 |  | 11.39 | model |
 | trim_margin | >= 1 | 5 | 1 | 3 | 0 | model |
 | selftest_flags | <= 0 | 0 | 0 | 0 | 0 | model |
-| fallback_bw_low | >= 1.5 MHz | 1.527 | 1.531 | 1.777 | 0.0274 | model |
-| fallback_bw_high | <= 2.5 MHz | 2.353 | 1.792 | 2.41 | 0.0895 | model |
-| word_capture | >= 1 ns | 5.181 | 4.956 | 5.61 | 3.956 | model |
-| ready_phase_error | <= 150 ps | 18.36 | 3.62 | 22.41 | 127.6 | model |
+| fallback_bw_low | >= 1.5 MHz | 1.527 | 1.531 | 1.778 | 0.0273 | model |
+| fallback_bw_high | <= 2.5 MHz | 2.353 | 1.792 | 2.412 | 0.0885 | model |
+| word_capture | >= 1 ns | 5.181 | 4.955 | 5.596 | 3.955 | model |
+| ready_phase_error | <= 150 ps | 19.67 | 3.03 | 8.35 | 130.3 | model |
 | ready_frequency_error | <= 100 ppm | 1.47 | 7.13 | 0.29 | 92.87 | model |
-| bw_cal_auto_clear_low | >= 1.5 MHz | 1.527 | 1.531 | 1.777 | 0.0274 | model |
-| bw_cal_auto_clear_high | <= 2.5 MHz | 2.353 | 1.792 | 2.41 | 0.0895 | model |
+| bw_cal_auto_clear_low | >= 1.5 MHz | 1.527 | 1.531 | 1.778 | 0.0273 | model |
+| bw_cal_auto_clear_high | <= 2.5 MHz | 2.353 | 1.792 | 2.412 | 0.0885 | model |
 | peaking_cal_auto_clear | <= 2 dB | 1.481 | 1.273 | 1.557 | 0.443 | model |
 | ref_lost_lock_low | <= 2 us | 0.273 | 0.26 | 0.279 | 1.721 | model |
 | ref_return_relock | <= 20 us | 13.96 | 12.54 | 13.96 | 6.04 | model |
 | ref_lost_flag | <= 0 | 0 | 0 | 0 | 0 | model |
-| noise_front_end | <= 4 ps |  | 3.802 |  | 0.198 | estimate, extracted ring |
+| noise_front_end | <= 4 ps |  | 3.802 |  | 0.1979 | estimate, extracted ring |
 <!-- project rows: end -->
 
 ### Loop runs (bench loop)
 
 <!-- loop: begin -->
-From bench `loop` of the CI run of b93601b (written by `benches/datasheet_rows.py`). At tt the whole run on transistors; at ss_hot and ff_cold the fitted settling run and the runs started in lock.
+From bench `loop` of the CI run of 0930ef7 (written by `benches/datasheet_rows.py`). At tt the whole run on transistors; at ss_hot and ff_cold the fitted settling run and the runs started in lock.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, vpre (V) | 4, 0.577 | 6, 0.559 | 2, 0.607 |
-| release: ring frequency error, divider late (ns) | -8.11 %, 1.493 | -8.09 %, 1.497 | -6.53 %, 1.492 |
-| largest phase error (ns) | 9.29 | 12.38 (fitted) | 6.05 (fitted) |
-| under 150 ps from (us after the release) | 1.93 | 2.19 (fitted) | 1.45 (fitted) |
-| static phase error (ps) | 24.3 (whole run) | 38.1 (in lock), 18.1 (fitted) | 19.8 (in lock), 7.3 (fitted) |
-| its two windows, earlier / later (ps), within 5 ps | 24.5 / 24.3, agree | 38.2 / 38.1, agree | 20.1 / 19.8, agree |
-| spur (dBc) | -60.4 | -61.4 | -60.0 |
-| power (mW, ten high) | 3.06 | 2.40 | 3.97 |
-| model: share of the largest / of the start error (%) | 2.69 / 16.7 | 2.14 / 17.7 | 1.62 / 6.6 |
-| run started in lock: ck edges in 10 cycles, right signs | test mode: 15 ones against 13 + 1.98 ring cycles of phase | 190, 10 of 10 | 190, 7 of 7 |
-| wall time: whole or fitted run, runs in lock, bench (min) | 29.4, 7.8, 31.2 | 4.9, 1.7, 11.1, 19.1 | 5.2, 2.2, 13.5, 23.8 |
+| release: ring frequency error, divider late (ns) | -8.12 %, 1.496 | -8.09 %, 1.497 | -6.53 %, 1.492 |
+| largest phase error (ns) | 9.26 | 12.38 (fitted) | 6.05 (fitted) |
+| under 150 ps from (us after the release) | 1.87 | 2.19 (fitted) | 1.45 (fitted) |
+| static phase error (ps) | 8.3 (whole run) | 8.9 (in lock), 18.1 (fitted) | 7.9 (in lock), 7.3 (fitted) |
+| its two windows, earlier / later (ps), within 5 ps | -6.3 / -8.3, agree | 7.7 / 8.9, agree | 7.0 / 7.9, agree |
+| spur (dBc) | -53.4 | -59.8 | -54.3 |
+| power (mW, ten high) | 3.19 | 2.52 | 4.11 |
+| model: share of the largest / of the start error (%) | 2.39 / 14.8 | 2.14 / 17.7 | 1.81 / 7.4 |
+| run started in lock: ck edges in 10 cycles, right signs | test mode: 15 ones against 13 + 1.99 ring cycles of phase | 190, 9 of 9 | 190, 5 of 5 |
+| wall time: whole or fitted run, runs in lock, bench (min) | 28.9, 7.5, 30.4 | 4.9, 1.7, 8.5, 22.7 | 5.0, 7.3, 11.2, 20.7 |
 <!-- loop: end -->
 
 Bench `loop` at tt runs the whole IP on transistors (`pll_core` with the extracted ring) from its own
@@ -196,7 +196,7 @@ percent faster.
 ### Mode changes (bench blocks, model)
 
 <!-- modes: begin -->
-From bench `blocks` of the CI run of b93601b: the model with the Verilated logic and the corner's block parameters (written by `benches/datasheet_rows.py`).
+From bench `blocks` of the CI run of 0930ef7: the model with the Verilated logic and the corner's block parameters (written by `benches/datasheet_rows.py`).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -205,10 +205,10 @@ From bench `blocks` of the CI run of b93601b: the model with the Verilated logic
 | `lock` to the last reference cycle outside 150 ps or 100 ppm, worst of every N | 0.00 us | 0.00 us | 0.00 us |
 | `busy` falling (exit ramp over) to `ready` | 2.56 us | 2.56 us | 2.56 us |
 | `busy` falling to the last reference cycle outside 150 ps or 100 ppm, worst of every N | 0.78 us | 1.04 us | 0.76 us |
-| largest phase error from the first cycle after `ready` rises, worst of every N (after lock, after a self-test, after a lost reference's return) | 18.4 ps | 3.6 ps | 22.4 ps |
+| largest phase error from the first cycle after `ready` rises, worst of every N (after lock, after a self-test, after a lost reference's return) | 19.7 ps | 3.0 ps | 8.3 ps |
 | largest frequency error over a reference period in the same windows | 1.5 ppm | 7.1 ppm | 0.3 ppm |
-| bandwidth at the code a search leaves (`cal_auto` clear), least of every N | 1.527 MHz | 1.531 MHz | 1.777 MHz |
-| the same, largest of every N | 2.353 MHz | 1.792 MHz | 2.410 MHz |
+| bandwidth at the code a search leaves (`cal_auto` clear), least of every N | 1.527 MHz | 1.531 MHz | 1.778 MHz |
+| the same, largest of every N | 2.353 MHz | 1.792 MHz | 2.412 MHz |
 | last reference edge to `lock` and `ready` low, worst of every N | 0.273 us | 0.260 us | 0.279 us |
 | the reference's first edge back to `lock`, worst of every N | 13.96 us | 12.54 us | 13.96 us |
 | the same to `ready` | 16.52 us | 15.10 us | 16.52 us |
@@ -220,20 +220,20 @@ What `lock` and `ready` do at each change of mode, and the sequencer's timing, a
 ### Self-test and trim at every N (bench blocks, model)
 
 <!-- every n: begin -->
-From bench `blocks` of the CI run of b93601b: the model with the Verilated logic and the corner's block parameters. Each cell gives the band, the trimmed code, the self-test's reading in MHz and its error against the model's f3 in percent (written by `benches/datasheet_rows.py`).
+From bench `blocks` of the CI run of 0930ef7: the model with the Verilated logic and the corner's block parameters. Each cell gives the band, the trimmed code, the self-test's reading in MHz and its error against the model's f3 in percent (written by `benches/datasheet_rows.py`).
 
 | N | Output (GHz) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 10 | 0.50 | 1, 5, 2.103 (2.55 %) | 3, 7, 1.977 (2.40 %) | 0, 3, 1.987 (5.07 %) |
-| 11 | 0.55 | 1, 6, 1.995 (1.40 %) | 3, 10, 2.109 (2.49 %) | 0, 3, 1.824 (4.98 %) |
-| 12 | 0.60 | 2, 5, 1.957 (0.42 %) | 4, 8, 2.045 (3.05 %) | 0, 4, 1.941 (1.32 %) |
-| 13 | 0.65 | 2, 6, 1.912 (1.07 %) | 4, 10, 2.012 (2.62 %) | 0, 5, 2.024 (2.49 %) |
-| 14 | 0.70 | 3, 5, 1.905 (0.03 %) | 5, 8, 1.992 (1.27 %) | 1, 4, 1.923 (1.20 %) |
-| 15 | 0.75 | 3, 6, 1.904 (0.04 %) | 5, 9, 1.958 (1.52 %) | 1, 5, 2.035 (3.13 %) |
-| 16 | 0.80 | 3, 8, 2.046 (0.36 %) | 5, 13, 2.034 (3.56 %) | 1, 6, 2.038 (0.48 %) |
-| 17 | 0.85 | 4, 6, 2.001 (0.19 %) | 6, 9, 2.030 (0.74 %) | 2, 5, 2.098 (1.86 %) |
-| 18 | 0.90 | 4, 7, 1.985 (1.08 %) | 6, 10, 1.916 (1.59 %) | 2, 5, 1.893 (1.51 %) |
-| 19 | 0.95 | 4, 8, 1.909 (0.39 %) | 6, 14, 2.005 (2.59 %) | 2, 6, 1.945 (1.00 %) |
+| 10 | 0.50 | 1, 5, 2.080 (1.44 %) | 3, 7, 1.972 (2.65 %) | 0, 3, 1.979 (4.61 %) |
+| 11 | 0.55 | 1, 6, 1.989 (1.11 %) | 3, 9, 1.904 (3.58 %) | 0, 3, 1.846 (6.21 %) |
+| 12 | 0.60 | 2, 5, 1.973 (1.25 %) | 4, 8, 2.085 (1.16 %) | 0, 4, 1.944 (1.44 %) |
+| 13 | 0.65 | 2, 6, 1.921 (1.56 %) | 4, 10, 2.012 (2.62 %) | 0, 5, 1.997 (1.09 %) |
+| 14 | 0.70 | 3, 5, 1.925 (1.03 %) | 5, 8, 1.997 (1.02 %) | 1, 4, 1.931 (1.58 %) |
+| 15 | 0.75 | 3, 6, 1.926 (1.13 %) | 5, 9, 1.967 (1.98 %) | 1, 5, 2.015 (2.08 %) |
+| 16 | 0.80 | 3, 8, 2.056 (0.14 %) | 5, 13, 2.048 (2.90 %) | 1, 6, 2.067 (1.87 %) |
+| 17 | 0.85 | 4, 6, 2.048 (2.17 %) | 6, 9, 2.011 (0.20 %) | 2, 5, 2.075 (0.71 %) |
+| 18 | 0.90 | 4, 7, 2.001 (1.91 %) | 6, 10, 1.914 (1.48 %) | 2, 5, 1.912 (2.49 %) |
+| 19 | 0.95 | 4, 8, 1.912 (0.56 %) | 6, 14, 1.984 (3.61 %) | 2, 6, 1.967 (2.10 %) |
 <!-- every n: end -->
 
 `doc/results/selftest.md` holds the whole table with the fallback codes, peaking, gain referral and
@@ -263,9 +263,9 @@ Metal3 stubs, and each ring node has a short local track and a short input track
 TopMetal2, so the three nodes see the same wiring. The placement and the tracks are written for this
 cell. The GDS is built into `build/` by `make layout` and never committed.
 
-| Figure (CI run of b93601b, `signoff run signoff/ring.toml` on one core) | Value |
+| Figure (CI run of 0930ef7, `signoff run signoff/ring.toml` on one core) | Value |
 |---|---|
-| DRC, the kit's KLayout deck | 0 violations (37 s) |
+| DRC, the kit's KLayout deck | 0 violations (13 s) |
 | LVS, netgen | match |
 | Area | 12358 um2 (351.5 x 35.2 um) |
 | ring_fmax_extracted, GHz (>= 1.0, worst) | 1.212 (ss_hot, 125 C) |
@@ -315,8 +315,34 @@ the fast nets have short tracks kept apart from one another. The front end is on
 (a copy of the divider's first state flop) with the sampler's buffer and input pair beside it, the
 sense amplifier's pair symmetric about its axis, then the latch and the synchroniser.
 
-<!-- drawn: start -->
-<!-- drawn: end -->
+| Figure (CI run of 0930ef7, one core) | Divider (`signoff/mmd.toml`) | Front end (`signoff/sdfd.toml`) |
+|---|---|---|
+| DRC, the kit's KLayout deck | 0 violations | 0 violations |
+| LVS, netgen | match, 206 devices | match, 65 devices (the tail drawn as two halves) |
+| Area | 2433 um2 (51.5 x 47.2 um) | 763 um2 (77.7 x 9.8 um) |
+| Wiring capacitance (signoff's wiring_fF) | 409 fF | 145 fF |
+| Locked row, worst of tt, ss_hot, ff_cold | mmd_div20_extracted 20.000 | sdfd_blind_extracted 0 |
+| Fault caught by LVS | mmd_riser_via_missing | sdfd_stub_via_missing |
+| Verdict | SIGNOFF PASS | SIGNOFF PASS |
+
+On the extractions every divider and front-end row of `signoff/javspecpll.toml` is met at the three
+corners in the same run, and the loop, self-test and jitter rows with them (the tables above). The
+wiring costs the divider speed and both blocks power:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Divider power, extracted / schematic (uW) | 136.5 / 65.7 | 122.7 / 58.3 | 152.1 / 74.8 |
+| fb delay from ck, extracted / schematic (ps) | 239 / 120 | 348 / 168 | 175 / 90 |
+| Front-end power with ten high, extracted / schematic (uW) | 56.2 / 19.1 | 50.4 / 17.1 | 62.3 / 21.6 |
+| Front-end power, extracted to schematic | 2.94 | 2.95 | 2.88 |
+
+Extracted figures are from benches mmd and sdfd of the CI run of 0930ef7; schematic figures from
+`signoff sim signoff/javspecpll.toml BENCH --corner C --schematic` on 07259b0, whose schematics the
+drawing has not changed. At ss_hot the extracted divider's highest input frequency is 1.850 GHz
+against the schematic's 2.950 GHz at N = 20, a ratio of 0.63 (`make mmd-fmax`,
+`doc/results/mmd_fmax.md`); the limit is the mod path from q10 through cell 1's mod flop back to
+cell 0's swallow flop, with 20 and 8 fF of wiring on q10 and m1. Every corner and crossing still
+divides 19 correctly at 1.3 GHz.
 
 ### Jitter estimate (bench noise, ss_hot)
 
@@ -329,7 +355,7 @@ the PFD inputs through the edge slope) are shaped by the model's closed-loop H(f
 and the ring's sources by 1 - H(f).
 
 <!-- noise: begin -->
-From bench `noise` at ss_hot of the CI run of b93601b, an estimate on the extracted ring: the loop in band 6 at vctrl 0.693 V with the trimmed code 14 (f3 2.06 MHz). Written by `benches/datasheet_rows.py`.
+From bench `noise` at ss_hot of the CI run of 0930ef7, an estimate on the extracted ring: the loop in band 6 at vctrl 0.693 V with the trimmed code 14 (f3 2.06 MHz). Written by `benches/datasheet_rows.py`.
 
 | Source | Jitter, ps rms |
 |---|---|
@@ -339,7 +365,7 @@ From bench `noise` at ss_hot of the CI run of b93601b, an estimate on the extrac
 | Front end and bias together (row noise_front_end) | 3.80 |
 | Pump | 1.43 |
 | R1 | 1.38 |
-| Reference path | 0.16 |
+| Reference path | 0.14 |
 | Total (row jitter) | 5.77 |
 <!-- noise: end -->
 
@@ -356,7 +382,7 @@ which the front end 13.5 ps and the bias through ivco 6.5 ps.
 The tuning curves (bench osc, extracted ring), the lock transient (bench loop at tt, the whole run
 from the preset at vpre against the model's release) and the self-test's readings against the
 model's abs(H) (bench blocks at tt) are drawn by `benches/plots.py` (`make plots`), and the phase
-noise by `benches/noise.py --copy-plot`, all from the CI run of b93601b; the layouts by their
+noise by `benches/noise.py --copy-plot`, all from the CI run of 0930ef7; the layouts by their
 scripts (`make layout-plots`).
 
 ![tuning curves](doc/tuning.png)
@@ -392,7 +418,7 @@ for every command they run. Every other target that runs a bench goes through th
 A bare `make` prints the quick commands and runs nothing. The times below were measured on 8 cores,
 after `make model` except for the model's own rows; the first target that needs the venv takes about
 20 s longer. Run by hand, a bench runs as many simulations at once as the machine has cores. `make
-loop` and `make test` are the bench loop at tt (31 min) and the whole CI run (52 min) of b93601b, and
+loop` and `make test` are the bench loop at tt (30 min) and the whole CI run (53 min) of 0930ef7, and
 the times marked "in CI" are the benches' own in that run.
 
 | Command | What it runs | Time |
@@ -405,13 +431,13 @@ the times marked "in CI" are the benches' own in that run.
 | `make mmd-fmax` | the divider's highest input frequency at ss_hot, extracted and schematic, into `doc/results/mmd_fmax.md` | 6 min on 2 cores |
 | `make logic` | the logic's self-checking bench around the model and its reset test | 1.5 min |
 | `make bench BENCH=osc CORNER=tt` | one bench at one corner, in `build/run/osc-tt` | 2 min |
-| `make blocks CORNER=tt` | block parameters and the model's bandwidth, self-test, lock and mode-change figures at every N | 6 min in CI |
-| `make flow` | the logic through the stock OpenROAD flow on two cores, judged at slow and fast in `build/run/flow` | 21 min in CI |
+| `make blocks CORNER=tt` | block parameters and the model's bandwidth, self-test, lock and mode-change figures at every N | 7 min in CI |
+| `make flow` | the logic through the stock OpenROAD flow on two cores, judged at slow and fast in `build/run/flow` | 19 min in CI |
 | `make sweep-n` | bench `blocks` at every corner afresh, then the model at N = 10 to 19, into `doc/results/sweep_n.csv` | 14 min on 3 cores |
 | `make sweep-n-transistor` | bench loop at N = 10, 14 and 19 at tt, into `doc/results/sweep_n_transistor.csv` | 48 min on 3 cores |
 | `make temperature-swing` | the drawn ring and its bias over -40 to 125 C at a fixed band, into `doc/results/temperature_swing.csv` | 28 min on one core (131d8ee) |
 | `make plots` | tuning, lock and self-test plots from the last `make test` | not timed |
-| `make bench BENCH=noise CORNER=ss_hot` | the jitter estimate with each source's share and a phase-noise plot in the run folder | 7 min in CI |
+| `make bench BENCH=noise CORNER=ss_hot` | the jitter estimate with each source's share and a phase-noise plot in the run folder | 10 min in CI |
 | `python3 benches/noise.py --copy-plot RUN` | copies a noise run's plot to `doc/phase_noise.png` | not timed |
 | `signoff run signoff/ring.toml` | the drawn ring's DRC, LVS, extraction and its row (likewise `mmd.toml`, `sdfd.toml`) | about 2, 3 and 8 min on one core |
 | `signoff sim benches/crossings.toml BENCH --corner sf` | a block bench at a crossing of the ranges (outside CI) | not timed |
@@ -433,22 +459,22 @@ the platform ihp-sg13g2 in it), Python 3.11 with the packages of `requirements.t
 
 ## CI
 
-`bash .ci/run` on a clean clone of b93601b (2026-12-22, 8 cores, empty HOME) took 52 min of wall
-time (3109 s) and 303 min of CPU (17990 s user, 183 s system, children included), as it printed at
+`bash .ci/run` on a clean clone of 0930ef7 (2026-12-22, 8 cores, empty HOME) took 53 min of wall
+time (3162 s) and 312 min of CPU (18514 s user, 176 s system, children included), as it printed at
 its end. The tests passed, 5 of 5. `signoff run signoff/javspecpll.toml` ended `SIGNOFF PASS` (spec
-63 of 63 items, 2617 s; faults 3 of 3, 439 s) and `signoff run signoff/ring.toml` ended `SIGNOFF
-PASS`. The loop bench at tt is the longest path (31 min), and the flow bench runs two openroad
-threads in one sign-off job, so for its 21 min nine threads can run at once. The commits after
-b93601b change documents, comments and `signoff/pending` only.
+63 of 63 items, 2657 s; faults 3 of 3, 450 s), and `signoff/ring.toml`, `signoff/mmd.toml` and
+`signoff/sdfd.toml`, run one after another on one core beside it, each ended `SIGNOFF PASS` with its
+fault caught. The loop bench at tt is the longest path (30 min), and the flow bench runs two openroad
+threads in one sign-off job, so for its 19 min nine threads can run at once. The commits after
+0930ef7 change documents, comments and generated tables only.
 
-After that run `signoff run --release` was run in the same clone on both configurations. The ring's
-last line was `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. The first release
-run of `signoff/javspecpll.toml` was started without the venv on PATH, so bench noise could not import
-its plotting package, and it ended `SIGNOFF FAIL` on the rows jitter and noise_front_end. Started
-again with the venv first on PATH, as `make` gives it, it ended `SIGNOFF PASS javspecpll: 3 passed;
-not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 63 of 63 items, 2250 s;
-faults 3 of 3, 413 s). The rows of `signoff/pending` are the project's own and are not judged by
-either run.
+After that run `signoff run --release` was run in the same clone on the three drawn blocks'
+configurations (see the closing lines below). It was not run on `signoff/javspecpll.toml` for this
+commit; the last such run, on b93601b, ended `SIGNOFF PASS`. The rows of `signoff/pending` are the
+project's own and are not judged by either kind of run.
+
+<!-- release: start -->
+<!-- release: end -->
 
 Only a last line `SIGNOFF PASS` is signed off; what is not met is on `signoff/pending`.
 
