@@ -468,13 +468,16 @@ fault caught. The loop bench at tt is the longest path (30 min), and the flow be
 threads in one sign-off job, so for its 19 min nine threads can run at once. The commits after
 0930ef7 change documents, comments and generated tables only.
 
-After that run `signoff run --release` was run in the same clone on the three drawn blocks'
-configurations (see the closing lines below). It was not run on `signoff/javspecpll.toml` for this
-commit; the last such run, on b93601b, ended `SIGNOFF PASS`. The rows of `signoff/pending` are the
-project's own and are not judged by either kind of run.
+After that run `signoff run --release` was run in the same clone on every configuration, with the
+venv first on PATH as `make` gives it. The last lines were:
 
-<!-- release: start -->
-<!-- release: end -->
+- `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`
+- `SIGNOFF PASS mmd: 6 passed; not applicable: lef, rebuilt, goals`
+- `SIGNOFF PASS sdfd: 6 passed; not applicable: lef, rebuilt, goals`
+- `SIGNOFF PASS javspecpll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
+  (spec 63 of 63 items, 2494 s; faults 3 of 3, 242 s; run with `-j 6`)
+
+The rows of `signoff/pending` are the project's own and are not judged by either kind of run.
 
 Only a last line `SIGNOFF PASS` is signed off; what is not met is on `signoff/pending`.
 
