@@ -29,7 +29,7 @@ help:
 	  "make sweep-n" "the model at N = 10 to 19, every corner, into doc/results" "14 min on 3 cores" \
 	  "make mmd-fmax" "the divider's highest input frequency at ss_hot, into doc/results" "6 min on 2 cores" \
 	  "make sweep-n-transistor" "bench loop at N = 10, 14 and 19 at tt, into doc/results" "48 min on 3 cores" \
-	  "make test" "the tests: behavioural loop, model, layout, both sign-offs" "about 50 min on 8 cores"
+	  "make test" "the tests: behavioural loop, model, layout, every sign-off" "about 50 min on 8 cores"
 	@echo
 	@echo "make loop and make test check the tools and PDK_ROOT, and set up $(VENV) from requirements.txt."
 

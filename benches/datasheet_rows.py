@@ -122,8 +122,9 @@ def table(values, run, path=LIMITS, about="Every figure below comes from the {ru
               "is the least distance to the limit in the row's unit, negative where the row is missed. The "
               "sources: the drawn ring's extraction alone (bench osc); the drawn divider's and front end's "
               "extractions alone (benches mmd and sdfd); the other blocks' schematics alone; transistors with "
-              "the drawn blocks (ring, divider, front end) extracted and the others as schematics (bench loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the "
-              "static phase error, spur and power and the settling run for lock and the model); an "
+              "the drawn blocks (ring, divider, front end) extracted and the others as schematics (bench "
+              "loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the static "
+              "phase error, spur and power and the settling run for lock and the model); an "
               "estimate from the extracted ring's sensitivities and device noise (bench noise); the model "
               "with block parameters measured at that corner (bench blocks); the RTL (bench logic); the "
               "stock flow (bench flow)."]
