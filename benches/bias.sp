@@ -1,12 +1,19 @@
 bias bench: start-up, icp into the pump, ivco into the ring's diode, vpre into the loop filter, power
 
 * SUPPLIES
-vdd vdd 0 dc {vdd} ac 1
-vddl vddl 0 {vdd}
+* The supplies are flat in the first transient. The power-up run ramps them from 0 V.
+vdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 1 {vdd})
+vddl vddl 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 ven en 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vpc pre 0 pwl(0 0 1.5u 0 1.5002u {vdd})
 vlo lo 0 0
-vhi hi 0 {vdd}
+vhi hi 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+
+* SENTINEL
+* Its DC value is 0 and its transient start is vdd. ngspice's fallback solves an operating point
+* with the transient start values, so an operating point with sent high did not converge by itself.
+vsent sent 0 dc 0 pwl(0 {vdd} 1 {vdd})
+rsent sent 0 1meg
 
 * BIAS AND ITS LOADS
 * The pump idles at code 6 with its iref on icp. ivco feeds a diode like the ring's sum node. vpre
@@ -22,6 +29,8 @@ xlf vctrl vpre pre vddl 0 lf
 
 .options method=trap
 .control
+let up = vector(6)
+let dc = vector(6)
 tran 1n 3u 0 0.1n uic
 meas tran icp_fin avg i(vmi) from=1.3u to=1.45u
 meas tran ivco_fin avg i(vmv) from=1.3u to=1.45u
@@ -63,17 +72,69 @@ echo "vpre_settle_us = $&vpre_settle_us"
 echo "power_uw = $&power_uw"
 echo "off_na = $&off_na"
 
+* POWER-UP
+* Every node starts at 0 V, and the supplies, en and pre rise together within 0.1 us, as a chip
+* that powers up with the IP enabled and its filter preset. The pump idles at code 6. Its state
+* after 3 us must be the operating point solved below.
+let vsup = v(vdd)[0]
+set vsup_s = "$&vsup"
+alter @vdd[pwl] = [ 0 0 0.1u $&vsup 1 $&vsup ]
+alter @vddl[pwl] = [ 0 0 0.1u $&vsup 1 $&vsup ]
+alter @vhi[pwl] = [ 0 0 0.1u $&vsup 1 $&vsup ]
+alter @ven[pwl] = [ 0 0 0.1u $&vsup 1 $&vsup ]
+alter @vpc[pwl] = [ 0 0 0.1u $&vsup 1 $&vsup ]
+tran 1n 3u 0 0.1n uic
+meas tran up_vctrl avg v(vctrl) from=2.9u to=3u
+meas tran up_vr avg v(xcp.vr) from=2.9u to=3u
+meas tran up_dump avg v(xcp.dump) from=2.9u to=3u
+meas tran up_vbn avg v(xcp.vbn) from=2.9u to=3u
+meas tran up_o1 avg v(xcp.o1) from=2.9u to=3u
+meas tran up_icp avg i(vmi) from=2.9u to=3u
+meas tran up_vpre avg v(vpre) from=2.9u to=3u
+let up[0] = up_vctrl
+let up[1] = up_vr
+let up[2] = up_dump
+let up[3] = up_vbn
+let up[4] = up_o1
+let up[5] = up_vpre
+let up_icp_ua = up_icp*1e6
+set up_icp_s = "$&up_icp_ua"
+
+* OPERATING POINT
+* en and pre high. Its figures, the power-up's comparison and the ivco filter's, are withheld if it
+* converged only by the fallback.
+alter @vdd[pwl] = [ 0 $vsup_s 1 $vsup_s ]
+alter @vddl[pwl] = [ 0 $vsup_s 1 $vsup_s ]
+alter @vhi[pwl] = [ 0 $vsup_s 1 $vsup_s ]
+alter @ven[pwl] = [ 0 $vsup_s 1 $vsup_s ]
+alter @vpc[pwl] = [ 0 $vsup_s 1 $vsup_s ]
+op
+let dc[0] = v(vctrl)
+let dc[1] = v(xcp.vr)
+let dc[2] = v(xcp.dump)
+let dc[3] = v(xcp.vbn)
+let dc[4] = v(xcp.o1)
+let dc[5] = v(vpre)
+let dc_icp_ua = i(vmi)*1e6
+let op_fallbacks = v(sent) gt $vsup_s/2
+echo "op_fallbacks = $&op_fallbacks"
+if op_fallbacks = 0
+  let updev = vecmax(abs(up - dc))*1e3
+  let icpdev = 100*abs($up_icp_s/dc_icp_ua - 1)
+  echo "powerup_dev_mv = $&updev"
+  echo "powerup_icp_dev_pct = $&icpdev"
+end
+
 * IVCO FILTER
 * The supply's small signal reaches ivco through the core and the filtered mirror. Its loss from
 * 1 kHz to 1 MHz, with en held high and the bypass open, shows the filter in place.
-let vsup = v(vdd)[0]
-alter @ven[pwl] = [ 0 $&vsup 1 $&vsup ]
-alter @vpc[pwl] = [ 0 $&vsup 1 $&vsup ]
-ac dec 5 1k 10meg
-let ivco_ac = abs(i(vmv))
-meas ac ivco_1k find ivco_ac at=1k
-meas ac ivco_1m find ivco_ac at=1meg
-let ivco_filter_db = 20*log10(ivco_1k/ivco_1m)
-echo "ivco_filter_db = $&ivco_filter_db"
+if op_fallbacks = 0
+  ac dec 5 1k 10meg
+  let ivco_ac = abs(i(vmv))
+  meas ac ivco_1k find ivco_ac at=1k
+  meas ac ivco_1m find ivco_ac at=1meg
+  let ivco_filter_db = 20*log10(ivco_1k/ivco_1m)
+  echo "ivco_filter_db = $&ivco_filter_db"
+end
 .endc
 .end

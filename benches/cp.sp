@@ -1,4 +1,4 @@
-cp bench: pump current per code, UP/DN match over vctrl, charge per pulse, power, en-low leakage
+cp bench: pump current per code, UP/DN match over vctrl, power, en-low leakage
 
 * SWITCH DRIVER
 .subckt cp_drive in out vdd vss
@@ -9,45 +9,25 @@ Xn2    out mid vss vss sg13_lv_nmos w=1u l=0.13u
 .ends cp_drive
 
 * SUPPLIES AND CONTROLS
-* In the transient the code steps from 0 to 6 at 0.35 us and to 15 at 0.95 us, and pre falls at 0.2 us.
-.param tr=50p
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vddd vddd 0 {vdd}
 ven en 0 {vdd}
-vc0 c0 0 dc 0 pwl(0 0 0.95u 0 '0.95u+tr' {vdd})
-vc1 c1 0 dc 0 pwl(0 0 0.35u 0 '0.35u+tr' {vdd})
-vc2 c2 0 dc 0 pwl(0 0 0.35u 0 '0.35u+tr' {vdd})
-vc3 c3 0 dc 0 pwl(0 0 0.95u 0 '0.95u+tr' {vdd})
-vpc pre 0 dc 0 pwl(0 {vdd} 0.2u {vdd} '0.2u+tr' 0)
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vpc pre 0 0
 
 * BIAS
 * The ring's sum diode loads ivco, and vpre feeds the loop filter's preset.
 xb en icp ivco vpre vdd 0 bias
 xpr ivco ivco vdd vdd sg13_lv_pmos w=192u l=1u ng=48
 
-* PULSES
-* Each switch input is driven by two inverters from a 200 ohm source with 50 ps edges. Every code
-* gets a 10 ns UP pulse and 50 ns later a 10 ns DN pulse. At code 6 UP and then DN pulses of 0.1
-* to 2 ns follow, 40 ns apart.
-vsu su 0 dc 0 pwl(0 0
-+ 0.25u 0 '0.25u+tr' {vdd} '0.25u+10n' {vdd} '0.25u+10n+tr' 0
-+ 0.45u 0 '0.45u+tr' {vdd} '0.45u+10n' {vdd} '0.45u+10n+tr' 0
-+ 0.55u 0 '0.55u+tr' {vdd} '0.55u+0.1n' {vdd} '0.55u+0.1n+tr' 0
-+ 0.59u 0 '0.59u+tr' {vdd} '0.59u+0.2n' {vdd} '0.59u+0.2n+tr' 0
-+ 0.63u 0 '0.63u+tr' {vdd} '0.63u+0.5n' {vdd} '0.63u+0.5n+tr' 0
-+ 0.67u 0 '0.67u+tr' {vdd} '0.67u+1n' {vdd} '0.67u+1n+tr' 0
-+ 0.71u 0 '0.71u+tr' {vdd} '0.71u+2n' {vdd} '0.71u+2n+tr' 0
-+ 1.05u 0 '1.05u+tr' {vdd} '1.05u+10n' {vdd} '1.05u+10n+tr' 0)
-vsd sd 0 dc 0 pwl(0 0
-+ 0.3u 0 '0.3u+tr' {vdd} '0.3u+10n' {vdd} '0.3u+10n+tr' 0
-+ 0.5u 0 '0.5u+tr' {vdd} '0.5u+10n' {vdd} '0.5u+10n+tr' 0
-+ 0.75u 0 '0.75u+tr' {vdd} '0.75u+0.1n' {vdd} '0.75u+0.1n+tr' 0
-+ 0.79u 0 '0.79u+tr' {vdd} '0.79u+0.2n' {vdd} '0.79u+0.2n+tr' 0
-+ 0.83u 0 '0.83u+tr' {vdd} '0.83u+0.5n' {vdd} '0.83u+0.5n+tr' 0
-+ 0.87u 0 '0.87u+tr' {vdd} '0.87u+1n' {vdd} '0.87u+1n+tr' 0
-+ 0.91u 0 '0.91u+tr' {vdd} '0.91u+2n' {vdd} '0.91u+2n+tr' 0
-+ 1.1u 0 '1.1u+tr' {vdd} '1.1u+10n' {vdd} '1.1u+10n+tr' 0)
+* SWITCH INPUTS
+* Each switch input is driven by two inverters from a 200 ohm source, as in the pulse bench.
+vsu su 0 0
+vsd sd 0 0
 bsub sub 0 v = {vdd} - v(su)
 bsdb sdb 0 v = {vdd} - v(sd)
 rsu su su1 200
@@ -60,14 +40,19 @@ xdd sd1 dn vddd 0 cp_drive
 xddb sdb1 dnb vddd 0 cp_drive
 
 * PUMP AND LOAD
-* rhold ties vctrl to vvc for the DC points and is opened for the transient, where the loop
-* filter alone holds vctrl.
+* rhold ties vctrl to vvc for the DC points.
 xcp up upb dn dnb c0 c1 c2 c3 piref en cpo vddp 0 cp
 viref piref icp 0
 vmeas cpo vctrl 0
 xlf vctrl vpre pre vdd 0 lf
 rhold vctrl vh 1
 vvc vh 0 0.6
+
+* SENTINEL
+* Its DC value is 0 and its transient start is vdd. ngspice's fallback solves an operating point
+* with the transient start values, so a DC point with sent high did not converge by itself.
+vsent sent 0 dc 0 pwl(0 {vdd} 1 {vdd})
+rsent sent 0 1meg
 
 .options method=trap
 .control
@@ -88,7 +73,7 @@ echo "vpre_v = $vpv"
 let iref = i(viref)*1e6
 set iref_s = "$&iref"
 echo "iref_ua = $iref_s"
-let pr = v(pre)
+let pr = v(sent)
 if pr > $vhalf_s
   let nb = $nbad + 1
   set nbad = "$&nb"
@@ -110,10 +95,9 @@ set frs = "$&fr"
 * CURRENT PER CODE
 * Every code at vctrl = vpre, and codes 0, 6 and 15 at vctrl 0.3, 0.45, 0.6, 0.75 and 0.9 V for the
 * match. The code law is checked against (code + 2) x 2.1 uA scaled to the iref that the bias block
-* delivers. A separate op at each point sometimes failed to converge, and ngspice's fallback then
-* solved the deck with the sources at their transient start values (code 0, pre high). Every point
-* is therefore reached by continuation along a sweep. A sweep in which a point fell back (pre high)
-* is run again, up to three times, and is counted if it never solves.
+* delivers. Every point is reached by continuation along a sweep. A sweep in which a point fell back
+* (sent high) is run again, up to three times, and is counted if it never solves, and a code whose
+* sweeps did not solve prints no current.
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let cc = $c
   let b3 = floor(cc/8)
@@ -129,6 +113,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vc2 dc = $&v2
   alter vc3 dc = $&v3
 
+  set okc = 1
   alter vsu dc = $vdv
   alter vsd dc = 0
   set ok = 0
@@ -136,7 +121,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if $ok = 0
       destroy all
       dc vvc 0.3 0.9 0.05
-      let pr = vecmax(v(pre))
+      let pr = vecmax(v(sent))
       if pr < $vhalf_s
         set ok = 1
       else
@@ -148,6 +133,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if $ok = 0
     let nb = $nbad + 1
     set nbad = "$&nb"
+    set okc = 0
   end
   let isw = i(vmeas)*1e6
   let iu = isw[$k0s] + $frs*(isw[$k1s] - isw[$k0s])
@@ -161,6 +147,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let pupv = -i(vddp)*v(vddp)*1e6
     let pup = pupv[0]
     set pup_s = "$&pup"
+    set pup_ok = $ok
   end
 
   alter vsu dc = 0
@@ -170,7 +157,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if $ok = 0
       destroy all
       dc vvc 0.3 0.9 0.05
-      let pr = vecmax(v(pre))
+      let pr = vecmax(v(sent))
       if pr < $vhalf_s
         set ok = 1
       else
@@ -182,13 +169,16 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if $ok = 0
     let nb = $nbad + 1
     set nbad = "$&nb"
+    set okc = 0
   end
   let dsw = -i(vmeas)*1e6
   let idn = dsw[$k0s] + $frs*(dsw[$k1s] - dsw[$k0s])
   let iupv[$c] = $iu_s
   let idnv[$c] = idn
-  echo "iup_ua_c$c = $iu_s"
-  echo "idn_ua_c$c = $&idn"
+  if $okc = 1
+    echo "iup_ua_c$c = $iu_s"
+    echo "idn_ua_c$c = $&idn"
+  end
   let law = 100*abs(($iu_s + idn)/2/(2.1*($c + 2)*$iref_s/10) - 1)
   let lprev = $lmax
   if law > lprev
@@ -206,7 +196,9 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         set mcode = "$&mm"
       end
     end
-    echo "mismatch_pct_c$c = $mcode"
+    if $okc = 1
+      echo "mismatch_pct_c$c = $mcode"
+    end
     let mprev = $mmax
     let mthis = $mcode
     if mthis > mprev
@@ -228,7 +220,7 @@ repeat 3
   if $ok = 0
     destroy all
     dc vsd $vdv 0 $sdstep_s
-    let pr = vecmax(v(pre))
+    let pr = vecmax(v(sent))
     if pr < $vhalf_s
       set ok = 1
     else
@@ -246,8 +238,14 @@ set nls = "$&nlast"
 let psw = -i(vddp)*v(vddp)*1e6
 let pidle = psw[$nls]
 set pidle_s = "$&pidle"
-echo "power_idle_uw = $pidle_s"
-echo "power_up_uw = $pup_s"
+if $pup_ok = 0
+  let nb = $pbad + 1
+  set pbad = "$&nb"
+end
+if $pbad = 0
+  echo "power_idle_uw = $pidle_s"
+  echo "power_up_uw = $pup_s"
+end
 set pw_s = $pidle_s
 if $pup_s > $pidle_s
   set pw_s = $pup_s
@@ -266,7 +264,7 @@ repeat 3
   if $ok = 0
     destroy all
     dc ven $vdv 0 $enstep_s
-    let pr = vecmax(v(pre))
+    let pr = vecmax(v(sent))
     if pr < $vhalf_s
       set ok = 1
     else
@@ -290,7 +288,7 @@ alter vsu dc = 0
 alter vsd dc = 0
 
 * DC FIGURES
-* Printed only when every DC solution they use had pre low, because a fallback solution is another
+* Printed only when every DC solution they use had sent low, because a fallback solution is another
 * circuit.
 echo "dc_retries = $nretry"
 echo "dc_fallbacks = $nbad"
@@ -303,92 +301,5 @@ if $pbad = 0
   echo "power_uw = $pw_s"
 end
 
-* PULSE CHARGE
-* Charge into vctrl over 40 ns (30 ns for the short pulses) from each pulse start, less the idle
-* current, against Icp times the pulse width at the steering pin (upb for UP, dn for DN).
-alter rhold = 1e12
-* The largest step is 25 ps. ngspice's smallest step is 1e-11 of it, which at 20 ps lies below the
-* spacing of double-precision times after 0.95 us, so the run stopped at a pulse edge there.
-tran 10p 1.15u 0 25p
-let vh = $vdv/2
-let ddev = abs(v(xcp.dump) - v(vctrl))*1e3
-meas tran ibase avg i(vmeas) from=0.21u to=0.245u
-set qerr = 0
-set dworst = 0
-foreach c 0 6 15
-  let tu = 0.25e-6
-  if $c = 6
-    let tu = 0.45e-6
-  end
-  if $c = 15
-    let tu = 1.05e-6
-  end
-  let tdn = tu + 50e-9
-  let tue = tu + 40e-9
-  let tde = tu + 90e-9
-  meas tran qu integ i(vmeas) from=$&tu to=$&tue
-  meas tran wu1 when v(upb)=$&vh fall=1 from=$&tu
-  meas tran wu2 when v(upb)=$&vh rise=1 from=$&tu
-  meas tran qd integ i(vmeas) from=$&tdn to=$&tde
-  meas tran wd1 when v(dn)=$&vh rise=1 from=$&tdn
-  meas tran wd2 when v(dn)=$&vh fall=1 from=$&tdn
-  meas tran dmax max ddev from=$&tu to=$&tde
-  let eu = 100*((qu - ibase*40e-9)/(iupv[$c]*1e-6*(wu2 - wu1)) - 1)
-  let ed = 100*(-(qd - ibase*40e-9)/(idnv[$c]*1e-6*(wd2 - wd1)) - 1)
-  echo "dump_dev_mv_c$c = $&dmax"
-  echo "q10_err_up_pct_c$c = $&eu"
-  echo "q10_err_dn_pct_c$c = $&ed"
-  let qprev = $qerr
-  if abs(eu) > qprev
-    let qprev = abs(eu)
-  end
-  if abs(ed) > qprev
-    let qprev = abs(ed)
-  end
-  set qerr = "$&qprev"
-  let dprev = $dworst
-  if dmax > dprev
-    set dworst = "$&dmax"
-  end
-end
-echo "q10_err_pct = $qerr"
-echo "dump_dev_mv = $dworst"
-
-* SHORT PULSES AT CODE 6
-* Least-squares line of charge over Icp against width: q_slope and its zero-width intercept.
-let wx = vector(5)
-let qy = vector(5)
-let k = 0
-foreach t0 0.55e-6 0.59e-6 0.63e-6 0.67e-6 0.71e-6
-  let tend = $t0 + 30e-9
-  meas tran wa when v(upb)=$&vh fall=1 from=$t0
-  meas tran wb when v(upb)=$&vh rise=1 from=$t0
-  meas tran qa integ i(vmeas) from=$t0 to=$&tend
-  let wx[k] = wb - wa
-  let qy[k] = (qa - ibase*30e-9)/(iupv[6]*1e-6)
-  let k = k + 1
-end
-let xm = mean(wx)
-let ym = mean(qy)
-let slope = mean((wx - xm)*(qy - ym))/mean((wx - xm)^2)
-let offs = (ym - slope*xm)*1e12
-echo "q_slope = $&slope"
-echo "q_offset_ps = $&offs"
-let k = 0
-foreach t0 0.75e-6 0.79e-6 0.83e-6 0.87e-6 0.91e-6
-  let tend = $t0 + 30e-9
-  meas tran wa when v(dn)=$&vh rise=1 from=$t0
-  meas tran wb when v(dn)=$&vh fall=1 from=$t0
-  meas tran qa integ i(vmeas) from=$t0 to=$&tend
-  let wx[k] = wb - wa
-  let qy[k] = -(qa - ibase*30e-9)/(idnv[6]*1e-6)
-  let k = k + 1
-end
-let xm = mean(wx)
-let ym = mean(qy)
-let slope = mean((wx - xm)*(qy - ym))/mean((wx - xm)^2)
-let offs = (ym - slope*xm)*1e12
-echo "q_slope_dn = $&slope"
-echo "q_offset_dn_ps = $&offs"
 .endc
 .end

@@ -6,7 +6,7 @@ import tomllib
 
 base = sys.argv[1]
 crossings = ["ss_cold_low", "ff_hot_low", "ss_bcs", "ff_wcs", "sf", "fs"]
-benches = ["osc", "pfd", "cp", "mmd", "sdfd", "bias", "lfbuf", "blocks"]
+benches = ["osc", "pfd", "cp", "cp_pulse", "mmd", "sdfd", "bias", "lfbuf", "blocks"]
 # run folder of each bench, BENCH=FOLDER on the command line for a rerun; --only=A,B for some benches
 options = [a for a in sys.argv[2:] if a.startswith("--only=")]
 folder = {b: b for b in benches}
@@ -56,7 +56,9 @@ def cell(bench, v):
     elif bench == "pfd":
         s = f"{g('reset_ps'):.0f} / {g('deadzone_rel_ps'):.0f} / {g('skew_ps'):.1f} ps"
     elif bench == "cp":
-        s = f"{g('mismatch_pct'):.1f} / {g('q10_err_pct'):.1f} %, {g('power_uw'):.0f} uW"
+        s = f"{g('mismatch_pct'):.1f} %, {g('power_uw'):.0f} uW"
+    elif bench == "cp_pulse":
+        s = f"{g('q10_err_pct_v045'):.1f} / {g('q10_err_pct_vpre'):.1f} / {g('q10_err_pct_v075'):.1f} %"
     elif bench == "mmd":
         s = (f"{g('div_n10'):.3f}, {g('div_n19'):.3f}, {g('div_n20'):.3f} / {g('r1_near_fb_ok'):.0f}, "
              f"{g('r1_at_ref_fall_ok'):.0f} / {g('capture_split_periods'):.0f} / {g('alt1516_bad'):.0f} / "
@@ -64,7 +66,7 @@ def cell(bench, v):
     elif bench == "sdfd":
         s = f"{g('ones_density'):.3f} / {g('blind_samples'):.0f} / {g('power_uw'):.0f} uW"
     elif bench == "bias":
-        s = f"{g('settle_us'):.2f} us / {g('icp_ua'):.2f} uA"
+        s = f"{g('settle_us'):.2f} us / {g('icp_ua'):.2f} uA / {g('powerup_dev_mv'):.3f} mV"
     elif bench == "lfbuf":
         s = f"{g('lf_preset_ns'):.0f} ns"
     else:
@@ -73,9 +75,9 @@ def cell(bench, v):
     return s + (" (met)" if verdict_text == "met" else " (" + verdict_text + ")")
 
 heads = {"osc": "osc: fmin / fmax, overlap", "pfd": "pfd: reset / dead zone / skew",
-         "cp": "cp: mismatch / 10 ns charge, power",
+         "cp": "cp: mismatch, power", "cp_pulse": "cp_pulse: 10 ns charge at 0.45 V / vpre / 0.75 V",
          "mmd": "mmd: N = 10, 19, 20 / R1 checks / split words / 15-16 errors / latency / N = 19 at 1.3 GHz, power", "sdfd": "sdfd: density / blind / power",
-         "bias": "bias: settle / icp", "lfbuf": "lfbuf: preset", "blocks": "blocks: trim code / f3 / peaking at N = 10, 19"}
+         "bias": "bias: settle / icp / power-up against op", "lfbuf": "lfbuf: preset", "blocks": "blocks: trim code / f3 / peaking at N = 10, 19"}
 heads = [heads[b] for b in benches]
 print("| Crossing | " + " | ".join(heads) + " |")
 print("|---" * (len(benches) + 1) + "|")

@@ -56,6 +56,7 @@ SOURCE = {
     "bias": "schematic",
     "pfd": "schematic",
     "cp": "schematic",
+    "cp_pulse": "schematic",
     "mmd": "extracted",
     "sdfd": "extracted",
     "lfbuf": "schematic",

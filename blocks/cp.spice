@@ -65,8 +65,6 @@ Xg1    sp sn iref vbn cb0 cn0 vdd vss cp_leg cells=2
 Xg2    sp sn iref vbn cb1 cn1 vdd vss cp_leg cells=4
 Xg3    sp sn iref vbn cb2 cn2 vdd vss cp_leg cells=8
 Xg4    sp sn iref vbn cb3 cn3 vdd vss cp_leg cells=16
-Cw_sp  sp vss 2f
-Cw_sn  sn vss 2f
 
 * STEERING
 XSU1   vctrl upb sp vdd sg13_lv_pmos w=3u l=0.13u
@@ -83,7 +81,6 @@ XSD2   dump dnb sn vss sg13_lv_nmos w=2u l=0.13u
 * takes 5 % of a pulse's charge as vctrl moves.
 XA1    vr dump vbu vbd vdd vss cp_follower tail=60 wn=16u wp=32u wln=4u wlp=8u lpair=0.5u
 XCDU   dump vss cap_cmim w=26u l=26u                        ; 1 pF is A1's dominant pole
-Cw_dump dump vss 3f
 
 * REPLICA
 XMUR   pr iref vdd vdd sg13_lv_pmos w=2u l=2u m=10
@@ -93,10 +90,13 @@ XSDR   rep vdd nr2 vss sg13_lv_nmos w=1.25u l=0.13u            ; held on, as XSD
 XKDR   nr2 vcn nr vss sg13_lv_nmos w=0.3u l=0.13u m=10
 XMDR   nr vbn vss vss sg13_lv_nmos w=2u l=4u m=10
 XRR    rep vr vss rppd w=0.5u l=48u                           ; 25 kohm to the vctrl copy gives the servo one slow pole
-Cw_rep rep vss 1f
 
 * VCTRL COPY
-XA3    vctrl vr iref vbt vdd vss cp_follower tail=1
+* The replica's unbalance flows through XRR into vr, so A3's tails carry more than the replica's
+* 10 uA and vr stays near vctrl in every state of the servo. With 1 uA tails the replica dragged vr
+* towards a rail whenever vbn was off balance, and at ss, 1.14 V, -40 C only ngspice's transient
+* fallback found the DC solution.
+XA3    vctrl vr iref vbt vdd vss cp_follower tail=12 wlp=3u wln=4u
 XCVR   vr vss cap_cmim w=8u l=8u                            ; 0.1 pF keeps A3 a one-pole stage
 
 * SERVO

@@ -66,11 +66,9 @@ XPX3 px rst vdd vdd sg13_lv_pmos w=2u l=0.13u
 * xb falls into an rppd, and yb is sensed by a ratioed stage whose pull-up is gated by xb rather
 * than by yb. sense rises once yb has fallen to a little above the NMOS threshold, which is reached
 * sooner at slow and cold corners, so the delay runs against the gates' own spread.
-XRD xb yb vss rppd w=0.5u l=60u                           ; 31 kohm into the sense gate and its own capacitance
+XRD xb yb vss rppd w=0.5u l=51u                           ; 26.5 kohm, cut from 60u for the drawn loop's wiring
 XNS sense yb vss vss sg13_lv_nmos w=2u l=0.13u
 XPS sense xb vdd vdd sg13_lv_pmos w=0.6u l=0.13u          ; weak against XNS, sets the sensed level
 Xsb sense senseb vdd vss pfd_inv wn=1u wp=2u
 Xy senseb y vdd vss pfd_inv wn=1.5u wp=6u
-Cw_x xb vss 1f
-Cw_y y vss 1f
 .ends pfd

@@ -93,6 +93,29 @@ def flatten(subckts, name, mapping, prefix, scope, devices):
             devices[prefix + instance] = {"model": model, "nets": pins, **sizes}
 
 
+def multipliers(path, cell):
+    """Each device's m (its own times that of every subcircuit above it), keyed as in devices_of."""
+    subckts = read_netlist(path)
+    found = {}
+
+    def walk(name, prefix, scope, outer):
+        for instance, nets, params in subckts[name]["lines"]:
+            if instance[0] == "c":
+                continue
+            params = {key: (scope[val.strip("{}")] if val.startswith("{") else val) for key, val in params.items()}
+            m = outer * int(float(params.get("m", "1")))
+            model = nets[-1]
+            if model in subckts:
+                inner = dict(subckts[model]["defaults"])
+                inner.update(params)
+                walk(model, prefix + instance + ".", inner, m)
+            else:
+                found[prefix + instance] = m
+
+    walk(cell, "", {}, 1)
+    return found
+
+
 def devices_of(path, cell):
     """The schematic's devices of cell, flattened, and its ports."""
     subckts = read_netlist(path)
@@ -265,6 +288,32 @@ def draw_mos(name, device, x0, baseline, flip):
     terminals.append(Pin(g, x0 + left + 0.145, x0 + bar[-1], frame.y(yg), name))
     extent = max(reach + 0.145, active_right)
     return terminals, wf + 0.475, extent
+
+
+# RESISTOR
+def draw_rppd(name, device, x0, baseline):
+    """An rppd turned to lie along x, its left end at x0 and its top at baseline, with a via and an M2 pad
+    on each head; a supply end drops on M2 to the rail band above. Returns its other ends as Pins, its
+    height from the baseline and its width."""
+    one, two, _ = device["nets"]
+    cell = pcell("rppd", {"w": f"{device['w']:.3f}u", "l": f"{device['l']:.3f}u"})
+    ends = shapes_of(cell, "m1")
+    turned = pya.DCplxTrans(1, 90, False, pya.DVector(0, 0)) * cell.dbbox()
+    trans = pya.DCplxTrans(1, 90, False, pya.DVector(snap(x0 - turned.left), snap(baseline - turned.top)))
+    if state["drawing"]:
+        state["top"].insert(pya.DCellInstArray(cell.cell_index(), trans))
+    pins = []
+    for net, (x1, y1, x2, y2) in zip((one, two), ends):
+        box = trans * pya.DBox(x1, y1, x2, y2)
+        x, y = snap(box.center().x), snap(box.center().y)
+        via(1, x, y)
+        rect("m2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+        if net in SUPPLIES:
+            rect("m2", x - 0.145, y, x + 0.145, baseline + 0.6)
+        else:
+            pins.append(Pin(net, x, x, y, name))
+    body = trans * cell.dbbox()
+    return pins, body.height() + 0.3, body.right - x0
 
 
 # TAPS

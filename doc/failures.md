@@ -182,11 +182,31 @@ Grouped by block; the loop's own failures are last.
   again up to three times, and the DC figures are withheld if any solution still shows it. The ten
   samples then read 4.29 % at worst (sample 7). Why the pump's separate operating points need gmin
   stepping is not traced.
-- **Not fixed: the pump's DC solution at ss_cold_low.** At ss, 1.14 V, -40 C with wcs passives the cp
+- **The pump's DC solution at ss_cold_low (fixed later by A3's tails, below).** At ss, 1.14 V, -40 C with wcs passives the cp
   bench's DC sweeps of the pump of de8d6bb did not converge at seven codes, and the bench stopped at
   its 30 min limit without figures. A transient of the same deck gives matched UP and DN currents
   (32.09 / 32.10 uA at code 15), so the circuit works and Newton does not find its operating point
   (`signoff/pending`: crossing_cp_dc).
+- **The pump's operating point was found only by ngspice's fallback (review T9).** From a cold start,
+  gmin and source stepping failed at ss, 1.14 V, -40 C at codes 6 and 15 for vctrl up to 0.6 V, and
+  at fs at code 15, 0.45 V, where a transient op found the point (405 cold operating points over nine
+  corners, codes 0, 6 and 15, UP, DN and idle, and five vctrl levels, scratch decks). The op converged
+  once vr, rep, o1 or vbn was held by a source. Cutting the servo loop at MP2's gate showed a single
+  crossing, but a few mV of vbn off balance let the replica push up to its whole 10 uA through XRR
+  into vr, and A3 with 1 uA tails let vr run to 0.08 or 1.05 V with vctrl at 0.3 V. vr then had no
+  DC path that held it, and Newton could not find the one narrow solution. Fix: A3's tails at 12
+  cells (about 13 uA) with wider loads. vr now stays within 0.23 to 0.42 V at vctrl 0.3 V in every
+  state of the servo, all 405 cold operating points converge, and the pump draws about 29 uW more.
+- **The PFD bench found no operating point at ss_cold_low (review T10).** With the old pump, nine
+  pumps in one deck failed gmin, source stepping and the transient op ("timestep too small"). The
+  PFD's flops were already held by rst from the first instant. With A3's new tails the op converges
+  directly there (bench pfd at ss_cold_low on the working tree).
+- **The cp bench printed figures read from fallback points.** Per-code currents, power and the 10 ns
+  charge were printed even where a sweep had fallen back, and the charge was divided by them. Fix: a
+  sentinel source (DC 0 V, transient start vdd) marks a fallback point, and every figure that reads
+  one is withheld. The pulse runs moved to their own bench, `cp_pulse`, which starts each transient
+  from an operating point solved first and withholds its figures if the transient's first point
+  differs from it.
 - **PFD reset overlap 260 ps at a crossing** (ss, 1.14 V, -40 C, wcs passives; row pfd_reset,
   150-250 ps), 152 ps at ff_cold. The rppd delay followed the resistor corner while the reset loop's
   gates followed the transistors, so over the six crossings the overlap spanned 152 to 260 ps. Fix: the
