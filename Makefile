@@ -78,7 +78,7 @@ behavioural:
 # Each drawn block's GDS, drawn from scratch by its script into build/ (never committed), and its
 # extraction with each device's fingers merged, which the benches simulate.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN := ring mmd sdfd pfd
+DRAWN := ring mmd sdfd pfd cp
 layout: tools $(DRAWN:%=build/extracted/%_merged.spice)
 # The GDS is kept when make builds only the extraction, because the sign-off reads it as the layout.
 .PRECIOUS: build/gds/%.gds

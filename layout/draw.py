@@ -316,6 +316,34 @@ def draw_rppd(name, device, x0, baseline):
     return pins, body.height() + 0.3, body.right - x0
 
 
+# CAPACITOR
+def draw_cmim(device, x0, y0):
+    """A cap_cmim with its MIM's lower left corner at (x0, y0); returns the MIM box. The kit's cell
+    draws the Metal5 bottom plate 0.6 um beyond the MIM and the TopMetal1 top plate 0.18 um inside."""
+    cell = pcell("cmim", {"w": f"{device['w']:.3f}u", "l": f"{device['l']:.3f}u"})
+    if state["drawing"]:
+        state["top"].insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x0, y0))))
+    return (x0, y0, x0 + device["w"], y0 + device["l"])
+
+
+def top_plate_island(mim, x, y):
+    """A TopMetal1 strap from the MIM's top plate straight out to (x, y), which must lie beside the MIM
+    and clear of every Metal5 plate, and there a TopVia1, a Metal5 island and a Via4 down to Metal4."""
+    x1, y1, x2, y2 = mim
+    inner = 1.18               # into the top plate, which starts 0.18 um inside the MIM
+    if x >= x2:
+        rect("tm1", x2 - inner, y - 0.82, x + 0.82, y + 0.82)
+    elif x <= x1:
+        rect("tm1", x - 0.82, y - 0.82, x1 + inner, y + 0.82)
+    elif y >= y2:
+        rect("tm1", x - 0.82, y2 - inner, x + 0.82, y + 0.82)
+    else:
+        rect("tm1", x - 0.82, y - 0.82, x + 0.82, y1 + inner)
+    square("topvia1", x, y, 0.21)
+    square("m5", x, y, 0.5)
+    via(4, x, y)
+
+
 # TAPS
 def tap(x, y, well):
     """A substrate (well = False) or well tap, 1 um long, centred on y, with vias to the M2 rail."""

@@ -2,7 +2,7 @@
 set -u
 cd "$(dirname "$0")/.."
 pass=0; fail=0; failed=()
-DRAWN="ring mmd sdfd pfd"
+DRAWN="ring mmd sdfd pfd cp"
 check() {  # check NAME COMMAND...: runs COMMAND, PASS on exit 0
   local name=$1; shift
   echo "=== $name"
