@@ -413,15 +413,24 @@ hides a fault, *low* costs test time or clarity.
      - The pump's and the bias's operating points are found only by ngspice's fallback, and the cp
        bench reads figures from it.
      - medium
-     - not built yet
-     - not built yet
-     - open (``signoff/pending``: crossing_cp_dc)
+     - From a cold start Newton failed at ss, 1.14 V, -40 C (codes 6 and 15, vctrl up to 0.6 V) and at
+       fs (code 15, 0.45 V): a few mV of vbn off balance let the replica push up to 10 uA through XRR
+       into vr, and A3 with 1 uA tails let vr run to a rail, so vr had no DC path that held it. A3's
+       tails went to 12 cells (about 13 uA); all 405 cold operating points of scratch decks over nine
+       corners converge. The cp and bias benches mark a fallback point with a sentinel source and
+       withhold every figure read from one; the 10 ns pulses run in bench ``cp_pulse`` from a checked
+       operating point; bench ``bias`` powers bias and pump up from 0 V with en.
+     - Benches ``cp``, ``cp_pulse`` and ``bias`` (rows ``bias_powerup`` and ``bias_powerup_icp``) at
+       every corner and at the six crossings (``doc/results/crossings.md``).
+     - met (CI run of REPLACE_CI)
    * - T10
      - The PFD bench finds no operating point at ss_cold_low in a clean clone.
      - medium
-     - not built yet
-     - not built yet
-     - open (not in CI: a crossing)
+     - The PFD bench already held its flops with rst from the first instant; the failure was the
+       pump's (T9): nine pumps in one deck failed gmin, source stepping and the transient op. With
+       A3's new tails the op converges directly there.
+     - Bench ``pfd`` at the six crossings on the extractions (``doc/results/crossings.md``).
+     - met (crossings in a clean clone of REPLACE_X)
    * - D1
      - Drawn, the divider's wiring slows its speed path: the first extraction divided by 2 at 1.5 GHz
        and a later one by 10 for 19 at 1.3 GHz at ss_hot, with 20 to 27 fF on q10, q11 and m1.

@@ -290,6 +290,31 @@ def draw_mos(name, device, x0, baseline, flip):
     return terminals, wf + 0.475, extent
 
 
+def mos_pins(name, device, x0, baseline, flip, own=None):
+    """draw_mos on its own baseline own (the row's baseline if None), with each Pin's kind (s, d or g),
+    the column its stub takes, and a Pin kept for each strip on a rail, so that no strap is drawn
+    across it. A source on a supply whose device sits off the row's baseline reaches the rail on M2.
+    Returns the Pins, the height from own and the width."""
+    own = baseline if own is None else own
+    pins, height, extent = draw_mos(name, device, x0, own, flip)
+    kind = "pmos" if device["model"] == "sg13_lv_pmos" else "nmos"
+    _, strips, _, _ = mos_geometry(kind, device["w"], device["l"], layout_fingers(device))
+    drain, _, source, _ = device["nets"]
+    if drain in SUPPLIES:
+        drain, source = source, drain
+    kinds = ["s"] * (source not in SUPPLIES) + ["d"] * (drain not in SUPPLIES) + ["g"]
+    for pin, kind in zip(pins, kinds):
+        pin.kind, pin.column, pin.rail = kind, pin.x2 if kind == "g" else pin.x1, False
+    if source in SUPPLIES and own != baseline:
+        rect("m2", x0 + strips[0] - 0.145, own + RAIL[0], x0 + strips[0::2][-1] + 0.145, baseline + RAIL[0] + 0.1)
+    for net, kind, x in ((source, "s", strips[0]), (drain, "d", strips[-1])):
+        if net in SUPPLIES:
+            pin = Pin(net, x0 + x, x0 + x, baseline, name)
+            pin.kind, pin.column, pin.rail = kind, pin.x1, True
+            pins.append(pin)
+    return pins, height, extent
+
+
 # RESISTOR
 def draw_rppd(name, device, x0, baseline):
     """An rppd turned to lie along x, its left end at x0 and its top at baseline, with a via and an M2 pad

@@ -71,27 +71,8 @@ class Strip:
                               if not pin.rail] for row in "np"}
 
     def mos(self, name, x0, baseline, flip):
-        device = self.devices[name]
         own = snap(baseline - self.tallest["p"] + self.height[name]) if flip else baseline
-        pins, height, extent = draw.draw_mos(name, device, x0, own, flip)
-        kind = "pmos" if device["model"] == "sg13_lv_pmos" else "nmos"
-        _, strips, _, _ = draw.mos_geometry(kind, device["w"], device["l"], draw.layout_fingers(device))
-        drain, _, source, _ = device["nets"]
-        if drain in draw.SUPPLIES:
-            drain, source = source, drain
-        kinds = ["s"] * (source not in draw.SUPPLIES) + ["d"] * (drain not in draw.SUPPLIES) + ["g"]
-        for pin, kind in zip(pins, kinds):
-            pin.kind, pin.column, pin.rail = kind, pin.x2 if kind == "g" else pin.x1, False
-        if source in draw.SUPPLIES and own != baseline:
-            rect("m2", x0 + strips[0] - 0.145, own + RAIL[0], x0 + strips[0::2][-1] + 0.145, baseline + RAIL[0] + 0.1)
-
-        # a strip on a rail, kept so that no strap is drawn across it
-        for net, kind, x in ((source, "s", strips[0]), (drain, "d", strips[-1])):
-            if net in draw.SUPPLIES:
-                pin = draw.Pin(net, x0 + x, x0 + x, baseline, name)
-                pin.kind, pin.column, pin.rail = kind, pin.x1, True
-                pins.append(pin)
-        return pins, height, extent
+        return draw.mos_pins(name, self.devices[name], x0, baseline, flip, own)
 
     def place(self, name, x, baseline, row):
         if is_tie(name):

@@ -38,23 +38,7 @@ for name in ("xmn24", "xmp25"):
 
 
 def mos(name, x0, baseline, flip):
-    device = devices[name]
-    pins, _, extent = draw.draw_mos(name, device, x0, baseline, flip)
-    model = "pmos" if device["model"] == "sg13_lv_pmos" else "nmos"
-    _, strips, _, _ = draw.mos_geometry(model, device["w"], device["l"], draw.layout_fingers(device))
-    drain, _, source, _ = device["nets"]
-    if drain in draw.SUPPLIES:
-        drain, source = source, drain
-    kinds = ["s"] * (source not in draw.SUPPLIES) + ["d"] * (drain not in draw.SUPPLIES) + ["g"]
-    for pin, kind in zip(pins, kinds):
-        pin.kind, pin.column, pin.rail = kind, pin.x2 if kind == "g" else pin.x1, False
-
-    # a strip on a rail, kept so that no strap is drawn across it
-    for net, kind, x in ((source, "s", strips[0]), (drain, "d", strips[-1])):
-        if net in draw.SUPPLIES:
-            pin = draw.Pin(net, x0 + x, x0 + x, baseline, name)
-            pin.kind, pin.column, pin.rail = kind, pin.x1, True
-            pins.append(pin)
+    pins, _, extent = draw.mos_pins(name, devices[name], x0, baseline, flip)
     return pins, extent
 
 
