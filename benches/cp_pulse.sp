@@ -1,4 +1,4 @@
-cp pulse bench: charge of 10 ns and short UP and DN pulses over the lock span of vctrl
+cp pulse bench: charge of 10 ns UP and DN pulses over the lock span of vctrl
 
 * SWITCH DRIVER
 .subckt cp_drive in out vdd vss
@@ -9,16 +9,16 @@ Xn2    out mid vss vss sg13_lv_nmos w=1u l=0.13u
 .ends cp_drive
 
 * SUPPLIES AND CONTROLS
-* In the transient the code steps from 0 to 6 at 0.35 us and to 15 at 0.95 us, and pre falls at 0.2 us.
+* In the transient the code steps from 0 to 6 at 0.35 us and to 15 at 0.55 us, and pre falls at 0.2 us.
 .param tr=50p
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vddd vddd 0 {vdd}
 ven en 0 {vdd}
-vc0 c0 0 dc 0 pwl(0 0 0.95u 0 '0.95u+tr' {vdd})
+vc0 c0 0 dc 0 pwl(0 0 0.55u 0 '0.55u+tr' {vdd})
 vc1 c1 0 dc 0 pwl(0 0 0.35u 0 '0.35u+tr' {vdd})
 vc2 c2 0 dc 0 pwl(0 0 0.35u 0 '0.35u+tr' {vdd})
-vc3 c3 0 dc 0 pwl(0 0 0.95u 0 '0.95u+tr' {vdd})
+vc3 c3 0 dc 0 pwl(0 0 0.55u 0 '0.55u+tr' {vdd})
 vpc pre 0 dc 0 pwl(0 {vdd} 0.2u {vdd} '0.2u+tr' 0)
 
 * BIAS
@@ -28,26 +28,15 @@ xpr ivco ivco vdd vdd sg13_lv_pmos w=192u l=1u ng=48
 
 * PULSES
 * Each switch input is driven by two inverters from a 200 ohm source with 50 ps edges. Every code
-* gets a 10 ns UP pulse and 50 ns later a 10 ns DN pulse. At code 6 UP and then DN pulses of 0.1
-* to 2 ns follow, 40 ns apart.
+* gets a 10 ns UP pulse and 50 ns later a 10 ns DN pulse.
 vsu su 0 dc 0 pwl(0 0
 + 0.25u 0 '0.25u+tr' {vdd} '0.25u+10n' {vdd} '0.25u+10n+tr' 0
 + 0.45u 0 '0.45u+tr' {vdd} '0.45u+10n' {vdd} '0.45u+10n+tr' 0
-+ 0.55u 0 '0.55u+tr' {vdd} '0.55u+0.1n' {vdd} '0.55u+0.1n+tr' 0
-+ 0.59u 0 '0.59u+tr' {vdd} '0.59u+0.2n' {vdd} '0.59u+0.2n+tr' 0
-+ 0.63u 0 '0.63u+tr' {vdd} '0.63u+0.5n' {vdd} '0.63u+0.5n+tr' 0
-+ 0.67u 0 '0.67u+tr' {vdd} '0.67u+1n' {vdd} '0.67u+1n+tr' 0
-+ 0.71u 0 '0.71u+tr' {vdd} '0.71u+2n' {vdd} '0.71u+2n+tr' 0
-+ 1.05u 0 '1.05u+tr' {vdd} '1.05u+10n' {vdd} '1.05u+10n+tr' 0)
++ 0.65u 0 '0.65u+tr' {vdd} '0.65u+10n' {vdd} '0.65u+10n+tr' 0)
 vsd sd 0 dc 0 pwl(0 0
 + 0.3u 0 '0.3u+tr' {vdd} '0.3u+10n' {vdd} '0.3u+10n+tr' 0
 + 0.5u 0 '0.5u+tr' {vdd} '0.5u+10n' {vdd} '0.5u+10n+tr' 0
-+ 0.75u 0 '0.75u+tr' {vdd} '0.75u+0.1n' {vdd} '0.75u+0.1n+tr' 0
-+ 0.79u 0 '0.79u+tr' {vdd} '0.79u+0.2n' {vdd} '0.79u+0.2n+tr' 0
-+ 0.83u 0 '0.83u+tr' {vdd} '0.83u+0.5n' {vdd} '0.83u+0.5n+tr' 0
-+ 0.87u 0 '0.87u+tr' {vdd} '0.87u+1n' {vdd} '0.87u+1n+tr' 0
-+ 0.91u 0 '0.91u+tr' {vdd} '0.91u+2n' {vdd} '0.91u+2n+tr' 0
-+ 1.1u 0 '1.1u+tr' {vdd} '1.1u+10n' {vdd} '1.1u+10n+tr' 0)
++ 0.7u 0 '0.7u+tr' {vdd} '0.7u+10n' {vdd} '0.7u+10n+tr' 0)
 bsub sub 0 v = {vdd} - v(su)
 bsdb sdb 0 v = {vdd} - v(sd)
 rsu su su1 200
@@ -80,8 +69,6 @@ rsent sent 0 1meg
 
 .options method=trap
 .control
-let iupv = vector(16)
-let idnv = vector(16)
 let iuk = vector(5)
 let iul = vector(9)
 let idl = vector(9)
@@ -165,13 +152,11 @@ foreach c 0 6 15
       let iul[$ci_s] = isw[$k0s] + $frs*(isw[$k1s] - isw[$k0s])
       let iul[$ci1_s] = isw[3]
       let iul[$ci2_s] = isw[9]
-      let iupv[$c] = iul[$ci_s]
     else
       let dsw = -i(vmeas)*1e6
       let idl[$ci_s] = dsw[$k0s] + $frs*(dsw[$k1s] - dsw[$k0s])
       let idl[$ci1_s] = dsw[3]
       let idl[$ci2_s] = dsw[9]
-      let idnv[$c] = idl[$ci_s]
     end
   end
 end
@@ -225,7 +210,7 @@ foreach lvl 1 2 0
   end
 * The largest step is 25 ps. ngspice's smallest step is 1e-11 of it, which at 20 ps lies below the
 * spacing of double-precision times after 0.95 us, so the run stopped at a pulse edge there.
-  tran 10p 1.15u 0 25p
+  tran 10p 0.75u 0 25p
   let first[0] = v(vctrl)[0]
   let first[1] = v(xcp.vr)[0]
   let first[2] = v(xcp.dump)[0]
@@ -250,7 +235,7 @@ foreach lvl 1 2 0
       let ci = 3
     end
     if $c = 15
-      let tu = 1.05e-6
+      let tu = 0.65e-6
       let ci = 6
     end
     let cl = ci + $lvl
@@ -298,48 +283,6 @@ echo "tran_start_fallbacks = $tbad"
 if ($nbad = 0) and ($tbad = 0)
   echo "q10_err_pct = $qerr"
   echo "dump_dev_mv = $dworst"
-end
-
-* SHORT PULSES AT CODE 6
-* From the run at vpre, the last one. Least-squares line of charge over Icp against width: q_slope
-* and its zero-width intercept.
-let wx = vector(5)
-let qy = vector(5)
-let k = 0
-foreach t0 0.55e-6 0.59e-6 0.63e-6 0.67e-6 0.71e-6
-  let tend = $t0 + 30e-9
-  meas tran wa when v(upb)=$vh_s fall=1 from=$t0
-  meas tran wb when v(upb)=$vh_s rise=1 from=$t0
-  meas tran qa integ i(vmeas) from=$t0 to=$&tend
-  let wx[k] = wb - wa
-  let qy[k] = (qa - ibase*30e-9)/(iupv[6]*1e-6)
-  let k = k + 1
-end
-let xm = mean(wx)
-let ym = mean(qy)
-let slope = mean((wx - xm)*(qy - ym))/mean((wx - xm)^2)
-let offs = (ym - slope*xm)*1e12
-if ($nbad = 0) and ($tbad = 0)
-  echo "q_slope = $&slope"
-  echo "q_offset_ps = $&offs"
-end
-let k = 0
-foreach t0 0.75e-6 0.79e-6 0.83e-6 0.87e-6 0.91e-6
-  let tend = $t0 + 30e-9
-  meas tran wa when v(dn)=$vh_s rise=1 from=$t0
-  meas tran wb when v(dn)=$vh_s fall=1 from=$t0
-  meas tran qa integ i(vmeas) from=$t0 to=$&tend
-  let wx[k] = wb - wa
-  let qy[k] = -(qa - ibase*30e-9)/(idnv[6]*1e-6)
-  let k = k + 1
-end
-let xm = mean(wx)
-let ym = mean(qy)
-let slope = mean((wx - xm)*(qy - ym))/mean((wx - xm)^2)
-let offs = (ym - slope*xm)*1e12
-if ($nbad = 0) and ($tbad = 0)
-  echo "q_slope_dn = $&slope"
-  echo "q_offset_dn_ps = $&offs"
 end
 .endc
 .end

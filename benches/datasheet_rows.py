@@ -53,10 +53,10 @@ SOURCE = {
     "blocks": "model",
     "logic": "RTL",
     "flow": "flow",
-    "bias": "schematic",
-    "pfd": "schematic",
-    "cp": "schematic",
-    "cp_pulse": "schematic",
+    "bias": "schematic, pump extracted",
+    "pfd": "extracted",
+    "cp": "extracted, bias schematic",
+    "cp_pulse": "extracted, bias schematic",
     "mmd": "extracted",
     "sdfd": "extracted",
     "lfbuf": "schematic",
@@ -122,8 +122,10 @@ def table(values, run, path=LIMITS, about="Every figure below comes from the {ru
     lines += ["", "Two figures in one cell are the ends of the temperature range (-40 and 125 C). The margin "
               "is the least distance to the limit in the row's unit, negative where the row is missed. The "
               "sources: the drawn ring's extraction alone (bench osc); the drawn divider's and front end's "
-              "extractions alone (benches mmd and sdfd); the other blocks' schematics alone; transistors with "
-              "the drawn blocks (ring, divider, front end) extracted and the others as schematics (bench "
+              "extractions alone (benches mmd and sdfd); the drawn PFD and pump extracted (bench pfd), the "
+              "pump extracted with the bias and filter schematics (benches cp, cp_pulse and bias); the other "
+              "blocks' schematics alone; transistors with "
+              "the drawn blocks (ring, divider, front end, PFD, pump) extracted and the others as schematics (bench "
               "loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the static "
               "phase error, spur and power and the settling run for lock and the model); an "
               "estimate from the extracted ring's sensitivities and device noise (bench noise); the model "

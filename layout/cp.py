@@ -645,4 +645,4 @@ print(f"cp: {box.width():.2f} x {box.height():.2f} um, {len(devices) - dummy_cou
 
 # PICTURE
 if PNG:
-    draw.picture(OUT, PNG, 1000, int(1000 * box.height() / box.width()))
+    draw.picture(OUT, PNG, 700, int(700 * box.height() / box.width()))

@@ -341,7 +341,7 @@ point. ff at 1.26 V and the crossings were not run for this figure.
 
 ## Area and power
 
-Three blocks are drawn, each by its own KLayout script from the kit's PCells, and every bench
+Five blocks are drawn, each by its own KLayout script from the kit's PCells, and every bench
 simulates their merged extractions:
 
 | Block | Script | Size (um) | Area (um2) |
@@ -349,10 +349,12 @@ simulates their merged extractions:
 | ring | `layout/ring.py` | 351.5 x 35.2 | 12358 |
 | mmd (divider) | `layout/mmd.py` | 51.5 x 47.2 | 2433 |
 | sdfd (discriminator front end) | `layout/sdfd.py` | 77.7 x 9.8 | 763 |
+| pfd | `layout/pfd.py` | 37.7 x 30.1 | 1132 |
+| cp (charge pump with its 1 pF dump capacitor) | `layout/cp.py` | 87.7 x 80.5 | 7058 |
 
-The areas are signoff's figures (`signoff/ring.toml`, `signoff/mmd.toml`, `signoff/sdfd.toml`). The pump,
-PFD, filter, bias and output buffer are schematics whose benches add estimated wire loads (the `Cw_`
-capacitors), and `doc/results/device_area.md` (written by `benches/device_area.py`) sums the device
+The areas are signoff's figures (`signoff/ring.toml`, `signoff/mmd.toml`, `signoff/sdfd.toml`,
+`signoff/pfd.toml`, `signoff/cp.toml`; CI run of REPLACE_CI). The filter, bias and output buffer are
+schematics whose benches add estimated wire loads (the `Cw_` capacitors), and `doc/results/device_area.md` (written by `benches/device_area.py`) sums the device
 areas of every block: 0.055 mm2 in all, of which the loop filter's capacitors take 0.040 mm2. The
 logic through the stock flow has 12,265 cells in 0.152 mm2 of standard-cell area at 45 %
 utilisation (bench flow, CI run of 0930ef7).
@@ -373,5 +375,5 @@ figures are not repeated here.
 - `doc/lock.png`: the release from the preset at tt with the model beside the transistors (`make plots`, CI run of 0930ef7).
 - `doc/selftest.png`: the self-test's readings at N = 10 and 19 against the model's abs(H) at tt (`make plots`, CI run of 0930ef7).
 - `doc/phase_noise.png`: phase noise by source (`benches/noise.py --copy-plot`, bench noise of the CI run of 0930ef7).
-- `doc/layout_ring.png`, `doc/layout_mmd.png`, `doc/layout_sdfd.png`: the drawn blocks' layouts, drawn by
-  their scripts (`make layout-plots`).
+- `doc/layout_ring.png`, `doc/layout_mmd.png`, `doc/layout_sdfd.png`, `doc/layout_pfd.png`,
+  `doc/layout_cp.png`: the drawn blocks' layouts, drawn by their scripts (`make layout-plots`).

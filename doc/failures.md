@@ -258,6 +258,21 @@ Grouped by block; the loop's own failures are last.
 - **The PFD's charges depend on the largest step.** With all offsets in one PFD deck, a 40 ps largest
   step moved the zero-offset charge from -0.44 to -1.31 fC. Fix: the single deck keeps 20 ps.
 
+## pfd and cp drawn
+- **The drawn PFD's reset overlap 279 / 328 / 238 ps** (tt / ss_hot / ff_cold, row pfd_reset_extracted,
+  150-250 ps) on its first extraction, against 195 / 215 / 176 ps on the schematic: the reset loop's
+  wiring slowed its gates, and its delay resistor kept its full length. Fix: the reset strip between
+  the two mirrored flop strips with short links to both taps, and XRD cut from 60u to 51u for the
+  drawn loop's wiring (199 / 228 / 172 ps extracted, `signoff/pfd.toml`).
+- **DRC on the first PFD drawing:** the kit's deck reported salicide-block and Metal2 spacing faults.
+  Fix: the spacings in `layout/pfd.py`, before its first LVS match.
+- **The drawn pump's pulse charge 4.66 % short at ss_hot** (bench cp_pulse on the extraction, worst at
+  0.75 V, row cp_q10 5 %; 3.86 % on the schematic). With the pump idle at 0.75 V dump sat 51 mV below
+  vctrl (15 mV from A3's copy, 36 mV from A1's offset), and each UP pulse first charged the extracted
+  steering node sp across that step. Fix: A1's loads twice as wide, which leaves dump 14 mV from vr
+  (schematic 3.20 %, extracted 4.47 % at ss_hot; scratch runs on the working tree of 51c8739 and
+  bench cp_pulse on the working tree of f9570e9). Four times as wide was worse.
+
 ## mmd and sdfd
 - **Discriminator blind window.** The TSPC retiming flop did not regenerate, so a toggle edge inside its
   evaluation window left its output between the rails or at 0 for both parities (5 blind samples, 2 not
