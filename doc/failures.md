@@ -272,6 +272,16 @@ Grouped by block; the loop's own failures are last.
   steering node sp across that step. Fix: A1's loads twice as wide, which leaves dump 14 mV from vr
   (schematic 3.20 %, extracted 4.47 % at ss_hot; scratch runs on the working tree of 51c8739 and
   bench cp_pulse on the working tree of f9570e9). Four times as wide was worse.
+- **Not fixed: the drawn pump's 10 ns charge at the 125 C bcs crossings** (8.19 % at ff_hot_low,
+  8.56 % at ss_bcs, row cp_q10 5 %; `doc/results/crossings.md`). A code-15 pulse from 0.75 V lifts
+  vctrl to 0.88 V there, and the UP cells, whose cascode bias leaves the source about 0.2 V, lose
+  current over the pulse. Scratch decks at ss_bcs: steering switches twice as wide 6.14 to 5.37 %
+  (schematic); iref's capacitor 2 pF 8.56 to 7.91 % (extracted); the cascode bias diode XMPC 2u wide,
+  which raises vcp, 4.05 % on the schematic but 8.6 to 13.7 % on the extraction at ss_bcs, ss_hot
+  and ss_cold_low; PMOS cells, reference and switches twice as wide, 4.73 % extracted at ss_bcs but
+  5.25 % at ss_hot, 0.45 V, because the tail and cascode mirrors on iref then carry half their
+  current; the same widths with those mirrors scaled too gave 5.7 % on the schematic. None was
+  drawn (`signoff/pending`: crossing_cp_q10).
 
 ## mmd and sdfd
 - **Discriminator blind window.** The TSPC retiming flop did not regenerate, so a toggle edge inside its

@@ -229,3 +229,37 @@ transient of the same deck alone (scratch run, pulses as in the bench, vctrl hel
 UP / DN currents of 3.78 / 3.81, 15.12 / 15.19 and 32.09 / 32.10 uA at codes 0, 6 and 15 with iref at
 9.27 uA, so the pump works there and it is the DC solution that fails (`signoff/pending`:
 crossing_cp_dc).
+
+## Drawn PFD and pump
+
+Once the PFD and the pump were drawn, and A3's tails had given the pump a single operating point
+(review T9), benches pfd, cp, cp_pulse and bias ran again at the six crossings on the merged
+extractions of both blocks, in a clean clone after `make layout`, with `signoff sim
+benches/crossings.toml BENCH --corner CROSSING -j 1 --samples 0 --out build/crossings/BENCH-CROSSING`:
+pfd, cp and bias in a clone of f9570e9, and cp_pulse in the same clone updated to 5566e85, whose
+cp_pulse ends its runs at 0.75 us (the blocks are the same in both). The table is written by `python3
+benches/crossings_table.py build/crossings --only=pfd,cp,cp_pulse,bias`.
+
+| Crossing | pfd: reset / dead zone / skew | cp: mismatch, power | cp_pulse: 10 ns charge at 0.45 V / vpre / 0.75 V | bias: settle / icp / power-up against op |
+|---|---|---|---|---|
+| ss_cold_low | 209 / 5 / 6.6 ps (met) | 1.5 %, 224 uW (met) | 2.5 / 2.7 / 2.8 % (met) | 0.11 us / 9.27 uA / 0.002 mV (met) |
+| ff_hot_low | 188 / 5 / 4.7 ps (met) | 2.6 %, 301 uW (met) | 3.6 / 2.4 / 8.2 % (missed cp_q10) | 0.09 us / 10.57 uA / 0.000 mV (met) |
+| ss_bcs | 197 / 5 / 6.9 ps (met) | 3.7 %, 295 uW (met) | 5.1 / 2.2 / 8.6 % (missed cp_q10) | 0.10 us / 11.69 uA / 0.000 mV (met) |
+| ff_wcs | 202 / 5 / 3.5 ps (met) | 1.0 %, 273 uW (met) | 2.6 / 1.8 / 2.7 % (met) | 0.10 us / 8.48 uA / 0.013 mV (met) |
+| sf | 181 / 5 / 4.8 ps (met) | 0.7 %, 293 uW (met) | 1.9 / 1.6 / 2.6 % (met) | 0.09 us / 10.22 uA / 0.000 mV (met) |
+| fs | 211 / 5 / 5.0 ps (met) | 0.7 %, 272 uW (met) | 2.1 / 1.9 / 2.8 % (met) | 0.11 us / 9.33 uA / 0.001 mV (met) |
+
+No run printed a fallback: every cp sweep point and the bias bench's operating point solved
+(`dc_fallbacks = 0`, `op_fallbacks = 0`), every cp_pulse transient started from its checked operating
+point (`tran_start_fallbacks = 0`), and no log holds ngspice's transient operating point. At
+ss_cold_low, where the pump of de8d6bb gave no DC figures, the cp bench now prints them all (match
+1.5 %), and the pfd bench finds its operating point there (review T10).
+
+The pump's 10 ns charge misses at the two 125 C crossings with bcs passives: 8.19 % at ff_hot_low
+and 8.56 % at ss_bcs, both UP at code 15 from 0.75 V, and DN at code 15 from 0.45 V gives 5.10 % at
+ss_bcs. There the bias gives the most current (11.7 uA at ss_bcs) and the filter the least
+capacitance, so a code-15 pulse lifts vctrl from 0.75 to 0.88 V (a scratch copy of the ss_bcs deck
+that writes the waveforms), the UP current falls from 38.8 to 36.3 uA over the pulse as its cells
+lose headroom, and dump sits 30 mV below vctrl before the pulse. The schematic misses there too
+(6.14 % at ss_bcs, 4.99 % at ff_hot_low; `--schematic` runs in the same clone). The attempts are in
+`doc/failures.md` and `signoff/pending` (crossing_cp_q10).
