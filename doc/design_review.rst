@@ -3,8 +3,8 @@ Design review
 
 The architecture was reviewed before any circuit (R1 to R9), again before the logic (cases 1 to 4), on
 the first transistor loop (L1 to L8), on the loop with the drawn ring (S1 to S8; S3 to S6 concern the
-logic and come with its repair), on the built design at its mode changes (T1 to T10) and on the drawn
-divider and front end (D1 to D5). Each row gives the failing case that was shown, how severe it is,
+logic and come with its repair), on the built design at its mode changes (T1 to T10), on the drawn
+divider and front end (D1 to D5) and on the drawn PFD and pump (D6 to D8). Each row gives the failing case that was shown, how severe it is,
 what we did about it and the test or run that covers it. "Open" rows stand in ``signoff/pending`` with
 their reason.
 
@@ -173,7 +173,8 @@ hides a fault, *low* costs test time or clarity.
      - Bench ``cp``: 10 ns pulses at codes 0, 6 and 15, and the charge slope and offset from 0.1 to
        2 ns pulses.
      - met (CI run of 13b3722): cp_q10 0.92 / 1.14 / 1.59 %, cp_match_mc 4.29 % worst of ten samples; the
-       DC solution at the crossing ss_cold_low is open (``signoff/pending``: crossing_cp_dc)
+       DC solution at the crossing ss_cold_low was later closed by T9, and the drawn pump's charge at
+       two crossings is open (D8)
    * - L5
      - At tt a reference edge 95 to 135 ps after a ck rise reads 0 for both parities, and lock puts
        it there.
@@ -422,7 +423,7 @@ hides a fault, *low* costs test time or clarity.
        operating point; bench ``bias`` powers bias and pump up from 0 V with en.
      - Benches ``cp``, ``cp_pulse`` and ``bias`` (rows ``bias_powerup`` and ``bias_powerup_icp``) at
        every corner and at the six crossings (``doc/results/crossings.md``).
-     - met (CI run of REPLACE_CI)
+     - met (CI run of 01d1659; crossings in clean clones of f9570e9 and 5566e85)
    * - T10
      - The PFD bench finds no operating point at ss_cold_low in a clean clone.
      - medium
@@ -430,7 +431,7 @@ hides a fault, *low* costs test time or clarity.
        pump's (T9): nine pumps in one deck failed gmin, source stepping and the transient op. With
        A3's new tails the op converges directly there.
      - Bench ``pfd`` at the six crossings on the extractions (``doc/results/crossings.md``).
-     - met (crossings in a clean clone of REPLACE_X)
+     - met (crossings in a clean clone of f9570e9)
    * - D1
      - Drawn, the divider's wiring slows its speed path: the first extraction divided by 2 at 1.5 GHz
        and a later one by 10 for 19 at 1.3 GHz at ss_hot, with 20 to 27 fF on q10, q11 and m1.
@@ -480,3 +481,35 @@ hides a fault, *low* costs test time or clarity.
        not trace it further. The slow C1 drift at ss_hot was not measured again.
      - Bench ``loop`` row ``static_phase_error`` at every corner.
      - met (CI run of 0930ef7); ``signoff/pending``: locked_start_drift stays open
+   * - D6
+     - Drawn, the PFD's reset overlap rose to 279 / 328 / 238 ps (tt / ss_hot / ff_cold) on its first
+       extraction, over the 250 ps that keeps the pump's switching noise low.
+     - high
+     - The reset strip sits between the two mirrored flop strips with short links to both taps, and
+       XRD went from 60u to 51u for the drawn loop's wiring (``doc/failures.md``). The schematic now
+       gives 145 ps at ff_cold, so the row is judged on the extraction only.
+     - ``signoff/pfd.toml`` (row ``pfd_reset_extracted`` at three corners, fault
+       ``pfd_tap_riser_short``); bench ``pfd`` on the extraction, and at the six crossings.
+     - met (CI run of 01d1659; crossings in a clean clone of f9570e9)
+   * - D7
+     - Drawn, the pump's 10 ns charge at ss_hot from 0.75 V fell to 4.66 % short (3.86 % on the
+       schematic): dump sat 51 mV below vctrl at idle, 36 mV of it A1's offset, and each UP pulse
+       first charged the steering node across that step.
+     - medium
+     - A1's loads twice as wide (dump 14 mV from vr); extracted 4.47 % at ss_hot. The arrays are
+       common-centroid with dummies and A2's pairs split in halves about their axis; the switch
+       drives keep a free track from sp, sn and vctrl (``layout/cp.py``).
+     - ``signoff/cp.toml`` (row ``cp_q10_extracted`` at three corners on ``benches/cp_q10.sp``,
+       fault ``cp_dump_cap_island_missing``); bench ``cp_pulse`` on the extraction at every corner.
+     - met (CI run of 01d1659)
+   * - D8
+     - At the two 125 C crossings with bcs passives the drawn pump's 10 ns charge misses: 8.19 %
+       (ff_hot_low) and 8.56 % (ss_bcs), UP at code 15 from 0.75 V, where the pulse lifts vctrl to
+       0.88 V and the UP cells lose headroom; the schematic misses at ss_bcs too (6.14 %).
+     - medium
+     - Four attempts (A1's loads, iref's capacitor, the cascode bias, wider PMOS cells and switches)
+       moved one crossing or corner at the cost of another, and none was drawn (``doc/failures.md``).
+       In lock the pulses are tens of ps and vctrl moves by well under a mV, so the miss bears on
+       long pull-in pulses at those crossings.
+     - Bench ``cp_pulse`` at the six crossings (``doc/results/crossings.md``).
+     - open (``signoff/pending``: crossing_cp_q10)

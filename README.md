@@ -30,10 +30,11 @@ discriminator and the analyser chain).
                                                       status ─► lock, ready, ref_lost, lock_fail
 ```
 
-The analog blocks are hand-written SPICE on sg13_lv devices, rppd and cap_cmim. Three blocks are
-drawn: the ring, the divider and the discriminator front end (`layout/ring.py`, `layout/mmd.py`,
-`layout/sdfd.py`), and every bench simulates their extractions. The pump, PFD, filter, bias and
-output buffer are schematics with estimated wire loads. The logic is SystemVerilog (`rtl/`). The loop model (`model/`)
+The analog blocks are hand-written SPICE on sg13_lv devices, rppd and cap_cmim. Five blocks are
+drawn: the ring, the divider, the discriminator front end, the PFD and the charge pump
+(`layout/ring.py`, `layout/mmd.py`, `layout/sdfd.py`, `layout/pfd.py`, `layout/cp.py`), and every
+bench simulates their extractions. The filter, bias and output buffer are schematics with estimated
+wire loads. The logic is SystemVerilog (`rtl/`). The loop model (`model/`)
 is an event-driven C++ simulation around the Verilated logic, with parameters measured by bench
 `blocks` from the block netlists at the same corner (`doc/model.md`).
 
@@ -248,9 +249,11 @@ The crossings (ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, ss with bcs passi
 passives, sf, fs) were run outside CI (`doc/results/crossings.md`). Every block bench met its rows
 there on the schematic ring except the pump's 10 ns pulse charge at four crossings, since repaired. Benches
 osc and bias ran again at the six crossings on the drawn ring and the repaired bias (a clean clone of
-d43e056) and meet every row there, and benches mmd and sdfd on the drawn divider and front end (clean
-clones of 53eeae2 and d822d3a). The pump's DC sweeps at ss_cold_low, the divider's capture aperture
-(at ff_hot_low and fs on its extraction) and the fallback code at ff_wcs, N = 16 stand in
+d43e056) and meet every row there, benches mmd and sdfd on the drawn divider and front end (clean
+clones of 53eeae2 and d822d3a), and benches pfd, cp, cp_pulse and bias on the drawn PFD and pump
+(clean clones of f9570e9 and 5566e85), where no bench fell back to ngspice's transient start. The
+pump's 10 ns charge at ff_hot_low and ss_bcs (8.19 and 8.56 % against 5 %), the divider's capture
+aperture (at ff_hot_low and fs on its extraction) and the fallback code at ff_wcs, N = 16 stand in
 `signoff/pending`.
 
 ### Drawn ring (`signoff/ring.toml`, bench osc on `benches/osc_fmax.sp`)
@@ -484,8 +487,9 @@ Only a last line `SIGNOFF PASS` is signed off; what is not met is on `signoff/pe
 ## Repository
 
 - `blocks/`: one SPICE subcircuit a block and `pll_core.spice` joining them.
-- `benches/`: ngspice decks, one a block (`osc`, `bias`, `pfd`, `cp`, `mmd`, `sdfd`, `lfbuf`) and
-  `osc_fmax.sp` and `mmd_div20.sp` for the drawn ring's and divider's rows, the command benches `blocks.py`, `pll.py` (bench `loop`),
+- `benches/`: ngspice decks, one a block (`osc`, `bias`, `pfd`, `cp`, `mmd`, `sdfd`, `lfbuf`), the
+  pump's pulse bench `cp_pulse.sp`, and `osc_fmax.sp`, `mmd_div20.sp`, `pfd_reset.sp` and `cp_q10.sp`
+  for the drawn blocks' own rows, the command benches `blocks.py`, `pll.py` (bench `loop`),
   `noise.py` and `logic.sh`, the core-slot pool they share (`slots.py`), the Icarus benches of the
   logic, the behavioural stand-ins and loop, `crossings.toml` and `plots.py`; the sweeps
   (`sweep_n.py`, `sweep_n_transistor.py`, `temperature_swing.py`) and the generators of documents
@@ -494,9 +498,9 @@ Only a last line `SIGNOFF PASS` is signed off; what is not met is on `signoff/pe
 - `flow/`: the logic's stock OpenROAD flow: its configuration, constraints and the script `run.sh`
   that bench `flow` runs.
 - `model/`: the loop model, its logic bench and its C++ tests.
-- `layout/`: the KLayout script of each drawn block (`ring.py`, `mmd.py`, `sdfd.py`), the device-level
-  drawing that the divider's and front end's scripts share (`draw.py`) and the finger merge of the
-  extractions.
+- `layout/`: the KLayout script of each drawn block (`ring.py`, `mmd.py`, `sdfd.py`, `pfd.py`,
+  `cp.py`), the device-level drawing that all but the ring's script share (`draw.py`) and the finger
+  merge of the extractions.
 - `signoff/`: the configurations (`javspecpll.toml` and one for each drawn block), the locked limits
   and `pending`.
 - `tests/`: the test command, the cases the project writes (`cases/`) and the faults' patches.
