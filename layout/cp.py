@@ -606,10 +606,7 @@ for s in range(len(rows) // 2):
     rect("m2", 0, y - 0.5, right, y + 0.5)
     for k in (0, 1):
         via(2, strap_x[net] + 0.25 + 0.5 * k, y)
-    x = 0.5
-    while x + 1.5 < width:
-        draw.tap(x, y, net == "vdd")
-        x += TAP_STEP
+    draw.tap_row(0.5, y, width, net == "vdd", TAP_STEP)
 for net, ys in slabs.items():
     rect("m3", strap_x[net], min(ys) - 0.5, strap_x[net] + STRAP[0], max(ys) + 0.5)
 

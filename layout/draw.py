@@ -315,6 +315,32 @@ def mos_pins(name, device, x0, baseline, flip, own=None):
     return pins, height, extent
 
 
+# NEIGHBOURS
+def join_neighbours(names, pins_of, devices, count, single_finger_source=False):
+    """Where two neighbours in a row (names, left to right) face each other with a drain and a source
+    of one net, an M2 strap can join them, and the source then needs no track, nor the drain if the
+    net has no other pin (count[net] == 2). With single_finger_source, a source with several fingers
+    is left alone, since its widened drain pad would meet the strap. Returns the (drain, source)
+    pairs and the pins left for tracks."""
+    straps, joined = [], set()
+    for one, two in zip(names, names[1:]):
+        left = [pin for pin in pins_of[one] if pin.kind in "sd"]
+        right = [pin for pin in pins_of[two] if pin.kind in "sd"]
+        if not left or not right:
+            continue
+        a, b = max(left, key=lambda pin: pin.column), min(right, key=lambda pin: pin.column)
+        if a.net != b.net or a.kind == b.kind or a.rail:
+            continue
+        drain, source = (a, b) if a.kind == "d" else (b, a)
+        if single_finger_source and layout_fingers(devices[source.owner]) > 1:
+            continue
+        straps.append((drain, source))
+        joined.add(id(source))
+        if count[drain.net] == 2:
+            joined.add(id(drain))
+    return straps, [pin for pins in pins_of.values() for pin in pins if id(pin) not in joined and not pin.rail]
+
+
 # RESISTOR
 def draw_rppd(name, device, x0, baseline):
     """An rppd turned to lie along x, its left end at x0 and its top at baseline, with a via and an M2 pad
@@ -381,6 +407,13 @@ def tap(x, y, well):
         via(1, x + 0.195 + 0.305 * k, y)
     if not well:
         rect("psd", x - 0.03, y - 0.26, x + 1.03, y + 0.26)
+
+
+def tap_row(x, y, end, well, step, room=1.5):
+    """Taps along the rail at y from x every step, each with room before end."""
+    while x + room < end:
+        tap(x, y, well)
+        x += step
 
 
 # PORTS AND OUTPUT

@@ -388,10 +388,7 @@ for (y, net), right in lines.items():
     rect("m2", straps[net], y - 0.5, 0.0, y + 0.5)
     for k in (0, 1):
         via(2, straps[net] + 0.25 + 0.5 * k, y)
-    x = 0.5
-    while x + 1.5 < right:
-        draw.tap(x, y, net == "vdd")
-        x += TAP_STEP
+    draw.tap_row(0.5, y, right, net == "vdd", TAP_STEP)
 
 # PORTS
 for net in ports:

@@ -101,24 +101,8 @@ class Strip:
     # Where two neighbours face each other with a drain and a source of one net, an M2 strap joins them
     # under the drain device's gate bar, and that node needs no track.
     def join(self, row, pins_of, count):
-        straps, joined = [], set()
         names = [name for name, _ in self.rows[row]]
-        for one, two in zip(names, names[1:]):
-            left = [pin for pin in pins_of[one] if pin.kind in "sd"]
-            right = [pin for pin in pins_of[two] if pin.kind in "sd"]
-            if not left or not right:
-                continue
-            a, b = max(left, key=lambda pin: pin.column), min(right, key=lambda pin: pin.column)
-            if a.net != b.net or a.kind == b.kind or a.rail:
-                continue
-            drain, source = (a, b) if a.kind == "d" else (b, a)
-            if draw.layout_fingers(self.devices[source.owner]) > 1:
-                continue        # its widened drain pad would meet the strap
-            straps.append((drain, source))
-            joined.add(id(source))
-            if count[drain.net] == 2:
-                joined.add(id(drain))
-        return straps, [pin for pins in pins_of.values() for pin in pins if id(pin) not in joined and not pin.rail]
+        return draw.join_neighbours(names, pins_of, self.devices, count, single_finger_source=True)
 
     def build(self, width, reach, extra=(), above=None, direct=(), weight=None, well_right=None):
         """Draws the strip into the current cell. reach holds x that a net's track must touch (a riser or
@@ -372,10 +356,7 @@ for net, x in straps.items():
         for dy in (-0.25, 0.25):
             via(2, x, y + dy)
 for y, net in rails:
-    x = 0.5
-    while x + 1.0 < end:
-        draw.tap(x, y, net == "vdd")
-        x += TAP_STEP
+    draw.tap_row(0.5, y, end, net == "vdd", TAP_STEP, room=1.0)
 
 # PORTS
 for net in ports:

@@ -157,22 +157,8 @@ def draw_row(row, bases):
 
 
 def join(row, pins_of):
-    straps, joined = [], set()
     names = [entry[0] for entry in sorted(rows[row], key=lambda entry: entry[1])]
-    for one, two in zip(names, names[1:]):
-        left = [pin for pin in pins_of[one] if pin.kind in "sd"]
-        right = [pin for pin in pins_of[two] if pin.kind in "sd"]
-        if not left or not right:
-            continue
-        a, b = max(left, key=lambda pin: pin.column), min(right, key=lambda pin: pin.column)
-        if a.net != b.net or a.kind == b.kind or a.rail:
-            continue
-        drain, source = (a, b) if a.kind == "d" else (b, a)
-        straps.append((drain, source))
-        joined.add(id(source))
-        if count[drain.net] == 2:
-            joined.add(id(drain))
-    return straps, [pin for pins in pins_of.values() for pin in pins if id(pin) not in joined and not pin.rail]
+    return draw.join_neighbours(names, pins_of, devices, count)
 
 
 lower = draw_row("n", [0.0] * len(groups))
@@ -263,10 +249,7 @@ for drain, source in straps:
 RAIL_MIDDLE = (RAIL[0] + RAIL[1]) / 2
 rect("m1", 0, -RAIL[1], width, -RAIL[0])
 rect("m2", 0, -RAIL[1], width, -RAIL[0])
-x = 0.5
-while x + 1.5 < width:
-    draw.tap(x, -RAIL_MIDDLE, False)
-    x += 9.0
+draw.tap_row(0.5, -RAIL_MIDDLE, width, False, 9.0)
 highest = max(bases)
 for k, (x1, x2) in enumerate(groups):
     left = 0.0 if k == 0 else x1 - (x1 - groups[k - 1][1]) / 2
@@ -277,10 +260,7 @@ for k, (x1, x2) in enumerate(groups):
     rect("m2", left, bases[k] + RAIL[0], right, highest + RAIL[1])
     rect("nwell", left, bases[k] - tallest - 0.6, right, highest + RAIL[1] + 0.4)
     rect("psd", x1 - 0.25, bases[k] - tallest - 0.4, x2 + 0.25, bases[k] + 0.3)
-    x = left + 0.5
-    while x + 1.5 < right:
-        draw.tap(x, bases[k] + RAIL_MIDDLE, True)
-        x += 9.0
+    draw.tap_row(left + 0.5, bases[k] + RAIL_MIDDLE, right, True, 9.0)
 
 
 # PORTS
