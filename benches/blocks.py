@@ -36,7 +36,7 @@ PARAM_KEYS += ["icp_up_a", "icp_dn_a", "pfd_charge_slope", "pfd_charge_offset_s"
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|no such command|"
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|"
-                   r"failed!|measure .* failed", re.M)
+                   r"failed!|measure .* failed|Transient op started", re.M)
 VALUE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
@@ -52,12 +52,15 @@ def run_deck(workdir, name, body, header, netlist):
     """Write NAME.sp, run it and return its log; any error or failed measure raises."""
     deck = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
+    notes = os.path.join(workdir, name + ".err.log")
     with open(deck, "w") as f:
         f.write(f"* blocks: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    with slots.slot(), open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT, cwd=workdir)
+    # ngspice's notes (stderr) have their own file: written into the log they can split an echoed
+    # value's line, as gmin stepping's notes did in the extracted pump's operating points.
+    with slots.slot(), open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=err, cwd=workdir)
     text = open(log).read()
-    bad = ERROR.search(text)
+    bad = ERROR.search(text + "\n" + open(notes).read())
     if done.returncode != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
         raise BenchError(f"deck {deck} failed ({reason}); see {log}")

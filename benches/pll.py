@@ -76,12 +76,14 @@ def die(msg):
 
 
 def run_ngspice(deck_path, log_path):
-    with slots.slot(), open(log_path, "w") as log:
-        r = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+    # ngspice's notes (stderr) go to a file of their own, so that they never split an echoed line.
+    notes_path = log_path[:-len(".log")] + ".err.log"
+    with slots.slot(), open(log_path, "w") as log, open(notes_path, "w") as notes:
+        r = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=notes,
                            cwd=os.path.dirname(deck_path))
     text = open(log_path).read()
     if r.returncode != 0 or re.search(r"^\s*(Error|error)\b|Simulation interrupted|doAnalyses: |"
-                                      r"Transient op started", text, re.M):
+                                      r"Transient op started", text + "\n" + open(notes_path).read(), re.M):
         die(f"ngspice failed on {deck_path}; see {log_path}")
     return text
 

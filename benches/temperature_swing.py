@@ -149,12 +149,14 @@ def curve_deck(vdd, bands, at_vpre):
 def run(workdir, name, pdk, corner, temp, body):
     deck = os.path.abspath(os.path.join(workdir, name + ".sp"))
     log = os.path.join(workdir, name + ".log")
+    notes = os.path.join(workdir, name + ".err.log")
     with open(deck, "w") as f:
         f.write(header(pdk, corner, temp) + control(body))
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=subprocess.STDOUT, cwd=workdir)
+    # ngspice's notes (stderr) have their own file, so that they never split an echoed line.
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck], stdout=out, stderr=err, cwd=workdir)
     text = open(log).read()
-    bad = ERROR.search(text)
+    bad = ERROR.search(text + "\n" + open(notes).read())
     if done.returncode != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
         raise BenchError(f"deck {deck} failed ({reason}); see {log}")

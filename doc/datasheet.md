@@ -353,7 +353,7 @@ simulates their merged extractions:
 | cp (charge pump with its 1 pF dump capacitor) | `layout/cp.py` | 87.7 x 80.5 | 7058 |
 
 The areas are signoff's figures (`signoff/ring.toml`, `signoff/mmd.toml`, `signoff/sdfd.toml`,
-`signoff/pfd.toml`, `signoff/cp.toml`; CI run of REPLACE_CI). The filter, bias and output buffer are
+`signoff/pfd.toml`, `signoff/cp.toml`; CI run of 68902c2). The filter, bias and output buffer are
 schematics whose benches add estimated wire loads (the `Cw_` capacitors), and `doc/results/device_area.md` (written by `benches/device_area.py`) sums the device
 areas of every block: 0.055 mm2 in all, of which the loop filter's capacitors take 0.040 mm2. The
 logic through the stock flow has 12,265 cells in 0.152 mm2 of standard-cell area at 45 %
