@@ -91,7 +91,23 @@ def limit_text(row):
     return f"<= {row['max']:g}{unit}"
 
 
-def table(values, run, path=LIMITS, about="Every figure below comes from the {run}"):
+def withheld_row(spec_dir, row):
+    """A row signoff could not judge: its figure from each corner's bench log, None where the bench
+    printed none (it withholds a figure it cannot stand behind)."""
+    bench, figure = row["figure"].split(".", 1)
+    got = {}
+    for corner in CORNERS:
+        path = os.path.join(spec_dir, bench, corner, "command.log")
+        if not os.path.isfile(path):
+            sys.exit(f"datasheet_rows.py: row {row['name']} has no figure and no log at {corner}")
+        found = bench_figures(spec_dir, bench, [corner])[corner]
+        got[corner] = [(corner, found[figure], row.get("unit", ""))] if figure in found else None
+    if all(points is None for points in got.values()):
+        sys.exit(f"datasheet_rows.py: no figure for row {row['name']} in that run")
+    return got
+
+
+def table(values, run, path=LIMITS, about="Every figure below comes from the {run}", spec_dir=None):
     with open(path, "rb") as f:
         rows = tomllib.load(f)["spec"]
     lines = [about.format(run=run) + " (written by `benches/datasheet_rows.py`).", "",
@@ -100,10 +116,13 @@ def table(values, run, path=LIMITS, about="Every figure below comes from the {ru
     for row in rows:
         got = values.get(row["name"])
         if not got:
-            sys.exit(f"datasheet_rows.py: no figure for row {row['name']} in that run")
+            got = withheld_row(spec_dir, row)
         cells, worst = [], None
         for corner in CORNERS:
             points = got.get(corner, [])
+            if points is None:
+                cells.append("withheld")
+                continue
             numbers = [v for _, v, _ in points]
             if len(numbers) > 2:
                 cells.append(f"{min(numbers):.4g} to {max(numbers):.4g}")
@@ -264,9 +283,9 @@ def main():
     args = ap.parse_args()
 
     values = read_values(os.path.join(args.spec, "values.csv"))
-    made = {"rows": table(values, args.run),
+    made = {"rows": table(values, args.run, spec_dir=args.spec),
             "every_n": every_n(args.spec, args.run), "modes": modes(args.spec, args.run),
-            "project": table(values, args.run, PROJECT, "The project's own rows in the {run}"),
+            "project": table(values, args.run, PROJECT, "The project's own rows in the {run}", args.spec),
             "noise": noise(args.spec, args.run), "loop": loop(args.spec, args.run)}
 
     # Each document takes the blocks it has markers for, and must have at least one.

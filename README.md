@@ -41,8 +41,8 @@ is an event-driven C++ simulation around the Verilated logic, with parameters me
 ## Results
 
 Every table in this section is written by `benches/datasheet_rows.py` from one whole CI run, `bash
-.ci/run` on a clean clone of commit 0930ef7 (2026-12-22, 8 cores, empty HOME), and names it. Each figure says where it comes
-from: the extracted ring, divider and front end with schematics of the other blocks (transistor benches), the model (bench
+.ci/run` on a clean clone of commit bc3a126 (2026-12-23, 8 cores, empty HOME), and names it. Each figure says where it comes
+from: the extracted ring, divider, front end, PFD and pump with schematics of the other blocks (transistor benches), the model (bench
 `blocks`, the C++ model around the Verilated logic with block parameters measured in the same bench
 at that corner), a fitted run (bench `loop`'s settling run at ss_hot and ff_cold, whose oscillator and
 divider are behavioural, fitted to that run's tuning decks) or an estimate (bench `noise`). The
@@ -51,30 +51,30 @@ verdicts of that run are in the CI section below.
 ### Rows of the specification
 
 <!-- rows: begin -->
-Every figure below comes from the CI run of 0930ef7 (written by `benches/datasheet_rows.py`).
+Every figure below comes from the CI run of bc3a126 (written by `benches/datasheet_rows.py`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
 | osc_fmin | <= 0.5 GHz | 0.3056 / 0.2975 | 0.241 / 0.2329 | 0.3907 / 0.365 | 0.1093 | extracted ring |
 | osc_fmax | >= 1 GHz | 1.789 / 1.682 | 1.292 / 1.212 | 2.442 / 2.271 | 0.2121 | extracted ring |
 | band_overlap | >= 5 % | 37.98 / 22.17 | 28.83 / 19.33 | 40.04 / 19.58 | 14.33 | extracted ring |
-| static_phase_error | <= 100 ps | 8.285 | 8.924 | 7.891 | 91.08 | transistors, drawn blocks extracted |
-| lock_start_error | >= 1 ns | 1.496 | 1.497 | 1.492 | 0.492 | transistors, drawn blocks extracted |
+| static_phase_error | <= 100 ps | 14.48 | withheld | 13.78 | 85.52 | transistors, drawn blocks extracted |
+| lock_start_error | >= 1 ns | 1.493 | 1.497 | 1.492 | 0.492 | transistors, drawn blocks extracted |
 | lock_tt | >= 1 | 1 |  |  | 0 | transistors, drawn blocks extracted |
 | lock_every_corner | >= 1 | 1 | 1 | 1 | 0 | transistors, drawn blocks extracted |
-| ref_spur | <= -33 dBc |  | -59.79 |  | 26.79 | transistors, drawn blocks extracted |
-| power | <= 14 mW | 3.193 |  |  | 10.81 | transistors, drawn blocks extracted |
-| model_agreement | <= 20 % | 2.387 | 2.142 | 1.814 | 17.61 | transistors, drawn blocks extracted |
-| jitter | <= 15 ps |  | 5.769 |  | 9.231 | estimate, extracted ring |
-| jitter_stretch (stretch) | <= 10 ps |  | 5.769 |  | 4.231 | estimate, extracted ring |
-| bw_n10 | 1.5 to 2.5 MHz | 2.05 | 2.026 | 1.892 | 0.3919 | model |
-| bw_n19 | 1.5 to 2.5 MHz | 1.901 | 2.058 | 1.927 | 0.4014 | model |
-| peaking_n10 | <= 2 dB | 1.204 | 1.054 | 1.487 | 0.513 | model |
-| peaking_n19 | <= 2 dB | 1.268 | 1.043 | 1.468 | 0.532 | model |
-| selftest_n10 | <= 15 % | 1.44 | 2.65 |  | 12.35 | model |
-| selftest_n19 | <= 15 % | 0.56 | 3.61 |  | 11.39 | model |
-| selftest_n10_stretch (stretch) | <= 8 % | 1.44 | 2.65 |  | 5.35 | model |
-| selftest_n19_stretch (stretch) | <= 8 % | 0.56 | 3.61 |  | 4.39 | model |
+| ref_spur | <= -33 dBc |  | -62.89 |  | 29.89 | transistors, drawn blocks extracted |
+| power | <= 14 mW | 3.267 |  |  | 10.73 | transistors, drawn blocks extracted |
+| model_agreement | <= 20 % | 2.973 | 3.96 | 2.433 | 16.04 | transistors, drawn blocks extracted |
+| jitter | <= 15 ps |  | 5.705 |  | 9.295 | estimate, extracted ring |
+| jitter_stretch (stretch) | <= 10 ps |  | 5.705 |  | 4.295 | estimate, extracted ring |
+| bw_n10 | 1.5 to 2.5 MHz | 2.06 | 2.068 | 1.907 | 0.4066 | model |
+| bw_n19 | 1.5 to 2.5 MHz | 1.912 | 2.103 | 1.945 | 0.3974 | model |
+| peaking_n10 | <= 2 dB | 1.2 | 1.04 | 1.479 | 0.521 | model |
+| peaking_n19 | <= 2 dB | 1.263 | 1.029 | 1.458 | 0.542 | model |
+| selftest_n10 | <= 15 % | 1 | 2.64 |  | 12.36 | model |
+| selftest_n19 | <= 15 % | 1.14 | 3.64 |  | 11.36 | model |
+| selftest_n10_stretch (stretch) | <= 8 % | 1 | 2.64 |  | 5.36 | model |
+| selftest_n19_stretch (stretch) | <= 8 % | 1.14 | 3.64 |  | 4.36 | model |
 | lock_time | <= 20 us | 14.91 | 13.47 | 14.91 | 5.09 | model |
 | logic_bench | <= 0 | 0 |  |  | 0 | RTL |
 | logic_reset | <= 0 | 0 |  |  | 0 | RTL |
@@ -82,7 +82,7 @@ Every figure below comes from the CI run of 0930ef7 (written by `benches/datashe
 | flow_setup_slack | >= 0 ns | 4.963 |  |  | 4.963 | flow |
 | flow_hold_slack | >= 0 ns | 0.0647 |  |  | 0.0647 | flow |
 
-Two figures in one cell are the ends of the temperature range (-40 and 125 C). The margin is the least distance to the limit in the row's unit, negative where the row is missed. The sources: the drawn ring's extraction alone (bench osc); the drawn divider's and front end's extractions alone (benches mmd and sdfd); the other blocks' schematics alone; transistors with the drawn blocks (ring, divider, front end) extracted and the others as schematics (bench loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the static phase error, spur and power and the settling run for lock and the model); an estimate from the extracted ring's sensitivities and device noise (bench noise); the model with block parameters measured at that corner (bench blocks); the RTL (bench logic); the stock flow (bench flow).
+Two figures in one cell are the ends of the temperature range (-40 and 125 C). The margin is the least distance to the limit in the row's unit, negative where the row is missed. The sources: the drawn ring's extraction alone (bench osc); the drawn divider's and front end's extractions alone (benches mmd and sdfd); the drawn PFD and pump extracted (bench pfd), the pump extracted with the bias and filter schematics (benches cp, cp_pulse and bias); the other blocks' schematics alone; transistors with the drawn blocks (ring, divider, front end, PFD, pump) extracted and the others as schematics (bench loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the static phase error, spur and power and the settling run for lock and the model); an estimate from the extracted ring's sensitivities and device noise (bench noise); the model with block parameters measured at that corner (bench blocks); the RTL (bench logic); the stock flow (bench flow).
 <!-- rows: end -->
 
 ### Project rows
@@ -91,13 +91,13 @@ The block budgets of the architecture, the design-review tests and the mode chan
 every corner unless it names one. A row that misses stands in `signoff/pending` with its reason.
 
 <!-- project rows: begin -->
-The project's own rows in the CI run of 0930ef7 (written by `benches/datasheet_rows.py`).
+The project's own rows in the CI run of bc3a126 (written by `benches/datasheet_rows.py`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
-| mmd_div19 | 18.99 to 19.01 | 19 | 19 | 19 | 0.009837 | extracted |
+| mmd_div19 | 18.99 to 19.01 | 19 | 19 | 19 | 0.009822 | extracted |
 | mmd_div20 | 19.99 to 20.01 | 20 | 20 | 20 | 0.00996 | extracted |
-| mmd_div10 | 9.99 to 10.01 | 10 | 10 | 10 | 0.009875 | extracted |
+| mmd_div10 | 9.99 to 10.01 | 10 | 10 | 10 | 0.009882 | extracted |
 | mmd_r1_near_fb | >= 1 | 1 | 1 | 1 | 0 | extracted |
 | mmd_r1_at_ref_fall | >= 1 | 1 | 1 | 1 | 0 | extracted |
 | mmd_capture_split | <= 0 | 0 | 0 | 0 | 0 | extracted |
@@ -106,55 +106,57 @@ The project's own rows in the CI run of 0930ef7 (written by `benches/datasheet_r
 | sdfd_density | 0.45 to 0.55 | 0.5 | 0.5 | 0.5 | 0.05 | extracted |
 | sdfd_blind | <= 0 | 0 | 0 | 0 | 0 | extracted |
 | sdfd_power | <= 800 uW | 56.24 | 50.36 | 62.34 | 737.7 | extracted |
-| cp_match | <= 5 % | 0.4413 | 1.521 | 0.3732 | 3.479 | schematic |
-| cp_q10 | <= 5 % | 0.9178 | 1.144 | 1.593 | 3.407 | schematic |
-| cp_power | <= 600 uW | 239.4 | 209.3 | 288.8 | 311.2 | schematic |
-| cp_match_mc | <= 5 % | 0.3689 to 4.292 |  |  | 0.7081 | schematic |
-| pfd_skew_mc | -20 to 20 ps | -2.298 to 9.276 |  |  | 10.72 | schematic |
-| pfd_reset | 150 to 250 ps | 197.7 | 218.4 | 178.4 | 28.39 | schematic |
-| pfd_deadzone | <= 10 ps | 5 | 5 | 10 | 0 | schematic |
-| pfd_skew | <= 20 ps | 3.833 | 5.353 | 2.591 | 14.65 | schematic |
+| cp_match | <= 5 % | 0.6878 | 1.931 | 0.6693 | 3.069 | extracted, bias schematic |
+| cp_q10 | <= 5 % | 2.75 | 4.454 | 2.814 | 0.5455 | extracted, bias schematic |
+| cp_power | <= 600 uW | 282.4 | 237.1 | 339.1 | 260.9 | extracted, bias schematic |
+| cp_match_mc | <= 5 % | 0.606 to 3.568 |  |  | 1.432 | extracted, bias schematic |
+| pfd_skew_mc | -20 to 20 ps | 0.861 to 11.45 |  |  | 8.548 | extracted |
+| pfd_reset | 150 to 250 ps | 197 | 225.5 | 171.2 | 21.18 | extracted |
+| pfd_deadzone | <= 10 ps | 5 | 5 | 5 | 5 | extracted |
+| pfd_skew | <= 20 ps | 4.755 | 6.845 | 3.475 | 13.16 | extracted |
 | lf_preset | <= 500 ns | 269.1 | 377.5 | 185.1 | 122.5 | schematic |
-| bias_settle | <= 1 us | 0.08366 | 0.1049 | 0.06434 | 0.8951 | schematic |
-| bias_ivco_settle | <= 1 us | 0.2345 / 0.342 | 0.5727 / 0.44 | 0.1805 / 0.2899 | 0.4273 | schematic |
-| bias_ivco_filter | >= 12 dB | 33.33 | 35.03 | 31.59 | 19.59 | schematic |
-| bias_icp | 8 to 12 uA | 9.866 / 9.867 | 9.267 / 8.992 | 10.72 / 11.06 | 0.9415 | schematic |
-| loop_testmode | <= 2 | 0.008305 |  |  | 1.992 | transistors, drawn blocks extracted |
-| selftest_every_n | <= 15 % | 2.17 | 3.61 |  | 11.39 | model |
+| bias_settle | <= 1 us | 0.1011 | 0.1245 | 0.07874 | 0.8755 | schematic, pump extracted |
+| bias_ivco_settle | <= 1 us | 0.2345 / 0.342 | 0.5727 / 0.44 | 0.1805 / 0.2899 | 0.4273 | schematic, pump extracted |
+| bias_ivco_filter | >= 12 dB | 33.33 | 35.03 | 31.59 | 19.59 | schematic, pump extracted |
+| bias_powerup | <= 1 mV | 0.002995 / 7.508e-05 | 0.002037 / 0.001347 | 5.978e-05 / 4.06e-05 | 0.997 | schematic, pump extracted |
+| bias_powerup_icp | <= 1 % | 0.002949 / 2.532e-05 | 0.004591 / 0.0005689 | 4.583e-05 / 0.0004863 | 0.9954 | schematic, pump extracted |
+| bias_icp | 8 to 12 uA | 9.866 / 9.866 | 9.268 / 8.993 | 10.72 / 11.06 | 0.9415 | schematic, pump extracted |
+| loop_testmode | <= 2 | 0.02611 |  |  | 1.974 | transistors, drawn blocks extracted |
+| selftest_every_n | <= 15 % | 2.22 | 3.75 |  | 11.25 | model |
 | trim_margin | >= 1 | 5 | 1 | 3 | 0 | model |
 | selftest_flags | <= 0 | 0 | 0 | 0 | 0 | model |
-| fallback_bw_low | >= 1.5 MHz | 1.527 | 1.531 | 1.778 | 0.0273 | model |
-| fallback_bw_high | <= 2.5 MHz | 2.353 | 1.792 | 2.412 | 0.0885 | model |
-| word_capture | >= 1 ns | 5.181 | 4.955 | 5.596 | 3.955 | model |
-| ready_phase_error | <= 150 ps | 19.67 | 3.03 | 8.35 | 130.3 | model |
-| ready_frequency_error | <= 100 ppm | 1.47 | 7.13 | 0.29 | 92.87 | model |
-| bw_cal_auto_clear_low | >= 1.5 MHz | 1.527 | 1.531 | 1.778 | 0.0273 | model |
-| bw_cal_auto_clear_high | <= 2.5 MHz | 2.353 | 1.792 | 2.412 | 0.0885 | model |
-| peaking_cal_auto_clear | <= 2 dB | 1.481 | 1.273 | 1.557 | 0.443 | model |
-| ref_lost_lock_low | <= 2 us | 0.273 | 0.26 | 0.279 | 1.721 | model |
-| ref_return_relock | <= 20 us | 13.96 | 12.54 | 13.96 | 6.04 | model |
+| fallback_bw_low | >= 1.5 MHz | 1.534 | 1.563 | 1.795 | 0.0344 | model |
+| fallback_bw_high | <= 2.5 MHz | 2.365 | 1.83 | 2.436 | 0.0644 | model |
+| word_capture | >= 1 ns | 5.184 | 4.978 | 4.829 | 3.829 | model |
+| ready_phase_error | <= 150 ps | 4.33 | 23.92 | 41.14 | 108.9 | model |
+| ready_frequency_error | <= 100 ppm | 1.47 | 5.27 | 0.06 | 94.73 | model |
+| bw_cal_auto_clear_low | >= 1.5 MHz | 1.534 | 1.563 | 1.795 | 0.0344 | model |
+| bw_cal_auto_clear_high | <= 2.5 MHz | 2.365 | 1.83 | 2.436 | 0.0644 | model |
+| peaking_cal_auto_clear | <= 2 dB | 1.476 | 1.255 | 1.545 | 0.455 | model |
+| ref_lost_lock_low | <= 2 us | 0.273 | 0.286 | 0.279 | 1.714 | model |
+| ref_return_relock | <= 20 us | 13.96 | 12.52 | 13.96 | 6.04 | model |
 | ref_lost_flag | <= 0 | 0 | 0 | 0 | 0 | model |
-| noise_front_end | <= 4 ps |  | 3.802 |  | 0.1979 | estimate, extracted ring |
+| noise_front_end | <= 4 ps |  | 3.769 |  | 0.2308 | estimate, extracted ring |
 <!-- project rows: end -->
 
 ### Loop runs (bench loop)
 
 <!-- loop: begin -->
-From bench `loop` of the CI run of 0930ef7 (written by `benches/datasheet_rows.py`). At tt the whole run on transistors; at ss_hot and ff_cold the fitted settling run and the runs started in lock.
+From bench `loop` of the CI run of bc3a126 (written by `benches/datasheet_rows.py`). At tt the whole run on transistors; at ss_hot and ff_cold the fitted settling run and the runs started in lock.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, vpre (V) | 4, 0.577 | 6, 0.559 | 2, 0.607 |
-| release: ring frequency error, divider late (ns) | -8.12 %, 1.496 | -8.09 %, 1.497 | -6.53 %, 1.492 |
-| largest phase error (ns) | 9.26 | 12.38 (fitted) | 6.05 (fitted) |
-| under 150 ps from (us after the release) | 1.87 | 2.19 (fitted) | 1.45 (fitted) |
-| static phase error (ps) | 8.3 (whole run) | 8.9 (in lock), 18.1 (fitted) | 7.9 (in lock), 7.3 (fitted) |
-| its two windows, earlier / later (ps), within 5 ps | -6.3 / -8.3, agree | 7.7 / 8.9, agree | 7.0 / 7.9, agree |
-| spur (dBc) | -53.4 | -59.8 | -54.3 |
-| power (mW, ten high) | 3.19 | 2.52 | 4.11 |
-| model: share of the largest / of the start error (%) | 2.39 / 14.8 | 2.14 / 17.7 | 1.81 / 7.4 |
-| run started in lock: ck edges in 10 cycles, right signs | test mode: 15 ones against 13 + 1.99 ring cycles of phase | 190, 9 of 9 | 190, 5 of 5 |
-| wall time: whole or fitted run, runs in lock, bench (min) | 28.9, 7.5, 30.4 | 4.9, 1.7, 8.5, 22.7 | 5.0, 7.3, 11.2, 20.7 |
+| release: ring frequency error, divider late (ns) | -8.12 %, 1.493 | -8.09 %, 1.497 | -6.53 %, 1.492 |
+| largest phase error (ns) | 9.28 | 12.36 (fitted) | 6.07 |
+| under 150 ps from (us after the release) | 1.83 | 2.11 (fitted) | 1.45 |
+| static phase error (ps) | 14.5 (whole run) | withheld, 34.8 (fitted) | 13.8 (whole run) |
+| its two windows, earlier / later (ps), within 5 ps | -14.3 / -14.5, agree | -27.7 / -18.6, differ | 11.3 / 13.8, agree |
+| spur (dBc) | -62.3 | -62.9 | -67.5 |
+| power (mW, ten high) | 3.27 | 2.58 | 4.19 |
+| model: share of the largest / of the start error (%) | 2.97 / 18.5 | 3.96 / 32.7 | 2.43 / 9.9 |
+| run started in lock: ck edges in 10 cycles, right signs | test mode: 15 ones against 13 + 1.97 ring cycles of phase | 190, 8 of 8 | 190, 6 of 6 |
+| wall time: whole or fitted run, runs in lock, bench (min) | 34.5, 9.2, 36.3 | 6.0, 2.1, 12.4, 22.3 | 6.1, 2.7, 13.8, 32.2 |
 <!-- loop: end -->
 
 Bench `loop` at tt runs the whole IP on transistors (`pll_core` with the extracted ring) from its own
@@ -197,7 +199,7 @@ percent faster.
 ### Mode changes (bench blocks, model)
 
 <!-- modes: begin -->
-From bench `blocks` of the CI run of 0930ef7: the model with the Verilated logic and the corner's block parameters (written by `benches/datasheet_rows.py`).
+From bench `blocks` of the CI run of bc3a126: the model with the Verilated logic and the corner's block parameters (written by `benches/datasheet_rows.py`).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -205,14 +207,14 @@ From bench `blocks` of the CI run of 0930ef7: the model with the Verilated logic
 | `lock` to `ready` with `cal_auto` clear | 2.56 us | 2.56 us | 2.56 us |
 | `lock` to the last reference cycle outside 150 ps or 100 ppm, worst of every N | 0.00 us | 0.00 us | 0.00 us |
 | `busy` falling (exit ramp over) to `ready` | 2.56 us | 2.56 us | 2.56 us |
-| `busy` falling to the last reference cycle outside 150 ps or 100 ppm, worst of every N | 0.78 us | 1.04 us | 0.76 us |
-| largest phase error from the first cycle after `ready` rises, worst of every N (after lock, after a self-test, after a lost reference's return) | 19.7 ps | 3.0 ps | 8.3 ps |
-| largest frequency error over a reference period in the same windows | 1.5 ppm | 7.1 ppm | 0.3 ppm |
-| bandwidth at the code a search leaves (`cal_auto` clear), least of every N | 1.527 MHz | 1.531 MHz | 1.778 MHz |
-| the same, largest of every N | 2.353 MHz | 1.792 MHz | 2.412 MHz |
-| last reference edge to `lock` and `ready` low, worst of every N | 0.273 us | 0.260 us | 0.279 us |
-| the reference's first edge back to `lock`, worst of every N | 13.96 us | 12.54 us | 13.96 us |
-| the same to `ready` | 16.52 us | 15.10 us | 16.52 us |
+| `busy` falling to the last reference cycle outside 150 ps or 100 ppm, worst of every N | 0.76 us | 0.86 us | 0.40 us |
+| largest phase error from the first cycle after `ready` rises, worst of every N (after lock, after a self-test, after a lost reference's return) | 4.3 ps | 23.9 ps | 41.1 ps |
+| largest frequency error over a reference period in the same windows | 1.5 ppm | 5.3 ppm | 0.1 ppm |
+| bandwidth at the code a search leaves (`cal_auto` clear), least of every N | 1.534 MHz | 1.563 MHz | 1.795 MHz |
+| the same, largest of every N | 2.365 MHz | 1.830 MHz | 2.436 MHz |
+| last reference edge to `lock` and `ready` low, worst of every N | 0.273 us | 0.286 us | 0.279 us |
+| the reference's first edge back to `lock`, worst of every N | 13.96 us | 12.52 us | 13.96 us |
+| the same to `ready` | 16.52 us | 15.08 us | 16.52 us |
 | highest rate of `fb` at the logic, in every session of every N | 87.6 MHz | 67.2 MHz | 125.8 MHz |
 <!-- modes: end -->
 
@@ -221,20 +223,20 @@ What `lock` and `ready` do at each change of mode, and the sequencer's timing, a
 ### Self-test and trim at every N (bench blocks, model)
 
 <!-- every n: begin -->
-From bench `blocks` of the CI run of 0930ef7: the model with the Verilated logic and the corner's block parameters. Each cell gives the band, the trimmed code, the self-test's reading in MHz and its error against the model's f3 in percent (written by `benches/datasheet_rows.py`).
+From bench `blocks` of the CI run of bc3a126: the model with the Verilated logic and the corner's block parameters. Each cell gives the band, the trimmed code, the self-test's reading in MHz and its error against the model's f3 in percent (written by `benches/datasheet_rows.py`).
 
 | N | Output (GHz) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 10 | 0.50 | 1, 5, 2.080 (1.44 %) | 3, 7, 1.972 (2.65 %) | 0, 3, 1.979 (4.61 %) |
-| 11 | 0.55 | 1, 6, 1.989 (1.11 %) | 3, 9, 1.904 (3.58 %) | 0, 3, 1.846 (6.21 %) |
-| 12 | 0.60 | 2, 5, 1.973 (1.25 %) | 4, 8, 2.085 (1.16 %) | 0, 4, 1.944 (1.44 %) |
-| 13 | 0.65 | 2, 6, 1.921 (1.56 %) | 4, 10, 2.012 (2.62 %) | 0, 5, 1.997 (1.09 %) |
-| 14 | 0.70 | 3, 5, 1.925 (1.03 %) | 5, 8, 1.997 (1.02 %) | 1, 4, 1.931 (1.58 %) |
-| 15 | 0.75 | 3, 6, 1.926 (1.13 %) | 5, 9, 1.967 (1.98 %) | 1, 5, 2.015 (2.08 %) |
-| 16 | 0.80 | 3, 8, 2.056 (0.14 %) | 5, 13, 2.048 (2.90 %) | 1, 6, 2.067 (1.87 %) |
-| 17 | 0.85 | 4, 6, 2.048 (2.17 %) | 6, 9, 2.011 (0.20 %) | 2, 5, 2.075 (0.71 %) |
-| 18 | 0.90 | 4, 7, 2.001 (1.91 %) | 6, 10, 1.914 (1.48 %) | 2, 5, 1.912 (2.49 %) |
-| 19 | 0.95 | 4, 8, 1.912 (0.56 %) | 6, 14, 1.984 (3.61 %) | 2, 6, 1.967 (2.10 %) |
+| 10 | 0.50 | 1, 5, 2.081 (1.00 %) | 3, 7, 2.013 (2.64 %) | 0, 3, 2.017 (5.79 %) |
+| 11 | 0.55 | 1, 6, 2.000 (1.16 %) | 3, 9, 1.941 (3.75 %) | 0, 3, 1.855 (5.92 %) |
+| 12 | 0.60 | 2, 5, 1.993 (1.79 %) | 4, 7, 1.916 (0.65 %) | 0, 4, 1.960 (1.26 %) |
+| 13 | 0.65 | 2, 6, 1.932 (1.64 %) | 4, 10, 2.054 (2.67 %) | 0, 5, 2.062 (3.39 %) |
+| 14 | 0.70 | 3, 5, 1.957 (2.22 %) | 5, 8, 2.031 (1.48 %) | 1, 4, 1.931 (0.57 %) |
+| 15 | 0.75 | 3, 6, 1.945 (1.62 %) | 5, 9, 2.005 (1.79 %) | 1, 5, 2.000 (0.36 %) |
+| 16 | 0.80 | 3, 8, 2.075 (0.49 %) | 5, 12, 1.938 (3.34 %) | 1, 6, 2.058 (0.45 %) |
+| 17 | 0.85 | 4, 6, 2.045 (1.51 %) | 6, 9, 2.057 (0.04 %) | 2, 4, 1.830 (1.94 %) |
+| 18 | 0.90 | 4, 7, 1.994 (1.09 %) | 6, 10, 1.954 (1.45 %) | 2, 5, 1.913 (1.58 %) |
+| 19 | 0.95 | 4, 8, 1.934 (1.14 %) | 6, 14, 2.026 (3.64 %) | 2, 6, 1.976 (1.59 %) |
 <!-- every n: end -->
 
 `doc/results/selftest.md` holds the whole table with the fallback codes, peaking, gain referral and
@@ -347,6 +349,49 @@ against the schematic's 2.950 GHz at N = 20, a ratio of 0.63 (`make mmd-fmax`,
 cell 0's swallow flop, with 20 and 8 fF of wiring on q10 and m1. Every corner and crossing still
 divides 19 correctly at 1.3 GHz.
 
+### Drawn PFD and pump (`signoff/pfd.toml`, `signoff/cp.toml`)
+
+`layout/pfd.py` and `layout/cp.py` draw the two blocks in the manner of the divider, with the
+device-level drawing of `layout/draw.py`. The PFD is two mirrored strips of one flop side each
+about a reset strip, whose delay resistor XRD lies in four stacked pieces. The pump is sixteen rows
+about two well edges: the NMOS sink array at the bottom, the steering switches, cascodes and code
+bits beside the first well edge, the PMOS source array, and the followers and servo about the second.
+Both arrays are common-centroid (each leg's and the replica's cells about the array's centre, a
+dummy at each row end), A2's pairs are split in halves about their axis, the steering switches open
+the two rows about the channel that vctrl and the switch drives enter from the left edge, and the
+drives keep a free track from sp, sn and vctrl. The eight MIM capacitors lie over the rows on plates of their own supply.
+
+| Figure (CI run of bc3a126, one core) | PFD (`signoff/pfd.toml`) | Pump (`signoff/cp.toml`) |
+|---|---|---|
+| DRC, the kit's KLayout deck | 0 violations | 0 violations |
+| LVS, netgen | match | match (dummies dropped) |
+| Area | 1132 um2 (37.7 x 30.1 um) | 7058 um2 (87.7 x 80.5 um) |
+| Wiring capacitance (signoff's wiring_fF) | 151 fF | 1521 fF |
+| Locked row, worst of tt, ss_hot, ff_cold | pfd_reset_extracted 227.9 ps (150-250) | cp_q10_extracted 1.94 % (at most 5) |
+| Fault caught by LVS | pfd_tap_riser_short | cp_dump_cap_island_missing |
+| Verdict | SIGNOFF PASS | SIGNOFF PASS |
+
+The drawn blocks against their schematics, at tt / ss_hot / ff_cold:
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| PFD reset overlap, `benches/pfd_reset.sp` (ps) | 198.7 / 227.9 / 172.4 | 160.7 / 176.4 / 145.2 |
+| PFD reset overlap with the pump, bench pfd (ps) | 197.0 / 225.5 / 171.2 | 160.8 / 176.6 / 145.2 |
+| Pump's 10 ns charge at 0.45, 0.6 and 0.75 V held, `benches/cp_q10.sp` (%) | 1.27 / 1.94 / 1.19 | 1.14 / 1.42 / 0.69 |
+| Pump's 10 ns charge into the filter at 0.45 V, vpre, 0.75 V, bench cp_pulse (%) | 2.75 / 4.45 / 2.81 | 2.01 / 3.22 / 2.46 |
+| Pump's UP/DN match over codes and 0.3-0.9 V, bench cp (%) | 0.69 / 1.93 / 0.67 | 0.44 / 2.21 / 0.37 |
+| Pump power, bench cp (uW) | 282 / 237 / 339 | 258 / 226 / 318 |
+
+Extracted figures are from the CI run of bc3a126; schematic figures from `signoff sim CONFIG BENCH
+--corner C --schematic` in a clean clone of 5566e85, whose pump and PFD are the ones drawn. The
+PFD's reset delay XRD was cut from 60u to 51u for the drawn loop's wiring, so its schematic now reads
+145 ps at ff_cold, under the row, and the row is judged on the extraction. The wiring moves the
+pump's held charge error by 0.1 to 0.5 points and its charge into the filter by 0.4 to 1.2 points;
+at ss_hot from 0.75 V the extracted pump is 0.55 points inside the row. At the two 125 C crossings
+with bcs passives it misses (D8 in the review, `signoff/pending`: crossing_cp_q10), and at ss_hot
+the static phase error was withheld on these extractions (`signoff/pending`:
+javspecpll:spec:static_phase_error).
+
 ### Jitter estimate (bench noise, ss_hot)
 
 Bench `noise` estimates the integrated jitter at 0.95 GHz (N = 19) from simulated sensitivities and
@@ -358,18 +403,18 @@ the PFD inputs through the edge slope) are shaped by the model's closed-loop H(f
 and the ring's sources by 1 - H(f).
 
 <!-- noise: begin -->
-From bench `noise` at ss_hot of the CI run of 0930ef7, an estimate on the extracted ring: the loop in band 6 at vctrl 0.693 V with the trimmed code 14 (f3 2.06 MHz). Written by `benches/datasheet_rows.py`.
+From bench `noise` at ss_hot of the CI run of bc3a126, an estimate on the extracted ring: the loop in band 6 at vctrl 0.693 V with the trimmed code 14 (f3 2.10 MHz). Written by `benches/datasheet_rows.py`.
 
 | Source | Jitter, ps rms |
 |---|---|
-| Ring inverters | 3.85 |
-| Ring current front end (V-to-I, sum diode, mirrors, headers, footers) | 3.71 |
+| Ring inverters | 3.80 |
+| Ring current front end (V-to-I, sum diode, mirrors, headers, footers) | 3.68 |
 | Bias block through ivco | 0.83 |
-| Front end and bias together (row noise_front_end) | 3.80 |
+| Front end and bias together (row noise_front_end) | 3.77 |
 | Pump | 1.43 |
-| R1 | 1.38 |
-| Reference path | 0.14 |
-| Total (row jitter) | 5.77 |
+| R1 | 1.36 |
+| Reference path | 0.10 |
+| Total (row jitter) | 5.70 |
 <!-- noise: end -->
 
 The front end and the bias stay near the architecture's 4 ps share (row noise_front_end). The headers
@@ -381,11 +426,13 @@ which the front end 13.5 ps and the bias through ivco 6.5 ps.
 ![ring layout](doc/layout_ring.png)
 ![divider layout](doc/layout_mmd.png)
 ![front-end layout](doc/layout_sdfd.png)
+![PFD layout](doc/layout_pfd.png)
+![pump layout](doc/layout_cp.png)
 
 The tuning curves (bench osc, extracted ring), the lock transient (bench loop at tt, the whole run
 from the preset at vpre against the model's release) and the self-test's readings against the
 model's abs(H) (bench blocks at tt) are drawn by `benches/plots.py` (`make plots`), and the phase
-noise by `benches/noise.py --copy-plot`, all from the CI run of 0930ef7; the layouts by their
+noise by `benches/noise.py --copy-plot`, all from the CI run of bc3a126; the layouts by their
 scripts (`make layout-plots`).
 
 ![tuning curves](doc/tuning.png)
@@ -421,16 +468,16 @@ for every command they run. Every other target that runs a bench goes through th
 A bare `make` prints the quick commands and runs nothing. The times below were measured on 8 cores,
 after `make model` except for the model's own rows; the first target that needs the venv takes about
 20 s longer. Run by hand, a bench runs as many simulations at once as the machine has cores. `make
-loop` and `make test` are the bench loop at tt (30 min) and the whole CI run (53 min) of 0930ef7, and
-the times marked "in CI" are the benches' own in that run.
+loop` and `make test` are the bench loop at tt (36 min) and the whole CI run (59 min) of bc3a126, and
+the times marked "in CI" are the benches' own in the CI run of 0930ef7 unless named.
 
 | Command | What it runs | Time |
 |---|---|---|
 | `make behavioural` | the first closed loop, on behavioural blocks; needs ngspice alone (no kit, venv or other tool) | 10 s |
 | `make model` | the model and the logic's bench, built with Verilator | 20 s |
 | `make model-test` | the model's C++ tests | 35 s (15 s after `make model`) |
-| `make layout` | every drawn block's GDS and merged extraction (ring, divider, front end), in `build/` | 20 s |
-| `make layout-plots` | the layout plots `doc/layout_ring.png`, `doc/layout_mmd.png`, `doc/layout_sdfd.png` | 30 s |
+| `make layout` | every drawn block's GDS and merged extraction (ring, divider, front end, PFD, pump), in `build/` | 25 s |
+| `make layout-plots` | the layout plots `doc/layout_ring.png`, `doc/layout_mmd.png`, `doc/layout_sdfd.png`, `doc/layout_pfd.png`, `doc/layout_cp.png` | not timed |
 | `make mmd-fmax` | the divider's highest input frequency at ss_hot, extracted and schematic, into `doc/results/mmd_fmax.md` | 6 min on 2 cores |
 | `make logic` | the logic's self-checking bench around the model and its reset test | 1.5 min |
 | `make bench BENCH=osc CORNER=tt` | one bench at one corner, in `build/run/osc-tt` | 2 min |
@@ -442,12 +489,13 @@ the times marked "in CI" are the benches' own in that run.
 | `make plots` | tuning, lock and self-test plots from the last `make test` | not timed |
 | `make bench BENCH=noise CORNER=ss_hot` | the jitter estimate with each source's share and a phase-noise plot in the run folder | 10 min in CI |
 | `python3 benches/noise.py --copy-plot RUN` | copies a noise run's plot to `doc/phase_noise.png` | not timed |
-| `signoff run signoff/ring.toml` | the drawn ring's DRC, LVS, extraction and its row (likewise `mmd.toml`, `sdfd.toml`) | about 2, 3 and 8 min on one core |
+| `signoff run signoff/ring.toml` | the drawn ring's DRC, LVS, extraction and its row (likewise `mmd.toml`, `sdfd.toml`, `pfd.toml`, `cp.toml`) | about 2, 3 and 8 min on one core; pfd 1 min and cp 26 min on one core in the CI run of bc3a126 |
 | `signoff sim benches/crossings.toml BENCH --corner sf` | a block bench at a crossing of the ranges (outside CI) | not timed |
 
 `.ci/run` installs any Debian package that is missing, by name, and runs `make test`, which draws
 every drawn block and runs every configuration (`signoff/javspecpll.toml`, and `signoff/ring.toml`,
-`signoff/mmd.toml` and `signoff/sdfd.toml` one after another on one core beside it). It ends with CI's wall time and CPU time (user and system, children included), also
+`signoff/mmd.toml`, `signoff/sdfd.toml`, `signoff/pfd.toml` and `signoff/cp.toml` one after another on
+one core beside it). It ends with CI's wall time and CPU time (user and system, children included), also
 when a test fails. Magic has no Debian package and Debian's netgen is another program, so both must
 come with the machine image. Sign-off is `signoff`, a tool the project needs on the machine
 (`signoff help`), and only a last line `SIGNOFF PASS` is signed off. Until every row is built and
@@ -462,25 +510,25 @@ the platform ihp-sg13g2 in it), Python 3.11 with the packages of `requirements.t
 
 ## CI
 
-`bash .ci/run` on a clean clone of 0930ef7 (2026-12-22, 8 cores, empty HOME) took 53 min of wall
-time (3162 s) and 312 min of CPU (18514 s user, 176 s system, children included), as it printed at
-its end. The tests passed, 5 of 5. `signoff run signoff/javspecpll.toml` ended `SIGNOFF PASS` (spec
-63 of 63 items, 2657 s; faults 3 of 3, 450 s), and `signoff/ring.toml`, `signoff/mmd.toml` and
-`signoff/sdfd.toml`, run one after another on one core beside it, each ended `SIGNOFF PASS` with its
-fault caught. The loop bench at tt is the longest path (30 min), and the flow bench runs two openroad
-threads in one sign-off job, so for its 19 min nine threads can run at once. The commits after
-0930ef7 change documents, comments and generated tables only.
+`bash .ci/run` on a clean clone of bc3a126 (2026-12-23, 8 cores, empty HOME) took 59 min of wall
+time (3540 s) and 364 min of CPU (21618 s user, 212 s system, children included), as it printed at
+its end: within the 60 min limit, with one minute to spare, and well over the 30 min aim. The tests
+passed, 5 of 5. `signoff run signoff/javspecpll.toml` ended `SIGNOFF OPEN` (spec 64 of 65 items,
+3013 s; faults 3 of 3, 452 s): the one open item is `static_phase_error`, withheld at ss_hot on the
+extracted pump and PFD (`signoff/pending`). `signoff/ring.toml`, `signoff/mmd.toml`,
+`signoff/sdfd.toml`, `signoff/pfd.toml` and `signoff/cp.toml`, run one after another on one core
+beside it, each ended `SIGNOFF PASS` with its fault caught; the pump's took 26 min there (DRC 372 s,
+its bench at three corners 1156 s). The loop bench at tt is the longest path (36 min, 30 min on the
+schematic pump and PFD in the CI run of 0930ef7). The commits after bc3a126 change documents,
+generated tables and the document generator `benches/datasheet_rows.py` only.
 
-After that run `signoff run --release` was run in the same clone on every configuration, with the
-venv first on PATH as `make` gives it. The last lines were:
+The CI run of 68902c2 before it (53 min) failed on three items, mended in bc3a126 (`doc/failures.md`,
+tests). `signoff run --release` was not run on this change: the release bars need an empty pending
+list, and javspecpll's configuration is open. The last release runs, on 0930ef7, ended `SIGNOFF PASS`
+on ring, mmd, sdfd and javspecpll.
 
-- `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`
-- `SIGNOFF PASS mmd: 6 passed; not applicable: lef, rebuilt, goals`
-- `SIGNOFF PASS sdfd: 6 passed; not applicable: lef, rebuilt, goals`
-- `SIGNOFF PASS javspecpll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
-  (spec 63 of 63 items, 2494 s; faults 3 of 3, 242 s; run with `-j 6`)
-
-The rows of `signoff/pending` are the project's own and are not judged by either kind of run.
+The rows of `signoff/pending` without a colon in their key are the project's own and are not judged
+by either kind of run.
 
 Only a last line `SIGNOFF PASS` is signed off; what is not met is on `signoff/pending`.
 

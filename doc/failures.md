@@ -680,6 +680,15 @@ Grouped by block; the loop's own failures are last.
   for the four jobs (CI run of f9e44a1: 3502 s wall, 297 min of CPU). Fix: the ring on one core (its
   DRC took 68 s there), two pool slots, five sign-off jobs, and the project's rows ordered with the
   slowest bench first (CI run of 2884390: 2999 s wall, 289 min of CPU).
+- **CI failed on the drawn pump and PFD (CI run of 68902c2, 53 min).** Three items: (1) the fault run
+  of c1_half_plates lost bench blocks at tt, because an operating point of the extracted pump took
+  gmin stepping and ngspice's note on stderr landed on the line of `idn_10`, so the value was not
+  read (the unfaulted run had the same notes and happened to keep its lines whole). Fix: benches
+  blocks, loop and temperature-swing write ngspice's stderr to a file of their own and check both for
+  errors. (2) signoff took `powerup_dev_mv` (0.003 mV against 1 mV) for a figure in other units. Fix:
+  bench bias lists its two power-up figures as printed. (3) `static_phase_error` at ss_hot had no
+  value: the aligned run in lock drifted 9.1 ps between its windows and the bench withheld it
+  (`signoff/pending`: javspecpll:spec:static_phase_error).
 - **A venv check that passed without venv.** `python3 -m venv --help` succeeds on Debian's python3
   without python3-venv. Fix: make and `.ci/run` import `venv` and `ensurepip`.
 
