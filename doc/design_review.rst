@@ -423,7 +423,7 @@ hides a fault, *low* costs test time or clarity.
        operating point; bench ``bias`` powers bias and pump up from 0 V with en.
      - Benches ``cp``, ``cp_pulse`` and ``bias`` (rows ``bias_powerup`` and ``bias_powerup_icp``) at
        every corner and at the six crossings (``doc/results/crossings.md``).
-     - met (CI run of 68902c2; crossings in clean clones of f9570e9 and 5566e85)
+     - met (CI run of bc3a126; crossings in clean clones of f9570e9 and 5566e85)
    * - T10
      - The PFD bench finds no operating point at ss_cold_low in a clean clone.
      - medium
@@ -490,18 +490,18 @@ hides a fault, *low* costs test time or clarity.
        gives 145 ps at ff_cold, so the row is judged on the extraction only.
      - ``signoff/pfd.toml`` (row ``pfd_reset_extracted`` at three corners, fault
        ``pfd_tap_riser_short``); bench ``pfd`` on the extraction, and at the six crossings.
-     - met (CI run of 68902c2; crossings in a clean clone of f9570e9)
+     - met (CI run of bc3a126; crossings in a clean clone of f9570e9)
    * - D7
      - Drawn, the pump's 10 ns charge at ss_hot from 0.75 V fell to 4.66 % short (3.86 % on the
        schematic): dump sat 51 mV below vctrl at idle, 36 mV of it A1's offset, and each UP pulse
        first charged the steering node across that step.
      - medium
-     - A1's loads twice as wide (dump 14 mV from vr); extracted 4.47 % at ss_hot. The arrays are
+     - A1's loads twice as wide (dump 14 mV from vr); extracted 4.45 % at ss_hot. The arrays are
        common-centroid with dummies and A2's pairs split in halves about their axis; the switch
        drives keep a free track from sp, sn and vctrl (``layout/cp.py``).
      - ``signoff/cp.toml`` (row ``cp_q10_extracted`` at three corners on ``benches/cp_q10.sp``,
        fault ``cp_dump_cap_island_missing``); bench ``cp_pulse`` on the extraction at every corner.
-     - met (CI run of 68902c2)
+     - met (CI run of bc3a126)
    * - D8
      - At the two 125 C crossings with bcs passives the drawn pump's 10 ns charge misses: 8.19 %
        (ff_hot_low) and 8.56 % (ss_bcs), UP at code 15 from 0.75 V, where the pulse lifts vctrl to
