@@ -341,6 +341,33 @@ def join_neighbours(names, pins_of, devices, count, single_finger_source=False):
     return straps, [pin for pins in pins_of.values() for pin in pins if id(pin) not in joined and not pin.rail]
 
 
+# STUBS
+def stub(layer, x, y1, y2):
+    """A 0.29 um wide stub on layer from y1 to y2 at x, at least 0.5 um long."""
+    low, high = min(y1, y2) - 0.145, max(y1, y2) + 0.145
+    if high - low < 0.5:
+        high = low + 0.5
+    rect(layer, x - 0.145, low, x + 0.145, high)
+
+
+def rise_lower(pin, x, y):
+    """A lower row's pin at column x up on a Metal3 stub to its Metal4 track at y."""
+    stub("m3", x, pin.y, y)
+    via(2, x, pin.y)
+    via(3, x, y)
+
+
+def rise_upper(pin, x, y):
+    """An upper row's pin at column x through Metal3 and Metal4 pads to a Metal5 stub, and down to
+    its Metal4 track at y."""
+    for level in (2, 3, 4):
+        via(level, x, pin.y)
+    rect("m3", x - 0.145, pin.y - 0.145, x + 0.145, pin.y + 0.355)
+    rect("m4", x - 0.145, pin.y - 0.145, x + 0.145, pin.y + 0.355)
+    stub("m5", x, pin.y, y)
+    via(4, x, y)
+
+
 # RESISTOR
 def draw_rppd(name, device, x0, baseline):
     """An rppd turned to lie along x, its left end at x0 and its top at baseline, with a via and an M2 pad

@@ -177,18 +177,9 @@ class Strip:
 
         # STUBS AND STRAPS
         for pin in lower:
-            x, y = pin.column, self.track_y[pin.net]
-            stub("m3", x, pin.y, y)
-            via(2, x, pin.y)
-            via(3, x, y)
+            draw.rise_lower(pin, pin.column, self.track_y[pin.net])
         for pin in upper:
-            x, y = pin.column, self.track_y[pin.net]
-            for level in (2, 3, 4):
-                via(level, x, pin.y)
-            rect("m3", x - 0.145, pin.y - 0.145, x + 0.145, pin.y + 0.355)
-            rect("m4", x - 0.145, pin.y - 0.145, x + 0.145, pin.y + 0.355)
-            stub("m5", x, pin.y, y)
-            via(4, x, y)
+            draw.rise_upper(pin, pin.column, self.track_y[pin.net])
         for net, (x1, x2) in spans.items():
             rect("m4", x1 - 0.145, self.track_y[net] - 0.145, x2 + 0.145, self.track_y[net] + 0.145)
         for drain, source in straps:
@@ -204,13 +195,6 @@ class Strip:
         bottom = self.pbase - self.tallest["p"]
         rect("nwell", 0, bottom - 0.6, width if well_right is None else well_right, self.pbase + RAIL[1] + 0.4)
         rect("psd", START - 0.25, bottom - 0.4, self.ends["p"] + 0.25, self.pbase + 0.3)
-
-
-def stub(layer, x, y1, y2):
-    low, high = min(y1, y2) - 0.145, max(y1, y2) + 0.145
-    if high - low < 0.5:
-        high = low + 0.5
-    rect(layer, x - 0.145, low, x + 0.145, high)
 
 
 # PLACEMENT

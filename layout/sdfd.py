@@ -210,27 +210,11 @@ straps += more
 
 
 # STUBS AND STRAPS
-def stub(layer, x, y1, y2):
-    low, high = min(y1, y2) - 0.145, max(y1, y2) + 0.145
-    if high - low < 0.5:
-        high = low + 0.5
-    rect(layer, x - 0.145, low, x + 0.145, high)
-
-
 for pin in lower:
-    x, y = pin.column, track_y[pin.net]
-    stub("m3", x, pin.y, y)
-    via(2, x, pin.y)
-    via(3, x, y)
+    draw.rise_lower(pin, pin.column, track_y[pin.net])
 
 for pin in upper:
-    x, y = pin.column, track_y[pin.net]
-    for level in (2, 3, 4):
-        via(level, x, pin.y)
-    rect("m3", x - 0.145, pin.y - 0.145, x + 0.145, pin.y + 0.355)
-    rect("m4", x - 0.145, pin.y - 0.145, x + 0.145, pin.y + 0.355)
-    stub("m5", x, pin.y, y)
-    via(4, x, y)
+    draw.rise_upper(pin, pin.column, track_y[pin.net])
 
 for net, (x1, x2) in spans.items():
     rect("m4", x1 - 0.145, track_y[net] - 0.145, x2 + 0.145, track_y[net] + 0.145)
