@@ -79,8 +79,8 @@ XSD2   dump dnb sn vss sg13_lv_nmos w=2u l=0.13u
 * Both tails have their own gate lines (vbu, vbd), which keep A1's swing off iref and the servo.
 * A1 follows vr rather than vctrl. Its pairs would otherwise put about 120 fF on vctrl, which
 * takes 5 % of a pulse's charge as vctrl moves. Its loads are twice the width that would carry the
-* tail: near 0.75 V at ss_hot the narrower loads left dump 36 mV below vr, which the extracted pump's
-* steering nodes turned into 4.7 % of a 10 ns pulse; these leave 14 mV.
+* tail: near 0.75 V at ss_hot the narrower loads left dump 36 mV below vr, and the extracted pump's
+* 10 ns pulses came 4.7 % short; these leave 14 mV.
 XA1    vr dump vbu vbd vdd vss cp_follower tail=60 wn=16u wp=32u wln=8u wlp=16u lpair=0.5u
 XCDU   dump vss cap_cmim w=26u l=26u                        ; 1 pF is A1's dominant pole
 

@@ -493,8 +493,7 @@ hides a fault, *low* costs test time or clarity.
      - met (CI run of bc3a126; crossings in a clean clone of f9570e9)
    * - D7
      - Drawn, the pump's 10 ns charge at ss_hot from 0.75 V fell to 4.66 % short (3.86 % on the
-       schematic): dump sat 51 mV below vctrl at idle, 36 mV of it A1's offset, and each UP pulse
-       first charged the steering node across that step.
+       schematic), with dump 51 mV below vctrl at idle, 36 mV of it A1's offset.
      - medium
      - A1's loads twice as wide (dump 14 mV from vr); extracted 4.45 % at ss_hot. The arrays are
        common-centroid with dummies and A2's pairs split in halves about their axis; the switch

@@ -268,8 +268,9 @@ Grouped by block; the loop's own failures are last.
   Fix: the spacings in `layout/pfd.py`, before its first LVS match.
 - **The drawn pump's pulse charge 4.66 % short at ss_hot** (bench cp_pulse on the extraction, worst at
   0.75 V, row cp_q10 5 %; 3.86 % on the schematic). With the pump idle at 0.75 V dump sat 51 mV below
-  vctrl (15 mV from A3's copy, 36 mV from A1's offset), and each UP pulse first charged the extracted
-  steering node sp across that step. Fix: A1's loads twice as wide, which leaves dump 14 mV from vr
+  vctrl (15 mV from A3's copy, 36 mV from A1's offset), so the UP current left dump for vctrl across
+  that step; the wiring on sp is only 12 fF, so how much of the shortfall the step causes was not
+  traced. Fix: A1's loads twice as wide, which leaves dump 14 mV from vr
   (schematic 3.20 %, extracted 4.47 % at ss_hot; scratch runs on the working tree of 51c8739 and
   bench cp_pulse on the working tree of f9570e9). Four times as wide was worse.
 - **Not fixed: the drawn pump's 10 ns charge at the 125 C bcs crossings** (8.19 % at ff_hot_low,
