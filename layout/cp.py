@@ -302,13 +302,6 @@ class Pin:
         return snap(self.y + gap) if self.side == "upper" else self.y
 
 
-def stub_box(column, y1, y2):
-    low, high = min(y1, y2) - 0.145, max(y1, y2) + 0.145
-    if high - low < 0.5:
-        high = low + 0.5
-    return (column - 0.145, low, column + 0.145, high)
-
-
 def clash(one, two):
     """Two Metal3 boxes (net, x1, y1, x2, y2) of different nets closer than the spacing."""
     net1, a1, b1, a2, b2 = one
@@ -353,7 +346,7 @@ def route(c, gap):
             if any(other in apart and low < b and a < high for near in (y - PITCH, y + PITCH)
                    for a, b, other in taken.get(snap(near), [])):
                 continue
-            mine = [(net, *stub_box(pin.column, pin.at(gap), y)) for pin in own]
+            mine = [(net, *draw.stub_box(pin.column, pin.at(gap), y)) for pin in own]
             if any(clash(box, other) for box in mine for other in boxes):
                 continue
             break
@@ -527,7 +520,7 @@ for c, (gap, chosen, spans, boxes) in channels.items():
         if not pin.real:
             continue
         y, line = snap(base + pin.at(gap)), track[(c, pin.net)]
-        metal3.append((pin.net, *stub_box(pin.column, y, line)))
+        metal3.append((pin.net, *draw.stub_box(pin.column, y, line)))
         via(2, pin.column, y)
         cuts.setdefault((pin.net, line), []).append(pin.column)
     for net, (low, high) in spans.items():

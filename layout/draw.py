@@ -342,24 +342,30 @@ def join_neighbours(names, pins_of, devices, count, single_finger_source=False):
 
 
 # STUBS
-def stub(layer, x, y1, y2):
-    """A 0.29 um wide stub on layer from y1 to y2 at x, at least 0.5 um long."""
+def stub_box(x, y1, y2):
+    """The box of a 0.29 um wide stub from y1 to y2 at x, at least 0.5 um long."""
     low, high = min(y1, y2) - 0.145, max(y1, y2) + 0.145
     if high - low < 0.5:
         high = low + 0.5
-    rect(layer, x - 0.145, low, x + 0.145, high)
+    return (x - 0.145, low, x + 0.145, high)
 
 
-def rise_lower(pin, x, y):
-    """A lower row's pin at column x up on a Metal3 stub to its Metal4 track at y."""
+def stub(layer, x, y1, y2):
+    rect(layer, *stub_box(x, y1, y2))
+
+
+def rise_lower(pin, y):
+    """A lower row's pin up on a Metal3 stub at its column to its Metal4 track at y."""
+    x = pin.column
     stub("m3", x, pin.y, y)
     via(2, x, pin.y)
     via(3, x, y)
 
 
-def rise_upper(pin, x, y):
-    """An upper row's pin at column x through Metal3 and Metal4 pads to a Metal5 stub, and down to
+def rise_upper(pin, y):
+    """An upper row's pin through Metal3 and Metal4 pads at its column to a Metal5 stub, and down to
     its Metal4 track at y."""
+    x = pin.column
     for level in (2, 3, 4):
         via(level, x, pin.y)
     rect("m3", x - 0.145, pin.y - 0.145, x + 0.145, pin.y + 0.355)

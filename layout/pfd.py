@@ -177,9 +177,9 @@ class Strip:
 
         # STUBS AND STRAPS
         for pin in lower:
-            draw.rise_lower(pin, pin.column, self.track_y[pin.net])
+            draw.rise_lower(pin, self.track_y[pin.net])
         for pin in upper:
-            draw.rise_upper(pin, pin.column, self.track_y[pin.net])
+            draw.rise_upper(pin, self.track_y[pin.net])
         for net, (x1, x2) in spans.items():
             rect("m4", x1 - 0.145, self.track_y[net] - 0.145, x2 + 0.145, self.track_y[net] + 0.145)
         for drain, source in straps:

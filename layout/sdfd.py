@@ -211,10 +211,10 @@ straps += more
 
 # STUBS AND STRAPS
 for pin in lower:
-    draw.rise_lower(pin, pin.column, track_y[pin.net])
+    draw.rise_lower(pin, track_y[pin.net])
 
 for pin in upper:
-    draw.rise_upper(pin, pin.column, track_y[pin.net])
+    draw.rise_upper(pin, track_y[pin.net])
 
 for net, (x1, x2) in spans.items():
     rect("m4", x1 - 0.145, track_y[net] - 0.145, x2 + 0.145, track_y[net] + 0.145)
