@@ -13,10 +13,10 @@ xpi icp icp vdd vdd sg13_lv_pmos w=2u l=1u
 * ring on its own supply (vddr) for the power figure
 xr vctrl b0 b1 b2 ivco en ck vddr 0 ring
 cl ck 0 30f
-* kick: each band starts from an unbalanced ring. The ring's bias settles with a time constant of
-* about 7 ns after the kick, so the first window opens at 35 ns. After a vctrl step it settles in
-* about 2 ns, and the next window opens 15 ns after the step.
-.ic v(xr.r1)=0 v(xr.r2)=1.1
+* kick: each band starts from an unbalanced ring, every node low as in the loop's runs. The ring's
+* bias settles with a time constant of about 7 ns after the kick, so the first window opens at 35 ns.
+* After a vctrl step it settles in about 2 ns, and the next window opens 15 ns after the step.
+.ic v(xr.r1)=0 v(xr.r2)=0 v(xr.r3)=0
 .options method=trap
 .control
 let f03 = vector(8)*0

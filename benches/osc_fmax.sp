@@ -12,8 +12,8 @@ xb en icp ivco vpre vdd 0 bias
 xpi icp icp vdd vdd sg13_lv_pmos w=2u l=1u
 xr vctrl b0 b1 b2 ivco en ck vddr 0 ring
 cl ck 0 30f
-* kick, then six periods read from 35 ns on
-.ic v(xr.r1)=0 v(xr.r2)=1.1
+* kick with every node low, then six periods read from 35 ns on
+.ic v(xr.r1)=0 v(xr.r2)=0 v(xr.r3)=0
 .options method=trap
 .control
 

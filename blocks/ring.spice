@@ -9,24 +9,29 @@ Xf     n nbn vss vss sg13_lv_nmos w=24u l=0.5u ng=12     ; 2x the NMOS diode
 .ends ring_stage
 
 * BANK ELEMENT
-* The bottom plate sits on the ring node, so an open switch leaves its junction in series.
-.subckt ring_element node t vss side=4u sw=2u
+* The bottom plate sits on the ring node, so an open switch leaves its junction in series. While the
+* element is out, Xsh ties the top plate to the node. Left floating, the plate drifted through the
+* switch's leakage for microseconds after every start or band change (the held ring up to -210 ppm
+* over 0.9 us at ss 125 C), and its level would follow temperature. The tie conducts only while the
+* node is low, which is enough to hold the plate's charge, and the plate then swings within the rails.
+.subckt ring_element node t tb vss side=4u sw=2u
 Xc     s node cap_cmim w={side} l={side}
 Xs     s t vss vss sg13_lv_nmos w={sw} l=0.13u           ; sized with its element for Ron*C near 10 ps
+Xsh    s tb node vss sg13_lv_nmos w=0.3u l=0.13u         ; smallest contacted size, since the ties slow band 7 by about 10 % at ss 125 C
 .ends ring_element
 
 * NODE LOAD
-* Element k = C0*(r-1)*r^(k-1), designed on C0 = 125 fF and r = 1.17. The real C0 is about 105 fF, so
-* the measured step is 1.19-1.21.
-.subckt ring_node_load node t1 t2 t3 t4 t5 t6 t7 vss
+* Element k = C0*(r-1)*r^(k-1), designed on C0 = 125 fF and r = 1.17. The plate ties bring the real
+* C0 near its design value (about 105 fF without them), and the measured step is 1.16-1.19.
+.subckt ring_node_load node t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vss
 Xcf    node vss cap_cmim w=2u l=2u                       ; fixed, about 7 fF: transistors add about 70 fF and the drawn wiring about 50 fF (fmax at ss 125 C)
-Xe1    node t1 vss ring_element side=3.76u sw=2.2u
-Xe2    node t2 vss ring_element side=4.07u sw=2.4u
-Xe3    node t3 vss ring_element side=4.40u sw=3u
-Xe4    node t4 vss ring_element side=4.76u sw=3.4u
-Xe5    node t5 vss ring_element side=5.15u sw=4u
-Xe6    node t6 vss ring_element side=5.57u sw=4.6u
-Xe7    node t7 vss ring_element side=6.03u sw=5.4u
+Xe1    node t1 tb1 vss ring_element side=3.76u sw=2.2u
+Xe2    node t2 tb2 vss ring_element side=4.07u sw=2.4u
+Xe3    node t3 tb3 vss ring_element side=4.40u sw=3u
+Xe4    node t4 tb4 vss ring_element side=4.76u sw=3.4u
+Xe5    node t5 tb5 vss ring_element side=5.15u sw=4u
+Xe6    node t6 tb6 vss ring_element side=5.57u sw=4.6u
+Xe7    node t7 tb7 vss ring_element side=6.03u sw=5.4u
 .ends ring_node_load
 
 * INVERTER
@@ -56,9 +61,9 @@ Xnoff  nbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xst1   r1 r3 ivco nbn vdd vss ring_stage
 Xst2   r2 r1 ivco nbn vdd vss ring_stage
 Xst3   r3 r2 ivco nbn vdd vss ring_stage
-Xld1   r1 t1 t2 t3 t4 t5 t6 t7 vss ring_node_load
-Xld2   r2 t1 t2 t3 t4 t5 t6 t7 vss ring_node_load
-Xld3   r3 t1 t2 t3 t4 t5 t6 t7 vss ring_node_load
+Xld1   r1 t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vss ring_node_load
+Xld2   r2 t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vss ring_node_load
+Xld3   r3 t1 t2 t3 t4 t5 t6 t7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 vss ring_node_load
 Xhold1 r1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 Xhold2 r2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; parks r2 high, so no dummy input floats
 Xhold3 r3 enb vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -99,6 +104,15 @@ Xd5pc  t5 b2 d5x vdd sg13_lv_pmos w=1.2u l=0.13u
 Xd5na  t5 b1 d5y vss sg13_lv_nmos w=0.6u l=0.13u
 Xd5nb  d5y b0 vss vss sg13_lv_nmos w=0.6u l=0.13u
 Xd5nc  t5 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* complements for the plate ties
+Xd1b   tb1 t1 vdd vss ring_inv wp=0.5u wn=0.3u
+Xd2b   tb2 t2 vdd vss ring_inv wp=0.5u wn=0.3u
+Xd3b   tb3 t3 vdd vss ring_inv wp=0.5u wn=0.3u
+Xd4b   tb4 t4 vdd vss ring_inv wp=0.5u wn=0.3u
+Xd5b   tb5 t5 vdd vss ring_inv wp=0.5u wn=0.3u
+Xd6b   tb6 t6 vdd vss ring_inv wp=0.5u wn=0.3u
+Xd7b   tb7 t7 vdd vss ring_inv wp=0.5u wn=0.3u
 
 * TAP BUFFER
 * r1 drives ck to rail into about 30 fF (mmd first cell, sdfd toggle, obuf input). r2 and r3 carry

@@ -304,13 +304,14 @@ for k in (1, 2, 3):
         "p": group([stage + "xip", f"xhold{k}"] + [tap + ".xp" for tap in taps] + [stage + "xh"]),
         "n": group([stage + "xin", f"xhold{k}"] + [tap + ".xn" for tap in taps] + [stage + "xf"]),
         "switches": [f"xld{k}.xe{e}.xs" for e in range(1, 8)],
+        "ties": [f"xld{k}.xe{e}.xsh" for e in range(1, 8)],
         "load": f"xld{k}.",
     })
 slices = [{**part, "p": [n for n in part["p"] if devices[n]["model"] == "sg13_lv_pmos"],
            "n": [n for n in part["n"] if devices[n]["model"] != "sg13_lv_pmos"]} for part in slices]
 claimed = set(decoder)
 for part in slices:
-    claimed.update(part["p"] + part["n"] + part["switches"])
+    claimed.update(part["p"] + part["n"] + part["switches"] + part["ties"])
     claimed.update(name for name in devices if name.startswith(part["load"]))
 front = [name for name in devices if name not in claimed and not name.endswith("#b")]
 front_p = [name for name in front if devices[name]["model"] == "sg13_lv_pmos"]
@@ -319,9 +320,9 @@ front_r = [name for name in front if devices[name]["model"] == "rppd"]
 decoder_p = [name for name in decoder if devices[name]["model"] == "sg13_lv_pmos"]
 decoder_n = [name for name in decoder if devices[name]["model"] != "sg13_lv_pmos"]
 for part in slices:
-    missing = [name for name in part["switches"] if name not in devices]
+    missing = [name for name in part["switches"] + part["ties"] if name not in devices]
     if missing:
-        fail(f"bank switches not in the schematic: {missing}")
+        fail(f"bank devices not in the schematic: {missing}")
 
 pins = []
 tallest = {"n": 0.0, "p": 0.0, "q": 0.0}
@@ -427,8 +428,11 @@ for part in slices:
         switch_d.append(strips[1])
     offsets = [x + cap["w"] / 2 - dx for (x, cap), dx in zip(columns, switch_d)]
     origin = snap(max(start, cursor["n"] - offsets[0]))
-    for name, offset in zip(part["switches"], offsets):
+    for number, (name, offset) in enumerate(zip(part["switches"], offsets)):
         queue("n", name, at=origin + offset)
+        queue("n", part["ties"][number])
+        if number + 1 < len(offsets) and cursor["n"] > origin + offsets[number + 1]:
+            fail(f"{part['ties'][number]} runs into the next switch")
     for name in part["p"]:
         queue("p", name)
     bank_plan.append((part, origin, fixed, fixed_box, plate_left, columns, plate_right))
@@ -453,11 +457,15 @@ for name, x in placements["n"]:
 for name, x in resistors:
     pins.extend(draw_rppd(name, devices[name], x, NBASE - RAIL[1] - 0.6)[0])
 
-switch_pins = {}
+switch_pins, tie_pins = {}, {}
 for pin in pins:
     if pin.owner.endswith(".xs") and pin.net == pin.owner[:-2] + "s":
         switch_pins[pin.owner] = pin
-pins = [pin for pin in pins if pin not in switch_pins.values()]
+    if pin.owner.endswith(".xsh") and pin.net != devices[pin.owner]["nets"][1]:
+        side = "plate" if pin.net == pin.owner[:-3] + "s" else "node"
+        tie_pins.setdefault(pin.owner, {})[side] = pin
+tied = [pin for pair in tie_pins.values() for pin in pair.values()]
+pins = [pin for pin in pins if pin not in switch_pins.values() and pin not in tied]
 
 drawing[0] = False
 upper = []
@@ -577,7 +585,7 @@ for part, origin, fixed, fixed_box, plate_left, columns, plate_right in bank_pla
 
     # element plate, shared by the node's seven elements
     rect("m5", origin + plate_left, bottom, origin + plate_right, PLATE_TOP)
-    for (x, cap), name in zip(columns, part["switches"]):
+    for (x, cap), name, tie in zip(columns, part["switches"], part["ties"]):
         cell = pcell("cmim", {"w": f"{cap['w']:.3f}u", "l": f"{cap['l']:.3f}u"})
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(origin + x, MIM_TOP - cap["w"]))))
         pin = switch_pins[name]
@@ -588,6 +596,19 @@ for part, origin, fixed, fixed_box, plate_left, columns, plate_right in bank_pla
         stack(cx, ISLAND_Y, 3, 5)
         riser(pin.net, cx, ISLAND_Y, pin.y)
         via(2, cx, pin.y)
+
+        # The tie lands on the plates below it, the top plate on the switch's island over M4 and
+        # the node on the shared bottom plate. A stub to the node's track stretched that track over
+        # the bank and added about 5 fF to every node (3 % of the ring's speed).
+        plate, node_side = tie_pins[tie]["plate"], tie_pins[tie]["node"]
+        riser(plate.net, plate.x1, ISLAND_Y, plate.y)
+        via(2, plate.x1, plate.y)
+        via(3, plate.x1, ISLAND_Y)
+        rect("m4", min(cx, plate.x1) - 0.145, ISLAND_Y - 0.145, max(cx, plate.x1) + 0.145, ISLAND_Y + 0.145)
+        node_y = snap(PLATE_TOP - 0.3)
+        riser(node_side.net, node_side.x1, node_y, node_side.y)
+        via(2, node_side.x1, node_side.y)
+        stack(node_side.x1, node_y, 3, 5)
 
     # strap from the plate to the node's track
     sx = strap_x[node]

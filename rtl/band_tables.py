@@ -14,6 +14,7 @@ MODEL = os.path.join(ROOT, "build", "model", "pllmodel")
 # at tt, which is about 5 % faster and takes a lower band at the same gain.
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold_low", "ff_hot_low", "ss_bcs", "ff_wcs", "sf", "fs"]
 PARAMS = {c: f"params_ring_{c}.txt" for c in CORNERS}
+SIGNOFF_CORNERS = CORNERS[:3]
 PARAMS["tt with the schematic ring"] = "params_tt.txt"
 FREF = 50e6
 N_RANGE = range(10, 20)
@@ -54,9 +55,9 @@ def corner_points(params):
 
 def tables():
     seen = {}
-    for name in PARAMS.values():
+    for corner, name in PARAMS.items():
         for key, value in corner_points(os.path.join(ROOT, "tests", "cases", name)).items():
-            seen.setdefault(key, []).append(value)
+            seen.setdefault(key, []).append(value + (corner in SIGNOFF_CORNERS,))
 
     gain, fallback = {}, {}
     for (band, n), values in seen.items():
@@ -64,13 +65,18 @@ def tables():
         gain[band, n] = sum(v[0] for v in nearest) / len(nearest)
 
         # The code farthest inside the bandwidth row, in ratio, over every set that can take the band,
-        # among the codes that keep the sets whose nearest band it is inside the row.
+        # among the codes that keep the sets whose nearest band it is inside the row. Where no code keeps
+        # them all inside, the sign-off corners among them come first, since their rows gate.
         def worst(c, sets):
             return max(abs(math.log(v[1][c] / CENTRE_HZ)) for v in sets)
 
-        inside = [c for c in range(16) if all(ROW_HZ[0] <= v[1][c] <= ROW_HZ[1] for v in nearest)]
-        if inside:
-            fallback[band, n] = min(inside, key=lambda c: worst(c, values))
+        def inside(sets):
+            return [c for c in range(16) if all(ROW_HZ[0] <= v[1][c] <= ROW_HZ[1] for v in sets)]
+
+        corners = [v for v in nearest if v[3]]
+        codes = inside(nearest) or (inside(corners) if corners else [])
+        if codes:
+            fallback[band, n] = min(codes, key=lambda c: worst(c, values))
         else:
             fallback[band, n] = min(range(16), key=lambda c: worst(c, nearest))
 

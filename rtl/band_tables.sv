@@ -16,14 +16,14 @@ module band_tables (
 
   always_comb begin
     case (band)
-      3'd0: begin codes = 40'h6546565554; gains = 120'h429_413_41e_42a_40f_42a_419_420_421_41d; end  // taken at N = 10, 11, 12, 13, 14
-      3'd1: begin codes = 40'h6546557556; gains = 120'h429_413_41e_42a_40f_415_44d_42d_433_423; end  // taken at N = 10, 11, 12, 13, 14, 15, 16
-      3'd2: begin codes = 40'h6549665577; gains = 120'h429_413_41e_45c_434_421_42c_429_474_422; end  // taken at N = 10, 11, 12, 13, 14, 15, 16, 17, 18, 19
-      3'd3: begin codes = 40'h8666658976; gains = 120'h457_42f_426_435_421_410_48d_41c_45a_40d; end  // taken at N = 10, 11, 12, 13, 14, 15, 16, 17, 18, 19
-      3'd4: begin codes = 40'h6665b98676; gains = 120'h430_420_41f_408_462_415_449_415_45a_40d; end  // taken at N = 12, 13, 14, 15, 16, 17, 18, 19
-      3'd5: begin codes = 40'h6eb9768676; gains = 120'h416_491_443_44f_445_3f0_449_415_45a_40d; end  // taken at N = 14, 15, 16, 17, 18, 19
-      3'd6: begin codes = 40'ha876768676; gains = 120'h442_43d_409_41c_445_3f0_449_415_45a_40d; end  // taken at N = 16, 17, 18, 19
-      3'd7: begin codes = 40'h7876768676; gains = 120'h3f7_43d_409_41c_445_3f0_449_415_45a_40d; end  // taken at N = 19
+      3'd0: begin codes = 40'h5654555454; gains = 120'h41e_42b_413_41d_423_411_42f_40b_43b_42d; end  // taken at N = 10, 11, 12, 13
+      3'd1: begin codes = 40'h5654556654; gains = 120'h41e_42b_413_41d_423_411_471_43e_432_431; end  // taken at N = 10, 11, 12, 13, 14, 15
+      3'd2: begin codes = 40'h5654855568; gains = 120'h41e_42b_413_41d_458_430_42c_425_40a_45b; end  // taken at N = 10, 11, 12, 13, 14, 15, 16, 17, 18
+      3'd3: begin codes = 40'h5765665976; gains = 120'h41e_466_436_422_42e_42d_409_45c_422_44d; end  // taken at N = 10, 11, 12, 13, 14, 15, 16, 17, 18, 19
+      3'd4: begin codes = 40'h66765a8766; gains = 120'h423_420_42c_42c_3fe_469_411_44a_3f3_44d; end  // taken at N = 11, 12, 13, 14, 15, 16, 17, 18, 19
+      3'd5: begin codes = 40'h668ba76766; gains = 120'h431_407_434_44e_40f_442_3f5_44a_3f3_44d; end  // taken at N = 13, 14, 15, 16, 18, 19
+      3'd6: begin codes = 40'heb97676766; gains = 120'h48b_440_43c_435_408_442_3f5_44a_3f3_44d; end  // taken at N = 15, 16, 17, 18, 19
+      3'd7: begin codes = 40'h8797676766; gains = 120'h437_3f4_43c_435_408_442_3f5_44a_3f3_44d; end  // taken at N = 18, 19
       default: begin codes = '0; gains = '0; end
     endcase
   end

@@ -121,7 +121,9 @@ referral.
 The search can take any band within two counts of the nearest at vpre, because each of its counts is
 rounded. The fallback is the code whose H(s) is farthest inside 1.5-2.5 MHz, in ratio, over every
 parameter set that can take the band at that N, among the codes that keep the sets whose nearest band
-it is inside the row; where no code does that, it is the code farthest inside for those sets alone. Bench `blocks` judges both at every corner against its own fresh parameters, so the rows
+it is inside the row. Where no code does that, the codes that keep the sign-off corners (tt, ss_hot,
+ff_cold) among those sets inside are taken, and where none does either, the code farthest inside for
+the nearest sets alone. Bench `blocks` judges both at every corner against its own fresh parameters, so the rows
 there check the tables at the corners they were made from. A band that no parameter set takes at an
 N is filled from the bands either side, and no run has checked those entries.
 
