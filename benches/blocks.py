@@ -105,7 +105,7 @@ xring vctrl b0 b1 b2 ivco en ck vdd 0 ring
 * 30 fF stands for the mmd, sdfd and obuf inputs. The tap buffer shields the ring nodes: the real
 * blocks there moved the frequency by a few ppm and took seven times as long to simulate.
 cck ck 0 30f
-.ic v(xring.r1)=0 v(xring.r2)={vdd}
+.ic v(xring.r1)=0 v(xring.r2)=0 v(xring.r3)=0
 .options method=trap"""
 
 
@@ -256,10 +256,11 @@ def pfd_deck(vdd):
         edge = 5e-9 + (PFD_WARMUP + k) * period
         lines += [f"meas tran q{k} integ i(vvc) from={edge - 5e-9:.12g} to={edge + 15e-9:.12g}",
                   f'echo "charge_{k} = $&q{k}"']
+        # UP steers current into vctrl while upb is low, DN while dn is high
         if offset == 0.0:
-            for side in ("up", "dn"):
-                lines += [f"meas tran {side}r when v({side})={vdd / 2} rise=1 td={edge - 3e-9:.12g}",
-                          f"meas tran {side}f when v({side})={vdd / 2} fall=1 td={edge - 3e-9:.12g}"]
+            for side, gate, on, off in (("up", "upb", "fall", "rise"), ("dn", "dn", "rise", "fall")):
+                lines += [f"meas tran {side}r when v({gate})={vdd / 2} {on}=1 td={edge - 3e-9:.12g}",
+                          f"meas tran {side}f when v({gate})={vdd / 2} {off}=1 td={edge - 3e-9:.12g}"]
             lines += ["let overlap = min(upf, dnf) - max(upr, dnr)", 'echo "overlap = $&overlap"']
     measures = "\n".join(lines)
     tstop = 5e-9 + len(sequence) * period

@@ -62,6 +62,7 @@ let vh = vd / 2
 
 * CHARGE AND WIDTH DIFFERENCE PER OFFSET
 * Charge into vctrl over the first reference period after rst falls (3 to 23 ns).
+* UP is timed on upb and DN on dn, the gates of the two switches into vctrl.
 let dps = vector(9)
 compose dps values (-50) (-20) (-10) (-5) 0 5 10 20 50
 let qfc = vector(9)
@@ -70,19 +71,19 @@ foreach name m50 m20 m10 m5 p0 p5 p10 p20 p50
   let qq = 0
   meas tran qq integ i(v.x{$name}.vvc) from=3n to=23n
   let qfc[k] = qq * 1e15
-  let ur = -1
-  let uf = -1
-  let dr = -1
-  let df = -1
-  meas tran ur when v(x{$name}.up)=$&vh rise=1 td=4n
-  meas tran uf when v(x{$name}.up)=$&vh fall=1 td=4n
-  meas tran dr when v(x{$name}.dn)=$&vh rise=1 td=4n
-  meas tran df when v(x{$name}.dn)=$&vh fall=1 td=4n
-  if (ur le 0) | (uf le ur) | (dr le 0) | (df le dr)
+  let uon = -1
+  let uoff = -1
+  let don = -1
+  let doff = -1
+  meas tran uon when v(x{$name}.upb)=$&vh fall=1 td=4n
+  meas tran uoff when v(x{$name}.upb)=$&vh rise=1 td=4n
+  meas tran don when v(x{$name}.dn)=$&vh rise=1 td=4n
+  meas tran doff when v(x{$name}.dn)=$&vh fall=1 td=4n
+  if (uon le 0) | (uoff le uon) | (don le 0) | (doff le don)
     echo pfd_error = 1
     quit 1
   end
-  let wd = ((uf - ur) - (df - dr)) * 1e12
+  let wd = ((uoff - uon) - (doff - don)) * 1e12
   let qk = qfc[k]
   echo "wdiff_{$name}_ps = $&wd"
   echo "q_{$name}ps_fc = $&qk"
@@ -91,36 +92,37 @@ end
 
 * RESET OVERLAP, SKEW, POWER AT ZERO OFFSET
 meas tran tref when v(xp0.ref)=$&vh rise=1 td=4n
-meas tran tupr when v(xp0.up)=$&vh rise=1 td=4n
-meas tran tdnr when v(xp0.dn)=$&vh rise=1 td=4n
-meas tran tupf when v(xp0.up)=$&vh fall=1 td=4n
-meas tran tdnf when v(xp0.dn)=$&vh fall=1 td=4n
+meas tran tfb when v(xp0.fb)=$&vh rise=1 td=4n
+meas tran upon when v(xp0.upb)=$&vh fall=1 td=4n
+meas tran upoff when v(xp0.upb)=$&vh rise=1 td=4n
+meas tran dnon when v(xp0.dn)=$&vh rise=1 td=4n
+meas tran dnoff when v(xp0.dn)=$&vh fall=1 td=4n
 meas tran ipfd avg i(vddp) from=3n to=23n
 meas tran icp avg i(vdda) from=3n to=23n
-let reset_ps = (min(tupf, tdnf) - max(tupr, tdnr)) * 1e12
-let skew_ps = (tupr - tdnr) * 1e12
-let ref_to_up_ps = (tupr - tref) * 1e12
+let reset_ps = (min(upoff, dnoff) - max(upon, dnon)) * 1e12
+let skew_ps = ((upon - tref) - (dnon - tfb)) * 1e12
+let ref_to_up_ps = (upon - tref) * 1e12
 let power_uw = -ipfd * vd * 1e6 / 9
 let power_cp_avg_uw = -icp * vd * 1e6 / 9
 print reset_ps skew_ps ref_to_up_ps power_uw power_cp_avg_uw
 
 * SLOPE, OFFSET AND LOCK POINT
-* The slope between the end points stands for Icp. zero_charge_ps is the offset at which the net
-* charge is zero, where the loop settles.
+* The slope between the end points stands for Icp. zero_charge_offset_ps is the offset at which
+* the net charge is zero, where the loop settles (positive with ref leading).
 let slope = (qfc[8] - qfc[0]) / 100
 let slope_ua = slope * 1e3
 let offset_ps = qfc[4] / slope
-let zero_charge_ps = 999
+let zero_charge_offset_ps = 999
 let k = 0
 while k lt 8
   let qa = qfc[k]
   let qb = qfc[k+1]
   if (qa le 0) & (qb gt 0)
-    let zero_charge_ps = dps[k] - qa * (dps[k+1] - dps[k]) / (qb - qa)
+    let zero_charge_offset_ps = dps[k] - qa * (dps[k+1] - dps[k]) / (qb - qa)
   end
   let k = k + 1
 end
-print slope_ua offset_ps zero_charge_ps
+print slope_ua offset_ps zero_charge_offset_ps
 
 * DEAD ZONE
 * For each sign, the smallest offset from which every larger one gives a charge of the right sign

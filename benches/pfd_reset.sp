@@ -29,15 +29,18 @@ xsd2 mid dnb mid 0 sg13_lv_nmos w=2u l=0.13u
 
 .control
 run
+
+* PUMP ON AND OFF
+* UP is timed on upb and DN on dn, the gates of the two switches into vctrl.
 let vh = v(vdd)[0] / 2
 meas tran tref when v(ref)=$&vh rise=1 td=4n
 meas tran tfb when v(fb)=$&vh rise=1 td=4n
-meas tran tupr when v(up)=$&vh rise=1 td=4n
-meas tran tdnr when v(dn)=$&vh rise=1 td=4n
-meas tran tupf when v(up)=$&vh fall=1 td=4n
-meas tran tdnf when v(dn)=$&vh fall=1 td=4n
-let reset_ps = (min(tupf, tdnf) - max(tupr, tdnr)) * 1e12
-let skew_ps = ((tupr - tref) - (tdnr - tfb)) * 1e12
+meas tran upon when v(upb)=$&vh fall=1 td=4n
+meas tran upoff when v(upb)=$&vh rise=1 td=4n
+meas tran dnon when v(dn)=$&vh rise=1 td=4n
+meas tran dnoff when v(dn)=$&vh fall=1 td=4n
+let reset_ps = (min(upoff, dnoff) - max(upon, dnon)) * 1e12
+let skew_ps = ((upon - tref) - (dnon - tfb)) * 1e12
 print reset_ps skew_ps
 .endc
 .end

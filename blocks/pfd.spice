@@ -11,7 +11,7 @@ XP out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XPA1 pa y vdd vdd sg13_lv_pmos w=1u l=0.13u
 XPA2 a clk pa vdd sg13_lv_pmos w=1u l=0.13u
 XNA1 a y vss vss sg13_lv_nmos w=3u l=0.13u                ; in the reset loop
-XNQ1 qb clk nq vss sg13_lv_nmos w=2u l=0.13u
+XNQ1 qb clk nq vss sg13_lv_nmos w=4u l=0.13u              ; wide, as its threshold on clk's slow edge led the skew under mismatch
 XNQ2 nq a vss vss sg13_lv_nmos w=2u l=0.13u
 XPQ1 qb a vdd vdd sg13_lv_pmos w=4u l=0.13u              ; reset edge of qb, in the reset loop
 Xtap qb tap vdd vss pfd_inv wn=0.5u wp=3u                ; starts the reset into the 3u AND stack
@@ -32,12 +32,13 @@ XPS2 s qb ps vdd sg13_lv_pmos w=6u l=0.13u
 
 * OUTPUTS
 * q = not s takes the place of qb. outb is q through two inverters and out is q through an always-on
-* transmission gate and one inverter, so both paths have about the same delay. The set edges are
-* slower than the reset edges, because balanced outputs left the pump a net DN charge at zero offset
-* several times larger.
+* transmission gate and one inverter. The pump steers UP on upb (outb) and DN on dn (out), so the two
+* paths are matched at the pump's gates, and upb falls as dn rises and rises as dn falls. The set
+* edges are slower than the reset edges, because balanced outputs left the pump a net DN charge at
+* zero offset several times larger.
 Xq s q vdd vss pfd_inv wn=1.5u wp=3u
 XNB1 o q vss vss sg13_lv_nmos w=1.5u l=0.13u
-XPB1 o q vdd vdd sg13_lv_pmos w=1u l=0.13u               ; slow set edge
+XPB1 o q vdd vdd sg13_lv_pmos w=1.6u l=0.13u             ; slow set edge, sized so upb falls as dn rises
 XNB2 outb o vss vss sg13_lv_nmos w=1.5u l=0.13u          ; slow set edge
 XPB2 outb o vdd vdd sg13_lv_pmos w=3u l=0.13u
 XNT q vdd t vss sg13_lv_nmos w=1u l=0.13u
