@@ -34,8 +34,9 @@ SETTLE_WINDOW = (3.0e-6, 4.0e-6)    # the same for the fitted run, which costs a
 # RUN STARTED IN LOCK
 LOCKED_ERROR = 0.15e-9  # divider edge this much after the first reference edge
 SIGN_CYCLES = 10        # reference cycles of that run that carry the count and sign check
-LOCKED_CYCLES = 60      # reference cycles of the run with the edges aligned
+LOCKED_CYCLES = 60      # least length of the run with the edges aligned, in reference cycles
 FIGURE_CYCLES = 20      # its last ones give the static phase error and the spur
+SETTLE_TAUS = 5         # the loop's slow time constants that run before those cycles
 SNAP_AFTER_FB = 1e-9    # the run starts from the state this long after fb falls, with the PFD armed
 FIRST_FB_BY = 25e-9     # so the divider's first edge comes within this
 SITU_START = 60e-9      # the ring has started in the loop's own deck, the preset holding vctrl
@@ -202,11 +203,9 @@ print all
 
 
 def ring_kick(ring, vdd, settled):
-    """.ic entries that start the ring. A bank element that is switched out keeps its plate where its
-    node's start leaves it, and a plate under a node that starts high ends up a diode drop low once the
-    node swings, then charges through its switch's junction for microseconds (the ring speeds up by
-    0.3 % at ss_hot). Runs that must start with the ring settled start every node low, so every
-    plate starts at its running level."""
+    """.ic entries that start the ring. A switched-out bank plate is tied to its node while the node
+    is low, so it takes its running level in the first cycles from either start. Runs that must start
+    with the ring settled start every node low."""
     if settled:
         return [f"v({ring}.r1)=0", f"v({ring}.r2)=0", f"v({ring}.r3)=0"]
     return [f"v({ring}.r1)=0", f"v({ring}.r2)={vdd}"]
@@ -286,16 +285,16 @@ cq q 0 5f"""
         body = f"""{driven("pre", "pre", released if kind == "whole" else 0)}
 {driven("ten", "ten", vdd)}
 {core}"""
-        save = "v(ref) v(fb) v(vctrl) v(clk_out) i(vdd)"
+        save = "v(ref) v(fb) v(vctrl) v(xcore.xlf.vz) v(clk_out) i(vdd)"
         if kind == "locked":
-            save += " v(q) v(xcore.xlf.vz)"
+            save += " v(q)"
     elif kind == "settle":
         ring, inside = None, ""
         body = f"""{driven("pre", "pre", released)}
 {blocks}
 xlf vctrl vpre pre vdd 0 lf
 {fitted_oscillator(run["params"], band, vdd)}"""
-        save = "v(ref) v(fb) v(vctrl) v(th) i(vdd)"
+        save = "v(ref) v(fb) v(vctrl) v(xlf.vz) v(th) i(vdd)"
     elif kind == "situ":
         ring, inside = "xring", ""
         body = f"""{driven("pre", "pre", vdd)}
@@ -578,8 +577,14 @@ def spur(wave, vdd, kvco, t0, t1):
 def agreed_error(err, run_name):
     """Static phase error from the last SPE_CYCLES phase errors, given only where their mean agrees
     with that of the SPE_CYCLES before them."""
-    if len(err) < 2 * SPE_CYCLES:
-        die(f"{run_name}: {len(err)} cycles for the static phase error, {2 * SPE_CYCLES} wanted")
+    try:
+        err = np.asarray(err, dtype=float)
+    except (TypeError, ValueError):
+        die(f"{run_name}: the phase errors are not numbers")
+    if err.ndim != 1 or len(err) < 2 * SPE_CYCLES:
+        die(f"{run_name}: {err.size} cycles for the static phase error, {2 * SPE_CYCLES} wanted")
+    if not np.all(np.isfinite(err[-2 * SPE_CYCLES:])):
+        die(f"{run_name}: a phase error of the last {2 * SPE_CYCLES} cycles is not finite")
     earlier = float(np.mean(err[-2 * SPE_CYCLES:-SPE_CYCLES]) * 1e12)
     later = float(np.mean(err[-SPE_CYCLES:]) * 1e12)
     agree = abs(later - earlier) <= SPE_AGREE_PS
@@ -594,10 +599,91 @@ def agreed_error(err, run_name):
     return fig
 
 
-def settling(wave, vdd, kvco, t_rel, window, name):
+def with_error(fig, readings, run_name):
+    """The readings of the judged window (spur, power), given only where the static phase error of the
+    same window is."""
+    if "spe_ps" in fig:
+        return dict(readings)
+    if readings:
+        print(f"{', '.join(readings)}: withheld with the static phase error of the {run_name}")
+    return {}
+
+
+# LOOP RESPONSE
+
+def loop_matrix(params, kvco, code):
+    """The loop in lock as a linear system, from this run's block parameters. State: the phase error
+    at the PFD (s, divider late positive), the C1 node and vctrl (V, from the lock point)."""
+    r1, c1, c2 = (params[key][0] for key in ("r1_ohm", "c1_f", "c2_f"))
+    icp = (params["icp_up_a"][code] + params["icp_dn_a"][code]) / 2 * params["pfd_charge_slope"][0]
+    return np.array([[0.0, 0.0, -kvco / (N_DIV * FREF)],
+                     [0.0, -1 / (r1 * c1), 1 / (r1 * c1)],
+                     [icp * FREF / c2, 1 / (r1 * c2), -1 / (r1 * c2)]])
+
+
+def time_constants(matrix):
+    """The loop's time constants in reference cycles, slowest first (a complex pair gives one twice)."""
+    rates = np.linalg.eigvals(matrix)
+    if not np.all(rates.real < 0):
+        die(f"the loop's linear model is not stable (eigenvalues {rates})")
+    return sorted((float(-FREF / r.real) for r in rates), reverse=True)
+
+
+def aligned_length(tau_cycles):
+    """Reference cycles of the aligned run: SETTLE_TAUS slow time constants, then the judged ones."""
+    return max(LOCKED_CYCLES, int(np.ceil(SETTLE_TAUS * tau_cycles)) + FIGURE_CYCLES)
+
+
+def loop_response(matrix, state, cycles):
+    """The linear loop's state at the given reference cycles after a start state."""
+    rates, vectors = np.linalg.eig(matrix)
+    weights = np.linalg.solve(vectors, np.asarray(state, dtype=float))
+    return np.real(vectors @ (weights[:, None] * np.exp(np.outer(rates, np.asarray(cycles, dtype=float) / FREF))))
+
+
+def offset_left(matrix, cycles):
+    """The share of a start offset (C1 and vctrl off the lock point together, no phase error) left on
+    C1 at each of the given reference cycles by the loop's own response."""
+    return loop_response(matrix, [0.0, 1.0, 1.0], cycles)[1]
+
+
+def window_response(loop, wave, node, tr, err, start):
+    """How settled the judged cycles (the last FIGURE_CYCLES of err, at the reference edges tr) are,
+    from the cycle `start` on (the run's start in lock, or where a released run enters lock). Gives
+    the loop's time constants, how many slow ones lie between the start and the judged cycles, the
+    share of a start offset left on C1 there (tail ratio), the start's offset on C1 from the judged
+    cycles, and the phase error that the linear loop's response leaves in the later window of the
+    start's state (phase error, C1 and vctrl, each from its mean over the judged cycles)."""
+    taus = loop["taus"]
+    judged = len(err) - FIGURE_CYCLES
+    t = wave["time"]
+    marks = np.asarray(tr) - 0.25 / FREF
+    vz, vctrl = np.interp(marks, t, wave[node]), np.interp(marks, t, wave["v(vctrl)"])
+    state = [value[start] - np.mean(value[judged:]) for value in (np.asarray(err), vz, vctrl)]
+    later = np.arange(len(err) - SPE_CYCLES, len(err)) - start
+    return {"loop_tau_cycles": taus[0], "loop_tau_mid_cycles": taus[1], "loop_tau_fast_cycles": taus[2],
+            "judged_after_taus": (judged - start) / taus[0],
+            "tail_ratio": float(np.max(np.abs(offset_left(loop["matrix"], np.arange(judged, len(err)) - start)))),
+            "start_offset_mv": float(state[1] * 1e3),
+            "spe_tail_model_ps": float(np.mean(loop_response(loop["matrix"], state, later)[0]) * 1e12)}
+
+
+def filter_drift(wave, node, edges, c1, c2):
+    """C1's drift over the reference edges given and the net pump current it implies, read a quarter
+    period before each edge, where the pump is off."""
+    t = wave["time"]
+    marks = np.asarray(edges) - 0.25 / FREF
+    vz = np.interp(marks, t, wave[node])
+    charge = c1 * vz + c2 * np.interp(marks, t, wave["v(vctrl)"])
+    return {"c1_drift_mv_us": float(np.polyfit(marks, vz, 1)[0] * 1e-3),
+            "net_pump_na": float(np.polyfit(marks, charge, 1)[0] * 1e9)}
+
+
+def settling(wave, vdd, loop, t_rel, window, name, power_key=None):
     """Start error, lock, static phase error and spur of a run released at t_rel with a phase error,
-    judged over the window (from the release). Locked means every cycle's phase error in the window
-    under LOCK_PS and vctrl's drift across it under VSETTLE_MV."""
+    judged over the window (from the release), and its power where power_key names it. Locked means
+    every cycle's phase error in the window under LOCK_PS and vctrl's drift across it under
+    VSETTLE_MV."""
     t, vctrl = wave["time"], wave["v(vctrl)"]
     half = vdd / 2
     t_lock, t_stop = t_rel + window[0], t_rel + window[1]
@@ -624,12 +710,37 @@ def settling(wave, vdd, kvco, t_rel, window, name):
     fig["vctrl_lock_v"] = float(v_b)
     fig["vctrl_drift_mv"] = float((v_b - v_a) * 1e3)
 
-    # static phase error
+    # static phase error, and how far the loop's own tail has run out by its cycles
     fig.update(agreed_error(err, f"{name} run"))
     if not locked:
         for key in ("spe_ps", "spe_signed_ps"):
             fig.pop(key, None)
-    fig.update(spur(wave, vdd, kvco, t_lock, t_stop))
+    entry = bad[-1] + 1
+    judged = len(e_all) - FIGURE_CYCLES
+    fig["lock_cycles"] = int(entry)
+    fig["judged_from_cycles"] = int(judged)
+    node = next(key for key in wave if key.endswith("xlf.vz)"))
+    if entry <= judged:
+        fig.update(window_response(loop, wave, node, tr_all, e_all, entry))
+        needed = entry + np.ceil(SETTLE_TAUS * loop["taus"][0]) + FIGURE_CYCLES
+        fig["end_needed_us"] = float((tr_all[0] - t_rel + needed / FREF) * 1e6)
+
+    # The release is the step, so the judged cycles must lie SETTLE_TAUS slow time constants after it,
+    # as the runs started in lock count from their start.
+    fig["judged_after_release_taus"] = float((tr_all[judged] - t_rel) * FREF / loop["taus"][0])
+    if fig["judged_after_release_taus"] < SETTLE_TAUS and "spe_ps" in fig:
+        print(f"spe: withheld, the {name} run's judged cycles start {fig['judged_after_release_taus']:.2f} slow "
+              f"time constants after the release, {SETTLE_TAUS} wanted")
+        for key in ("spe_ps", "spe_signed_ps"):
+            fig.pop(key)
+    fig.update(filter_drift(wave, node, tr_all[judged:], loop["c1"], loop["c2"]))
+
+    # spur and power of the same window
+    readings = spur(wave, vdd, loop["kvco"], t_lock, t_stop)
+    fig["fvco_ghz"] = readings.pop("fvco_ghz")
+    if power_key:
+        readings[power_key] = power(wave, vdd, t_lock, t_stop)
+    fig.update(with_error(fig, readings, f"{name} run"))
     return fig, tr_all, e_all
 
 
@@ -699,16 +810,30 @@ def lock_check(wave, vdd, t_first, c1, c2):
     return fig
 
 
-def locked_figures(wave, vdd, kvco, t_first, name):
-    """The last FIGURE_CYCLES reference cycles of a run in lock: static phase error, spur and power."""
-    tr, _, err = locked_edges(wave, vdd, t_first, LOCKED_CYCLES, name)
+def locked_figures(wave, vdd, loop, t_first, cycles, name):
+    """The last FIGURE_CYCLES reference cycles of a run in lock: static phase error, how settled they
+    are, C1's drift, spur and power."""
+    tr, _, err = locked_edges(wave, vdd, t_first, cycles, name)
     last = err[-FIGURE_CYCLES - 1:-1]
     t0, t1 = tr[-FIGURE_CYCLES - 1], tr[-1]
-    fig = agreed_error(last, f"{name} run")
+    fig = {"aligned_cycles": cycles}
+    fig.update(agreed_error(last, f"{name} run"))
     fig["locked_err_max_ps"] = float(np.max(np.abs(last)) * 1e12)
-    fig.update(spur(wave, vdd, kvco, t0, t1))
-    fig["power_ten_mw"] = power(wave, vdd, t0, t1)
+    node = "v(xcore.xlf.vz)"
+    fig.update(window_response(loop, wave, node, tr[:-1], err[:-1], 0))
+    fig.update(filter_drift(wave, node, tr[-FIGURE_CYCLES - 1:], loop["c1"], loop["c2"]))
+    readings = spur(wave, vdd, loop["kvco"], t0, t1)
+    fig["fvco_ghz"] = readings.pop("fvco_ghz")
+    readings["power_ten_mw"] = power(wave, vdd, t0, t1)
+    fig.update(with_error(fig, readings, f"{name} run"))
     return fig
+
+
+def loop_of(params, kvco):
+    """The linear loop of this run's block parameters, at the preset code."""
+    matrix = loop_matrix(params, kvco, CODE)
+    return {"matrix": matrix, "taus": time_constants(matrix), "kvco": kvco, "c1": params["c1_f"][0],
+            "c2": params["c2_f"][0]}
 
 
 # BLOCKS AND MODEL
@@ -862,12 +987,18 @@ def main():
 
         # Two runs from the same start. The one with the divider late carries the count and sign check,
         # and the one with the edges aligned gives the figures, so its C1 holds no charge from the
-        # planted error, which the loop would take out only with R1 C1.
+        # planted error, which the loop would take out only with R1 C1. The secant start still lies
+        # up to about a millivolt from the loop's own lock point, so the aligned run lasts SETTLE_TAUS
+        # of the loop's slow time constants (this run's R1, C1, C2, Icp and Kvco) before its judged
+        # cycles.
+        cycles = aligned_length(loop_of(params, kvco)["taus"][0])
+
         def late():
             runs["locked"] = run_in_lock(run, "locked", start, SIGN_CYCLES + 1, LOCKED_ERROR)
 
         def aligned():
-            runs["aligned"] = run_in_lock(run, "aligned", start, LOCKED_CYCLES, 0.0)
+            runs["aligned"] = run_in_lock(run, "aligned", start, cycles, 0.0)
+            runs["aligned"]["cycles"] = cycles
 
         side_by_side([late, aligned])
 
@@ -887,6 +1018,7 @@ def main():
         side_by_side([lambda: released("settle", SETTLE_WINDOW), started_in_lock])
     params = run["params"]
     v_tuned, kvco = lock_voltage(params, band)
+    loop = loop_of(params, kvco)
     latency = int(params["div_latency_periods"][0])
     print(f"wall_blocks_s = {runs['measured_s']:.0f}")
     print(f"band_from_curves = {band_choice(params)[0]}")
@@ -901,9 +1033,13 @@ def main():
         print(f"release_us = {t_rel * 1e6:.4f}")
         print(f"fb_preset_period_ns = {fb_period * 1e9:.4f}")
         print(f"release_freq_error_run_pct = {(1 / (fb_period * FREF) - 1) * 100:.3f}")
-        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, WHOLE_WINDOW, "whole")
-        fig["power_mw"] = power(wave, vdd, t_rel + WHOLE_WINDOW[0], t_rel + WHOLE_WINDOW[1])
+        fig, tr_all, e_all = settling(wave, vdd, loop, t_rel, WHOLE_WINDOW, "whole", "power_mw")
         show(fig)
+        if "end_needed_us" in fig:
+            print(f"window: the judged cycles start {fig['judged_after_release_taus']:.2f} slow time constants "
+                  f"after the release and {fig['judged_after_taus']:.2f} after the run enters lock (cycle "
+                  f"{fig['lock_cycles']}); {SETTLE_TAUS} after lock would end the run "
+                  f"{fig['end_needed_us']:.2f} us after the release, against {WHOLE_WINDOW[1] * 1e6:g} us")
         print(f"run: whole (every block on transistors, from the preset at vpre, ten high, window "
               f"{WHOLE_WINDOW[0] * 1e6:g}-{WHOLE_WINDOW[1] * 1e6:g} us after the release) gave every figure above")
         print(f"wall_whole_s = {wall:.0f}")
@@ -924,10 +1060,10 @@ def main():
         wave, t_rel, fb_period, wall = runs["settle"]
         print(f"release_us = {t_rel * 1e6:.4f}")
         print(f"release_freq_error_run_pct = {(1 / (fb_period * FREF) - 1) * 100:.3f}")
-        fig, tr_all, e_all = settling(wave, vdd, kvco, t_rel, SETTLE_WINDOW, "settle")
+        fig, tr_all, e_all = settling(wave, vdd, loop, t_rel, SETTLE_WINDOW, "settle")
         settled = fig.pop("lock_ok")
-        for key in [k for k in fig if k.startswith("spe_")] + ["fvco_ghz", "spur_period_dbc", "spur_vctrl_dbc",
-                                                               "spur_dbc"]:
+        window_keys = ("spe_", "spur_", "fvco_", "loop_", "judged_", "tail_", "end_", "c1_", "net_", "start_offset")
+        for key in [k for k in fig if k.startswith(window_keys)]:
             fig["settle_" + key] = fig.pop(key)
         show(fig)
         print(f"lock_settle_ok = {settled}")
@@ -947,10 +1083,11 @@ def main():
               f"reference cycles) gave the figures above from its first {SIGN_CYCLES}")
         print(f"wall_locked_s = {locked['wall']:.0f}")
 
-        figures = locked_figures(aligned["wave"], vdd, kvco, aligned["t_first"], "aligned")
+        figures = locked_figures(aligned["wave"], vdd, loop, aligned["t_first"], aligned["cycles"], "aligned")
         show(figures)
-        print(f"run: aligned (the same start with the reference and divider edges aligned, {LOCKED_CYCLES} "
-              f"reference cycles) gave the figures above from its last {FIGURE_CYCLES} cycles")
+        print(f"run: aligned (the same start with the reference and divider edges aligned, {aligned['cycles']} "
+              f"reference cycles, {SETTLE_TAUS} slow time constants and {FIGURE_CYCLES}) gave the figures above "
+              f"from its last {FIGURE_CYCLES} cycles")
         print(f"wall_aligned_s = {aligned['wall']:.0f}")
         fig["lock_ok"] = 1 if settled and check["locked_ok"] else 0
         print(f"lock_ok = {fig['lock_ok']}")
