@@ -2,7 +2,7 @@ bias bench: start-up, icp into the pump, ivco into the ring's diode, vpre into t
 
 * SUPPLIES
 * The supplies are flat in the first transient. The power-up run ramps them from 0 V.
-vdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 1 {vdd})
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vddl vddl 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 ven en 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vpc pre 0 pwl(0 0 1.5u 0 1.5002u {vdd})
@@ -101,8 +101,8 @@ let up_icp_ua = up_icp*1e6
 set up_icp_s = "$&up_icp_ua"
 
 * OPERATING POINT
-* en and pre high. Its figures, the power-up's comparison and the ivco filter's, are withheld if it
-* converged only by the fallback.
+* en and pre high. Its figures and the power-up's comparison are withheld if it converged only by
+* the fallback.
 alter @vdd[pwl] = [ 0 $vsup_s 1 $vsup_s ]
 alter @vddl[pwl] = [ 0 $vsup_s 1 $vsup_s ]
 alter @vhi[pwl] = [ 0 $vsup_s 1 $vsup_s ]
@@ -123,18 +123,6 @@ if op_fallbacks = 0
   let icpdev = 100*abs($up_icp_s/dc_icp_ua - 1)
   echo "powerup_dev_mv = $&updev"
   echo "powerup_icp_dev_pct = $&icpdev"
-end
-
-* IVCO FILTER
-* The supply's small signal reaches ivco through the core and the filtered mirror. Its loss from
-* 1 kHz to 1 MHz, with en held high and the bypass open, shows the filter in place.
-if op_fallbacks = 0
-  ac dec 5 1k 10meg
-  let ivco_ac = abs(i(vmv))
-  meas ac ivco_1k find ivco_ac at=1k
-  meas ac ivco_1m find ivco_ac at=1meg
-  let ivco_filter_db = 20*log10(ivco_1k/ivco_1m)
-  echo "ivco_filter_db = $&ivco_filter_db"
 end
 .endc
 .end

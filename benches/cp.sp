@@ -1,64 +1,11 @@
-cp bench: pump current per code, UP/DN match over vctrl, power, en-low leakage
+cp bench: pump current per code, power, en-low leakage
 
-* SWITCH DRIVER
-.subckt cp_drive in out vdd vss
-Xp1    mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xn1    mid in vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xp2    out mid vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xn2    out mid vss vss sg13_lv_nmos w=1u l=0.13u
-.ends cp_drive
-
-* SUPPLIES AND CONTROLS
-vdd vdd 0 {vdd}
-vddp vddp 0 {vdd}
-vddd vddd 0 {vdd}
-ven en 0 {vdd}
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 0
-vc3 c3 0 0
-vpc pre 0 0
-
-* BIAS
-* The ring's sum diode loads ivco, and vpre feeds the loop filter's preset.
-xb en icp ivco vpre vdd 0 bias
-xpr ivco ivco vdd vdd sg13_lv_pmos w=192u l=1u ng=48
-
-* SWITCH INPUTS
-* Each switch input is driven by two inverters from a 200 ohm source, as in the pulse bench.
-vsu su 0 0
-vsd sd 0 0
-bsub sub 0 v = {vdd} - v(su)
-bsdb sdb 0 v = {vdd} - v(sd)
-rsu su su1 200
-rsub sub sub1 200
-rsd sd sd1 200
-rsdb sdb sdb1 200
-xdu su1 up vddd 0 cp_drive
-xdub sub1 upb vddd 0 cp_drive
-xdd sd1 dn vddd 0 cp_drive
-xddb sdb1 dnb vddd 0 cp_drive
-
-* PUMP AND LOAD
-* rhold ties vctrl to vvc for the DC points.
-xcp up upb dn dnb c0 c1 c2 c3 piref en cpo vddp 0 cp
-viref piref icp 0
-vmeas cpo vctrl 0
-xlf vctrl vpre pre vdd 0 lf
-rhold vctrl vh 1
-vvc vh 0 0.6
-
-* SENTINEL
-* Its DC value is 0 and its transient start is vdd. ngspice's fallback solves an operating point
-* with the transient start values, so a DC point with sent high did not converge by itself.
-vsent sent 0 dc 0 pwl(0 {vdd} 1 {vdd})
-rsent sent 0 1meg
+.include benches/cp_dc.spice
 
 .options method=trap
 .control
 let iupv = vector(16)
 let idnv = vector(16)
-let iuk = vector(5)
 set nbad = 0
 set pbad = 0
 set nretry = 0
@@ -78,12 +25,11 @@ if pr > $vhalf_s
   let nb = $nbad + 1
   set nbad = "$&nb"
 end
-set mmax = 0
 set lmax = 0
 
 * VPRE ON THE SWEEP GRID
-* The DC points come from sweeps of vctrl over 0.3 to 0.9 V in 50 mV steps, and the value at vpre is
-* interpolated between the two grid points around it.
+* The DC points come from sweeps of vctrl from 0.3 V in 50 mV steps up to the grid point above vpre,
+* and the value at vpre is interpolated between the two grid points around it.
 let kf = (vp - 0.3)/0.05
 let k0 = floor(kf)
 let fr = kf - k0
@@ -91,11 +37,12 @@ let k1 = k0 + 1
 set k0s = "$&k0"
 set k1s = "$&k1"
 set frs = "$&fr"
+let vtop = 0.3 + 0.05*k1 + 0.01
+set vtop_s = "$&vtop"
 
 * CURRENT PER CODE
-* Every code at vctrl = vpre, and codes 0, 6 and 15 at vctrl 0.3, 0.45, 0.6, 0.75 and 0.9 V for the
-* match. The code law is checked against (code + 2) x 2.1 uA scaled to the iref that the bias block
-* delivers. Every point is reached by continuation along a sweep. A sweep in which a point fell back
+* Every code at vctrl = vpre. The code law is checked against (code + 2) x 2.1 uA scaled to the iref
+* that the bias block delivers. Every point is reached by continuation along a sweep. A sweep in which a point fell back
 * (sent high) is run again, up to three times, and is counted if it never solves, and a code whose
 * sweeps did not solve prints no current.
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -120,7 +67,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   repeat 3
     if $ok = 0
       destroy all
-      dc vvc 0.3 0.9 0.05
+      dc vvc 0.3 $vtop_s 0.05
       let pr = vecmax(v(sent))
       if pr < $vhalf_s
         set ok = 1
@@ -138,11 +85,6 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let isw = i(vmeas)*1e6
   let iu = isw[$k0s] + $frs*(isw[$k1s] - isw[$k0s])
   set iu_s = "$&iu"
-  let iuk[0] = isw[0]
-  let iuk[1] = isw[3]
-  let iuk[2] = isw[6]
-  let iuk[3] = isw[9]
-  let iuk[4] = isw[12]
   if $c = 15
     let pupv = -i(vddp)*v(vddp)*1e6
     let pup = pupv[0]
@@ -156,7 +98,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   repeat 3
     if $ok = 0
       destroy all
-      dc vvc 0.3 0.9 0.05
+      dc vvc 0.3 $vtop_s 0.05
       let pr = vecmax(v(sent))
       if pr < $vhalf_s
         set ok = 1
@@ -183,27 +125,6 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let lprev = $lmax
   if law > lprev
     set lmax = "$&law"
-  end
-
-  if ($c eq 0) or ($c eq 6) or ($c eq 15)
-    set mcode = 0
-    foreach j 0 1 2 3 4
-      let ij = 3*$j
-      set ijs = "$&ij"
-      let mm = 200*abs(iuk[$j] - dsw[$ijs])/(iuk[$j] + dsw[$ijs])
-      let mprev = $mcode
-      if mm > mprev
-        set mcode = "$&mm"
-      end
-    end
-    if $okc = 1
-      echo "mismatch_pct_c$c = $mcode"
-    end
-    let mprev = $mmax
-    let mthis = $mcode
-    if mthis > mprev
-      set mmax = "$mcode"
-    end
   end
 end
 
@@ -294,12 +215,10 @@ echo "dc_retries = $nretry"
 echo "dc_fallbacks = $nbad"
 echo "dc_fallbacks_power = $pbad"
 if $nbad = 0
-  echo "mismatch_pct = $mmax"
   echo "law_err_pct = $lmax"
 end
 if $pbad = 0
   echo "power_uw = $pw_s"
 end
-
 .endc
 .end

@@ -1,12 +1,6 @@
 cp pulse bench: charge of 10 ns UP and DN pulses over the lock span of vctrl
 
-* SWITCH DRIVER
-.subckt cp_drive in out vdd vss
-Xp1    mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xn1    mid in vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xp2    out mid vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xn2    out mid vss vss sg13_lv_nmos w=1u l=0.13u
-.ends cp_drive
+.include benches/cp_drive.spice
 
 * SUPPLIES AND CONTROLS
 * In the transient the code steps from 0 to 6 at 0.35 us and to 15 at 0.55 us, and pre falls at 0.2 us.
@@ -37,16 +31,7 @@ vsd sd 0 dc 0 pwl(0 0
 + 0.3u 0 '0.3u+tr' {vdd} '0.3u+10n' {vdd} '0.3u+10n+tr' 0
 + 0.5u 0 '0.5u+tr' {vdd} '0.5u+10n' {vdd} '0.5u+10n+tr' 0
 + 0.7u 0 '0.7u+tr' {vdd} '0.7u+10n' {vdd} '0.7u+10n+tr' 0)
-bsub sub 0 v = {vdd} - v(su)
-bsdb sdb 0 v = {vdd} - v(sd)
-rsu su su1 200
-rsub sub sub1 200
-rsd sd sd1 200
-rsdb sdb sdb1 200
-xdu su1 up vddd 0 cp_drive
-xdub sub1 upb vddd 0 cp_drive
-xdd sd1 dn vddd 0 cp_drive
-xddb sdb1 dnb vddd 0 cp_drive
+xsw su sd up upb dn dnb vddd cp_switches
 
 * PUMP AND LOAD
 * rhold ties vctrl to vvc for the DC points and is opened for the transient, where the loop

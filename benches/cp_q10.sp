@@ -1,12 +1,6 @@
 cp q10 bench: charge of a 10 ns UP or DN pulse against Icp x width, codes 0, 6 and 15, vctrl 0.45, 0.6 and 0.75 V
 
-* SWITCH DRIVER
-.subckt cp_drive in out vdd vss
-Xp1    mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xn1    mid in vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xp2    out mid vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xn2    out mid vss vss sg13_lv_nmos w=1u l=0.13u
-.ends cp_drive
+.include benches/cp_drive.spice
 
 * SCHEDULE
 * Each code has its own phase from a: UP held over [0, 200n], DN held over [200n, 400n], the idle
@@ -44,16 +38,7 @@ vsd sd 0 dc 0 pwl(0 0
 + 'a1+510n' 0 'a1+510n+tr' {vdd} 'a1+520n' {vdd} 'a1+520n+tr' 0
 + 'a2+200n' 0 'a2+200n+tr' {vdd} 'a2+400n' {vdd} 'a2+400n+tr' 0
 + 'a2+510n' 0 'a2+510n+tr' {vdd} 'a2+520n' {vdd} 'a2+520n+tr' 0)
-bsub sub 0 v = {vdd} - v(su)
-bsdb sdb 0 v = {vdd} - v(sd)
-rsu su su1 200
-rsub sub sub1 200
-rsd sd sd1 200
-rsdb sdb sdb1 200
-xdu su1 up vdd 0 cp_drive
-xdub sub1 upb vdd 0 cp_drive
-xdd sd1 dn vdd 0 cp_drive
-xddb sdb1 dnb vdd 0 cp_drive
+xsw su sd up upb dn dnb vdd cp_switches
 
 * PUMPS
 * Each pump draws its own 10 uA from iref, and its vctrl pin is held through a 0 V meter.

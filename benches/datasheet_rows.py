@@ -54,11 +54,16 @@ SOURCE = {
     "logic": "RTL",
     "flow": "flow",
     "bias": "schematic, pump extracted",
+    "bias_filter": "schematic, pump extracted",
     "pfd": "extracted",
+    "pfd_skew": "extracted",
     "cp": "extracted, bias schematic",
+    "cp_match": "extracted, bias schematic",
     "cp_pulse": "extracted, bias schematic",
     "mmd": "extracted",
     "sdfd": "extracted",
+    "sdfd_blind": "extracted",
+    "ring_hold": "extracted ring",
     "lfbuf": "schematic",
 }
 
@@ -180,10 +185,14 @@ def loop_cell(f, row):
     if row == "windows":
         return (f"{f['spe_earlier_ps']:.1f} / {f['spe_later_ps']:.1f}, "
                 f"{'agree' if f['spe_agree'] else 'differ'}")
+    if row == "settled":
+        after = f.get("judged_after_release_taus", f["judged_after_taus"])
+        return f"{f['loop_tau_cycles']:.1f}, {after:.1f}, {f['c1_drift_mv_us']:.4f}"
     if row == "spur":
-        return f"{f['spur_dbc']:.1f}"
+        return f"{f['spur_dbc']:.1f}" if "spur_dbc" in f else "withheld"
     if row == "power":
-        return f"{f.get('power_mw', f.get('power_ten_mw')):.2f}"
+        power = f.get("power_mw", f.get("power_ten_mw"))
+        return "withheld" if power is None else f"{power:.2f}"
     if row == "model":
         return f"{f['model_err_pct']:.2f} / {f['model_err_start_pct']:.1f}"
     if row == "in_lock":
@@ -205,6 +214,7 @@ LOOP = [
     ("lock", "under 150 ps from (us after the release)"),
     ("spe", "static phase error (ps)"),
     ("windows", "its two windows, earlier / later (ps), within 5 ps"),
+    ("settled", "slow time constant (cycles), time constants from the step to the windows, C1 drift (mV/us)"),
     ("spur", "spur (dBc)"),
     ("power", "power (mW, ten high)"),
     ("model", "model: share of the largest / of the start error (%)"),
@@ -273,6 +283,20 @@ def every_n(spec_dir, run):
     return "\n".join(lines)
 
 
+def replace_block(path, marker, body, must=True):
+    """Writes body between the marker's begin and end lines of a document; returns whether it had them."""
+    text = open(path).read()
+    begin, end = marker.format("begin"), marker.format("end")
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+    if not pattern.search(text):
+        if must:
+            sys.exit(f"{os.path.basename(sys.argv[0])}: no {begin} in {path}")
+        return False
+    with open(path, "w") as f:
+        f.write(pattern.sub(lambda _: f"{begin}\n{body}\n{end}", text))
+    return True
+
+
 def main():
     ap = argparse.ArgumentParser(description="Writes the datasheet's tables of specification rows and of "
                                  "the self-test at every N from a sign-off run.")
@@ -290,18 +314,9 @@ def main():
 
     # Each document takes the blocks it has markers for, and must have at least one.
     for path in (args.datasheet, args.readme):
-        text = open(path).read()
-        found = 0
-        for key, marker in BLOCKS.items():
-            begin, end = marker.format("begin"), marker.format("end")
-            pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
-            if pattern.search(text):
-                text = pattern.sub(lambda _: f"{begin}\n{made[key]}\n{end}", text)
-                found += 1
+        found = sum(replace_block(path, marker, made[key], must=False) for key, marker in BLOCKS.items())
         if not found:
             sys.exit(f"datasheet_rows.py: no generated block in {path}")
-        with open(path, "w") as f:
-            f.write(text)
 
 
 if __name__ == "__main__":

@@ -28,3 +28,7 @@ grep -qE '^failures = [0-9]+$' "$out/logicbench.log" || { cat "$out/logicbench.l
 
 cat "$out/logicbench.log"
 echo "$reset_line"
+
+# PROCESSOR TIME
+# The second line of times holds the user and system time of every program this script waited for.
+times | tail -n 1 | awk '{ t = 0; for (k = 1; k <= 2; k++) { split($k, p, "m"); t += p[1] * 60 + p[2] } printf "cpu_s = %.0f\n", t }'

@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import os
+import resource
 import shutil
 import sys
 import time
@@ -781,6 +782,8 @@ def main():
     figures = estimate(header, netlist, workdir, float(env("SIGNOFF_VDD")))
     for name, value in figures.items():
         print_value(name, value)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

@@ -63,3 +63,15 @@ def slot():
         yield
     finally:
         release()
+
+
+# ONE MORE CORE
+# python3 benches/slots.py COMMAND... runs COMMAND holding one slot of the pool beside the signoff job
+# that started it, for a tool that runs on two cores (the stock flow).
+if __name__ == "__main__":
+    import subprocess
+    import sys
+
+    _own.acquire()
+    with slot():
+        sys.exit(subprocess.run(sys.argv[1:]).returncode)

@@ -6,7 +6,7 @@ out=${SIGNOFF_DIR:-build/flow}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 work=$out/orfs
-cores=${NUM_CORES:-2}
+cores=2
 
 fail() {
     echo "flow: $1" >&2
@@ -31,7 +31,8 @@ export SIGNOFF_SDC
 rm -rf "$work"
 mkdir -p "$work"
 start=$(date +%s)
-(cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+# The flow's tools run on two cores, so each takes a slot of the benches' pool for the second.
+(cd "$work" && python3 "$root/benches/slots.py" make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     FLOW_HOME="$FLOW_HOME" WORK_HOME="$work" NUM_CORES="$cores" \
     OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)") >"$out/flow.log" 2>&1 ||
     { tail -n 40 "$out/flow.log" >&2; fail "the stock flow stopped (log: $out/flow.log)"; }
@@ -60,7 +61,7 @@ figure() {
 for corner in slow fast typ; do
     FLOW_CORNER=$corner FLOW_LIBS="$libs/${lib[$corner]}" FLOW_RESULTS=$results FLOW_REPORTS=$reports \
         FLOW_SDC=$root/flow/constraint.sdc \
-        openroad -no_init -threads "$cores" -exit flow/corner.tcl >"$out/$corner.log" 2>&1 ||
+        python3 benches/slots.py openroad -no_init -threads "$cores" -exit flow/corner.tcl >"$out/$corner.log" 2>&1 ||
         { tail -n 20 "$out/$corner.log" >&2; fail "the $corner session stopped"; }
 done
 setup_slow=$(figure setup_slack slow)
@@ -76,7 +77,7 @@ power=$(figure power_mw typ)
 # KLAYOUT DRC
 # The kit's minimal deck, as the platform names it, on the final GDS. Its global density rules are
 # counted apart: the block has no fill of its own, and density is judged on the chip after its fill.
-klayout -zz -rd in_gds="$results/6_final.gds" -rd report_file="$reports/6_drc.lyrdb" -rd threads="$cores" \
+python3 benches/slots.py klayout -zz -rd in_gds="$results/6_final.gds" -rd report_file="$reports/6_drc.lyrdb" -rd threads="$cores" \
     -r "$FLOW_HOME/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc" >"$out/drc.log" 2>&1 ||
     { tail -n 20 "$out/drc.log" >&2; fail "KLayout DRC stopped"; }
 [ -s "$reports/6_drc.lyrdb" ] || fail "KLayout DRC wrote no report"
@@ -111,3 +112,7 @@ echo "cells = $cells"
 echo "area_um2 = $area"
 echo "power_mw = $power"
 echo "flow_minutes = $(( ($(date +%s) - start + 59) / 60 ))"
+
+# PROCESSOR TIME
+# The second line of times holds the user and system time of every program this script waited for.
+times | tail -n 1 | awk '{ t = 0; for (k = 1; k <= 2; k++) { split($k, p, "m"); t += p[1] * 60 + p[2] } printf "cpu_s = %.0f\n", t }'

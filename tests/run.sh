@@ -2,7 +2,9 @@
 set -u
 cd "$(dirname "$0")/.."
 pass=0; fail=0; failed=()
-DRAWN="ring mmd sdfd pfd cp"
+# The drawn blocks' sign-offs in two chains: the pump's alone takes about as long as the other four.
+CHAINS=("cp" "ring mmd sdfd pfd")
+DRAWN="${CHAINS[*]}"
 check() {  # check NAME COMMAND...: runs COMMAND, PASS on exit 0
   local name=$1; shift
   echo "=== $name"
@@ -27,26 +29,29 @@ verdict_ok() {  # verdict_ok LOG: the last line is a pass or an open verdict, wi
 }
 signoff_run() {
   # CORES
-  # The drawn blocks' own runs (DRC, LVS, their rows), one after another, take ring_cores beside the
-  # whole sign-off, whose signoff jobs take main_cores. A command bench runs its first simulation in
-  # its own job and every further one in a slot of the pool (benches/slots.py). The drawn blocks hold
-  # their share of the pool's slots while they run, so they go to the benches once they end.
-  local cores ring_cores pool_slots main_cores
+  # The drawn blocks' sign-offs (DRC, LVS, their rows) run beside the whole sign-off in two chains,
+  # one signoff job each, so that no chain is longer than the loop bench at tt, CI's longest path. A
+  # command bench runs its first simulation in its own signoff job and every further one in a slot of
+  # the pool (benches/slots.py). Each chain holds one pool slot while it runs and hands it to the
+  # benches when it ends, so signoff's jobs and the pool never outnumber the cores.
+  local cores pool_slots main_cores
   cores=$(nproc)
-  ring_cores=1
-  pool_slots=$(( (cores - 1) / 3 < 2 ? (cores - 1) / 3 : 2 ))
-  main_cores=$(( cores - ring_cores - pool_slots ))
-  export JAVSPECPLL_POOL=$PWD/build/pool JAVSPECPLL_POOL_SLOTS=$(( pool_slots + ring_cores ))
+  pool_slots=$(( (cores - 1) / 3 < 3 ? (cores - 1) / 3 : 3 ))
+  [ "$pool_slots" -ge ${#CHAINS[@]} ] || pool_slots=${#CHAINS[@]}
+  main_cores=$(( cores - pool_slots ))
+  [ "$main_cores" -ge 1 ] || main_cores=1
+  export JAVSPECPLL_POOL=$PWD/build/pool JAVSPECPLL_POOL_SLOTS=$pool_slots
   rm -rf build/pool
   mkdir -p build/pool
-  local held=() k
-  for ((k = pool_slots; k < pool_slots + ring_cores; k++)); do held+=(flock "build/pool/slot$k"); done
-  echo "cores: $cores (sign-off jobs $main_cores, drawn blocks $ring_cores, pool $pool_slots)"
-  "${held[@]}" bash -c "for block in $DRAWN; do signoff run -j $ring_cores signoff/\$block.toml > build/signoff-\$block.log 2>&1; done" &
-  local drawn=$!
+  echo "cores: $cores (sign-off jobs $main_cores, pool $pool_slots, of which the drawn blocks' chains hold ${#CHAINS[@]} while they run)"
+  local pids=() k
+  for ((k = 0; k < ${#CHAINS[@]}; k++)); do
+    flock "build/pool/slot$k" bash -c "for block in ${CHAINS[$k]}; do signoff run -j 1 signoff/\$block.toml > build/signoff-\$block.log 2>&1; done" &
+    pids+=($!)
+  done
   sleep 2
   signoff run -j "$main_cores" signoff/javspecpll.toml 2>&1 | tee build/signoff-run.log
-  wait "$drawn"
+  wait "${pids[@]}"
   local status=0 block
   verdict_ok build/signoff-run.log || status=1
   for block in $DRAWN; do
@@ -58,9 +63,11 @@ signoff_run() {
   cat signoff/pending
   return $status
 }
+
 check behavioural_lock behavioural_lock
 check model_build make -s model
 check model_tests make -s model-test
+check bench_measures python3 tests/pll_measures_test.py
 check layout make -s layout
 check signoff_run signoff_run
 echo "tests: $pass passed, $fail failed"

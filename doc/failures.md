@@ -284,6 +284,19 @@ Grouped by block; the loop's own failures are last.
   current; the same widths with those mirrors scaled too gave 5.7 % on the schematic. None was
   drawn (`signoff/pending`: crossing_cp_q10).
 
+- **The PFD's rows were timed on the wrong gate.** UP current reaches vctrl through XSU1, gated by
+  `upb`, and the benches timed UP on `up`, which steers only the dump side. Timed on `upb` and `dn`
+  the drawn PFD's skew was 32.4 / 45.2 / 21.7 ps at tt / ss_hot / ff_cold (row pfd_skew, 20 ps) and
+  its overlap 169 / 187 / 153 ps (bench pfd on the extraction of 68c6c93's PFD). Cause: the `outb`
+  path's set edge, through the 1u PMOS XPB1 that pulls `o` up, came 32 to 45 ps after `dn`'s. Fix:
+  every PFD row and the model's overlap are timed on `upb` and `dn`, and XPB1 is 1.6u, which sets
+  both outputs of a side together (skew -0.8 / -0.7 / -1.7 ps, overlap 191 / 217 / 167 ps).
+- **The ten skew samples had little margin after that fix** (-7.0 to +15.7 ps, sigma 6.2 ps). Cause:
+  the input device XNQ1's threshold on clk's 200 ps edge and the weak output devices. Fix: XNQ1 4u
+  (-10.4 to +10.1 ps). Drawing XPO and XPB1 long was tried and dropped: it moved `dn`'s reset edge 5
+  ps after `upb`'s and the zero-charge offset by up to 20 ps; a 3u NMOS in the q inverter raised the
+  overlap at ss_hot to 268 ps.
+
 ## mmd and sdfd
 - **Discriminator blind window.** The TSPC retiming flop did not regenerate, so a toggle edge inside its
   evaluation window left its output between the rails or at 0 for both parities (5 blind samples, 2 not
@@ -561,6 +574,16 @@ Grouped by block; the loop's own failures are last.
   it, and the fitted run plus that share (17.4 ps) is within 2.4 ps of the aligned run. A fix would
   pass ref through the same gates as fb before the PFD, or give the bench's ref the edge of the
   reference buffer the product will have.
+- **The static phase error at ss_hot was withheld on the drawn pump and PFD.** The run started in
+  lock ran 60 reference cycles, 2.6 of the loop's slow time constants at ss_hot, from a start about
+  0.5 mV off its lock point, so its two windows still moved (-27.7 then -18.6 ps); its spur and power
+  were printed from the same window as if settled. Fix: the run lasts five slow time constants of the
+  corner's own R1, C1, C2, Icp and Kvco before its judged cycles (131 cycles at ss_hot, 102 at
+  ff_cold), and spur and power are withheld with the static phase error.
+- **A fitted settled figure read low.** Fitting a constant and the linear loop's modes to the tt whole
+  run from its lock entry gave 12.5 ps against a flat 15.6 ps window, because near lock the loop
+  settles faster than its linear model. Fix: the fit was dropped; the bench prints the model's tail
+  estimate beside the figure instead.
 
 ## noise bench
 - **A misleading `.noise` error.** ngspice stopped with "Too many iterations without convergence" when
@@ -692,6 +715,15 @@ Grouped by block; the loop's own failures are last.
   (`signoff/pending`: javspecpll:spec:static_phase_error).
 - **A venv check that passed without venv.** `python3 -m venv --help` succeeds on Debian's python3
   without python3-venv. Fix: make and `.ci/run` import `venv` and `ensurepip`.
+- **CI took 48.8 min, and the drawn blocks' sign-offs ran in series on one core for 46 min**
+  (ring 2.6, mmd 5.7, sdfd 13.4, pfd 0.7, cp 23.5 min), as long as the whole main sign-off; the ten
+  PFD mismatch samples ran the whole PFD bench for one skew each (14 min of CPU), the pump's ten
+  ran the whole pump bench, and the fault ivco_bypass_on reran the bias bench's 3 us transients for
+  an AC figure. Fix: the drawn blocks in two chains beside the main sign-off, short decks that
+  measure only the sampled figure (`benches/pfd_skew.sp`, `benches/cp_match.sp`) or the faulted one
+  (`benches/bias_filter.sp`), the front end's sign-off on its phase sweep alone
+  (`benches/sdfd_blind.sp`), the flow's second core taken from the pool, and KLU as ngspice's solver
+  (1.2 to 1.9 times faster on the loop, divider and front-end decks with the same printed figures).
 
 ## flow
 - **Yosys' own reader stopped on the logic.** It does not take a loop variable declared inside a
