@@ -2,6 +2,7 @@
 import concurrent.futures
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -658,6 +659,8 @@ def main():
     print_gain(params, [int(r["band"]) for r in results.values()])
     print_value("wall_measure_s", round(wall_measure))
     print_value("wall_s", round(time.time() - start))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print_value("cpu_s", round(usage.ru_utime + usage.ru_stime))
 
 
 if __name__ == "__main__":

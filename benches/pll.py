@@ -3,6 +3,7 @@ import argparse
 import functools
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -1115,6 +1116,8 @@ def main():
           + (", the model with the band's curve at the run's 40 ps step; model_err_fine_tuning_pct with the "
              "tuning decks' 50 steps a cycle" if whole else ""))
     print(f"wall_s = {time.time() - t_start:.0f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     if not fig["lock_ok"]:
         print("pll.py: no lock in the settled window", file=sys.stderr)
 
