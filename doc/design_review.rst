@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before any circuit (R1 to R9), again before the logic (cases 1 to 4), on
 the first transistor loop (L1 to L8), on the loop with the drawn ring (S1 to S8; S3 to S6 concern the
 logic and come with its repair), on the built design at its mode changes (T1 to T10), on the drawn
-divider and front end (D1 to D5) and on the drawn PFD and pump (D6 to D8). Each row gives the failing case that was shown, how severe it is,
+divider and front end (D1 to D5), on the drawn PFD and pump (D6 to D8) and once more on the drawn PFD
+and pump at sign-off (U1 to U11). Each row gives the failing case that was shown, how severe it is,
 what we did about it and the test or run that covers it. "Open" rows stand in ``signoff/pending`` with
 their reason.
 
@@ -512,3 +513,98 @@ hides a fault, *low* costs test time or clarity.
        long pull-in pulses at those crossings.
      - Bench ``cp_pulse`` at the six crossings (``doc/results/crossings.md``).
      - open (``signoff/pending``: crossing_cp_q10)
+   * - U1
+     - The static phase error at ss_hot was withheld: the run started in lock ran 60 reference cycles,
+       2.6 of the loop's slow time constants (23 cycles), from a start about 0.5 mV off its lock
+       point, so its two windows still moved (-27.7 then -18.6 ps); its spur and power were printed
+       from the same window as if settled.
+     - high
+     - The aligned run lasts five slow time constants of the corner's own R1, C1, C2, Icp and Kvco
+       before its judged cycles (131 cycles at ss_hot, 102 at ff_cold), spur and power are withheld
+       with the static phase error, and the bench prints the time constants, the tail ratio and C1's
+       drift. The whole run at tt must judge its windows five time constants after the release (7.0
+       there; 2.87 after it enters lock, ``signoff/pending``: loop_runtime).
+     - ``tests/pll_measures_test.py`` (a tail of known asymptote, unequal windows both ways, sign and
+       scale, garbled input, spur and power withheld); bench ``loop`` at the three corners.
+     - met (CI run of 75b3b5b)
+   * - U2
+     - The PFD's skew and reset rows timed UP on ``up``, which steers only the dump side. Timed on
+       ``upb`` and ``dn`` the drawn PFD's skew was 32.4 / 45.2 / 21.7 ps (tt / ss_hot / ff_cold, row
+       20 ps) and its overlap 169 / 187 / 153 ps.
+     - high
+     - Every PFD row and the model's overlap are timed on ``upb`` and ``dn``; XPB1 1.6u sets both
+       outputs of a side together and XNQ1 4u cuts the skew's spread; bench pfd prints the
+       PFD-and-pump zero-charge offset. Skew -0.8 / -0.7 / -1.7 ps and overlap 191 / 217 / 167 ps on
+       the extraction; ten samples -10.4 to +10.1 ps; the six crossings -3.8 to +1.4 ps and 174 to
+       205 ps (working tree of 472af11).
+     - Benches ``pfd`` and ``pfd_skew`` (ten samples at tt), ``signoff/pfd.toml`` (row
+       ``pfd_reset_extracted``, fault ``pfd_tap_riser_short``).
+     - met (CI run of 75b3b5b)
+   * - U3
+     - A band override changes the band at once with ``lock`` and ``ready`` high.
+     - high
+     - not built yet
+     - not built yet
+     - open
+   * - U4
+     - The datasheet disagrees with the RTL at eight places and lacks an integrator's section.
+     - medium
+     - not built yet
+     - not built yet
+     - open
+   * - U5
+     - ``ready`` stays high through a cycle slip.
+     - high
+     - not built yet
+     - not built yet
+     - open
+   * - U6
+     - A reference the ring cannot follow is reported locked and ready at the tuning rail.
+     - high
+     - not built yet
+     - not built yet
+     - open
+   * - U7
+     - ``lock_fail`` clears by itself when the reference returns.
+     - medium
+     - not built yet
+     - not built yet
+     - open
+   * - U8
+     - A stale cal_go survives a new N, and a second cal_go queues a second test.
+     - medium
+     - not built yet
+     - not built yet
+     - open
+   * - U9
+     - CI's drawn-block sign-offs ran in series on one core for 46 min, as long as the whole main
+       sign-off; the ten PFD samples cost 14 min of CPU for one skew each; CI took 48.8 min and 310
+       min of CPU.
+     - medium
+     - The drawn blocks' sign-offs run in two chains beside the main one; the sampled and faulted
+       figures have short decks of their own (``pfd_skew``, ``cp_match``, ``bias_filter``) and the
+       front end's sign-off runs its phase sweep alone (``sdfd_blind``); KLU is ngspice's solver; the
+       flow's second core comes from the pool; every bench's processor time is tabulated in the
+       README by ``benches/cpu_table.py``.
+     - ``.ci/run`` prints CI's wall and CPU time; the README's processor-time table.
+     - see the README's CI section (CI run of 75b3b5b)
+   * - U10
+     - The README reads as a log and about 30 figures name no run or an older one.
+     - low
+     - not built yet
+     - not built yet
+     - open
+   * - U11
+     - The ring's frequency drifted for microseconds from its start state: held at a vctrl it moved
+       29.6 / 210 / 9.0 ppm between its first and last 100 ns of a microsecond (tt / ss_hot / ff_cold,
+       bench ring_hold on 472af11's drawn ring), and in lock C1 rose 0.33 mV/us. The switched-out
+       bank plates floated behind their open switches.
+     - high
+     - While its element is out, each plate is tied to its node by a 0.3u NMOS driven by the
+       element's complement (seven small inverters), so it holds no charge of its own: 0.31 / 0.93 /
+       0.10 ppm, and C1's drift in lock 0.0014 mV/us at ss_hot. The ties load the nodes: fmax at
+       ss_hot, 125 C fell from 1.212 to 1.100 GHz (row 1.0) and the ring's area rose from 12358 to
+       14866 um2; the band tables were made afresh from the new ring's parameters.
+     - Bench ``ring_hold`` (row ``ring_hold_drift``, 10 ppm, three corners), ``signoff/ring.toml``
+       (fault ``bank_via_missing``), bench ``osc`` at the three corners and six crossings.
+     - met (CI run of 75b3b5b)

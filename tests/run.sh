@@ -36,8 +36,8 @@ signoff_run() {
   # benches when it ends, so signoff's jobs and the pool never outnumber the cores.
   local cores pool_slots main_cores
   cores=$(nproc)
-  pool_slots=$(( (cores - 1) / 3 < 3 ? (cores - 1) / 3 : 3 ))
-  [ "$pool_slots" -ge ${#CHAINS[@]} ] || pool_slots=${#CHAINS[@]}
+  # One slot of the pool stays free for the command benches while the chains run.
+  pool_slots=$(( ${#CHAINS[@]} + 1 ))
   main_cores=$(( cores - pool_slots ))
   [ "$main_cores" -ge 1 ] || main_cores=1
   export JAVSPECPLL_POOL=$PWD/build/pool JAVSPECPLL_POOL_SLOTS=$pool_slots

@@ -168,9 +168,12 @@ the same deck finds the divider's phase, and the PFD is released 150 ns after th
 divider 1.5 ns behind the reference. The ring then starts about 8 % slow, so the release is a
 frequency step and a phase step together. Locked means every reference cycle's phase error in the
 judged window under 150 ps and vctrl's mean over its first and last fifths within 10 mV. The static
-phase error is judged only where two successive windows of the run agree (the test is printed with
-the figure), and the power is measured with the discriminator running, so it bounds the
-self-test-idle power from above. Beside it a second transistor run starts in lock and dithers p in
+phase error is judged only where two successive 10-cycle windows of the run agree within 5 ps and
+begin at least five of the loop's slow time constants after the release (the loop's time constants
+come from this corner's own R1, C1, C2, Icp and Kvco), and the spur and power of that window are
+withheld with it. The bench prints both tests, C1's drift over the window and the net pump current
+it implies. The power is measured with the discriminator running, so it bounds the self-test-idle
+power from above. Beside it a second transistor run starts in lock and dithers p in
 test mode for 20 reference cycles with the logic's own stimulus (`pllmodel stim`, after its
 1024-cycle entry ramp), launched on ref's fall. The discriminator's count of ones, read after each
 ref fall where the front end passes its sample, is held against the dither's plus the ring's phase
@@ -185,8 +188,9 @@ run started in lock has every block on transistors with the extracted ring and `
 from the state of every node of the loop's own deck with the filter's preset holding vctrl where the
 ring runs at N x fref, taken just after fb falls, so the PFD is armed and the divider's next period
 is whole. Its first 10 cycles must hold 190 ck edges, one divider edge a cycle and a filter charge of
-the phase error's sign in every cycle whose error passes 50 ps. The static phase error, the spur and
-the power come from its last cycles. The spur row takes the larger of the period-sequence and
+the phase error's sign in every cycle whose error passes 50 ps. A second run from the same start with
+the edges aligned lasts five of the corner's slow time constants and then the 20 judged cycles, and
+the static phase error, the spur and the power come from those. The spur row takes the larger of the period-sequence and
 vctrl-ripple estimates. The model is compared with the settling run.
 
 The model's agreement (row model_agreement) is the largest difference of the per-cycle phase error as
