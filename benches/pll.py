@@ -164,9 +164,12 @@ def operating_point(kind, header, netlist, vdd, band, code, workdir, v_hold):
         pfd_rst, filter_in, hold, ring = "hi", "vpre", "", IVCO_LOAD
     else:
         raise ValueError(kind)
+    # The sparse solver for this operating point: KLU's gmin and source stepping stop on the pump's idle
+    # DN source drain (xcp.xg4_nd) at ff_cold, where the sparse solver converges (doc/failures.md).
     text = f"""* loop bench: {kind} operating point
 .include {header}
 .include {netlist}
+.options sparse
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vhi hi 0 {vdd}

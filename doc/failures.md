@@ -584,6 +584,13 @@ Grouped by block; the loop's own failures are last.
   run from its lock entry gave 12.5 ps against a flat 15.6 ps window, because near lock the loop
   settles faster than its linear model. Fix: the fit was dropped; the bench prints the model's tail
   estimate beside the figure instead.
+- **KLU lost the lock operating point at ff_cold (CI run of d14577d).** The loop bench's operating
+  point with the PFD idle and vctrl held stopped gmin and source stepping on a singular matrix at the
+  pump's idle DN source drain (`xcp.xg4_nd`) under KLU, and ngspice fell back to a transient operating
+  point, which the bench refuses; the sparse solver converges on the same deck. Fix: the bench's
+  operating-point decks name `.options sparse` after the header (an operating point costs seconds);
+  the transient runs keep KLU. Bench loop at ff_cold on the working tree of d14577d then gave every
+  figure (static phase error 15.39 ps, windows 16.05 / 15.39 ps, 102 cycles, C1 -0.0015 mV/us).
 
 ## noise bench
 - **A misleading `.noise` error.** ngspice stopped with "Too many iterations without convergence" when
@@ -609,6 +616,12 @@ Grouped by block; the loop's own failures are last.
   still 3 % low at 3 us and recovered with a 7 us time constant. The bias bench read 0.99 us only
   because it settles against its own 2.8-3 us value. Fix: the copy into fn is doubled and the output
   ratio halved (x3), so the capacitor charges within the shortest window and ivco is unchanged.
+- **The plate ties put the front end over its share again (CI run of d14577d).** Holding each
+  switched-out bank plate on its node (design review U11) slowed the ring: at ss 125 C band 6 ends at
+  0.965 GHz at 1.0 V, so the band search takes band 7 and the loop locks at vctrl 0.575 V instead of
+  0.693 V on less ring current, trimmed to code 10 (1.96 MHz) instead of 14. The front end and bias
+  give 4.80 ps against 3.77 ps before (ring front end 4.66 ps, bias 1.18 ps; largest the sum diode
+  Xpd, 2.39 ps, and the nbn mirror, 2.11 and 1.62 ps). Not fixed yet (`signoff/pending`).
 
 ## logic
 - **The trim walked away from the nearer code.** On crossing the target it stepped one code further
