@@ -286,7 +286,8 @@ hides a fault, *low* costs test time or clarity.
      - met (CI run of e28ceb5, ``doc/results/selftest.md``): error at most 2.99 % at tt and ss_hot,
        margin at least 1 code, fallback 1.52 to 2.45 MHz; the tables are judged at the corners they
        were made from, entries for bands that no parameter set takes at an N were not run, and the
-       fallback misses at the crossing ff_wcs, N = 16 (``signoff/pending``: crossing_fallback)
+       fallback misses at the crossing ff_wcs, N = 16 (N = 15 with the tied-plate ring of U11;
+       ``signoff/pending``: crossing_fallback)
    * - S7
      - CI took 102 min of its 120 and 592 min of CPU, with about 22 ngspice runs on 8 cores, because
        the block measurement was repeated in full by four benches and a fault, the ring's
@@ -526,7 +527,8 @@ hides a fault, *low* costs test time or clarity.
        there; 2.87 after it enters lock, ``signoff/pending``: loop_runtime).
      - ``tests/pll_measures_test.py`` (a tail of known asymptote, unequal windows both ways, sign and
        scale, garbled input, spur and power withheld); bench ``loop`` at the three corners.
-     - met (CI run of 75b3b5b)
+     - met (CI run of 38d67ca): 27.3 / 37.5 / 15.4 ps at tt / ss_hot / ff_cold, windows within 0.47
+       / 0.22 / 0.66 ps, C1 -0.025 / -0.009 / -0.0015 mV/us
    * - U2
      - The PFD's skew and reset rows timed UP on ``up``, which steers only the dump side. Timed on
        ``upb`` and ``dn`` the drawn PFD's skew was 32.4 / 45.2 / 21.7 ps (tt / ss_hot / ff_cold, row
@@ -539,7 +541,7 @@ hides a fault, *low* costs test time or clarity.
        205 ps (working tree of 472af11).
      - Benches ``pfd`` and ``pfd_skew`` (ten samples at tt), ``signoff/pfd.toml`` (row
        ``pfd_reset_extracted``, fault ``pfd_tap_riser_short``).
-     - met (CI run of 75b3b5b)
+     - met (CI run of 38d67ca): the same skew and overlap figures, samples -10.4 to +10.1 ps
    * - U3
      - A band override changes the band at once with ``lock`` and ``ready`` high.
      - high
@@ -587,7 +589,8 @@ hides a fault, *low* costs test time or clarity.
        flow's second core comes from the pool; every bench's processor time is tabulated in the
        README by ``benches/cpu_table.py``.
      - ``.ci/run`` prints CI's wall and CPU time; the README's processor-time table.
-     - see the README's CI section (CI run of 75b3b5b)
+     - open (CI run of 38d67ca: 63.5 min and 366 min of CPU; the drawn blocks' sign-offs 18.2 and
+       12.2 min beside the main one, the PFD samples 0.6 min of CPU; ``signoff/pending``: ci_time)
    * - U10
      - The README reads as a log and about 30 figures name no run or an older one.
      - low
@@ -604,7 +607,9 @@ hides a fault, *low* costs test time or clarity.
        element's complement (seven small inverters), so it holds no charge of its own: 0.31 / 0.93 /
        0.10 ppm, and C1's drift in lock 0.0014 mV/us at ss_hot. The ties load the nodes: fmax at
        ss_hot, 125 C fell from 1.212 to 1.100 GHz (row 1.0) and the ring's area rose from 12358 to
-       14866 um2; the band tables were made afresh from the new ring's parameters.
+       14866 um2; the band tables were made afresh from the new ring's parameters. At ss_hot the loop
+       moved from band 6 to band 7, where the front end's jitter is 4.80 ps against its 4 ps share
+       (``signoff/pending``: javspecpll:spec:noise_front_end).
      - Bench ``ring_hold`` (row ``ring_hold_drift``, 10 ppm, three corners), ``signoff/ring.toml``
        (fault ``bank_via_missing``), bench ``osc`` at the three corners and six crossings.
-     - met (CI run of 75b3b5b)
+     - met (CI run of 38d67ca): 0.31 / 0.93 / 0.10 ppm

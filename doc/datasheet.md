@@ -206,23 +206,23 @@ that code.
 The figures of the model with the Verilated logic, at every N:
 
 <!-- modes: begin -->
-From bench `blocks` of the CI run of bc3a126: the model with the Verilated logic and the corner's block parameters (written by `benches/datasheet_rows.py`).
+From bench `blocks` of the CI run of 38d67ca: the model with the Verilated logic and the corner's block parameters (written by `benches/datasheet_rows.py`).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| reset released to `lock`, cold start with the band search, worst of N = 10 and 19 | 14.91 us | 13.47 us | 14.91 us |
+| reset released to `lock`, cold start with the band search, worst of N = 10 and 19 | 13.47 us | 13.47 us | 14.91 us |
 | `lock` to `ready` with `cal_auto` clear | 2.56 us | 2.56 us | 2.56 us |
 | `lock` to the last reference cycle outside 150 ps or 100 ppm, worst of every N | 0.00 us | 0.00 us | 0.00 us |
 | `busy` falling (exit ramp over) to `ready` | 2.56 us | 2.56 us | 2.56 us |
-| `busy` falling to the last reference cycle outside 150 ps or 100 ppm, worst of every N | 0.76 us | 0.86 us | 0.40 us |
-| largest phase error from the first cycle after `ready` rises, worst of every N (after lock, after a self-test, after a lost reference's return) | 4.3 ps | 23.9 ps | 41.1 ps |
-| largest frequency error over a reference period in the same windows | 1.5 ppm | 5.3 ppm | 0.1 ppm |
-| bandwidth at the code a search leaves (`cal_auto` clear), least of every N | 1.534 MHz | 1.563 MHz | 1.795 MHz |
-| the same, largest of every N | 2.365 MHz | 1.830 MHz | 2.436 MHz |
-| last reference edge to `lock` and `ready` low, worst of every N | 0.273 us | 0.286 us | 0.279 us |
+| `busy` falling to the last reference cycle outside 150 ps or 100 ppm, worst of every N | 0.90 us | 0.72 us | 0.82 us |
+| largest phase error from the first cycle after `ready` rises, worst of every N (after lock, after a self-test, after a lost reference's return) | 8.2 ps | 21.5 ps | 31.5 ps |
+| largest frequency error over a reference period in the same windows | 2.3 ppm | 4.3 ppm | 0.4 ppm |
+| bandwidth at the code a search leaves (`cal_auto` clear), least of every N | 1.657 MHz | 1.595 MHz | 1.814 MHz |
+| the same, largest of every N | 2.357 MHz | 1.782 MHz | 2.380 MHz |
+| last reference edge to `lock` and `ready` low, worst of every N | 0.271 us | 0.285 us | 0.279 us |
 | the reference's first edge back to `lock`, worst of every N | 13.96 us | 12.52 us | 13.96 us |
 | the same to `ready` | 16.52 us | 15.08 us | 16.52 us |
-| highest rate of `fb` at the logic, in every session of every N | 87.6 MHz | 67.2 MHz | 125.8 MHz |
+| highest rate of `fb` at the logic, in every session of every N | 81.5 MHz | 66.6 MHz | 116.3 MHz |
 <!-- modes: end -->
 
 The bounds of 150 ps and 100 ppm are those a serializer's clock must hold. The model's last cycle
@@ -260,36 +260,36 @@ The specification's corners are `tt` (1.2 V, 27 C), `ss_hot` (ss, 1.14 V, 125 C,
 temperature range.
 
 <!-- rows: begin -->
-Every figure below comes from the CI run of bc3a126 (written by `benches/datasheet_rows.py`).
+Every figure below comes from the CI run of 38d67ca (written by `benches/datasheet_rows.py`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Least margin | Source |
 |---|---|---|---|---|---|---|
-| osc_fmin | <= 0.5 GHz | 0.3056 / 0.2975 | 0.241 / 0.2329 | 0.3907 / 0.365 | 0.1093 | extracted ring |
-| osc_fmax | >= 1 GHz | 1.789 / 1.682 | 1.292 / 1.212 | 2.442 / 2.271 | 0.2121 | extracted ring |
-| band_overlap | >= 5 % | 37.98 / 22.17 | 28.83 / 19.33 | 40.04 / 19.58 | 14.33 | extracted ring |
-| static_phase_error | <= 100 ps | 14.48 | withheld | 13.78 | 85.52 | transistors, drawn blocks extracted |
-| lock_start_error | >= 1 ns | 1.493 | 1.497 | 1.492 | 0.492 | transistors, drawn blocks extracted |
+| osc_fmin | <= 0.5 GHz | 0.2942 / 0.286 | 0.2328 / 0.2248 | 0.3742 / 0.349 | 0.1258 | extracted ring |
+| osc_fmax | >= 1 GHz | 1.623 / 1.52 | 1.176 / 1.1 | 2.208 / 2.046 | 0.0998 | extracted ring |
+| band_overlap | >= 5 % | 42.38 / 26.33 | 32.37 / 22.7 | 45.09 / 24.18 | 17.7 | extracted ring |
+| static_phase_error | <= 100 ps | 27.26 | 37.45 | 15.39 | 62.55 | transistors, drawn blocks extracted |
+| lock_start_error | >= 1 ns | 1.497 | 1.497 | 1.492 | 0.492 | transistors, drawn blocks extracted |
 | lock_tt | >= 1 | 1 |  |  | 0 | transistors, drawn blocks extracted |
 | lock_every_corner | >= 1 | 1 | 1 | 1 | 0 | transistors, drawn blocks extracted |
-| ref_spur | <= -33 dBc |  | -62.89 |  | 29.89 | transistors, drawn blocks extracted |
-| power | <= 14 mW | 3.267 |  |  | 10.73 | transistors, drawn blocks extracted |
-| model_agreement | <= 20 % | 2.973 | 3.96 | 2.433 | 16.04 | transistors, drawn blocks extracted |
-| jitter | <= 15 ps |  | 5.705 |  | 9.295 | estimate, extracted ring |
-| jitter_stretch (stretch) | <= 10 ps |  | 5.705 |  | 4.295 | estimate, extracted ring |
-| bw_n10 | 1.5 to 2.5 MHz | 2.06 | 2.068 | 1.907 | 0.4066 | model |
-| bw_n19 | 1.5 to 2.5 MHz | 1.912 | 2.103 | 1.945 | 0.3974 | model |
-| peaking_n10 | <= 2 dB | 1.2 | 1.04 | 1.479 | 0.521 | model |
-| peaking_n19 | <= 2 dB | 1.263 | 1.029 | 1.458 | 0.542 | model |
-| selftest_n10 | <= 15 % | 1 | 2.64 |  | 12.36 | model |
-| selftest_n19 | <= 15 % | 1.14 | 3.64 |  | 11.36 | model |
-| selftest_n10_stretch (stretch) | <= 8 % | 1 | 2.64 |  | 5.36 | model |
-| selftest_n19_stretch (stretch) | <= 8 % | 1.14 | 3.64 |  | 4.36 | model |
-| lock_time | <= 20 us | 14.91 | 13.47 | 14.91 | 5.09 | model |
+| ref_spur | <= -33 dBc |  | -62.45 |  | 29.45 | transistors, drawn blocks extracted |
+| power | <= 14 mW | 3.049 |  |  | 10.95 | transistors, drawn blocks extracted |
+| model_agreement | <= 20 % | 6.388 | 5.935 | 1.641 | 13.61 | transistors, drawn blocks extracted |
+| jitter | <= 15 ps |  | 6.462 |  | 8.538 | estimate, extracted ring |
+| jitter_stretch (stretch) | <= 10 ps |  | 6.462 |  | 3.538 | estimate, extracted ring |
+| bw_n10 | 1.5 to 2.5 MHz | 1.93 | 2.069 | 1.855 | 0.3547 | model |
+| bw_n19 | 1.5 to 2.5 MHz | 1.863 | 1.965 | 2.003 | 0.3627 | model |
+| peaking_n10 | <= 2 dB | 1.255 | 1.039 | 1.509 | 0.491 | model |
+| peaking_n19 | <= 2 dB | 1.286 | 1.075 | 1.427 | 0.573 | model |
+| selftest_n10 | <= 15 % | 1.66 | 0.54 |  | 13.34 | model |
+| selftest_n19 | <= 15 % | 3.13 | 0.3 |  | 11.87 | model |
+| selftest_n10_stretch (stretch) | <= 8 % | 1.66 | 0.54 |  | 6.34 | model |
+| selftest_n19_stretch (stretch) | <= 8 % | 3.13 | 0.3 |  | 4.87 | model |
+| lock_time | <= 20 us | 13.47 | 13.47 | 14.91 | 5.09 | model |
 | logic_bench | <= 0 | 0 |  |  | 0 | RTL |
 | logic_reset | <= 0 | 0 |  |  | 0 | RTL |
 | flow_violations | <= 0 | 0 |  |  | 0 | flow |
-| flow_setup_slack | >= 0 ns | 4.963 |  |  | 4.963 | flow |
-| flow_hold_slack | >= 0 ns | 0.0647 |  |  | 0.0647 | flow |
+| flow_setup_slack | >= 0 ns | 4.845 |  |  | 4.845 | flow |
+| flow_hold_slack | >= 0 ns | 0.0679 |  |  | 0.0679 | flow |
 
 Two figures in one cell are the ends of the temperature range (-40 and 125 C). The margin is the least distance to the limit in the row's unit, negative where the row is missed. The sources: the drawn ring's extraction alone (bench osc); the drawn divider's and front end's extractions alone (benches mmd and sdfd); the drawn PFD and pump extracted (bench pfd), the pump extracted with the bias and filter schematics (benches cp, cp_pulse and bias); the other blocks' schematics alone; transistors with the drawn blocks (ring, divider, front end, PFD, pump) extracted and the others as schematics (bench loop: the whole run at tt, and at ss_hot and ff_cold the run started in lock for the static phase error, spur and power and the settling run for lock and the model); an estimate from the extracted ring's sensitivities and device noise (bench noise); the model with block parameters measured at that corner (bench blocks); the RTL (bench logic); the stock flow (bench flow).
 <!-- rows: end -->
@@ -300,20 +300,20 @@ periodic noise analysis and its devices are silent in transient.
 ## Self-test at every N
 
 <!-- every n: begin -->
-From bench `blocks` of the CI run of bc3a126: the model with the Verilated logic and the corner's block parameters. Each cell gives the band, the trimmed code, the self-test's reading in MHz and its error against the model's f3 in percent (written by `benches/datasheet_rows.py`).
+From bench `blocks` of the CI run of 38d67ca: the model with the Verilated logic and the corner's block parameters. Each cell gives the band, the trimmed code, the self-test's reading in MHz and its error against the model's f3 in percent (written by `benches/datasheet_rows.py`).
 
 | N | Output (GHz) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 10 | 0.50 | 1, 5, 2.081 (1.00 %) | 3, 7, 2.013 (2.64 %) | 0, 3, 2.017 (5.79 %) |
-| 11 | 0.55 | 1, 6, 2.000 (1.16 %) | 3, 9, 1.941 (3.75 %) | 0, 3, 1.855 (5.92 %) |
-| 12 | 0.60 | 2, 5, 1.993 (1.79 %) | 4, 7, 1.916 (0.65 %) | 0, 4, 1.960 (1.26 %) |
-| 13 | 0.65 | 2, 6, 1.932 (1.64 %) | 4, 10, 2.054 (2.67 %) | 0, 5, 2.062 (3.39 %) |
-| 14 | 0.70 | 3, 5, 1.957 (2.22 %) | 5, 8, 2.031 (1.48 %) | 1, 4, 1.931 (0.57 %) |
-| 15 | 0.75 | 3, 6, 1.945 (1.62 %) | 5, 9, 2.005 (1.79 %) | 1, 5, 2.000 (0.36 %) |
-| 16 | 0.80 | 3, 8, 2.075 (0.49 %) | 5, 12, 1.938 (3.34 %) | 1, 6, 2.058 (0.45 %) |
-| 17 | 0.85 | 4, 6, 2.045 (1.51 %) | 6, 9, 2.057 (0.04 %) | 2, 4, 1.830 (1.94 %) |
-| 18 | 0.90 | 4, 7, 1.994 (1.09 %) | 6, 10, 1.954 (1.45 %) | 2, 5, 1.913 (1.58 %) |
-| 19 | 0.95 | 4, 8, 1.934 (1.14 %) | 6, 14, 2.026 (3.64 %) | 2, 6, 1.976 (1.59 %) |
+| 10 | 0.50 | 1, 5, 1.962 (1.66 %) | 3, 8, 2.080 (0.54 %) | 0, 3, 1.957 (5.52 %) |
+| 11 | 0.55 | 2, 5, 2.094 (2.00 %) | 4, 7, 1.964 (2.46 %) | 0, 3, 1.870 (9.07 %) |
+| 12 | 0.60 | 2, 6, 2.054 (1.16 %) | 4, 9, 2.039 (0.36 %) | 0, 4, 1.844 (1.66 %) |
+| 13 | 0.65 | 3, 5, 1.997 (1.52 %) | 5, 8, 2.074 (1.71 %) | 0, 5, 1.915 (1.84 %) |
+| 14 | 0.70 | 3, 6, 2.039 (2.22 %) | 5, 9, 1.987 (1.29 %) | 1, 5, 2.092 (0.89 %) |
+| 15 | 0.75 | 3, 7, 1.922 (0.32 %) | 6, 8, 2.057 (1.00 %) | 1, 5, 1.904 (1.61 %) |
+| 16 | 0.80 | 4, 6, 2.073 (2.47 %) | 6, 9, 1.997 (0.47 %) | 2, 4, 1.862 (1.99 %) |
+| 17 | 0.85 | 4, 7, 2.036 (3.57 %) | 6, 12, 2.033 (4.06 %) | 2, 5, 1.938 (1.50 %) |
+| 18 | 0.90 | 5, 6, 2.078 (3.04 %) | 7, 9, 1.956 (2.53 %) | 2, 6, 2.015 (2.56 %) |
+| 19 | 0.95 | 5, 6, 1.921 (3.13 %) | 7, 10, 1.959 (0.30 %) | 3, 5, 2.074 (3.56 %) |
 <!-- every n: end -->
 
 The whole table with the fallback codes, peaking, gain referral and self-test time is in
@@ -346,24 +346,24 @@ simulates their merged extractions:
 
 | Block | Script | Size (um) | Area (um2) |
 |---|---|---|---|
-| ring | `layout/ring.py` | 351.5 x 35.2 | 12358 |
+| ring | `layout/ring.py` | 384.6 x 38.7 | 14866 |
 | mmd (divider) | `layout/mmd.py` | 51.5 x 47.2 | 2433 |
 | sdfd (discriminator front end) | `layout/sdfd.py` | 77.7 x 9.8 | 763 |
 | pfd | `layout/pfd.py` | 37.7 x 30.1 | 1132 |
 | cp (charge pump with its 1 pF dump capacitor) | `layout/cp.py` | 87.7 x 80.5 | 7058 |
 
 The areas are signoff's figures (`signoff/ring.toml`, `signoff/mmd.toml`, `signoff/sdfd.toml`,
-`signoff/pfd.toml`, `signoff/cp.toml`; CI run of bc3a126). The filter, bias and output buffer are
+`signoff/pfd.toml`, `signoff/cp.toml`; CI run of 38d67ca). The filter, bias and output buffer are
 schematics whose benches add estimated wire loads (the `Cw_` capacitors), and `doc/results/device_area.md` (written by `benches/device_area.py`) sums the device
 areas of every block: 0.055 mm2 in all, of which the loop filter's capacitors take 0.040 mm2. The
-logic through the stock flow has 12,265 cells in 0.152 mm2 of standard-cell area at 45 %
-utilisation (bench flow, CI run of 0930ef7).
+logic through the stock flow has 12,317 cells in 0.153 mm2 of standard-cell area at 45 %
+utilisation (bench flow, CI run of 38d67ca).
 
 | Part | Power at tt | Source |
 |---|---|---|
-| Analog core, locked at 0.95 GHz, discriminator running | 3.27 mW | bench loop, whole run, CI run of bc3a126 |
-| Logic at 50 MHz | 5.71 mW | bench flow, typical Liberty, activity 0.1, CI run of bc3a126 |
-| Total | 8.98 mW | against the specification's 14 mW |
+| Analog core, locked at 0.95 GHz, discriminator running | 3.05 mW | bench loop, whole run, CI run of 38d67ca |
+| Logic at 50 MHz | 5.86 mW | bench flow, typical Liberty, activity 0.1, CI run of 38d67ca |
+| Total | 8.91 mW | against the specification's 14 mW |
 
 The logic exceeds its 1.5 mW share because its clock tree and the clock pins of its flops run in
 every mode (`signoff/pending`: logic_power). Each block bench prints its own block's power; those
@@ -371,9 +371,9 @@ figures are not repeated here.
 
 ## Plots
 
-- `doc/tuning.png`: tuning curves of the extracted ring (`make plots`, CI run of bc3a126).
-- `doc/lock.png`: the release from the preset at tt with the model beside the transistors (`make plots`, CI run of bc3a126).
-- `doc/selftest.png`: the self-test's readings at N = 10 and 19 against the model's abs(H) at tt (`make plots`, CI run of bc3a126).
-- `doc/phase_noise.png`: phase noise by source (`benches/noise.py --copy-plot`, bench noise of the CI run of bc3a126).
+- `doc/tuning.png`: tuning curves of the extracted ring (`make plots`, CI run of 38d67ca).
+- `doc/lock.png`: the release from the preset at tt with the model beside the transistors (`make plots`, CI run of 38d67ca).
+- `doc/selftest.png`: the self-test's readings at N = 10 and 19 against the model's abs(H) at tt (`make plots`, CI run of 38d67ca).
+- `doc/phase_noise.png`: phase noise by source (`benches/noise.py --copy-plot`, bench noise of the CI run of 38d67ca).
 - `doc/layout_ring.png`, `doc/layout_mmd.png`, `doc/layout_sdfd.png`, `doc/layout_pfd.png`,
   `doc/layout_cp.png`: the drawn blocks' layouts, drawn by their scripts (`make layout-plots`).

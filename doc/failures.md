@@ -737,6 +737,14 @@ Grouped by block; the loop's own failures are last.
   (`benches/bias_filter.sp`), the front end's sign-off on its phase sweep alone
   (`benches/sdfd_blind.sp`), the flow's second core taken from the pool, and KLU as ngspice's solver
   (1.2 to 1.9 times faster on the loop, divider and front-end decks with the same printed figures).
+- **CI took 63.5 min and 366 min of CPU (CI run of 38d67ca).** The runs of bench loop lengthened to
+  five slow time constants hold three of the five sign-off jobs for 32-37 min on one run each, so the
+  decks of the other benches queued behind osc, noise, blocks, the flow and mmd on the two jobs left
+  and ended the spec at 53.8 min, while the pool's cores sat idle once the drawn chains had ended.
+  Not fixed yet (`signoff/pending`: ci_time).
+- **Benches flow and logic printed no processor time.** `times | tail` runs `times` in the pipeline's
+  subshell, which has waited for no program, so both printed `cpu_s = 0` in the CI run of 38d67ca.
+  Fix: `times` writes to a file from the bench's own shell (`make logic` then printed 89 s).
 
 ## flow
 - **Yosys' own reader stopped on the logic.** It does not take a loop variable declared inside a
