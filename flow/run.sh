@@ -114,9 +114,5 @@ echo "power_mw = $power"
 echo "flow_minutes = $(( ($(date +%s) - start + 59) / 60 ))"
 
 # PROCESSOR TIME
-# The second line of times holds the user and system time of every program this script waited for.
-# times runs in this shell, not in a pipeline's subshell, which has waited for nothing.
-times_file=$(mktemp)
-times > "$times_file"
-tail -n 1 "$times_file" | awk '{ t = 0; for (k = 1; k <= 2; k++) { split($k, p, "m"); t += p[1] * 60 + p[2] } printf "cpu_s = %.0f\n", t }'
-rm -f "$times_file"
+source "$root/benches/cpu_s.sh"
+print_cpu_s
