@@ -658,15 +658,15 @@ Only a last line `SIGNOFF PASS` is signed off; what is not met is on `signoff/pe
 
 - `blocks/`: one SPICE subcircuit a block and `pll_core.spice` joining them.
 - `benches/`: ngspice decks, one a block (`osc`, `bias`, `pfd`, `cp`, `mmd`, `sdfd`, `lfbuf`), the
-  pump's pulse bench `cp_pulse.sp`, the held ring `ring_hold.sp`, short decks that measure one
-  sampled or faulted figure (`pfd_skew.sp`, `cp_match.sp`, `bias_filter.sp`, `sdfd_blind.sp`) with
-  the pump drive and fixtures they share (`cp_drive.spice`, `cp_dc.spice`, `sdfd_dut.spice`), and
-  `osc_fmax.sp`, `mmd_div20.sp`, `pfd_reset.sp` and `cp_q10.sp` for the drawn blocks' own rows, the
-  command benches `blocks.py`, `pll.py` (bench `loop`), `noise.py` and `logic.sh`, the core-slot pool
-  they share (`slots.py`), the shell benches' processor-time print (`cpu_s.sh`), the Icarus benches of the logic, the behavioural stand-ins and loop,
-  `crossings.toml` and `plots.py`; the sweeps (`sweep_n.py`, `sweep_n_transistor.py`,
-  `temperature_swing.py`) and the generators of documents (`selftest_table.py`, `datasheet_rows.py`,
-  `device_area.py`, `mmd_fmax.py`, `crossings_table.py`, `cpu_table.py`).
+  pump's pulse bench `cp_pulse.sp`, the held ring `ring_hold.sp`, short decks that measure one sampled
+  or faulted figure (`pfd_skew.sp`, `cp_match.sp`, `bias_filter.sp`, `sdfd_blind.sp`) with the pump
+  drive and fixtures they share (`cp_drive.spice`, `cp_dc.spice`, `sdfd_dut.spice`), and `osc_fmax.sp`,
+  `mmd_div20.sp`, `pfd_reset.sp` and `cp_q10.sp` for the drawn blocks' own rows, the command benches
+  `blocks.py`, `pll.py` (bench `loop`), `noise.py` and `logic.sh`, the core-slot pool they share
+  (`slots.py`), the shell benches' processor-time print (`cpu_s.sh`), the Icarus benches of the logic,
+  the behavioural stand-ins and loop, `crossings.toml` and `plots.py`; the sweeps (`sweep_n.py`,
+  `sweep_n_transistor.py`, `temperature_swing.py`) and the generators of documents (`selftest_table.py`,
+  `datasheet_rows.py`, `device_area.py`, `mmd_fmax.py`, `crossings_table.py`, `cpu_table.py`).
 - `rtl/`: the logic, one module a file (`files.f` lists them).
 - `flow/`: the logic's stock OpenROAD flow: its configuration, constraints and the script `run.sh`
   that bench `flow` runs.
