@@ -645,12 +645,14 @@ The 12 largest runs:
 <!-- cpu: end -->
 
 Benches flow and logic printed `cpu_s = 0` in that run: their shell read `times` in a pipeline's
-subshell, which has waited for nothing (mended after it: `make logic` on the next working tree
-prints 89 s). The totals'
-difference, 26 min, is theirs and the tests' and layout's outside the sign-off folders.
+subshell, which has waited for nothing. Mended after it, `make flow` printed 2113 s (35 min, on two
+cores) and `make logic` 85 s on the working tree of 5fe6f7f. A deck's figure in the table is the span
+of its single-thread run, which reads a little high while the cores are shared, so the table's total
+and the CPU time that CI printed do not add up exactly.
 
-The rows of `signoff/pending` without a colon in their key are the project's own and are not judged
-by either kind of run.
+The commits after 38d67ca change documents, the plots and the shell benches' processor-time print
+only (`make logic` and `make flow` were run on them). The rows of `signoff/pending` without a colon
+in their key are the project's own and are not judged by either kind of run.
 
 Only a last line `SIGNOFF PASS` is signed off; what is not met is on `signoff/pending`.
 
