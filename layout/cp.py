@@ -167,7 +167,8 @@ QUIET = ("sp", "sn", "vctrl")
 # Each MIM lies over the rows with its Metal5 plate (the kit's, 0.6 um beyond the MIM) on rails of its
 # own supply. Its top plate reaches a Metal5 island outside every plate on TopMetal1, in the alley
 # between the two columns of capacitors or beyond the right edge, and the island drops onto the
-# net's track in one channel. Entries: plate's lower left x, its bottom (a function of the finished
+# net's track in one channel. Plates facing each other keep the kit's 0.6 um Metal5 space beside a
+# line wider than 10 um (M5.f). Entries: plate's lower left x, its bottom (a function of the finished
 # floorplan), the island's channel and x.
 ALLEY = (46.2, 49.0)
 LEFT_ISLAND = snap(ALLEY[0] + 1.1)
@@ -176,11 +177,11 @@ PLATES = {
     "xcc": (0.0, lambda: 6.5, 5, LEFT_ISLAND),
     "xcdu": (19.0, lambda: top_edge - 27.7, 7, LEFT_ISLAND),
     "xcvr": (0.0, lambda: track[(7, "vr")] - 4.6, 7, 10.3),
-    "xci": (ALLEY[1], lambda: 41.9, 6, RIGHT_ISLAND),
-    "xcbu": (ALLEY[1], lambda: 22.2, 4, RIGHT_ISLAND),
+    "xci": (ALLEY[1], lambda: 41.65, 6, RIGHT_ISLAND),
+    "xcbu": (ALLEY[1], lambda: 21.85, 4, RIGHT_ISLAND),
     "xcbd": (ALLEY[1], lambda: top_edge - 19.7, 8, RIGHT_ISLAND),
     "xccn": (ALLEY[1], lambda: 9.5, 2, RIGHT_ISLAND),
-    "xccp": (68.7, lambda: 27.0, 3, 81.0),
+    "xccp": (68.8, lambda: 27.0, 3, 81.0),
 }
 
 # The array halves that face each other across a channel are offset by part of a cell, so no drain

@@ -382,7 +382,8 @@ bits beside the first well edge, the PMOS source array, and the followers and se
 Both arrays are common-centroid (each leg's and the replica's cells about the array's centre, a
 dummy at each row end), A2's pairs are split in halves about their axis, the steering switches open
 the two rows about the channel that vctrl and the switch drives enter from the left edge, and the
-drives keep a free track from sp, sn and vctrl. The eight MIM capacitors lie over the rows on plates of their own supply.
+drives keep a free track from sp, sn and vctrl. The eight MIM capacitors lie over the rows on plates
+of their own supply, at least 0.6 um apart where two face each other (the kit's Metal5 rule M5.f).
 
 | Figure (CI run of 38d67ca, one core each) | PFD (`signoff/pfd.toml`) | Pump (`signoff/cp.toml`) |
 |---|---|---|
