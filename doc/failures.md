@@ -296,6 +296,11 @@ Grouped by block; the loop's own failures are last.
   (-10.4 to +10.1 ps). Drawing XPO and XPB1 long was tried and dropped: it moved `dn`'s reset edge 5
   ps after `upb`'s and the zero-charge offset by up to 20 ps; a 3u NMOS in the q inverter raised the
   overlap at ss_hot to 268 ps.
+- **The pump's facing capacitor plates broke the kit's Metal5 rule M5.f** (0.6 um beside a line wider
+  than 10 um over a run of more than 10 um): XCBU to XCI 0.5 um, XCI to XCBD 0.365 um, XCBU to XCCP
+  0.5 um. Cause: the plates were placed by their islands and rails alone, and the sign-off's DRC run
+  does not report this rule. Fix: XCBU at 21.85 um, XCI at 41.65 um and XCCP at x = 68.8 um (0.6,
+  0.615 and 0.6 um), with the outline, islands and rail stacks unchanged.
 
 ## mmd and sdfd
 - **Discriminator blind window.** The TSPC retiming flop did not regenerate, so a toggle edge inside its
